@@ -1,0 +1,79 @@
+# Common procs for the flow and the gates.  Sourced by every flow/*.tcl run
+# in tclsh.  Reads the template; writes nothing by itself.
+source [file join [file dirname [file normalize [info script]]] .. tech template.tcl]
+
+proc pdk_root {} {
+    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory $::env(PDK_ROOT)/[T pdk name]]} {
+        error "PDK_ROOT is not set or has no [T pdk name]"
+    }
+    return $::env(PDK_ROOT)
+}
+proc pdk_tech {} { return [file join [pdk_root] [T pdk name] libs.tech] }
+proc pdk_ref  {} { return [file join [pdk_root] [T pdk name] libs.ref] }
+
+proc cells {} { return [lsort [dict keys [T cell]]] }
+proc cell_get {cell key} { return [dict get [T cell $cell] $key] }
+
+# build folder of a cell (or of anything: build/NAME); made on demand
+proc bdir {name} {
+    set d [file join [Troot] build $name]
+    file mkdir $d
+    return $d
+}
+
+# the path a tool must be found on; a missing tool is an error, never a skip
+proc need_tool {name} {
+    set p [auto_execok $name]
+    if {$p eq ""} { error "tool '$name' not found on PATH" }
+    return [lindex $p 0]
+}
+
+# run a command with its output in a log; error (with the log's tail) on a
+# non-zero exit or a kill.  Returns the log text.
+proc run_logged {log args} {
+    set rc [catch {exec {*}$args >& $log} msg opts]
+    set txt ""
+    if {[file exists $log]} { set f [open $log]; set txt [read $f]; close $f }
+    if {$rc} {
+        set tail [join [lrange [split $txt \n] end-25 end] \n]
+        error "command failed: [lindex $args 0] ($log)\n$tail\n$msg"
+    }
+    return $txt
+}
+
+proc slurp {path} {
+    if {![file exists $path]} { error "missing file: $path" }
+    set f [open $path]; set t [read $f]; close $f; return $t
+}
+proc spit {path text} {
+    file mkdir [file dirname $path]
+    set f [open $path w]; puts -nonewline $f $text; close $f
+}
+
+# Magic in batch on a script; the caller passes values as env JOULATCH_*
+proc run_magic {log script args} {
+    need_tool magic
+    set rc [file join [pdk_tech] magic [T pdk name].magicrc]
+    foreach {k v} $args { set ::env(JOULATCH_[string toupper $k]) $v }
+    set ::env(JOULATCH_ROOT) [Troot]
+    return [run_logged $log magic -dnull -noconsole -rcfile $rc $script]
+}
+
+# A gate prints what it measured and its verdict, and exits 1 on a miss.
+# Usage: gate_end NAME OK ?lines?
+proc gate_end {name ok {lines {}}} {
+    foreach l $lines { puts "  $l" }
+    puts "GATE $name: [expr {$ok ? {PASS} : {FAIL}}]"
+    exit [expr {$ok ? 0 : 1}]
+}
+
+# run BODY; any error is a gate failure with its message (a check that
+# cannot run fails)
+proc gate {name body} {
+    if {[catch {uplevel 1 $body} res opts]} {
+        if {[string match "exit*" $res]} { return }
+        puts "  error: $res"
+        puts "GATE $name: FAIL"
+        exit 1
+    }
+}

@@ -1,0 +1,39 @@
+# Flow conventions (for the developers of joulatch)
+
+- The table: `tech/template.tcl` (`T key ...`, `Tcorner tt vdd`, `Troot`). Every number of the
+  template is read from it; no script writes one again. Cell rows: `T cell NAME` (kind, ports in
+  .subckt order, clock, data, out).
+- Common procs: `flow/common.tcl` (`pdk_root`, `pdk_tech`, `bdir CELL`, `need_tool`,
+  `run_logged LOG cmd...`, `run_magic LOG SCRIPT key val ...` (values reach Magic as env
+  JOULATCH_KEY, plus JOULATCH_ROOT), `slurp`, `spit`, `gate_end NAME OK LINES`, `gate NAME BODY`).
+- One Tcl file per sign-off step, run in tclsh as `tclsh flow/STEP.tcl CELL ?CORNER?`, writing to
+  `build/CELL/`. A step that is a gate prints what it measured and `GATE name: PASS|FAIL`, exits 1
+  on a miss, and fails (never passes) when it cannot run. Scripts that run inside a tool
+  (Magic, netgen, openroad, klayout) live in `flow/magic/`, `flow/netgen/`, `flow/openroad/`,
+  `flow/klayout/`.
+- Scripts locate everything from their own path (`Troot`), so a test can copy the tree
+  (`tech flow cells lib` and the needed `build/CELL`) to a scratch folder, apply a patch from
+  `tests/cases/`, and run the copy's step there.
+
+| step | script | inputs | outputs in build/CELL |
+|---|---|---|---|
+| netlist | flow/netlist.tcl | cells/C/C.sch | C.spice (xschem, LVS netlist) |
+| layout | flow/layout.tcl | cells/C/C.tcl (Magic draw) | C.mag, C.gds, C.lef |
+| drc | flow/drc.tcl | C.gds, tap_1 | drc.rpt (C between taps, 2x2 mirrored array) |
+| kdrc | flow/kdrc.tcl | same layouts | kdrc.rpt, *.lyrdb |
+| extract | flow/extract.tcl | C.mag | C.lvs.spice, C.pex_CORNER.spice |
+| lvs | flow/lvs.tcl | C.lvs.spice, C.spice | lvs.rpt |
+| sim | flow/sim.tcl | C.pex_CORNER.spice, C.v | sim_CORNER.rpt |
+| char | flow/char.tcl | C.pex_CORNER.spice | char_CORNER.dict |
+| writers | flow/writers.tcl | char_*.dict | build/lib/joulatch_CORNER.lib, C.v, datasheet.md |
+| xor | flow/xor.tcl | C.gds, kit hd GDS | xor.rpt |
+| block | flow/block.tcl | cells' LEF, Liberty | build/block/ |
+
+Committed views (`cells/C/C.mag`, `C.lef`, `C.v`, `datasheet.md`, `lib/*.lib`) are copies of the
+build's, refreshed by `make views`; the gates compare them with the regenerated ones.
+
+pterf_1 device names (schematic instance names, read by the layout script from the netlist):
+XI1P/XI1N input inverter D->db; XNF (xf, gate D) and XNT (xt, gate db) pull-downs to VGND;
+XPT (PCLK->xt, gate xf) and XPF (PCLK->xf, gate xt) cross-coupled PMOS; NOR latch
+qn = NOR(xt, qi): XL1PA/XL1PB series PMOS, XL1NA/XL1NB parallel NMOS; qi = NOR(xf, qn):
+XL2PA/XL2PB, XL2NA/XL2NB; output inverter XO1P/XO1N qn->Q.
