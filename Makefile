@@ -1,0 +1,82 @@
+# joulatch: build every cell's views into build/, then the library and the block.
+#   make            build the library (netlists, layouts, gates' reports, Liberty, block)
+#   make test       build, then run the tests (tclsh tests/run.tcl)
+#   make views      copy the regenerated LEF, Verilog, datasheets and Liberty to the tracked views
+#   make CELL       one cell through every step;  make drc-CELL, lvs-CELL, ... one step
+#   make sweep      the 0.4-0.9 V supply sweep (not run in CI)
+# A gate's rule records its verdict in its report and does not stop make; the
+# tests read every report and fail on a FAIL or a missing report.
+SHELL   := /bin/bash
+TCL     := tclsh
+B       := build
+CELLS   := $(shell $(TCL) flow/query.tcl cells)
+CORNERS := $(shell $(TCL) flow/query.tcl corners)
+BLOCK   := $(shell $(TCL) flow/query.tcl block)
+TECH    := tech/template.tcl flow/common.tcl
+export OMP_NUM_THREADS := 1
+
+.PHONY: all lib block test views sweep clean $(CELLS)
+all: $(CELLS) lib block
+
+# gate: run a gate, keep its whole output as the report, never stop make
+gate = $(TCL) $(1) > $(2).tmp 2>&1; mv $(2).tmp $(2); tail -n 1 $(2)
+
+define CELL_RULES
+$(B)/$(1)/$(1).spice: cells/$(1)/$(1).sch flow/netlist.tcl $(TECH)
+	$(TCL) flow/netlist.tcl $(1)
+$(B)/$(1)/$(1).gds: cells/$(1)/$(1).tcl flow/layout.tcl $(wildcard flow/magic/*.tcl) $(TECH) | $(B)/$(1)/$(1).spice
+	$(TCL) flow/layout.tcl $(1)
+$(B)/$(1)/$(1).lvs.spice: $(B)/$(1)/$(1).gds flow/extract.tcl
+	$(TCL) flow/extract.tcl $(1)
+$(B)/$(1)/drc.rpt: $(B)/$(1)/$(1).gds $(B)/tap_1/tap_1.gds flow/drc.tcl
+	$(call gate,flow/drc.tcl $(1),$$@)
+$(B)/$(1)/kdrc.rpt: $(B)/$(1)/$(1).gds $(B)/tap_1/tap_1.gds flow/kdrc.tcl
+	$(call gate,flow/kdrc.tcl $(1),$$@)
+$(B)/$(1)/lvs.rpt: $(B)/$(1)/$(1).lvs.spice $(B)/$(1)/$(1).spice flow/lvs.tcl
+	$(call gate,flow/lvs.tcl $(1),$$@)
+$(B)/$(1)/xor.rpt: $(B)/$(1)/$(1).gds flow/xor.tcl
+	$(call gate,flow/xor.tcl $(1),$$@)
+$(1): $(B)/$(1)/drc.rpt $(B)/$(1)/kdrc.rpt $(B)/$(1)/lvs.rpt $(B)/$(1)/xor.rpt
+netlist-$(1): $(B)/$(1)/$(1).spice
+layout-$(1): $(B)/$(1)/$(1).gds
+extract-$(1): $(B)/$(1)/$(1).lvs.spice
+drc-$(1): $(B)/$(1)/drc.rpt
+kdrc-$(1): $(B)/$(1)/kdrc.rpt
+lvs-$(1): $(B)/$(1)/lvs.rpt
+xor-$(1): $(B)/$(1)/xor.rpt
+endef
+$(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
+
+# sequential cells: characterization and simulation per corner
+SEQ := $(shell $(TCL) flow/query.tcl cells flop)
+define SEQ_RULES
+$(B)/$(1)/char_$(2).dict: $(B)/$(1)/$(1).lvs.spice flow/char.tcl flow/spice.tcl
+	$(TCL) flow/char.tcl $(1) $(2)
+$(B)/$(1)/sim_$(2).rpt: $(B)/$(1)/char_$(2).dict $(B)/$(1)/$(1).v flow/sim.tcl flow/spice.tcl
+	$(call gate,flow/sim.tcl $(1) $(2),$$@)
+$(1): $(B)/$(1)/sim_$(2).rpt
+endef
+$(foreach c,$(SEQ),$(foreach k,$(CORNERS),$(eval $(call SEQ_RULES,$(c),$(k)))))
+
+LIBS := $(foreach k,$(CORNERS),$(B)/lib/joulatch_$(k).lib)
+$(B)/lib/joulatch_%.lib: $(foreach c,$(SEQ),$(B)/$(c)/char_%.dict) $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) flow/writers.tcl
+	$(TCL) flow/writers.tcl liberty $*
+$(foreach c,$(CELLS),$(eval $(B)/$(c)/$(c).v: $(LIBS) flow/writers.tcl ; $(TCL) flow/writers.tcl verilog $(c)))
+$(foreach c,$(CELLS),$(eval $(B)/$(c)/datasheet.md: $(LIBS) $(foreach k,$(CORNERS),$(if $(filter $(c),$(SEQ)),$(B)/$(c)/sim_$(k).rpt)) ; $(TCL) flow/writers.tcl datasheet $(c)))
+lib: $(LIBS) $(foreach c,$(CELLS),$(B)/$(c)/$(c).v $(B)/$(c)/datasheet.md)
+
+block: $(B)/$(BLOCK)/block.rpt
+$(B)/$(BLOCK)/block.rpt: $(LIBS) $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) flow/block.tcl
+	$(call gate,flow/block.tcl,$@)
+
+views: all
+	$(TCL) flow/query.tcl views
+
+test: all
+	$(TCL) tests/run.tcl
+
+sweep: all
+	$(TCL) flow/sim.tcl sweep
+
+clean:
+	rm -rf $(B)

@@ -1,0 +1,32 @@
+# Answers the Makefile's questions from the template, and copies views.
+#   tclsh flow/query.tcl corners | block | cells ?KIND? | views
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+switch -- [lindex $argv 0] {
+    corners { puts [T corners] }
+    block   { puts [T block name] }
+    cells {
+        set kind [lindex $argv 1]
+        set out {}
+        foreach c [cells] {
+            if {$kind eq "" || [cell_get $c kind] eq $kind} { lappend out $c }
+        }
+        puts $out
+    }
+    views {
+        # the tracked views are copies of the build's; the gates compare them
+        foreach c [cells] {
+            foreach f [list $c.lef $c.v datasheet.md] {
+                set src [file join [Troot] build $c $f]
+                if {![file exists $src]} { error "views: $src is missing (run make first)" }
+                file copy -force $src [file join [Troot] cells $c $f]
+            }
+        }
+        foreach k [T corners] {
+            set name [Tcorner $k lib].lib
+            file copy -force [file join [Troot] build lib $name] [file join [Troot] lib $name]
+        }
+        puts "views copied"
+    }
+    default { error "usage: query.tcl corners|block|cells ?KIND?|views" }
+}

@@ -1,0 +1,37 @@
+# joulatch
+
+An open standard-cell library for SKY130 (sky130A) for research on single-phase energy-recovering
+clocks: sub-volt power-clocked flip-flops (pterf on a sine power-clock), later against the pass-gate
+dffpg and the sense-stage dffdk, keeper domino gates and the row cells a block needs, all compared
+after extraction. The mission and every limit are the joulatch specification's (in the shared
+references, with the two papers it rests on).
+
+## On a fresh machine
+
+build: `make -j"$(nproc)"`
+
+test: `make -j"$(nproc)" test`
+
+The first builds every cell's views into `build/` (schematic netlists, layouts and GDS, LEF,
+extracted netlists, the gates' reports, Liberty per corner, Verilog, datasheets, the routed block);
+the second builds what is missing and runs `tclsh tests/run.tcl`, which ends with
+`N passed, N failed` and prints the unmet list (`UNMET.md`). `.ci/run` installs the Debian packages
+the flow calls, checks the machine's EDA tools and the kit (`$PDK_ROOT/sky130A`), and runs these two
+lines as written here.
+
+## Layout of the project
+
+- `tech/template.tcl`: the one table: row, site, tracks, rails, wells, taps, devices, supplies,
+  corners with their RC corners, the specification's limits, the block, and one row per cell.
+- `cells/NAME/`: every view of a cell: xschem schematic and symbol, the Magic Tcl that draws it,
+  `.mag`, LEF, Verilog with specify, datasheet. `lib/`: Liberty, one file per corner.
+- `flow/`: one Tcl file per sign-off step, each runnable on one cell (`make drc-pterf_1`,
+  `tclsh flow/drc.tcl pterf_1`); see `FLOW.md`.
+- `tests/`: `run.tcl` and `t_*.tcl`; project-written inputs in `tests/cases/`, files taken from
+  elsewhere in `tests/fixtures/`.
+- `UNMET.md`: the unmet list.
+
+## Tools
+
+Magic 8.3, netgen, ngspice 45, xschem 3.4, KLayout 0.30 with the kit's deck, OpenROAD and OpenSTA,
+Icarus Verilog, tclsh 8.6 with tcllib, all as installed on the machine; sky130A from `$PDK_ROOT`.

@@ -1,0 +1,32 @@
+# Unmet list
+
+Every row, cell, fault and figure of the joulatch specification not yet built or met, and every
+test case that fails (a listed miss, with its reason). CI prints this file; it is empty of rows
+only when all are met, and no release is cut while it holds a row. Kinds: `cell`, `row` (a use
+case or deliverable), `fault` (a planted fault), `figure` (a measurement), `next` (the next
+release), `miss` (a test case that fails; the runner counts it as a miss, not a failure, and fails
+when a listed miss passes).
+
+| kind | item | reason |
+|---|---|---|
+| cell | dffpg | not built yet (use case 1: pass-gate master-slave flop, square clock) |
+| cell | dffdk | not built yet (use case 1: precharged sense stage with weak keeper into the NOR latch) |
+| cell | dand2, dor2, dao21, footed and unfooted, weak and strong keeper (12 cells) | not built yet (use case 2) |
+| cell | inv_1, buf_2, buf_4, nor2_1, conb_1 | not built yet (use case 2) |
+| cell | fill_2, decap_4 | not built yet (use case 2) |
+| row | sky130_fd_sc_hd__dfxtp_1 at 1.8 V listed beside the flops as a reference | not built yet (use case 1) |
+| figure | idle and active energy per cycle, integrated over the Pclk and Vdd sources with returned charge counted | not measured yet (use case 1) |
+| figure | dffpg crossover energy under slow clock ramps up to 100 ns | needs dffpg (use case 1) |
+| figure | minimum working supply of each flop | not measured yet (use case 1) |
+| figure | the paper's claims (near-zero idle energy, minimum supply no worse than conventional) recomputed and printed | needs the energy and minimum-supply figures (use case 1) |
+| fault | pterf pull-down narrowed below the cross-coupled PMOS: capture must fail at ss | not built yet (use case 1) |
+| row | domino acceptance at both corners: evaluation against the keeper, hold for a stated number of idle cycles, stated glitch on an off input | needs the domino cells (use case 2) |
+| fault | keeper width widened 4x: evaluation must fail | needs the domino cells (use case 2) |
+| fault | dao21 A1 and B1 swapped in the layout: LVS and the function test must fail | needs dao21 (use case 2) |
+| row | 8-bit LFSR signature analyser with a match register, pterf copy on an unbuffered forked Pclk net and dffpg copy on a square clock, routed; Icarus signature equals ngspice on the extracted block for 64 cycles at tt | not built yet (use case 3) |
+| row | a routed block that uses every cell of the library | the block uses pterf_1, tap_1 and fill_1 only; the other cells are not built |
+| row | clock-net feasibility: R and C of the routed Pclk net, RC low-pass equations (peak swing, phase skew, P_sin/P_conv = pi*omega*RC) checked against ngspice; reproduces the factor of 17 from 120 ohm, 37.5 pF and 670 kHz | not built yet (use case 4) |
+| row | the 0.4 to 0.9 V supply sweep from a make target | not built yet |
+| next | a two-phase half-sine latch pair | next release |
+| next | an ideal-inductor LC test bench driving the block's Pclk | next release |
+| next | hvt variants for sleep leakage | next release |
