@@ -7,19 +7,22 @@
 source [file join [file dirname [file normalize [info script]]] .. flow common.tcl]
 
 set jobs 0
+set tdir [file join [Troot] tests]
+set unmet [file join [Troot] UNMET.md]
 set fglob *
 set cglob ""
 set args $argv
 while {[llength $args]} {
     set a [lindex $args 0]; set args [lrange $args 1 end]
     if {$a eq "-j"} { set jobs [lindex $args 0]; set args [lrange $args 1 end]
+    } elseif {$a eq "-dir"} { set tdir [lindex $args 0]; set args [lrange $args 1 end]
+    } elseif {$a eq "-unmet"} { set unmet [lindex $args 0]; set args [lrange $args 1 end]
     } elseif {$fglob eq "*"} { set fglob $a } else { set cglob $a }
 }
 if {$jobs <= 0} {
     set jobs [expr {[catch {exec nproc} n] ? 2 : $n}]
 }
 
-set unmet [file join [Troot] UNMET.md]
 set misses [dict create]
 foreach line [split [slurp $unmet] \n] {
     if {[regexp {^\|\s*miss\s*\|\s*`?([^|`]+?)`?\s*\|\s*(.*?)\s*\|\s*$} $line -> name why]} {
@@ -27,7 +30,7 @@ foreach line [split [slurp $unmet] \n] {
     }
 }
 
-set files [lsort [glob -nocomplain [file join [Troot] tests t_$fglob.tcl]]]
+set files [lsort [glob -nocomplain [file join $tdir t_$fglob.tcl]]]
 if {![llength $files]} { puts "no test files match $fglob"; puts "0 passed, 1 failed"; exit 1 }
 
 # each file's timeout, a guard against a hung tool: a time-out is a failure

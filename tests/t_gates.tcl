@@ -1,0 +1,45 @@
+# The sign-off gates on the library as built by `make`: each report that the
+# Makefile's gate rules leave in build/ must exist and end with a PASS verdict.
+# A missing report or one without a verdict line is a failure.
+
+proc report_verdict {path} {
+    if {![file exists $path]} { error "missing report $path (the gate did not run)" }
+    set lines [split [string trimright [slurp $path]] \n]
+    set v {}
+    foreach l $lines { if {[regexp {^GATE (\S+): (PASS|FAIL)$} $l -> n r]} { lappend v $n $r } }
+    if {![llength $v]} { error "no GATE verdict in $path:\n[join [lrange $lines end-15 end] \n]" }
+    return $v
+}
+proc expect_pass {path} {
+    set v [report_verdict $path]
+    dict for {n r} $v {
+        if {$r ne "PASS"} {
+            error "$n: $r in $path:\n[join [lrange [split [slurp $path] \n] end-30 end] \n]"
+        }
+    }
+}
+
+foreach c [cells] {
+    foreach step {drc kdrc lvs xor} {
+        test gate_${step}_$c [list expect_pass [file join [Troot] build $c $step.rpt]]
+    }
+    if {[cell_get $c kind] eq "flop"} {
+        foreach k [T corners] {
+            test gate_sim_${c}_$k [list expect_pass [file join [Troot] build $c sim_$k.rpt]]
+        }
+    }
+}
+test gate_block [list expect_pass [file join [Troot] build [T block name] block.rpt]]
+
+# the reader itself: a report with no verdict, a FAIL, a missing file
+test gate_reader_rejects_bad_reports {
+    set d [scratch gate_reader]
+    spit $d/none.rpt "drc ran\n0 errors\n"
+    spit $d/fail.rpt "x\nGATE drc: FAIL\n"
+    spit $d/mixed.rpt "GATE a: PASS\nGATE b: FAIL\n"
+    spit $d/ok.rpt "GATE a: PASS\n"
+    foreach f {none.rpt fail.rpt mixed.rpt missing.rpt} {
+        assert {[catch {expect_pass $d/$f}]} "$f accepted"
+    }
+    expect_pass $d/ok.rpt
+}
