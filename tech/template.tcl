@@ -87,12 +87,61 @@ namespace eval ::joulatch {
     dict set table limit clocknet_factor       17
     dict set table limit xor_orientations      8
 
+    # --- KLayout checks (project's choices) ---
+    # kdrc: the kit's deck (under libs.tech/klayout/drc), the switches the
+    # specification names (passed as -rd NAME=true), threads, time-out per run (s)
+    dict set table kdrc deck        sky130A_mr.drc
+    dict set table kdrc switches    {feol beol offgrid}
+    dict set table kdrc threads     2
+    dict set table kdrc timeout     900
+    # xor: kit GDS layer/datatype of each compared layer, the device-defining
+    # ones, the boundary layers (ours; the kit's, first one present wins),
+    # time-out of the whole run (s)
+    dict set table xor layers        {diff 65/20 poly 66/20 licon 66/44 li1 67/20 met1 68/20}
+    dict set table xor device_layers {diff poly}
+    dict set table xor boundary      {81/4}
+    dict set table xor kit_boundary  {235/4 81/4}
+    dict set table xor timeout       300
+
     # --- pterf operating points (project's choices within the spec) ---
     # a full-swing sine has a 20-80 % transition of 0.2048 T
     dict set table pclk sine_slew_per_period   0.2048
     dict set table pclk f_min                  1e6
     dict set table pclk f_max                  20e6
     dict set table pclk f_nominal              5e6
+
+    # --- flop simulation and characterisation (project's choices) ---
+    # spice: tran steps per PCLK period.  sim: D bits in order (the first is
+    # held from t=0), Q sampled sample_phase periods after each PCLK 50 %
+    # rising crossing, sweep frequencies.  char: Q loads, D 20-80 %
+    # transitions, bisection steps, a capture counts when Q at the sample is
+    # within settle_frac x VDD of its rail, D edges d_lead periods before the
+    # crossing (clock-to-Q, caps), setup/hold brackets {failing passing} in
+    # periods, resim points {slew-index load-index}.
+    dict set table spice steps_per_period      500
+    dict set table sim bits                    {0 1 1 0 0 1 0 1 1 1 0 0}
+    dict set table sim sample_phase            0.75
+    dict set table sim f_sweep                 {1e6 2e6 5e6 10e6 20e6 30e6 40e6}
+    dict set table char loads                  {1e-15 3e-15 9e-15}
+    dict set table char dslews                 {1e-9 5e-9}
+    dict set table char bisect_steps           8
+    dict set table char settle_frac            0.1
+    dict set table char d_lead                 0.25
+    dict set table char setup_bracket          {-0.5 0.4}
+    dict set table char hold_bracket           {-0.25 0.5}
+    dict set table char resim_points           {{1 1}}
+
+    # --- Liberty and Verilog writers (project's choices) ---
+    # units written to Liberty; measurement thresholds (% of supply) the
+    # characterisation uses and the Liberty header states; absolute tolerance
+    # of check-lib on capacitances (F; the relative one is limit liberty_rel);
+    # the corner whose Liberty feeds the Verilog specify block
+    dict set table liberty time_unit           1ns
+    dict set table liberty cap_unit            1pf
+    dict set table liberty slew_pct            {20 80}
+    dict set table liberty delay_pct           50
+    dict set table liberty cap_abs             0.01e-15
+    dict set table liberty verilog_corner      tt
 
     # --- the block (two pterf_1 in a shift chain) ---
     dict set table block name                  pterf_chain
@@ -102,6 +151,19 @@ namespace eval ::joulatch {
     dict set table block derate_early          0.95
     dict set table block derate_late           1.05
     dict set table block core_margin           {1.92 3.33}
+    # the chain's flops, one row each (D_in -> first ... last -> Q_out, one
+    # unbuffered forked clock net); tap pitches per row (taps at both row ends)
+    dict set table block chain                 {pterf_1 pterf_1}
+    dict set table block tap_intervals         2
+    # global placement target density; routing layers (bottom top); block pins (horizontal, vertical layer)
+    dict set table block place_density         0.6
+    dict set table block route_layers          {met1 met2}
+    dict set table block pin_layers            {met1 met2}
+    # VPWR/VGND: met1 rails joined by a met2 stripe pair over each tap column
+    dict set table block pdn_stripe            {layer met2 width 0.48 spacing 0.48}
+    # SDC: D_in transition and Q_out load (project's choices)
+    dict set table block input_slew            5e-9
+    dict set table block output_load           2e-15
 
     # --- cells: one row each; a new cell needs its folder cells/NAME and a row
     # kind: flop | tap | fill.  ports in .subckt order.

@@ -34,8 +34,8 @@ C {lab_pin.sym} 50 -200 0 1 {name=lp3 sig_type=std_logic lab=VPB}
 N -20 -200 -60 -200 {lab=D}
 C {lab_pin.sym} -60 -200 0 0 {name=lp4 sig_type=std_logic lab=D}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=XI1N
-L=0.35
-W=0.84
+L=0.5
+W=0.9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -100,9 +100,9 @@ C {lab_pin.sym} 500 -200 0 1 {name=lp15 sig_type=std_logic lab=VPB}
 N 430 -200 390 -200 {lab=xt}
 C {lab_pin.sym} 390 -200 0 0 {name=lp16 sig_type=std_logic lab=xt}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 200 0 0 {name=XNT
-L=0.35
-W=1.8
-nf=2
+L=0.5
+W=0.9
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -122,9 +122,9 @@ C {lab_pin.sym} 300 200 0 1 {name=lp19 sig_type=std_logic lab=VNB}
 N 230 200 190 200 {lab=db}
 C {lab_pin.sym} 190 200 0 0 {name=lp20 sig_type=std_logic lab=db}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 450 200 0 0 {name=XNF
-L=0.35
-W=1.8
-nf=2
+L=0.5
+W=0.9
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -188,9 +188,9 @@ C {lab_pin.sym} 750 -100 0 1 {name=lp31 sig_type=std_logic lab=VPB}
 N 680 -100 640 -100 {lab=qi}
 C {lab_pin.sym} 640 -100 0 0 {name=lp32 sig_type=std_logic lab=qi}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 650 200 0 0 {name=XL1NA
-L=0.35
+L=0.5
 W=0.84
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -210,8 +210,8 @@ C {lab_pin.sym} 700 200 0 1 {name=lp35 sig_type=std_logic lab=VNB}
 N 630 200 590 200 {lab=xt}
 C {lab_pin.sym} 590 200 0 0 {name=lp36 sig_type=std_logic lab=xt}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=XL1NB
-L=0.35
-W=0.84
+L=0.5
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -276,9 +276,9 @@ C {lab_pin.sym} 1050 -100 0 1 {name=lp47 sig_type=std_logic lab=VPB}
 N 980 -100 940 -100 {lab=qn}
 C {lab_pin.sym} 940 -100 0 0 {name=lp48 sig_type=std_logic lab=qn}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 950 200 0 0 {name=XL2NA
-L=0.35
+L=0.5
 W=0.84
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -298,8 +298,8 @@ C {lab_pin.sym} 1000 200 0 1 {name=lp51 sig_type=std_logic lab=VNB}
 N 930 200 890 200 {lab=xf}
 C {lab_pin.sym} 890 200 0 0 {name=lp52 sig_type=std_logic lab=xf}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 200 0 0 {name=XL2NB
-L=0.35
-W=0.84
+L=0.5
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -342,8 +342,8 @@ C {lab_pin.sym} 1350 -200 0 1 {name=lp59 sig_type=std_logic lab=VPB}
 N 1280 -200 1240 -200 {lab=qn}
 C {lab_pin.sym} 1240 -200 0 0 {name=lp60 sig_type=std_logic lab=qn}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 200 0 0 {name=XO1N
-L=0.35
-W=0.84
+L=0.5
+W=0.9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

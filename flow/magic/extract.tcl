@@ -1,0 +1,86 @@
+# Magic-side extraction: run by flow/extract.tcl (tclsh) through run_magic,
+# one Magic session per netlist (a second extraction style in the same
+# session makes Magic report "Resistance class values don't match" when it
+# reads back the .ext files).
+# Environment:
+#   JOULATCH_CELL   cell name; JOULATCH_WORK: folder holding a copy of
+#                   CELL.mag (made by the caller inside build/); Magic writes
+#                   its .ext/.sim/.nodes/.res.ext files there.
+#   JOULATCH_MODE   lvs: `extract all` and `ext2spice lvs` (no parasitics)
+#                   pex: `extract do resistance`, `extract all`, ext2sim,
+#                        `extresist all`, then ext2spice with cthresh 0,
+#                        rthresh 0 and `extresist on` (R and C)
+#   JOULATCH_STYLE  Magic extract style (the template's corner row)
+#   JOULATCH_SPICE  output netlist path
+#   JOULATCH_RESIST 1: pex with resistance (extresist); 0: pex with C only,
+#                   for a cell without devices (extresist adds no R to such
+#                   a cell, and Magic 8.3.629 crashes in `extresist all` on
+#                   tap_1, whose nets are only shorted ports)
+# Shorted ports (a tap ties VPB to VPWR and VNB to VGND) are kept as ports
+# joined by a zero-ohm resistor (`ext2spice short resistor`), so the
+# .subckt line keeps every port of the template row.
+# Ends with "EXTRACT-DONE"; a failed step prints "EXTRACT-ERROR: ..." and quits.
+
+proc ext_die {msg} {
+    puts "EXTRACT-ERROR: $msg"
+    flush stdout
+    quit -noprompt
+    exit 1
+}
+if {[catch {
+    set cell  $::env(JOULATCH_CELL)
+    set work  $::env(JOULATCH_WORK)
+    set mode  $::env(JOULATCH_MODE)
+    set style $::env(JOULATCH_STYLE)
+    set spice $::env(JOULATCH_SPICE)
+    set resist $::env(JOULATCH_RESIST)
+} msg]} { ext_die "environment: $msg" }
+
+cd $work
+if {![file exists $cell.mag]} { ext_die "no $cell.mag in $work" }
+if {[catch {load $cell} msg]} { ext_die "load $cell: $msg" }
+# the loaded cell must be the copy in the work folder
+# (Magic gives an empty path for a cell read from the working folder)
+set fp [cellname filepath $cell]
+if {$fp ne "" && [file normalize $fp] ne [file normalize $work]} { ext_die "cell $cell was loaded from $fp, not from $work" }
+select top cell
+if {[catch {extract style $style} msg]} { ext_die "extract style $style: $msg" }
+switch -- $mode {
+    lvs {
+        if {[catch {
+            extract all
+            ext2spice lvs
+            ext2spice short resistor
+            ext2spice -o $spice
+        } msg]} { ext_die "lvs extraction: $msg" }
+    }
+    pex {
+        if {!$resist} {
+            if {[catch {
+                extract all
+                ext2spice lvs
+                ext2spice short resistor
+                ext2spice cthresh 0
+                ext2spice rthresh 0
+                ext2spice -o $spice
+            } msg]} { ext_die "pex extraction (C only): $msg" }
+        } elseif {[catch {
+            extract do resistance
+            extract all
+            ext2sim labels on
+            ext2sim
+            extresist tolerance 10
+            extresist all
+            ext2spice lvs
+            ext2spice short resistor
+            ext2spice cthresh 0
+            ext2spice rthresh 0
+            ext2spice extresist on
+            ext2spice -o $spice
+        } msg]} { ext_die "pex extraction: $msg" }
+    }
+    default { ext_die "unknown mode $mode" }
+}
+puts "EXTRACT-DONE $mode $style"
+flush stdout
+quit -noprompt

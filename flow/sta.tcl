@@ -1,0 +1,130 @@
+# The OpenSTA gate of the routed block:  tclsh flow/sta.tcl ?BLOCK?
+#
+# OpenSTA (flow/openroad/sta.tcl) reads the Liberty file of every corner of
+# the template (build/lib/LIB.lib), the routed netlist build/BLOCK/BLOCK.routed.v,
+# the SDC build/BLOCK/BLOCK.sdc (written by flow/block.tcl from the template)
+# and each corner's SPEF (build/BLOCK/BLOCK_CORNER.spef, OpenRCX with the
+# corner's paired RC rules), and reports setup and hold at each corner.
+# PASS needs every term:
+#   ran       OpenSTA ran to its end within the time-out
+#   warnings  every warning or error line of OpenSTA is in the explained
+#             list below (each with its reason); the list is empty unless
+#             a line is explained there
+#   clock     the clock is the SDC's, with the template's block period
+#   paths     at every corner, setup and hold are reported for every
+#             endpoint of the chain (each flop's D and Q_out), no more, no less
+#   slack     every reported slack is >= 0 (the worst of each corner is printed)
+#   drv       no max slew, max capacitance or max fanout violation
+# Writes build/BLOCK/sta.log (OpenSTA's output) and build/BLOCK/sta.rpt.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# OpenSTA lines that are explained: {regexp reason}.  Empty: no warning
+# has been seen and explained on this block.
+set explained {
+}
+
+set B [T block name]
+gate sta {
+    if {[llength $argv] > 1} { error "usage: tclsh flow/sta.tcl ?BLOCK?" }
+    if {[llength $argv] == 1 && [lindex $argv 0] ne $B} {
+        error "no block '[lindex $argv 0]': the template's block is '$B'"
+    }
+    set sta [need_tool sta]
+    set bd [file join [Troot] build $B]
+    set libs {}; set spefs {}
+    foreach c [T corners] {
+        set lib [file join [Troot] build lib [Tcorner $c lib].lib]
+        slurp $lib
+        lappend libs "$c=$lib"
+        set spef [file join $bd ${B}_$c.spef]
+        slurp $spef
+        lappend spefs "$c=$spef"
+    }
+    set netlist [file join $bd $B.routed.v]
+    set sdc [file join $bd $B.sdc]
+    slurp $netlist; slurp $sdc
+    set ::env(JOULATCH_ROOT) [Troot]
+    set ::env(JOULATCH_LIBS) [join $libs :]
+    set ::env(JOULATCH_SPEF) [join $spefs :]
+    set ::env(JOULATCH_NETLIST) $netlist
+    set ::env(JOULATCH_SDC) $sdc
+    set log [file join $bd sta.log]
+    file delete -force $log [file join $bd sta.rpt]
+    set rc [catch {exec timeout 300 $sta -no_init -no_splash -exit \
+        [file join [Troot] flow openroad sta.tcl] >& $log} msg]
+    set out [slurp $log]
+    set ok 1
+    set lines {}
+    if {$rc || ![regexp -line {^JOULATCH sta done$} $out]} {
+        lappend lines "ran: no (exit: [expr {$rc ? $msg : 0}]; see $log)"
+        set ok 0
+    } else {
+        lappend lines "ran: yes"
+    }
+    # warnings and errors
+    set nwarn 0; set nexpl 0
+    foreach l [split $out \n] {
+        if {![regexp -nocase {warning|error} $l]} continue
+        set why ""
+        foreach {re reason} $::explained { if {[regexp -- $re $l]} { set why $reason; break } }
+        if {$why eq ""} {
+            lappend lines "unexplained: $l"; incr nwarn; set ok 0
+        } else {
+            lappend lines "explained: $l ($why)"; incr nexpl
+        }
+    }
+    lappend lines "warnings: $nwarn unexplained, $nexpl explained"
+    # the clock, in the Liberty's time unit
+    set clk [cell_get [lindex [T block chain] 0] clock]
+    if {![regexp {^1(ps|ns|us)$} [T liberty time_unit] -> u]} { error "time unit [T liberty time_unit] not read" }
+    set tu [dict get {ps 1e-12 ns 1e-9 us 1e-6} $u]
+    set want [expr {[T block period]/$tu}]
+    if {![regexp -line "^JOULATCH clock $clk period (\\S+)$" $out -> per]} {
+        lappend lines "clock: no clock $clk"; set ok 0
+    } else {
+        set good [expr {abs($per - $want) <= 1e-6*$want}]
+        lappend lines "clock: $clk period $per $u (template [format %g $want] $u)"
+        if {!$good} { set ok 0 }
+    }
+    # paths: every endpoint, both checks, every corner
+    set want_ends {Q_out}
+    for {set i 0} {$i < [llength [T block chain]]} {incr i} {
+        lappend want_ends ff$i/[cell_get [lindex [T block chain] $i] data]
+    }
+    foreach c [T corners] {
+        foreach kind {setup hold} {
+            set got {}
+            set worst ""
+            foreach {all pin slack} [regexp -all -inline -line "^JOULATCH path $c $kind (\\S+) (\\S+)$" $out] {
+                if {![string is double -strict $slack]} {
+                    lappend lines "$c $kind $pin: slack '$slack' not read"; set ok 0; continue
+                }
+                lappend got $pin
+                lappend lines "$c $kind $pin: slack $slack $u"
+                if {$worst eq "" || $slack < $worst} { set worst $slack }
+                if {$slack < 0} { lappend lines "$c $kind $pin: slack $slack $u (negative)"; set ok 0 }
+            }
+            if {[lsort $got] ne [lsort $want_ends]} {
+                lappend lines "$c $kind: endpoints {$got}, want {$want_ends}"; set ok 0
+            }
+            if {![regexp -line "^JOULATCH worst $c $kind (\\S+)$" $out -> w]} {
+                lappend lines "$c $kind: no worst slack"; set ok 0
+            } else {
+                lappend lines "$c $kind: worst slack $w $u over [llength $got] endpoints"
+                if {![string is double -strict $w] || $w < 0} { set ok 0 }
+            }
+        }
+    }
+    # design-rule checks (max slew, cap, fanout)
+    set drv 0
+    set in 0
+    foreach l [split $out \n] {
+        if {[regexp {^max (slew|capacitance|fanout)} $l]} { set in 1; continue }
+        if {[regexp {^JOULATCH} $l]} { set in 0 }
+        if {$in && [regexp {VIOLATED} $l]} { lappend lines "drv: [string trim $l]"; incr drv }
+    }
+    lappend lines "drv: $drv violations of max slew, capacitance or fanout"
+    if {$drv} { set ok 0 }
+    spit [file join $bd sta.rpt] "[join $lines \n]\nGATE sta: [expr {$ok ? {PASS} : {FAIL}}]\n"
+    gate_end sta $ok $lines
+}

@@ -1,0 +1,285 @@
+# Tests of the LVS gate (flow/lvs.tcl).  Run: tclsh tests/run.tcl lvs
+# Every case works on a copy under build/tests/NAME (tech, flow and the
+# cell's build folder copied there); the damage is done by the procs of
+# tests/cases/lvs_damage.tcl or by the stand-in netgen scripts
+# tests/cases/lvs_netgen_*.sh, never by a switch in the product.
+#
+# Inputs: the small inverter of tests/cases/lvs_inv (drawn and extracted by
+# Magic here, netlist typed by hand), the device-free cell of
+# tests/cases/lvs_empty, and the library's own build outputs
+# build/pterf_1, build/tap_1, build/fill_1 (a missing one is a failure:
+# build them first with the flow).
+source [file join [Troot] tests cases lvs_damage.tcl]
+
+set ::tol [T limit lvs_tolerance]
+# just past the tolerance (1.5x) and just inside it (0.5x), both sides
+set ::f_past_hi   [expr {1 + 1.5 * $::tol}]
+set ::f_past_lo   [expr {1 - 1.5 * $::tol}]
+set ::f_inside_hi [expr {1 + 0.5 * $::tol}]
+set ::f_inside_lo [expr {1 - 0.5 * $::tol}]
+
+# the inverter's extraction, made once per run of this file
+proc inv_base {} {
+    set d [file join [Troot] build tests lvs_inv_base]
+    if {![info exists ::inv_base_made]} {
+        file delete -force $d
+        file mkdir $d
+        run_magic [file join $d magic.log] [file join [Troot] tests cases lvs_inv inv.tcl] out $d
+        if {![file exists [file join $d inv.lvs.spice]]} { error "Magic wrote no inv.lvs.spice" }
+        file copy [file join [Troot] tests cases lvs_inv inv.spice] $d
+        set ::inv_base_made 1
+    }
+    return $d
+}
+
+# copy of the tree for one case: tech, flow, and build/CELL with the two
+# netlists of CELL taken from SRC (a folder holding CELL.lvs.spice and
+# CELL.spice).  Returns the copy's root.
+proc lvs_copy {name cell src} {
+    set d [scratch $name]
+    foreach sub {tech flow} { file copy [file join [Troot] $sub] [file join $d $sub] }
+    file mkdir [file join $d build $cell]
+    foreach f [list $cell.lvs.spice $cell.spice] {
+        if {![file exists [file join $src $f]]} { error "missing input $src/$f (build it first)" }
+        file copy [file join $src $f] [file join $d build $cell $f]
+    }
+    return $d
+}
+proc inv_copy {name} { return [lvs_copy $name inv [inv_base]] }
+proc cell_copy {name cell} { return [lvs_copy $name $cell [file join [Troot] build $cell]] }
+proc lay {d cell} { return [file join $d build $cell $cell.lvs.spice] }
+proc sch {d cell} { return [file join $d build $cell $cell.spice] }
+proc gate_of {d} { return [file join $d flow lvs.tcl] }
+
+# the output shows term NAME as ok / as a miss
+proc term_ok {out name} { assert {[regexp -line "^\\s*[format %-10s $name] ok " $out]} "(term $name ok)" }
+proc term_miss {out name} { assert {[regexp -line "^\\s*[format %-10s $name] MISS " $out]} "(term $name missed)" }
+
+# run the gate of copy D with a stand-in netgen (tests/cases/SCRIPT) first on PATH
+proc with_fake_netgen {d script cell} {
+    set bin [file join $d fakebin]
+    file mkdir $bin
+    file copy -force [file join [Troot] tests cases $script] [file join $bin netgen]
+    file attributes [file join $bin netgen] -permissions 0755
+    set ::env(JOULATCH_REAL_NETGEN) [need_tool netgen]
+    set old $::env(PATH)
+    set ::env(PATH) "$bin:$old"
+    try {
+        return [must_fail [gate_of $d] $cell]
+    } finally {
+        set ::env(PATH) $old
+    }
+}
+
+# ------------------------------------------------------------------ inv
+test lvs_inv_match {
+    set d [inv_copy lvs_inv_match]
+    set out [must_pass [gate_of $d] inv]
+    foreach t {netlists tolerance ports netgen match property json} { term_ok $out $t }
+    assert {[file exists [file join $d build inv lvs.rpt]]}
+    assert {[regexp {verdict: PASS} [slurp [file join $d build inv lvs.rpt]]]}
+}
+test lvs_inv_no_args {
+    set d [inv_copy lvs_inv_no_args]
+    must_fail [gate_of $d]
+}
+test lvs_inv_missing_layout {
+    set d [inv_copy lvs_inv_missing_layout]
+    file delete [lay $d inv]
+    term_miss [must_fail [gate_of $d] inv] netlists
+}
+test lvs_inv_missing_schematic {
+    set d [inv_copy lvs_inv_missing_schematic]
+    file delete [sch $d inv]
+    term_miss [must_fail [gate_of $d] inv] netlists
+}
+test lvs_inv_truncated_layout {
+    set d [inv_copy lvs_inv_truncated_layout]
+    lvs_truncate [lay $d inv] 0.7
+    term_miss [must_fail [gate_of $d] inv] netlists
+}
+test lvs_inv_truncated_schematic {
+    set d [inv_copy lvs_inv_truncated_schematic]
+    lvs_truncate [sch $d inv] 0.7
+    term_miss [must_fail [gate_of $d] inv] netlists
+}
+test lvs_inv_empty_layout_file {
+    set d [inv_copy lvs_inv_empty_layout_file]
+    spit [lay $d inv] ""
+    term_miss [must_fail [gate_of $d] inv] netlists
+}
+test lvs_inv_empty_subckt {
+    set d [inv_copy lvs_inv_empty_subckt]
+    lvs_empty_body [lay $d inv] inv
+    term_miss [must_fail [gate_of $d] inv] match
+}
+test lvs_inv_garbled_line {
+    set d [inv_copy lvs_inv_garbled_line]
+    lvs_garble [lay $d inv] inv
+    term_miss [must_fail [gate_of $d] inv] netlists
+}
+
+# W and L of one device (the other passes), each side of the tolerance
+foreach key {w l} {
+    foreach {tag factor verdict} [list past_wide $::f_past_hi fail past_narrow $::f_past_lo fail \
+                                      inside_wide $::f_inside_hi pass inside_narrow $::f_inside_lo pass] {
+        test lvs_inv_${key}_$tag [list apply {{key tag factor verdict} {
+            set d [inv_copy lvs_inv_${key}_$tag]
+            lvs_scale_one [lay $d inv] $key $factor *pfet*
+            if {$verdict eq "fail"} {
+                set out [must_fail [gate_of $d] inv]
+                term_miss $out property
+                term_ok $out ports
+            } else {
+                set out [must_pass [gate_of $d] inv]
+            }
+        }} $key $tag $factor $verdict]
+    }
+}
+
+# two ports swapped in the .subckt line: netgen matches (pins by name),
+# the port-order term must fail
+test lvs_inv_ports_swapped_layout {
+    set d [inv_copy lvs_inv_ports_swapped_layout]
+    lvs_swap_ports [lay $d inv] inv A Y
+    set out [must_fail [gate_of $d] inv]
+    term_miss $out ports
+    foreach t {match property json} { term_ok $out $t }
+}
+test lvs_inv_ports_swapped_schematic {
+    set d [inv_copy lvs_inv_ports_swapped_schematic]
+    lvs_swap_ports [sch $d inv] inv VPB VNB
+    set out [must_fail [gate_of $d] inv]
+    term_miss $out ports
+    foreach t {match property json} { term_ok $out $t }
+}
+
+# the kit setup's tolerance against the specification's, each side, in a
+# copy of the setup under a scratch PDK_ROOT
+proc setup_copy_case {name value} {
+    set d [inv_copy $name]
+    set pdk [file join $d pdk]
+    set ng [file join $pdk [T pdk name] libs.tech netgen]
+    file mkdir $ng
+    file copy [file join [pdk_tech] netgen [T pdk name]_setup.tcl] $ng
+    if {$value ne ""} { lvs_setup_tolerance [file join $ng [T pdk name]_setup.tcl] $value }
+    set old $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) $pdk
+    try {
+        if {$value eq ""} { return [must_pass [gate_of $d] inv] }
+        return [must_fail [gate_of $d] inv]
+    } finally {
+        set ::env(PDK_ROOT) $old
+    }
+}
+test lvs_setup_copy_same {
+    term_ok [setup_copy_case lvs_setup_copy_same ""] tolerance
+}
+test lvs_setup_tolerance_raised {
+    term_miss [setup_copy_case lvs_setup_tolerance_raised [expr {$::tol * 1.5}]] tolerance
+}
+test lvs_setup_tolerance_lowered {
+    term_miss [setup_copy_case lvs_setup_tolerance_lowered [expr {$::tol * 0.5}]] tolerance
+}
+test lvs_setup_missing {
+    set d [inv_copy lvs_setup_missing]
+    set pdk [file join $d pdk]
+    file mkdir [file join $pdk [T pdk name] libs.tech netgen]
+    set old $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) $pdk
+    try { term_miss [must_fail [gate_of $d] inv] tolerance } finally { set ::env(PDK_ROOT) $old }
+}
+
+# netgen missing, killed, silent, cut short, broken JSON
+test lvs_netgen_missing {
+    set d [inv_copy lvs_netgen_missing]
+    set bin [file join $d bin]
+    file mkdir $bin
+    foreach t {tclsh timeout} { file link -symbolic [file join $bin $t] [need_tool $t] }
+    set old $::env(PATH)
+    set ::env(PATH) $bin
+    try { set out [must_fail [gate_of $d] inv] } finally { set ::env(PATH) $old }
+    term_miss $out netgen
+}
+test lvs_netgen_killed {
+    term_miss [with_fake_netgen [inv_copy lvs_netgen_killed] lvs_netgen_killed.sh inv] netgen
+}
+test lvs_netgen_silent {
+    term_miss [with_fake_netgen [inv_copy lvs_netgen_silent] lvs_netgen_silent.sh inv] netgen
+}
+test lvs_netgen_cut {
+    term_miss [with_fake_netgen [inv_copy lvs_netgen_cut] lvs_netgen_cut.sh inv] match
+}
+test lvs_netgen_badjson {
+    term_miss [with_fake_netgen [inv_copy lvs_netgen_badjson] lvs_netgen_badjson.sh inv] json
+}
+
+# ------------------------------------------------- a cell with no devices
+proc empty_copy {name} { return [lvs_copy $name cellx [file join [Troot] tests cases lvs_empty]] }
+test lvs_nodev_match {
+    set out [must_pass [gate_of [empty_copy lvs_nodev_match]] cellx]
+    assert {[regexp {wrapper lvs_wrap_cellx} $out]}
+}
+test lvs_nodev_port_missing {
+    set d [empty_copy lvs_nodev_port_missing]
+    spit [lay $d cellx] [string map {" VNB\n" "\n"} [slurp [lay $d cellx]]]
+    set out [must_fail [gate_of $d] cellx]
+    term_miss $out match
+    term_miss $out json
+}
+test lvs_nodev_ports_swapped {
+    set d [empty_copy lvs_nodev_ports_swapped]
+    lvs_swap_ports [lay $d cellx] cellx VPB VNB
+    set out [must_fail [gate_of $d] cellx]
+    term_miss $out ports
+}
+test lvs_nodev_device_one_side {
+    # a device on the layout side only: no wrapper, netgen must mismatch
+    set d [empty_copy lvs_nodev_device_one_side]
+    spit [lay $d cellx] [string map {".ends" "X0 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8_lvt w=1 l=1\n.ends"} [slurp [lay $d cellx]]]
+    term_miss [must_fail [gate_of $d] cellx] match
+}
+
+# ------------------------------------------------------- library cells
+test lvs_pterf_1_match {
+    set out [must_pass [gate_of [cell_copy lvs_pterf_1_match pterf_1]] pterf_1]
+    foreach t {netlists tolerance ports netgen match property json} { term_ok $out $t }
+}
+foreach c {tap_1 fill_1} {
+    test lvs_${c}_match [list apply {{c} {
+        must_pass [gate_of [cell_copy lvs_${c}_match $c]] $c
+    }} $c]
+}
+# one single-finger device of pterf_1, W and L, each side
+foreach key {w l} {
+    foreach {tag factor verdict} [list past_wide $::f_past_hi fail past_narrow $::f_past_lo fail \
+                                      inside_wide $::f_inside_hi pass inside_narrow $::f_inside_lo pass] {
+        test lvs_pterf_1_${key}_$tag [list apply {{key tag factor verdict} {
+            set d [cell_copy lvs_pterf_1_${key}_$tag pterf_1]
+            lvs_scale_one [lay $d pterf_1] $key $factor *nfet*
+            if {$verdict eq "fail"} {
+                set out [must_fail [gate_of $d] pterf_1]
+                term_miss $out property
+                term_ok $out ports
+            } else {
+                must_pass [gate_of $d] pterf_1
+            }
+        }} $key $tag $factor $verdict]
+    }
+}
+test lvs_pterf_1_ports_swapped_layout {
+    set d [cell_copy lvs_pterf_1_ports_swapped_layout pterf_1]
+    lvs_swap_ports [lay $d pterf_1] pterf_1 D PCLK
+    set out [must_fail [gate_of $d] pterf_1]
+    term_miss $out ports
+    foreach t {match property json} { term_ok $out $t }
+}
+test lvs_pterf_1_ports_swapped_both {
+    # both sides agree with each other but not with the template's order
+    set d [cell_copy lvs_pterf_1_ports_swapped_both pterf_1]
+    lvs_swap_ports [lay $d pterf_1] pterf_1 D PCLK
+    lvs_swap_ports [sch $d pterf_1] pterf_1 D PCLK
+    set out [must_fail [gate_of $d] pterf_1]
+    term_miss $out ports
+    foreach t {match property json} { term_ok $out $t }
+}
