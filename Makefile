@@ -12,6 +12,7 @@ B       := build
 CELLS   := $(shell $(TCL) flow/query.tcl cells)
 CORNERS := $(shell $(TCL) flow/query.tcl corners)
 BLOCK   := $(shell $(TCL) flow/query.tcl block)
+TAP     := $(shell $(TCL) flow/query.tcl tap)
 TECH    := tech/template.tcl flow/common.tcl
 export OMP_NUM_THREADS := 1
 
@@ -19,23 +20,23 @@ export OMP_NUM_THREADS := 1
 all: $(CELLS) lib block
 
 # gate: run a gate, keep its whole output as the report, never stop make
-gate = $(TCL) $(1) > $(2).tmp 2>&1; mv $(2).tmp $(2); tail -n 1 $(2)
+gate = mkdir -p $(dir $(2)); $(TCL) $(1) > $(2).tmp 2>&1; mv $(2).tmp $(2); tail -n 1 $(2)
 
 define CELL_RULES
 $(B)/$(1)/$(1).spice: cells/$(1)/$(1).sch flow/netlist.tcl $(TECH)
 	$(TCL) flow/netlist.tcl $(1)
 $(B)/$(1)/$(1).gds: cells/$(1)/$(1).tcl flow/layout.tcl $(wildcard flow/magic/*.tcl) $(TECH) | $(B)/$(1)/$(1).spice
 	$(TCL) flow/layout.tcl $(1)
-$(B)/$(1)/$(1).lvs.spice: $(B)/$(1)/$(1).gds flow/extract.tcl
+$(B)/$(1)/$(1).lvs.spice: $(B)/$(1)/$(1).gds flow/extract.tcl flow/magic/extract.tcl
 	$(TCL) flow/extract.tcl $(1)
-$(B)/$(1)/drc.rpt: $(B)/$(1)/$(1).gds $(B)/tap_1/tap_1.gds flow/drc.tcl
-	$(call gate,flow/drc.tcl $(1),$$@)
-$(B)/$(1)/kdrc.rpt: $(B)/$(1)/$(1).gds $(B)/tap_1/tap_1.gds flow/kdrc.tcl
-	$(call gate,flow/kdrc.tcl $(1),$$@)
+$(B)/$(1)/drc.rpt: $(B)/$(1)/$(1).gds $(B)/$(TAP)/$(TAP).gds flow/drc.tcl flow/magic/drc.tcl flow/layout.tcl
+	$(call gate,flow/drc.tcl $(1),$(B)/$(1)/drc.rpt)
+$(B)/$(1)/kdrc.rpt: $(B)/$(1)/$(1).gds $(B)/$(TAP)/$(TAP).gds flow/kdrc.tcl
+	$(call gate,flow/kdrc.tcl $(1),$(B)/$(1)/kdrc.rpt)
 $(B)/$(1)/lvs.rpt: $(B)/$(1)/$(1).lvs.spice $(B)/$(1)/$(1).spice flow/lvs.tcl
-	$(call gate,flow/lvs.tcl $(1),$$@)
+	$(call gate,flow/lvs.tcl $(1),$(B)/$(1)/lvs.rpt)
 $(B)/$(1)/xor.rpt: $(B)/$(1)/$(1).gds flow/xor.tcl
-	$(call gate,flow/xor.tcl $(1),$$@)
+	$(call gate,flow/xor.tcl $(1),$(B)/$(1)/xor.rpt)
 $(1): $(B)/$(1)/drc.rpt $(B)/$(1)/kdrc.rpt $(B)/$(1)/lvs.rpt $(B)/$(1)/xor.rpt
 netlist-$(1): $(B)/$(1)/$(1).spice
 layout-$(1): $(B)/$(1)/$(1).gds
@@ -53,7 +54,7 @@ define SEQ_RULES
 $(B)/$(1)/char_$(2).dict: $(B)/$(1)/$(1).lvs.spice flow/char.tcl flow/spice.tcl
 	$(TCL) flow/char.tcl $(1) $(2)
 $(B)/$(1)/sim_$(2).rpt: $(B)/$(1)/char_$(2).dict $(B)/$(1)/$(1).v flow/sim.tcl flow/spice.tcl
-	$(call gate,flow/sim.tcl $(1) $(2),$$@)
+	$(call gate,flow/sim.tcl $(1) $(2),$(B)/$(1)/sim_$(2).rpt)
 $(1): $(B)/$(1)/sim_$(2).rpt
 endef
 $(foreach c,$(SEQ),$(foreach k,$(CORNERS),$(eval $(call SEQ_RULES,$(c),$(k)))))
@@ -65,9 +66,12 @@ $(foreach c,$(CELLS),$(eval $(B)/$(c)/$(c).v: $(LIBS) flow/writers.tcl ; $(TCL) 
 $(foreach c,$(CELLS),$(eval $(B)/$(c)/datasheet.md: $(LIBS) $(foreach k,$(CORNERS),$(if $(filter $(c),$(SEQ)),$(B)/$(c)/sim_$(k).rpt)) ; $(TCL) flow/writers.tcl datasheet $(c)))
 lib: $(LIBS) $(foreach c,$(CELLS),$(B)/$(c)/$(c).v $(B)/$(c)/datasheet.md)
 
-block: $(B)/$(BLOCK)/block.rpt
-$(B)/$(BLOCK)/block.rpt: $(LIBS) $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) flow/block.tcl
+BLOCK_RPTS := $(foreach s,drc kdrc lvs,$(B)/$(BLOCK)/$(s).rpt)
+block: $(B)/$(BLOCK)/block.rpt $(BLOCK_RPTS)
+$(B)/$(BLOCK)/block.rpt: $(LIBS) $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds $(B)/$(c)/$(c).spice) flow/block.tcl
 	$(call gate,flow/block.tcl,$@)
+$(B)/$(BLOCK)/%.rpt: $(B)/$(BLOCK)/block.rpt flow/%.tcl
+	$(call gate,flow/$*.tcl $(BLOCK),$@)
 
 views: all
 	$(TCL) flow/query.tcl views

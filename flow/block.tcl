@@ -1,27 +1,43 @@
 # The routed block (T block name): a shift chain of the template's
-# `block chain` flops on one unbuffered forked clock net, with tap_1 and
-# fill_1, placed and routed by OpenROAD on the project's own site and tracks.
+# `block chain` flops (D_in -> ff0 -> ff1 -> Q_out) on one unbuffered forked
+# clock net, with tap_1 and fill_1, placed and routed by OpenROAD on the
+# project's own site and tracks.
 #
 #   tclsh flow/block.tcl ?BLOCK? ?STAGE?
 #
 # BLOCK must be the template's block name.  STAGE is `all` (the default) or
 # one of the stages below, run on the outputs already in build/BLOCK:
-#   plan     build/BLOCK/plan.tcl (rows, taps, die) and site.lef from the template
-#   netlist  BLOCK.v: the Tcl-written structural netlist (every cell of the table)
-#   sdc      BLOCK.sdc from the template's block section
-#   pnr      OpenROAD (flow/openroad/pnr.tcl): floorplan, taps, pdn, place,
-#            route; BLOCK.def, BLOCK.routed.v, drt.rpt, BLOCK_CORNER.spef
-#   check    OpenROAD (flow/openroad/check.tcl) re-reads the routed DEF and
-#            runs its own DRC and placement checks; the gate reads drt.rpt,
-#            check_drc.rpt and the DEF
-#   gds      Magic: DEF over the cells' layouts -> BLOCK.mag, BLOCK.gds
-#   spice    BLOCK.spice: the LVS netlist (a subckt of the routed netlist,
-#            including the cells' xschem netlists)
-#   extract  Magic extraction of BLOCK.mag -> BLOCK.lvs.spice
-# The gate `block` passes when every stage ran and the routed block has no
-# DRC violation (DRT's own report and a re-check of the DEF), every cell of
-# the table is placed, every row has taps at both ends no more than the tap
-# pitch apart, and every signal net is routed.
+#   plan     plan.tcl (rows, tap sites, die and core) and site.lef, from the
+#            template and the cells' LEF sizes (build/CELL/CELL.lef): one row
+#            per flop, each row `block tap_intervals` tap pitches long with a
+#            tap at both ends and every tap pitch (centre to centre)
+#   netlist  BLOCK.v: the Tcl-written structural netlist; every cell of the
+#            table is instanced (the flops, the taps, and one fill cell for
+#            each site the flops and taps leave free)
+#   sdc      BLOCK.sdc from the template's block section, in the Liberty's units
+#   pnr      OpenROAD (flow/openroad/pnr.tcl): floorplan, tracks, taps fixed
+#            at the plan's sites, met1 rails and met2 stripes (pdngen), pins,
+#            global and detailed placement of the flops, the netlist's fill
+#            cells into the free sites, global and detailed routing; writes
+#            BLOCK.def, BLOCK.routed.v, drt.rpt and BLOCK_CORNER.spef (OpenRCX
+#            with the rules of the corner's paired RC corner)
+#   check    the gate's checks: the detailed router's report drt.rpt (and its
+#            last 'Number of violations' line in pnr.log, which must agree);
+#            OpenROAD (flow/openroad/check.tcl) re-reads the routed DEF and
+#            runs its own DRC over the die (check_drc.rpt), check_placement
+#            and a count of unrouted signal nets; the DEF's components: every
+#            cell of the table placed, taps at both ends of every row and no
+#            farther apart than the tap pitch
+#   gds      Magic: `def read` of the routed DEF over the cells' .mag views
+#            (after `lef read` of the kit's tech LEF) -> BLOCK.mag, BLOCK.gds
+#   spice    BLOCK.spice: the LVS netlist, a subckt of the routed netlist
+#            (VPB on VPWR, VNB on VGND) with the cells' xschem netlists
+#            build/CELL/CELL.spice included
+#   extract  flow/magic/extract.tcl (lvs mode) on a copy of BLOCK.mag ->
+#            BLOCK.lvs.spice, whose ports must be the netlist's, in order
+# The gate `block` fails when a stage cannot run (a missing file or tool, a
+# tool that stops early) or when a check of the check stage misses; the
+# routing limit is the specification's zero DRC errors (T limit drc_errors).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set B [T block name]

@@ -15,10 +15,11 @@
 source [file join [file dirname [file normalize [info script]]] spice.tcl]
 
 # --- index --------------------------------------------------------------
-# PCLK slews: sines at f_max, f_nominal, f_min (ascending slew)
+# PCLK slews: sines at f_max, f_nominal, f_min and T char f_extra
+# (ascending slew)
 proc char_index {} {
     set slews {}
-    foreach f [list [T pclk f_max] [T pclk f_nominal] [T pclk f_min]] {
+    foreach f [list [T pclk f_max] [T pclk f_nominal] [T pclk f_min] {*}[T char f_extra]] {
         lappend slews [sp_sine_slew $f]
     }
     return [dict create slews [lsort -real -unique $slews] \
@@ -34,36 +35,45 @@ proc fmt_tab {t} {
 proc mid_of {l} { return [lindex $l [expr {[llength $l]/2}]] }
 
 # --- bisection replay (the reducer of setup and hold) -------------------
-# trace: list of {s qpre qs} as printed by ngspice: first the passing end,
-# then the failing end, then the steps.  expect: 0 or 1, the value the case
-# must capture.  Returns {least_passing greatest_failing}; errors when the
+# trace: list of {s qpre qs qpush tq0} as printed by ngspice: first the
+# passing end, then the failing end, then the steps.  expect: 0 or 1, the
+# value the case must capture.  A run passes when Q held the other value a
+# cycle before (qpre), lies within frac x VDD of the value at the sample
+# (qs), and is past 50 % at the push-out limit (qpush: Q at the reference
+# point plus (1 + pushout) x the clock-to-Q of the passing end, tq0).  Returns {least_passing greatest_failing}; errors when the
 # ends do not bracket, or when ngspice's steps differ from the replay.
-proc case_ok {expect qpre qs vdd frac} {
+proc case_ok {expect qpre qs qpush vdd frac} {
     set lo [expr {$frac*$vdd}]; set hi [expr {(1.0-$frac)*$vdd}]
-    if {$expect} { return [expr {$qs > $hi && $qpre < $lo}] }
-    return [expr {$qs < $lo && $qpre > $hi}]
+    set mid [expr {0.5*$vdd}]
+    if {$expect} { return [expr {$qs > $hi && $qpre < $lo && $qpush > $mid}] }
+    return [expr {$qs < $lo && $qpre > $hi && $qpush < $mid}]
 }
 proc bisect_replay {pass0 fail0 steps trace expect vdd frac} {
     if {[llength $trace] != $steps + 2} {
         error "bisection trace has [llength $trace] lines, expected [expr {$steps+2}]"
     }
     set tol [expr {1e-4*abs($pass0-$fail0)}]
-    lassign [lindex $trace 0] s qp qs
-    if {abs($s-$pass0) > $tol} { error "bisection: first run at $s, not the passing end $pass0" }
-    if {![case_ok $expect $qp $qs $vdd $frac]} {
-        error "bisection: the passing end $pass0 does not capture (Q before $qp, after $qs)"
+    foreach line $trace {
+        if {[llength $line] != 5} { error "bisection: unparsed line '$line'" }
+        foreach x $line { if {![string is double -strict $x]} { error "bisection: unparsed line '$line'" } }
     }
-    lassign [lindex $trace 1] s qp qs
+    lassign [lindex $trace 0] s qp qs qx tq0
+    if {$tq0 <= 0} { error "bisection: at the passing end Q crossed 50 % $tq0 s after the reference point (not after it)" }
+    if {abs($s-$pass0) > $tol} { error "bisection: first run at $s, not the passing end $pass0" }
+    if {![case_ok $expect $qp $qs $qx $vdd $frac]} {
+        error "bisection: the passing end $pass0 does not capture (Q before $qp, at push-out $qx, after $qs)"
+    }
+    lassign [lindex $trace 1] s qp qs qx
     if {abs($s-$fail0) > $tol} { error "bisection: second run at $s, not the failing end $fail0" }
-    if {[case_ok $expect $qp $qs $vdd $frac]} {
-        error "bisection: the failing end $fail0 captures (Q before $qp, after $qs): bracket too narrow"
+    if {[case_ok $expect $qp $qs $qx $vdd $frac]} {
+        error "bisection: the failing end $fail0 captures (Q before $qp, at push-out $qx, after $qs): bracket too narrow"
     }
     set p $pass0; set f $fail0
     foreach line [lrange $trace 2 end] {
-        lassign $line s qp qs
+        lassign $line s qp qs qx
         set mid [expr {($p+$f)/2.0}]
         if {abs($s-$mid) > $tol} { error "bisection: run at $s, replay expects $mid" }
-        if {[case_ok $expect $qp $qs $vdd $frac]} { set p $s } else { set f $s }
+        if {[case_ok $expect $qp $qs $qx $vdd $frac]} { set p $s } else { set f $s }
     }
     return [list $p $f]
 }
@@ -97,7 +107,9 @@ proc bis_block {name kind dir corner f dslew steps} {
         set pw "let te = $rb - s\nlet pw = vector(6)\nlet pw\[0\] = 0\nlet pw\[1\] = $v0\nlet pw\[2\] = te - [expr {$r/2}]\nlet pw\[3\] = $v0\nlet pw\[4\] = te + [expr {$r/2}]\nlet pw\[5\] = $v1\n"
     } else {
         lassign [T char hold_bracket] bf bp
-        # the held value must last at least one ramp after its own edge
+        # the value to capture arrives hold_lead*T before the crossing and
+        # must last at least one ramp after its own edge
+        set lead [expr {[T char hold_lead]*$T}]
         set fail0 [expr {max($bf*$T, -$lead + 1.5*$r)}]
         set pass0 [expr {$bp*$T}]
         set expect [expr {!$up}]
@@ -107,18 +119,24 @@ proc bis_block {name kind dir corner f dslew steps} {
         set pw "let te = $rb + s\nlet pw = vector(10)\nlet pw\[0\] = 0\nlet pw\[1\] = $v0\nlet pw\[2\] = [expr {$ta - $r/2}]\nlet pw\[3\] = $v0\nlet pw\[4\] = [expr {$ta + $r/2}]\nlet pw\[5\] = $v1\nlet pw\[6\] = te - [expr {$r/2}]\nlet pw\[7\] = $v1\nlet pw\[8\] = te + [expr {$r/2}]\nlet pw\[9\] = $v0\n"
     }
     set tstep [expr {$T/[T spice steps_per_period]}]
+    set half [expr {0.5*$vdd}]
     if {$expect} {
-        set okx "(qs gt [expr {(1-$frac)*$vdd}]) * (qpre lt [expr {$frac*$vdd}])"
+        set okx "(qs gt [expr {(1-$frac)*$vdd}]) * (qpre lt [expr {$frac*$vdd}]) * (qpush gt $half)"
+        set qdir rise
     } else {
-        set okx "(qs lt [expr {$frac*$vdd}]) * (qpre gt [expr {(1-$frac)*$vdd}])"
+        set okx "(qs lt [expr {$frac*$vdd}]) * (qpre gt [expr {(1-$frac)*$vdd}]) * (qpush lt $half)"
+        set qdir fall
     }
-    set body "${pw}alter @vd\[pwl\] = pw\ntran $tstep $ts\nmeas tran qpre find v(q) at=$tpre\nmeas tran qs find v(q) at=$ts\nlet ok = $okx\necho \"@@B \$&s \$&qpre \$&qs\"\n"
+    set run "${pw}alter @vd\[pwl\] = pw\ntran $tstep $ts\nmeas tran qpre find v(q) at=$tpre\nmeas tran qs find v(q) at=$ts\n"
+    set tail "meas tran qpush find v(q) at=\$&tlim\nlet ok = $okx\necho \"@@B \$&s \$&qpre \$&qs \$&qpush \$&tq0\"\n"
     set c "echo \"@@CASE $name\"\n"
     append c "alter @vp\[sin\] = [sp_vec [sp_sin_args $corner $f]]\n"
-    append c "let lo = $fail0\nlet hi = $pass0\n"
-    append c "let s = hi\n$body destroy all\n"
-    append c "let s = lo\n$body destroy all\n"
-    append c "repeat $steps\nlet s = (lo + hi) / 2\n$body if ok\nlet hi = s\nelse\nlet lo = s\nend\ndestroy all\nend\n"
+    append c "let lo = $fail0\nlet hi = $pass0\nlet tq0 = 0\nlet tlim = 0\nlet ok = 0\n"
+    # the passing end sets the clock-to-Q that the push-out limit scales
+    append c "let s = hi\n${run}meas tran tqa when v(q)=$half $qdir=1 td=[expr {$rb - 0.25*$T}]\n"
+    append c "let tq0 = tqa - $rb\nlet tlim = $rb + [expr {1.0+[T char pushout]}] * tq0\n$tail destroy all\n"
+    append c "let s = lo\n$run$tail destroy all\n"
+    append c "repeat $steps\nlet s = (lo + hi) / 2\n$run$tail if ok\nlet hi = s\nelse\nlet lo = s\nend\ndestroy all\nend\n"
     return [list $c [dict create pass0 $pass0 fail0 $fail0 expect $expect]]
 }
 
@@ -139,7 +157,7 @@ proc ctq_block {name corner f load dslew} {
     set c "alter @vp\[sin\] = [sp_vec [sp_sin_args $corner $f]]\n"
     append c "alter @vd\[pwl\] = [sp_vec $pw]\n"
     append c "alter cl = $load\n"
-    append c "tran [expr {$T/[T spice steps_per_period]}] $tstop\n"
+    append c "tran [expr {$T/[T spice steps_per_period_arcs]}] $tstop\n"
     append c "echo \"@@CASE $name\"\n"
     append c "meas tran tp1 when v(pclk)=$d50 rise=1 td=$w1\n"
     append c "meas tran tq1 when v(q)=$d50 rise=1 td=$w1\n"
@@ -293,11 +311,11 @@ proc char_run {cell corner netlist dir} {
         date [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%SZ -gmt 1] ngspice_seconds $secs]
     dict set d method [dict create \
         sessions "one ngspice session (one thread) for every case of the corner, models '[Tcorner $corner spice]' of the kit's combined library, .temp [Tcorner $corner temp], the netlist named under 'netlist'" \
-        pclk "sine biased at limit pclk_bias x VDD, full swing, trough at t=0; index_slew = 20-80 % transition of a sine of period T = slew / [T pclk sine_slew_per_period] (f_max, f_nominal, f_min)" \
+        pclk "sine biased at limit pclk_bias x VDD, full swing, trough at t=0; index_slew = 20-80 % transition of a sine of period T = slew / [T pclk sine_slew_per_period] (T pclk f_max, f_nominal, f_min, T char f_extra)" \
         d "PWL linear ramps; index_dslew = their 20-80 % transition" \
         arcs "D 0,1,0 in cycles 0,1,2, each edge [T char d_lead] T before the PCLK 50 % rising crossing; cell_rise/fall from that crossing to Q crossing [T liberty delay_pct] %; transitions [join [T liberty slew_pct] -] % of VDD; D transition [lindex $dslews 0]; load a capacitor on Q" \
-        setup "bisection, [T char bisect_steps] steps inside ngspice from bracket [T char setup_bracket] T, replayed in Tcl: least time from D crossing 50 % to the PCLK 50 % rising crossing at which Q, sampled [T sim sample_phase] T after that crossing, lies within [T char settle_frac] VDD of the new value (and held the old one a cycle before); rise = D rising; load [mid_of $loads]; setup_failing holds the greatest failing time" \
-        hold "bisection as setup from bracket [T char hold_bracket] T: D takes the value to capture [T char d_lead] T before the crossing and leaves it h after; least h at which Q keeps the captured value; rise = D rising after the clock (0 captured); hold_failing holds the greatest failing h" \
+        setup "bisection, [T char bisect_steps] steps inside ngspice from bracket [T char setup_bracket] T, replayed in Tcl: least time from D crossing 50 % to the PCLK 50 % rising crossing at which Q, sampled [T sim sample_phase] T after that crossing, lies within [T char settle_frac] VDD of the new value (and held the old one a cycle before), and Q crossed 50 % by the reference point plus (1 + [T char pushout]) x the clock-to-Q of the passing end (D [lindex [T char setup_bracket] 1] T early); rise = D rising; load [mid_of $loads]; setup_failing holds the greatest failing time" \
+        hold "bisection as setup from bracket [T char hold_bracket] T: D takes the value to capture [T char hold_lead] T before the crossing and leaves it h after; least h at which Q keeps the captured value; rise = D rising after the clock (0 captured); hold_failing holds the greatest failing h" \
         pins "D: |charge| from the D source from the start of each D ramp to the next PCLK crossing / VDD, greatest of rising and falling; PCLK: |charge| from the PCLK source over each rising half-period (trough to peak) of cycles 1-4 (D 0 held, D rising, 1 held, D falling) / VDD, greatest; at the middle index slew, middle load" \
         max_freq "the frequency of the smallest index slew (T pclk f_max), at which every clock-to-Q, setup and hold case above captured"]
     return $d
@@ -340,34 +358,90 @@ proc resim_points {cell corner netlist dir} {
     set idx [char_index]
     set lv [sp_levels $corner]
     set vdd [dict get $lv vdd]
+    set d50 [dict get $lv d50]; set v20 [dict get $lv lo]; set v80 [dict get $lv hi]
     lassign [sp_pclk_levels $corner] vo va
-    set deck [sp_header $corner $netlist "resim $cell $corner"]
-    append deck "BP PCLK 0 V = 0\nVD D 0 pulse(0 $vdd 1 1e-9 1e-9 1 2)\n[inst_line $cell]\nCL Q 0 1e-15\n.control\n"
-    set pts {}
-    set n 0
+    set pi [expr {acos(-1)}]
+    set ds [lindex [dict get $idx dslews] 0]
+    set ramp [sp_ramp $ds]
+    # group the points by PCLK slew: one session per slew, one instance per load
+    set groups [dict create]
     foreach p [T char resim_points] {
         lassign $p si li
         set s [lindex [dict get $idx slews] $si]; set l [lindex [dict get $idx loads] $li]
-        if {$s eq "" || $l eq ""} { error "resim point {$p} is outside the index" }
+        if {$s eq "" || $l eq "" || $si < 0 || $li < 0} { error "resim point {$p} is outside the index" }
+        dict lappend groups $s $l
+    }
+    set pts {}
+    set g 0
+    dict for {s loads} $groups {
         set f [sp_slew_freq $s]; set T [expr {1.0/$f}]
-        set pi [expr {acos(-1)}]
-        set ds [lindex [dict get $idx dslews] 0]
-        set ramp [sp_ramp $ds]
-        # reference points of this bench: analytic crossings of 50 % VDD
+        # rising 50 % crossings of VO - VA cos(2 pi f t): phase acos(-x)
         set x [expr {(0.5*$vdd - $vo)/$va}]
         set ph [expr {acos(-$x)/(2*$pi)}]
         set ref2 [expr {(2+$ph)*$T}]; set ref3 [expr {(3+$ph)*$T}]
         set lead [expr {[T char d_lead]*$T}]
         set td [expr {$ref2 - $lead - $ramp/2}]
         set pw [expr {$T - $ramp}]
-        append deck "alter @bp\[v\] = 0\n"
-        append deck "reset\n"
-        # the behavioural source is rewritten through its expression string
-        lappend pts [list $n $si $li $s $l $f $ref2 $ref3]
-        append deck "echo \"@@CASE r$n\"\n"
-        incr n
+        set tstop [expr {$ref3 + [T sim sample_phase]*$T}]
+        set deck [sp_header $corner $netlist "resim $cell $corner slew $s"]
+        append deck "BP PCLK 0 V = $vo - $va * cos(2 * $pi * $f * time)\n"
+        append deck "VD D 0 pulse(0 $vdd $td $ramp $ramp $pw [expr {10*$T}])\n"
+        set vecs {v(pclk)}
+        set i 0
+        foreach l $loads {
+            set ports [lmap p [cell_get $cell ports] { expr {$p eq "Q" ? "Q$i" : $p} }]
+            append deck "XR$i [join $ports { }] $cell\nCR$i Q$i 0 $l\n"
+            lappend vecs v(q$i)
+            incr i
+        }
+        set wave [file join $dir wave_$g.txt]
+        file delete -force $wave
+        append deck ".control\nset wr_singlescale\n"
+        append deck "tran [expr {$T/[T char resim_steps_per_period]}] $tstop\n"
+        append deck "wrdata $wave [join $vecs { }]\necho \"@@CASE w\"\necho \"@@END\"\n.endc\n.end\n"
+        sp_run $dir resim_$g $deck
+        if {![file exists $wave]} { error "ngspice wrote no waveform $wave" }
+        # columns: t pclk q0 q1 ...
+        set cols {}
+        foreach line [split [slurp $wave] \n] {
+            set w [regexp -all -inline {\S+} $line]
+            if {![llength $w]} continue
+            if {[llength $w] != [llength $loads] + 2} { error "$wave: line with [llength $w] columns: '$line'" }
+            foreach v $w { if {![string is double -strict $v]} { error "$wave: unparsed line '$line'" } }
+            for {set c 0} {$c < [llength $w]} {incr c} { lappend col($g,$c) [lindex $w $c] }
+        }
+        if {![info exists col($g,0)] || [llength $col($g,0)] < 10} { error "$wave: too few points" }
+        set ts $col($g,0); set pc $col($g,1)
+        set tp2 [crossing $ts $pc $d50 rise [expr {$ref2 - $T/4}]]
+        set tp3 [crossing $ts $pc $d50 rise [expr {$ref3 - $T/4}]]
+        set i 0
+        foreach l $loads {
+            set q $col($g,[expr {$i+2}])
+            # Q low before the rising case, high before the falling one
+            foreach {tt want} [list [expr {$ref2 - $T/4}] 0 [expr {$ref3 - $T/4}] 1 $tstop 0] {
+                set k [lsearch -real -sorted -bisect $ts $tt]
+                set qv [lindex $q $k]
+                if {($want && $qv < $d50) || (!$want && $qv > $d50)} {
+                    error "resim slew $s load $l: Q is $qv V at $tt s, expected $want"
+                }
+            }
+            set cr [expr {[crossing $ts $q $d50 rise [expr {$ref2 - $T/4}]] - $tp2}]
+            set cf [expr {[crossing $ts $q $d50 fall [expr {$ref3 - $T/4}]] - $tp3}]
+            set rt [expr {[crossing $ts $q $v80 rise [expr {$ref2 - $T/4}]] - [crossing $ts $q $v20 rise [expr {$ref2 - $T/4}]]}]
+            set ft [expr {[crossing $ts $q $v20 fall [expr {$ref3 - $T/4}]] - [crossing $ts $q $v80 fall [expr {$ref3 - $T/4}]]}]
+            foreach {tab v} [list cell_rise $cr cell_fall $cf rise_transition $rt fall_transition $ft] {
+                lappend pts [list arc {PCLK Q rising_edge} table $tab slew [fmt6 $s] load $l value [fmt6 $v]]
+            }
+            incr i
+        }
+        incr g
     }
-    error "resim: not written yet"
+    return [dict create cell $cell corner $corner \
+        command "tclsh flow/char.tcl $cell $corner -resim" \
+        date [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%SZ -gmt 1] \
+        netlist [dict create file [file tail $netlist] md5 [sp_md5 $netlist]] \
+        method "separate bench: PCLK from a behavioural source VO - VA cos(2 pi f t), D from a PULSE rising [T char d_lead] T before the PCLK 50 % rising crossing of cycle 2 and falling as much before that of cycle 3, one instance per load, waveforms written by wrdata at [T char resim_steps_per_period] steps per period and crossings interpolated in Tcl (no .meas); D transition [lindex [dict get $idx dslews] 0]" \
+        points $pts]
 }
 
 # --- main -------------------------------------------------------------

@@ -248,6 +248,8 @@ gate kdrc {
         gate_end kdrc $ok [concat $lines $l]
     }
     set dir [bdir $name]
+    # no stale verdict survives a run that cannot finish
+    file delete [file join $dir kdrc.rpt]
     if {$name eq [T block name]} {
         set layouts [list block [file join [Troot] build $name $name.gds] $name]
     } elseif {$name in [cells]} {

@@ -11,7 +11,8 @@
 #   - nsdm (93/44) and psdm (94/20) on the template's implant_y: for a flop
 #     or fill nsdm at or below it and psdm at or above it; a tap is the
 #     other way round (n-tap in the nwell, p-tap below), and its implants
-#     stay [T tap edge_margin] inside the left and right edges;
+#     stay [T tap edge_margin] inside every edge of the cell (rows abut
+#     side by side and mirror about the rails);
 #   - nwell (64/20) from nwell_y to H + overhang and [T well side] past each
 #     side;
 #   - the saved .mag keeps MASKHINTS_STDCELL equal to FIXED_BBOX;
@@ -324,6 +325,9 @@ proc layout_main {cell} {
         if {!$below && $y1 < $iy - 0.0005} { lappend lines "FAIL: $lname reaches below implant_y"; set ok 0 }
         if {$kind eq "tap" && ($x1 < $margin - 0.0005 || $x2 > $W - $margin + 0.0005)} {
             lappend lines "FAIL: tap $lname closer than $margin um to a side"; set ok 0
+        }
+        if {$kind eq "tap" && ($y1 < $margin - 0.0005 || $y2 > $H - $margin + 0.0005)} {
+            lappend lines "FAIL: tap $lname closer than $margin um to the top or bottom edge"; set ok 0
         }
     }
     # nwell

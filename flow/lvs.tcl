@@ -17,7 +17,8 @@
 #   match      netgen's final result for the top cell is 'Circuits match
 #              uniquely.' and the top cell's summary ends in 'Netlists
 #              match uniquely.' (not 'with property errors' / 'port errors')
-#   property   no 'Property errors were found' (nor 'with property errors')
+#   property   no 'Property errors were found' (nor 'with property errors',
+#              'cells had property errors')
 #              anywhere in netgen's output, also after the match line
 #   json       netgen's JSON parses; no bad nets, bad elements, property
 #              entries or unmatched pins in any circuit; the last circuit
@@ -102,8 +103,24 @@ proc json_value {text posv} {
 # ---- SPICE netlist: the .subckt CELL line and its body -----------------
 # Returns a dict: ports, elements (list of element lines, continuation
 # lines joined), models (model name per element, the last word that is not
-# key=value).  Any line of the body that is not a comment, an element or a
+# key=value), defined (every .subckt name in the file and its includes).  Any line of the body that is not a comment, an element or a
 # continuation is an error, as are a missing .subckt or a missing .ends.
+# every .subckt name in PATH and in the files it pulls in with .include /
+# .inc (relative to the including file); a missing included file is an error
+proc subckt_names {path {depth 0}} {
+    if {$depth > 10} { error "$path: .include nests deeper than 10" }
+    set names {}
+    foreach l [split [slurp $path] \n] {
+        set t [string trim $l]
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $t -> sn]} { lappend names $sn }
+        if {[regexp -nocase {^\.inc(?:lude)?\s+"?([^"\s]+)"?} $t -> inc]} {
+            set inc [file join [file dirname $path] $inc]
+            lappend names {*}[subckt_names $inc [expr {$depth + 1}]]
+        }
+    }
+    return $names
+}
+
 proc read_subckt {path cell} {
     set text [slurp $path]
     # join continuation lines
@@ -116,7 +133,8 @@ proc read_subckt {path cell} {
         }
     }
     set state 0
-    set ports {}; set elems {}; set models {}
+    set ports {}; set elems {}; set models {}; set defined {}
+    set defined [subckt_names $path]
     foreach l $lines {
         set t [string trim $l]
         if {$state == 0} {
@@ -143,7 +161,7 @@ proc read_subckt {path cell} {
     if {$state == 0} { error "$path: no '.subckt $cell'" }
     if {$state == 1} { error "$path: '.subckt $cell' has no '.ends' (truncated?)" }
     if {![llength $ports]} { error "$path: '.subckt $cell' has no ports" }
-    return [dict create ports $ports elements $elems models $models]
+    return [dict create ports $ports elements $elems models $models defined $defined]
 }
 
 # ---- the kit setup's tolerance for one device model --------------------
@@ -226,7 +244,7 @@ gate lvs {
     file delete -force $rpt
     lappend lines "cell       $cell"
     lappend lines "layout     $lay (circuit 1, Magic extraction)"
-    lappend lines "schematic  $sch (circuit 2, xschem netlist)"
+    lappend lines "schematic  $sch (circuit 2, the reference netlist: xschem export; for the block, its structural netlist)"
     lappend lines "setup      $setup"
 
     # -- both netlists
@@ -248,7 +266,11 @@ gate lvs {
         set models {}
         foreach k [dict keys [T device]] { lappend models [dict get [T device $k] model] }
         foreach side [array names net] {
-            foreach m [dict get $net($side) models] { if {$m ni $models} { lappend models $m } }
+            # models of the top cell's elements that the file does not
+            # define as a subcircuit are the kit's devices
+            foreach m [dict get $net($side) models] {
+                if {$m ni $models && $m ni [dict get $net($side) defined]} { lappend models $m }
+            }
         }
         set bad {}
         set seen {}
@@ -362,7 +384,7 @@ gate lvs {
         # -- property errors anywhere
         try_term property {
             # netgen's output file and its console log both
-            set hits [regexp -all {Property errors were found|with property errors} "$txt\n[slurp $log]"]
+            set hits [regexp -all {Property errors were found|with property errors|had property errors} "$txt\n[slurp $log]"]
             set det {}
             foreach l [split $txt \n] {
                 if {[regexp {\(delta=.*cutoff=.*\)} $l]} { lappend det [string trim $l] }

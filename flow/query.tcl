@@ -5,6 +5,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 switch -- [lindex $argv 0] {
     corners { puts [T corners] }
     block   { puts [T block name] }
+    tap     { puts [T tap cell] }
     cells {
         set kind [lindex $argv 1]
         set out {}
@@ -28,5 +29,5 @@ switch -- [lindex $argv 0] {
         }
         puts "views copied"
     }
-    default { error "usage: query.tcl corners|block|cells ?KIND?|views" }
+    default { error "usage: query.tcl corners|block|tap|cells ?KIND?|views" }
 }

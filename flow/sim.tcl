@@ -11,9 +11,11 @@
 #   early - the same bits; every D edge lands exactly the characterized hold
 #           after the crossing of the cycle before (D leaves as early as the
 #           hold allows);
-#   sweep - D 0,1,0 at each frequency of T sim f_sweep, edges at the setup
-#           interpolated over PCLK slew (scaled with the period outside the
-#           characterized range): captures, D-Q delay (D 50 % to Q 50 %).
+#   sweep - D 0,1,0 at each frequency of the char index and T sim
+#           f_sweep_extra, edges at the setup
+#           interpolated over PCLK slew (outside the characterized range:
+#           T char d_lead periods early): captures, D-Q delay (D 50 % to
+#           Q 50 %).
 # Q is sampled T sim sample_phase periods after each crossing; a bit is 1
 # above (1 - settle_frac) VDD, 0 below settle_frac VDD, else X.  The bits
 # of late and early are compared with what the Verilog model
@@ -175,7 +177,6 @@ proc sim_corner {cell corner netlist model} {
     set ds [lindex [dict get $d index_dslew] 0]
     set load [lindex [dict get $d index_load] [expr {[llength [dict get $d index_load]]/2}]]
     # the table point of this PCLK slew must be on the index
-    set si [lsearch -real -sorted -increasing [dict get $d index_slew] $slew]
     set si -1
     set i 0
     foreach s [dict get $d index_slew] {
@@ -204,10 +205,10 @@ proc sim_corner {cell corner netlist model} {
     # D edges of the two sequences
     set late {}; set early {}
     foreach e [bit_edges $bits] {
-        lassign $e k dir
-        set v [expr {$dir eq "rise" ? $vdd : 0}]
-        lappend late [list [expr {[sp_ref $corner $f $k] - $c(setup,$dir)}] $v]
-        lappend early [list [expr {[sp_ref $corner $f [expr {$k-1}]] + $c(hold,$dir)}] $v]
+        lassign $e k edge
+        set v [expr {$edge eq "rise" ? $vdd : 0}]
+        lappend late [list [expr {[sp_ref $corner $f $k] - $c(setup,$edge)}] $v]
+        lappend early [list [expr {[sp_ref $corner $f [expr {$k-1}]] + $c(hold,$edge)}] $v]
     }
     set v0 [expr {[lindex $bits 0] ? $vdd : 0}]
     set tstep [expr {$T/[T spice steps_per_period]}]
@@ -225,11 +226,19 @@ proc sim_corner {cell corner netlist model} {
     }
     # sweep
     set sw {}
-    foreach fs [T sim f_sweep] {
+    set fl [T sim f_sweep_extra]
+    foreach sl [dict get $d index_slew] { lappend fl [sp_slew_freq $sl] }
+    foreach fs [lsort -real -unique [lmap x $fl {format %.6g $x}]] {
         set Ts [expr {1.0/$fs}]
         set sl [sp_sine_slew $fs]
-        set su [dict_at $d [dict get $d setup rise] $sl]
-        set sd [dict_at $d [dict get $d setup fall] $sl]
+        set xs [dict get $d index_slew]
+        if {$sl >= [lindex $xs 0]*(1-1e-6) && $sl <= [lindex $xs end]*(1+1e-6)} {
+            set su [dict_at $d [dict get $d setup rise] $sl]
+            set sd [dict_at $d [dict get $d setup fall] $sl]
+        } else {
+            # outside the characterized range: D early, d_lead periods ahead
+            set su [expr {[T char d_lead]*$Ts}]; set sd $su
+        }
         set t1 [expr {[sp_ref $corner $fs 1] - $su}]
         set t2 [expr {[sp_ref $corner $fs 2] - $sd}]
         set pw [sp_pwl 0 [list [list $t1 $vdd] [list $t2 0]] $ds]
@@ -279,7 +288,7 @@ proc sim_corner {cell corner netlist model} {
         if {!$eq || !$caps} { set ok 0 }
     }
     # sweep
-    lappend rpt "sweep (D edges at the setup interpolated over PCLK slew; D-Q from D 50 % to Q 50 %):"
+    lappend rpt "sweep (D edges at the setup interpolated over PCLK slew, outside the char range [T char d_lead] T early; D-Q from D 50 % to Q 50 %):"
     lappend rpt [format "  %-10s %-11s %-11s %-8s %-11s %-11s %-8s %s" f_Hz setup_r_s setup_f_s captures DQ_rise_s DQ_fall_s DQ/T in_range]
     set pairs {}
     set fmin [T pclk f_min]; set fmax [T pclk f_max]

@@ -27,6 +27,10 @@ proc signal_ports {cell} {
     return [lmap p [cell_get $cell ports] { if {$p in [supply_nets]} continue; set p }]
 }
 proc kind {cell} { return [cell_get $cell kind] }
+# the supply ports of a cell, in its row's order
+proc cell_supplies {cell} {
+    return [lmap p [cell_get $cell ports] { if {$p ni [supply_nets]} continue; set p }]
+}
 # Liberty units as scale factors (s per unit, F per unit)
 proc unit_scale {u} {
     set u [string tolower $u]
@@ -140,10 +144,10 @@ proc tnode {type rows i1 i2 tmpl} {
     set ts [tscale]
     return [lib::table_node $type $tmpl $i1 $i2 [lmap r $rows { lmap x $r {expr {$x / $ts}} }]]
 }
-proc pg_pins {} {
+proc pg_pins {cell} {
     set roles {VPWR primary_power VGND primary_ground VPB nwell VNB pwell}
     set out {}
-    foreach n [supply_nets] {
+    foreach n [cell_supplies $cell] {
         lappend out [list g pg_pin [list $n] [list [list a pg_type [dict get $roles $n]] [list a voltage_name $n]]]
     }
     return $out
@@ -161,11 +165,15 @@ proc liberty {corner} {
         if {[kind $cell] ne "flop"} {
             if {[kind $cell] ni {tap fill}} { error "liberty: cell kind '[kind $cell]' of $cell has no writer" }
             lappend kids [list a dont_touch true] [list a dont_use true]
-            lappend cells [list g cell [list $cell] [concat $kids [pg_pins]]]
+            lappend cells [list g cell [list $cell] [concat $kids [pg_pins $cell]]]
             continue
         }
         set d [char_read $cell $corner]
-        lappend sources "$cell: [file tail [char_path $cell $corner]] of [mtime_utc [char_path $cell $corner]][expr {[dict exists $d note] ? " ([dict get $d note])" : ""}]"
+        set src "$cell: build/$cell/[file tail [char_path $cell $corner]] of [mtime_utc [char_path $cell $corner]]"
+        if {[dict exists $d run command]} { append src ", made by '[dict get $d run command]'" }
+        if {[dict exists $d netlist file]} { append src " on [dict get $d netlist file]" }
+        if {[dict exists $d note]} { append src " ([dict get $d note])" }
+        lappend sources $src
         set i1 [lmap x [dict get $d index_slew] {expr {$x / $ts}}]
         set i2 [lmap x [dict get $d index_load] {expr {$x / $cs}}]
         set id [lmap x [dict get $d index_dslew] {expr {$x / $ts}}]
@@ -184,7 +192,7 @@ proc liberty {corner} {
         set edge [cell_get $cell edge]
         set arc [dict get $d arcs [list $clk $out ${edge}_edge]]
         lappend kids [list g ff {IQ IQN} [list [list a clocked_on $clk] [list a next_state $dat]]]
-        set kids [concat $kids [pg_pins]]
+        set kids [concat $kids [pg_pins $cell]]
         set pinattrs {{a related_power_pin VPWR} {a related_ground_pin VGND}}
         # D: setup and hold against the clock edge
         set dk [list {a direction input} [list a capacitance [lib::fmt [expr {[dict get $d pins $dat cap] / $cs}]]] \
@@ -265,14 +273,17 @@ proc verilog_figures {libpath cell} {
     return $f
 }
 proc ns3 {x} { return [format %.3f [expr {$x / 1e-9}]] }
-proc supply_decl {} {
-    set pw [lmap n [supply_nets] { if {$n ni {VPWR VPB}} continue; set n }]
-    set gn [lmap n [supply_nets] { if {$n in {VPWR VPB}} continue; set n }]
-    return "`ifdef USE_POWER_PINS\n    inout [join [supply_nets] {, }];\n`else\n    supply1 [join $pw {, }];\n    supply0 [join $gn {, }];\n`endif\n"
+proc supply_decl {sup} {
+    set pw [lmap n $sup { if {$n ni {VPWR VPB}} continue; set n }]
+    set gn [lmap n $sup { if {$n in {VPWR VPB}} continue; set n }]
+    set s "`ifdef USE_POWER_PINS\n    inout [join $sup {, }];\n`else\n"
+    if {[llength $pw]} { append s "    supply1 [join $pw {, }];\n" }
+    if {[llength $gn]} { append s "    supply0 [join $gn {, }];\n" }
+    return "$s`endif\n"
 }
 proc verilog {cell} {
     set sig [signal_ports $cell]
-    set sup [supply_nets]
+    set sup [cell_supplies $cell]
     set v "`timescale 1ns/1ps\n"
     if {[kind $cell] eq "flop"} {
         set corner [T liberty verilog_corner]
@@ -290,7 +301,7 @@ proc verilog {cell} {
         foreach p $sig {
             append v "    [expr {$p eq $out ? {output} : {input}}] $p;\n"
         }
-        append v [supply_decl]
+        append v [supply_decl $sup]
         append v "    reg IQ;\n"
         set ev [expr {[cell_get $cell edge] eq "rising" ? "posedge" : "negedge"}]
         append v "    always @($ev $clk) IQ <= $dat;\n    buf (${out}, IQ);\n"
@@ -299,11 +310,11 @@ proc verilog {cell} {
         append v "        \$setuphold($ev $clk, $dat, [ns3 [dict get $f setup]], [ns3 [dict get $f hold]]);\n"
         append v "    endspecify\nendmodule\n`endcelldefine\n"
     } else {
-        set role [dict get {tap "well tap: ties VPB to VPWR and VNB to VGND" fill "filler: continues rails and wells, no devices"} [kind $cell]]
+        set role [dict get {tap "well tap: ties the n-well to VPWR and the p-substrate to VGND" fill "filler: continues rails and wells, no devices"} [kind $cell]]
         set head "// $cell: $role.  No logic: a module with only supply ports.\n"
         append head "// Written by: tclsh flow/writers.tcl verilog $cell\n"
         set v "$head$v`celldefine\nmodule $cell (\n`ifdef USE_POWER_PINS\n    [join $sup {, }]\n`endif\n);\n"
-        append v [supply_decl]
+        append v [supply_decl $sup]
         append v "endmodule\n`endcelldefine\n"
     }
     set path [file join [bdir $cell] $cell.v]
@@ -350,7 +361,7 @@ proc datasheet {cell} {
         append md "(Liberty: `ff (IQ, IQN)`, `clocked_on $clk`, `next_state $dat`, `$out = IQ`). $clk is meant to be a sine\n"
         append md "biased at half the supply, from [format %g [expr {[T pclk f_min]/1e6}]] to [format %g [expr {[T pclk f_max]/1e6}]] MHz (the project's operating range).\n\n"
     } elseif {$k eq "tap"} {
-        append md "**Function.** Well tap, no logic. DC role: ties the n-well (VPB) to VPWR and the p-substrate (VNB)\n"
+        append md "**Function.** Well tap, no logic. DC role: ties the n-well to VPWR and the p-substrate\n"
         append md "to VGND; placed at the template's tap pitch ([T tap pitch] um centre to centre) in every row.\n\n"
     } else {
         append md "**Function.** Filler, no logic and no devices. DC role: continues the VPWR/VGND rails and the wells\n"
@@ -666,7 +677,7 @@ proc check_verilog {cellsl} {
                 set v [verilog_read $vp $cell]
                 foreach n [iverilog_check $vp] { lappend lines "$cell $tag: $n" }
                 set sig [signal_ports $cell]
-                set want [expr {[kind $cell] eq "flop" ? [concat $sig [supply_nets]] : [supply_nets]}]
+                set want [concat $sig [cell_supplies $cell]]
                 if {[dict get $v ports] ne $want} { error "ports ([dict get $v ports]), want ($want)" }
                 if {[kind $cell] ne "flop"} {
                     if {[llength [dict get $v paths]] || [llength [dict get $v setuphold]]} { error "a cell with no logic has a specify block" }

@@ -58,10 +58,11 @@ gate xor {
     need_tool timeout
     set dir [bdir $cell]
     set gds [file join $dir $cell.gds]
+    set res [file join $dir xor.result]
+    # no stale result or verdict survives a run that cannot finish
+    file delete $res [file join $dir xor.rpt]
     if {![file isfile $gds]} { error "GDS missing: $gds" }
     set kit [kit_gds]
-    set res [file join $dir xor.result]
-    file delete $res
     set t0 [clock milliseconds]
     run_logged [file join $dir xor.log] timeout [T xor timeout] klayout -b \
         -r [file join [Troot] flow klayout xor.py] \

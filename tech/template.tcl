@@ -107,29 +107,39 @@ namespace eval ::joulatch {
     # a full-swing sine has a 20-80 % transition of 0.2048 T
     dict set table pclk sine_slew_per_period   0.2048
     dict set table pclk f_min                  1e6
-    dict set table pclk f_max                  20e6
+    # f_max: 10 MHz, not 20: the schematic pterf_1 captures at ss 0.6 V only up to
+    # about 15 MHz (NOTES-A, 07:36), and every char index point must capture at both corners
+    dict set table pclk f_max                  10e6
     dict set table pclk f_nominal              5e6
 
     # --- flop simulation and characterisation (project's choices) ---
-    # spice: tran steps per PCLK period.  sim: D bits in order (the first is
+    # spice: tran steps per PCLK period (arcs: in the clock-to-Q runs, whose
+    # Q edges of a few ns need finer steps at 1 MHz).  sim: D bits in order (the first is
     # held from t=0), Q sampled sample_phase periods after each PCLK 50 %
-    # rising crossing, sweep frequencies.  char: Q loads, D 20-80 %
-    # transitions, bisection steps, a capture counts when Q at the sample is
-    # within settle_frac x VDD of its rail, D edges d_lead periods before the
-    # crossing (clock-to-Q, caps), setup/hold brackets {failing passing} in
-    # periods, resim points {slew-index load-index}.
+    # rising crossing, sweep frequencies besides the char index ones.  char:
+    # Q loads, D 20-80 % transitions, bisection steps, a capture counts when
+    # Q at the sample is within settle_frac x VDD of its rail and crossed
+    # 50 % by (1 + pushout) x the clock-to-Q of an early D, index
+    # frequencies besides f_max f_nominal f_min, D edges d_lead periods before the
+    # crossing (clock-to-Q, caps; hold_lead in hold runs), setup/hold brackets {failing passing} in
+    # periods, resim points {slew-index load-index} and their tran steps per period.
     dict set table spice steps_per_period      500
+    dict set table spice steps_per_period_arcs 4000
     dict set table sim bits                    {0 1 1 0 0 1 0 1 1 1 0 0}
     dict set table sim sample_phase            0.75
-    dict set table sim f_sweep                 {1e6 2e6 5e6 10e6 20e6 30e6 40e6}
+    dict set table sim f_sweep_extra           {1.5e6 3e6 7e6 15e6 20e6 30e6 40e6}
     dict set table char loads                  {1e-15 3e-15 9e-15}
     dict set table char dslews                 {1e-9 5e-9}
     dict set table char bisect_steps           8
     dict set table char settle_frac            0.1
+    dict set table char pushout                0.1
+    dict set table char f_extra                {2e6}
     dict set table char d_lead                 0.25
+    dict set table char hold_lead              0.5
     dict set table char setup_bracket          {-0.5 0.4}
     dict set table char hold_bracket           {-0.25 0.5}
-    dict set table char resim_points           {{1 1}}
+    dict set table char resim_points           {{1 1} {3 0}}
+    dict set table char resim_steps_per_period 2000
 
     # --- Liberty and Verilog writers (project's choices) ---
     # units written to Liberty; measurement thresholds (% of supply) the
@@ -168,7 +178,7 @@ namespace eval ::joulatch {
     # --- cells: one row each; a new cell needs its folder cells/NAME and a row
     # kind: flop | tap | fill.  ports in .subckt order.
     dict set table cell pterf_1 {kind flop ports {D PCLK Q VPWR VGND VPB VNB} clock PCLK edge rising data D out Q}
-    dict set table cell tap_1   {kind tap  ports {VPWR VGND VPB VNB}}
+    dict set table cell tap_1   {kind tap  ports {VPWR VGND}}
     dict set table cell fill_1  {kind fill ports {VPWR VGND VPB VNB}}
 }
 

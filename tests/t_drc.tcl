@@ -130,3 +130,15 @@ test drc_pterf_1 {
     copy_pass $d layout.tcl pterf_1
     copy_pass $d drc.tcl pterf_1
 }
+
+# the full style is live: a lone fill_1 (its nwell with no tap) shows nwell.4,
+# which the taps of the gate's arrangements clear
+test drc_lone_fill_shows_nwell4 {
+    set d [drc_tree drc_lone]
+    set w [file join $d build lone]
+    file mkdir $w
+    set txt [run_magic [file join $w drc.log] [file join $d flow magic drc.tcl] work $w \
+        gds [list [file join $d build fill_1 fill_1.gds]] layouts [list [list lone [list [list fill_1 0 0 0]]]]]
+    assert {[regexp -line {^DRC-END lone (\d+)$} $txt -> n] && $n > 0} $txt
+    assert {[regexp {DRC-ERR [^\n]*\(nwell.4\)} $txt]} $txt
+}

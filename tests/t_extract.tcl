@@ -16,7 +16,7 @@ test extract_tap_1_fill_1_pass {
         foreach k [T corners] { lappend files $c.pex_$k.spice }
         foreach f $files {
             set t [slurp [file join $d build $c $f]]
-            assert {[regexp -line "^\\.subckt $c VPWR VGND VPB VNB$" $t]} "$f:\n$t"
+            assert {[regexp -line "^\\.subckt $c [cell_get $c ports]$" $t]} "$f:\n$t"
         }
         # the parasitic netlists carry C; the LVS one none
         foreach k [T corners] {
@@ -24,9 +24,9 @@ test extract_tap_1_fill_1_pass {
         }
         assert {![regexp -line {^C\d+ } [slurp [file join $d build $c $c.lvs.spice]]]}
     }
-    # the tap keeps its four ports, VPB/VNB joined to the rails by 0-ohm shorts
+    # the tap's nets are its ports: no device and no resistor
     set t [slurp [file join $d build tap_1 tap_1.lvs.spice]]
-    assert {[regexp -line {^R\d+ VPB VPWR 0} $t] && [regexp -line {^R\d+ VNB VGND 0} $t]} $t
+    assert {![regexp -line {^[XRxr]} $t]} $t
 }
 
 # the corners' styles differ: the ss (hrhc) C differs from the tt one

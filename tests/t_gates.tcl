@@ -29,7 +29,9 @@ foreach c [cells] {
         }
     }
 }
-test gate_block [list expect_pass [file join [Troot] build [T block name] block.rpt]]
+foreach step {block drc kdrc lvs} {
+    test gate_${step}_[T block name] [list expect_pass [file join [Troot] build [T block name] $step.rpt]]
+}
 
 # the reader itself: a report with no verdict, a FAIL, a missing file
 test gate_reader_rejects_bad_reports {

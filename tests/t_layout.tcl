@@ -104,6 +104,19 @@ test layout_tap_nsdm_below_implant_y_fails {
     set out [copy_fail $d layout.tcl tap_1]
     assert {[string match "*FAIL: nsdm reaches below implant_y*" $out]} $out
 }
+# tap nsdm: edge_margin below the top edge passes (the original), 0.005 um
+# closer fails
+test layout_tap_nsdm_near_top_fails {
+    set d [tree_copy layout_nsdm_top]
+    case_run drc_layout_tap_shift.tcl $d ny [expr {[T row height] - [T tap edge_margin] - 0.33 + 0.005}]
+    set out [copy_fail $d layout.tcl tap_1]
+    assert {[string match "*FAIL: tap nsdm closer than * to the top or bottom edge*" $out]} $out
+}
+test layout_tap_nsdm_at_top_margin_passes {
+    set d [tree_copy layout_nsdm_top_ok]
+    case_run drc_layout_tap_shift.tcl $d ny [expr {[T row height] - [T tap edge_margin] - 0.33}]
+    copy_pass $d layout.tcl tap_1
+}
 # tap implants: edge_margin from the sides passes (original), 0.005 um less fails
 test layout_tap_implant_margin_fails {
     set d [tree_copy layout_margin]

@@ -86,7 +86,7 @@ test liberty_writer_units_and_reductions {
     assert {[lib::attr $S nom_voltage] == [Tcorner ss vdd]}
     assert {[lindex $S 2 0] eq [Tcorner ss lib]}
     set tap [lib::group $L cell tap_1]
-    assert {[llength [lib::groups $tap pin]] == 0 && [llength [lib::groups $tap pg_pin]] == 4}
+    assert {[llength [lib::groups $tap pin]] == 0 && [llength [lib::groups $tap pg_pin]] == [llength [cell_get tap_1 ports]]}
 }
 test liberty_writer_fails_without_lef {
     set d [example_tree lib_nolef]

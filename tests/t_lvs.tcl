@@ -283,3 +283,97 @@ test lvs_pterf_1_ports_swapped_both {
     term_miss $out ports
     foreach t {match property json} { term_ok $out $t }
 }
+
+# ------------------------------------- pterf_1 layout damaged and re-extracted
+# A copy of tech, flow and cells with build/pterf_1/pterf_1.spice (the
+# schematic netlist, which the draw script also reads) is made; a damage
+# script from tests/cases edits the copy's draw script; flow/layout.tcl and
+# flow/extract.tcl (corner tt besides the LVS netlist) run in the copy;
+# then the copy's LVS gate must fail on its netgen terms.
+proc pterf_pipe {name args} {
+    set d [scratch $name]
+    foreach sub {tech flow cells} { file copy [file join [Troot] $sub] [file join $d $sub] }
+    set src [file join [Troot] build pterf_1 pterf_1.spice]
+    if {![file exists $src]} { error "missing input $src (run tclsh flow/netlist.tcl pterf_1 first)" }
+    file mkdir [file join $d build pterf_1]
+    file copy $src [file join $d build pterf_1]
+    if {[llength $args]} {
+        exec tclsh [file join [Troot] tests cases [lindex $args 0]] $d {*}[lrange $args 1 end] 2>@1
+    }
+    # layout and extraction in the copy; their own verdicts are not what
+    # is tested here, but their outputs must exist
+    gate_run [file join $d flow layout.tcl] pterf_1
+    gate_run [file join $d flow extract.tcl] pterf_1 tt
+    if {![file exists [lay $d pterf_1]]} { error "the copy's layout/extraction wrote no [lay $d pterf_1]" }
+    return $d
+}
+test lvs_pterf_1_pipeline_clean {
+    # the same steps with no damage: LVS passes
+    set out [must_pass [gate_of [pterf_pipe lvs_pterf_1_pipeline_clean]] pterf_1]
+    term_ok $out match
+}
+foreach {case script} {contact_removed lvs_pterf_cut_contact.tcl d_pclk_swapped lvs_pterf_swap_d_pclk.tcl xt_cut lvs_pterf_cut_xt.tcl} {
+    test lvs_pterf_1_layout_$case [list apply {{case script} {
+        set d [pterf_pipe lvs_pterf_1_layout_$case $script]
+        set out [must_fail [gate_of $d] pterf_1]
+        term_ok $out netlists
+        term_ok $out ports
+        term_miss $out match
+        term_miss $out json
+    }} $case $script]
+}
+# XO1N drawn with W just past / just inside the tolerance, each side
+foreach {tag factor verdict} [list past_wide $::f_past_hi fail past_narrow $::f_past_lo fail \
+                                  inside_wide $::f_inside_hi pass inside_narrow $::f_inside_lo pass] {
+    test lvs_pterf_1_layout_w_$tag [list apply {{tag factor verdict} {
+        set d [pterf_pipe lvs_pterf_1_layout_w_$tag lvs_pterf_scale_w.tcl $factor]
+        if {$verdict eq "fail"} {
+            set out [must_fail [gate_of $d] pterf_1]
+            term_miss $out property
+            term_ok $out ports
+        } else {
+            must_pass [gate_of $d] pterf_1
+        }
+    }} $tag $factor $verdict]
+}
+
+# ------------------------------------------------ a two-level netlist
+# the inverter's netlists with a top cell 'chain' of two instances
+# (tests/cases/lvs_hier), as the block's netlists are built
+proc hier_copy {name} {
+    set base [inv_base]
+    set d [scratch $name]
+    foreach sub {tech flow} { file copy [file join [Troot] $sub] [file join $d $sub] }
+    file mkdir [file join $d build chain]
+    spit [lay $d chain] "[slurp [file join $base inv.lvs.spice]]\n[slurp [file join [Troot] tests cases lvs_hier top_layout.spice]]"
+    set s [regsub -all -line {^\.end\s*$} [slurp [file join $base inv.spice]] ""]
+    spit [sch $d chain] "$s\n[slurp [file join [Troot] tests cases lvs_hier top_schematic.spice]]"
+    return $d
+}
+test lvs_hier_match {
+    set out [must_pass [gate_of [hier_copy lvs_hier_match]] chain]
+    foreach t {netlists tolerance ports netgen match property json} { term_ok $out $t }
+}
+test lvs_hier_sub_w_past {
+    set d [hier_copy lvs_hier_sub_w_past]
+    lvs_scale_one [lay $d chain] w $::f_past_hi *pfet*
+    term_miss [must_fail [gate_of $d] chain] property
+}
+test lvs_hier_sub_w_inside {
+    set d [hier_copy lvs_hier_sub_w_inside]
+    lvs_scale_one [lay $d chain] w $::f_inside_lo *pfet*
+    must_pass [gate_of $d] chain
+}
+test lvs_hier_top_miswired {
+    # the second instance's input and output exchanged in the layout's top
+    set d [hier_copy lvs_hier_top_miswired]
+    lvs_edit [lay $d chain] "X1 m Y VPWR" "X1 Y m VPWR"
+    term_miss [must_fail [gate_of $d] chain] match
+}
+test lvs_hier_top_ports_swapped {
+    set d [hier_copy lvs_hier_top_ports_swapped]
+    lvs_swap_ports [lay $d chain] chain A Y
+    set out [must_fail [gate_of $d] chain]
+    term_miss $out ports
+    term_ok $out match
+}

@@ -24,12 +24,14 @@ proc xk_tree {name} {
 proc xk_ld {n} { return [dict get [T xor layers] $n] }
 # the kit cell as build/pterf_1/pterf_1.gds of tree D; args: -rd pairs
 proc xk_extract {d code args} {
+    set kitcell $::xk_cell
+    if {[dict exists $args kitcell]} { set kitcell [dict get $args kitcell]; dict unset args kitcell }
     set out [file join $d build pterf_1 pterf_1.gds]
     file mkdir [file dirname $out]
     set rd {}
     foreach {k v} $args { lappend rd -rd $k=$v }
     exec klayout -b -r [file join [Troot] tests cases xor_kit_extract.py] -rd kit=[xk_kit] \
-        -rd kitcell=$::xk_cell -rd name=pterf_1 -rd orient=$code -rd out=$out {*}$rd 2>@1
+        -rd kitcell=$kitcell -rd name=pterf_1 -rd orient=$code -rd out=$out {*}$rd 2>@1
     return $out
 }
 proc xk_run {d args} {
@@ -104,6 +106,16 @@ test xor_diff_and_poly_moved_one_step_passes {
     xk_extract $d 5 move "[xk_ld diff] [xk_ld poly]" step [xk_grid]
     set out [xk_pass $d pterf_1]
     assert {[regexp "closest $::xk_cell \\S+, XOR area 0.000000 um2" $out]} "(licon/li1 still equal)\n$out"
+}
+
+test xor_kit_fill_copy_fails {
+    # a kit cell without diffusion or poly (fill_1): empty device layers
+    # are not counted as equal, but a copy equal on every layer fails
+    set d [xk_tree xor_fill_copy]
+    xk_extract $d 0 kitcell sky130_fd_sc_hd__fill_1
+    set out [xk_fail $d pterf_1]
+    assert {[regexp {sky130_fd_sc_hd__fill_1 r0 on every layer} $out]} $out
+    assert {[regexp {device layer diff [^\n]*equal in 0 cell-orientations} $out]} $out
 }
 
 test xor_missing_gds_fails {

@@ -5,8 +5,7 @@
 #
 # It ties VPB (nwell) to VPWR through an n-tap (nsubdiff, licon, li1 and an
 # mcon to the met1 rail) and VNB (substrate) to VGND through a p-tap the same
-# way.  The tap implants are kept [T tap edge_margin] from the left and right
-# cell edges (Magic makes nsdm/psdm by growing the tap diffusion by 0.125 um,
+# way.  The tap implants are kept [T tap edge_margin] from every cell edge (Magic makes nsdm/psdm by growing the tap diffusion by 0.125 um,
 # the kit's implant enclosure of tap).  Two sites: one site (0.48 um) leaves
 # 0.10 um of implant between the margins, below the kit's 0.38 um implant
 # width.  Kit rule figures used here: licon 0.17 um square, tap enclosure of
@@ -33,8 +32,11 @@ tap_paint nwell [expr {-[T well side]}] [T well nwell_y] [expr {$W + [T well sid
 set dx1 [expr {[T tap edge_margin] + 0.125}]
 set dx2 [expr {$W - $dx1}]
 set c   0.085                ;# half a licon / mcon
-# p-tap near the bottom rail: licon centred 0.40 um above the cell edge
-set py  0.40
+# p-tap near the bottom rail, its implant edge_margin above the cell's
+# bottom edge too (rows mirror about the rails: the mirrored tap's implant
+# is then twice edge_margin away): licon centre = margin + implant
+# enclosure 0.125 + tap enclosure 0.12 + half a licon 0.085
+set py  [expr {[T tap edge_margin] + 0.125 + 0.12 + $c}]
 tap_paint psubdiff $dx1 [expr {$py - $c - 0.12}] $dx2 [expr {$py + $c + 0.12}]
 tap_paint psubdiffcont [expr {$xc - $c}] [expr {$py - $c}] [expr {$xc + $c}] [expr {$py + $c}]
 tap_paint locali [expr {$xc - $c}] [expr {-$lw}] [expr {$xc + $c}] [expr {$py + $c + 0.08}]

@@ -105,3 +105,16 @@ proc lvs_setup_tolerance {path value} {
     set f [open $path w]; puts -nonewline $f $text; close $f
     return "set $n MOS tolerance lines of the setup copy to $value"
 }
+
+# Replace the text OLD by NEW in a file copy; OLD must occur exactly once
+# (a draw script that changed so that the damage no longer applies is an
+# error, never a silent no-op).
+proc lvs_edit {path old new} {
+    set f [open $path]; set text [read $f]; close $f
+    set n [llength [regexp -all -inline -indices -- [string map {\\ \\\\ . \\. [ \\[ ] \\] $ \\$ ( \\( ) \\) * \\* + \\+ ? \\? ^ \\^ \{ \\\{ \} \\\} | \\|} $old] $text]]
+    if {$n != 1} { error "lvs_edit: '$old' occurs $n times in $path (need 1)" }
+    set i [string first $old $text]
+    set text [string replace $text $i [expr {$i + [string length $old] - 1}] $new]
+    set f [open $path w]; puts -nonewline $f $text; close $f
+    return "edited [file tail $path]: '$old' -> '$new'"
+}

@@ -1,0 +1,83 @@
+# pterf_1
+
+**Function.** Flip-flop of the joulatch library (pterf, an energy-recovering dynamic buffer driving a
+cross-coupled NOR set/reset latch). A rising edge of PCLK captures D; Q = D captured
+(Liberty: `ff (IQ, IQN)`, `clocked_on PCLK`, `next_state D`, `Q = IQ`). PCLK is meant to be a sine
+biased at half the supply, from 1 to 10 MHz (the project's operating range).
+
+## Ports
+
+| port | direction | role |
+|---|---|---|
+| D | input | data in |
+| PCLK | input | power-clock |
+| Q | output | data out |
+| VPWR | inout | supply |
+| VGND | inout | ground |
+| VPB | inout | n-well bias |
+| VNB | inout | p-substrate bias |
+
+## Size
+
+10.080 x 3.330 um (33.57 um^2, 21 sites of 0.48 um),
+read from build/pterf_1/pterf_1.lef (written by flow/layout.tcl).
+
+## Devices
+
+From the schematic netlist build/pterf_1/pterf_1.spice (xschem, flow/netlist.tcl): 16 devices.
+
+| device | model | W (um) | L (um) | nf | m | terminals (d g s b) |
+|---|---|---|---|---|---|---|
+| XI1P | sky130_fd_pr__pfet_01v8_lvt | 0.42 | 0.35 | 1 | 1 | db D VPWR VPB |
+| XI1N | sky130_fd_pr__nfet_01v8_lvt | 0.9 | 0.5 | 1 | 1 | db D VGND VNB |
+| XPT | sky130_fd_pr__pfet_01v8_lvt | 0.42 | 0.35 | 1 | 1 | xt xf PCLK VPB |
+| XPF | sky130_fd_pr__pfet_01v8_lvt | 0.42 | 0.35 | 1 | 1 | xf xt PCLK VPB |
+| XNT | sky130_fd_pr__nfet_01v8_lvt | 0.9 | 0.5 | 1 | 1 | xt db VGND VNB |
+| XNF | sky130_fd_pr__nfet_01v8_lvt | 0.9 | 0.5 | 1 | 1 | xf D VGND VNB |
+| XL1PA | sky130_fd_pr__pfet_01v8_lvt | 0.42 | 0.35 | 1 | 1 | l1 xt VPWR VPB |
+| XL1PB | sky130_fd_pr__pfet_01v8_lvt | 0.42 | 0.35 | 1 | 1 | qn qi l1 VPB |
+| XL1NA | sky130_fd_pr__nfet_01v8_lvt | 0.84 | 0.5 | 2 | 1 | qn xt VGND VNB |
+| XL1NB | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.5 | 1 | 1 | qn qi VGND VNB |
+| XL2PA | sky130_fd_pr__pfet_01v8_lvt | 0.42 | 0.35 | 1 | 1 | l2 xf VPWR VPB |
+| XL2PB | sky130_fd_pr__pfet_01v8_lvt | 0.42 | 0.35 | 1 | 1 | qi qn l2 VPB |
+| XL2NA | sky130_fd_pr__nfet_01v8_lvt | 0.84 | 0.5 | 2 | 1 | qi xf VGND VNB |
+| XL2NB | sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.5 | 1 | 1 | qi qn VGND VNB |
+| XO1P | sky130_fd_pr__pfet_01v8_lvt | 0.42 | 0.35 | 1 | 1 | Q qn VPWR VPB |
+| XO1N | sky130_fd_pr__nfet_01v8_lvt | 0.9 | 0.5 | 1 | 1 | Q qn VGND VNB |
+
+## Figures per corner
+
+Point: PCLK transition 40.96 ns (a sine at 5 MHz), least table load; setup and hold
+the greatest over both D edges and every D transition. Each figure names its run, listed below the table.
+
+| figure | tt | ss |
+|---|---|---|
+| vdd | 0.5 V | 0.6 V |
+| temp | 25 C, RC nom | -40 C, RC max |
+| cap D | 4.407 fF [r1] | 4.105 fF [r2] |
+| cap PCLK | 6.382 fF [r1] | 6.087 fF [r2] |
+| PCLK->Q rise | 35.12 ns [r1] | 45.23 ns [r2] |
+| PCLK->Q fall | 37.94 ns [r1] | 61.83 ns [r2] |
+| Q rise transition | 2.215 ns [r1] | 1.838 ns [r2] |
+| Q fall transition | 2.347 ns [r1] | 3.409 ns [r2] |
+| setup (D) | 1.25 ns [r1] | -11.41 ns [r2] |
+| hold (D) | 26.17 ns [r1] | 32.62 ns [r2] |
+| max PCLK frequency | 10 MHz [r1] | 10 MHz [r2] |
+
+Runs:
+
+- [r1] tt: `tclsh flow/char.tcl pterf_1 tt` run 2026-12-17T07:43:31Z on pterf_1.sch.spice (md5 22595931dc4e7eb07e9e43a8671656d5), wrote build/pterf_1/char_tt.dict; commit 7911fbb, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
+- [r2] ss: `tclsh flow/char.tcl pterf_1 ss` run 2026-12-17T07:43:30Z on pterf_1.sch.spice (md5 22595931dc4e7eb07e9e43a8671656d5), wrote build/pterf_1/char_ss.dict; commit 7911fbb, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
+
+## Simulation reports
+
+- tt: build/pterf_1/sim_tt.rpt of 2026-12-17 07:43 UTC (tclsh flow/sim.tcl pterf_1 tt):
+    - `f_Hz       setup_r_s   setup_f_s   captures DQ_rise_s   DQ_fall_s   DQ/T     in_range`
+    - `highest sweep frequency that captured: 10000000.0 Hz`
+    - `corner tt: PASS`
+- ss: build/pterf_1/sim_ss.rpt of 2026-12-17 07:44 UTC (tclsh flow/sim.tcl pterf_1 ss):
+    - `f_Hz       setup_r_s   setup_f_s   captures DQ_rise_s   DQ_fall_s   DQ/T     in_range`
+    - `highest sweep frequency that captured: 10000000.0 Hz`
+    - `corner ss: PASS`
+
+Written by: tclsh flow/writers.tcl datasheet pterf_1 (commit 7911fbb, with uncommitted changes in flow/ cells/ tech/).
