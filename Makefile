@@ -55,15 +55,17 @@ $(B)/$(1)/char_$(2).dict: $(B)/$(1)/$(1).lvs.spice flow/char.tcl flow/spice.tcl
 	$(TCL) flow/char.tcl $(1) $(2)
 $(B)/$(1)/sim_$(2).rpt: $(B)/$(1)/char_$(2).dict $(B)/$(1)/$(1).v flow/sim.tcl flow/spice.tcl
 	$(call gate,flow/sim.tcl $(1) $(2),$(B)/$(1)/sim_$(2).rpt)
-$(1): $(B)/$(1)/sim_$(2).rpt
+$(B)/$(1)/resim_$(2).dict: $(B)/$(1)/char_$(2).dict flow/char.tcl flow/spice.tcl
+	$(TCL) flow/char.tcl $(1) $(2) -resim
+$(1): $(B)/$(1)/sim_$(2).rpt $(B)/$(1)/resim_$(2).dict
 endef
 $(foreach c,$(SEQ),$(foreach k,$(CORNERS),$(eval $(call SEQ_RULES,$(c),$(k)))))
 
 LIBS := $(foreach k,$(CORNERS),$(B)/lib/joulatch_$(k).lib)
-$(B)/lib/joulatch_%.lib: $(foreach c,$(SEQ),$(B)/$(c)/char_%.dict) $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) flow/writers.tcl
+$(B)/lib/joulatch_%.lib: $(foreach c,$(SEQ),$(B)/$(c)/char_%.dict) $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) flow/writers.tcl flow/liberty.tcl $(TECH)
 	$(TCL) flow/writers.tcl liberty $*
-$(foreach c,$(CELLS),$(eval $(B)/$(c)/$(c).v: $(LIBS) flow/writers.tcl ; $(TCL) flow/writers.tcl verilog $(c)))
-$(foreach c,$(CELLS),$(eval $(B)/$(c)/datasheet.md: $(LIBS) $(foreach k,$(CORNERS),$(if $(filter $(c),$(SEQ)),$(B)/$(c)/sim_$(k).rpt)) ; $(TCL) flow/writers.tcl datasheet $(c)))
+$(foreach c,$(CELLS),$(eval $(B)/$(c)/$(c).v: $(LIBS) flow/writers.tcl flow/liberty.tcl $(TECH) ; $(TCL) flow/writers.tcl verilog $(c)))
+$(foreach c,$(CELLS),$(eval $(B)/$(c)/datasheet.md: $(LIBS) $(B)/$(c)/$(c).spice $(B)/$(c)/$(c).gds flow/writers.tcl $(foreach k,$(CORNERS),$(if $(filter $(c),$(SEQ)),$(B)/$(c)/sim_$(k).rpt)) ; $(TCL) flow/writers.tcl datasheet $(c)))
 lib: $(LIBS) $(foreach c,$(CELLS),$(B)/$(c)/$(c).v $(B)/$(c)/datasheet.md)
 
 BLOCK_RPTS := $(foreach s,drc kdrc lvs,$(B)/$(BLOCK)/$(s).rpt)

@@ -102,8 +102,8 @@ proc json_value {text posv} {
 
 # ---- SPICE netlist: the .subckt CELL line and its body -----------------
 # Returns a dict: ports, elements (list of element lines, continuation
-# lines joined), models (model name per element, the last word that is not
-# key=value), defined (every .subckt name in the file and its includes).  Any line of the body that is not a comment, an element or a
+# lines joined), models (model name per X or M element, the last word that
+# is not key=value), defined (every .subckt name in the file and its includes).  Any line of the body that is not a comment, an element or a
 # continuation is an error, as are a missing .subckt or a missing .ends.
 # every .subckt name in PATH and in the files it pulls in with .include /
 # .inc (relative to the including file); a missing included file is an error
@@ -151,9 +151,13 @@ proc read_subckt {path cell} {
         if {[regexp -nocase {^\.ends\M} $t]} { set state 2; break }
         if {[regexp {^[A-Za-z]\S*\s+\S} $t]} {
             lappend elems $t
-            set m ""
-            foreach w [lrange $t 1 end] { if {![string match *=* $w]} { set m $w } }
-            lappend models $m
+            # a model name for subcircuit (X) and MOS (M) elements only;
+            # R, C, V ... carry a value there, not a model
+            if {[regexp {^[XxMm]} $t]} {
+                set m ""
+                foreach w [lrange $t 1 end] { if {![string match *=* $w]} { set m $w } }
+                lappend models $m
+            }
             continue
         }
         error "$path: line in .subckt $cell not understood: '$t'"

@@ -377,3 +377,20 @@ test lvs_hier_top_ports_swapped {
     term_miss $out ports
     term_ok $out match
 }
+# the reference netlist pulls the cell in with .include (as the block's does)
+proc hier_include_copy {name} {
+    set d [hier_copy $name]
+    set s [regsub -all -line {^\.end\s*$} [slurp [file join [inv_base] inv.spice]] ""]
+    spit [file join $d build chain inv_cells.spice] $s
+    spit [sch $d chain] ".include inv_cells.spice\n[slurp [file join [Troot] tests cases lvs_hier top_schematic.spice]]"
+    return $d
+}
+test lvs_hier_include_match {
+    set out [must_pass [gate_of [hier_include_copy lvs_hier_include_match]] chain]
+    term_ok $out tolerance
+}
+test lvs_hier_include_missing {
+    set d [hier_include_copy lvs_hier_include_missing]
+    file delete [file join $d build chain inv_cells.spice]
+    must_fail [gate_of $d] chain
+}

@@ -35,6 +35,8 @@ test verilog_setup_hold_greatest_both_orders {
     spit $p $dd
     example_views $d
     assert {[lrange [specify_of [file join $d build pterf_1 pterf_1.v]] 2 3] eq {3.400 0.006}}
+    set t [slurp [file join $d build pterf_1 datasheet.md]]
+    assert {[regexp {\| setup \(D\) \| 3.4 ns \[r1\]} $t] && [regexp {\| hold \(D\) \| 0.006 ns \[r1\]} $t]} "datasheet, swapped"
     # and the greatest taken when it sits in the other D-transition column
     set d [example_tree v_col]
     damage text [file join $d build pterf_1 char_tt.dict] "{3.0e-9 3.4e-9}" "{3.6e-9 3.4e-9}"
@@ -128,6 +130,7 @@ test datasheet_figures {
     set t [slurp [file join $d build pterf_1 datasheet.md]]
     assert {[regexp {\| PCLK->Q rise \| 15 ns \[r1\] \| 24 ns \[r2\] \|} $t]} $t
     assert {[regexp {\| setup \(D\) \| 3.4 ns \[r1\] \| 5.4 ns \[r2\] \|} $t]}
+    assert {[regexp {\| hold \(D\) \| 0.006 ns \[r1\]} $t]}
     assert {[regexp {\| XNF \| sky130_fd_pr__nfet_01v8_lvt \|} $t]}
     assert {[regexp {\[r1\] tt: .*EXAMPLE VALUES} $t]} "each figure names its run"
     assert {[regexp {7.680 x 3.330 um} $t]}
