@@ -7,9 +7,10 @@
 # netgen exits 0 whatever it finds, so the verdict is read from its
 # output.  PASS needs every term below; any file, section or line that is
 # missing or cannot be read is a FAIL:
-#   tolerance  the kit setup's W and L tolerance for every MOS model of the
-#              template and of both netlists equals the specification's
-#              lvs_tolerance (the setup is read, never edited or raised)
+#   tolerance  the kit setup's W and L tolerance, per circuit, for every
+#              MOS model of the template and of both netlists equals the
+#              specification's lvs_tolerance (the setup is read, never
+#              edited or raised)
 #   netlists   both files hold a .subckt CELL ... .ends with ports
 #   ports      the .subckt port order is equal on both sides (netgen
 #              matches pins by name and does not compare the order); for a
@@ -170,52 +171,55 @@ proc read_subckt {path cell} {
 
 # ---- the kit setup's tolerance for one device model --------------------
 # The setup groups devices as `set devices {}` / `lappend devices NAME`
-# blocks followed by `property "-circuitN $dev" tolerance {w X} {l Y}`.
-# Returns {w X l Y}; an error when the model or its W and L tolerance is
-# not found, or when the lines for circuit 1 and 2 disagree.
+# blocks followed by `property "-circuitN $dev" tolerance {w X} {l Y}`; a
+# line `property "-circuitN NAME" tolerance ...` names one device itself.
+# The lines are read in order and a later one replaces an earlier value,
+# as netgen applies them.  Any other line that mentions a tolerance outside
+# a comment is an error (not read, so never taken as none).  Returns a dict
+# {w {1 X 2 X} l {1 Y 2 Y}} (per circuit); an error when the model is in no
+# group or in several, or when its W or L tolerance is missing for a circuit.
 proc setup_tolerance {setup model} {
-    set blocks {}
     set cur {}
+    set ngroups 0
+    set res [dict create]
     foreach l [split [slurp $setup] \n] {
+        if {[regexp {^\s*#} $l]} { continue }
         if {[regexp {^\s*set\s+devices\s+\{\}} $l]} {
-            if {[llength $cur]} { lappend blocks $cur }
-            set cur [list names {} tol {}]
+            set cur [list]
+            set ingroup 1
             continue
         }
-        if {![llength $cur]} { continue }
+        set targets {}
         if {[regexp {^\s*lappend\s+devices\s+(.+)$} $l -> names]} {
-            dict lappend cur names {*}$names
+            if {![info exists ingroup]} { error "setup $setup: 'lappend devices' before any group: $l" }
+            lappend cur {*}$names
+            if {$model in $names} { incr ngroups }
+            continue
         } elseif {[regexp {^\s*property\s+"-circuit([12])\s+\$dev"\s+tolerance\s+(.+)$} $l -> side args]} {
-            dict lappend cur tol [list $side $args]
+            if {![info exists ingroup]} { error "setup $setup: tolerance line before any group: $l" }
+            set targets $cur
+        } elseif {[regexp {^\s*property\s+"-circuit([12])\s+([^"$\s]+)"\s+tolerance\s+(.+)$} $l -> side name args]} {
+            set targets [list $name]
+        } elseif {[regexp {tolerance} $l]} {
+            error "setup $setup: tolerance line not read by this gate: [string trim $l]"
+        } else {
+            continue
         }
-    }
-    if {[llength $cur]} { lappend blocks $cur }
-    set found {}
-    foreach b $blocks {
-        if {[lsearch -exact [dict get $b names] $model] >= 0} { lappend found $b }
-    }
-    if {[llength $found] != 1} {
-        error "setup $setup: model $model found in [llength $found] device groups (need 1)"
-    }
-    set tol [dict get [lindex $found 0] tol]
-    set res {}
-    set sides {}
-    foreach t $tol {
-        lassign $t side args
-        lappend sides $side
+        if {$model ni $targets} { continue }
         foreach pair $args {
             lassign $pair k v
             if {$k ni {w l}} { continue }
             if {![string is double -strict $v]} { error "setup: tolerance '$pair' of $model is not a number" }
-            if {[dict exists $res $k] && [dict get $res $k] != $v} {
-                error "setup: $model has unequal $k tolerances ([dict get $res $k], $v)"
-            }
-            dict set res $k $v
+            dict set res $k $side $v
         }
     }
-    if {[lsort -unique $sides] ne {1 2}} { error "setup: tolerance of $model not given for both circuits" }
+    if {$ngroups != 1} {
+        error "setup $setup: model $model found in $ngroups device groups (need 1)"
+    }
     foreach k {w l} {
-        if {![dict exists $res $k]} { error "setup: no $k tolerance for $model" }
+        foreach side {1 2} {
+            if {![dict exists $res $k $side]} { error "setup: no $k tolerance for $model on circuit $side" }
+        }
     }
     return $res
 }
@@ -280,12 +284,15 @@ gate lvs {
         set seen {}
         foreach m $models {
             set tol [setup_tolerance $setup $m]
-            lappend seen "$m w [dict get $tol w] l [dict get $tol l]"
+            set txt {}
             foreach k {w l} {
-                if {abs([dict get $tol $k] - $lim) > 1e-12} {
-                    lappend bad "$m $k [dict get $tol $k]"
+                foreach side {1 2} {
+                    set v [dict get $tol $k $side]
+                    lappend txt "${k} (circuit $side) $v"
+                    if {abs($v - $lim) > 1e-12} { lappend bad "$m ${k} (circuit $side) $v" }
                 }
             }
+            lappend seen "$m [join $txt {, }]"
         }
         foreach s $seen { lappend lines "setup tolerance: $s" }
         if {[llength $bad]} {
@@ -331,8 +338,9 @@ gate lvs {
             set ps [dict get $net(schematic) ports]
             set c1 [file join $d lvs_wrap_layout.spice]
             set c2 [file join $d lvs_wrap_schematic.spice]
-            spit $c1 "[slurp $lay]\n.subckt $top $pl\nX0 $pl $cell\n.ends\n"
-            # the schematic copy loses its '.end' card so the wrapper is read
+            # the copies lose any '.end' card so that the wrapper is read
+            set ltext [regsub -all -line -nocase {^\s*\.end\s*$} [slurp $lay] ""]
+            spit $c1 "$ltext\n.subckt $top $pl\nX0 $pl $cell\n.ends\n"
             set stext [regsub -all -line -nocase {^\s*\.end\s*$} [slurp $sch] ""]
             spit $c2 "$stext\n.subckt $top $ps\nX0 $ps $cell\n.ends\n"
             lappend lines "netgen: no devices on either side; comparing wrapper $top"

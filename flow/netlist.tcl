@@ -4,7 +4,11 @@
 # lvs_netlist set, writes build/CELL/CELL.spice, then reads the netlist back
 # and checks it:
 #   - exactly one .subckt CELL and one .ends; its port order equals
-#     `T cell CELL ports`;
+#     `T cell CELL ports` (xschem takes that order from the pins of
+#     cells/CELL/CELL.sym when the symbol exists, else from the order of the
+#     pin instances in the schematic);
+#   - the schematic's own pin list (the *.PININFO line, in the order of its
+#     pin instances) is there and in the same order;
 #   - every element line is an X call of a kit model named in the template's
 #     device list (and defined in the kit's combined model file), with
 #     L >= that device's lmin, W > 0 and an integer nf >= 1;
@@ -45,8 +49,17 @@ proc read_netlist {path cell} {
         } else { lappend lines $l }
     }
     set subckts {}; set ends 0; set ports {}; set devs {}; set inside 0
+    set pininfo {}; set npininfo 0
     foreach l $lines {
         set t [string trim $l]
+        if {[regexp {^\*\.PININFO\s+(.*)$} $t -> pi]} {
+            incr npininfo
+            foreach p [regexp -all -inline {\S+} $pi] {
+                if {![regexp {^([^:]+):[IOB]$} $p -> pn]} { error "unparsed *.PININFO entry '$p'" }
+                lappend pininfo $pn
+            }
+            continue
+        }
         if {$t eq "" || [string match {\**} $t]} { continue }
         set w [regexp -all -inline {\S+} $t]
         set k [string tolower [lindex $w 0]]
@@ -80,7 +93,8 @@ proc read_netlist {path cell} {
     if {[llength $subckts] != 1 || $ends != 1} {
         error "expected one .subckt and one .ends, found [llength $subckts] .subckt ($subckts) and $ends .ends"
     }
-    return [dict create subckt [lindex $subckts 0] ports $ports devices $devs]
+    if {$npininfo != 1} { error "expected one *.PININFO line, found $npininfo" }
+    return [dict create subckt [lindex $subckts 0] ports $ports pininfo $pininfo devices $devs]
 }
 
 gate netlist {
@@ -121,6 +135,9 @@ gate netlist {
     lappend lines "template ports: $want"
     if {[dict get $n subckt] ne $cell} { set ok 0; lappend lines "MISS subckt name [dict get $n subckt] != $cell" }
     if {$ports ne $want} { set ok 0; lappend lines "MISS port order differs from the template" }
+    set pininfo [dict get $n pininfo]
+    lappend lines "schematic pins (*.PININFO): $pininfo"
+    if {$pininfo ne $want} { set ok 0; lappend lines "MISS schematic pin order differs from the template" }
 
     set models [template_models]
     set devs [dict get $n devices]

@@ -107,9 +107,10 @@ namespace eval ::joulatch {
     # a full-swing sine has a 20-80 % transition of 0.2048 T
     dict set table pclk sine_slew_per_period   0.2048
     dict set table pclk f_min                  1e6
-    # f_max: 10 MHz, not 20: the schematic pterf_1 captures at ss 0.6 V only up to
-    # about 15 MHz (NOTES-A, 07:36), and every char index point must capture at both corners
-    dict set table pclk f_max                  10e6
+    # f_max: 5 MHz, not 20: the extracted pterf_1 at ss 0.6 V does not capture at
+    # 10 MHz (Q rises 73 ns after the PCLK crossing; NOTES-E1), and every char
+    # index point must capture at both corners
+    dict set table pclk f_max                  5e6
     dict set table pclk f_nominal              5e6
 
     # --- flop simulation and characterisation (project's choices) ---
@@ -124,10 +125,10 @@ namespace eval ::joulatch {
     # crossing (clock-to-Q, caps; hold_lead in hold runs), setup/hold brackets {failing passing} in
     # periods, resim points {slew-index load-index} and their tran steps per period.
     dict set table spice steps_per_period      500
-    dict set table spice steps_per_period_arcs 4000
+    dict set table spice steps_per_period_arcs 2000
     dict set table sim bits                    {0 1 1 0 0 1 0 1 1 1 0 0}
     dict set table sim sample_phase            0.75
-    dict set table sim f_sweep_extra           {1.5e6 3e6 7e6 15e6 20e6 30e6 40e6}
+    dict set table sim f_sweep_extra           {1.5e6 3e6 7e6 10e6 15e6 20e6}
     dict set table char loads                  {1e-15 3e-15 9e-15}
     dict set table char dslews                 {1e-9 5e-9}
     dict set table char bisect_steps           8
@@ -138,8 +139,8 @@ namespace eval ::joulatch {
     dict set table char hold_lead              0.5
     dict set table char setup_bracket          {-0.5 0.4}
     dict set table char hold_bracket           {-0.25 0.5}
-    dict set table char resim_points           {{1 1} {3 0}}
-    dict set table char resim_steps_per_period 2000
+    dict set table char resim_points           {{1 1} {2 0}}
+    dict set table char resim_steps_per_period 4000
 
     # --- Liberty and Verilog writers (project's choices) ---
     # units written to Liberty; measurement thresholds (% of supply) the

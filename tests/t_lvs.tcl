@@ -176,10 +176,44 @@ test lvs_setup_copy_same {
     term_ok [setup_copy_case lvs_setup_copy_same ""] tolerance
 }
 test lvs_setup_tolerance_raised {
-    term_miss [setup_copy_case lvs_setup_tolerance_raised [expr {$::tol * 1.5}]] tolerance
+    set out [setup_copy_case lvs_setup_tolerance_raised [expr {$::tol * 1.5}]]
+    assert {[regexp {tolerance +MISS kit setup differs} $out]}
 }
 test lvs_setup_tolerance_lowered {
-    term_miss [setup_copy_case lvs_setup_tolerance_lowered [expr {$::tol * 0.5}]] tolerance
+    set out [setup_copy_case lvs_setup_tolerance_lowered [expr {$::tol * 0.5}]]
+    assert {[regexp {tolerance +MISS kit setup differs} $out]}
+}
+# a setup copy with one line appended (tests/cases/lvs_damage.tcl's
+# lvs_setup_append), so that only one model's tolerance changes, or a
+# tolerance line in a form the gate does not read
+proc setup_append_case {name line} {
+    set d [inv_copy $name]
+    set pdk [file join $d pdk]
+    set ng [file join $pdk [T pdk name] libs.tech netgen]
+    file mkdir $ng
+    set f [file join $ng [T pdk name]_setup.tcl]
+    file copy [file join [pdk_tech] netgen [T pdk name]_setup.tcl] $f
+    lvs_setup_append $f $line
+    set old $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) $pdk
+    try { return [must_fail [gate_of $d] inv] } finally { set ::env(PDK_ROOT) $old }
+}
+test lvs_setup_one_model_raised {
+    set m [dict get [T device nfet_lvt] model]
+    set v [expr {$::tol * 1.5}]
+    set out [setup_append_case lvs_setup_one_model_raised "property \"-circuit1 $m\" tolerance {w $v} {l $v}"]
+    # only this model, only on circuit 1, differs
+    assert {[regexp "tolerance +MISS kit setup differs\[^\n\]*: $m w \\(circuit 1\\) $v, $m l \\(circuit 1\\) $v\n" $out]}
+}
+test lvs_setup_one_model_lowered {
+    set m [dict get [T device pfet_lvt] model]
+    set v [expr {$::tol * 0.5}]
+    set out [setup_append_case lvs_setup_one_model_lowered "property \"-circuit2 $m\" tolerance {w $v}"]
+    assert {[regexp "tolerance +MISS kit setup differs\[^\n\]*: $m w \\(circuit 2\\) $v\n" $out]}
+}
+test lvs_setup_unread_line {
+    set out [setup_append_case lvs_setup_unread_line {foreach d $cells1 { property "-circuit1 $d" tolerance {w 0.5} }}]
+    term_miss $out tolerance
 }
 test lvs_setup_missing {
     set d [inv_copy lvs_setup_missing]

@@ -52,7 +52,7 @@ test netlist_pterf_1_devices {
     assert {[lsort $names] eq [lsort $want]} "(got $names)"
 }
 
-# tap and fill: an empty .subckt with the four supply ports in order
+# tap and fill: an empty .subckt with the template's supply ports in order
 test netlist_tap_fill_empty {
     foreach c {tap_1 fill_1} {
         must_pass netlist.tcl $c
@@ -60,7 +60,7 @@ test netlist_tap_fill_empty {
         foreach l [split [slurp [file join [Troot] build $c $c.spice]] \n] {
             if {$l ne "" && ![string match {\**} $l]} { lappend body $l }
         }
-        assert {$body eq [list ".subckt $c VPWR VGND VPB VNB" ".ends"]} "($c: $body)"
+        assert {$body eq [list ".subckt $c [join [cell_get $c ports] { }]" ".ends"]} "($c: $body)"
     }
 }
 
@@ -80,23 +80,50 @@ test netlist_missing_sch {
     netlist_must_fail $d pterf_1 {missing schematic}
 }
 
-# a flop schematic reduced to its pins (empty .subckt) must fail
+# a flop schematic reduced to its pins (empty .subckt) must fail.  Pins made
+# bidirectional in the schematic and the symbol, as a tap's are, so that
+# xschem itself exits 0 and the step's own check is what fails.
 test netlist_flop_empty {
     set d [netlist_copy netlist_flop_empty]
+    set sym [file join $d cells pterf_1 pterf_1.sym]
+    spit $sym [string map {dir=in\} dir=inout\} dir=out\} dir=inout\}} [slurp $sym]]
+    set sch [file join $d cells pterf_1 pterf_1.sch]
+    set keep {}
+    foreach l [split [slurp $sch] \n] {
+        if {[regexp {^(v|G|K|V|S|E) } $l]} { lappend keep $l }
+        if {[regexp {^C \{(i|o|io)pin\.sym\}(.*)$} $l -> k rest]} { lappend keep "C {iopin.sym}$rest" }
+    }
+    spit $sch [join $keep \n]\n
+    netlist_must_fail $d pterf_1 {empty \.subckt}
+}
+
+# the same with its input and output pins left unconnected: xschem exits
+# non-zero (10) and the step must fail on that
+test netlist_flop_pins_unconnected {
+    set d [netlist_copy netlist_flop_pins_unconnected]
     set sch [file join $d cells pterf_1 pterf_1.sch]
     set keep {}
     foreach l [split [slurp $sch] \n] {
         if {[regexp {^(v|G|K|V|S|E) } $l] || [regexp {^C \{(i|o|io)pin\.sym\}} $l]} { lappend keep $l }
     }
     spit $sch [join $keep \n]\n
-    netlist_must_fail $d pterf_1 {empty \.subckt}
+    netlist_must_fail $d pterf_1 {command failed: \S*xschem}
 }
 
-# D and PCLK pins swapped in the schematic: the port order check must fail
+# D and PCLK pins swapped in the symbol (which sets the .subckt order): the
+# port order check must fail
 test netlist_ports_swapped {
     set d [netlist_copy netlist_ports_swapped]
     apply_patch $d netlist_ports_swapped.patch
-    netlist_must_fail $d pterf_1 {port order differs}
+    set out [netlist_must_fail $d pterf_1 {port order differs}]
+    assert {[regexp {ports: PCLK D Q} $out]} "(the copy's ports were not swapped)"
+}
+
+# D and PCLK pin instances swapped in the schematic only: must fail
+test netlist_sch_pins_swapped {
+    set d [netlist_copy netlist_sch_pins_swapped]
+    apply_patch $d netlist_sch_pins_swapped.patch
+    netlist_must_fail $d pterf_1 {schematic pin order differs}
 }
 
 # a device model renamed to a made-up kit name must fail

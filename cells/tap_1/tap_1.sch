@@ -4,8 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {tap_1: no devices; the schematic is the port list (the layout of a tap ties VPB to the nwell and VNB to the substrate)} -200 -60 0 0 0.3 0.3 {}
+T {tap_1: no devices; the schematic is the port list. The layout ties the nwell to VPWR and the substrate to VGND, so the body nets are the supply nets (template row tap_1).} -200 -60 0 0 0.3 0.3 {}
 C {iopin.sym} -200 0 0 0 {name=p_VPWR lab=VPWR}
 C {iopin.sym} -200 30 0 0 {name=p_VGND lab=VGND}
-C {iopin.sym} -200 60 0 0 {name=p_VPB lab=VPB}
-C {iopin.sym} -200 90 0 0 {name=p_VNB lab=VNB}

@@ -118,3 +118,10 @@ proc lvs_edit {path old new} {
     set f [open $path w]; puts -nonewline $f $text; close $f
     return "edited [file tail $path]: '$old' -> '$new'"
 }
+
+# Append one LINE to a COPY of the kit's netgen setup (a test of the
+# gate's tolerance term; the kit's file itself is never edited).
+proc lvs_setup_append {path line} {
+    set f [open $path a]; puts $f $line; close $f
+    return "appended to the setup copy: $line"
+}
