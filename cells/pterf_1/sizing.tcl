@@ -17,7 +17,7 @@
 source [file join [file dirname [file normalize [info script]]] .. .. flow common.tcl]
 
 set opt [dict create -netlist [file join [Troot] build pterf_1 pterf_1.spice] \
-    -corners [T corners] -freqs {1e6 2e6 5e6 10e6 15e6 20e6 25e6 30e6 40e6} \
+    -corners [T corners] -freqs [lmap m {1 2 5 10 15 20 25 30 40} {expr {$m*[T pclk f_min]}}] \
     -setup 0.25 -out [file join [Troot] build pterf_1 sizing]]
 foreach {k v} $argv {
     if {![dict exists $opt $k]} { puts "unknown option $k"; exit 2 }
@@ -127,14 +127,16 @@ foreach c [dict get $opt -corners] {
 foreach {c pid} $pids {
     while {![catch {exec kill -0 $pid}]} { after 500 }
 }
-set allok 1
+set ran 1
+set summary {}
 foreach c [dict get $opt -corners] {
+    set upto ""; set broken 0
     set vdd [Tcorner $c vdd]
     puts "corner $c: vdd $vdd V, [Tcorner $c temp] C, model [Tcorner $c spice], pattern $pattern, setup [dict get $opt -setup] T"
     puts [format "  %-8s %-8s %-22s %-10s %-10s %s" f_MHz capture Q_sampled tpq_ns tpq/T low_node_max_V]
     foreach f $freqs {
         set p [file join $dir ${c}_$f.dat]
-        if {![file exists $p]} { puts "  [expr {$f/1e6}] MHz: no data (see [file join $dir $c.log])"; set allok 0; continue }
+        if {![file exists $p]} { puts "  [expr {$f/1e6}] MHz: no data (see [file join $dir $c.log])"; set ran 0; set broken 1; continue }
         set rows [readdat $p]
         set per [expr {1.0/$f}]
         set got {}; set ok 1; set tq {}; set lowmax 0
@@ -159,11 +161,16 @@ foreach c [dict get $opt -corners] {
         }
         set worst nan
         if {[llength $tq]} { set worst [tcl::mathfunc::max {*}$tq] }
-        if {!$ok} { set allok 0 }
+        if {!$ok} { set broken 1 } elseif {!$broken} { set upto $f }
         puts [format "  %-8s %-8s %-22s %-10s %-10s %.3f" [expr {$f/1e6}] [expr {$ok ? "yes" : "NO"}] [join $got {}] \
             [expr {$worst eq "nan" ? "-" : [format %.2f [expr {$worst*1e9}]]}] \
             [expr {$worst eq "nan" ? "-" : [format %.3f [expr {$worst/$per}]]}] $lowmax]
     }
+    set last [expr {$upto eq {} ? {none} : "[expr {$upto/1e6}] MHz"}]
+    lappend summary "corner $c: captures 0 and 1 at every listed frequency from [expr {[lindex $freqs 0]/1e6}] MHz up to $last"
 }
+foreach l $summary { puts $l }
 puts "netlist: $netlist"
+# a run that could not finish fails; capture misses are results, not errors
+if {!$ran} { puts "sizing bench: a session did not finish"; exit 1 }
 exit 0
