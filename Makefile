@@ -31,11 +31,11 @@ $(B)/$(1)/$(1).lvs.spice: $(B)/$(1)/$(1).gds flow/extract.tcl flow/magic/extract
 	$(TCL) flow/extract.tcl $(1)
 $(B)/$(1)/drc.rpt: $(B)/$(1)/$(1).gds $(B)/$(TAP)/$(TAP).gds flow/drc.tcl flow/magic/drc.tcl flow/layout.tcl
 	$(call gate,flow/drc.tcl $(1),$(B)/$(1)/drc.rpt)
-$(B)/$(1)/kdrc.rpt: $(B)/$(1)/$(1).gds $(B)/$(TAP)/$(TAP).gds flow/kdrc.tcl
+$(B)/$(1)/kdrc.rpt: $(B)/$(1)/$(1).gds $(B)/$(TAP)/$(TAP).gds flow/kdrc.tcl flow/klayout/arrange.py flow/klayout/lyrdb_count.py $(TECH)
 	$(call gate,flow/kdrc.tcl $(1),$(B)/$(1)/kdrc.rpt)
 $(B)/$(1)/lvs.rpt: $(B)/$(1)/$(1).lvs.spice $(B)/$(1)/$(1).spice flow/lvs.tcl
 	$(call gate,flow/lvs.tcl $(1),$(B)/$(1)/lvs.rpt)
-$(B)/$(1)/xor.rpt: $(B)/$(1)/$(1).gds flow/xor.tcl
+$(B)/$(1)/xor.rpt: $(B)/$(1)/$(1).gds flow/xor.tcl flow/klayout/xor.py $(TECH)
 	$(call gate,flow/xor.tcl $(1),$(B)/$(1)/xor.rpt)
 $(1): $(B)/$(1)/drc.rpt $(B)/$(1)/kdrc.rpt $(B)/$(1)/lvs.rpt $(B)/$(1)/xor.rpt
 netlist-$(1): $(B)/$(1)/$(1).spice

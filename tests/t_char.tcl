@@ -136,8 +136,8 @@ test char_run_ngspice_error {
 }
 test char_run_good_deck {
     set d [scratch char_run_good]
-    set log [sp_run $d x "* t\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"@@CASE a\"\nprint v(a)\necho \"@@END\"\n.endc\n.end\n"]
-    assert {[sp_get [sp_parse $log] a v(a)] == 1} [string range $log end-300 end]
+    set log [sp_run $d x "* t\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"@@CASE a\"\nlet va = v(a)\nprint va\necho \"@@END\"\n.endc\n.end\n"]
+    assert {[sp_get [sp_parse $log] a va] == 1} [string range $log end-300 end]
 }
 
 # char refuses a missing or truncated netlist (before any ngspice run)

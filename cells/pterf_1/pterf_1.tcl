@@ -15,8 +15,13 @@
 #                                     P: qn |XL1PB| l1 |XL1PA| VPWR   VPWR |XL2PA| l2 |XL2PB| qi
 # XL1NA/XL2NA are drawn as two fingers (nf = 2 is checked), all others as one.
 # Routing: li1 straps (Q, db, xf, xt, qn, qi cross the N-P gap), poly combs
-# below the NMOS (D; xt; xf), met1 lanes on tracks 1 (qn), 2 (qi), 3 (db) and
-# in the gap (xf, xt).  met2 is left free.
+# below the NMOS (D; xt; xf), met1 lanes on tracks 1 (qn), 2 (qi), 3 (db),
+# 4 (xt, in the gap) and at LB (xf, in the gap).  met1 stays below the xf lane
+# under the PMOS row, so a router's L1M1 via at a pin crossing on track 7 has
+# its met1 pad clear of the cell's met1.  met2 is left free.
+# Pins: li1 on track crossings, two crossings each (D: x track over a1.5's
+# left, tracks 4 and 5; PCLK: both x tracks beside the PCLK column, track 7;
+# Q: both x tracks beside the Q column, track 5).
 
 source [file join [Troot] flow magic draw.tcl]
 
@@ -61,19 +66,24 @@ proc pterf::run {} {
         error "pterf_1.tcl: NMOS finger [format %.3f $wN] too wide below the nwell"
     }
     # gap levels (centres): L0 NMOS poly contacts; L1 PMOS/shared poly
-    # contacts; LB a second PMOS contact row (poly above an L0 poly end);
-    # LH the met1 lane of xt
+    # contacts; LB a second PMOS contact row (poly above an L0 poly end) and
+    # the met1 lane of xf
     set yL0 [draw::g [expr {$nTop + [draw::r pc_diff] + $lic2}]]
     set yL1 [draw::g [expr {$yL0 + $lic2 + [draw::r li_s] + $lw2}]]
     set yLB [draw::g [expr {$yL0 + $lic2 + $pl + [draw::r poly_s] + $pld + $lic2}]]
     set m1h [expr {[draw::m1w]/2.0}]
-    set yLH [draw::g [expr {$yLB + 2*$m1h + [draw::r m1_s]}]]
     if {$yLB + $lic2 + [draw::r pc_pdiff] > $pBot + 1e-6} {
         error "pterf_1.tcl: PMOS finger [format %.3f $wP] too wide for the gap plan"
     }
     set yM1 [draw::track_y 1]   ;# qn
     set yM2 [draw::track_y 2]   ;# qi
     set yM3 [draw::track_y 3]   ;# db
+    # LH: the met1 lane of xt, on track 4 between the db lane and the xf lane
+    # at LB (nothing of the cell's met1 lies above the xf lane but VPWR)
+    set yLH [draw::track_y 4]
+    if {$yLH - $yM3 - 2*$m1h < [draw::r m1_s] - 1e-6 || $yLB - $yLH - 2*$m1h < [draw::r m1_s] - 1e-6} {
+        error "pterf_1.tcl: xt lane on track 4 ($yLH) does not fit between the db lane ($yM3) and the xf lane ($yLB)"
+    }
     # li1 strap bottom of the PMOS contact columns
     set pS [expr {$yP - $wP + $le - $ld}]
 
@@ -149,7 +159,7 @@ proc pterf::run {} {
     draw::pc $a15 $yD v v
     draw::li $xD $yD $a15 $yD
 
-    # --- I2 cross pair.  XPF gate (xt, b0.5) at L1: li1 up to the xt lane
+    # --- I2 cross pair.  XPF gate (xt, b0.5) at L1: li1 down to the xt lane
     set LP [draw::dl $dev XPF]
     set pb [lindex [dict get $pI2 ylo] 1]
     draw::poly [expr {$b05-$LP/2.0}] [expr {$yL1 - $lic2 - $pld}] [expr {$b05+$LP/2.0}] $pb
@@ -176,7 +186,7 @@ proc pterf::run {} {
     draw::pc $q05 $yL1 v v
     draw::li $q05 $yL1 $q05 $yM2
     draw::via $q05 $yM2 h
-    # xt (q1.5): li1 up to the xt lane
+    # xt (q1.5): li1 down to the xt lane
     draw::pc $q15 $yL1 v v
     draw::li $q15 $yL1 $q15 $yLH
     draw::via $q15 $yLH h
@@ -210,14 +220,19 @@ proc pterf::run {} {
     set ports [dict get [T cell $pterf::cell] ports]
     set idx [dict create]
     set i 1; foreach pn $ports { dict set idx $pn $i; incr i }
+    # each signal pin's li1 holds two track crossings (a router's via may
+    # land on either); the label sits on the first
     draw::pin D $xD $yD [dict get $idx D] input
+    draw::li $xD [draw::track_y 4] $xD $yD
     set yP7 [draw::track_y 7]
-    set xP [draw::track_x [draw::track_k $b1]]
-    draw::li $b1 $yP7 $xP $yP7
+    set kP [expr {int(floor(($b1 - [T tracks x offset]) / [T tracks x pitch]))}]
+    set xP [draw::track_x $kP]
+    draw::li $xP $yP7 [draw::track_x [expr {$kP + 1}]] $yP7
     draw::pin PCLK $xP $yP7 [dict get $idx PCLK] input
-    set xQ [draw::track_x [draw::track_k $a0]]
+    set kQ [expr {int(floor(($a0 - [T tracks x offset]) / [T tracks x pitch]))}]
+    set xQ [draw::track_x $kQ]
     set yQ [draw::track_y 5]
-    draw::li $a0 $yQ $xQ $yQ
+    draw::li $xQ $yQ [draw::track_x [expr {$kQ + 1}]] $yQ
     draw::pin Q $xQ $yQ [dict get $idx Q] output
     set rw [expr {[T rail width]/2.0}]
     draw::spin VPWR metal1 0 [expr {$H-$rw}] $width [expr {$H+$rw}] [dict get $idx VPWR] power
