@@ -68,7 +68,7 @@ $(foreach c,$(CELLS),$(eval $(B)/$(c)/$(c).v: $(LIBS) flow/writers.tcl flow/libe
 $(foreach c,$(CELLS),$(eval $(B)/$(c)/datasheet.md: $(LIBS) $(B)/$(c)/$(c).spice $(B)/$(c)/$(c).gds flow/writers.tcl $(foreach k,$(CORNERS),$(if $(filter $(c),$(SEQ)),$(B)/$(c)/sim_$(k).rpt)) ; $(TCL) flow/writers.tcl datasheet $(c)))
 lib: $(LIBS) $(foreach c,$(CELLS),$(B)/$(c)/$(c).v $(B)/$(c)/datasheet.md)
 
-BLOCK_RPTS := $(foreach s,drc kdrc lvs,$(B)/$(BLOCK)/$(s).rpt)
+BLOCK_RPTS := $(foreach s,drc kdrc lvs sta,$(B)/$(BLOCK)/$(s).rpt)
 block: $(B)/$(BLOCK)/block.rpt $(BLOCK_RPTS)
 $(B)/$(BLOCK)/block.rpt: $(LIBS) $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds $(B)/$(c)/$(c).spice) flow/block.tcl
 	$(call gate,flow/block.tcl,$@)

@@ -239,7 +239,7 @@ proc stage_check {bd plan} {
     set logged [regexp -all -inline {Number of violations = (\d+)} $log]
     if {![llength $logged]} { error "check: pnr.log has no 'Number of violations' line of the detailed router" }
     set n_log [lindex $logged end]
-    say "detailed router: $n_drt violations in drt.rpt, last iteration reports $n_log"
+    say "detailed router: $n_drt violations in drt.rpt, last iteration reports $n_log (the specification's limit [T limit drc_errors])"
     if {$n_drt != $n_log} { error "check: drt.rpt ($n_drt) and pnr.log ($n_log) disagree" }
     if {$n_drt > [T limit drc_errors]} { set ok 0 }
     # a second opinion: OpenROAD re-reads the routed DEF and checks it
@@ -251,7 +251,7 @@ proc stage_check {bd plan} {
     set crpt [file join $bd check_drc.rpt]
     if {![file exists $crpt]} { error "check: $crpt is missing" }
     set n_chk [regexp -all -line {^\s*violation type:} [slurp $crpt]]
-    say "re-check of the routed DEF: $n_chk violations"
+    say "re-check of the routed DEF: $n_chk violations (the specification's limit [T limit drc_errors])"
     if {$n_chk > [T limit drc_errors]} { set ok 0 }
     foreach {what re} {placement {JOULATCH placement (\S+)} unrouted {JOULATCH unrouted (\d+)} \
                            instances {JOULATCH instances (\d+)}} {
@@ -281,7 +281,7 @@ proc stage_check {bd plan} {
     foreach c [cells] {
         if {![dict exists $seen $c]} { say "cell $c is not placed in the block"; set ok 0 }
     }
-    say "placed: [join [lmap {c n} $seen {string cat $c x $n}] {, }]"
+    say "placed: [join [lmap {c n} $seen {string cat "$n x $c"}] {, }]"
     set core [dict get $plan core]
     set x0 [expr {round([lindex $core 0]*$dbu)}]
     set x1 [expr {round([lindex $core 2]*$dbu)}]
@@ -296,7 +296,7 @@ proc stage_check {bd plan} {
         foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] { lappend gaps [expr {($b-$a)/double($dbu)}] }
         set maxgap [expr {[llength $gaps] ? [tcl::mathfunc::max {*}$gaps] : 0}]
         set ends [expr {[lindex $xs 0] == $x0 && [lindex $xs end] + $tw == $x1}]
-        say "row y=[expr {$y/double($dbu)}]: taps at both ends: [expr {$ends ? {yes} : {no}}], largest tap pitch [fmt $maxgap] (limit [T tap pitch])"
+        say "row y=[expr {$y/double($dbu)}]: taps at both ends: [expr {$ends ? {yes} : {no}}], largest tap pitch [fmt $maxgap] (the specification's limit [T tap pitch])"
         if {!$ends || $maxgap*$dbu > $pitch + 0.5} { set ok 0 }
     }
     return $ok
@@ -404,7 +404,8 @@ proc stage_extract {bd plan} {
     if {[string trim $ports] ne [block_ports $plan]} {
         error "extract: ports {[string trim $ports]} are not the netlist's {[block_ports $plan]}"
     }
-    say "extract: Magic wrote $B.lvs.spice in [expr {([clock milliseconds]-$t0)/1000.0}] s, [regexp -all -line {^X} $t] subcircuit instances"
+    regexp "\n\\.subckt $B \[^\n\]*\n(.*?)\n\\.ends" $t -> top
+    say "extract: Magic wrote $B.lvs.spice in [expr {([clock milliseconds]-$t0)/1000.0}] s, [regexp -all -line {^X} $top] instances in its top cell"
 }
 
 # --- run ------------------------------------------------------------------

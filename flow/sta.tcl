@@ -15,7 +15,8 @@
 #             endpoint of the chain (each flop's D and Q_out), no more, no less
 #   slack     every reported slack is >= 0 (the worst of each corner is printed)
 #   drv       no max slew, max capacitance or max fanout violation
-# Writes build/BLOCK/sta.log (OpenSTA's output) and build/BLOCK/sta.rpt.
+# Writes build/BLOCK/sta.log (OpenSTA's output, with the full path reports);
+# the verdict and the measured figures go to stdout.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # OpenSTA lines that are explained: {regexp reason}.  Empty: no warning
@@ -49,7 +50,7 @@ gate sta {
     set ::env(JOULATCH_NETLIST) $netlist
     set ::env(JOULATCH_SDC) $sdc
     set log [file join $bd sta.log]
-    file delete -force $log [file join $bd sta.rpt]
+    file delete -force $log
     set rc [catch {exec timeout 300 $sta -no_init -no_splash -exit \
         [file join [Troot] flow openroad sta.tcl] >& $log} msg]
     set out [slurp $log]
@@ -125,6 +126,5 @@ gate sta {
     }
     lappend lines "drv: $drv violations of max slew, capacitance or fanout"
     if {$drv} { set ok 0 }
-    spit [file join $bd sta.rpt] "[join $lines \n]\nGATE sta: [expr {$ok ? {PASS} : {FAIL}}]\n"
     gate_end sta $ok $lines
 }

@@ -16,7 +16,7 @@ test block_flow_passes {
     }
     # the routers' reports list violations only: empty when there are none
     foreach f {drt.rpt check_drc.rpt} { assert {[file exists [file join [bblock $d] $f]]} "$f missing" }
-    assert {[regexp {detailed router: 0 violations in drt.rpt, last iteration reports 0} $out]} $out
+    assert {[regexp {detailed router: 0 violations in drt.rpt, last iteration reports 0 } $out]} $out
     assert {[regexp {re-check of the routed DEF: 0 violations} $out]} $out
 }
 

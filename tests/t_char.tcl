@@ -202,10 +202,41 @@ foreach corner [T corners] {
                 }
             }
         }
+        # max_freq: the frequency of the least index slew
+        set fs [lmap x [dict get $d index_slew] {sp_slew_freq $x}]
+        assert {abs([dict get $d max_freq] - [greatest $fs]) <= 1e-5*[greatest $fs]} "max_freq [dict get $d max_freq]"
         foreach p {D PCLK} {
             set c [dict get $d pins $p cap]
             assert {$c > 0.1e-15 && $c < 100e-15} "$p cap $c"
             assert {$c == [greatest [dict get $d cap_samples $p]]}
         }
     }]
+}
+
+# the independent re-simulation (build/pterf_1/resim_CORNER.dict, made by
+# tclsh flow/char.tcl pterf_1 CORNER -resim) against the char tables at the
+# same index points, within the specification's arc limits
+foreach corner [T corners] {
+    test char_resim_agrees_$corner [string map [list CORNER $corner] {
+        set d [slurp [file join [Troot] build pterf_1 char_CORNER.dict]]
+        set r [slurp [file join [Troot] build pterf_1 resim_CORNER.dict]]
+        assert {[dict get $r netlist md5] eq [dict get $d netlist md5]} "resim and char made on different netlists"
+        set tabs [lindex [dict get $d arcs] 1]
+        set n 0
+        foreach p [dict get $r points] {
+            set si [lsearch -real [dict get $d index_slew] [dict get $p slew]]
+            set li [lsearch -real [dict get $d index_load] [dict get $p load]]
+            assert {$si >= 0 && $li >= 0} "point off the index: $p"
+            set t [lindex [dict get $tabs [dict get $p table]] $si $li]
+            set v [dict get $p value]
+            set lim [greatest [list [expr {[T limit arc_rel]*abs($t)}] [T limit arc_abs]]]
+            assert {abs($v - $t) <= $lim} "[dict get $p table] at $si $li: resim $v, table $t"
+            incr n
+        }
+        assert {$n >= 4} "only $n points"
+    }]
+}
+test char_resim_missing_netlist {
+    set d [scratch char_resim_missing]
+    must_fail char.tcl pterf_1 tt -resim -netlist [file join $d nothere.spice]
 }

@@ -29,7 +29,7 @@ foreach c [cells] {
         }
     }
 }
-foreach step {block drc kdrc lvs} {
+foreach step {block drc kdrc lvs sta} {
     test gate_${step}_[T block name] [list expect_pass [file join [Troot] build [T block name] $step.rpt]]
 }
 

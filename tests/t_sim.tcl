@@ -134,7 +134,8 @@ test sim_missing_dict {
 }
 test sim_garbled_dict {
     set r [sim_tree sim_garbled_dict]
-    spit [file join $r build pterf_1 char_ss.dict] "cell pterf_1 setup {rise"
+    # an unbalanced brace: not a Tcl dict
+    spit [file join $r build pterf_1 char_ss.dict] "cell pterf_1 setup \{rise"
     sim_must_fail $r pterf_1
 }
 test sim_stale_dict {

@@ -122,6 +122,39 @@ test sta_max_slew_fails {
     assert {[string match "*drv: D_in*VIOLATED*" $out] || [string match "*drv: ff0/D*VIOLATED*" $out]} $out
 }
 
+# D_in's transition one hundredth of a time unit past, then inside, the
+# least max_transition of the chain's data pin over the corners' Liberty files
+proc d_max_transition {d} {
+    set c [lindex [T block chain] 0]
+    set pin [cell_get $c data]
+    set least ""
+    foreach k [T corners] {
+        set t [slurp [file join $d build lib [Tcorner $k lib].lib]]
+        # (\x7b and \x7d: the Liberty's braces)
+        if {![regexp "cell \\(\"?$c\"?\\) \\x7b(.*)" $t -> rest]} { error "no cell $c in the $k Liberty" }
+        if {![regexp "pin \\(\"?$pin\"?\\) \\x7b\[^\\x7d\]*?max_transition : (\\S+) ;" $rest -> v]} {
+            error "no max_transition on $c/$pin in the $k Liberty"
+        }
+        if {$least eq "" || $v < $least} { set least $v }
+    }
+    return $least
+}
+test sta_max_slew_just_past_fails {
+    set d [block_copy $::base sta_slew_past]
+    set lim [d_max_transition $d]
+    bdamage $d block_sdc_damage.tcl slew [expr {$lim + 0.01}]
+    set out [bfail $d sta]
+    assert {[string match "*drv: ff0/D*VIOLATED*" $out]} $out
+}
+test sta_max_slew_just_inside {
+    set d [block_copy $::base sta_slew_inside]
+    set lim [d_max_transition $d]
+    bdamage $d block_sdc_damage.tcl slew [expr {$lim - 0.01}]
+    lassign [brun $d sta] rc out
+    assert {[regexp {ran: yes} $out]} $out
+    assert {![string match "*drv: ff0/D*" $out]} $out
+}
+
 test sta_garbled_liberty_fails {
     set d [block_copy $::base sta_garbled_lib]
     set lib [file join $d build lib [Tcorner [lindex [T corners] 0] lib].lib]

@@ -27,7 +27,8 @@
 | char | flow/char.tcl | C.pex_CORNER.spice | char_CORNER.dict |
 | writers | flow/writers.tcl | char_*.dict | build/lib/joulatch_CORNER.lib, C.v, datasheet.md |
 | xor | flow/xor.tcl | C.gds, kit hd GDS | xor.rpt |
-| block | flow/block.tcl | cells' LEF, Liberty | build/block/ |
+| block | flow/block.tcl | cells' LEF, .mag, netlists, Liberty | build/pterf_chain/ (netlist, SDC, DEF, SPEF, merged GDS, LVS netlists) |
+| sta | flow/sta.tcl | routed block, SDC, Liberty per corner | build/pterf_chain/sta.log |
 
 Committed views (`cells/C/C.mag`, `C.lef`, `C.v`, `datasheet.md`, `lib/*.lib`) are copies of the
 build's, refreshed by `make views`; the gates compare them with the regenerated ones.
