@@ -1,6 +1,7 @@
 # The simulation gate of a flop:
-#   tclsh flow/sim.tcl CELL ?-netlist PATTERN? ?-model PATH?
-# For each corner of the template, one ngspice session on the extracted
+#   tclsh flow/sim.tcl CELL ?CORNER? ?-netlist PATTERN? ?-model PATH?
+#   tclsh flow/sim.tcl sweep ?CELL?   (the supply sweep, see supply_sweep)
+# For each corner of the template (or the one named), one ngspice session on the extracted
 # netlist build/CELL/CELL.pex_CORNER.spice (PATTERN: another file, %c for
 # the corner; for development only, the report names the file used) with a
 # sine PCLK biased at half supply, holding these cases:
@@ -50,6 +51,10 @@ proc dict_at {d tab slew {col 0}} {
     set ys {}
     foreach row $tab { lappend ys [lindex $row $col] }
     return [interp1 $xs $ys $slew 1]
+}
+# a sweep frequency lies in the gated range T pclk f_min .. f_max
+proc in_frange {f} {
+    return [expr {$f >= [T pclk f_min]*(1-1e-9) && $f <= [T pclk f_max]*(1+1e-9)}]
 }
 # Q saw both values and both edges
 proc both_edges {bits} {
@@ -152,15 +157,17 @@ proc sim_corner {cell corner netlist model} {
     set bd [file join [Troot] build $cell]
     set dir [file join $bd run_sim_$corner]
     sp_check_netlist $netlist $cell
+    if {![file exists $model]} { error "missing Verilog model: $model" }
     set md5 [sp_md5 $netlist]
     lappend rpt "netlist: $netlist (md5 $md5)"
     set dpath [file join $bd char_$corner.dict]
     if {![file exists $dpath]} { error "missing characterization: $dpath (run tclsh flow/char.tcl $cell $corner)" }
     set d [slurp $dpath]
     if {[catch {dict size $d}]} { error "$dpath is not a Tcl dict" }
-    foreach k {index_slew index_dslew index_load setup hold netlist} {
+    foreach k {corner index_slew index_dslew index_load setup hold netlist} {
         if {![dict exists $d $k]} { error "$dpath: no '$k'" }
     }
+    if {[dict get $d corner] ne $corner} { error "$dpath is for corner [dict get $d corner], not $corner" }
     set dmd5 [dict get $d netlist md5]
     if {$dmd5 ne $md5} {
         lappend rpt "char dict made on a netlist with md5 $dmd5, not this one: FAIL"
@@ -291,13 +298,13 @@ proc sim_corner {cell corner netlist model} {
     lappend rpt "sweep (D edges at the setup interpolated over PCLK slew, outside the char range [T char d_lead] T early; D-Q from D 50 % to Q 50 %):"
     lappend rpt [format "  %-10s %-11s %-11s %-8s %-11s %-11s %-8s %s" f_Hz setup_r_s setup_f_s captures DQ_rise_s DQ_fall_s DQ/T in_range]
     set pairs {}
-    set fmin [T pclk f_min]; set fmax [T pclk f_max]
+    set claim {}
     dict for {nm s} $sw {
         set fs [dict get $s f]
         set qb {}
         foreach k {0 1 2} { lappend qb [q_bit [sp_get $res $nm q$k] $vdd] }
         set cap [expr {$qb eq {0 1 0}}]
-        set inr [expr {$fs >= $fmin*(1-1e-9) && $fs <= $fmax*(1+1e-9)}]
+        set inr [in_frange $fs]
         set dr ""; set df ""; set frac ""
         if {$cap} {
             set dr [expr {[sp_get $res $nm tqr] - [dict get $s t1]}]
@@ -306,24 +313,123 @@ proc sim_corner {cell corner netlist model} {
             set dr [format %.4g $dr]; set df [format %.4g $df]
         }
         lappend pairs [list $fs $cap]
+        if {$cap && $inr} { lappend claim "$frac at [format %g $fs] Hz" }
         lappend rpt [format "  %-10s %-11.4g %-11.4g %-8s %-11s %-11s %-8s %s" $fs [dict get $s su] [dict get $s sd] \
             [expr {$cap ? "yes" : "NO([join $qb {}])"}] $dr $df $frac [expr {$inr ? "yes" : "no"}]]
         if {$inr && !$cap} { set ok 0 }
     }
     set hf [highest_capture $pairs]
     lappend rpt "highest sweep frequency that captured: [expr {$hf eq {} ? {none} : $hf}] Hz"
-    lappend rpt "paper's claim (D-Q delay near a quarter of the period): see DQ/T above (the greater of rise and fall), printed, not gated"
+    lappend rpt "paper's claim, recomputed, not gated: D-Q delay near a quarter of the period; here D-Q/T (the greater of rise and fall, D at the setup) = [join $claim {, }]"
+    lappend rpt "not run here: energy per cycle (idle, active) and the paper's near-zero idle energy claim"
     lappend rpt "ngspice: $secs s, one session: $dir/sim_$corner.sp"
     lappend rpt "corner $corner: [expr {$ok ? {PASS} : {FAIL}}]"
     return [list $ok $rpt]
 }
 
+# --- the supply sweep (make sweep; not a CI gate) ------------------------
+# least supply that captured at every frequency: pairs {V ok}
+proc least_working {pairs} {
+    set best ""
+    foreach p $pairs {
+        lassign $p v ok
+        if {$ok && ($best eq "" || $v < $best)} { set best $v }
+    }
+    return $best
+}
+# One ngspice session on the extracted netlist of the first corner of the
+# template (its models, temperature and RC), the supply (VPWR, VPB, the
+# PCLK swing and the D levels) stepped over T supply sweep; at each supply
+# and at f_nominal and f_min: D 0,1,0 with edges T char d_lead periods
+# before the PCLK crossings; captures and clock-to-Q.  Writes sweep.rpt.
+proc supply_sweep {cell} {
+    set corner [lindex [T corners] 0]
+    set netlist [sp_pex $cell $corner]
+    sp_check_netlist $netlist $cell
+    lassign [T supply sweep] v0 v1 dv
+    set vs {}
+    for {set i 0} {$v0 + $i*$dv <= $v1 + 1e-9} {incr i} { lappend vs [format %.3g [expr {$v0 + $i*$dv}]] }
+    set fs [list [T pclk f_nominal] [T pclk f_min]]
+    set ds [lindex [T char dslews] 0]
+    set load [lindex [lsort -real [T char loads]] [expr {[llength [T char loads]]/2}]]
+    set ph [T sim sample_phase]
+    set deck [sp_header $corner $netlist "supply sweep $cell $corner"]
+    append deck "VP PCLK 0 sin([sp_sin_args $corner [lindex $fs 0]])\nVD D 0 pwl(0 0 1e-9 0)\n"
+    append deck "X1 [join [cell_get $cell ports] { }] $cell\nCL Q 0 $load\n.control\n"
+    set cases {}
+    foreach v $vs {
+        set vo [expr {[T limit pclk_bias]*$v}]; set va [expr {min($vo, $v-$vo)}]
+        foreach f $fs {
+            set T [expr {1.0/$f}]
+            set lead [expr {[T char d_lead]*$T}]
+            set r1 [sp_ref $corner $f 1]; set r2 [sp_ref $corner $f 2]
+            set pw [sp_pwl 0 [list [list [expr {$r1-$lead}] $v] [list [expr {$r2-$lead}] 0]] $ds]
+            set nm "v${v}_f$f"
+            dict set cases $nm [list $v $f]
+            foreach n {VPWR VPB} { append deck "alter vsup_[string tolower $n] = $v\n" }
+            append deck "alter @vp\[sin\] = [sp_vec [list $vo $va $f 0 0 -90]]\n"
+            append deck "alter @vd\[pwl\] = [sp_vec $pw]\n"
+            append deck "tran [expr {$T/[T spice steps_per_period]}] [expr {$r2 + $ph*$T}]\necho \"@@CASE $nm\"\n"
+            foreach k {0 1 2} { append deck "meas tran q$k find v(q) at=[expr {[sp_ref $corner $f $k] + $ph*$T}]\n" }
+            append deck "meas tran tqr when v(q)=[expr {0.5*$v}] rise=1 td=[expr {$r1-$lead}]\n"
+            append deck "meas tran tqf when v(q)=[expr {0.5*$v}] fall=1 td=[expr {$r2-$lead}]\n"
+            append deck "destroy all\n"
+        }
+    }
+    append deck "echo \"@@END\"\n.endc\n.end\n"
+    set res [sp_parse [sp_run [file join [bdir $cell] run_sweep] sweep $deck]]
+    set rpt [list "netlist: $netlist (corner $corner: models [Tcorner $corner spice], [Tcorner $corner temp] C, RC [Tcorner $corner rc]); supply stepped over [T supply sweep]" \
+        "D 0,1,0 with edges [T char d_lead] T before the PCLK 50 % rising crossings; clock-to-Q from that crossing to Q 50 %; load $load F" \
+        [format "%-6s %-8s %-9s %-12s %-12s" V f_Hz captures clk-Q_rise_s clk-Q_fall_s]]
+    set pairs {}
+    foreach v $vs {
+        set all 1
+        foreach f $fs {
+            set nm "v${v}_f$f"
+            set qb {}
+            foreach k {0 1 2} { lappend qb [q_bit [sp_get $res $nm q$k] $v] }
+            set cap [expr {$qb eq {0 1 0}}]
+            set cr ""; set cf ""
+            if {$cap} {
+                set cr [format %.4g [expr {[sp_get $res $nm tqr] - [sp_ref $corner $f 1]}]]
+                set cf [format %.4g [expr {[sp_get $res $nm tqf] - [sp_ref $corner $f 2]}]]
+            }
+            if {!$cap} { set all 0 }
+            lappend rpt [format "%-6s %-8g %-9s %-12s %-12s" $v $f [expr {$cap ? "yes" : "NO([join $qb {}])"}] $cr $cf]
+        }
+        lappend pairs [list $v $all]
+    }
+    set lw [least_working $pairs]
+    lappend rpt "least supply that captured at every frequency above: [expr {$lw eq {} ? {none} : "$lw V"}]"
+    lappend rpt "paper's claim (minimum supply no worse than conventional): not compared, no conventional flop in the library yet"
+    lappend rpt "sweep ran: PASS (a report of figures, not a limit)"
+    return [list 1 $rpt]
+}
+
 # --- main ----------------------------------------------------------------
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    gate sim {
+    gate [expr {[lindex $argv 0] eq "sweep" ? "sweep" : "sim"}] {
         set args $argv
-        if {![llength $args]} { error "usage: tclsh flow/sim.tcl CELL ?-netlist PATTERN? ?-model PATH?" }
+        if {![llength $args]} { error "usage: tclsh flow/sim.tcl CELL ?CORNER? ?-netlist PATTERN? ?-model PATH?  |  tclsh flow/sim.tcl sweep ?CELL?" }
+        if {[lindex $args 0] eq "sweep"} {
+            set cells [lrange $args 1 end]
+            if {![llength $cells]} { set cells [lmap c [cells] { if {[cell_get $c kind] ne "flop"} continue; set c }] }
+            set all 1; set lines {}
+            foreach cell $cells {
+                lassign [supply_sweep $cell] ok rpt
+                spit [file join [bdir $cell] sweep.rpt] "sweep $cell\n[join $rpt \n]\n"
+                lappend lines "== $cell ([file join [bdir $cell] sweep.rpt])"
+                foreach l $rpt { lappend lines "  $l" }
+                if {!$ok} { set all 0 }
+            }
+            gate_end sweep $all $lines
+        }
         set cell [lindex $args 0]; set args [lrange $args 1 end]
+        set corners [T corners]
+        if {[llength $args] && [string index [lindex $args 0] 0] ne "-"} {
+            set corners [list [lindex $args 0]]; set args [lrange $args 1 end]
+            if {[lindex $corners 0] ni [T corners]} { error "unknown corner '[lindex $corners 0]'" }
+        }
         set pat ""; set model ""
         while {[llength $args]} {
             set a [lindex $args 0]
@@ -339,7 +445,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set bd [bdir $cell]
         set all 1
         set lines {}
-        foreach corner [T corners] {
+        foreach corner $corners {
             set nl [expr {$pat eq "" ? [sp_pex $cell $corner] : [string map [list %c $corner] $pat]}]
             if {[catch {sim_corner $cell $corner $nl $model} r]} {
                 set ok 0

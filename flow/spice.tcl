@@ -164,9 +164,11 @@ proc sp_run {dir name deck} {
     set tail [join [lrange [split $txt \n] end-20 end] \n]
     if {$rc} { error "ngspice failed on $sp:\n$tail\n$msg" }
     if {[string first "@@END" $txt] < 0} { error "ngspice on $sp ended without its end marker:\n$tail" }
+    set case ""
     foreach line [split $txt \n] {
+        regexp {^@@CASE\s+(\S+)} $line -> case
         if {[regexp -nocase {^\s*(fatal|error)} $line] && ![regexp -nocase {^\s*error: measure} $line]} {
-            error "ngspice on $sp reported: $line"
+            error "ngspice on $sp reported: $line[expr {$case ne {} ? " (in or after case $case)" : {}}]"
         }
         if {[regexp -nocase {(no such file|could not find|unknown subckt|unable to find)} $line]} {
             error "ngspice on $sp reported: $line"

@@ -140,6 +140,21 @@ test char_run_good_deck {
     assert {[sp_get [sp_parse $log] a va] == 1} [string range $log end-300 end]
 }
 
+test char_run_ngspice_killed {
+    set d [scratch char_run_killed]
+    set bin [tool_stub $d ngspice "*x.sp*" kill]
+    with_path "$bin:$::env(PATH)" {
+        assert {[catch {sp_run $d x "* t\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"@@END\"\n.endc\n.end\n"} m]} "no error"
+    }
+}
+test char_run_ngspice_silent {
+    set d [scratch char_run_silent]
+    set bin [tool_stub $d ngspice "*x.sp*" noreport]
+    with_path "$bin:$::env(PATH)" {
+        assert {[catch {sp_run $d x "* t\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"@@END\"\n.endc\n.end\n"} m]} "no error"
+    }
+}
+
 # char refuses a missing or truncated netlist (before any ngspice run)
 test char_missing_netlist {
     set d [scratch char_missing]

@@ -152,6 +152,21 @@ test sim_missing_model {
     set out [sim_must_fail $r pterf_1]
     assert {[string match "*missing Verilog model*" $out]} $out
 }
+test sim_ngspice_killed_ss {
+    # ngspice killed on the ss session only: ss fails, tt still passes
+    set r [sim_tree sim_killed]
+    set bin [tool_stub $r ngspice "*sim_ss*" kill]
+    set out [with_path "$bin:$::env(PATH)" { sim_must_fail $r pterf_1 }]
+    assert {[string match "*corner tt: PASS*" $out]} $out
+    assert {[string match "*corner ss: FAIL*" $out]} $out
+}
+test sim_ngspice_silent_tt {
+    # ngspice exits 0 writing nothing on the tt session: tt fails
+    set r [sim_tree sim_silent]
+    set bin [tool_stub $r ngspice "*sim_tt*" noreport]
+    set out [with_path "$bin:$::env(PATH)" { sim_must_fail $r pterf_1 }]
+    assert {[string match "*corner tt: FAIL*" $out]} $out
+}
 test sim_no_args {
     lassign [gate_run sim.tcl] rc out
     assert {$rc != 0 && [regexp {GATE sim: FAIL} $out]} $out
@@ -202,4 +217,47 @@ test sim_dict_at_interpolation {
     set tab {{10 0} {20 0} {40 0}}
     assert {abs([dict_at $d $tab 3] - 30) < 1e-12}
     assert {[dict_at $d $tab 1] == 10}
+}
+test sim_in_frange_limits {
+    # just inside and just past each end of the gated frequency range
+    set lo [T pclk f_min]; set hi [T pclk f_max]
+    assert {[in_frange $lo] && [in_frange $hi]}
+    assert {[in_frange [expr {$lo*1.001}]] && [in_frange [expr {$hi*0.999}]]}
+    assert {![in_frange [expr {$lo*0.999}]]}
+    assert {![in_frange [expr {$hi*1.001}]]}
+}
+test sim_least_working_both_orders {
+    assert {[least_working {{0.4 1} {0.5 1}}] == 0.4}
+    assert {[least_working {{0.5 1} {0.4 1}}] == 0.4}
+    assert {[least_working {{0.4 0} {0.5 1}}] == 0.5}
+    assert {[least_working {{0.5 1} {0.4 0}}] == 0.5}
+    assert {[least_working {{0.5 0} {0.4 0}}] eq ""}
+}
+test sim_one_corner {
+    # the Makefile's form: one corner per call, its report only
+    set r [sim_tree sim_one_corner]
+    file delete [file join $r build pterf_1 pterf_1.pex_ss.spice]
+    lassign [sim_in $r pterf_1 tt] rc out
+    assert {$rc == 0 && [regexp {GATE sim: PASS} $out]} [string range $out end-2000 end]
+    assert {![string match "*== ss*" $out]} "ran ss too"
+    assert {[file exists [file join $r build pterf_1 sim_tt.rpt]]}
+    lassign [sim_in $r pterf_1 ss] rc out
+    assert {$rc != 0 && [regexp {GATE sim: FAIL} $out]} "ss without its netlist passed"
+}
+test sim_unknown_corner {
+    set r [sim_tree sim_bad_corner]
+    set out [sim_must_fail $r pterf_1 nocorner]
+}
+test sim_supply_sweep_runs {
+    set r [sim_tree sim_sweep]
+    lassign [sim_in $r sweep pterf_1] rc out
+    assert {$rc == 0 && [regexp {GATE sweep: PASS} $out]} [string range $out end-2000 end]
+    assert {[regexp {least supply that captured at every frequency above: ([0-9.]+) V} $out -> v]} $out
+    assert {[file exists [file join $r build pterf_1 sweep.rpt]]}
+}
+test sim_supply_sweep_missing_netlist {
+    set r [sim_tree sim_sweep_missing]
+    file delete [file join $r build pterf_1 pterf_1.pex_tt.spice]
+    lassign [sim_in $r sweep pterf_1] rc out
+    assert {$rc != 0 && [regexp {GATE sweep: FAIL} $out]} $out
 }
