@@ -27,15 +27,15 @@ $(B)/$(1)/$(1).spice: cells/$(1)/$(1).sch flow/netlist.tcl $(TECH)
 	$(TCL) flow/netlist.tcl $(1)
 $(B)/$(1)/$(1).gds: cells/$(1)/$(1).tcl flow/layout.tcl $(wildcard flow/magic/*.tcl) $(TECH) | $(B)/$(1)/$(1).spice
 	$(TCL) flow/layout.tcl $(1)
-$(B)/$(1)/$(1).lvs.spice: $(B)/$(1)/$(1).gds flow/extract.tcl flow/magic/extract.tcl
+$(B)/$(1)/$(1).lvs.spice: $(B)/$(1)/$(1).gds flow/extract.tcl flow/magic/extract.tcl flow/magic/session.tcl
 	$(TCL) flow/extract.tcl $(1)
-$(B)/$(1)/drc.rpt: $(B)/$(1)/$(1).gds $(B)/$(TAP)/$(TAP).gds flow/drc.tcl flow/magic/drc.tcl flow/layout.tcl
+$(B)/$(1)/drc.rpt: $(B)/$(1)/$(1).gds $(B)/$(TAP)/$(TAP).gds flow/drc.tcl flow/magic/drc.tcl flow/magic/session.tcl flow/layout.tcl
 	$(call gate,flow/drc.tcl $(1),$(B)/$(1)/drc.rpt)
-$(B)/$(1)/kdrc.rpt: $(B)/$(1)/$(1).gds $(B)/$(TAP)/$(TAP).gds flow/kdrc.tcl flow/klayout/arrange.py flow/klayout/lyrdb_count.py $(TECH)
+$(B)/$(1)/kdrc.rpt: $(B)/$(1)/$(1).gds $(B)/$(TAP)/$(TAP).gds flow/kdrc.tcl flow/klayout/arrange.py flow/klayout/lyrdb_count.py flow/klayout/gdsutil.py $(TECH)
 	$(call gate,flow/kdrc.tcl $(1),$(B)/$(1)/kdrc.rpt)
 $(B)/$(1)/lvs.rpt: $(B)/$(1)/$(1).lvs.spice $(B)/$(1)/$(1).spice flow/lvs.tcl
 	$(call gate,flow/lvs.tcl $(1),$(B)/$(1)/lvs.rpt)
-$(B)/$(1)/xor.rpt: $(B)/$(1)/$(1).gds flow/xor.tcl flow/klayout/xor.py $(TECH)
+$(B)/$(1)/xor.rpt: $(B)/$(1)/$(1).gds flow/xor.tcl flow/klayout/xor.py flow/klayout/gdsutil.py $(TECH)
 	$(call gate,flow/xor.tcl $(1),$(B)/$(1)/xor.rpt)
 $(1): $(B)/$(1)/drc.rpt $(B)/$(1)/kdrc.rpt $(B)/$(1)/lvs.rpt $(B)/$(1)/xor.rpt
 netlist-$(1): $(B)/$(1)/$(1).spice

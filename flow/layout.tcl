@@ -194,32 +194,7 @@ proc pts_is_rect {xy} {
     set pts [lsort -unique $pts]
     return [expr {[llength $pts] == 4 && [lsort $pts] eq [lsort [list $x1,$y1 $x1,$y2 $x2,$y1 $x2,$y2]]}]
 }
-# area of the union of rectangles {x1 y1 x2 y2} clipped to a window
-proc rects_cover {rects wx1 wy1 wx2 wy2} {
-    set xs [list $wx1 $wx2]; set ys [list $wy1 $wy2]
-    foreach r $rects {
-        lassign $r x1 y1 x2 y2
-        foreach x [list $x1 $x2] { if {$x > $wx1 && $x < $wx2} { lappend xs $x } }
-        foreach y [list $y1 $y2] { if {$y > $wy1 && $y < $wy2} { lappend ys $y } }
-    }
-    set xs [lsort -real -unique $xs]; set ys [lsort -real -unique $ys]
-    set area 0.0
-    for {set i 0} {$i < [llength $xs] - 1} {incr i} {
-        set xa [lindex $xs $i]; set xb [lindex $xs $i+1]
-        for {set j 0} {$j < [llength $ys] - 1} {incr j} {
-            set ya [lindex $ys $j]; set yb [lindex $ys $j+1]
-            set cx [expr {($xa + $xb) / 2.0}]; set cy [expr {($ya + $yb) / 2.0}]
-            foreach r $rects {
-                lassign $r x1 y1 x2 y2
-                if {$cx > $x1 && $cx < $x2 && $cy > $y1 && $cy < $y2} {
-                    set area [expr {$area + ($xb - $xa) * ($yb - $ya)}]
-                    break
-                }
-            }
-        }
-    }
-    return $area
-}
+# rects_cover (area of a union of rectangles in a window): flow/common.tcl
 
 # ---- .mag reader (labels, ports, properties) ----------------------------------
 # mag_read PATH -> dict: scale (um per .mag unit), labels {{layer x1 y1 x2 y2

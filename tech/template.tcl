@@ -130,7 +130,10 @@ namespace eval ::joulatch {
     dict set table sim sample_phase            0.75
     dict set table sim f_sweep_extra           {1.5e6 3e6 7e6 10e6 15e6 20e6}
     dict set table char loads                  {1e-15 3e-15 9e-15}
-    dict set table char dslews                 {1e-9 5e-9}
+    # D transitions reach pterf_1's own Q transition at the largest load (about
+    # 13 ns at ss, char run of 2026-12-17), so that a pterf_1 driving a pterf_1
+    # stays inside the characterised range
+    dict set table char dslews                 {1e-9 5e-9 15e-9}
     dict set table char bisect_steps           8
     dict set table char settle_frac            0.1
     dict set table char pushout                0.1

@@ -59,4 +59,81 @@ proc apply_patch {dir patch} {
     exec patch -s -p1 -d $dir -i [file join [Troot] tests cases $patch] 2>@1
 }
 
+# a scratch folder NAME holding copies of the tree's folders SUBS (tech and
+# flow unless named), for a case that damages the copy and runs the copy's
+# own steps there
+proc scratch_tree {name {subs {tech flow}}} {
+    set d [scratch $name]
+    foreach sub $subs { file copy [file join [Troot] $sub] [file join $d $sub] }
+    return $d
+}
+
+# must_pass / must_fail, and the verdict must be the one of GATE NAME
+proc must_pass_as {name script args} {
+    set out [must_pass $script {*}$args]
+    if {![regexp "GATE $name: PASS" $out]} { error "gate $script $args exited 0 without 'GATE $name: PASS':\n[string range $out end-2000 end]" }
+    return $out
+}
+proc must_fail_as {name script args} {
+    set out [must_fail $script {*}$args]
+    if {![regexp "GATE $name: FAIL" $out]} { error "gate $script $args failed without 'GATE $name: FAIL':\n[string range $out end-1500 end]" }
+    return $out
+}
+
+# run BODY in the caller's frame with PATH set to P; PATH is put back after,
+# on an error too.  Returns BODY's result.
+proc with_path {p body} {
+    set old $::env(PATH)
+    set ::env(PATH) $p
+    try { return [uplevel 1 $body] } finally { set ::env(PATH) $old }
+}
+# a folder DIR holding links to the named tools only (for a PATH that lacks
+# every other tool); returns DIR
+proc bare_bin {dir tools} {
+    file mkdir $dir
+    foreach t $tools { file link -symbolic [file join $dir $t] [need_tool $t] }
+    return $dir
+}
+# a stand-in TOOL in DIR/stubbin, to be put first on PATH: a call whose
+# arguments match the glob PATTERN does MODE: kill (SIGKILL itself),
+# noreport (exit 0 writing nothing), sleep (30 s, past a shortened time-out);
+# every other call goes to the real tool.  Returns the folder.
+proc tool_stub {dir tool pattern mode} {
+    if {$mode ni {kill noreport sleep}} { error "tool_stub: no mode '$mode'" }
+    set real [need_tool $tool]
+    set bin [file join $dir stubbin]
+    file mkdir $bin
+    spit [file join $bin $tool] [string map [list @REAL@ $real @PATTERN@ $pattern @MODE@ $mode] {#!/bin/sh
+# deliberate test stub (tests/harness.tcl, tool_stub): misbehaves on the
+# calls matching @PATTERN@ only
+case "$*" in
+  @PATTERN@)
+    case @MODE@ in
+      kill) kill -9 $$ ;;
+      noreport) exit 0 ;;
+      sleep) sleep 30; exit 0 ;;
+    esac ;;
+esac
+exec @REAL@ "$@"
+}]
+    file attributes [file join $bin $tool] -permissions 0755
+    return $bin
+}
+
+# the kit's KLayout deck the kdrc gate runs, and its manufacturing grid
+# (the step of its offgrid checks)
+proc kdrc_deck {} { return [file join [pdk_tech] klayout drc [T kdrc deck]] }
+proc kdrc_grid {} {
+    if {![regexp {ongrid\(([0-9.]+)\)} [slurp [kdrc_deck]] -> g]} { error "no ongrid in the deck" }
+    return $g
+}
+
+# two values the same: numbers within 1e-9 relative, anything else as text
+proc same {a b} {
+    if {[string is double -strict $a] && [string is double -strict $b]} {
+        return [expr {abs($a-$b) <= 1e-9*max(abs($a),abs($b))}]
+    }
+    return [expr {$a eq $b}]
+}
+
 source $::harness_file

@@ -3,11 +3,7 @@
 # step makes the GDS files first).
 source [file join [Troot] tests cases drc_copy.tcl]
 
-proc drc_tree {name} {
-    set d [tree_copy $name]
-    foreach c {tap_1 fill_1} { copy_pass $d layout.tcl $c }
-    return $d
-}
+proc drc_tree {name} { return [laid_tree $name] }
 # per-arrangement totals of a drc.rpt
 proc drc_counts {d cell} {
     set r [slurp [file join $d build $cell drc.rpt]]
@@ -83,22 +79,12 @@ test drc_garbled_gds_fails {
     set f [open $g wb]; puts -nonewline $f $b; close $f
     copy_fail $d drc.tcl fill_1
 }
-test drc_no_section_fails {
-    set d [drc_tree drc_nosect]
-    apply_patch $d drc_no_section.patch
-    set out [copy_fail $d drc.tcl fill_1]
-    assert {[string match "*no DRC section*" $out]} $out
-}
-test drc_unparsed_line_fails {
-    set d [drc_tree drc_stray]
-    apply_patch $d drc_stray_line.patch
-    set out [copy_fail $d drc.tcl fill_1]
-    assert {[string match "*unparsed line*" $out]} $out
-}
-test drc_magic_crash_fails {
-    set d [drc_tree drc_crash]
-    apply_patch $d drc_crash.patch
-    copy_fail $d drc.tcl fill_1
+# the copy's Magic-side script damaged by a patch (tests/cases/PATCH): the
+# gate fails, and for the rows naming one, with that reason in its output
+patch_cases drc_tree drc.tcl {
+    drc_no_section_fails    drc_nosect drc_no_section.patch {*no DRC section*}
+    drc_unparsed_line_fails drc_stray  drc_stray_line.patch {*unparsed line*}
+    drc_magic_crash_fails   drc_crash  drc_crash.patch      {}
 }
 test drc_unknown_name_fails {
     set d [tree_copy drc_noname]

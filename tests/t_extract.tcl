@@ -2,11 +2,7 @@
 # fill_1, each in its own copy of the tree under build/tests/.
 source [file join [Troot] tests cases drc_copy.tcl]
 
-proc ext_tree {name {cells {tap_1 fill_1}}} {
-    set d [tree_copy $name]
-    foreach c $cells { copy_pass $d layout.tcl $c }
-    return $d
-}
+proc ext_tree {name {cells {tap_1 fill_1}}} { return [laid_tree $name $cells] }
 
 test extract_tap_1_fill_1_pass {
     set d [ext_tree ext_base]

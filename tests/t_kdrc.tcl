@@ -4,25 +4,17 @@
 # with li1 and met1 bars, and a rails-only 'tap_1'; not the real cells),
 # and runs the copy's gate.  Rule values are read from the deck's text.
 
-proc kd_deck {} { return [file join [pdk_tech] klayout drc [T kdrc deck]] }
 # a rule's value from its description in the deck ("... : 0.17um")
 proc kd_rule {name} {
-    set t [slurp [kd_deck]]
+    set t [slurp [kdrc_deck]]
     if {![regexp "\\.output\\(\"[string map {. \\.} $name]\",\\s*\"\[^\"\]*:\\s*(\[0-9.\]+)um\"" $t -> v]} {
         error "rule $name not found in the deck"
     }
     return $v
 }
-# the deck's manufacturing grid (its offgrid checks)
-proc kd_grid {} {
-    if {![regexp {ongrid\(([0-9.]+)\)} [slurp [kd_deck]] -> g]} { error "no ongrid in the deck" }
-    return $g
-}
-proc kd_tree {name} {
-    set d [scratch $name]
-    foreach x {tech flow} { file copy [file join [Troot] $x] $d }
-    return $d
-}
+# the deck's manufacturing grid (its offgrid checks): kdrc_grid (tests/harness.tcl)
+proc kd_grid {} { return [kdrc_grid] }
+proc kd_tree {name} { return [scratch_tree $name] }
 # write build/CELL/CELL.gds in tree D; args are -rd pairs for the generator
 proc kd_gen {d cell kind sites args} {
     set out [file join $d build $cell $cell.gds]
@@ -41,25 +33,8 @@ proc kd_cell_tree {name args} {
     kd_gen $d pterf_1 cell 3 {*}$args
     return $d
 }
-proc kd_run {d args} {
-    set rc [catch {exec tclsh [file join $d flow kdrc.tcl] {*}$args 2>@1} out opts]
-    if {$rc} {
-        set code [dict get $opts -errorcode]
-        set rc [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 99}]
-    }
-    return [list $rc $out]
-}
-proc kd_pass {d args} {
-    lassign [kd_run $d {*}$args] rc out
-    if {$rc != 0 || ![regexp {GATE kdrc: PASS} $out]} { error "kdrc $args must pass (rc $rc):\n$out" }
-    return $out
-}
-proc kd_fail {d args} {
-    lassign [kd_run $d {*}$args] rc out
-    if {$rc == 0} { error "kdrc $args passed but must fail:\n$out" }
-    if {![regexp {GATE kdrc: FAIL} $out]} { error "kdrc $args exited $rc without a FAIL verdict:\n$out" }
-    return $out
-}
+proc kd_pass {d args} { return [must_pass_as kdrc [file join $d flow kdrc.tcl] {*}$args] }
+proc kd_fail {d args} { return [must_fail_as kdrc [file join $d flow kdrc.tcl] {*}$args] }
 # items of one category in an arrangement, from the gate's output
 proc kd_items {out label cat} {
     if {[regexp "\n\\s*$label: [string map {. \\.} $cat] (\\d+) items" $out -> n]} { return $n }
@@ -186,34 +161,8 @@ test kdrc_switch_off_fails {
 # a stand-in klayout on PATH that passes every call to the real one except
 # the deck run, where it does MODE: kill (SIGKILL itself), noreport (exit 0
 # writing nothing), sleep (longer than the copy's time-out)
-proc kd_stub {d mode} {
-    set real [need_tool klayout]
-    set bin [file join $d stubbin]
-    file mkdir $bin
-    set deck [T kdrc deck]
-    spit [file join $bin klayout] [string map [list @REAL@ $real @DECK@ $deck @MODE@ $mode] {#!/bin/sh
-# deliberate test stub (tests/t_kdrc.tcl): misbehaves on the deck run only
-case "$*" in
-  *@DECK@*)
-    case @MODE@ in
-      kill) kill -9 $$ ;;
-      noreport) exit 0 ;;
-      sleep) sleep 30; exit 0 ;;
-    esac ;;
-esac
-exec @REAL@ "$@"
-}]
-    file attributes [file join $bin klayout] -permissions 0755
-    return $bin
-}
-proc kd_with_path {bin body} {
-    set old $::env(PATH)
-    set ::env(PATH) $bin:$old
-    set rc [catch {uplevel 1 $body} res]
-    set ::env(PATH) $old
-    if {$rc} { error $res }
-    return $res
-}
+proc kd_stub {d mode} { return [tool_stub $d klayout *[T kdrc deck]* $mode] }
+proc kd_with_path {bin body} { return [uplevel 1 [list with_path $bin:$::env(PATH) $body]] }
 
 test kdrc_killed_deck_fails {
     set d [kd_cell_tree kdrc_killed]
@@ -243,14 +192,8 @@ test kdrc_timeout_fails {
 
 test kdrc_missing_tool_fails {
     set d [kd_cell_tree kdrc_notool]
-    set bin [file join $d emptybin]
-    file mkdir $bin
-    foreach t {tclsh timeout} { file link -symbolic [file join $bin $t] [need_tool $t] }
-    set old $::env(PATH)
-    set ::env(PATH) $bin
-    set rc [catch {kd_fail $d pterf_1} res]
-    set ::env(PATH) $old
-    if {$rc} { error $res }
+    set bin [bare_bin [file join $d emptybin] {tclsh timeout}]
+    set res [with_path $bin { kd_fail $d pterf_1 }]
     assert {[regexp {klayout' not found} $res]} $res
 }
 

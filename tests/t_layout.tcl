@@ -32,17 +32,11 @@ test layout_reload_keeps_stdcell {
     assert {$n > 0} "81/4 lost after reloading the .mag"
 }
 
-test layout_no_stdcell_fails {
-    set d [tree_copy layout_no81]
-    apply_patch $d drc_layout_no_stdcell.patch
-    set out [copy_fail $d layout.tcl fill_1]
-    assert {[string match "*FAIL: 81/4 does not cover*" $out]} $out
-}
-
-test layout_magic_crash_fails {
-    set d [tree_copy layout_crash]
-    apply_patch $d drc_layout_crash.patch
-    copy_fail $d layout.tcl fill_1
+# the copy's Magic-side script damaged by a patch (tests/cases/PATCH): the
+# gate fails, and for the rows naming one, with that reason in its output
+patch_cases tree_copy layout.tcl {
+    layout_no_stdcell_fails  layout_no81  drc_layout_no_stdcell.patch {*FAIL: 81/4 does not cover*}
+    layout_magic_crash_fails layout_crash drc_layout_crash.patch      {}
 }
 test layout_missing_draw_script_fails {
     set d [tree_copy layout_nodraw]
@@ -66,9 +60,7 @@ test layout_unknown_cell_fails {
 }
 test layout_without_magic_fails {
     set d [tree_copy layout_nomagic]
-    set bin [file join $d bin]
-    file mkdir $bin
-    file link -symbolic [file join $bin tclsh] [lindex [auto_execok tclsh] 0]
+    set bin [bare_bin [file join $d bin] tclsh]
     set rc [catch {exec env PATH=$bin tclsh [file join $d flow layout.tcl] fill_1 2>@1} out]
     assert {$rc != 0 && [regexp {GATE layout: FAIL} $out] && [string match "*magic*not found*" $out]} $out
 }

@@ -17,6 +17,9 @@ set ::f_past_hi   [expr {1 + 1.5 * $::tol}]
 set ::f_past_lo   [expr {1 - 1.5 * $::tol}]
 set ::f_inside_hi [expr {1 + 0.5 * $::tol}]
 set ::f_inside_lo [expr {1 - 0.5 * $::tol}]
+# the four sides as {tag factor verdict} rows
+set ::tol_sides [list past_wide $::f_past_hi fail past_narrow $::f_past_lo fail \
+                     inside_wide $::f_inside_hi pass inside_narrow $::f_inside_lo pass]
 
 # the inverter's extraction, made once per run of this file
 proc inv_base {} {
@@ -36,8 +39,7 @@ proc inv_base {} {
 # netlists of CELL taken from SRC (a folder holding CELL.lvs.spice and
 # CELL.spice).  Returns the copy's root.
 proc lvs_copy {name cell src} {
-    set d [scratch $name]
-    foreach sub {tech flow} { file copy [file join [Troot] $sub] [file join $d $sub] }
+    set d [scratch_tree $name]
     file mkdir [file join $d build $cell]
     foreach f [list $cell.lvs.spice $cell.spice] {
         if {![file exists [file join $src $f]]} { error "missing input $src/$f (build it first)" }
@@ -62,13 +64,7 @@ proc with_fake_netgen {d script cell} {
     file copy -force [file join [Troot] tests cases $script] [file join $bin netgen]
     file attributes [file join $bin netgen] -permissions 0755
     set ::env(JOULATCH_REAL_NETGEN) [need_tool netgen]
-    set old $::env(PATH)
-    set ::env(PATH) "$bin:$old"
-    try {
-        return [must_fail [gate_of $d] $cell]
-    } finally {
-        set ::env(PATH) $old
-    }
+    return [with_path $bin:$::env(PATH) { must_fail [gate_of $d] $cell }]
 }
 
 # ------------------------------------------------------------------ inv
@@ -119,58 +115,77 @@ test lvs_inv_garbled_line {
     term_miss [must_fail [gate_of $d] inv] netlists
 }
 
-# W and L of one device (the other passes), each side of the tolerance
-foreach key {w l} {
-    foreach {tag factor verdict} [list past_wide $::f_past_hi fail past_narrow $::f_past_lo fail \
-                                      inside_wide $::f_inside_hi pass inside_narrow $::f_inside_lo pass] {
-        test lvs_inv_${key}_$tag [list apply {{key tag factor verdict} {
-            set d [inv_copy lvs_inv_${key}_$tag]
-            lvs_scale_one [lay $d inv] $key $factor *pfet*
-            if {$verdict eq "fail"} {
-                set out [must_fail [gate_of $d] inv]
-                term_miss $out property
-                term_ok $out ports
-            } else {
-                set out [must_pass [gate_of $d] inv]
-            }
-        }} $key $tag $factor $verdict]
+# the gate on copy D, a device scaled past the tolerance (VERDICT fail:
+# the property term misses, the port order is kept) or inside it (pass)
+proc tol_verdict {d cell verdict} {
+    if {$verdict eq "fail"} {
+        set out [must_fail [gate_of $d] $cell]
+        term_miss $out property
+        term_ok $out ports
+    } else {
+        must_pass [gate_of $d] $cell
     }
 }
+# cases lvs_CELL_w|l_TAG: W and L of one device of CELL (the first whose
+# model matches PATTERN; the others pass), each side of the tolerance, in
+# the copy of inv_copy (CELL inv) or cell_copy
+proc wl_cases {cell pattern} {
+    foreach key {w l} {
+        foreach {tag factor verdict} $::tol_sides {
+            test lvs_${cell}_${key}_$tag [list apply {{cell pattern key tag factor verdict} {
+                set name lvs_${cell}_${key}_$tag
+                set d [expr {$cell eq "inv" ? [inv_copy $name] : [cell_copy $name $cell]}]
+                lvs_scale_one [lay $d $cell] $key $factor $pattern
+                tol_verdict $d $cell $verdict
+            }} $cell $pattern $key $tag $factor $verdict]
+        }
+    }
+}
+# W and L of one device (the other passes), each side of the tolerance
+wl_cases inv *pfet*
 
 # two ports swapped in the .subckt line: netgen matches (pins by name),
-# the port-order term must fail
+# the port-order term must fail, the others pass
+proc ports_swapped_fails {d cell} {
+    set out [must_fail [gate_of $d] $cell]
+    term_miss $out ports
+    foreach t {match property json} { term_ok $out $t }
+}
 test lvs_inv_ports_swapped_layout {
     set d [inv_copy lvs_inv_ports_swapped_layout]
     lvs_swap_ports [lay $d inv] inv A Y
-    set out [must_fail [gate_of $d] inv]
-    term_miss $out ports
-    foreach t {match property json} { term_ok $out $t }
+    ports_swapped_fails $d inv
 }
 test lvs_inv_ports_swapped_schematic {
     set d [inv_copy lvs_inv_ports_swapped_schematic]
     lvs_swap_ports [sch $d inv] inv VPB VNB
-    set out [must_fail [gate_of $d] inv]
-    term_miss $out ports
-    foreach t {match property json} { term_ok $out $t }
+    ports_swapped_fails $d inv
 }
 
 # the kit setup's tolerance against the specification's, each side, in a
 # copy of the setup under a scratch PDK_ROOT
+# a scratch PDK_ROOT D/pdk holding only the kit's netgen folder, with a copy
+# of the kit's setup file when COPY is 1; returns the setup file's path there
+proc setup_pdk {d copy} {
+    set ng [file join $d pdk [T pdk name] libs.tech netgen]
+    file mkdir $ng
+    set f [file join $ng [T pdk name]_setup.tcl]
+    if {$copy} { file copy [file join [pdk_tech] netgen [T pdk name]_setup.tcl] $f }
+    return $f
+}
+# run BODY in the caller's frame with PDK_ROOT set to D/pdk, put back after
+proc with_pdk {d body} {
+    set old $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [file join $d pdk]
+    try { return [uplevel 1 $body] } finally { set ::env(PDK_ROOT) $old }
+}
 proc setup_copy_case {name value} {
     set d [inv_copy $name]
-    set pdk [file join $d pdk]
-    set ng [file join $pdk [T pdk name] libs.tech netgen]
-    file mkdir $ng
-    file copy [file join [pdk_tech] netgen [T pdk name]_setup.tcl] $ng
-    if {$value ne ""} { lvs_setup_tolerance [file join $ng [T pdk name]_setup.tcl] $value }
-    set old $::env(PDK_ROOT)
-    set ::env(PDK_ROOT) $pdk
-    try {
-        if {$value eq ""} { return [must_pass [gate_of $d] inv] }
-        return [must_fail [gate_of $d] inv]
-    } finally {
-        set ::env(PDK_ROOT) $old
-    }
+    set f [setup_pdk $d 1]
+    if {$value ne ""} { lvs_setup_tolerance $f $value }
+    return [with_pdk $d {
+        if {$value eq ""} { must_pass [gate_of $d] inv } else { must_fail [gate_of $d] inv }
+    }]
 }
 test lvs_setup_copy_same {
     term_ok [setup_copy_case lvs_setup_copy_same ""] tolerance
@@ -188,15 +203,9 @@ test lvs_setup_tolerance_lowered {
 # tolerance line in a form the gate does not read
 proc setup_append_case {name line} {
     set d [inv_copy $name]
-    set pdk [file join $d pdk]
-    set ng [file join $pdk [T pdk name] libs.tech netgen]
-    file mkdir $ng
-    set f [file join $ng [T pdk name]_setup.tcl]
-    file copy [file join [pdk_tech] netgen [T pdk name]_setup.tcl] $f
+    set f [setup_pdk $d 1]
     lvs_setup_append $f $line
-    set old $::env(PDK_ROOT)
-    set ::env(PDK_ROOT) $pdk
-    try { return [must_fail [gate_of $d] inv] } finally { set ::env(PDK_ROOT) $old }
+    return [with_pdk $d { must_fail [gate_of $d] inv }]
 }
 test lvs_setup_one_model_raised {
     set m [dict get [T device nfet_lvt] model]
@@ -217,22 +226,15 @@ test lvs_setup_unread_line {
 }
 test lvs_setup_missing {
     set d [inv_copy lvs_setup_missing]
-    set pdk [file join $d pdk]
-    file mkdir [file join $pdk [T pdk name] libs.tech netgen]
-    set old $::env(PDK_ROOT)
-    set ::env(PDK_ROOT) $pdk
-    try { term_miss [must_fail [gate_of $d] inv] tolerance } finally { set ::env(PDK_ROOT) $old }
+    setup_pdk $d 0
+    with_pdk $d { term_miss [must_fail [gate_of $d] inv] tolerance }
 }
 
 # netgen missing, killed, silent, cut short, broken JSON
 test lvs_netgen_missing {
     set d [inv_copy lvs_netgen_missing]
-    set bin [file join $d bin]
-    file mkdir $bin
-    foreach t {tclsh timeout} { file link -symbolic [file join $bin $t] [need_tool $t] }
-    set old $::env(PATH)
-    set ::env(PATH) $bin
-    try { set out [must_fail [gate_of $d] inv] } finally { set ::env(PATH) $old }
+    set bin [bare_bin [file join $d bin] {tclsh timeout}]
+    set out [with_path $bin { must_fail [gate_of $d] inv }]
     term_miss $out netgen
 }
 test lvs_netgen_killed {
@@ -285,37 +287,18 @@ foreach c {tap_1 fill_1} {
     }} $c]
 }
 # one single-finger device of pterf_1, W and L, each side
-foreach key {w l} {
-    foreach {tag factor verdict} [list past_wide $::f_past_hi fail past_narrow $::f_past_lo fail \
-                                      inside_wide $::f_inside_hi pass inside_narrow $::f_inside_lo pass] {
-        test lvs_pterf_1_${key}_$tag [list apply {{key tag factor verdict} {
-            set d [cell_copy lvs_pterf_1_${key}_$tag pterf_1]
-            lvs_scale_one [lay $d pterf_1] $key $factor *nfet*
-            if {$verdict eq "fail"} {
-                set out [must_fail [gate_of $d] pterf_1]
-                term_miss $out property
-                term_ok $out ports
-            } else {
-                must_pass [gate_of $d] pterf_1
-            }
-        }} $key $tag $factor $verdict]
-    }
-}
+wl_cases pterf_1 *nfet*
 test lvs_pterf_1_ports_swapped_layout {
     set d [cell_copy lvs_pterf_1_ports_swapped_layout pterf_1]
     lvs_swap_ports [lay $d pterf_1] pterf_1 D PCLK
-    set out [must_fail [gate_of $d] pterf_1]
-    term_miss $out ports
-    foreach t {match property json} { term_ok $out $t }
+    ports_swapped_fails $d pterf_1
 }
 test lvs_pterf_1_ports_swapped_both {
     # both sides agree with each other but not with the template's order
     set d [cell_copy lvs_pterf_1_ports_swapped_both pterf_1]
     lvs_swap_ports [lay $d pterf_1] pterf_1 D PCLK
     lvs_swap_ports [sch $d pterf_1] pterf_1 D PCLK
-    set out [must_fail [gate_of $d] pterf_1]
-    term_miss $out ports
-    foreach t {match property json} { term_ok $out $t }
+    ports_swapped_fails $d pterf_1
 }
 
 # ------------------------------------- pterf_1 layout damaged and re-extracted
@@ -325,8 +308,7 @@ test lvs_pterf_1_ports_swapped_both {
 # flow/extract.tcl (corner tt besides the LVS netlist) run in the copy;
 # then the copy's LVS gate must fail on its netgen terms.
 proc pterf_pipe {name args} {
-    set d [scratch $name]
-    foreach sub {tech flow cells} { file copy [file join [Troot] $sub] [file join $d $sub] }
+    set d [scratch_tree $name {tech flow cells}]
     set src [file join [Troot] build pterf_1 pterf_1.spice]
     if {![file exists $src]} { error "missing input $src (run tclsh flow/netlist.tcl pterf_1 first)" }
     file mkdir [file join $d build pterf_1]
@@ -357,17 +339,10 @@ foreach {case script} {contact_removed lvs_pterf_cut_contact.tcl d_pclk_swapped 
     }} $case $script]
 }
 # XO1N drawn with W just past / just inside the tolerance, each side
-foreach {tag factor verdict} [list past_wide $::f_past_hi fail past_narrow $::f_past_lo fail \
-                                  inside_wide $::f_inside_hi pass inside_narrow $::f_inside_lo pass] {
+foreach {tag factor verdict} $::tol_sides {
     test lvs_pterf_1_layout_w_$tag [list apply {{tag factor verdict} {
         set d [pterf_pipe lvs_pterf_1_layout_w_$tag lvs_pterf_scale_w.tcl $factor]
-        if {$verdict eq "fail"} {
-            set out [must_fail [gate_of $d] pterf_1]
-            term_miss $out property
-            term_ok $out ports
-        } else {
-            must_pass [gate_of $d] pterf_1
-        }
+        tol_verdict $d pterf_1 $verdict
     }} $tag $factor $verdict]
 }
 
@@ -376,8 +351,7 @@ foreach {tag factor verdict} [list past_wide $::f_past_hi fail past_narrow $::f_
 # (tests/cases/lvs_hier), as the block's netlists are built
 proc hier_copy {name} {
     set base [inv_base]
-    set d [scratch $name]
-    foreach sub {tech flow} { file copy [file join [Troot] $sub] [file join $d $sub] }
+    set d [scratch_tree $name]
     file mkdir [file join $d build chain]
     spit [lay $d chain] "[slurp [file join $base inv.lvs.spice]]\n[slurp [file join [Troot] tests cases lvs_hier top_layout.spice]]"
     set s [regsub -all -line {^\.end\s*$} [slurp [file join $base inv.spice]] ""]

@@ -3,13 +3,7 @@
 # from tests/cases/ or by a few lines of Tcl here; the product is untouched.
 
 # copy the parts of the tree the netlist step reads into a scratch folder
-proc netlist_copy {name} {
-    set d [scratch $name]
-    foreach part {tech flow cells} {
-        file copy [file join [Troot] $part] [file join $d $part]
-    }
-    return $d
-}
+proc netlist_copy {name} { return [scratch_tree $name {tech flow cells}] }
 # run the copy's netlist step; returns {rc output}
 proc netlist_run {dir cell {env {}}} {
     set cmd [list tclsh [file join $dir flow netlist.tcl] $cell]

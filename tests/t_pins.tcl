@@ -103,32 +103,7 @@ proc pins_lef {path cell} {
     return $out
 }
 
-# area of the union of rects inside a window (grid of the rect edges)
-proc pins_cover {rects wx1 wy1 wx2 wy2} {
-    set xs [list $wx1 $wx2]; set ys [list $wy1 $wy2]
-    foreach r $rects {
-        lassign $r x1 y1 x2 y2
-        foreach x [list $x1 $x2] { if {$x > $wx1 && $x < $wx2} { lappend xs $x } }
-        foreach y [list $y1 $y2] { if {$y > $wy1 && $y < $wy2} { lappend ys $y } }
-    }
-    set xs [lsort -real -unique $xs]; set ys [lsort -real -unique $ys]
-    set area 0.0
-    for {set i 0} {$i < [llength $xs] - 1} {incr i} {
-        set xa [lindex $xs $i]; set xb [lindex $xs $i+1]
-        for {set j 0} {$j < [llength $ys] - 1} {incr j} {
-            set ya [lindex $ys $j]; set yb [lindex $ys $j+1]
-            set cx [expr {($xa + $xb) / 2.0}]; set cy [expr {($ya + $yb) / 2.0}]
-            foreach r $rects {
-                lassign $r x1 y1 x2 y2
-                if {$cx > $x1 && $cx < $x2 && $cy > $y1 && $cy < $y2} {
-                    set area [expr {$area + ($xb - $xa) * ($yb - $ya)}]
-                    break
-                }
-            }
-        }
-    }
-    return $area
-}
+# area of the union of rects inside a window: rects_cover (flow/common.tcl)
 proc pins_shift {r x y} {
     lassign $r a b c d
     return [list [expr {$a + $x}] [expr {$b + $y}] [expr {$c + $x}] [expr {$d + $y}]]
@@ -186,7 +161,7 @@ proc pins_access {lefpath cell {via L1M1_PR}} {
                 set why {}
                 lassign [pins_shift $vli $x $y] a b c d
                 set full [expr {($c - $a) * ($d - $b)}]
-                if {abs([pins_cover $lis $a $b $c $d] - $full) > 1e-9} { lappend why "via li1 not inside the pin's li1" }
+                if {abs([rects_cover $lis $a $b $c $d] - $full) > 1e-9} { lappend why "via li1 not inside the pin's li1" }
                 set pr [pins_shift $pad $x $y]
                 set margin 1e9
                 foreach r $m1 {

@@ -5,12 +5,7 @@ source [file join [Troot] tests cases block_spec_values.tcl]
 set ::B [T block name]
 set ::base [file join [Troot] build tests sta_base]
 
-proc same {a b} {
-    if {[string is double -strict $a] && [string is double -strict $b]} {
-        return [expr {abs($a-$b) <= 1e-9*max(abs($a),abs($b))}]
-    }
-    return [expr {$a eq $b}]
-}
+# same A B: tests/harness.tcl
 
 # the template's block section against the values typed in tests/cases
 test sta_template_values {

@@ -1,12 +1,7 @@
 # The template against the specification's values typed in tests/cases.
 source [file join [Troot] tests cases spec_limits.tcl]
 
-proc same {a b} {
-    if {[string is double -strict $a] && [string is double -strict $b]} {
-        return [expr {abs($a-$b) <= 1e-9*max(abs($a),abs($b))}]
-    }
-    return [expr {$a eq $b}]
-}
+# same A B: tests/harness.tcl
 
 test template_limits {
     set bad {}

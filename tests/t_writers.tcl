@@ -115,13 +115,7 @@ test checkverilog_garbled_fails {
 }
 test checkverilog_missing_tool_fails {
     set d [example_committed v_notool]
-    set bin [file join $d bin]; file mkdir $bin
-    file link -symbolic [file join $bin tclsh] [auto_execok tclsh]
-    set old $::env(PATH)
-    set ::env(PATH) $bin
-    set r [catch {wfail $d check-verilog} err]
-    set ::env(PATH) $old
-    if {$r} { error $err }
+    with_path [bare_bin [file join $d bin] tclsh] { wfail $d check-verilog }
 }
 
 # --- datasheet -------------------------------------------------------------------
@@ -270,13 +264,7 @@ test checksta_bad_inputs_fail {
     damage text [clib $d tt] {cell ("tap_1")} {cell ("tap_2")}
     wfail $d check-sta
     set d [example_committed sta_notool]
-    set bin [file join $d bin]; file mkdir $bin
-    file link -symbolic [file join $bin tclsh] [auto_execok tclsh]
-    set old $::env(PATH)
-    set ::env(PATH) $bin
-    set r [catch {wfail $d check-sta} err]
-    set ::env(PATH) $old
-    if {$r} { error $err }
+    with_path [bare_bin [file join $d bin] tclsh] { wfail $d check-sta }
 }
 
 # --- the product: the gates on the real tree -------------------------------------------

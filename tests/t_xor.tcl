@@ -10,16 +10,9 @@ set ::xk_cell sky130_fd_sc_hd__inv_1
 set ::xk_inverse {0 r0 1 r270 2 r180 3 r90 4 m0 5 m45 6 m90 7 m135}
 
 proc xk_kit {} { return [file join [pdk_ref] [T pdk ref] gds [T pdk ref].gds] }
-proc xk_grid {} {
-    set deck [file join [pdk_tech] klayout drc [T kdrc deck]]
-    if {![regexp {ongrid\(([0-9.]+)\)} [slurp $deck] -> g]} { error "no ongrid in the deck" }
-    return $g
-}
-proc xk_tree {name} {
-    set d [scratch $name]
-    foreach x {tech flow} { file copy [file join [Troot] $x] $d }
-    return $d
-}
+# the kit deck's grid: kdrc_grid (tests/harness.tcl)
+proc xk_grid {} { return [kdrc_grid] }
+proc xk_tree {name} { return [scratch_tree $name] }
 # the layer/datatype of a compared layer, from the template
 proc xk_ld {n} { return [dict get [T xor layers] $n] }
 # the kit cell as build/pterf_1/pterf_1.gds of tree D; args: -rd pairs
@@ -34,25 +27,8 @@ proc xk_extract {d code args} {
         -rd kitcell=$kitcell -rd name=pterf_1 -rd orient=$code -rd out=$out {*}$rd 2>@1
     return $out
 }
-proc xk_run {d args} {
-    set rc [catch {exec tclsh [file join $d flow xor.tcl] {*}$args 2>@1} out opts]
-    if {$rc} {
-        set code [dict get $opts -errorcode]
-        set rc [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 99}]
-    }
-    return [list $rc $out]
-}
-proc xk_pass {d args} {
-    lassign [xk_run $d {*}$args] rc out
-    if {$rc != 0 || ![regexp {GATE xor: PASS} $out]} { error "xor $args must pass (rc $rc):\n$out" }
-    return $out
-}
-proc xk_fail {d args} {
-    lassign [xk_run $d {*}$args] rc out
-    if {$rc == 0} { error "xor $args passed but must fail:\n$out" }
-    if {![regexp {GATE xor: FAIL} $out]} { error "xor $args exited $rc without a FAIL verdict:\n$out" }
-    return $out
-}
+proc xk_pass {d args} { return [must_pass_as xor [file join $d flow xor.tcl] {*}$args] }
+proc xk_fail {d args} { return [must_fail_as xor [file join $d flow xor.tcl] {*}$args] }
 # the equal (kit cell, orientation, layer) lines of a tree's result
 proc xk_equal {d} {
     set l {}
@@ -185,32 +161,8 @@ test xor_cut_result_fails {
 }
 
 # a stand-in klayout on PATH that misbehaves on the XOR script only
-proc xk_stub {d mode} {
-    set real [need_tool klayout]
-    set bin [file join $d stubbin]
-    file mkdir $bin
-    spit [file join $bin klayout] [string map [list @REAL@ $real @MODE@ $mode] {#!/bin/sh
-# deliberate test stub (tests/t_xor.tcl): misbehaves on the XOR script only
-case "$*" in
-  *xor.py*)
-    case @MODE@ in
-      kill) kill -9 $$ ;;
-      sleep) sleep 30; exit 0 ;;
-    esac ;;
-esac
-exec @REAL@ "$@"
-}]
-    file attributes [file join $bin klayout] -permissions 0755
-    return $bin
-}
-proc xk_with_path {bin body} {
-    set old $::env(PATH)
-    set ::env(PATH) $bin:$old
-    set rc [catch {uplevel 1 $body} res]
-    set ::env(PATH) $old
-    if {$rc} { error $res }
-    return $res
-}
+proc xk_stub {d mode} { return [tool_stub $d klayout *xor.py* $mode] }
+proc xk_with_path {bin body} { return [uplevel 1 [list with_path $bin:$::env(PATH) $body]] }
 
 test xor_killed_fails {
     set d [xk_tree xor_killed]

@@ -9,23 +9,16 @@ import os
 import sys
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gdsutil  # noqa: E402
 
-def fail(msg):
-    print("arrange error: " + msg)
-    sys.exit(2)
-
-
-def need(name):
-    v = globals().get(name)
-    if v is None or v == "":
-        fail("missing -rd " + name)
-    return v
-
+rd = gdsutil.Script("arrange", globals())
+fail, need = rd.fail, rd.need
 
 cell_gds, cell_name = need("cell_gds"), need("cell")
 tap_gds, tap_name = need("tap_gds"), need("tap")
 row_gds, array_gds = need("row_gds"), need("array_gds")
-bl, bd = [int(x) for x in need("boundary").split("/")]
+bl, bd = rd.ld(need("boundary"))
 
 out = db.Layout()
 out.dbu = 0.001
@@ -44,7 +37,7 @@ def load(path, name):
     li = ly.find_layer(bl, bd)
     if li is None:
         fail("%s: cell %s has no boundary layer %d/%d" % (path, name, bl, bd))
-    box = db.Region(src.begin_shapes_rec(li)).bbox()
+    box = gdsutil.region(ly, src, (bl, bd)).bbox()
     if box.empty():
         fail("%s: cell %s has an empty boundary %d/%d" % (path, name, bl, bd))
     dst = out.create_cell(name)

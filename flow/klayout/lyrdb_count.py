@@ -7,11 +7,10 @@ import os
 import sys
 import klayout.rdb as rdb
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gdsutil  # noqa: E402
 
-def fail(msg):
-    print("lyrdb error: " + msg)
-    sys.exit(2)
-
+fail = gdsutil.Script("lyrdb", globals()).fail
 
 path = globals().get("lyrdb")
 out = globals().get("out")

@@ -21,28 +21,13 @@ import sys
 import time
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gdsutil  # noqa: E402
+
 t0 = time.time()
-
-
-def fail(msg):
-    print("xor error: " + msg)
-    sys.exit(2)
-
-
-def need(name):
-    v = globals().get(name)
-    if v is None or v == "":
-        fail("missing -rd " + name)
-    return v
-
-
-def parse_ld(s):
-    try:
-        l, d = s.split("/")
-        return int(l), int(d)
-    except Exception:
-        fail("bad layer '%s'" % s)
-
+rd = gdsutil.Script("xor", globals())
+fail, need, parse_ld = rd.fail, rd.need, rd.ld
+region = gdsutil.region
 
 gds, cellname, kitgds, out = need("gds"), need("cell"), need("kit"), need("out")
 lw = need("layers").split()
@@ -67,13 +52,6 @@ mag = ours.dbu / kit.dbu
 if abs(mag - round(mag)) > 1e-9:
     fail("database units %g (ours) and %g (kit) are not commensurate" % (ours.dbu, kit.dbu))
 scale = db.ICplxTrans(round(mag))
-
-
-def region(layout, cell, ld, t=None):
-    li = layout.find_layer(ld[0], ld[1])
-    r = db.Region() if li is None else db.Region(cell.begin_shapes_rec(li))
-    r.merge()
-    return r.transformed(t) if t is not None else r
 
 
 def boundary(layout, cell, cands, t=None):

@@ -15,18 +15,9 @@
 #   DRC-END name <number of boxes>
 # A step that fails prints "DRC-ERROR: ..." and quits; the caller fails.
 
-proc drc_die {msg} {
-    puts "DRC-ERROR: $msg"
-    flush stdout
-    quit -noprompt
-    exit 1
-}
-
-if {[catch {
-    set work $::env(JOULATCH_WORK)
-    set gdss $::env(JOULATCH_GDS)
-    set layouts $::env(JOULATCH_LAYOUTS)
-} msg]} { drc_die "environment: $msg" }
+source [file join [file dirname [info script]] session.tcl]
+session DRC {work WORK gdss GDS layouts LAYOUTS}
+interp alias {} drc_die {} session_die
 
 cd $work
 units microns

@@ -21,20 +21,9 @@
 # .subckt line keeps every port of the template row.
 # Ends with "EXTRACT-DONE"; a failed step prints "EXTRACT-ERROR: ..." and quits.
 
-proc ext_die {msg} {
-    puts "EXTRACT-ERROR: $msg"
-    flush stdout
-    quit -noprompt
-    exit 1
-}
-if {[catch {
-    set cell  $::env(JOULATCH_CELL)
-    set work  $::env(JOULATCH_WORK)
-    set mode  $::env(JOULATCH_MODE)
-    set style $::env(JOULATCH_STYLE)
-    set spice $::env(JOULATCH_SPICE)
-    set resist $::env(JOULATCH_RESIST)
-} msg]} { ext_die "environment: $msg" }
+source [file join [file dirname [info script]] session.tcl]
+session EXTRACT {cell CELL work WORK mode MODE style STYLE spice SPICE resist RESIST}
+interp alias {} ext_die {} session_die
 
 cd $work
 if {![file exists $cell.mag]} { ext_die "no $cell.mag in $work" }

@@ -42,18 +42,9 @@
 # Magic with a message starting "LAYOUT-ERROR"; the caller then fails.
 # ------------------------------------------------------------------------------
 
-proc layout_die {msg} {
-    puts "LAYOUT-ERROR: $msg"
-    flush stdout
-    quit -noprompt
-    exit 1
-}
-
-if {[catch {
-    set root $::env(JOULATCH_ROOT)
-    set cell $::env(JOULATCH_CELL)
-    set out  $::env(JOULATCH_OUT)
-} msg]} { layout_die "environment: $msg" }
+source [file join [file dirname [info script]] session.tcl]
+session LAYOUT {root ROOT cell CELL out OUT}
+interp alias {} layout_die {} session_die
 
 source [file join $root tech template.tcl]
 

@@ -5,14 +5,7 @@
 #   JOULATCH placement ok|failed
 #   JOULATCH unrouted N      (signal nets with two or more terminals and no wire)
 #   JOULATCH instances N
-source [file join $::env(JOULATCH_ROOT) tech template.tcl]
-set B [T block name]
-set bd [file join [Troot] build $B]
-source [file join $bd plan.tcl]
-
-read_lef $::env(JOULATCH_TECHLEF)
-read_lef [file join $bd site.lef]
-foreach c [dict get $plan cells] { read_lef [file join [Troot] build $c $c.lef] }
+source [file join $::env(JOULATCH_ROOT) flow openroad open.tcl]
 read_def [file join $bd $B.def]
 set blk [[[ord::get_db] getChip] getBlock]
 

@@ -3,14 +3,7 @@
 # JOULATCH_TECHLEF; reads build/BLOCK/plan.tcl, site.lef, BLOCK.v and the
 # cells' LEF; writes BLOCK.def, BLOCK.routed.v, drt.rpt,
 # BLOCK_CORNER.spef and BLOCK.odb in build/BLOCK.
-source [file join $::env(JOULATCH_ROOT) tech template.tcl]
-set B [T block name]
-set bd [file join [Troot] build $B]
-source [file join $bd plan.tcl]
-
-read_lef $::env(JOULATCH_TECHLEF)
-read_lef [file join $bd site.lef]
-foreach c [dict get $plan cells] { read_lef [file join [Troot] build $c $c.lef] }
+source [file join $::env(JOULATCH_ROOT) flow openroad open.tcl]
 read_verilog [file join $bd $B.v]
 link_design $B
 

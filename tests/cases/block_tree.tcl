@@ -4,8 +4,7 @@
 # netlist) and Liberty files, so the block flow and its gates run on a copy.
 # A view missing from the build is an error: the test then fails.
 proc block_tree {name} {
-    set d [scratch $name]
-    foreach sub {tech flow cells} { file copy [file join [Troot] $sub] [file join $d $sub] }
+    set d [scratch_tree $name {tech flow cells}]
     foreach c [cells] {
         file mkdir [file join $d build $c]
         foreach ext {lef mag gds spice} {

@@ -5,8 +5,7 @@
 
 # copy tech, flow, cells (and the named build/CELL folders) to a scratch tree
 proc tree_copy {name {builds {}}} {
-    set d [scratch $name]
-    foreach sub {tech flow cells} { file copy [file join [Troot] $sub] [file join $d $sub] }
+    set d [scratch_tree $name {tech flow cells}]
     file mkdir [file join $d build]
     foreach b $builds {
         set src [file join [Troot] build $b]
@@ -16,25 +15,31 @@ proc tree_copy {name {builds {}}} {
     return $d
 }
 
-# run a step of a copied tree: {rc output}
-proc copy_run {dir script args} {
-    set rc [catch {exec tclsh [file join $dir flow $script] {*}$args 2>@1} out opts]
-    if {$rc} {
-        set code [dict get $opts -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} { set rc [lindex $code 2] } else { set rc 99 }
+# a copied tree whose own layout step has drawn CELLS (tap_1 and fill_1
+# unless named)
+proc laid_tree {name {cells {tap_1 fill_1}}} {
+    set d [tree_copy $name]
+    foreach c $cells { copy_pass $d layout.tcl $c }
+    return $d
+}
+
+# a step of a copied tree that must pass / must fail (the harness's
+# must_pass and must_fail on the copy's flow/SCRIPT); returns the output
+proc copy_pass {dir script args} { return [must_pass [file join $dir flow $script] {*}$args] }
+proc copy_fail {dir script args} { return [must_fail [file join $dir flow $script] {*}$args] }
+# cases NAME, one per row {NAME COPY PATCH REASON} of ROWS: in the copy COPY
+# made by the command TREE, a patch of tests/cases (PATCH) damages a
+# Magic-side script; the copy's step STEP on fill_1 must fail, with REASON
+# (a glob) in its output when the row names one
+proc patch_cases {tree step rows} {
+    foreach {name copy patch reason} $rows {
+        test $name [list apply {{tree step copy patch reason} {
+            set d [{*}$tree $copy]
+            apply_patch $d $patch
+            set out [copy_fail $d $step fill_1]
+            if {$reason ne ""} { assert {[string match $reason $out]} $out }
+        }} $tree $step $copy $patch $reason]
     }
-    return [list $rc $out]
-}
-proc copy_pass {dir script args} {
-    lassign [copy_run $dir $script {*}$args] rc out
-    if {$rc != 0} { error "copy's $script $args failed (rc $rc):\n[string range $out end-2000 end]" }
-    return $out
-}
-proc copy_fail {dir script args} {
-    lassign [copy_run $dir $script {*}$args] rc out
-    if {$rc == 0} { error "copy's $script $args passed but must fail:\n[string range $out end-2000 end]" }
-    if {![regexp {GATE \S+: FAIL} $out]} { error "copy's $script $args exited $rc without a FAIL verdict:\n[string range $out end-1500 end]" }
-    return $out
 }
 # a case script from tests/cases run on a copy
 proc case_run {script args} {

@@ -3,8 +3,7 @@
 # inputs of tests/cases (char_example_*.dict, lib_example_*.lef, .spice) in
 # place of the build's, so the writers and gates run on known numbers.
 proc example_tree {name {corners {}}} {
-    set d [scratch e2_$name]
-    foreach sub {tech flow} { file copy [file join [Troot] $sub] [file join $d $sub] }
+    set d [scratch_tree e2_$name]
     foreach c [cells] {
         file mkdir [file join $d cells $c] [file join $d build $c]
         file copy [file join [Troot] tests cases lib_example_$c.lef] [file join $d build $c $c.lef]

@@ -5,7 +5,10 @@
   .subckt order, clock, data, out).
 - Common procs: `flow/common.tcl` (`pdk_root`, `pdk_tech`, `bdir CELL`, `need_tool`,
   `run_logged LOG cmd...`, `run_magic LOG SCRIPT key val ...` (values reach Magic as env
-  JOULATCH_KEY, plus JOULATCH_ROOT), `slurp`, `spit`, `gate_end NAME OK LINES`, `gate NAME BODY`).
+  JOULATCH_KEY, plus JOULATCH_ROOT), `slurp`, `spit`, `gate_end NAME OK LINES`, `gate NAME BODY`, `rects_cover RECTS X1 Y1 X2 Y2`).
+  The tool-side scripts share theirs the same way: `flow/magic/session.tcl` (error tag and
+  JOULATCH_* values), `flow/klayout/gdsutil.py` (error exit, -rd values, layers),
+  `flow/openroad/open.tcl` (template, plan and LEF of the block).
 - One Tcl file per sign-off step, run in tclsh as `tclsh flow/STEP.tcl CELL ?CORNER?`, writing to
   `build/CELL/`. A step that is a gate prints what it measured and `GATE name: PASS|FAIL`, exits 1
   on a miss, and fails (never passes) when it cannot run. Scripts that run inside a tool
