@@ -127,7 +127,7 @@ proc bis_block {name kind dir corner f dslew steps} {
         set okx "(qs lt [expr {$frac*$vdd}]) * (qpre gt [expr {(1-$frac)*$vdd}]) * (qpush lt $half)"
         set qdir fall
     }
-    set run "${pw}alter @vd\[pwl\] = pw\ntran $tstep $ts\nmeas tran qpre find v(q) at=$tpre\nmeas tran qs find v(q) at=$ts\n"
+    set run "${pw}alter @vd\[pwl\] = pw\n[sp_tran $tstep $ts]\nmeas tran qpre find v(q) at=$tpre\nmeas tran qs find v(q) at=$ts\n"
     set tail "meas tran qpush find v(q) at=\$&tlim\nlet ok = $okx\necho \"@@B \$&s \$&qpre \$&qs \$&qpush \$&tq0\"\n"
     set c "echo \"@@CASE $name\"\n"
     append c "alter @vp\[sin\] = [sp_vec [sp_sin_args $corner $f]]\n"
@@ -157,7 +157,7 @@ proc ctq_block {name corner f load dslew} {
     set c "alter @vp\[sin\] = [sp_vec [sp_sin_args $corner $f]]\n"
     append c "alter @vd\[pwl\] = [sp_vec $pw]\n"
     append c "alter cl = $load\n"
-    append c "tran [expr {$T/[T spice steps_per_period_arcs]}] $tstop\n"
+    append c "[sp_tran [expr {$T/[T spice steps_per_period_arcs]}] $tstop]\n"
     append c "echo \"@@CASE $name\"\n"
     append c "meas tran tp1 when v(pclk)=$d50 rise=1 td=$w1\n"
     append c "meas tran tq1 when v(q)=$d50 rise=1 td=$w1\n"
@@ -188,7 +188,7 @@ proc cap_block {name corner f load dslew} {
     set c "alter @vp\[sin\] = [sp_vec [sp_sin_args $corner $f]]\n"
     append c "alter @vd\[pwl\] = [sp_vec $pw]\n"
     append c "alter cl = $load\n"
-    append c "tran [expr {$T/[T spice steps_per_period]}] [expr {5*$T}]\n"
+    append c "[sp_tran [expr {$T/[T spice steps_per_period]}] [expr {5*$T}]]\n"
     append c "echo \"@@CASE $name\"\n"
     append c "meas tran qdr integ i(vd) from=[expr {$r2-$lead-$r/2}] to=$r2\n"
     append c "meas tran qdf integ i(vd) from=[expr {$r4-$lead-$r/2}] to=$r4\n"
@@ -397,7 +397,7 @@ proc resim_points {cell corner netlist dir} {
         set wave [file join $dir wave_$g.txt]
         file delete -force $wave
         append deck ".control\nset wr_singlescale\n"
-        append deck "tran [expr {$T/[T char resim_steps_per_period]}] $tstop\n"
+        append deck "[sp_tran [expr {$T/[T char resim_steps_per_period]}] $tstop]\n"
         append deck "wrdata $wave [join $vecs { }]\necho \"@@CASE w\"\necho \"@@END\"\n.endc\n.end\n"
         sp_run $dir resim_$g $deck
         if {![file exists $wave]} { error "ngspice wrote no waveform $wave" }

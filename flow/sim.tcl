@@ -225,7 +225,7 @@ proc sim_corner {cell corner netlist model} {
     append deck "X1 [join [cell_get $cell ports] { }] $cell\nCL Q 0 $load\n.control\n"
     foreach nm {late early} {
         append deck "alter @vd\[pwl\] = [sp_vec [sp_pwl $v0 [set $nm] $ds]]\n"
-        append deck "tran $tstep $tstop\necho \"@@CASE $nm\"\n"
+        append deck "[sp_tran $tstep $tstop]\necho \"@@CASE $nm\"\n"
         for {set k 0} {$k < $n} {incr k} {
             append deck "meas tran q$k find v(q) at=[expr {[sp_ref $corner $f $k] + $ph*$T}]\n"
         }
@@ -253,7 +253,7 @@ proc sim_corner {cell corner netlist model} {
         dict set sw $nm [dict create f $fs su $su sd $sd t1 $t1 t2 $t2]
         append deck "alter @vp\[sin\] = [sp_vec [sp_sin_args $corner $fs]]\n"
         append deck "alter @vd\[pwl\] = [sp_vec $pw]\n"
-        append deck "tran [expr {$Ts/[T spice steps_per_period]}] [expr {[sp_ref $corner $fs 2] + $ph*$Ts}]\n"
+        append deck "[sp_tran [expr {$Ts/[T spice steps_per_period]}] [expr {[sp_ref $corner $fs 2] + $ph*$Ts}]]\n"
         append deck "echo \"@@CASE $nm\"\n"
         foreach k {0 1 2} {
             append deck "meas tran q$k find v(q) at=[expr {[sp_ref $corner $fs $k] + $ph*$Ts}]\n"
@@ -369,7 +369,7 @@ proc supply_sweep {cell} {
             foreach n {VPWR VPB} { append deck "alter vsup_[string tolower $n] = $v\n" }
             append deck "alter @vp\[sin\] = [sp_vec [list $vo $va $f 0 0 -90]]\n"
             append deck "alter @vd\[pwl\] = [sp_vec $pw]\n"
-            append deck "tran [expr {$T/[T spice steps_per_period]}] [expr {$r2 + $ph*$T}]\necho \"@@CASE $nm\"\n"
+            append deck "[sp_tran [expr {$T/[T spice steps_per_period]}] [expr {$r2 + $ph*$T}]]\necho \"@@CASE $nm\"\n"
             foreach k {0 1 2} { append deck "meas tran q$k find v(q) at=[expr {[sp_ref $corner $f $k] + $ph*$T}]\n" }
             append deck "meas tran tqr when v(q)=[expr {0.5*$v}] rise=1 td=[expr {$r1-$lead}]\n"
             append deck "meas tran tqf when v(q)=[expr {0.5*$v}] fall=1 td=[expr {$r2-$lead}]\n"

@@ -94,6 +94,13 @@ proc sp_sin_args {corner f} {
     return [list $vo $va $f 0 0 -90]
 }
 # time of the k-th rising crossing of 50 % VDD by the PCLK sine
+# the tran line of a case: it runs a few steps past STOP, so that a .meas
+# at STOP itself never falls outside the computed interval (ngspice can end
+# a hair before the stop time and then reports "out of interval")
+proc sp_tran {step stop} {
+    return "tran $step [expr {$stop + 4*$step}]"
+}
+
 proc sp_ref {corner f k} {
     lassign [sp_pclk_levels $corner] vo va
     set vdd [Tcorner $corner vdd]

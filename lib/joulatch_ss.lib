@@ -2,7 +2,7 @@
    Written by: tclsh flow/writers.tcl liberty ss.  Read from:
      fill_1: LEF SIZE 0.480 x 3.330 from build/fill_1/fill_1.lef
      pterf_1: LEF SIZE 10.080 x 3.330 from build/pterf_1/pterf_1.lef
-     pterf_1: build/pterf_1/char_ss.dict of 2026-12-17 07:43 UTC, made by 'tclsh flow/char.tcl pterf_1 ss' on pterf_1.sch.spice
+     pterf_1: build/pterf_1/char_ss.dict of 2026-12-17 08:24 UTC, made by 'tclsh flow/char.tcl pterf_1 ss' on pterf_1.pex_ss.spice
      tap_1: LEF SIZE 0.960 x 3.330 from build/tap_1/tap_1.lef
    Thresholds: delays at 50 %, transitions 20-80 % of supply. */
 library ("joulatch_ss") {
@@ -37,17 +37,17 @@ library ("joulatch_ss") {
   voltage_map ("VGND", 0) ;
   voltage_map ("VPB", 0.6) ;
   voltage_map ("VNB", 0) ;
-  lu_table_template ("delay_4x3") {
+  lu_table_template ("delay_3x3") {
     variable_1 : "input_net_transition" ;
     variable_2 : "total_output_net_capacitance" ;
-    index_1 ("20.48, 40.96, 102.4, 204.8") ;
+    index_1 ("40.96, 102.4, 204.8") ;
     index_2 ("0.001, 0.003, 0.009") ;
   }
-  lu_table_template ("constraint_4x2") {
+  lu_table_template ("constraint_3x3") {
     variable_1 : "related_pin_transition" ;
     variable_2 : "constrained_pin_transition" ;
-    index_1 ("20.48, 40.96, 102.4, 204.8") ;
-    index_2 ("1, 5") ;
+    index_1 ("40.96, 102.4, 204.8") ;
+    index_2 ("1, 5, 15") ;
   }
   cell ("fill_1") {
     area : 1.5984 ;
@@ -94,55 +94,51 @@ library ("joulatch_ss") {
     }
     pin ("D") {
       direction : "input" ;
-      capacitance : 0.00410527 ;
-      max_transition : 5 ;
+      capacitance : 0.00586557 ;
+      max_transition : 15 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
       timing () {
         related_pin : "PCLK" ;
         timing_type : "setup_rising" ;
-        rise_constraint ("constraint_4x2") {
-          index_1 ("20.48, 40.96, 102.4, 204.8") ;
-          index_2 ("1, 5") ;
-          values ("-7.8125, -4.64844", \
-                  "-20.5469, -17.7344", \
-                  "-60.1563, -56.6406", \
-                  "-123.828, -116.797") ;
+        rise_constraint ("constraint_3x3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          index_2 ("1, 5, 15") ;
+          values ("-22.6562, -19.8437, -12.8125", \
+                  "-68.9453, -65.4297, -58.3984", \
+                  "-137.891, -137.891, -127.344") ;
         }
-        fall_constraint ("constraint_4x2") {
-          index_1 ("20.48, 40.96, 102.4, 204.8") ;
-          index_2 ("1, 5") ;
-          values ("-0.429687, 0.273438", \
-                  "-12.1094, -11.4062", \
-                  "-47.8516, -51.3672", \
-                  "-109.766, -113.281") ;
+        fall_constraint ("constraint_3x3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          index_2 ("1, 5, 15") ;
+          values ("-12.8125, -11.4062, -6.48437", \
+                  "-58.3984, -56.6406, -53.125", \
+                  "-127.344, -127.344, -120.313") ;
         }
       }
       timing () {
         related_pin : "PCLK" ;
         timing_type : "hold_rising" ;
-        rise_constraint ("constraint_4x2") {
-          index_1 ("20.48, 40.96, 102.4, 204.8") ;
-          index_2 ("1, 5") ;
-          values ("21.582, 18.6523", \
-                  "30.2734, 28.5156", \
-                  "80.0781, 77.1484", \
-                  "157.227, 145.508") ;
+        rise_constraint ("constraint_3x3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          index_2 ("1, 5, 15") ;
+          values ("48.4375, 45.5078, 39.0625", \
+                  "96.1914, 93.2617, 85.9375", \
+                  "209.961, 201.172, 186.523") ;
         }
-        fall_constraint ("constraint_4x2") {
-          index_1 ("20.48, 40.96, 102.4, 204.8") ;
-          index_2 ("1, 5") ;
-          values ("16.3086, 17.4805", \
-                  "32.6172, 30.2734", \
-                  "78.6133, 90.332", \
-                  "157.227, 166.016") ;
+        fall_constraint ("constraint_3x3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          index_2 ("1, 5, 15") ;
+          values ("41.9922, 37.8906, 35.5469", \
+                  "91.7969, 88.8672, 87.4023", \
+                  "195.312, 291.992, 300.781") ;
         }
       }
     }
     pin ("PCLK") {
       direction : "input" ;
       clock : true ;
-      capacitance : 0.00608667 ;
+      capacitance : 0.00876692 ;
       max_transition : 204.8 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
@@ -157,37 +153,33 @@ library ("joulatch_ss") {
         related_pin : "PCLK" ;
         timing_type : "rising_edge" ;
         timing_sense : "non_unate" ;
-        cell_rise ("delay_4x3") {
-          index_1 ("20.48, 40.96, 102.4, 204.8") ;
+        cell_rise ("delay_3x3") {
+          index_1 ("40.96, 102.4, 204.8") ;
           index_2 ("0.001, 0.003, 0.009") ;
-          values ("28.8634, 30.5296, 35.3336", \
-                  "45.2297, 46.8927, 51.6706", \
-                  "88.9838, 90.7706, 95.5965", \
-                  "152.06, 154.229, 159.308") ;
+          values ("57.3629, 58.9943, 63.7206", \
+                  "106.475, 108.131, 112.865", \
+                  "179.66, 181.483, 186.289") ;
         }
-        rise_transition ("delay_4x3") {
-          index_1 ("20.48, 40.96, 102.4, 204.8") ;
+        rise_transition ("delay_3x3") {
+          index_1 ("40.96, 102.4, 204.8") ;
           index_2 ("0.001, 0.003, 0.009") ;
-          values ("1.7849, 4.024, 10.7802", \
-                  "1.8385, 4.0434, 10.7433", \
-                  "2.3762, 4.4019, 10.9125", \
-                  "3.641, 5.439, 11.44") ;
+          values ("3.2459, 5.4021, 12.1445", \
+                  "3.4348, 5.5086, 12.161", \
+                  "4.17, 6.021, 12.387") ;
         }
-        cell_fall ("delay_4x3") {
-          index_1 ("20.48, 40.96, 102.4, 204.8") ;
+        cell_fall ("delay_3x3") {
+          index_1 ("40.96, 102.4, 204.8") ;
           index_2 ("0.001, 0.003, 0.009") ;
-          values ("46.1337, 48.6232, 53.645", \
-                  "61.8322, 64.3175, 69.3358", \
-                  "103.208, 105.699, 110.723", \
-                  "162.849, 165.349, 170.395") ;
+          values ("94.3693, 97.2555, 103.287", \
+                  "141.662, 144.544, 150.57", \
+                  "211.114, 213.998, 220.028") ;
         }
-        fall_transition ("delay_4x3") {
-          index_1 ("20.48, 40.96, 102.4, 204.8") ;
+        fall_transition ("delay_3x3") {
+          index_1 ("40.96, 102.4, 204.8") ;
           index_2 ("0.001, 0.003, 0.009") ;
-          values ("3.4018, 5.2366, 9.8414", \
-                  "3.4094, 5.2419, 9.8425", \
-                  "3.504, 5.306, 9.871", \
-                  "3.654, 5.542, 9.967") ;
+          values ("6.431, 8.2423, 12.7714", \
+                  "6.423, 8.233, 12.765", \
+                  "6.439, 8.251, 12.777") ;
         }
       }
     }

@@ -2,7 +2,7 @@
    Written by: tclsh flow/writers.tcl liberty tt.  Read from:
      fill_1: LEF SIZE 0.480 x 3.330 from build/fill_1/fill_1.lef
      pterf_1: LEF SIZE 10.080 x 3.330 from build/pterf_1/pterf_1.lef
-     pterf_1: build/pterf_1/char_tt.dict of 2026-12-17 07:43 UTC, made by 'tclsh flow/char.tcl pterf_1 tt' on pterf_1.sch.spice
+     pterf_1: build/pterf_1/char_tt.dict of 2026-12-17 08:24 UTC, made by 'tclsh flow/char.tcl pterf_1 tt' on pterf_1.pex_tt.spice
      tap_1: LEF SIZE 0.960 x 3.330 from build/tap_1/tap_1.lef
    Thresholds: delays at 50 %, transitions 20-80 % of supply. */
 library ("joulatch_tt") {
@@ -37,17 +37,17 @@ library ("joulatch_tt") {
   voltage_map ("VGND", 0) ;
   voltage_map ("VPB", 0.5) ;
   voltage_map ("VNB", 0) ;
-  lu_table_template ("delay_4x3") {
+  lu_table_template ("delay_3x3") {
     variable_1 : "input_net_transition" ;
     variable_2 : "total_output_net_capacitance" ;
-    index_1 ("20.48, 40.96, 102.4, 204.8") ;
+    index_1 ("40.96, 102.4, 204.8") ;
     index_2 ("0.001, 0.003, 0.009") ;
   }
-  lu_table_template ("constraint_4x2") {
+  lu_table_template ("constraint_3x3") {
     variable_1 : "related_pin_transition" ;
     variable_2 : "constrained_pin_transition" ;
-    index_1 ("20.48, 40.96, 102.4, 204.8") ;
-    index_2 ("1, 5") ;
+    index_1 ("40.96, 102.4, 204.8") ;
+    index_2 ("1, 5, 15") ;
   }
   cell ("fill_1") {
     area : 1.5984 ;
@@ -94,55 +94,51 @@ library ("joulatch_tt") {
     }
     pin ("D") {
       direction : "input" ;
-      capacitance : 0.00440654 ;
-      max_transition : 5 ;
+      capacitance : 0.0057599 ;
+      max_transition : 15 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
       timing () {
         related_pin : "PCLK" ;
         timing_type : "setup_rising" ;
-        rise_constraint ("constraint_4x2") {
-          index_1 ("20.48, 40.96, 102.4, 204.8") ;
-          index_2 ("1, 5") ;
-          values ("-0.078125, 2.73438", \
-                  "-3.67187, -0.859375", \
-                  "-16.2109, -14.4531", \
-                  "-46.4844, -42.9687") ;
+        rise_constraint ("constraint_3x3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          index_2 ("1, 5, 15") ;
+          values ("-5.07812, -2.26562, 4.0625", \
+                  "-21.4844, -17.9688, -12.6953", \
+                  "-53.5156, -53.5156, -46.4844") ;
         }
-        fall_constraint ("constraint_4x2") {
-          index_1 ("20.48, 40.96, 102.4, 204.8") ;
-          index_2 ("1, 5") ;
-          values ("3.78906, 4.49219", \
-                  "1.25, 0.546875", \
-                  "-10.9375, -12.6953", \
-                  "-35.9375, -42.9687") ;
+        fall_constraint ("constraint_3x3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          index_2 ("1, 5, 15") ;
+          values ("-0.859375, -0.15625, 1.95313", \
+                  "-16.2109, -16.2109, -16.2109", \
+                  "-50, -50, -50") ;
         }
       }
       timing () {
         related_pin : "PCLK" ;
         timing_type : "hold_rising" ;
-        rise_constraint ("constraint_4x2") {
-          index_1 ("20.48, 40.96, 102.4, 204.8") ;
-          index_2 ("1, 5") ;
-          values ("8.39844, 6.05469", \
-                  "22.6562, 20.3125", \
-                  "55.1758, 52.2461", \
-                  "207.031, 198.242") ;
+        rise_constraint ("constraint_3x3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          index_2 ("1, 5, 15") ;
+          values ("26.1719, 23.8281, 17.9688", \
+                  "62.5, 59.5703, 53.7109", \
+                  "133.789, 130.859, 125") ;
         }
-        fall_constraint ("constraint_4x2") {
-          index_1 ("20.48, 40.96, 102.4, 204.8") ;
-          index_2 ("1, 5") ;
-          values ("14.2578, 13.0859", \
-                  "26.1719, 25", \
-                  "58.1055, 56.6406", \
-                  "204.102, 221.68") ;
+        fall_constraint ("constraint_3x3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          index_2 ("1, 5, 15") ;
+          values ("30.2734, 28.5156, 25.5859", \
+                  "65.4297, 62.5, 59.5703", \
+                  "142.578, 148.438, 160.156") ;
         }
       }
     }
     pin ("PCLK") {
       direction : "input" ;
       clock : true ;
-      capacitance : 0.00638188 ;
+      capacitance : 0.00919696 ;
       max_transition : 204.8 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
@@ -157,37 +153,33 @@ library ("joulatch_tt") {
         related_pin : "PCLK" ;
         timing_type : "rising_edge" ;
         timing_sense : "non_unate" ;
-        cell_rise ("delay_4x3") {
-          index_1 ("20.48, 40.96, 102.4, 204.8") ;
+        cell_rise ("delay_3x3") {
+          index_1 ("40.96, 102.4, 204.8") ;
           index_2 ("0.001, 0.003, 0.009") ;
-          values ("21.7815, 22.6264, 24.1201", \
-                  "35.1189, 36.3473, 38.1986", \
-                  "67.8516, 70.2386, 72.9664", \
-                  "113.624, 117.452, 120.988") ;
+          values ("40.9, 42.0182, 43.9922", \
+                  "77.8232, 79.8574, 83.1628", \
+                  "128.639, 132.053, 137.395") ;
         }
-        rise_transition ("delay_4x3") {
-          index_1 ("20.48, 40.96, 102.4, 204.8") ;
+        rise_transition ("delay_3x3") {
+          index_1 ("40.96, 102.4, 204.8") ;
           index_2 ("0.001, 0.003, 0.009") ;
-          values ("1.3736, 1.8507, 3.1189", \
-                  "2.2146, 2.6964, 3.6355", \
-                  "4.863, 5.1996, 5.169", \
-                  "8.571, 8.504, 6.861") ;
+          values ("2.9152, 3.3308, 4.3962", \
+                  "5.766, 6.2174, 6.923", \
+                  "10.118, 10.793, 10.809") ;
         }
-        cell_fall ("delay_4x3") {
-          index_1 ("20.48, 40.96, 102.4, 204.8") ;
+        cell_fall ("delay_3x3") {
+          index_1 ("40.96, 102.4, 204.8") ;
           index_2 ("0.001, 0.003, 0.009") ;
-          values ("25.8014, 27.9592, 33.4504", \
-                  "37.9426, 40.0863, 45.56", \
-                  "68.687, 70.872, 76.321", \
-                  "112.809, 115.143, 120.639") ;
+          values ("48.3, 50.4512, 56.0231", \
+                  "83.252, 85.401, 90.964", \
+                  "132.875, 135.072, 140.652") ;
         }
-        fall_transition ("delay_4x3") {
-          index_1 ("20.48, 40.96, 102.4, 204.8") ;
+        fall_transition ("delay_3x3") {
+          index_1 ("40.96, 102.4, 204.8") ;
           index_2 ("0.001, 0.003, 0.009") ;
-          values ("2.3119, 4.3905, 10.7953", \
-                  "2.3475, 4.4056, 10.794", \
-                  "2.609, 4.533, 10.802", \
-                  "3.092, 4.983, 10.864") ;
+          values ("3.8582, 5.877, 12.1004", \
+                  "3.91, 5.915, 12.114", \
+                  "4.125, 6.057, 12.158") ;
         }
       }
     }

@@ -25,8 +25,8 @@ module pterf_1 (D, PCLK, Q
     always @(posedge PCLK) IQ <= D;
     buf (Q, IQ);
     specify
-        (PCLK => Q) = (35.119, 37.943);
-        $setuphold(posedge PCLK, D, 1.250, 26.172);
+        (PCLK => Q) = (40.900, 48.300);
+        $setuphold(posedge PCLK, D, 4.062, 30.273);
     endspecify
 endmodule
 `endcelldefine

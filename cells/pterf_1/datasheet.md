@@ -3,7 +3,7 @@
 **Function.** Flip-flop of the joulatch library (pterf, an energy-recovering dynamic buffer driving a
 cross-coupled NOR set/reset latch). A rising edge of PCLK captures D; Q = D captured
 (Liberty: `ff (IQ, IQN)`, `clocked_on PCLK`, `next_state D`, `Q = IQ`). PCLK is meant to be a sine
-biased at half the supply, from 1 to 10 MHz (the project's operating range).
+biased at half the supply, from 1 to 5 MHz (the project's operating range).
 
 ## Ports
 
@@ -54,30 +54,32 @@ the greatest over both D edges and every D transition. Each figure names its run
 |---|---|---|
 | vdd | 0.5 V | 0.6 V |
 | temp | 25 C, RC nom | -40 C, RC max |
-| cap D | 4.407 fF [r1] | 4.105 fF [r2] |
-| cap PCLK | 6.382 fF [r1] | 6.087 fF [r2] |
-| PCLK->Q rise | 35.12 ns [r1] | 45.23 ns [r2] |
-| PCLK->Q fall | 37.94 ns [r1] | 61.83 ns [r2] |
-| Q rise transition | 2.215 ns [r1] | 1.838 ns [r2] |
-| Q fall transition | 2.347 ns [r1] | 3.409 ns [r2] |
-| setup (D) | 1.25 ns [r1] | -11.41 ns [r2] |
-| hold (D) | 26.17 ns [r1] | 32.62 ns [r2] |
-| max PCLK frequency | 10 MHz [r1] | 10 MHz [r2] |
+| cap D | 5.76 fF [r1] | 5.866 fF [r2] |
+| cap PCLK | 9.197 fF [r1] | 8.767 fF [r2] |
+| PCLK->Q rise | 40.9 ns [r1] | 57.36 ns [r2] |
+| PCLK->Q fall | 48.3 ns [r1] | 94.37 ns [r2] |
+| Q rise transition | 2.915 ns [r1] | 3.246 ns [r2] |
+| Q fall transition | 3.858 ns [r1] | 6.431 ns [r2] |
+| setup (D) | 4.062 ns [r1] | -6.484 ns [r2] |
+| hold (D) | 30.27 ns [r1] | 48.44 ns [r2] |
+| max PCLK frequency | 5 MHz [r1] | 5 MHz [r2] |
 
 Runs:
 
-- [r1] tt: `tclsh flow/char.tcl pterf_1 tt` run 2026-12-17T07:43:31Z on pterf_1.sch.spice (md5 22595931dc4e7eb07e9e43a8671656d5), wrote build/pterf_1/char_tt.dict; commit 7911fbb, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
-- [r2] ss: `tclsh flow/char.tcl pterf_1 ss` run 2026-12-17T07:43:30Z on pterf_1.sch.spice (md5 22595931dc4e7eb07e9e43a8671656d5), wrote build/pterf_1/char_ss.dict; commit 7911fbb, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
+- [r1] tt: `tclsh flow/char.tcl pterf_1 tt` run 2026-12-17T08:24:51Z on pterf_1.pex_tt.spice (md5 76b242c0178293563454b4858c80c84d), wrote build/pterf_1/char_tt.dict; commit 25ad068, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
+- [r2] ss: `tclsh flow/char.tcl pterf_1 ss` run 2026-12-17T08:24:44Z on pterf_1.pex_ss.spice (md5 94b00392b578c63586bb987783201511), wrote build/pterf_1/char_ss.dict; commit 25ad068, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
 
 ## Simulation reports
 
-- tt: build/pterf_1/sim_tt.rpt of 2026-12-17 07:43 UTC (tclsh flow/sim.tcl pterf_1 tt):
+- tt: build/pterf_1/sim_tt.rpt of 2026-12-17 08:25 UTC (tclsh flow/sim.tcl pterf_1 tt):
     - `f_Hz       setup_r_s   setup_f_s   captures DQ_rise_s   DQ_fall_s   DQ/T     in_range`
-    - `highest sweep frequency that captured: 10000000.0 Hz`
+    - `highest sweep frequency that captured: 20000000.0 Hz`
     - `corner tt: PASS`
-- ss: build/pterf_1/sim_ss.rpt of 2026-12-17 07:44 UTC (tclsh flow/sim.tcl pterf_1 ss):
+    - `GATE sim: PASS`
+- ss: build/pterf_1/sim_ss.rpt of 2026-12-17 08:25 UTC (tclsh flow/sim.tcl pterf_1 ss):
     - `f_Hz       setup_r_s   setup_f_s   captures DQ_rise_s   DQ_fall_s   DQ/T     in_range`
-    - `highest sweep frequency that captured: 10000000.0 Hz`
+    - `highest sweep frequency that captured: 7000000.0 Hz`
     - `corner ss: PASS`
+    - `GATE sim: PASS`
 
-Written by: tclsh flow/writers.tcl datasheet pterf_1 (commit 7911fbb, with uncommitted changes in flow/ cells/ tech/).
+Written by: tclsh flow/writers.tcl datasheet pterf_1 (commit 25ad068, with uncommitted changes in flow/ cells/ tech/).
