@@ -451,9 +451,23 @@ proc datasheet {cell} {
             append md "- $corner: build/$cell/sim_$corner.rpt not present: the simulation at $corner was not run for this datasheet.\n"
             continue
         }
-        set lines [lsearch -all -inline -regexp [split [slurp $rpt] \n] {GATE|PASS|FAIL|measured|captur}]
+        set all [split [slurp $rpt] \n]
         append md "- $corner: build/$cell/sim_$corner.rpt of [mtime_utc $rpt] (tclsh flow/sim.tcl $cell $corner):\n"
-        foreach l [lrange $lines 0 11] { append md "    - `[string trim $l]`\n" }
+        foreach l [lsearch -all -inline -regexp $all {equal;|highest|paper's claim|not run here|GATE}] {
+            append md "    - `[string trim $l]`\n"
+        }
+        # the frequency sweep as a table: header line f_Hz, then one row per frequency
+        set h [lsearch -regexp $all {^\s*f_Hz\s}]
+        if {$h >= 0} {
+            set head [regexp -all -inline {\S+} [lindex $all $h]]
+            append md "\n  | [join $head { | }] |\n  |[string repeat ---| [llength $head]]\n"
+            foreach l [lrange $all [expr {$h+1}] end] {
+                set row [regexp -all -inline {\S+} $l]
+                if {[llength $row] != [llength $head] || ![string is double -strict [lindex $row 0]]} break
+                append md "  | [join $row { | }] |\n"
+            }
+            append md "\n"
+        }
     }
     append md "\nWritten by: tclsh flow/writers.tcl datasheet $cell ([git_head]).\n"
     set path [file join [bdir $cell] datasheet.md]

@@ -45,3 +45,29 @@ test gate_reader_rejects_bad_reports {
     }
     expect_pass $d/ok.rpt
 }
+
+# The committed .mag views equal the regenerated ones, all but Magic's
+# timestamp line (Magic writes the save time there)
+proc mag_body {path} {
+    return [lsearch -all -inline -not -regexp [split [slurp $path] \n] {^timestamp }]
+}
+proc mag_same {committed built} {
+    set a [mag_body $committed]; set b [mag_body $built]
+    if {$a ne $b} {
+        foreach x $a y $b n [lsearch -all $a *] {
+            if {$x ne $y} { error "$committed differs from $built at line [expr {$n+2}]: '$x' vs '$y'" }
+        }
+    }
+}
+foreach c [cells] {
+    test view_mag_$c [list mag_same [file join [Troot] cells $c $c.mag] [file join [Troot] build $c $c.mag]]
+}
+test view_mag_damaged_fails {
+    set d [scratch view_mag]
+    set c [lindex [cells] 0]
+    set t [slurp [file join [Troot] build $c $c.mag]]
+    regsub {rect (-?\d+) } $t {rect 9\1 } t2
+    spit $d/bad.mag $t2
+    assert {[catch {mag_same $d/bad.mag [file join [Troot] build $c $c.mag]}]}
+    assert {[catch {mag_same $d/missing.mag [file join [Troot] build $c $c.mag]}]}
+}

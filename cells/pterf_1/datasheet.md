@@ -66,20 +66,47 @@ the greatest over both D edges and every D transition. Each figure names its run
 
 Runs:
 
-- [r1] tt: `tclsh flow/char.tcl pterf_1 tt` run 2026-12-17T08:24:51Z on pterf_1.pex_tt.spice (md5 76b242c0178293563454b4858c80c84d), wrote build/pterf_1/char_tt.dict; commit 25ad068, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
-- [r2] ss: `tclsh flow/char.tcl pterf_1 ss` run 2026-12-17T08:24:44Z on pterf_1.pex_ss.spice (md5 94b00392b578c63586bb987783201511), wrote build/pterf_1/char_ss.dict; commit 25ad068, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
+- [r1] tt: `tclsh flow/char.tcl pterf_1 tt` run 2026-12-17T08:24:51Z on pterf_1.pex_tt.spice (md5 76b242c0178293563454b4858c80c84d), wrote build/pterf_1/char_tt.dict; commit 5856866, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
+- [r2] ss: `tclsh flow/char.tcl pterf_1 ss` run 2026-12-17T08:24:44Z on pterf_1.pex_ss.spice (md5 94b00392b578c63586bb987783201511), wrote build/pterf_1/char_ss.dict; commit 5856866, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
 
 ## Simulation reports
 
-- tt: build/pterf_1/sim_tt.rpt of 2026-12-17 08:25 UTC (tclsh flow/sim.tcl pterf_1 tt):
-    - `f_Hz       setup_r_s   setup_f_s   captures DQ_rise_s   DQ_fall_s   DQ/T     in_range`
+- tt: build/pterf_1/sim_tt.rpt of 2026-12-17 08:30 UTC (tclsh flow/sim.tcl pterf_1 tt):
+    - `late: equal; Q took 0 and 1 and both edges: yes`
+    - `early: equal; Q took 0 and 1 and both edges: yes`
     - `highest sweep frequency that captured: 20000000.0 Hz`
-    - `corner tt: PASS`
-    - `GATE sim: PASS`
-- ss: build/pterf_1/sim_ss.rpt of 2026-12-17 08:25 UTC (tclsh flow/sim.tcl pterf_1 ss):
-    - `f_Hz       setup_r_s   setup_f_s   captures DQ_rise_s   DQ_fall_s   DQ/T     in_range`
-    - `highest sweep frequency that captured: 7000000.0 Hz`
-    - `corner ss: PASS`
+    - `paper's claim, recomputed, not gated: D-Q delay near a quarter of the period; here D-Q/T (the greater of rise and fall, D at the setup) = 0.094 at 1e+06 Hz, 0.123 at 1.5e+06 Hz, 0.145 at 2e+06 Hz, 0.187 at 3e+06 Hz, 0.257 at 5e+06 Hz`
+    - `not run here: energy per cycle (idle, active) and the paper's near-zero idle energy claim`
     - `GATE sim: PASS`
 
-Written by: tclsh flow/writers.tcl datasheet pterf_1 (commit 25ad068, with uncommitted changes in flow/ cells/ tech/).
+  | f_Hz | setup_r_s | setup_f_s | captures | DQ_rise_s | DQ_fall_s | DQ/T | in_range |
+  |---|---|---|---|---|---|---|---|
+  | 1e+06 | -5.352e-08 | -5e-08 | yes | 8.61e-08 | 9.385e-08 | 0.094 | yes |
+  | 1.5e+06 | -3.216e-08 | -2.747e-08 | yes | 7.382e-08 | 8.182e-08 | 0.123 | yes |
+  | 2e+06 | -2.148e-08 | -1.621e-08 | yes | 6.514e-08 | 7.25e-08 | 0.145 | yes |
+  | 3e+06 | -1.237e-08 | -7.682e-09 | yes | 5.247e-08 | 6.224e-08 | 0.187 | yes |
+  | 5e+06 | -5.078e-09 | -8.594e-10 | yes | 3.868e-08 | 5.134e-08 | 0.257 | yes |
+  | 7e+06 | 3.571e-08 | 3.571e-08 | yes | 6.934e-08 | 7.852e-08 | 0.550 | no |
+  | 1e+07 | 2.5e-08 | 2.5e-08 | yes | 5.203e-08 | 6.172e-08 | 0.617 | no |
+  | 1.5e+07 | 1.667e-08 | 1.667e-08 | yes | 3.888e-08 | 4.853e-08 | 0.728 | no |
+  | 2e+07 | 1.25e-08 | 1.25e-08 | yes | 3.449e-08 | 4.239e-08 | 0.848 | no |
+
+- ss: build/pterf_1/sim_ss.rpt of 2026-12-17 08:30 UTC (tclsh flow/sim.tcl pterf_1 ss):
+    - `late: equal; Q took 0 and 1 and both edges: yes`
+    - `early: equal; Q took 0 and 1 and both edges: yes`
+    - `highest sweep frequency that captured: 7000000.0 Hz`
+    - `paper's claim, recomputed, not gated: D-Q delay near a quarter of the period; here D-Q/T (the greater of rise and fall, D at the setup) = 0.106 at 1e+06 Hz, 0.152 at 1.5e+06 Hz, 0.199 at 2e+06 Hz, 0.286 at 3e+06 Hz, 0.452 at 5e+06 Hz`
+    - `not run here: energy per cycle (idle, active) and the paper's near-zero idle energy claim`
+    - `GATE sim: PASS`
+
+  | f_Hz | setup_r_s | setup_f_s | captures | DQ_rise_s | DQ_fall_s | DQ/T | in_range |
+  |---|---|---|---|---|---|---|---|
+  | 1e+06 | -1.379e-07 | -1.273e-07 | yes | 5.959e-08 | 1.064e-07 | 0.106 | yes |
+  | 1.5e+06 | -9.193e-08 | -8.138e-08 | yes | 5.288e-08 | 1.015e-07 | 0.152 | yes |
+  | 2e+06 | -6.895e-08 | -5.84e-08 | yes | 4.948e-08 | 9.955e-08 | 0.199 | yes |
+  | 3e+06 | -4.323e-08 | -3.307e-08 | yes | 4.438e-08 | 9.535e-08 | 0.286 | yes |
+  | 5e+06 | -2.266e-08 | -1.281e-08 | yes | 4.084e-08 | 9.047e-08 | 0.452 | yes |
+  | 7e+06 | 3.571e-08 | 3.571e-08 | yes | 8.642e-08 | 1.238e-07 | 0.866 | no |
+
+
+Written by: tclsh flow/writers.tcl datasheet pterf_1 (commit 5856866, with uncommitted changes in flow/ cells/ tech/).
