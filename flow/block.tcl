@@ -82,6 +82,28 @@ proc tech_lef {} {
     return [file join [pdk_ref] [T pdk ref] techlef [T pdk ref]__nom.tlef]
 }
 
+# --- readings of the check stage (tested on hand-made inputs in
+# tests/t_reduce.tcl) --------------------------------------------------------
+# the detailed router's count of its last iteration: the last 'Number of
+# violations = N' of its log; "" when there is none
+proc drt_last_count {log} {
+    set logged [regexp -all -inline {Number of violations = (\d+)} $log]
+    if {![llength $logged]} { return "" }
+    return [lindex $logged end]
+}
+# one row's taps at x positions XS (DEF units, any order): the least at the
+# core's left edge X0, the greatest plus the tap width TW at its right edge
+# X1, and the greatest gap between neighbours (um) within the tap PITCH
+# (DEF units, half a unit of rounding).  Returns {ends maxgap_um ok}.
+proc tap_row {xs x0 x1 tw pitch dbu} {
+    set xs [lsort -integer $xs]
+    set gaps {}
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] { lappend gaps [expr {($b-$a)/double($dbu)}] }
+    set maxgap [expr {[llength $gaps] ? [tcl::mathfunc::max {*}$gaps] : 0}]
+    set ends [expr {[lindex $xs 0] == $x0 && [lindex $xs end] + $tw == $x1}]
+    return [list $ends $maxgap [expr {$ends && !($maxgap*$dbu > $pitch + 0.5)}]]
+}
+
 # --- plan: geometry from the template and the cells' LEF sizes -------------
 proc stage_plan {bd} {
     set site [T site width]
@@ -236,9 +258,8 @@ proc stage_check {bd plan} {
     if {![file exists $drt]} { error "check: the detailed router's report $drt is missing" }
     set n_drt [regexp -all -line {^\s*violation type:} [slurp $drt]]
     set log [slurp [file join $bd pnr.log]]
-    set logged [regexp -all -inline {Number of violations = (\d+)} $log]
-    if {![llength $logged]} { error "check: pnr.log has no 'Number of violations' line of the detailed router" }
-    set n_log [lindex $logged end]
+    set n_log [drt_last_count $log]
+    if {$n_log eq ""} { error "check: pnr.log has no 'Number of violations' line of the detailed router" }
     say "detailed router: $n_drt violations in drt.rpt, last iteration reports $n_log (the specification's limit [T limit drc_errors])"
     if {$n_drt != $n_log} { error "check: drt.rpt ($n_drt) and pnr.log ($n_log) disagree" }
     if {$n_drt > [T limit drc_errors]} { set ok 0 }
@@ -291,13 +312,9 @@ proc stage_check {bd plan} {
         say "taps found in [dict size $rows] rows of [dict get $plan rows]"; set ok 0
     }
     dict for {y xs} $rows {
-        set xs [lsort -integer $xs]
-        set gaps {}
-        foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] { lappend gaps [expr {($b-$a)/double($dbu)}] }
-        set maxgap [expr {[llength $gaps] ? [tcl::mathfunc::max {*}$gaps] : 0}]
-        set ends [expr {[lindex $xs 0] == $x0 && [lindex $xs end] + $tw == $x1}]
+        lassign [tap_row $xs $x0 $x1 $tw $pitch $dbu] ends maxgap rok
         say "row y=[expr {$y/double($dbu)}]: taps at both ends: [expr {$ends ? {yes} : {no}}], largest tap pitch [fmt $maxgap] (the specification's limit [T tap pitch])"
-        if {!$ends || $maxgap*$dbu > $pitch + 0.5} { set ok 0 }
+        if {!$rok} { set ok 0 }
     }
     return $ok
 }

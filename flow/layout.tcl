@@ -225,6 +225,27 @@ proc mag_read {path} {
 
 # ---- the gate -------------------------------------------------------------------
 proc near {a b} { return [expr {abs($a - $b) < 0.0005}] }
+# the misses of one implant layer LNAME (nsdm|psdm) of a cell of KIND, from
+# the bounding box {x1 y1 x2 y2} of all its shapes (pts_bbox: the least x
+# and y, the greatest x and y): for a flop or fill nsdm's top (greatest y)
+# at or below implant_y IY and psdm's bottom (least y) at or above it, a
+# tap the other way round; a tap's implants MARGIN inside every edge of
+# the W x H cell.  Returns the FAIL lines (none when it passes).  Tested in
+# tests/t_reduce.tcl on hand-made boxes.
+proc implant_misses {lname kind bb iy margin W H} {
+    lassign $bb x1 y1 x2 y2
+    set out {}
+    set below [expr {($lname eq "nsdm") != ($kind eq "tap")}]
+    if {$below && $y2 > $iy + 0.0005} { lappend out "FAIL: $lname reaches above implant_y" }
+    if {!$below && $y1 < $iy - 0.0005} { lappend out "FAIL: $lname reaches below implant_y" }
+    if {$kind eq "tap" && ($x1 < $margin - 0.0005 || $x2 > $W - $margin + 0.0005)} {
+        lappend out "FAIL: tap $lname closer than $margin um to a side"
+    }
+    if {$kind eq "tap" && ($y1 < $margin - 0.0005 || $y2 > $H - $margin + 0.0005)} {
+        lappend out "FAIL: tap $lname closer than $margin um to the top or bottom edge"
+    }
+    return $out
+}
 proc on_grid {v off pitch} {
     set k [expr {($v - $off) / $pitch}]
     return [expr {abs($k - round($k)) * $pitch < 0.0005}]
@@ -293,17 +314,10 @@ proc layout_main {cell} {
             if {$kind eq "fill"} { lappend lines "$lname ($ld): none"; continue }
             lappend lines "FAIL: $lname ($ld): none in a $kind cell"; set ok 0; continue
         }
-        lassign [pts_bbox [concat {*}[dict get $by $ld]]] x1 y1 x2 y2
+        set bb [pts_bbox [concat {*}[dict get $by $ld]]]
+        lassign $bb x1 y1 x2 y2
         lappend lines [format "%s (%s): x %.3f..%.3f, y %.3f..%.3f (implant_y %s)" $lname $ld $x1 $x2 $y1 $y2 $iy]
-        set below [expr {($lname eq "nsdm") != ($kind eq "tap")}]
-        if {$below && $y2 > $iy + 0.0005} { lappend lines "FAIL: $lname reaches above implant_y"; set ok 0 }
-        if {!$below && $y1 < $iy - 0.0005} { lappend lines "FAIL: $lname reaches below implant_y"; set ok 0 }
-        if {$kind eq "tap" && ($x1 < $margin - 0.0005 || $x2 > $W - $margin + 0.0005)} {
-            lappend lines "FAIL: tap $lname closer than $margin um to a side"; set ok 0
-        }
-        if {$kind eq "tap" && ($y1 < $margin - 0.0005 || $y2 > $H - $margin + 0.0005)} {
-            lappend lines "FAIL: tap $lname closer than $margin um to the top or bottom edge"; set ok 0
-        }
+        foreach m [implant_misses $lname $kind $bb $iy $margin $W $H] { lappend lines $m; set ok 0 }
     }
     # nwell
     if {![dict exists $by 64/20]} { lappend lines "FAIL: no nwell (64/20)"; set ok 0 } else {

@@ -224,6 +224,46 @@ proc setup_tolerance {setup model} {
     return $res
 }
 
+# ---- readings of netgen's output and the setup (tested on hand-made
+# inputs in tests/t_reduce.tcl) -----------------------------------------
+# the text after the last 'Final result:' of netgen's output, trimmed (the
+# top cell's, netgen compares it last); "" when there is none
+proc final_result {txt} {
+    set at [string last "Final result:" $txt]
+    if {$at < 0} { return "" }
+    return [string trim [string range $txt [expr {$at + 13}] end]]
+}
+# the last 'Subcircuit summary:' section of netgen's output whose circuits
+# are TOP on both sides, up to the next summary; "" when there is none
+proc top_summary {txt top} {
+    set summary ""
+    set i 0
+    while {[set j [string first "Subcircuit summary:" $txt $i]] >= 0} {
+        set k [string first "Subcircuit summary:" $txt [expr {$j + 1}]]
+        set e [expr {$k < 0 ? [string length $txt] : $k}]
+        set s [string range $txt $j $e-1]
+        if {[regexp "Circuit 1: [string map {. \\.} $top]\\s+\\|Circuit 2: [string map {. \\.} $top]\\s" $s]} {
+            set summary $s
+        }
+        set i [expr {$j + 1}]
+    }
+    return $summary
+}
+# model M's tolerances TOL (as setup_tolerance returns them) against the
+# specification's LIM: returns {seen bad}, seen one text per W/L and
+# circuit, bad those of them that differ from LIM (above or below)
+proc tolerance_misses {m tol lim} {
+    set txt {}; set bad {}
+    foreach k {w l} {
+        foreach side {1 2} {
+            set v [dict get $tol $k $side]
+            lappend txt "${k} (circuit $side) $v"
+            if {abs($v - $lim) > 1e-12} { lappend bad "$m ${k} (circuit $side) $v" }
+        }
+    }
+    return [list $txt $bad]
+}
+
 # ---------------------------------------------------------------------
 set cell [lindex $argv 0]
 set terms {}      ;# list of {name ok text}
@@ -283,15 +323,8 @@ gate lvs {
         set bad {}
         set seen {}
         foreach m $models {
-            set tol [setup_tolerance $setup $m]
-            set txt {}
-            foreach k {w l} {
-                foreach side {1 2} {
-                    set v [dict get $tol $k $side]
-                    lappend txt "${k} (circuit $side) $v"
-                    if {abs($v - $lim) > 1e-12} { lappend bad "$m ${k} (circuit $side) $v" }
-                }
-            }
+            lassign [tolerance_misses $m [setup_tolerance $setup $m] $lim] txt b
+            lappend bad {*}$b
             lappend seen "$m [join $txt {, }]"
         }
         foreach s $seen { lappend lines "setup tolerance: $s" }
@@ -360,26 +393,11 @@ gate lvs {
         set txt [slurp $out]
         # -- match: the top cell's summary and the final result
         try_term match {
-            set final ""
-            # the last 'Final result:' is the top cell's
-            set at [string last "Final result:" $txt]
-            if {$at < 0} { error "no 'Final result:' section in $out" }
-            set final [string range $txt [expr {$at + 13}] end]
-            set final [string trim $final]
+            if {[string first "Final result:" $txt] < 0} { error "no 'Final result:' section in $out" }
+            set final [final_result $txt]
             set fl [lindex [split $final \n] 0]
             lappend lines "netgen final result: [string map {\n { | }} $final]"
-            # the last summary of the top cell, up to the next section
-            set summary ""
-            set i 0
-            while {[set j [string first "Subcircuit summary:" $txt $i]] >= 0} {
-                set k [string first "Subcircuit summary:" $txt [expr {$j + 1}]]
-                set e [expr {$k < 0 ? [string length $txt] : $k}]
-                set s [string range $txt $j $e-1]
-                if {[regexp "Circuit 1: [string map {. \\.} $top]\\s+\\|Circuit 2: [string map {. \\.} $top]\\s" $s]} {
-                    set summary $s
-                }
-                set i [expr {$j + 1}]
-            }
+            set summary [top_summary $txt $top]
             if {$summary eq ""} { error "no 'Subcircuit summary' for $top in $out" }
             if {![regexp {Number of devices:\s*(\d+)[^|\n]*\|Number of devices:\s*(\d+)} $summary -> n1 n2]} {
                 error "no device counts in the summary of $top"

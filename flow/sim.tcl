@@ -358,7 +358,7 @@ proc supply_sweep {cell} {
     append deck "X1 [join [cell_get $cell ports] { }] $cell\nCL Q 0 $load\n.control\n"
     set cases {}
     foreach v $vs {
-        set vo [expr {[T limit pclk_bias]*$v}]; set va [expr {min($vo, $v-$vo)}]
+        lassign [sp_pclk_levels $corner $v] vo va
         foreach f $fs {
             set T [expr {1.0/$f}]
             set lead [expr {[T char d_lead]*$T}]

@@ -81,8 +81,10 @@ proc sp_header {corner netlist title} {
 }
 
 # PCLK sine: offset, amplitude (full swing the rails allow)
-proc sp_pclk_levels {corner} {
-    set vdd [Tcorner $corner vdd]
+# PCLK offset and amplitude for a corner, or for a supply given as -vdd V
+# (the supply sweep)
+proc sp_pclk_levels {corner {vdd ""}} {
+    if {$vdd eq ""} { set vdd [Tcorner $corner vdd] }
     set vo [expr {[T limit pclk_bias] * $vdd}]
     set va [expr {min($vo, $vdd - $vo)}]
     if {$va <= 0} { error "PCLK bias [T limit pclk_bias] leaves no swing" }

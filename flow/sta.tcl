@@ -112,7 +112,12 @@ gate sta {
                 lappend lines "$c $kind: no worst slack"; set ok 0
             } else {
                 lappend lines "$c $kind: worst slack $w $u over [llength $got] endpoints"
-                if {![string is double -strict $w] || $w < 0} { set ok 0 }
+                if {![string is double -strict $w] || $w < 0} { set ok 0
+                } elseif {$worst eq "" || abs($w - $worst) > 1e-3 * max(1.0, abs($w))} {
+                    # OpenSTA's own worst slack must be the least endpoint slack
+                    lappend lines "$c $kind: OpenSTA's worst slack $w is not the least endpoint slack '$worst'"
+                    set ok 0
+                }
             }
         }
     }

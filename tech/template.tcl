@@ -144,6 +144,18 @@ namespace eval ::joulatch {
     dict set table char hold_bracket           {-0.25 0.5}
     dict set table char resim_points           {{1 1} {2 0}}
     dict set table char resim_steps_per_period 4000
+    # the re-simulation of setup, hold and input capacitances (its own bench,
+    # not the char bisection): the setup/hold index point {slew-index
+    # dslew-index}; the scan {flops passes}: a bank of that many flops per
+    # case on one PCLK, D edges staggered evenly over the char bracket in the
+    # first pass and inside the previous pass's bracket after; the bank's tran
+    # steps per period; the D capacitance from small-signal AC at that many DC
+    # bias points from 0 to VDD (PCLK at its trough), at that frequency
+    dict set table char resim_constraint_point {0 2}
+    dict set table char resim_scan             {4 4}
+    dict set table char resim_scan_steps       250
+    dict set table char resim_cap_bias         41
+    dict set table char resim_cap_freq         1e3
 
     # --- Liberty and Verilog writers (project's choices) ---
     # units written to Liberty; measurement thresholds (% of supply) the

@@ -19,14 +19,15 @@ when a listed miss passes).
 | figure | dffpg crossover energy under slow clock ramps up to 100 ns | needs dffpg (use case 1) |
 | figure | minimum working supply of each flop | not measured yet (use case 1) |
 | figure | the paper's claims (near-zero idle energy, minimum supply no worse than conventional) recomputed and printed | needs the energy and minimum-supply figures (use case 1) |
-| fault | pterf pull-down narrowed below the cross-coupled PMOS: capture must fail at ss | not built yet (use case 1) |
+| fault | pterf pull-down narrowed below the cross-coupled PMOS: capture must fail at ss | not built yet (use case 1). Found on the schematic netlist with cells/pterf_1/sizing.tcl (2026-12-17): pull-downs narrowed to the kit's least NMOS width, 0.42/0.5, against PMOS of 0.42 to 2.0 um still capture at ss from 1 to 15 MHz; only 0.42/2.0 against 1.0/0.35 fails at ss. The fault as worded needs a longer L or wider PMOS to bite; not decided yet |
 | row | domino acceptance at both corners: evaluation against the keeper, hold for a stated number of idle cycles, stated glitch on an off input | needs the domino cells (use case 2) |
 | fault | keeper width widened 4x: evaluation must fail | needs the domino cells (use case 2) |
 | fault | dao21 A1 and B1 swapped in the layout: LVS and the function test must fail | needs dao21 (use case 2) |
 | row | 8-bit LFSR signature analyser with a match register, pterf copy on an unbuffered forked Pclk net and dffpg copy on a square clock, routed; Icarus signature equals ngspice on the extracted block for 64 cycles at tt | not built yet (use case 3) |
 | row | a routed block that uses every cell of the library | the block uses pterf_1, tap_1 and fill_1 only; the other cells are not built |
 | row | clock-net feasibility: R and C of the routed Pclk net, RC low-pass equations (peak swing, phase skew, P_sin/P_conv = pi*omega*RC) checked against ngspice; reproduces the factor of 17 from 120 ohm, 37.5 pF and 670 kHz | not built yet (use case 4) |
-| row | the 0.4 to 0.9 V supply sweep from a make target | not built yet |
+| row | the 0.4 to 0.9 V supply sweep from a make target | `make sweep` runs `tclsh flow/sim.tcl sweep` (tt models, extracted netlist) and writes build/pterf_1/sweep.rpt; not run in CI, and ss is not swept |
+| figure | pterf_1 driving pterf_1 at the lowest working frequency | at 1 MHz the characterised hold (tt 131-148 ns, ss up to 292 ns) exceeds pterf_1's own clock-to-Q (tt 132 ns, ss 181 ns), so a shift chain of pterf_1 clocked at 1 MHz misses hold; the routed block is timed at 5 MHz (200 ns), where OpenSTA shows positive hold slack (char and sta runs of 2026-12-17) |
 | next | a two-phase half-sine latch pair | next release |
 | next | an ideal-inductor LC test bench driving the block's Pclk | next release |
 | next | hvt variants for sleep leakage | next release |
