@@ -55,7 +55,7 @@ $(B)/$(1)/char_$(2).dict: $(B)/$(1)/$(1).lvs.spice flow/char.tcl flow/spice.tcl
 	$(TCL) flow/char.tcl $(1) $(2)
 $(B)/$(1)/sim_$(2).rpt: $(B)/$(1)/char_$(2).dict $(B)/$(1)/$(1).v flow/sim.tcl flow/spice.tcl
 	$(call gate,flow/sim.tcl $(1) $(2),$(B)/$(1)/sim_$(2).rpt)
-$(B)/$(1)/resim_$(2).dict: $(B)/$(1)/char_$(2).dict flow/char.tcl flow/spice.tcl
+$(B)/$(1)/resim_$(2).dict: $(B)/$(1)/char_$(2).dict flow/char.tcl flow/spice.tcl $(TECH)
 	$(TCL) flow/char.tcl $(1) $(2) -resim
 $(1): $(B)/$(1)/sim_$(2).rpt $(B)/$(1)/resim_$(2).dict
 endef

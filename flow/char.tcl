@@ -3,10 +3,13 @@
 #       writes build/CELL/char_CORNER.dict (units s, F, V) and prints
 #       "GATE char: PASS|FAIL" (FAIL when any run, .meas or bracket fails)
 #   tclsh flow/char.tcl CELL CORNER -resim ?-netlist PATH?
-#       re-simulates the arc points named in T char resim_points in a bench
-#       written separately (behavioural-source sine, pulse D, waveform
-#       dump and crossings computed here in Tcl, no .meas) and writes
-#       build/CELL/resim_CORNER.dict for the Liberty arc check.
+#       re-simulates, in benches written separately (behavioural-source
+#       cosine PCLK, PULSE D, waveform dumps read here in Tcl, no .meas, no
+#       bisection), the clock-to-Q points of T char resim_points, setup and
+#       hold rise and fall at T char resim_constraint_point (a scan over a
+#       bank of flops), and the D and PCLK capacitances (small-signal AC;
+#       charge through a PCLK ammeter); writes build/CELL/resim_CORNER.dict
+#       for check-arc (flow/writers.tcl), which compares it with the Liberty.
 # One ngspice session per corner holds every case: clock-to-Q over the
 # PCLK slew x load index, setup and hold bisections (fixed step count, run
 # inside ngspice, replayed and checked here), input charges.
@@ -321,77 +324,154 @@ proc char_run {cell corner netlist dir} {
     return $d
 }
 
-# --- independent re-simulation of arc points --------------------------
-# A bench of its own: PCLK from a behavioural source (VO - VA cos(2 pi f t)),
-# D from a PULSE source, Q's load; the waveform is written with wrdata and
-# the crossings are found here by linear interpolation (no .meas).  The D
-# pulse rises lead*T before the reference point of cycle 2 and falls lead*T
-# before that of cycle 3 (the char bench uses cycles 1 and 2).
-proc wave_read {path} {
-    set t {}; set p {}; set q {}
+# --- independent re-simulation ----------------------------------------
+# Benches of their own, written apart from the char bench above (whose
+# results are the Liberty's); every figure is computed here in Tcl from
+# waveforms or small-signal results, with no .meas and no bisection:
+#  - clock-to-Q at T char resim_points: PCLK from a behavioural source
+#    VO - VA cos(2 pi f t), one instance per load, each fed through its own
+#    0 V ammeter on PCLK; D from a PULSE rising lead*T before the PCLK 50 %
+#    rising crossing of cycle 2 and falling as much before that of cycle 4
+#    (the char bench uses cycles 1 and 2); crossings interpolated here.
+#  - PCLK capacitance, at the middle index slew and middle load: the charge
+#    through that instance's ammeter over the rising half (trough to peak) of
+#    cycles 1-4 (D 0 held, rising, 1 held, falling), trapezoids here, over
+#    the PCLK swing read from the waveform; the greatest of the four.
+#  - D capacitance: small-signal AC on D at T char resim_cap_bias DC points
+#    from 0 to VDD with PCLK held at its trough; C(V) = -Im(i(VD)) / (2 pi f)
+#    at T char resim_cap_freq; the mean of C(V) over 0..VDD (trapezoids) is
+#    the charge of a full D swing over VDD.
+#  - setup and hold at T char resim_constraint_point: a bank of flops on one
+#    PCLK, each with a PULSE D of its own; the first pass staggers the timed
+#    D edge evenly over the char bracket, each later pass over the bracket
+#    that the previous one found (rs_constraints), all passes in one
+#    interactive ngspice session (rs_open), the D sources changed by alter;
+#    capture judged by rs_capture.
+
+# the columns of a wrdata file written with wr_singlescale: N numbers a line
+proc rs_columns {path n} {
+    if {![file exists $path]} { error "ngspice wrote no waveform $path" }
+    for {set c 0} {$c < $n} {incr c} { set col($c) {} }
     foreach line [split [slurp $path] \n] {
         set w [regexp -all -inline {\S+} $line]
         if {![llength $w]} continue
-        if {[llength $w] < 4} { error "$path: short line '$line'" }
-        foreach x $w { if {![string is double -strict $x]} { error "$path: unparsed line '$line'" } }
-        lappend t [lindex $w 0]; lappend p [lindex $w 1]; lappend q [lindex $w 3]
-    }
-    if {[llength $t] < 10} { error "$path: too few points" }
-    return [list $t $p $q]
-}
-# first crossing of level v in direction dir (rise|fall) at or after t0
-proc crossing {ts vs v dir t0} {
-    set n [llength $ts]
-    for {set i 1} {$i < $n} {incr i} {
-        set tb [lindex $ts $i]
-        if {$tb < $t0} continue
-        set a [lindex $vs $i-1]; set b [lindex $vs $i]
-        if {($dir eq "rise" && $a < $v && $b >= $v) || ($dir eq "fall" && $a > $v && $b <= $v)} {
-            set ta [lindex $ts $i-1]
-            return [expr {$ta + ($v-$a)*($tb-$ta)/double($b-$a)}]
+        if {[llength $w] != $n} { error "$path: line with [llength $w] columns, expected $n: '$line'" }
+        set c 0
+        foreach v $w {
+            if {![string is double -strict $v]} { error "$path: unparsed line '$line'" }
+            lappend col($c) $v
+            incr c
         }
     }
-    error "no $dir crossing of $v V after $t0 s"
+    if {[llength $col(0)] < 10} { error "$path: too few points" }
+    set out {}
+    for {set c 0} {$c < $n} {incr c} { lappend out $col($c) }
+    return $out
 }
-proc resim_points {cell corner netlist dir} {
-    sp_check_netlist $netlist $cell
+# first crossing of level v at or after t0 (and not after t1 when given) in
+# direction dir (rise, fall or any): {time direction}, or "" when none
+proc rs_cross {ts vs v dir t0 {t1 ""}} {
+    set n [llength $ts]
+    set i [expr {max(1, [lsearch -real -sorted -bisect $ts $t0])}]
+    for {} {$i < $n} {incr i} {
+        set a [lindex $vs $i-1]; set b [lindex $vs $i]
+        set d ""
+        if {$a < $v && $b >= $v} { set d rise } elseif {$a > $v && $b <= $v} { set d fall }
+        if {$d eq "" || ($dir ne "any" && $d ne $dir)} continue
+        set ta [lindex $ts $i-1]; set tb [lindex $ts $i]
+        set t [expr {$ta + ($v-$a)*($tb-$ta)/double($b-$a)}]
+        if {$t < $t0} continue
+        if {$t1 ne "" && $t > $t1} { return "" }
+        return [list $t $d]
+    }
+    return ""
+}
+proc crossing {ts vs v dir t0} {
+    set c [rs_cross $ts $vs $v $dir $t0]
+    if {$c eq ""} { error "no $dir crossing of $v V after $t0 s" }
+    return [lindex $c 0]
+}
+# value at time t (linear between the points)
+proc rs_at {ts vs t} {
+    set i [lsearch -real -sorted -bisect $ts $t]
+    if {$i < 0 || $i >= [llength $ts] - 1} { error "time $t outside the waveform" }
+    set ta [lindex $ts $i]; set tb [lindex $ts $i+1]
+    set a [lindex $vs $i]; set b [lindex $vs $i+1]
+    return [expr {$tb == $ta ? $a : $a + ($b-$a)*($t-$ta)/double($tb-$ta)}]
+}
+# integral of vs over [t0, t1] by trapezoids (ends interpolated)
+proc rs_integ {ts vs t0 t1} {
+    set i0 [lsearch -real -sorted -bisect $ts $t0]
+    set i1 [lsearch -real -sorted -bisect $ts $t1]
+    if {$i0 < 0 || $i1 >= [llength $ts] - 1} { error "integral over $t0..$t1 outside the waveform" }
+    set pt [list [list $t0 [rs_at $ts $vs $t0]]]
+    for {set i [expr {$i0+1}]} {$i <= $i1} {incr i} { lappend pt [list [lindex $ts $i] [lindex $vs $i]] }
+    lappend pt [list $t1 [rs_at $ts $vs $t1]]
+    set s 0.0
+    for {set k 1} {$k < [llength $pt]} {incr k} {
+        lassign [lindex $pt $k-1] ta a; lassign [lindex $pt $k] tb b
+        set s [expr {$s + 0.5*($a+$b)*($tb-$ta)}]
+    }
+    return $s
+}
+# rising 50 % crossing of the cosine PCLK in cycle k (computed)
+proc rs_ref {corner f k} {
+    lassign [sp_pclk_levels $corner] vo va
+    set x [expr {(0.5*[Tcorner $corner vdd] - $vo)/$va}]
+    return [expr {($k + acos(-$x)/(2*acos(-1)))/$f}]
+}
+proc rs_pclk_line {corner f {node PCLK}} {
+    lassign [sp_pclk_levels $corner] vo va
+    return "BP $node 0 V = $vo - $va * cos(2 * [expr {acos(-1)}] * $f * time)\n"
+}
+# sp_run, its wall time added to ::rs_ngspice_ms
+proc rs_run {dir name deck} {
+    set t0 [clock milliseconds]
+    try { return [sp_run $dir $name $deck] } finally {
+        if {[info exists ::rs_ngspice_ms]} { set ::rs_ngspice_ms [expr {$::rs_ngspice_ms + [clock milliseconds] - $t0}] }
+    }
+}
+proc rs_inst {cell name map} {
+    return "$name [join [lmap p [cell_get $cell ports] { expr {[dict exists $map $p] ? [dict get $map $p] : $p} }] { }] $cell\n"
+}
+
+# --- clock-to-Q points and the PCLK capacitance
+proc rs_arcs {cell corner netlist dir} {
     set idx [char_index]
     set lv [sp_levels $corner]
     set vdd [dict get $lv vdd]
     set d50 [dict get $lv d50]; set v20 [dict get $lv lo]; set v80 [dict get $lv hi]
-    lassign [sp_pclk_levels $corner] vo va
-    set pi [expr {acos(-1)}]
     set ds [lindex [dict get $idx dslews] 0]
     set ramp [sp_ramp $ds]
-    # group the points by PCLK slew: one session per slew, one instance per load
-    set groups [dict create]
+    set smid [mid_of [dict get $idx slews]]; set lmid [mid_of [dict get $idx loads]]
+    # group the points by PCLK slew: one session per slew, one instance per
+    # load; the PCLK capacitance's point (middle slew, middle load) is one
+    set groups [dict create $smid [list $lmid]]
     foreach p [T char resim_points] {
         lassign $p si li
         set s [lindex [dict get $idx slews] $si]; set l [lindex [dict get $idx loads] $li]
         if {$s eq "" || $l eq "" || $si < 0 || $li < 0} { error "resim point {$p} is outside the index" }
-        dict lappend groups $s $l
+        if {![dict exists $groups $s] || $l ni [dict get $groups $s]} { dict lappend groups $s $l }
     }
-    set pts {}
+    set pts {}; set capc {}
     set g 0
     dict for {s loads} $groups {
         set f [sp_slew_freq $s]; set T [expr {1.0/$f}]
-        # rising 50 % crossings of VO - VA cos(2 pi f t): phase acos(-x)
-        set x [expr {(0.5*$vdd - $vo)/$va}]
-        set ph [expr {acos(-$x)/(2*$pi)}]
-        set ref2 [expr {(2+$ph)*$T}]; set ref3 [expr {(3+$ph)*$T}]
+        set ref2 [rs_ref $corner $f 2]; set ref4 [rs_ref $corner $f 4]
         set lead [expr {[T char d_lead]*$T}]
         set td [expr {$ref2 - $lead - $ramp/2}]
-        set pw [expr {$T - $ramp}]
-        set tstop [expr {$ref3 + [T sim sample_phase]*$T}]
+        set pw [expr {($ref4 - $lead - $ramp/2) - ($td + $ramp)}]
+        set tstop [expr {$ref4 + [T sim sample_phase]*$T}]
         set deck [sp_header $corner $netlist "resim $cell $corner slew $s"]
-        append deck "BP PCLK 0 V = $vo - $va * cos(2 * $pi * $f * time)\n"
+        append deck [rs_pclk_line $corner $f]
         append deck "VD D 0 pulse(0 $vdd $td $ramp $ramp $pw [expr {10*$T}])\n"
         set vecs {v(pclk)}
         set i 0
         foreach l $loads {
-            set ports [lmap p [cell_get $cell ports] { expr {$p eq "Q" ? "Q$i" : $p} }]
-            append deck "XR$i [join $ports { }] $cell\nCR$i Q$i 0 $l\n"
-            lappend vecs v(q$i)
+            append deck "VMP$i PCLK PCLK$i 0\n"
+            append deck [rs_inst $cell XR$i [dict create Q Q$i PCLK PCLK$i]]
+            append deck "CR$i Q$i 0 $l\n"
+            lappend vecs v(q$i) i(vmp$i)
             incr i
         }
         set wave [file join $dir wave_$g.txt]
@@ -399,48 +479,388 @@ proc resim_points {cell corner netlist dir} {
         append deck ".control\nset wr_singlescale\n"
         append deck "[sp_tran [expr {$T/[T char resim_steps_per_period]}] $tstop]\n"
         append deck "wrdata $wave [join $vecs { }]\necho \"@@CASE w\"\necho \"@@END\"\n.endc\n.end\n"
-        sp_run $dir resim_$g $deck
-        if {![file exists $wave]} { error "ngspice wrote no waveform $wave" }
-        # columns: t pclk q0 q1 ...
-        set cols {}
-        foreach line [split [slurp $wave] \n] {
-            set w [regexp -all -inline {\S+} $line]
-            if {![llength $w]} continue
-            if {[llength $w] != [llength $loads] + 2} { error "$wave: line with [llength $w] columns: '$line'" }
-            foreach v $w { if {![string is double -strict $v]} { error "$wave: unparsed line '$line'" } }
-            for {set c 0} {$c < [llength $w]} {incr c} { lappend col($g,$c) [lindex $w $c] }
-        }
-        if {![info exists col($g,0)] || [llength $col($g,0)] < 10} { error "$wave: too few points" }
-        set ts $col($g,0); set pc $col($g,1)
+        rs_run $dir resim_$g $deck
+        # columns: t pclk q0 i0 q1 i1 ...
+        set cols [rs_columns $wave [expr {2 + 2*[llength $loads]}]]
+        set ts [lindex $cols 0]; set pc [lindex $cols 1]
         set tp2 [crossing $ts $pc $d50 rise [expr {$ref2 - $T/4}]]
-        set tp3 [crossing $ts $pc $d50 rise [expr {$ref3 - $T/4}]]
+        set tp4 [crossing $ts $pc $d50 rise [expr {$ref4 - $T/4}]]
         set i 0
         foreach l $loads {
-            set q $col($g,[expr {$i+2}])
-            # Q low before the rising case, high before the falling one
-            foreach {tt want} [list [expr {$ref2 - $T/4}] 0 [expr {$ref3 - $T/4}] 1 $tstop 0] {
-                set k [lsearch -real -sorted -bisect $ts $tt]
-                set qv [lindex $q $k]
+            set q [lindex $cols [expr {2 + 2*$i}]]
+            # Q low before the rising case, high before the falling one, low at the end
+            foreach {tt want} [list [expr {$ref2 - $T/4}] 0 [expr {$ref4 - $T/4}] 1 $tstop 0] {
+                set qv [rs_at $ts $q [expr {min($tt, [lindex $ts end-1])}]]
                 if {($want && $qv < $d50) || (!$want && $qv > $d50)} {
                     error "resim slew $s load $l: Q is $qv V at $tt s, expected $want"
                 }
             }
-            set cr [expr {[crossing $ts $q $d50 rise [expr {$ref2 - $T/4}]] - $tp2}]
-            set cf [expr {[crossing $ts $q $d50 fall [expr {$ref3 - $T/4}]] - $tp3}]
-            set rt [expr {[crossing $ts $q $v80 rise [expr {$ref2 - $T/4}]] - [crossing $ts $q $v20 rise [expr {$ref2 - $T/4}]]}]
-            set ft [expr {[crossing $ts $q $v20 fall [expr {$ref3 - $T/4}]] - [crossing $ts $q $v80 fall [expr {$ref3 - $T/4}]]}]
-            foreach {tab v} [list cell_rise $cr cell_fall $cf rise_transition $rt fall_transition $ft] {
-                lappend pts [list arc {PCLK Q rising_edge} table $tab slew [fmt6 $s] load $l value [fmt6 $v]]
+            if {[lsearch -exact [T char resim_points] [list [lsearch -exact [dict get $idx slews] $s] [lsearch -exact [dict get $idx loads] $l]]] >= 0} {
+                set cr [expr {[crossing $ts $q $d50 rise [expr {$ref2 - $T/4}]] - $tp2}]
+                set cf [expr {[crossing $ts $q $d50 fall [expr {$ref4 - $T/4}]] - $tp4}]
+                set rt [expr {[crossing $ts $q $v80 rise [expr {$ref2 - $T/4}]] - [crossing $ts $q $v20 rise [expr {$ref2 - $T/4}]]}]
+                set ft [expr {[crossing $ts $q $v20 fall [expr {$ref4 - $T/4}]] - [crossing $ts $q $v80 fall [expr {$ref4 - $T/4}]]}]
+                foreach {tab v} [list cell_rise $cr cell_fall $cf rise_transition $rt fall_transition $ft] {
+                    lappend pts [list arc {PCLK Q rising_edge} table $tab slew [fmt6 $s] load $l value [fmt6 $v]]
+                }
+            }
+            if {$s == $smid && $l == $lmid} {
+                set ip [lindex $cols [expr {3 + 2*$i}]]
+                foreach k {1 2 3 4} {
+                    set ta [expr {$k*$T}]; set tb [expr {($k+0.5)*$T}]
+                    set dv [expr {[rs_at $ts $pc $tb] - [rs_at $ts $pc $ta]}]
+                    set qc [rs_integ $ts $ip $ta $tb]
+                    if {$dv <= 0 || $qc <= 0} { error "PCLK cycle $k: swing $dv V, charge $qc C (not both positive)" }
+                    lappend capc [expr {$qc/$dv}]
+                }
             }
             incr i
         }
         incr g
     }
+    if {[llength $capc] != 4} { error "no PCLK capacitance samples" }
+    return [list $pts $capc]
+}
+
+# --- an interactive ngspice session (ngspice -p) for runs whose stimulus
+# depends on the run before: the kit's models load once (about 4 s a load),
+# the sources change by alter.  Every line ngspice prints goes to DIR/NAME.log;
+# an error line, a missing marker or an early end is an error.
+proc rs_open {dir name deck} {
+    need_tool ngspice
+    file mkdir $dir
+    spit [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    spit [file join $dir $name.sp] $deck
+    set ::env(OMP_NUM_THREADS) 1
+    set old [pwd]
+    cd $dir
+    set rc [catch {open "|ngspice -p $name.sp 2>@1" r+} h]
+    cd $old
+    if {$rc} { error "ngspice did not start on [file join $dir $name.sp]: $h" }
+    fconfigure $h -buffering line
+    return [dict create h $h log [open [file join $dir $name.log] w] n 0 sp [file join $dir $name.sp]]
+}
+# send CMDS (lines of ngspice commands); returns the lines printed until they end
+proc rs_cmd {sessVar cmds} {
+    upvar 1 $sessVar s
+    dict incr s n
+    set mark "@@DONE[dict get $s n]"
+    set h [dict get $s h]; set log [dict get $s log]
+    puts $h "$cmds\necho $mark"
+    flush $h
+    set out {}
+    set t0 [clock milliseconds]
+    while {[gets $h line] >= 0} {
+        puts $log $line
+        if {[string trim $line] eq $mark} {
+            if {[info exists ::rs_ngspice_ms]} { set ::rs_ngspice_ms [expr {$::rs_ngspice_ms + [clock milliseconds] - $t0}] }
+            foreach l $out {
+                if {[regexp -nocase {^\s*(fatal|error)} $l] || [regexp -nocase {(no such (file|vector)|could not find|unknown subckt|unable to find|undefined)} $l]} {
+                    error "ngspice on [dict get $s sp] reported: $l"
+                }
+            }
+            return $out
+        }
+        lappend out $line
+    }
+    flush $log
+    error "ngspice on [dict get $s sp] ended during '[lindex [split $cmds \n] 0]':\n[join [lrange $out end-20 end] \n]"
+}
+proc rs_close {sessVar} {
+    upvar 1 $sessVar s
+    set h [dict get $s h]
+    catch { puts $h quit; flush $h }
+    while {[gets $h line] >= 0} { puts [dict get $s log] $line }
+    close [dict get $s log]
+    if {[catch {close $h} err]} { error "ngspice on [dict get $s sp] ended with an error: $err" }
+}
+
+# --- D capacitance: small-signal AC over the D bias, one instance with PCLK
+# held at the trough by a DC source, a session of its own (in the bank's
+# session each AC point's operating point costs the whole bank)
+proc rs_dcap {cell corner netlist dir} {
+    set load [mid_of [dict get [char_index] loads]]
+    set deck [sp_header $corner $netlist "resim $cell $corner D capacitance"]
+    append deck [rs_dcap_deck $cell $corner $load] ".control\n[rs_dcap_cmds $corner]\n.endc\n.end\n"
+    return [rs_dcap_result $corner [split [rs_run $dir resim_dcap $deck] \n]]
+}
+proc rs_dcap_deck {cell corner load} {
+    lassign [sp_pclk_levels $corner] vo va
+    return "VCP PCLKC 0 [expr {$vo - $va}]\nVCD DC 0 dc 0 ac 1\n[rs_inst $cell XC [dict create D DC PCLK PCLKC Q QC]]CC QC 0 $load\n"
+}
+proc rs_dcap_cmds {corner} {
+    set n [T char resim_cap_bias]
+    if {$n < 3} { error "T char resim_cap_bias $n: too few bias points" }
+    set fac [T char resim_cap_freq]
+    set w [expr {2*acos(-1)*$fac}]
+    set c "echo \"@@CASE dcap\"\n"
+    for {set k 0} {$k < $n} {incr k} {
+        set v [expr {[Tcorner $corner vdd]*$k/($n-1.0)}]
+        append c "alter vcd dc = $v\nac lin 1 $fac $fac\nlet c = -imag(i(vcd)) / $w\necho \"@@C $v \$&c\"\ndestroy all\n"
+    }
+    return "${c}echo \"@@END\""
+}
+# {mean least greatest} of C(V) from the printed lines
+proc rs_dcap_result {corner lines} {
+    set n [T char resim_cap_bias]
+    set vdd [Tcorner $corner vdd]
+    set res [sp_parse [join $lines \n]]
+    if {![dict exists $res dcap]} { error "no results of the D capacitance case" }
+    set vs {}; set cs {}
+    foreach l [dict get $res dcap @lines] {
+        if {[lindex $l 0] ne "C"} continue
+        if {[llength $l] != 3} { error "D capacitance: unparsed line '$l'" }
+        lassign $l - v c
+        if {![string is double -strict $v] || ![string is double -strict $c]} { error "D capacitance: unparsed line '$l'" }
+        if {$c <= 0} { error "D capacitance at $v V: $c F (not positive)" }
+        lappend vs $v; lappend cs $c
+    }
+    if {[llength $vs] != $n} { error "D capacitance: [llength $vs] bias points of $n" }
+    if {abs([lindex $vs 0]) > 1e-12 || abs([lindex $vs end] - $vdd) > 1e-9} { error "D capacitance: bias points from [lindex $vs 0] to [lindex $vs end] V, not 0 to $vdd" }
+    set s 0.0
+    for {set k 1} {$k < $n} {incr k} {
+        set s [expr {$s + 0.5*([lindex $cs $k]+[lindex $cs $k-1])*([lindex $vs $k]-[lindex $vs $k-1])}]
+    }
+    return [list [expr {$s/$vdd}] [least $cs] [greatest $cs]]
+}
+
+# --- setup and hold: a bank of flops, scanned
+# the D source of a bank flop: kind setup|hold, edge rise|fall (the timed D
+# edge), x the scanned time (setup: the D edge x before the reference
+# crossing rb; hold: x after it, D having taken the value to capture
+# hold_lead T before rb).  Returns {PULSE-arguments new-Q-value}.
+proc rs_pulse {kind edge x rb T ramp vdd} {
+    set up [expr {$edge eq "rise"}]
+    if {$kind eq "setup"} {
+        set v0 [expr {$up ? 0 : $vdd}]; set v1 [expr {$up ? $vdd : 0}]
+        set td [expr {$rb - $x - $ramp/2.0}]
+        set pw [expr {10*$T}]
+        set qnew $up
+    } else {
+        set v0 [expr {$up ? $vdd : 0}]; set v1 [expr {$up ? 0 : $vdd}]
+        set td [expr {$rb - [T char hold_lead]*$T - $ramp/2.0}]
+        set pw [expr {($rb + $x - $ramp/2.0) - ($td + $ramp)}]
+        set qnew [expr {!$up}]
+    }
+    if {$td <= 0 || $pw <= 0} { error "$kind $edge at $x s: the D pulse does not fit (start $td s, width $pw s)" }
+    return [list [list $v0 $v1 $td $ramp $ramp $pw [expr {20*$T}]] $qnew]
+}
+# Does a bank flop capture?  This bench's criterion: Q on the old side of
+# 50 % at t_old (half a period before the reference); its first 50 %
+# crossing after t_old goes to the new side, at most (1 + T char pushout) x
+# REF after the PCLK crossing tp (REF: the clock-to-Q of the bank flop whose
+# D edge sits at the passing end of the bracket; "" while that one is
+# judged); no crossing back before the sample at tp + T sim sample_phase x T;
+# at the sample Q within T char settle_frac x VDD of the new rail.  Returns
+# {ok clock-to-Q} (clock-to-Q "" when Q never crossed to the new side).
+proc rs_capture {ts q qnew tp t_old tsam vdd ref} {
+    set half [expr {0.5*$vdd}]
+    set q0 [rs_at $ts $q $t_old]
+    if {($qnew && $q0 >= $half) || (!$qnew && $q0 <= $half)} {
+        error "bank flop: Q is $q0 V half a period before the reference, not the old value (bench broken)"
+    }
+    set c [rs_cross $ts $q $half any $t_old $tsam]
+    if {$c eq ""} { return [list 0 ""] }
+    lassign $c tq d
+    if {$d ne [expr {$qnew ? "rise" : "fall"}]} { return [list 0 ""] }
+    set ctq [expr {$tq - $tp}]
+    set ok 1
+    if {$ref ne "" && $ctq > (1.0 + [T char pushout])*$ref} { set ok 0 }
+    if {[rs_cross $ts $q $half any [expr {$tq + 1e-15}] $tsam] ne ""} { set ok 0 }
+    set qs [rs_at $ts $q $tsam]
+    set tol [expr {[T char settle_frac]*$vdd}]
+    if {($qnew && $qs < $vdd - $tol) || (!$qnew && $qs > $tol)} { set ok 0 }
+    return [list $ok $ctq]
+}
+# the bank's deck: one cosine PCLK; flop I (of N) with its own PULSE source
+# VDI on net DI, output QI with LOAD; the sources are set by rs_bank_pass
+proc rs_bank_deck {cell corner netlist f load n} {
+    set deck [sp_header $corner $netlist "resim $cell $corner setup/hold bank and D capacitance"]
+    append deck [rs_pclk_line $corner $f]
+    for {set i 0} {$i < $n} {incr i} {
+        append deck "VD$i D$i 0 pulse(0 0 0 1e-9 1e-9 1e-9 1)\n"
+        append deck [rs_inst $cell XB$i [dict create D D$i Q Q$i]]
+        append deck "CB$i Q$i 0 $load\n"
+    }
+    return $deck
+}
+# one pass of the bank: CASES a list of {key kind edge x}, one per flop;
+# returns {RESULTS REFS}: RESULTS key -> list of {x ok clock-to-Q measured}
+# (measured: setup = tp - D 50 %, hold = D 50 % - tp, both read from the
+# waveform); REFS key -> REF
+proc rs_bank_pass {sessVar corner dir name f ds cases refs} {
+    upvar 1 $sessVar sess
+    set vdd [Tcorner $corner vdd]
+    set T [expr {1.0/$f}]
+    set ramp [sp_ramp $ds]
+    set rb [rs_ref $corner $f 1]
+    set tsam [expr {$rb + [T sim sample_phase]*$T}]
+    set cmds ""
+    set vecs {v(pclk)}
+    set i 0; set info {}
+    foreach c $cases {
+        lassign $c key kind edge x
+        lassign [rs_pulse $kind $edge $x $rb $T $ramp $vdd] pa qnew
+        append cmds "alter @vd$i\[pulse\] = \[ [join [lmap v $pa {format %.9g $v}] { }] \]\n"
+        lappend vecs v(d$i) v(q$i)
+        lappend info [list $key $kind $edge $x $qnew]
+        incr i
+    }
+    set wave [file join $dir wave_$name.txt]
+    file delete -force $wave
+    append cmds "set wr_singlescale\n[sp_tran [expr {$T/[T char resim_scan_steps]}] [expr {$tsam + 0.05*$T}]]\n"
+    append cmds "wrdata $wave [join $vecs { }]\ndestroy all"
+    rs_cmd sess $cmds
+    set cols [rs_columns $wave [expr {2 + 2*[llength $cases]}]]
+    set ts [lindex $cols 0]; set pc [lindex $cols 1]
+    set d50 [expr {0.5*$vdd}]
+    set tp [crossing $ts $pc $d50 rise [expr {$rb - $T/4}]]
+    set tsam [expr {$tp + [T sim sample_phase]*$T}]
+    set out [dict create]
+    # a case without REF yet: its flop of greatest x (the passing end of the
+    # bracket) is judged first, and its clock-to-Q is REF
+    set first {}
+    set i 0
+    foreach c $info {
+        set key [lindex $c 0]
+        if {![dict exists $refs $key] && (![dict exists $first $key] || [lindex $c 3] > [lindex $info [dict get $first $key] 3])} {
+            dict set first $key $i
+        }
+        incr i
+    }
+    set order [dict values $first]
+    for {set i 0} {$i < [llength $info]} {incr i} { if {$i ni $order} { lappend order $i } }
+    foreach i $order {
+        lassign [lindex $info $i] key kind edge x qnew
+        set dv [lindex $cols [expr {2 + 2*$i}]]; set q [lindex $cols [expr {3 + 2*$i}]]
+        set isref [expr {[dict exists $first $key] && [dict get $first $key] == $i}]
+        set ref [expr {$isref ? "" : [dict get $refs $key]}]
+        lassign [rs_capture $ts $q $qnew $tp [expr {$rb - $T/2}] $tsam $vdd $ref] ok ctq
+        if {$isref} {
+            if {!$ok} { error "bank $name: $kind $edge at the passing end $x s does not capture" }
+            dict set refs $key $ctq
+        }
+        # the timed D edge: setup its only edge, hold the return after rb - hold_lead T
+        set t0 [expr {$kind eq "setup" ? 0.0 : $rb - [T char hold_lead]*$T + $ramp}]
+        set te [crossing $ts $dv $d50 $edge $t0]
+        set m [expr {$kind eq "setup" ? $tp - $te : $te - $tp}]
+        dict lappend out $key [list $x $ok $ctq $m]
+    }
+    return [list $out $refs]
+}
+# the bracket a scan found: ROWS {x ok ...} in any order; from the greatest
+# x inside [lo, hi] down, the run of passing rows and the first failing row
+# below it.  Returns {failing-row least-passing-row}; errors when the
+# greatest x fails or no row fails.
+proc rs_boundary {rows lo hi} {
+    set pass ""; set fail ""
+    foreach r [lsort -real -decreasing -index 0 $rows] {
+        lassign $r x ok
+        if {$x > $hi || $x < $lo} continue
+        if {$ok} { set pass $r } else { set fail $r; break }
+    }
+    if {$pass eq ""} { error "the greatest time scanned fails: no passing end" }
+    if {$fail eq ""} { error "no scanned time fails: no failing end" }
+    return [list $fail $pass]
+}
+# the scan of T char resim_scan {flops passes} for the four cases at one
+# index point, in one interactive ngspice session; returns key -> {value x
+# resolution ctq ref below_passing scan} (value: the measured time of the
+# least passing flop above the greatest failing one)
+proc rs_constraints {cell corner netlist dir} {
+    set idx [char_index]
+    lassign [T char resim_constraint_point] si di
+    set s [lindex [dict get $idx slews] $si]; set ds [lindex [dict get $idx dslews] $di]
+    if {$s eq "" || $ds eq "" || $si < 0 || $di < 0} { error "resim constraint point {$si $di} is outside the index" }
+    lassign [T char resim_scan] nf np
+    if {$nf < 3 || $np < 1} { error "T char resim_scan {$nf $np}: too few flops or passes" }
+    set f [sp_slew_freq $s]; set T [expr {1.0/$f}]
+    set ramp [sp_ramp $ds]
+    set load [mid_of [dict get $idx loads]]
+    set br {}
+    foreach kind {setup hold} {
+        lassign [T char ${kind}_bracket] bf bp
+        set lo [expr {$bf*$T}]
+        # hold: the D pulse must hold the captured value for a ramp and a half
+        if {$kind eq "hold"} { set lo [expr {max($lo, 1.5*$ramp - [T char hold_lead]*$T)}] }
+        foreach edge {rise fall} { dict set br "$kind $edge" [list $lo [expr {$bp*$T}]] }
+    }
+    set deck [rs_bank_deck $cell $corner $netlist $f $load [expr {$nf * [dict size $br]}]]
+    append deck ".end\n"
+    set sess [rs_open $dir resim_bank $deck]
+    try {
+        set refs [dict create]
+        set seen [dict create]
+        for {set p 1} {$p <= $np} {incr p} {
+            set cases {}
+            dict for {key b} $br {
+                lassign $b lo hi
+                for {set k 0} {$k < $nf} {incr k} {
+                    if {$p == 1} { set x [expr {$lo + ($hi-$lo)*$k/($nf-1.0)}] } else { set x [expr {$lo + ($hi-$lo)*($k+1)/($nf+1.0)}] }
+                    lappend cases [list $key {*}$key $x]
+                }
+            }
+            lassign [rs_bank_pass sess $corner $dir p$p $f $ds $cases $refs] res refs
+            dict for {key rows} $res {
+                foreach r $rows { dict lappend seen $key $r }
+                if {$p == 1} {
+                    set rows [lsort -real -index 0 $rows]
+                    if {[lindex $rows 0 1]} { error "$key: the failing end [lindex $rows 0 0] s of the bracket captures" }
+                }
+                lassign [dict get $br $key] lo hi
+                if {[catch {rs_boundary [dict get $seen $key] $lo $hi} fp]} { error "$key, pass $p: $fp" }
+                lassign $fp fail pass
+                dict set br $key [list [lindex $fail 0] [lindex $pass 0]]
+                dict set found $key $pass
+            }
+        }
+    } finally {
+        rs_close sess
+    }
+    set out [dict create point [list $s $ds] load $load]
+    dict for {key b} $br {
+        lassign $b lo hi
+        set pass [dict get $found $key]
+        # points that capture below the bracket (a non-monotonic scan) are counted
+        set odd 0
+        foreach r [dict get $seen $key] { if {[lindex $r 1] && [lindex $r 0] < $lo} { incr odd } }
+        dict set out $key [dict create value [lindex $pass 3] x [lindex $pass 0] resolution [expr {$hi - $lo}] \
+            ctq [lindex $pass 2] ref [dict get $refs $key] below_passing $odd \
+            scan [lmap r [lsort -real -index 0 [dict get $seen $key]] {list [fmt6 [lindex $r 0]] [lindex $r 1]}]]
+    }
+    return $out
+}
+
+proc resim_points {cell corner netlist dir} {
+    sp_check_netlist $netlist $cell
+    set t0 [clock milliseconds]
+    set ::rs_ngspice_ms 0
+    set cons [rs_constraints $cell $corner $netlist $dir]
+    lassign [rs_dcap $cell $corner $netlist $dir] cd cdmin cdmax
+    lassign [rs_arcs $cell $corner $netlist $dir] pts capc
+    set secs [expr {([clock milliseconds]-$t0)/1000.0}]
+    lassign [dict get $cons point] s ds
+    set clk [cell_get $cell clock]; set dat [cell_get $cell data]
+    foreach kind {setup hold} {
+        foreach edge {rise fall} {
+            set r [dict get $cons "$kind $edge"]
+            lappend pts [list arc [list $clk $dat ${kind}_[cell_get $cell edge]] table ${edge}_constraint \
+                slew [fmt6 $s] dslew [fmt6 $ds] value [fmt6 [dict get $r value]] \
+                resolution [fmt6 [dict get $r resolution]]]
+        }
+    }
+    lappend pts [list pin $dat cap [fmt6 $cd]] [list pin $clk cap [fmt6 [greatest $capc]]]
+    set idx [char_index]
     return [dict create cell $cell corner $corner \
         command "tclsh flow/char.tcl $cell $corner -resim" \
         date [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%SZ -gmt 1] \
         netlist [dict create file [file tail $netlist] md5 [sp_md5 $netlist]] \
-        method "separate bench: PCLK from a behavioural source VO - VA cos(2 pi f t), D from a PULSE rising [T char d_lead] T before the PCLK 50 % rising crossing of cycle 2 and falling as much before that of cycle 3, one instance per load, waveforms written by wrdata at [T char resim_steps_per_period] steps per period and crossings interpolated in Tcl (no .meas); D transition [lindex [dict get $idx dslews] 0]" \
+        seconds [dict create total $secs ngspice [expr {$::rs_ngspice_ms/1000.0}]] \
+        method [dict create \
+            arcs "separate bench: PCLK from a behavioural source VO - VA cos(2 pi f t), D from a PULSE rising [T char d_lead] T before the PCLK 50 % rising crossing of cycle 2 and falling as much before that of cycle 4, one instance per load each on its own PCLK ammeter, waveforms written by wrdata at [T char resim_steps_per_period] steps per period and crossings interpolated in Tcl (no .meas); D transition [lindex [dict get $idx dslews] 0]" \
+            constraints "a bank of [lindex [T char resim_scan] 0] flops per case (setup/hold x D rise/fall) on one cosine PCLK at the index point slew [fmt6 $s] s, D transition [fmt6 $ds] s, load [dict get $cons load] F, each with its own PULSE D; pass 1 spreads the timed D edge evenly over the char bracket, each later pass ([lindex [T char resim_scan] 1] in all, one interactive ngspice session, tran at [T char resim_scan_steps] steps per period) over the previous pass's bracket; a flop captures when Q, old before, crosses 50 % once to the new side within (1 + [T char pushout]) x the clock-to-Q of the passing end's flop, does not cross back before the sample [T sim sample_phase] T after the PCLK crossing, and is within [T char settle_frac] VDD of the new rail there; value: D 50 % to PCLK 50 % read from the waveform of the least passing flop above the greatest failing one; resolution: the last bracket's width" \
+            pins "D: mean over 0..VDD of the small-signal C(V) = -Im(i)/(2 pi f) at [T char resim_cap_bias] DC bias points, [T char resim_cap_freq] Hz, PCLK at its trough (C(V) from [fmt6 $cdmin] to [fmt6 $cdmax] F); PCLK: charge through the instance's ammeter over the rising half of cycles 1-4 of the arc bench (middle slew, middle load) over the swing read there, greatest of [lmap c $capc {fmt6 $c}]"] \
+        constraints [dict remove $cons point load] \
         points $pts]
 }
 
@@ -474,7 +894,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             set d [resim_points $cell $corner $netlist [file join $bd run_resim_$corner]]
             spit [file join $bd resim_$corner.dict] "$d\n"
             foreach p [dict get $d points] { puts "  $p" }
-            gate_end resim 1 [list "wrote [file join $bd resim_$corner.dict]"]
+            gate_end resim 1 [list "wrote [file join $bd resim_$corner.dict]" \
+                "ngspice [dict get $d seconds ngspice] s of [dict get $d seconds total] s"]
         }
         set d [char_run $cell $corner $netlist $dir]
         set out [file join $bd char_$corner.dict]

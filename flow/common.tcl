@@ -105,3 +105,8 @@ proc rects_cover {rects wx1 wy1 wx2 wy2} {
     }
     return $area
 }
+
+# a .mag's lines but Magic's timestamp line (Magic writes the save time there)
+proc mag_body {path} {
+    return [lsearch -all -inline -not -regexp [split [slurp $path] \n] {^timestamp }]
+}

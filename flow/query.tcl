@@ -20,7 +20,11 @@ switch -- [lindex $argv 0] {
             foreach f [list $c.mag $c.lef $c.v datasheet.md] {
                 set src [file join [Troot] build $c $f]
                 if {![file exists $src]} { error "views: $src is missing (run make first)" }
-                file copy -force $src [file join [Troot] cells $c $f]
+                set dst [file join [Troot] cells $c $f]
+                # a .mag that differs only in Magic's save time is left as it is
+                if {[file extension $f] eq ".mag" && [file exists $dst]
+                    && [mag_body $src] eq [mag_body $dst]} continue
+                file copy -force $src $dst
             }
         }
         foreach k [T corners] {

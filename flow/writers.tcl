@@ -7,7 +7,7 @@
 #   tclsh flow/writers.tcl check-lib ?CORNER..?     committed lib/ vs build/lib
 #   tclsh flow/writers.tcl check-verilog ?CELL..?   specify delays vs Liberty
 #   tclsh flow/writers.tcl check-lef ?CELL..?       committed LEF vs build LEF
-#   tclsh flow/writers.tcl check-arc CELL CORNER    re-simulated arc vs table
+#   tclsh flow/writers.tcl check-arc CELL CORNER    re-simulated points vs lib/, every entry type
 #   tclsh flow/writers.tcl check-sta ?FILE..?       OpenSTA reads the Liberty
 # Inputs: build/CELL/char_CORNER.dict (flow/char.tcl), build/CELL/CELL.lef
 # (flow/layout.tcl), build/CELL/CELL.spice (flow/netlist.tcl),
@@ -771,12 +771,21 @@ proc check_lef {cellsl} {
     gate_end check-lef $ok $lines
 }
 
-# --- check-arc: an independent re-simulation against the committed table ----
+# --- check-arc: an independent re-simulation against the committed Liberty ----
 # Reads build/CELL/resim_CORNER.dict (written by the re-simulation of
-# flow/char.tcl): cell corner command date points {{arc {CLK OUT TYPE} table T
-# slew S load L value V} ...}, SI units.  Each point: |V - table| <=
-# max(arc_rel x |table|, arc_abs), the table read from lib/<lib>.lib and
-# interpolated bilinearly at (S, L).
+# flow/char.tcl): cell corner command date points {POINT ...}, SI units, each
+# POINT one of
+#   {arc {CLK OUT TYPE} table T slew S load L value V}   T a delay table
+#   {arc {CLK PIN TYPE} table T slew S dslew DS value V} T rise_constraint or
+#        fall_constraint of a setup_*/hold_* timing group of PIN
+#   {pin PIN cap C}                                      the pin's capacitance
+# and compares it with lib/<lib>.lib (tables interpolated bilinearly at the
+# point).  Limits: delays |V - table| <= max(arc_rel x |table|, arc_abs) (the
+# specification's); constraints the same or, when larger, the resolution of
+# the two methods that found them (check_arc_resolution, from the template);
+# capacitances max(arc_rel x |C|, T liberty cap_abs).  Every entry type of the
+# cell's Liberty (each table of each timing group, each input capacitance)
+# needs a point: a type with none is a miss.
 proc check_arc {cell corner} {
     set ok 1; set lines {}
     set rp [file join [Troot] build $cell resim_$corner.dict]
@@ -789,25 +798,137 @@ proc check_arc {cell corner} {
     set L [lib::read_file [committed_lib $corner]]
     set u [lib::units $L]
     set c [lib::group $L cell $cell]
+    set types [check_arc_types $c]
+    set seen [dict create]
     foreach pt [dict get $d points] {
-        foreach k {arc table slew load value} { if {![dict exists $pt $k]} { error "$rp: a point has no '$k'" } }
-        lassign [dict get $pt arc] from to type
-        set t [dict get $pt table]
-        if {$t ni {cell_rise cell_fall rise_transition fall_transition}} { error "$rp: table '$t' not a delay table" }
-        foreach k {slew load value} {
-            if {![string is double -strict [dict get $pt $k]]} { error "$rp: $k '[dict get $pt $k]' is not a number" }
+        if {[catch {dict size $pt}]} { error "$rp: a point is not a dict: '$pt'" }
+        if {[dict exists $pt pin]} {
+            lassign [check_arc_cap $rp $c $u $pt] pass line key
+        } else {
+            lassign [check_arc_table $rp $c $u $pt] pass line key
         }
-        set tab [lib::table [lib::one [lib::timing [lib::group $c pin $to] $from $type] $t] \
-                    [dict get $u time] [dict get $u time] [dict get $u cap]]
-        set tv [lib::interp2 $tab [dict get $pt slew] [dict get $pt load]]
-        set v [dict get $pt value]
-        set lim [expr {max([T limit arc_rel] * abs($tv), [T limit arc_abs])}]
-        set dd [expr {abs($v - $tv)}]
-        set pass [expr {$dd <= $lim}]
-        lappend lines "[expr {$pass ? {} : {MISS }}]$from->$to $t at slew [format %.4g [expr {[dict get $pt slew]/1e-9}]] ns load [format %.4g [expr {[dict get $pt load]/1e-15}]] fF: re-simulated [format %.5g [expr {$v/1e-9}]] ns, table [format %.5g [expr {$tv/1e-9}]] ns (off [format %.3g [expr {$dd/1e-12}]] ps, limit [format %.3g [expr {$lim/1e-12}]] ps)"
+        dict set seen $key 1
+        lappend lines "[expr {$pass ? {} : {MISS }}]$line"
         if {!$pass} { set ok 0 }
     }
+    foreach t $types {
+        if {![dict exists $seen $t]} {
+            lappend lines "MISS no re-simulated point for the Liberty's [check_arc_type_name $t]"
+            set ok 0
+        }
+    }
+    dict for {k -} $seen {
+        if {$k ni $types} { error "$rp: a point of [check_arc_type_name $k], which lib/[libname $corner].lib does not hold" }
+    }
+    lappend lines "entry types of $cell in lib/[libname $corner].lib: [llength $types], with a re-simulated point: [llength [lmap t $types {if {![dict exists $seen $t]} continue; set t}]]"
     gate_end check-arc $ok $lines
+}
+# the entry types of a cell's Liberty group: {timing FROM TO TYPE TABLE} for
+# each table of each timing group, {pin PIN cap} for each input pin's
+# capacitance
+proc check_arc_types {c} {
+    set out {}
+    foreach p [lib::groups $c pin] {
+        set pin [lindex $p 2 0]
+        if {[lib::attr $p direction ""] eq "input"} {
+            lib::attr $p capacitance
+            lappend out [list pin $pin cap]
+        }
+        foreach t [lib::groups $p timing] {
+            foreach g [lindex $t 3] {
+                if {[lindex $g 0] ne "g"} continue
+                lappend out [list timing [lib::attr $t related_pin] $pin [lib::attr $t timing_type] [lindex $g 1]]
+            }
+        }
+    }
+    return $out
+}
+proc check_arc_type_name {t} {
+    if {[lindex $t 0] eq "pin"} { return "capacitance of pin [lindex $t 1]" }
+    lassign $t - from to type table
+    return "$table of $from->$to $type"
+}
+proc check_arc_num {rp pt keys} {
+    foreach k $keys {
+        if {![dict exists $pt $k]} { error "$rp: a point has no '$k': $pt" }
+        set v [dict get $pt $k]
+        if {![string is double -strict $v] || [string match -nocase *n* $v]} { error "$rp: $k '$v' is not a number" }
+    }
+}
+# a capacitance point: {pass line type}
+proc check_arc_cap {rp c u pt} {
+    check_arc_num $rp $pt cap
+    set pin [dict get $pt pin]
+    set p [lib::group $c pin $pin]
+    set tv [expr {[lib::num [lib::attr $p capacitance]] * [dict get $u cap]}]
+    set v [dict get $pt cap]
+    set lim [expr {max([T limit arc_rel] * abs($tv), [T liberty cap_abs])}]
+    set dd [expr {abs($v - $tv)}]
+    set pass [expr {$dd <= $lim}]
+    set f {format %.5g}
+    return [list $pass "pin $pin capacitance: re-simulated [{*}$f [expr {$v/1e-15}]] fF, Liberty [{*}$f [expr {$tv/1e-15}]] fF (off [{*}$f [expr {$dd/1e-15}]] fF, limit [{*}$f [expr {$lim/1e-15}]] fF = max([T limit arc_rel] x Liberty, cap_abs [{*}$f [expr {[T liberty cap_abs]/1e-15}]] fF))" [list pin $pin cap]]
+}
+# a table point (delay or constraint): {pass line type}
+proc check_arc_table {rp c u pt} {
+    foreach k {arc table value slew} { if {![dict exists $pt $k]} { error "$rp: a point has no '$k': $pt" } }
+    if {[llength [dict get $pt arc]] != 3} { error "$rp: arc '[dict get $pt arc]' is not {FROM TO TYPE}" }
+    lassign [dict get $pt arc] from to type
+    set t [dict get $pt table]
+    set f {format %.5g}
+    if {$t in {cell_rise cell_fall rise_transition fall_transition}} {
+        check_arc_num $rp $pt {slew load value}
+        set x2 [dict get $pt load]; set s2 [dict get $u cap]
+        set where "load [{*}$f [expr {$x2/1e-15}]] fF"
+    } elseif {$t in {rise_constraint fall_constraint}} {
+        if {![regexp {^(setup|hold)_} $type]} { error "$rp: $t of a '$type' timing group" }
+        check_arc_num $rp $pt {slew dslew value}
+        set x2 [dict get $pt dslew]; set s2 [dict get $u time]
+        set where "$to transition [{*}$f [expr {$x2/1e-9}]] ns"
+    } else {
+        error "$rp: table '$t' is not one check-arc compares"
+    }
+    set tab [lib::table [lib::one [lib::timing [lib::group $c pin $to] $from $type] $t] \
+                [dict get $u time] [dict get $u time] $s2]
+    set tv [lib::interp2 $tab [dict get $pt slew] $x2]
+    set v [dict get $pt value]
+    set rel [expr {[T limit arc_rel] * abs($tv)}]
+    set lim [expr {max($rel, [T limit arc_abs])}]
+    set why ""
+    if {$t in {rise_constraint fall_constraint}} {
+        lassign [check_arc_resolution $type [dict get $pt slew] $x2] rc rr
+        set why " = max([T limit arc_rel] x |table| [{*}$f [expr {$rel/1e-12}]] ps, arc_abs, resolution: char bisection [{*}$f [expr {$rc/1e-12}]] ps, re-simulation scan [{*}$f [expr {$rr/1e-12}]] ps)"
+        set lim [expr {max($lim, $rc, $rr)}]
+        if {[dict exists $pt resolution]} {
+            check_arc_num $rp $pt resolution
+            if {[dict get $pt resolution] > $rr * (1 + 1e-6)} {
+                error "$rp: $t of $from->$to $type: the scan's bracket [dict get $pt resolution] s is wider than its resolution $rr s"
+            }
+        }
+    }
+    set dd [expr {abs($v - $tv)}]
+    set pass [expr {$dd <= $lim}]
+    set line "$from->$to [expr {$t in {rise_constraint fall_constraint} ? "$type " : ""}]$t at slew [format %.4g [expr {[dict get $pt slew]/1e-9}]] ns $where: re-simulated [{*}$f [expr {$v/1e-9}]] ns, table [{*}$f [expr {$tv/1e-9}]] ns (off [format %.3g [expr {$dd/1e-12}]] ps, limit [format %.3g [expr {$lim/1e-12}]] ps$why)"
+    return [list $pass $line [list timing $from $to $type $t]]
+}
+# The resolution of the two methods that find a setup or hold time at PCLK
+# transition SLEW and D transition DSLEW, from the template: {char rescan}.
+# char: the bisection's last bracket, (pass - fail end) / 2^bisect_steps;
+# re-simulation: the scan's last bracket, (pass - fail end) / ((n - 1)
+# (n + 1)^(passes - 1)) for T char resim_scan {n passes}.  Both start from
+# the bracket T char KIND_bracket in PCLK periods, the hold one's failing end
+# raised to 1.5 D ramps less T char hold_lead periods when that is later (a
+# D pulse holding the captured value needs room for its ramps).
+proc check_arc_resolution {type slew dslew} {
+    if {[info commands sp_ramp] eq ""} { source [file join [Troot] flow spice.tcl] }
+    if {![regexp {^(setup|hold)_} $type -> kind]} { error "no resolution for timing type '$type'" }
+    set per [expr {1.0 / [sp_slew_freq $slew]}]
+    lassign [T char ${kind}_bracket] bf bp
+    set lo [expr {$bf * $per}]; set hi [expr {$bp * $per}]
+    if {$kind eq "hold"} { set lo [expr {max($lo, 1.5*[sp_ramp $dslew] - [T char hold_lead]*$per)}] }
+    lassign [T char resim_scan] n np
+    set rc [expr {($hi - $lo) / 2.0**[T char bisect_steps]}]
+    set rr [expr {($hi - $lo) / (($n - 1.0) * ($n + 1.0)**($np - 1))}]
+    return [list $rc $rr]
 }
 
 # --- check-sta: OpenSTA reads each Liberty file ------------------------------

@@ -239,6 +239,9 @@ foreach corner [T corners] {
         set tabs [lindex [dict get $d arcs] 1]
         set n 0
         foreach p [dict get $r points] {
+            # clock-to-Q points only (setup/hold and capacitance points are
+            # compared with the Liberty by check-arc, tests/t_resim.tcl)
+            if {![dict exists $p load]} continue
             set si [lsearch -real [dict get $d index_slew] [dict get $p slew]]
             set li [lsearch -real [dict get $d index_load] [dict get $p load]]
             assert {$si >= 0 && $li >= 0} "point off the index: $p"

@@ -48,9 +48,6 @@ test gate_reader_rejects_bad_reports {
 
 # The committed .mag views equal the regenerated ones, all but Magic's
 # timestamp line (Magic writes the save time there)
-proc mag_body {path} {
-    return [lsearch -all -inline -not -regexp [split [slurp $path] \n] {^timestamp }]
-}
 proc mag_same {committed built} {
     set a [mag_body $committed]; set b [mag_body $built]
     if {$a ne $b} {

@@ -408,3 +408,21 @@ test resim_columns_garbled_fail {
     file delete $p
     assert {[catch {rs_columns $p 3}]} "missing"
 }
+
+# the scan's interactive ngspice session killed, or ending without output:
+# the re-simulation fails (stand-in ngspice from tests/harness.tcl tool_stub,
+# misbehaving on the pipe-mode call only)
+test resim_session_killed_or_silent {
+    set c [lindex [T corners] 0]
+    foreach mode {kill noreport} {
+        set d [scratch_tree e3_sess_$mode {tech flow}]
+        file mkdir [file join $d build pterf_1]
+        file copy [sp_pex pterf_1 $c] [file join $d build pterf_1]
+        set bin [tool_stub $d ngspice "-p *" $mode]
+        with_path "$bin:$::env(PATH)" {
+            set out [must_fail_as resim [file join $d flow char.tcl] pterf_1 $c -resim]
+        }
+        assert {[regexp {ngspice on \S+resim_bank.sp ended} $out]} "$mode: $out"
+        assert {![file exists [file join $d build pterf_1 resim_$c.dict]]}
+    }
+}

@@ -182,9 +182,10 @@ test checklef_garbled_fails {
 # --- check-arc -----------------------------------------------------------------------
 # a re-simulation dict written by the test (the values stand in for the
 # re-simulation's: the gate's comparison is what is tested here)
+source [file join [Troot] tests cases resim_fill.tcl]
 proc resim {d corner points} {
     spit [file join $d build pterf_1 resim_$corner.dict] [dict create cell pterf_1 corner $corner \
-        command "test case: values written by tests/t_writers.tcl" points $points]
+        command "test case: values written by tests/t_writers.tcl" points [resim_fill [clib $d $corner] pterf_1 $points]]
 }
 proc pt {table slew load value} {
     return [dict create arc {PCLK Q rising_edge} table $table slew $slew load $load value $value]

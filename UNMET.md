@@ -31,3 +31,5 @@ when a listed miss passes).
 | next | a two-phase half-sine latch pair | next release |
 | next | an ideal-inductor LC test bench driving the block's Pclk | next release |
 | next | hvt variants for sleep leakage | next release |
+| miss | resim_cap_least_for_greatest_D_tt | the planted case writes the least of the characterisation's D capacitance samples where the greatest belongs; at tt the two samples differ by 2.3 %, under the specification's 5 % arc limit, so check-arc against the independent re-simulation cannot tell them apart (tests/t_resim.tcl, run of 2026-12-17) |
+| miss | resim_cap_least_for_greatest_D_ss | as above at ss: the D capacitance samples differ by 4.2 %, under the 5 % limit |
