@@ -24,21 +24,12 @@ proc sim_in {root args} {
     lassign [gate_run_in $root sim.tcl {*}$args] rc out
     return [list $rc $out]
 }
-# run flow/sim.tcl of a copy
+# run a flow script of a copy (the harness's gate_run takes a whole path)
 proc gate_run_in {root script args} {
-    set cmd [list tclsh [file join $root flow $script] {*}$args]
-    set rc [catch {exec {*}$cmd 2>@1} out opts]
-    if {$rc} {
-        set code [dict get $opts -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} { set rc [lindex $code 2] } else { set rc 99 }
-    }
-    return [list $rc $out]
+    return [gate_run [file join $root flow $script] {*}$args]
 }
 proc sim_must_fail {root args} {
-    lassign [gate_run_in $root sim.tcl {*}$args] rc out
-    if {$rc == 0} { error "sim passed but must fail:\n[string range $out end-2500 end]" }
-    if {![regexp {GATE sim: FAIL} $out]} { error "sim exited $rc without a FAIL verdict:\n[string range $out end-1500 end]" }
-    return $out
+    return [must_fail_as sim [file join $root flow sim.tcl] {*}$args]
 }
 # record a (damaged) netlist's md5 in the copy's dict, as a char run on it would
 proc restamp {root corner} {
