@@ -428,7 +428,7 @@ proc datasheet {cell} {
                 set v [constraint_at_point [char_table $d [dict get $d $c rise] dslew] [char_table $d [dict get $d $c fall] dslew] $slew]
                 dict set f "$c ($dat)" "[format %.4g [expr {$v/1e-9}]] ns \[$run\]"
             }
-            if {[dict exists $d max_freq]} { dict set f "max PCLK frequency" "[format %.4g [expr {[dict get $d max_freq]/1e6}]] MHz \[$run\]" }
+            if {[dict exists $d max_freq]} { dict set f "highest characterised PCLK frequency (the sweep below goes further)" "[format %.4g [expr {[dict get $d max_freq]/1e6}]] MHz \[$run\]" }
             dict set rows $corner $f
         }
         set names {}

@@ -26,4 +26,4 @@ From build/fill_1/fill_1.spice: 0 devices.
 - tt: build/fill_1/sim_tt.rpt not present: the simulation at tt was not run for this datasheet.
 - ss: build/fill_1/sim_ss.rpt not present: the simulation at ss was not run for this datasheet.
 
-Written by: tclsh flow/writers.tcl datasheet fill_1 (commit 693eff9, with uncommitted changes in flow/ cells/ tech/).
+Written by: tclsh flow/writers.tcl datasheet fill_1 (commit 10527c0, with uncommitted changes in flow/ cells/ tech/).

@@ -62,16 +62,16 @@ the greatest over both D edges and every D transition. Each figure names its run
 | Q fall transition | 3.858 ns [r1] | 6.431 ns [r2] |
 | setup (D) | 4.062 ns [r1] | -6.484 ns [r2] |
 | hold (D) | 30.27 ns [r1] | 48.44 ns [r2] |
-| max PCLK frequency | 5 MHz [r1] | 5 MHz [r2] |
+| highest characterised PCLK frequency (the sweep below goes further) | 5 MHz [r1] | 5 MHz [r2] |
 
 Runs:
 
-- [r1] tt: `tclsh flow/char.tcl pterf_1 tt` run 2026-12-17T09:10:31Z on pterf_1.pex_tt.spice (md5 c682e61ad33595ce7f0a9df3b0f5a81b), wrote build/pterf_1/char_tt.dict; commit 693eff9, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
-- [r2] ss: `tclsh flow/char.tcl pterf_1 ss` run 2026-12-17T09:12:16Z on pterf_1.pex_ss.spice (md5 94b00392b578c63586bb987783201511), wrote build/pterf_1/char_ss.dict; commit 693eff9, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
+- [r1] tt: `tclsh flow/char.tcl pterf_1 tt` run 2026-12-17T09:10:31Z on pterf_1.pex_tt.spice (md5 c682e61ad33595ce7f0a9df3b0f5a81b), wrote build/pterf_1/char_tt.dict; commit 10527c0, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
+- [r2] ss: `tclsh flow/char.tcl pterf_1 ss` run 2026-12-17T09:12:16Z on pterf_1.pex_ss.spice (md5 94b00392b578c63586bb987783201511), wrote build/pterf_1/char_ss.dict; commit 10527c0, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
 
 ## Simulation reports
 
-- tt: build/pterf_1/sim_tt.rpt of 2026-12-17 09:12 UTC (tclsh flow/sim.tcl pterf_1 tt):
+- tt: build/pterf_1/sim_tt.rpt of 2026-12-17 09:23 UTC (tclsh flow/sim.tcl pterf_1 tt):
     - `late: equal; Q took 0 and 1 and both edges: yes`
     - `early: equal; Q took 0 and 1 and both edges: yes`
     - `highest sweep frequency that captured: 20000000.0 Hz`
@@ -91,7 +91,7 @@ Runs:
   | 1.5e+07 | 1.667e-08 | 1.667e-08 | yes | 3.888e-08 | 4.853e-08 | 0.728 | no |
   | 2e+07 | 1.25e-08 | 1.25e-08 | yes | 3.449e-08 | 4.239e-08 | 0.848 | no |
 
-- ss: build/pterf_1/sim_ss.rpt of 2026-12-17 09:13 UTC (tclsh flow/sim.tcl pterf_1 ss):
+- ss: build/pterf_1/sim_ss.rpt of 2026-12-17 09:23 UTC (tclsh flow/sim.tcl pterf_1 ss):
     - `late: equal; Q took 0 and 1 and both edges: yes`
     - `early: equal; Q took 0 and 1 and both edges: yes`
     - `highest sweep frequency that captured: 7000000.0 Hz`
@@ -109,4 +109,4 @@ Runs:
   | 7e+06 | 3.571e-08 | 3.571e-08 | yes | 8.642e-08 | 1.238e-07 | 0.866 | no |
 
 
-Written by: tclsh flow/writers.tcl datasheet pterf_1 (commit 693eff9, with uncommitted changes in flow/ cells/ tech/).
+Written by: tclsh flow/writers.tcl datasheet pterf_1 (commit 10527c0, with uncommitted changes in flow/ cells/ tech/).
