@@ -5,7 +5,7 @@
 # tests/cases/lvs_netgen_*.sh, never by a switch in the product.
 #
 # Inputs: the small inverter of tests/cases/lvs_inv (drawn and extracted by
-# Magic here, netlist typed by hand), the device-free cell of
+# Magic here, netlist written as text), the device-free cell of
 # tests/cases/lvs_empty, and the library's own build outputs
 # build/pterf_1, build/tap_1, build/fill_1 (a missing one is a failure:
 # build them first with the flow).

@@ -1,6 +1,6 @@
 # Tests of the Verilog and datasheet writers and of the gates check-verilog,
 # check-lef, check-arc and check-sta (flow/writers.tcl).  Inputs: the
-# example dicts and LEFs of tests/cases (written by hand, not measured);
+# example dicts and LEFs of tests/cases (example values written as text, not measured);
 # damage by tests/cases/lib_damage.tcl on copies under build/tests/.
 source [file join [Troot] tests cases lib_tree.tcl]
 source [file join [Troot] flow liberty.tcl]

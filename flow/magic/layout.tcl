@@ -1,6 +1,6 @@
 # Magic-side layout wrapper: draws one cell from its draw script and writes
 # its .mag, GDS and LEF.  Run by flow/layout.tcl (tclsh) through run_magic;
-# never run by hand on a cell loaded from $PDK_ROOT.
+# never run on a cell loaded from $PDK_ROOT.
 #
 # Environment: JOULATCH_ROOT (tree), JOULATCH_CELL (cell name),
 #              JOULATCH_OUT (build folder of the cell, made by the caller).
