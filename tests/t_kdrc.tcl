@@ -197,9 +197,6 @@ test kdrc_missing_tool_fails {
     assert {[regexp {klayout' not found} $res]} $res
 }
 
-# the real cells and the block, once built (build/NAME/NAME.gds): the deck
-# must report zero items on each arrangement
-foreach c [cells] {
-    test kdrc_cell_$c [list must_pass kdrc.tcl $c]
-}
-test kdrc_block [list must_pass kdrc.tcl [T block name]]
+# The real cells and the block are judged from the reports that `make`
+# writes with this same gate (build/NAME/kdrc.rpt), by tests/t_gates.tcl
+# (gate_kdrc_CELL, gate_kdrc_BLOCK); the deck is not run on them twice.

@@ -182,7 +182,6 @@ test xor_timeout_fails {
     assert {[clock seconds] - $t0 < 25} "time-out not applied"
 }
 
-# the real cells, once built (build/CELL/CELL.gds)
-foreach c [cells] {
-    test xor_cell_$c [list must_pass xor.tcl $c]
-}
+# The real cells are judged from the reports that `make` writes with this
+# same gate (build/CELL/xor.rpt), by tests/t_gates.tcl (gate_xor_CELL); the
+# XOR is not run on them twice.
