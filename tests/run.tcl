@@ -20,7 +20,9 @@ while {[llength $args]} {
     } elseif {$fglob eq "*"} { set fglob $a } else { set cglob $a }
 }
 if {$jobs <= 0} {
-    set jobs [expr {[catch {exec nproc} n] ? 2 : $n}]
+    # the cores this process may use; nproc would report OMP_NUM_THREADS
+    # instead when it is set (the Makefile sets it to 1 for ngspice)
+    set jobs [expr {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} n] ? 2 : $n}]
 }
 
 set misses [dict create]
