@@ -89,6 +89,7 @@ proc report {f text} {
     }
     flush stdout
 }
+set t_start [clock seconds]
 launch
 vwait ::done
 
@@ -97,5 +98,6 @@ puts [slurp $unmet]
 if {[llength $missed]} { puts "listed misses that failed as listed: [join $missed {, }]" }
 if {[llength $failed]} { puts "failed: [join $failed {, }]" }
 if {[llength $stale]} { puts "listed misses that now pass: [join $stale {, }]" }
+puts "test files ran [expr {[clock seconds] - $t_start}] s with $jobs at once"
 puts "$pass passed, $fail failed"
 exit [expr {$fail ? 1 : 0}]
