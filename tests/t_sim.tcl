@@ -55,22 +55,19 @@ test sim_pass_pterf_1 {
         assert {[string match "*corner $c: PASS*" $out]}
     }
 }
-test sim_q_stuck_ss_only {
-    # one corner broken, the other intact: the gate fails, tt passes, ss fails
-    set r [sim_tree sim_q_stuck_ss]
-    damage $r ss sim_q_stuck.tcl
-    set out [sim_must_fail $r pterf_1]
-    assert {[string match "*corner tt: PASS*" $out]} $out
-    assert {[string match "*corner ss: FAIL*" $out]} $out
-    assert {[string match "*DIFFERENT*" $out]} "failed for another reason: $out"
-}
-test sim_d_cut_tt_only {
-    set r [sim_tree sim_d_cut_tt]
-    damage $r tt sim_cut_d.tcl
-    set out [sim_must_fail $r pterf_1]
-    assert {[string match "*corner tt: FAIL*" $out]} $out
-    assert {[string match "*corner ss: PASS*" $out]} $out
-    assert {[string match "*DIFFERENT*" $out]} "failed for another reason: $out"
+# one corner's extracted netlist damaged, the other intact: the gate
+# fails, the intact corner passes, the damaged one fails on the compare
+foreach {name broken script} {sim_q_stuck_ss_only ss sim_q_stuck.tcl sim_d_cut_tt_only tt sim_cut_d.tcl} {
+    test $name [list apply {{name broken script} {
+        set r [sim_tree $name]
+        damage $r $broken $script
+        set out [sim_must_fail $r pterf_1]
+        foreach c [T corners] {
+            set want [expr {$c eq $broken ? "FAIL" : "PASS"}]
+            assert {[string match "*corner $c: $want*" $out]} $out
+        }
+        assert {[string match "*DIFFERENT*" $out]} "failed for another reason: $out"
+    }} $name $broken $script]
 }
 test sim_model_mismatch {
     # a Verilog model whose Q is inverted: ngspice and Icarus differ
