@@ -100,11 +100,18 @@ test sim_setup_far_past {
 }
 
 # --- missing or garbled inputs (fail before or without ngspice) --------------
-test sim_missing_netlist {
-    set r [sim_tree sim_missing_nl]
-    file delete [file join $r build pterf_1 pterf_1.pex_ss.spice]
-    set out [sim_must_fail $r pterf_1]
-    assert {[string match "*missing netlist*" $out]} $out
+# one input of the copy removed: the gate fails and names it
+foreach {name file said} {
+    sim_missing_netlist pterf_1.pex_ss.spice {missing netlist}
+    sim_missing_dict    char_tt.dict         {missing characterization}
+    sim_missing_model   pterf_1.v            {missing Verilog model}
+} {
+    test $name [list apply {{name file said} {
+        set r [sim_tree $name]
+        file delete [file join $r build pterf_1 $file]
+        set out [sim_must_fail $r pterf_1]
+        assert {[string match "*$said*" $out]} $out
+    }} $name $file $said]
 }
 test sim_truncated_netlist {
     set r [sim_tree sim_trunc_nl]
@@ -113,12 +120,6 @@ test sim_truncated_netlist {
     spit $p [string range $txt 0 [expr {[string length $txt]/2}]]
     restamp $r tt
     sim_must_fail $r pterf_1
-}
-test sim_missing_dict {
-    set r [sim_tree sim_missing_dict]
-    file delete [file join $r build pterf_1 char_tt.dict]
-    set out [sim_must_fail $r pterf_1]
-    assert {[string match "*missing characterization*" $out]} $out
 }
 test sim_garbled_dict {
     set r [sim_tree sim_garbled_dict]
@@ -133,12 +134,6 @@ test sim_stale_dict {
     spit $p "[slurp $p]* one more line\n"
     set out [sim_must_fail $r pterf_1]
     assert {[string match "*not this one*" $out]} $out
-}
-test sim_missing_model {
-    set r [sim_tree sim_missing_model]
-    file delete [file join $r build pterf_1 pterf_1.v]
-    set out [sim_must_fail $r pterf_1]
-    assert {[string match "*missing Verilog model*" $out]} $out
 }
 test sim_ngspice_killed_ss {
     # ngspice killed on the ss session only: ss fails, tt still passes
