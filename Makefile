@@ -4,8 +4,11 @@
 #   make views      copy the regenerated LEF, Verilog, datasheets and Liberty to the tracked views
 #   make CELL       one cell through every step;  make drc-CELL, lvs-CELL, ... one step
 #   make sweep      the 0.4-0.9 V supply sweep (not run in CI)
+#   make energy-CELL  the acceptance session and its re-simulation check;
+#   make vmin-CELL    the minimum working supply (first corner)
 # A gate's rule records its verdict in its report and does not stop make; the
-# tests read every report and fail on a FAIL or a missing report.
+# tests read every report and fail on a FAIL, a missing report, or a report
+# that `make -q` finds out of date (an input newer than it).
 SHELL   := /bin/bash
 TCL     := tclsh
 B       := build
@@ -18,6 +21,10 @@ export OMP_NUM_THREADS := 1
 
 .PHONY: all lib block test views sweep clean $(CELLS)
 all: $(CELLS) lib block
+
+# a recipe that fails or is stopped leaves no target behind that it changed
+# (the producer steps also stage their outputs: stage_dir in flow/common.tcl)
+.DELETE_ON_ERROR:
 
 # gate: run a gate, keep its whole output as the report, never stop make
 gate = mkdir -p $(dir $(2)); $(TCL) $(1) > $(2).tmp 2>&1; mv $(2).tmp $(2); tail -n 1 $(2)
@@ -53,19 +60,39 @@ SEQ := $(shell $(TCL) flow/query.tcl cells flop)
 define SEQ_RULES
 $(B)/$(1)/char_$(2).dict: $(B)/$(1)/$(1).lvs.spice flow/char.tcl flow/spice.tcl
 	$(TCL) flow/char.tcl $(1) $(2)
-$(B)/$(1)/sim_$(2).rpt: $(B)/$(1)/char_$(2).dict $(B)/$(1)/$(1).v flow/sim.tcl flow/spice.tcl
+$(B)/$(1)/sim_$(2).rpt: $(B)/$(1)/char_$(2).dict $(B)/$(1)/$(1).v flow/sim.tcl flow/spice.tcl flow/char.tcl flow/writers.tcl flow/liberty.tcl
 	$(call gate,flow/sim.tcl $(1) $(2),$(B)/$(1)/sim_$(2).rpt)
 $(B)/$(1)/resim_$(2).dict: $(B)/$(1)/char_$(2).dict flow/char.tcl flow/spice.tcl $(TECH)
 	$(TCL) flow/char.tcl $(1) $(2) -resim
-$(1): $(B)/$(1)/sim_$(2).rpt $(B)/$(1)/resim_$(2).dict
+$(B)/$(1)/arc_$(2).rpt: $(B)/$(1)/resim_$(2).dict lib/joulatch_$(2).lib flow/writers.tcl flow/liberty.tcl flow/spice.tcl $(TECH)
+	$(call gate,flow/writers.tcl check-arc $(1) $(2),$(B)/$(1)/arc_$(2).rpt)
+$(B)/$(1)/energy_$(2).rpt: $(B)/$(1)/char_$(2).dict $(B)/$(1)/$(1).lvs.spice flow/energy.tcl flow/sim.tcl flow/char.tcl flow/spice.tcl flow/writers.tcl flow/liberty.tcl $(TECH)
+	$(call gate,flow/energy.tcl $(1) $(2),$(B)/$(1)/energy_$(2).rpt)
+$(B)/$(1)/energy_$(2).dict: $(B)/$(1)/energy_$(2).rpt
+	@test -f $$@ || { echo "$$@ was not written (see $$<)"; exit 1; }; touch $$@
+$(B)/$(1)/eresim_$(2).dict: $(B)/$(1)/energy_$(2).dict flow/energy.tcl flow/char.tcl flow/spice.tcl $(TECH)
+	$(TCL) flow/energy.tcl $(1) $(2) -resim
+$(B)/$(1)/echeck_$(2).rpt: $(B)/$(1)/eresim_$(2).dict $(B)/$(1)/energy_$(2).dict lib/joulatch_$(2).lib flow/writers.tcl flow/liberty.tcl $(TECH)
+	$(call gate,flow/writers.tcl check-energy $(1) $(2),$(B)/$(1)/echeck_$(2).rpt)
+energy-$(1): $(B)/$(1)/energy_$(2).rpt $(B)/$(1)/echeck_$(2).rpt
+$(1): $(B)/$(1)/sim_$(2).rpt $(B)/$(1)/arc_$(2).rpt $(B)/$(1)/energy_$(2).rpt $(B)/$(1)/echeck_$(2).rpt
 endef
 $(foreach c,$(SEQ),$(foreach k,$(CORNERS),$(eval $(call SEQ_RULES,$(c),$(k)))))
+# minimum working supply of each flop, at the first corner only (a printed figure)
+VMIN_CORNER := $(firstword $(CORNERS))
+define VMIN_RULES
+$(B)/$(1)/vmin_$(2).rpt: $(B)/$(1)/char_$(2).dict $(B)/$(1)/$(1).v flow/sim.tcl flow/spice.tcl flow/char.tcl flow/writers.tcl flow/liberty.tcl $(TECH)
+	$(call gate,flow/sim.tcl vmin $(1) $(2),$(B)/$(1)/vmin_$(2).rpt)
+$(1): $(B)/$(1)/vmin_$(2).rpt
+vmin-$(1): $(B)/$(1)/vmin_$(2).rpt
+endef
+$(foreach c,$(SEQ),$(eval $(call VMIN_RULES,$(c),$(VMIN_CORNER))))
 
 LIBS := $(foreach k,$(CORNERS),$(B)/lib/joulatch_$(k).lib)
-$(B)/lib/joulatch_%.lib: $(foreach c,$(SEQ),$(B)/$(c)/char_%.dict) $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) flow/writers.tcl flow/liberty.tcl $(TECH)
+$(B)/lib/joulatch_%.lib: $(foreach c,$(SEQ),$(B)/$(c)/char_%.dict $(B)/$(c)/energy_%.dict) $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) flow/writers.tcl flow/liberty.tcl $(TECH)
 	$(TCL) flow/writers.tcl liberty $*
 $(foreach c,$(CELLS),$(eval $(B)/$(c)/$(c).v: $(LIBS) flow/writers.tcl flow/liberty.tcl $(TECH) ; $(TCL) flow/writers.tcl verilog $(c)))
-$(foreach c,$(CELLS),$(eval $(B)/$(c)/datasheet.md: $(LIBS) $(B)/$(c)/$(c).spice $(B)/$(c)/$(c).gds flow/writers.tcl $(foreach k,$(CORNERS),$(if $(filter $(c),$(SEQ)),$(B)/$(c)/sim_$(k).rpt)) ; $(TCL) flow/writers.tcl datasheet $(c)))
+$(foreach c,$(CELLS),$(eval $(B)/$(c)/datasheet.md: $(LIBS) $(B)/$(c)/$(c).spice $(B)/$(c)/$(c).gds flow/writers.tcl $(foreach k,$(CORNERS),$(if $(filter $(c),$(SEQ)),$(B)/$(c)/sim_$(k).rpt $(B)/$(c)/energy_$(k).rpt $(B)/$(c)/energy_$(k).dict)) $(if $(filter $(c),$(SEQ)),$(B)/$(c)/vmin_$(VMIN_CORNER).rpt) ; $(TCL) flow/writers.tcl datasheet $(c)))
 lib: $(LIBS) $(foreach c,$(CELLS),$(B)/$(c)/$(c).v $(B)/$(c)/datasheet.md)
 
 BLOCK_RPTS := $(foreach s,drc kdrc lvs sta,$(B)/$(BLOCK)/$(s).rpt)

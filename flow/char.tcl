@@ -1,7 +1,7 @@
 # Characterization of a flop on its extracted netlist:
 #   tclsh flow/char.tcl CELL CORNER ?-netlist PATH?
-#       writes build/CELL/char_CORNER.dict (units s, F, V) and prints
-#       "GATE char: PASS|FAIL" (FAIL when any run, .meas or bracket fails)
+#       writes build/CELL/char_CORNER.dict (units s, F, V), checked by the
+#       simulation gate (flow/sim.tcl)
 #   tclsh flow/char.tcl CELL CORNER -resim ?-netlist PATH?
 #       re-simulates, in benches written separately (behavioural-source
 #       cosine PCLK, PULSE D, waveform dumps read here in Tcl, no .meas, no
@@ -9,7 +9,16 @@
 #       hold rise and fall at T char resim_constraint_point (a scan over a
 #       bank of flops), and the D and PCLK capacitances (small-signal AC;
 #       charge through a PCLK ammeter); writes build/CELL/resim_CORNER.dict
-#       for check-arc (flow/writers.tcl), which compares it with the Liberty.
+#       for check-arc (flow/writers.tcl), which compares it with the Liberty
+#       (the Makefile's rule build/CELL/arc_CORNER.rpt).
+# Neither mode compares anything with a limit, so neither prints a verdict
+# of its own: each prints what it wrote and exits 0; any error (a run,
+# .meas, bracket or capture that fails, a missing input) prints
+# "GATE char: FAIL" or "GATE resim: FAIL" and exits 1.  The dict is
+# written into the stage folder build/CELL/stage_char_CORNER (or
+# stage_resim_CORNER) and moved into build/CELL at the end (stage_dir,
+# stage_commit: flow/common.tcl), so a run that errors or is killed leaves
+# the previous dict, if any, as it was.
 # One ngspice session per corner holds every case: clock-to-Q over the
 # PCLK slew x load index, setup and hold bisections (fixed step count, run
 # inside ngspice, replayed and checked here), input charges.
@@ -890,26 +899,33 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         if {$netlist eq ""} { set netlist [sp_pex $cell $corner] }
         set bd [bdir $cell]
         set dir [file join $bd run_char_$corner]
+        # the dict is written into a stage folder and moved into build/CELL
+        # (stage_dir, stage_commit: flow/common.tcl) once the run is through
         if {$resim} {
             set d [resim_points $cell $corner $netlist [file join $bd run_resim_$corner]]
-            spit [file join $bd resim_$corner.dict] "$d\n"
+            set stage [stage_dir $cell resim_$corner]
+            spit [file join $stage resim_$corner.dict] "$d\n"
+            set out [lindex [stage_commit $stage [list resim_$corner.dict]] 0]
             foreach p [dict get $d points] { puts "  $p" }
-            gate_end resim 1 [list "wrote [file join $bd resim_$corner.dict]" \
-                "ngspice [dict get $d seconds ngspice] s of [dict get $d seconds total] s"]
+            puts "  wrote $out (compared with lib/[Tcorner $corner lib].lib by tclsh flow/writers.tcl check-arc $cell $corner)"
+            puts "  ngspice [dict get $d seconds ngspice] s of [dict get $d seconds total] s"
+            exit 0
         }
         set d [char_run $cell $corner $netlist $dir]
-        set out [file join $bd char_$corner.dict]
         # one key per line
         set txt ""
         dict for {k v} $d { append txt [list $k $v] \n }
-        spit $out $txt
-        set lines [list "netlist: $netlist" "wrote $out"]
+        set stage [stage_dir $cell char_$corner]
+        spit [file join $stage char_$corner.dict] $txt
+        set out [lindex [stage_commit $stage [list char_$corner.dict]] 0]
+        set lines [list "netlist: $netlist" "wrote $out (checked by the simulation gate, tclsh flow/sim.tcl $cell $corner)"]
         foreach k {index_slew index_load index_dslew pins max_freq} { lappend lines "$k: [dict get $d $k]" }
         foreach k {cell_rise cell_fall rise_transition fall_transition} {
             lappend lines "$k: [dict get [lindex [dict get $d arcs] 1] $k]"
         }
         foreach k {setup hold} { foreach e {rise fall} { lappend lines "$k $e: [dict get $d $k $e]" } }
         lappend lines "ngspice: [dict get $d run ngspice_seconds] s"
-        gate_end char 1 $lines
+        foreach l $lines { puts "  $l" }
+        exit 0
     }
 }

@@ -78,6 +78,40 @@ proc gate {name body} {
     }
 }
 
+# Outputs of the producer steps (netlist, layout, extract, char and its
+# -resim mode): written into a stage folder and moved into build/CELL only
+# when the step passes, the file that the Makefile's rule names moved last.
+# A run that fails, errors or is killed moves nothing, so it leaves no new
+# output where a make rule or a later step reads; the previous run's
+# outputs, if any, stay as they were, older than the input that changed
+# since, so make runs the step again.
+# stage_dir CELL NAME: the folder build/CELL/stage_NAME, emptied.  A failed
+# run's files stay there to be read; no rule or step reads that folder.
+proc stage_dir {cell name} {
+    set d [file join [bdir $cell] stage_$name]
+    file delete -force $d
+    file mkdir $d
+    return $d
+}
+# stage_commit DIR FILES: move the files FILES (in that order) from the
+# stage folder DIR into the folder above it, over what is there (a rename:
+# a reader sees the old file or the new one, never a part), then remove
+# DIR.  A file missing from DIR is an error before anything moves.
+# Returns the moved paths.
+proc stage_commit {dir files} {
+    foreach f $files {
+        if {![file isfile [file join $dir $f]]} { error "stage folder $dir holds no $f" }
+    }
+    set moved {}
+    foreach f $files {
+        set to [file join [file dirname $dir] $f]
+        file rename -force [file join $dir $f] $to
+        lappend moved $to
+    }
+    file delete -force $dir
+    return $moved
+}
+
 # area of the union of rectangles {x1 y1 x2 y2} clipped to a window (on the
 # grid of the rectangles' edges); read by the layout gate and the pin tests
 proc rects_cover {rects wx1 wy1 wx2 wy2} {

@@ -17,7 +17,11 @@
 # cell with no devices (tap, fill) is extracted with C only: extresist makes
 # resistors only on nets between device terminals and ports, and Magic
 # 8.3.629 crashes in `extresist all` on tap_1.  Prints the counts and
-# GATE extract: PASS|FAIL.  A missing file, subckt or port fails.
+# GATE extract: PASS|FAIL.  A missing file, subckt or port fails.  Magic
+# writes the netlists into the stage folder build/CELL/stage_extract
+# (stage_dir, flow/common.tcl); on a PASS they move into build/CELL, the
+# LVS netlist (the file the Makefile's rule names) last; on a FAIL or an
+# error they stay there and build/CELL keeps the previous run's, if any.
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
@@ -79,12 +83,14 @@ proc extract_main {cell corners} {
     if {![string match "magic*" $mt] || ![string match "*<< end >>" $mt]} { error "$mag is not a whole .mag file (no 'magic' header or '<< end >>')" }
     set ports [cell_get $cell ports]
     set lines {}; set ok 1
-    set jobs [list [list lvs [lindex [T corners] 0] [file join $out $cell.lvs.spice]]]
-    foreach k $corners { lappend jobs [list pex $k [file join $out $cell.pex_$k.spice]] }
+    # Magic writes the netlists into the stage folder; the main part moves
+    # them into build/CELL when the gate passes
+    set stage [stage_dir $cell extract]
+    set jobs [list [list lvs [lindex [T corners] 0] [file join $stage $cell.lvs.spice]]]
+    foreach k $corners { lappend jobs [list pex $k [file join $stage $cell.pex_$k.spice]] }
     set lvsdev ""
     foreach j $jobs {
         lassign $j mode corner spice
-        file delete -force $spice
         set work [file join $out ext [expr {$mode eq "lvs" ? "lvs" : $corner}]]
         file delete -force $work
         file mkdir $work
@@ -112,7 +118,10 @@ proc extract_main {cell corners} {
             if {$lvsdev == 0} { lappend lines "note: $name: C only, extresist not run (a cell without devices: it adds no R, and crashes Magic on tap_1)" }
         }
     }
-    return [list $ok $lines]
+    # the files to move, the LVS netlist (the Makefile's target) last
+    set files [lmap j [lrange $jobs 1 end] {file tail [lindex $j 2]}]
+    lappend files $cell.lvs.spice
+    return [list $ok $lines $stage $files]
 }
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
@@ -121,7 +130,14 @@ if {[file normalize [info script]] eq [file normalize $::argv0]} {
         set corners [lrange $argv 1 end]
         if {![llength $corners]} { set corners [T corners] }
         foreach k $corners { if {$k ni [T corners]} { error "no corner '$k' in the template" } }
-        lassign [extract_main [lindex $argv 0] $corners] ok lines
+        set cell [lindex $argv 0]
+        lassign [extract_main $cell $corners] ok lines stage files
+        if {$ok} {
+            stage_commit $stage $files
+            lappend lines "moved [join $files {, }] into build/$cell"
+        } else {
+            lappend lines "netlists left in $stage, not moved into build/$cell"
+        }
         gate_end extract $ok $lines
     }
 }

@@ -2,9 +2,10 @@
 # Layout step and gate: tclsh flow/layout.tcl CELL
 #
 # Runs Magic on cells/CELL/CELL.tcl through flow/magic/layout.tcl (the draw
-# script contract is written at the top of that file), then reads back what
-# Magic wrote and checks it:
-#   - build/CELL/CELL.mag, .gds, .lef exist and are not empty;
+# script contract is written at the top of that file), which writes into the
+# stage folder build/CELL/stage_layout (stage_dir, flow/common.tcl), then
+# reads back what Magic wrote and checks it:
+#   - CELL.mag, .gds, .lef exist and are not empty;
 #   - the GDS (read by the GDS reader below) has the cell's boundary
 #     (235/4) equal to 0 0 W H, W a multiple of the site width, H the row
 #     height, and areaid.standardc (81/4) covering the whole boundary;
@@ -21,7 +22,10 @@
 #     crossing, VPWR/VGND on metal1, VPB on nwell, VNB on pwell;
 #   - the LEF has the macro, SITE, SIZE W BY H, and each signal pin has an
 #     li1 RECT over its label's centre.
-# Prints what it measured and GATE layout: PASS|FAIL.
+# Prints what it measured and GATE layout: PASS|FAIL.  On a PASS it moves
+# the three files into build/CELL (stage_commit, the GDS last: the file the
+# Makefile's rule names); on a FAIL or an error they stay in the stage
+# folder and build/CELL keeps the previous run's, if any.
 #
 # The procs gds_read and mag_read are also used by other steps (sourced with
 # JOULATCH_LIB set, which skips the main part).
@@ -257,9 +261,10 @@ proc layout_main {cell} {
     if {![dict exists $::joulatch::table cell $cell]} { error "no template row 'cell $cell'" }
     set draw [file join [Troot] cells $cell $cell.tcl]
     if {![file exists $draw]} { error "missing draw script $draw" }
-    set out [bdir $cell]
-    foreach ext {mag gds lef} { file delete -force [file join $out $cell.$ext] }
-    set log [file join $out layout.log]
+    # Magic writes into the stage folder, where the checks below read; the
+    # main part moves the files into build/CELL when the gate passes
+    set out [stage_dir $cell layout]
+    set log [file join [bdir $cell] layout.log]
     set txt [run_magic $log [file join [Troot] flow magic layout.tcl] cell $cell out $out]
     if {[regexp -line {^LAYOUT-ERROR: .*$} $txt m]} { error "$m (see $log)" }
     if {![regexp -line {^LAYOUT-DONE } $txt]} { error "Magic did not finish the layout (no LAYOUT-DONE in $log)" }
@@ -388,13 +393,20 @@ proc layout_main {cell} {
         }
         if {!$hit} { lappend lines "FAIL: LEF pin $p has no li1 RECT over its label"; set ok 0 }
     }
-    return [list $ok $lines]
+    return [list $ok $lines $out]
 }
 
 if {![info exists ::env(JOULATCH_LIB)] && [file normalize [info script]] eq [file normalize $::argv0]} {
     if {[llength $argv] != 1} { puts "usage: tclsh flow/layout.tcl CELL"; exit 2 }
     gate layout {
-        lassign [layout_main [lindex $argv 0]] ok lines
+        set cell [lindex $argv 0]
+        lassign [layout_main $cell] ok lines stage
+        if {$ok} {
+            stage_commit $stage [list $cell.mag $cell.lef $cell.gds]
+            lappend lines "moved $cell.mag, $cell.lef, $cell.gds into build/$cell"
+        } else {
+            lappend lines "outputs left in $stage, not moved into build/$cell"
+        }
         gate_end layout $ok $lines
     }
 }

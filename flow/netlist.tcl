@@ -16,6 +16,9 @@
 #     inner net has two or more terminals; a tap or fill has no devices;
 #   - nothing else (other dot-commands, other elements, unparsed lines).
 # A missing tool, schematic or netlist, or an xschem error, fails the gate.
+# xschem writes into the stage folder build/CELL/stage_netlist (stage_dir,
+# flow/common.tcl); on a PASS the netlist moves into build/CELL, on a FAIL
+# or an error it stays there and build/CELL keeps the previous run's, if any.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 if {[llength $argv] != 1} { puts "usage: tclsh flow/netlist.tcl CELL"; exit 2 }
@@ -109,8 +112,10 @@ gate netlist {
     if {![file exists $rcfile]} { error "missing kit xschemrc $rcfile" }
 
     set out [bdir $cell]
-    set net [file join $out $cell.spice]
-    file delete -force $net
+    # xschem writes into the stage folder; the netlist moves into build/CELL
+    # when the gate passes
+    set stage [stage_dir $cell netlist]
+    set net [file join $stage $cell.spice]
     # xschem needs a HOME with .xschem; use one under build/, never the user's
     set home [file join $out xschem_home]
     file mkdir [file join $home .xschem]
@@ -118,8 +123,8 @@ gate netlist {
     set log [file join $out netlist.log]
     set txt [run_logged $log $xs -n -s -q -x --rcfile $rcfile \
         --tcl {set lvs_netlist 1; set undo_type memory} \
-        -o $out -N $cell.spice $sch]
-    puts "  xschem [file tail $xs] on cells/$cell/$cell.sch -> build/$cell/$cell.spice"
+        -o $stage -N $cell.spice $sch]
+    puts "  xschem [file tail $xs] on cells/$cell/$cell.sch -> build/$cell/stage_netlist/$cell.spice"
     foreach l [split $txt \n] {
         if {[regexp -nocase {error|unable|cannot|not found|fail} $l]} {
             error "xschem reported: $l"
@@ -176,6 +181,12 @@ gate netlist {
         dict for {t c} $conn {
             if {$t ni $want && $c < 2} { set ok 0; lappend lines "MISS inner net $t has $c terminal" }
         }
+    }
+    if {$ok} {
+        stage_commit $stage [list $cell.spice]
+        lappend lines "moved $cell.spice into build/$cell"
+    } else {
+        lappend lines "netlist left in $stage, not moved into build/$cell"
     }
     gate_end netlist $ok $lines
 }

@@ -1,6 +1,8 @@
 # The simulation gate of a flop:
 #   tclsh flow/sim.tcl CELL ?CORNER? ?-netlist PATTERN? ?-model PATH?
 #   tclsh flow/sim.tcl sweep ?CELL?   (the supply sweep, see supply_sweep)
+#   tclsh flow/sim.tcl vmin CELL ?CORNER?   (the minimum working supply,
+#       build/CELL/vmin_CORNER.rpt; see vmin_corner)
 # For each corner of the template (or the one named), one ngspice session on the extracted
 # netlist build/CELL/CELL.pex_CORNER.spice (PATTERN: another file, %c for
 # the corner; for development only, the report names the file used) with a
@@ -12,20 +14,24 @@
 #   early - the same bits; every D edge lands exactly the characterized hold
 #           after the crossing of the cycle before (D leaves as early as the
 #           hold allows);
-#   sweep - D 0,1,0 at each frequency of the char index and T sim
-#           f_sweep_extra, edges at the setup
-#           interpolated over PCLK slew (outside the characterized range:
-#           T char d_lead periods early): captures, D-Q delay (D 50 % to
-#           Q 50 %).
+# (The D-Q sweep over frequency, with the energy per cycle, is the
+# acceptance session of flow/energy.tcl.)
 # Q is sampled T sim sample_phase periods after each crossing; a bit is 1
 # above (1 - settle_frac) VDD, 0 below settle_frac VDD, else X.  The bits
 # of late and early are compared with what the Verilog model
 # (build/CELL/CELL.v, or -model PATH) gives in Icarus for the same bits.
 # PASS when, at every corner, both sequences equal Icarus's bits, Q took
-# both 0 and 1 and both edges, the sweep captured at every frequency from
-# T pclk f_min to f_max, and the char dict was made on this netlist.
+# both 0 and 1 and both edges, and the char dict was made on this netlist.
 # Writes build/CELL/sim_CORNER.rpt.
+# The bench holds VNB at VGND's 0 V and VPB at VPWR's VDD (sp_supplies), so
+# a layout that swaps VGND and VNB (or VPWR and VPB) simulates the same and
+# passes here: that is expected, and LVS (flow/lvs.tcl) is what catches it.
 source [file join [file dirname [file normalize [info script]]] spice.tcl]
+# vmin: the interactive ngspice session (rs_open, rs_cmd, rs_close) and the
+# datasheet's setup and hold (char_read, char_table, constraint_at_point);
+# both files only define procs when sourced
+source [file join [file dirname [file normalize [info script]]] char.tcl]
+source [file join [file dirname [file normalize [info script]]] writers.tcl]
 
 # --- procs (tested in tests/t_sim.tcl) --------------------------------
 # sampled voltage -> bit
@@ -150,6 +156,20 @@ proc icarus_bits {cell model dir f corner seqs dchange} {
     return $res
 }
 
+# the times at which Icarus's D takes bit k of n (the dchange list of
+# icarus_bits): 0 for the first bit, then midway between the hold HMAX after
+# PCLK crossing k-1 and the setup SMAX before crossing k (s)
+proc icarus_d_times {corner f smax hmax n} {
+    set dch [list 0]
+    for {set k 1} {$k < $n} {incr k} {
+        set a [expr {[sp_ref $corner $f [expr {$k-1}]] + $hmax}]
+        set b [expr {[sp_ref $corner $f $k] - $smax}]
+        if {$b <= $a} { error "setup $smax + hold $hmax leave no time to change D in a period" }
+        lappend dch [expr {($a+$b)/2.0}]
+    }
+    return $dch
+}
+
 # --- one corner ----------------------------------------------------------
 proc sim_corner {cell corner netlist model} {
     set rpt {}
@@ -231,37 +251,6 @@ proc sim_corner {cell corner netlist model} {
         }
         append deck "destroy all\n"
     }
-    # sweep
-    set sw {}
-    set fl [T sim f_sweep_extra]
-    foreach sl [dict get $d index_slew] { lappend fl [sp_slew_freq $sl] }
-    foreach fs [lsort -real -unique [lmap x $fl {format %.6g $x}]] {
-        set Ts [expr {1.0/$fs}]
-        set sl [sp_sine_slew $fs]
-        set xs [dict get $d index_slew]
-        if {$sl >= [lindex $xs 0]*(1-1e-6) && $sl <= [lindex $xs end]*(1+1e-6)} {
-            set su [dict_at $d [dict get $d setup rise] $sl]
-            set sd [dict_at $d [dict get $d setup fall] $sl]
-        } else {
-            # outside the characterized range: D early, d_lead periods ahead
-            set su [expr {[T char d_lead]*$Ts}]; set sd $su
-        }
-        set t1 [expr {[sp_ref $corner $fs 1] - $su}]
-        set t2 [expr {[sp_ref $corner $fs 2] - $sd}]
-        set pw [sp_pwl 0 [list [list $t1 $vdd] [list $t2 0]] $ds]
-        set nm "f$fs"
-        dict set sw $nm [dict create f $fs su $su sd $sd t1 $t1 t2 $t2]
-        append deck "alter @vp\[sin\] = [sp_vec [sp_sin_args $corner $fs]]\n"
-        append deck "alter @vd\[pwl\] = [sp_vec $pw]\n"
-        append deck "[sp_tran [expr {$Ts/[T spice steps_per_period]}] [expr {[sp_ref $corner $fs 2] + $ph*$Ts}]]\n"
-        append deck "echo \"@@CASE $nm\"\n"
-        foreach k {0 1 2} {
-            append deck "meas tran q$k find v(q) at=[expr {[sp_ref $corner $fs $k] + $ph*$Ts}]\n"
-        }
-        append deck "meas tran tqr when v(q)=$d50 rise=1 td=$t1\n"
-        append deck "meas tran tqf when v(q)=$d50 fall=1 td=$t2\n"
-        append deck "destroy all\n"
-    }
     append deck "echo \"@@END\"\n.endc\n.end\n"
     set t0 [clock milliseconds]
     set res [sp_parse [sp_run $dir sim_$corner $deck]]
@@ -272,13 +261,7 @@ proc sim_corner {cell corner netlist model} {
     # hold after crossing k-1 and the setup before crossing k
     set hmax [greatest [list $c(hold,rise) $c(hold,fall)]]
     set smax [greatest [list $c(setup,rise) $c(setup,fall)]]
-    set dch [list 0]
-    for {set k 1} {$k < $n} {incr k} {
-        set a [expr {[sp_ref $corner $f [expr {$k-1}]] + $hmax}]
-        set b [expr {[sp_ref $corner $f $k] - $smax}]
-        if {$b <= $a} { error "setup $smax + hold $hmax leave no time to change D in a period" }
-        lappend dch [expr {($a+$b)/2.0}]
-    }
+    set dch [icarus_d_times $corner $f $smax $hmax $n]
     set ib [icarus_bits $cell $model [file join $dir icarus] $f $corner \
         [list [list late $bits] [list early $bits]] $dch]
     lappend rpt "Verilog model: $model (Icarus, -gspecify)"
@@ -294,34 +277,7 @@ proc sim_corner {cell corner netlist model} {
         lappend rpt "$nm: [expr {$eq ? {equal} : {DIFFERENT}}]; Q took 0 and 1 and both edges: [expr {$caps ? {yes} : {NO}}]"
         if {!$eq || !$caps} { set ok 0 }
     }
-    # sweep
-    lappend rpt "sweep (D edges at the setup interpolated over PCLK slew, outside the char range [T char d_lead] T early; D-Q from D 50 % to Q 50 %):"
-    lappend rpt [format "  %-10s %-11s %-11s %-8s %-11s %-11s %-8s %s" f_Hz setup_r_s setup_f_s captures DQ_rise_s DQ_fall_s DQ/T in_range]
-    set pairs {}
-    set claim {}
-    dict for {nm s} $sw {
-        set fs [dict get $s f]
-        set qb {}
-        foreach k {0 1 2} { lappend qb [q_bit [sp_get $res $nm q$k] $vdd] }
-        set cap [expr {$qb eq {0 1 0}}]
-        set inr [in_frange $fs]
-        set dr ""; set df ""; set frac ""
-        if {$cap} {
-            set dr [expr {[sp_get $res $nm tqr] - [dict get $s t1]}]
-            set df [expr {[sp_get $res $nm tqf] - [dict get $s t2]}]
-            set frac [format %.3f [expr {[greatest [list $dr $df]] * $fs}]]
-            set dr [format %.4g $dr]; set df [format %.4g $df]
-        }
-        lappend pairs [list $fs $cap]
-        if {$cap && $inr} { lappend claim "$frac at [format %g $fs] Hz" }
-        lappend rpt [format "  %-10s %-11.4g %-11.4g %-8s %-11s %-11s %-8s %s" $fs [dict get $s su] [dict get $s sd] \
-            [expr {$cap ? "yes" : "NO([join $qb {}])"}] $dr $df $frac [expr {$inr ? "yes" : "no"}]]
-        if {$inr && !$cap} { set ok 0 }
-    }
-    set hf [highest_capture $pairs]
-    lappend rpt "highest sweep frequency that captured: [expr {$hf eq {} ? {none} : $hf}] Hz"
-    lappend rpt "paper's claim, recomputed, not gated: D-Q delay near a quarter of the period; here D-Q/T (the greater of rise and fall, D at the setup) = [join $claim {, }]"
-    lappend rpt "not run here: energy per cycle (idle, active) and the paper's near-zero idle energy claim"
+    lappend rpt "not run here: the D-Q sweep over frequency, energy per cycle and leakage (tclsh flow/energy.tcl $cell $corner)"
     lappend rpt "ngspice: $secs s, one session: $dir/sim_$corner.sp"
     lappend rpt "corner $corner: [expr {$ok ? {PASS} : {FAIL}}]"
     return [list $ok $rpt]
@@ -406,11 +362,388 @@ proc supply_sweep {cell} {
     return [list 1 $rpt]
 }
 
+# --- the minimum working supply (tclsh flow/sim.tcl vmin CELL ?CORNER?) ----
+# The least supply, on a grid of T vmin step by count, at which the capture
+# test passes at T pclk f_min and at T pclk f_nominal, on the extracted
+# netlist of the corner (its models and temperature).  A run at supply V:
+# the supply nets the corner holds at its VDD (VPWR, VPB) at V; PCLK a sine
+# biased at T limit pclk_bias x V with the full swing V allows; D the bits
+# of T sim bits at levels 0 and V, with the first D transition of the char
+# index, each D edge placed before the PCLK 50 % rising crossing in one of
+# two ways (vmin_placements), one search each:
+#   setup  - the datasheet's setup (flow/writers.tcl constraint_at_point: the
+#            greatest over both D edges and every D transition of the char
+#            dict at this frequency's PCLK slew); Icarus's D changes midway
+#            between the hold and the setup (icarus_d_times);
+#   trough - T char d_lead periods (the PCLK trough at a bias of half the
+#            supply), as flow/energy.tcl and the supply sweep place D;
+#            Icarus's D changes there too (vmin_lead_times, which fails when
+#            that lies inside the setup or hold window);
+# Q loaded with the middle load of the index and sampled T sim
+# sample_phase periods after each crossing (q_bit at V).  A run passes when
+# its Q bits equal the Verilog model's in Icarus and Q took 0 and 1 and
+# both edges.  One interactive ngspice session (flow/char.tcl rs_open) holds
+# every run of both searches, in build/CELL/run_vmin_CORNER.  The figures
+# are printed, not gated against a limit: the step passes when every answer
+# of both searches is decided (vmin_answer) and fails on anything undecided
+# or any run that cannot run.  The procs are tested in tests/t_vmin.tcl.
+
+# the supply grid, ascending, by count: VDD - i x STEP for i = n .. 0, n the
+# greatest count that keeps the lowest point at or above FLOOR
+proc vmin_grid {floor vdd step} {
+    foreach {nm x} [list floor $floor VDD $vdd step $step] {
+        if {![string is double -strict $x]} { error "vmin grid: $nm '$x' is not a number" }
+    }
+    if {$step <= 0} { error "vmin grid: step $step is not positive" }
+    set n [expr {int(floor(($vdd - $floor)/double($step) + 1e-6))}]
+    if {$n < 1} { error "vmin grid: floor $floor V leaves no grid point below VDD $vdd V (step $step V)" }
+    set g {}
+    for {set i $n} {$i >= 0} {incr i -1} { lappend g [format %.6g [expr {$vdd - $i*$step}]] }
+    return $g
+}
+# the index of supply V on GRID, -1 when V is not a grid point
+proc vmin_index {grid v} {
+    set i 0
+    foreach g $grid {
+        if {abs($g - $v) <= 1e-9} { return $i }
+        incr i
+    }
+    return -1
+}
+# The search on GRID (ascending) with RUN, a command prefix: RUN V gives 1
+# when the capture test passes at V, 0 when it does not.  Runs the grid's
+# top point (the corner's VDD), then its lowest point, then at most STEPS
+# bisection steps between the greatest failing and the least passing point.
+# Bisection assumes capture is monotonic in supply; vmin_answer checks the
+# runs against that.  Returns the runs {V ok} in the order run.
+proc vmin_search {grid steps run} {
+    set lo 0
+    set hi [expr {[llength $grid] - 1}]
+    set runs {}
+    foreach i [list $hi $lo] {
+        set ok [{*}$run [lindex $grid $i]]
+        if {$ok ni {0 1}} { error "vmin run at [lindex $grid $i] V gave '$ok', not 0 or 1" }
+        lappend runs [list [lindex $grid $i] $ok]
+        if {($i == $hi && !$ok) || ($i == $lo && $ok)} { return $runs }
+    }
+    for {set s 0} {$s < $steps && $hi - $lo > 1} {incr s} {
+        set mid [expr {($lo + $hi) / 2}]
+        set ok [{*}$run [lindex $grid $mid]]
+        if {$ok ni {0 1}} { error "vmin run at [lindex $grid $mid] V gave '$ok', not 0 or 1" }
+        lappend runs [list [lindex $grid $mid] $ok]
+        if {$ok} { set hi $mid } else { set lo $mid }
+    }
+    return $runs
+}
+# The answer of a search: RUNS {V ok} in any order on GRID (ascending).
+# Returns a dict: least (the least passing supply), below (the grid point
+# under it, run and failing), why ("" when decided; else the reason, and
+# least and below are "").  Decided when the grid's top point (the corner's
+# VDD) was run and passes, no run fails at or above a passing one, the
+# least passing point is above the grid's lowest point, and the grid point
+# just under it was run and fails.
+proc vmin_answer {grid runs} {
+    set out [dict create least "" below "" why ""]
+    set pass {}; set fail {}
+    foreach r $runs {
+        lassign $r v ok
+        set i [vmin_index $grid $v]
+        if {$i < 0} { dict set out why "a run at $v V is not on the grid"; return $out }
+        if {$ok} { lappend pass $i } else { lappend fail $i }
+    }
+    set top [expr {[llength $grid] - 1}]
+    if {$top in $fail} { dict set out why "the corner's supply [lindex $grid $top] V does not capture"; return $out }
+    if {$top ni $pass} { dict set out why "the corner's supply [lindex $grid $top] V was not run"; return $out }
+    set lp [least $pass]
+    if {[llength $fail] && [greatest $fail] >= $lp} {
+        dict set out why "not monotonic in supply: [lindex $grid [greatest $fail]] V fails, [lindex $grid $lp] V passes"
+        return $out
+    }
+    if {$lp == 0} {
+        dict set out why "the lowest grid point [lindex $grid 0] V passes: the least working supply is not bracketed (T vmin floor too high)"
+        return $out
+    }
+    if {($lp - 1) ni $fail} {
+        dict set out why "[lindex $grid $lp] V passes but [lindex $grid $lp-1] V was not run: the bracket is open (T vmin bisect_steps too few for the grid)"
+        return $out
+    }
+    dict set out least [lindex $grid $lp]
+    dict set out below [lindex $grid $lp-1]
+    return $out
+}
+proc vmin_mhz {f} { return "[format %g [expr {$f/1e6}]] MHz" }
+
+# The D placements of the step, in the order run and reported.  setup: each
+# D edge the datasheet's setup before the PCLK 50 % rising crossing (the
+# capture test of the issue; that setup is the char bisection's least passing
+# time at the corner's VDD, so the answer measures the setup's margin against
+# supply); trough: each D edge T char d_lead periods before the crossing (the
+# PCLK trough when PCLK is biased at half the supply), as flow/energy.tcl and
+# the supply sweep place D (the supply at which the flop runs).
+proc vmin_placements {} { return {setup trough} }
+proc vmin_label {pl} {
+    switch -- $pl {
+        setup { return "D at the datasheet setup" }
+        trough { return "D at the PCLK trough" }
+        default { error "vmin: no D placement '$pl'" }
+    }
+}
+# The times at which Icarus's D takes bit k of N (the dchange list of
+# icarus_bits) when each D edge lies LEAD s before the PCLK 50 % rising
+# crossing at frequency F: 0 for the first bit, then crossing k less LEAD.
+# Each must lie after the hold HOLD of crossing k-1 and before the setup
+# SETUP of crossing k (outside the model's timing-check windows), else an
+# error.
+proc vmin_lead_times {corner f lead setup hold n} {
+    set dch [list 0]
+    for {set k 1} {$k < $n} {incr k} {
+        set rk [sp_ref $corner $f $k]
+        set a [expr {[sp_ref $corner $f [expr {$k-1}]] + $hold}]
+        set b [expr {$rk - $setup}]
+        set t [expr {$rk - $lead}]
+        if {$t <= $a || $t >= $b} {
+            error "a D change [format %.4g $lead] s before the PCLK crossing at [vmin_mhz $f] lies inside the setup ([format %.4g $setup] s) or the hold ([format %.4g $hold] s) window"
+        }
+        lappend dch $t
+    }
+    return $dch
+}
+# The least supply at which every frequency captures: ANS a dict f -> an
+# answer of vmin_answer.  The greatest of the answers' least supplies; ""
+# when ANS is empty or any answer is undecided.
+proc vmin_both {ans} {
+    set l {}
+    dict for {f a} $ans {
+        if {[dict get $a least] eq ""} { return "" }
+        lappend l [dict get $a least]
+    }
+    if {![llength $l]} { return "" }
+    return [greatest $l]
+}
+
+# one run of the capture test with D placement PL at frequency F and supply
+# V in the open session ::vmin::sess (D lead times, Icarus bits and the rest
+# in ::vmin::ctx); appends its row to ::vmin::rows(PL,F); returns 1 (passes)
+# or 0
+namespace eval ::vmin {}
+proc vmin_point {pl f v} {
+    upvar #0 ::vmin::ctx ctx
+    set corner [dict get $ctx corner]
+    set bits [T sim bits]
+    set n [llength $bits]
+    set T [expr {1.0/$f}]
+    set ph [T sim sample_phase]
+    set lead [dict get $ctx place $pl $f lead]
+    set cmds ""
+    dict for {net x} [sp_supplies $corner] {
+        if {$x != 0} { append cmds "alter vsup_[string tolower $net] = $v\n" }
+    }
+    append cmds "alter @vp\[sin\] = [sp_vec [sp_sin_args $corner $f $v]]\n"
+    # the crossings of 50 % of V: sp_ref's at the corner's VDD, the PCLK
+    # levels being fractions of the supply
+    set edges {}
+    foreach e [bit_edges $bits] {
+        lassign $e k edge
+        lappend edges [list [expr {[sp_ref $corner $f $k] - $lead}] [expr {$edge eq "rise" ? $v : 0}]]
+    }
+    set v0 [expr {[lindex $bits 0] ? $v : 0}]
+    append cmds "alter @vd\[pwl\] = [sp_vec [sp_pwl $v0 $edges [dict get $ctx dslew]]]\n"
+    append cmds "[sp_tran [expr {$T/[T spice steps_per_period]}] [expr {[sp_ref $corner $f [expr {$n-1}]] + $ph*$T}]]\n"
+    set nm "${pl}_f[format %g $f]_v$v"
+    append cmds "echo \"@@CASE $nm\"\n"
+    for {set k 0} {$k < $n} {incr k} {
+        append cmds "meas tran q$k find v(q) at=[expr {[sp_ref $corner $f $k] + $ph*$T}]\n"
+    }
+    append cmds "destroy all"
+    set res [sp_parse [join [rs_cmd ::vmin::sess $cmds] \n]]
+    set sb {}
+    for {set k 0} {$k < $n} {incr k} { lappend sb [q_bit [sp_get $res $nm q$k] $v] }
+    set icb [dict get $ctx place $pl $f icarus]
+    set eq [expr {$sb eq $icb}]
+    set edges2 [both_edges $sb]
+    set ok [expr {$eq && $edges2}]
+    lappend ::vmin::rows($pl,$f) [format "  %-4s %-7s %-14s %-6s %-11s %s" [incr ::vmin::nrun] $v [join $sb {}] \
+        [expr {$eq ? "yes" : "NO"}] [expr {$edges2 ? "yes" : "NO"}] [expr {$ok ? "passes" : "fails"}]]
+    return $ok
+}
+
+# the search with D placement PL at every frequency FS on GRID; returns a
+# dict f -> {runs answer}.  The least supply at which both capture (the
+# greater answer) is run at the other frequency too when its search did not
+# run it.
+proc vmin_place_search {pl fs grid steps} {
+    set ans [dict create]
+    foreach f $fs {
+        set ::vmin::rows($pl,$f) {}
+        dict set ans $f runs [vmin_search $grid $steps [list vmin_point $pl $f]]
+        dict set ans $f answer [vmin_answer $grid [dict get $ans $f runs]]
+    }
+    set both [vmin_both [dict map {f a} $ans { dict get $a answer }]]
+    if {$both ne ""} {
+        foreach f $fs {
+            if {[vmin_index [lmap r [dict get $ans $f runs] {lindex $r 0}] $both] < 0} {
+                dict set ans $f runs [linsert [dict get $ans $f runs] end [list $both [vmin_point $pl $f $both]]]
+                dict set ans $f answer [vmin_answer $grid [dict get $ans $f runs]]
+            }
+        }
+    }
+    return $ans
+}
+
+# the search at both frequencies and with both D placements for CELL at
+# CORNER; returns {ok report-lines}
+proc vmin_corner {cell corner} {
+    set bd [file join [Troot] build $cell]
+    set dir [file join $bd run_vmin_$corner]
+    set netlist [sp_pex $cell $corner]
+    sp_check_netlist $netlist $cell
+    set md5 [sp_md5 $netlist]
+    set model [file join $bd $cell.v]
+    if {![file exists $model]} { error "missing Verilog model: $model (run tclsh flow/writers.tcl verilog $cell)" }
+    set dpath [char_path $cell $corner]
+    if {![file exists $dpath]} { error "missing characterization: $dpath (run tclsh flow/char.tcl $cell $corner)" }
+    set d [char_read $cell $corner]
+    if {![dict exists $d netlist md5]} { error "$dpath: no netlist md5 (which netlist was it made on?)" }
+    if {[dict get $d netlist md5] ne $md5} {
+        error "$dpath was made on a netlist with md5 [dict get $d netlist md5], not this one (md5 $md5)"
+    }
+    set vdd [Tcorner $corner vdd]
+    set grid [vmin_grid [T vmin floor] $vdd [T vmin step]]
+    set steps [T vmin bisect_steps]
+    set bits [T sim bits]
+    if {![both_edges $bits]} { error "T sim bits [join $bits {}] lacks a rising or a falling D edge" }
+    set ds [lindex [dict get $d index_dslew] 0]
+    set loads [dict get $d index_load]
+    set load [lindex $loads [expr {[llength $loads]/2}]]
+    set fs [lsort -real -unique [list [T pclk f_min] [T pclk f_nominal]]]
+    set dl [T char d_lead]
+    set rpt [list "netlist: $netlist (md5 $md5); models [Tcorner $corner spice] of the kit, [Tcorner $corner temp] C, RC [Tcorner $corner rc]" \
+        "char dict: $dpath, made on this netlist" \
+        "Verilog model: $model (Icarus, -gspecify)" \
+        "supply grid: [lindex $grid 0] .. [lindex $grid end] V, [llength $grid] points [T vmin step] V apart, counted down from the corner's VDD to T vmin floor [T vmin floor] V" \
+        "search: the corner's VDD, the lowest grid point, then at most T vmin bisect_steps = $steps bisection steps (bisection assumes capture is monotonic in supply; the run one grid step below each answer is shown failing)" \
+        "each run: VPWR = VPB = V, PCLK a sine biased at [T limit pclk_bias] x V with full swing, D bits [join $bits {}] at levels 0 and V with D transition $ds s, Q load $load F, Q sampled [T sim sample_phase] T after each PCLK 50 % rising crossing"]
+    # the second search's lines, printed after the first search's
+    set rpt2 [list "second search, [vmin_label trough] (T char d_lead T before the crossing): the same grid, search and runs with each D edge T char d_lead = $dl T before the PCLK 50 % rising crossing, as flow/energy.tcl and the supply sweep (tclsh flow/sim.tcl sweep) place D; a printed score, not a limit"]
+    # setup and hold of the datasheet at each frequency's PCLK slew, the D
+    # lead of each placement and Icarus's bits (they do not depend on the
+    # supply)
+    set ctx [dict create corner $corner dslew $ds place {}]
+    foreach f $fs {
+        set slew [sp_sine_slew $f]
+        set on 0
+        foreach s [dict get $d index_slew] { if {abs($s - $slew) <= 1e-6*$slew} { set on 1 } }
+        if {!$on} { error "PCLK slew $slew s of [vmin_mhz $f] is not on the char index [dict get $d index_slew]" }
+        foreach c {setup hold} {
+            set x($c) [constraint_at_point [char_table $d [dict get $d $c rise] dslew] [char_table $d [dict get $d $c fall] dslew] $slew]
+        }
+        # D at the datasheet setup; Icarus's D midway between hold and setup
+        dict set ctx place setup $f lead $x(setup)
+        set ib [icarus_bits $cell $model [file join $dir icarus_[format %g $f]] $f $corner \
+            [list [list q $bits]] [icarus_d_times $corner $f $x(setup) $x(hold) [llength $bits]]]
+        dict set ctx place setup $f icarus [dict get $ib q]
+        lappend rpt "[vmin_mhz $f]: PCLK slew [format %.4g $slew] s; the datasheet's setup there [format %.4g $x(setup)] s (greatest over both D edges and every D transition of the char dict), each D edge that long before the crossing; Icarus Q [join [dict get $ib q] {}]"
+        # D at the trough; Icarus's D changes there too
+        set lead [expr {$dl/$f}]
+        dict set ctx place trough $f lead $lead
+        set ib [icarus_bits $cell $model [file join $dir icarus_trough_[format %g $f]] $f $corner \
+            [list [list q $bits]] [vmin_lead_times $corner $f $lead $x(setup) $x(hold) [llength $bits]]]
+        dict set ctx place trough $f icarus [dict get $ib q]
+        lappend rpt2 "[vmin_mhz $f]: each D edge [format %.4g $lead] s before the crossing (the PCLK trough lies [format %.4g [sp_ref $corner $f 0]] s before it); Icarus's D changes there too, outside the datasheet's setup [format %.4g $x(setup)] s and hold [format %.4g $x(hold)] s there; Icarus Q [join [dict get $ib q] {}]"
+    }
+    # the session: the corner's deck, every run by alter
+    set deck [sp_header $corner $netlist "vmin $cell $corner"]
+    append deck "VP PCLK 0 sin([sp_sin_args $corner [lindex $fs 0]])\nVD D 0 pwl(0 0 1e-9 0)\n"
+    append deck "X1 [join [cell_get $cell ports] { }] $cell\nCL Q 0 $load\n.end\n"
+    set ::vmin::ctx $ctx
+    set ::vmin::nrun 0
+    array unset ::vmin::rows
+    set t0 [clock milliseconds]
+    set ::vmin::sess [rs_open $dir vmin_$corner $deck]
+    set ans [dict create]
+    if {[catch {
+        foreach pl [vmin_placements] {
+            dict set ans $pl [vmin_place_search $pl $fs $grid $steps]
+        }
+    } err]} {
+        catch {rs_close ::vmin::sess}
+        error "ngspice session [file join $dir vmin_$corner.sp], run [expr {$::vmin::nrun + 1}]: $err"
+    }
+    rs_close ::vmin::sess
+    set secs [expr {([clock milliseconds] - $t0)/1000.0}]
+    set ok 1
+    # the first search (D at the datasheet setup), its lines as before
+    foreach f $fs {
+        lappend rpt "runs at [vmin_mhz $f] (in the order run):" [format "  %-4s %-7s %-14s %-6s %-11s %s" run V ngspice_Q equal both_edges verdict]
+        lappend rpt {*}$::vmin::rows(setup,$f)
+        set a [dict get $ans setup $f answer]
+        if {[dict get $a why] eq ""} {
+            lappend rpt "least working supply: [dict get $a least] V at [vmin_mhz $f] ([dict get $a below] V run below it: fails)"
+        } else {
+            lappend rpt "least working supply at [vmin_mhz $f]: undecided, [dict get $a why]"
+            set ok 0
+        }
+    }
+    set both(setup) [vmin_both [dict map {f a} [dict get $ans setup] { dict get $a answer }]]
+    if {$both(setup) ne ""} {
+        lappend rpt "least working supply at both frequencies: $both(setup) V"
+    } else {
+        set ok 0
+        lappend rpt "least working supply at both frequencies: undecided"
+    }
+    # the second search (D at the PCLK trough)
+    lappend rpt {*}$rpt2
+    set lab [vmin_label trough]
+    foreach f $fs {
+        lappend rpt "runs at [vmin_mhz $f], $lab (in the order run):" [format "  %-4s %-7s %-14s %-6s %-11s %s" run V ngspice_Q equal both_edges verdict]
+        lappend rpt {*}$::vmin::rows(trough,$f)
+        set a [dict get $ans trough $f answer]
+        if {[dict get $a why] eq ""} {
+            lappend rpt "least working supply, $lab: [dict get $a least] V at [vmin_mhz $f] ([dict get $a below] V run below it: fails)"
+        } else {
+            lappend rpt "least working supply, $lab, at [vmin_mhz $f]: undecided, [dict get $a why]"
+            set ok 0
+        }
+    }
+    set both(trough) [vmin_both [dict map {f a} [dict get $ans trough] { dict get $a answer }]]
+    if {$both(trough) ne ""} {
+        lappend rpt "least working supply at both frequencies, $lab: $both(trough) V"
+    } else {
+        set ok 0
+        lappend rpt "least working supply at both frequencies, $lab: undecided"
+    }
+    # the paper's claim: both figures, each named
+    set say(trough) "[expr {$both(trough) eq {} ? {undecided} : "$both(trough) V"}] at both frequencies with $lab (the supply at which the flop runs with D settled well before the clock: the figure to hold against a conventional flop's minimum supply)"
+    set say(setup) "[expr {$both(setup) eq {} ? {undecided} : "$both(setup) V"}] at both frequencies with [vmin_label setup] (a measure of the setup's margin against supply: that setup is the char bisection's least passing time at the corner's $vdd V)"
+    set conv [expr {"dffpg" in [cells] ? "dffpg is in the template, but this step does not compare it" : "the comparison with a conventional flop waits for dffpg (not built)"}]
+    lappend rpt "paper's claim: minimum supply no worse than conventional (A 225 MHz Resonant Clocked ASIC Chip, section 5): $cell's two figures printed above, $say(trough); and $say(setup); $conv"
+    lappend rpt "ngspice: $::vmin::nrun runs, $secs s, one session: [file join $dir vmin_$corner.sp]"
+    return [list $ok $rpt]
+}
+
 # --- main ----------------------------------------------------------------
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    gate [expr {[lindex $argv 0] eq "sweep" ? "sweep" : "sim"}] {
+    gate [expr {[lindex $argv 0] in {sweep vmin} ? [lindex $argv 0] : "sim"}] {
         set args $argv
-        if {![llength $args]} { error "usage: tclsh flow/sim.tcl CELL ?CORNER? ?-netlist PATTERN? ?-model PATH?  |  tclsh flow/sim.tcl sweep ?CELL?" }
+        if {![llength $args]} { error "usage: tclsh flow/sim.tcl CELL ?CORNER? ?-netlist PATTERN? ?-model PATH?  |  tclsh flow/sim.tcl sweep ?CELL?  |  tclsh flow/sim.tcl vmin CELL ?CORNER?" }
+        if {[lindex $args 0] eq "vmin"} {
+            if {[llength $args] < 2 || [llength $args] > 3} { error "usage: tclsh flow/sim.tcl vmin CELL ?CORNER?" }
+            set cell [lindex $args 1]
+            set corner [expr {[llength $args] == 3 ? [lindex $args 2] : [lindex [T corners] 0]}]
+            if {$corner ni [T corners]} { error "unknown corner '$corner'" }
+            T cell $cell
+            if {[cell_get $cell kind] ne "flop"} { error "$cell is not a flop" }
+            set rp [file join [bdir $cell] vmin_$corner.rpt]
+            if {[catch {vmin_corner $cell $corner} r]} {
+                set ok 0
+                set rpt [list "error: $r"]
+            } else {
+                lassign $r ok rpt
+            }
+            set rpt [linsert $rpt 0 "vmin $cell $corner (tclsh flow/sim.tcl vmin $cell $corner)"]
+            spit $rp "[join $rpt \n]\nGATE vmin: [expr {$ok ? {PASS} : {FAIL}}]\n"
+            gate_end vmin $ok [list "== $rp" {*}$rpt]
+        }
         if {[lindex $args 0] eq "sweep"} {
             set cells [lrange $args 1 end]
             if {![llength $cells]} { set cells [lmap c [cells] { if {[cell_get $c kind] ne "flop"} continue; set c }] }

@@ -90,9 +90,10 @@ proc sp_pclk_levels {corner {vdd ""}} {
     if {$va <= 0} { error "PCLK bias [T limit pclk_bias] leaves no swing" }
     return [list $vo $va]
 }
-# the SIN() argument list for frequency f, trough at t = 0
-proc sp_sin_args {corner f} {
-    lassign [sp_pclk_levels $corner] vo va
+# the SIN() argument list for frequency f, trough at t = 0 (at the corner's
+# supply, or at the supply VDD when given)
+proc sp_sin_args {corner f {vdd ""}} {
+    lassign [sp_pclk_levels $corner $vdd] vo va
     return [list $vo $va $f 0 0 -90]
 }
 # time of the k-th rising crossing of 50 % VDD by the PCLK sine

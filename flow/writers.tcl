@@ -8,6 +8,7 @@
 #   tclsh flow/writers.tcl check-verilog ?CELL..?   specify delays vs Liberty
 #   tclsh flow/writers.tcl check-lef ?CELL..?       committed LEF vs build LEF
 #   tclsh flow/writers.tcl check-arc CELL CORNER    re-simulated points vs lib/, every entry type
+#   tclsh flow/writers.tcl check-energy CELL CORNER energy figures and power entries vs the re-simulation
 #   tclsh flow/writers.tcl check-sta ?FILE..?       OpenSTA reads the Liberty
 # Inputs: build/CELL/char_CORNER.dict (flow/char.tcl), build/CELL/CELL.lef
 # (flow/layout.tcl), build/CELL/CELL.spice (flow/netlist.tcl),
@@ -139,6 +140,107 @@ proc constraint_at_point {rise fall slew} {
 
 proc mtime_utc {path} { return [clock format [file mtime $path] -format {%Y-%m-%d %H:%M UTC} -gmt 1] }
 
+# --- energy per cycle and leakage (flow/energy.tcl) ---------------------------
+proc energy_path {cell corner} { return [file join [Troot] build $cell energy_$corner.dict] }
+# the keys of each segment of an energy dict (SI: J per cycle)
+proc energy_keys {seg} {
+    set k {total pclk pclk_delivered pclk_returned vpwr driver load}
+    if {$seg eq "toggle"} { return [concat $k rise fall] }
+    return [concat $k rise_half fall_half]
+}
+# validate the energy and leakage part of a dict written by flow/energy.tcl
+# (the main session's or the re-simulation's): every frequency, segment and
+# key present and a finite number; WHAT names the file in errors
+proc energy_check_dict {e what cell corner} {
+    if {[catch {dict size $e}]} { error "$what: not a Tcl dict" }
+    foreach k {cell corner freqs energy leakage load} { if {![dict exists $e $k]} { error "$what: no key '$k'" } }
+    if {[dict get $e cell] ne $cell || [dict get $e corner] ne $corner} { error "$what: made for [dict get $e cell] [dict get $e corner], not $cell $corner" }
+    if {![llength [dict get $e freqs]]} { error "$what: no frequencies" }
+    foreach f [dict get $e freqs] {
+        foreach seg {idle0 idle1 toggle} {
+            foreach k [energy_keys $seg] {
+                if {![dict exists $e energy $f $seg $k]} { error "$what: no energy $f $seg $k" }
+                set v [dict get $e energy $f $seg $k]
+                if {![string is double -strict $v] || [string match -nocase *n* $v]} { error "$what: energy $f $seg $k '$v' is not a number" }
+            }
+        }
+        if {![dict exists $e energy $f follows]} { error "$what: no energy $f follows" }
+    }
+    foreach lv {trough peak} {
+        foreach b {0 1} {
+            foreach k {total pclk vpwr} {
+                if {![dict exists $e leakage $lv $b $k]} { error "$what: no leakage $lv $b $k" }
+                set v [dict get $e leakage $lv $b $k]
+                if {![string is double -strict $v] || [string match -nocase *n* $v]} { error "$what: leakage $lv $b $k '$v' is not a number" }
+            }
+        }
+    }
+    return $e
+}
+proc energy_read {cell corner} {
+    set p [energy_path $cell $corner]
+    set e [energy_check_dict [slurp $p] $p $cell $corner]
+    foreach k {vdd leak_worst} { if {![dict exists $e $k]} { error "$p: no key '$k'" } }
+    if {[dict get $e vdd] != [Tcorner $corner vdd]} { error "$p: vdd [dict get $e vdd] differs from the template's [Tcorner $corner vdd] (stale?)" }
+    if {[dict get $e load] != [T energy load]} { error "$p: load [dict get $e load] differs from the template's [T energy load] (stale?)" }
+    return $e
+}
+# the frequency key of an energy dict at PCLK transition SLEW (a sine's)
+proc energy_freq_at {e slew} {
+    set f [expr {[T pclk sine_slew_per_period] / $slew}]
+    foreach k [dict get $e freqs] { if {abs($k - $f) <= 1e-6 * $f} { return $k } }
+    error "no energy figures at [format %g $f] Hz (PCLK transition $slew s); the energy session ran at [dict get $e freqs]"
+}
+# The Liberty's power figures of a flop from an energy dict E at the PCLK
+# transitions SLEWS (SI: J, W).  Leakage: one state per PCLK level and D
+# (Q = D, as the cell holds it); cell_leakage_power their mean, as the kit's
+# libraries write it.  PCLK internal_power for each held D: over the rising
+# and the falling half-period of an idle cycle, less the mean leakage of
+# that D's two states over the half-period.  Q internal_power related to
+# PCLK: a toggling cycle whose Q rises (falls) less the mean idle cycle of
+# the two D states and less the load's C V^2 / 2, which a tool counts as
+# switching power.  Returns dict leak {WHEN W ...} cell_leak W clk {WHEN
+# {rise {J per slew} fall {...}}} q {rise {...} fall {...}}.
+proc power_figures {cell e slews} {
+    set clk [cell_get $cell clock]; set dat [cell_get $cell data]; set out [cell_get $cell out]
+    set vdd [dict get $e vdd]
+    set lk [dict get $e leakage]
+    set leak {}
+    foreach lv {trough peak} cn [list "!$clk" $clk] {
+        foreach b {0 1} dn [list "!$dat" $dat] qn [list "!$out" $out] {
+            lappend leak "$cn&$dn&$qn" [dict get $lk $lv $b total]
+        }
+    }
+    set ls [dict values $leak]
+    set res [dict create leak $leak cell_leak [expr {[en_mean $ls]}]]
+    set sw [expr {0.5 * [dict get $e load] * $vdd * $vdd}]
+    foreach s $slews {
+        set f [energy_freq_at $e $s]
+        set T [expr {1.0 / $f}]
+        set en [dict get $e energy $f]
+        foreach b {0 1} w [list "!$dat&!$out" "$dat&$out"] {
+            set l [expr {0.5 * ([dict get $lk trough $b total] + [dict get $lk peak $b total])}]
+            dict lappend res clk_$b [list [expr {[dict get $en idle$b rise_half] - $l * $T / 2}] [expr {[dict get $en idle$b fall_half] - $l * $T / 2}]]
+            dict set res when_$b $w
+        }
+        set base [expr {0.5 * ([dict get $en idle0 total] + [dict get $en idle1 total])}]
+        dict lappend res q [list [expr {[dict get $en toggle rise] - $base - $sw}] [expr {[dict get $en toggle fall] - $base - $sw}]]
+    }
+    set clkd [dict create]
+    foreach b {0 1} {
+        dict set clkd [dict get $res when_$b] [dict create rise [lmap x [dict get $res clk_$b] {lindex $x 0}] fall [lmap x [dict get $res clk_$b] {lindex $x 1}]]
+    }
+    return [dict create leak $leak cell_leak [dict get $res cell_leak] clk $clkd \
+        q [dict create rise [lmap x [dict get $res q] {lindex $x 0}] fall [lmap x [dict get $res q] {lindex $x 1}]]]
+}
+proc en_mean {l} {
+    if {![llength $l]} { error "mean of nothing" }
+    set s 0.0; foreach x $l { set s [expr {$s + $x}] }; return [expr {$s / [llength $l]}]
+}
+# Liberty units of energy (J per unit: capacitive_load_unit x 1 V^2) and leakage (W per unit)
+proc escale {} { return [cscale] }
+proc lscale {} { return 1e-9 }
+
 # --- Liberty writer --------------------------------------------------------
 proc tnode {type rows i1 i2 tmpl} {
     set ts [tscale]
@@ -191,6 +293,32 @@ proc liberty {corner} {
         set clk [cell_get $cell clock]; set dat [cell_get $cell data]; set out [cell_get $cell out]
         set edge [cell_get $cell edge]
         set arc [dict get $d arcs [list $clk $out ${edge}_edge]]
+        # power: leakage per state, internal energy per PCLK transition
+        set e [energy_read $cell $corner]
+        set ep [energy_path $cell $corner]
+        lset sources end "[lindex $sources end]; power from build/$cell/[file tail $ep] of [mtime_utc $ep], made by '[dict get $e run command]'"
+        set pw [power_figures $cell $e [dict get $d index_slew]]
+        set es [escale]; set ls [lscale]
+        foreach {w v} [dict get $pw leak] {
+            lappend kids [list g leakage_power {} [list [list a value [lib::fmt [expr {$v / $ls}]]] [list a when $w]]]
+        }
+        lappend kids [list a cell_leakage_power [lib::fmt [expr {[dict get $pw cell_leak] / $ls}]]]
+        set pt "power_[llength $i1]"
+        set t [list g power_lut_template [list $pt] [list {a variable_1 input_transition_time} \
+            [list c index_1 [list "\x01[lib::qlist $i1]"]]]]
+        if {[dict exists $templates $pt] && [dict get $templates $pt] ne $t} { error "liberty: two cells need template $pt with different indices" }
+        dict set templates $pt $t
+        set ptab {{type vals} {
+            upvar 1 pt pt i1 i1 es es
+            return [lib::table_node $type $pt $i1 {} [list [lmap x $vals {expr {$x / $es}}]]]
+        }}
+        set clkpow {}
+        dict for {w rf} [dict get $pw clk] {
+            lappend clkpow [list g internal_power {} [list [list a when $w] \
+                [apply $ptab rise_power [dict get $rf rise]] [apply $ptab fall_power [dict get $rf fall]]]]
+        }
+        set qpow [list g internal_power {} [list [list a related_pin $clk] \
+            [apply $ptab rise_power [dict get $pw q rise]] [apply $ptab fall_power [dict get $pw q fall]]]]
         lappend kids [list g ff {IQ IQN} [list [list a clocked_on $clk] [list a next_state $dat]]]
         set kids [concat $kids [pg_pins $cell]]
         set pinattrs {{a related_power_pin VPWR} {a related_ground_pin VGND}}
@@ -205,13 +333,13 @@ proc liberty {corner} {
         lappend kids [list g pin [list $dat] $dk]
         lappend kids [list g pin [list $clk] [list {a direction input} {a clock true} \
             [list a capacitance [lib::fmt [expr {[dict get $d pins $clk cap] / $cs}]]] \
-            [list a max_transition [lib::fmt [lib::greatest $i1]]] {*}$pinattrs]]
+            [list a max_transition [lib::fmt [lib::greatest $i1]]] {*}$pinattrs {*}$clkpow]]
         set tk [list [list a related_pin $clk] [list a timing_type ${edge}_edge] {a timing_sense non_unate}]
         foreach t {cell_rise rise_transition cell_fall fall_transition} {
             lappend tk [tnode $t [dict get $arc $t] $i1 $i2 $dt]
         }
         lappend kids [list g pin [list $out] [list {a direction output} {a function IQ} \
-            [list a max_capacitance [lib::fmt [lib::greatest $i2]]] {*}$pinattrs [list g timing {} $tk]]]
+            [list a max_capacitance [lib::fmt [lib::greatest $i2]]] {*}$pinattrs $qpow [list g timing {} $tk]]]
         lappend cells [list g cell [list $cell] $kids]
     }
     lassign [T liberty slew_pct] lo hi
@@ -444,35 +572,128 @@ proc datasheet {cell} {
         append md "\nRuns:\n\n"
         foreach r $runs { append md "- $r\n" }
     }
+    if {$k eq "flop"} { append md [datasheet_energy $cell] }
     append md "\n## Simulation reports\n\n"
     foreach corner [T corners] {
-        set rpt [file join [Troot] build $cell sim_$corner.rpt]
-        if {![file exists $rpt]} {
-            append md "- $corner: build/$cell/sim_$corner.rpt not present: the simulation at $corner was not run for this datasheet.\n"
-            continue
-        }
-        set all [split [slurp $rpt] \n]
-        append md "- $corner: build/$cell/sim_$corner.rpt of [mtime_utc $rpt] (tclsh flow/sim.tcl $cell $corner):\n"
-        foreach l [lsearch -all -inline -regexp $all {equal;|highest|paper's claim|not run here|GATE}] {
-            append md "    - `[string trim $l]`\n"
-        }
-        # the frequency sweep as a table: header line f_Hz, then one row per frequency
-        set h [lsearch -regexp $all {^\s*f_Hz\s}]
-        if {$h >= 0} {
-            set head [regexp -all -inline {\S+} [lindex $all $h]]
-            append md "\n  | [join $head { | }] |\n  |[string repeat ---| [llength $head]]\n"
-            foreach l [lrange $all [expr {$h+1}] end] {
-                set row [regexp -all -inline {\S+} $l]
-                if {[llength $row] != [llength $head] || ![string is double -strict [lindex $row 0]]} break
-                append md "  | [join $row { | }] |\n"
+        foreach {rname cmd pat} [list sim "tclsh flow/sim.tcl $cell $corner" {equal;|not run here|GATE} \
+                                      energy "tclsh flow/energy.tcl $cell $corner" {highest|paper's claim|greatest leakage|GATE}] {
+            set rpt [file join [Troot] build $cell ${rname}_$corner.rpt]
+            if {![file exists $rpt]} {
+                append md "- $corner: build/$cell/${rname}_$corner.rpt not present: `$cmd` was not run for this datasheet.\n"
+                continue
             }
-            append md "\n"
+            set all [split [slurp $rpt] \n]
+            append md "- $corner: build/$cell/${rname}_$corner.rpt of [mtime_utc $rpt] ($cmd):\n"
+            foreach l [lsearch -all -inline -regexp $all $pat] {
+                append md "    - `[string trim $l]`\n"
+            }
+            # the frequency sweep as a table: header line f_Hz ... in_range, then one row per frequency
+            set h [lsearch -regexp $all {^\s*f_Hz\s.*in_range}]
+            if {$h >= 0} {
+                set head [regexp -all -inline {\S+} [lindex $all $h]]
+                append md "\n  | [join $head { | }] |\n  |[string repeat ---| [llength $head]]\n"
+                foreach l [lrange $all [expr {$h+1}] end] {
+                    set row [regexp -all -inline {\S+} $l]
+                    if {[llength $row] != [llength $head] || ![string is double -strict [lindex $row 0]]} break
+                    append md "  | [join $row { | }] |\n"
+                }
+                append md "\n"
+            }
         }
     }
     append md "\nWritten by: tclsh flow/writers.tcl datasheet $cell ([git_head]).\n"
     set path [file join [bdir $cell] datasheet.md]
     spit $path $md
     puts "datasheet: wrote $path"
+}
+
+# the datasheet's energy part of a flop: energy per cycle, leakage and the
+# minimum working supply per corner, each naming its run; the plots
+proc datasheet_energy {cell} {
+    set md "\n## Energy per cycle\n\n"
+    append md "fJ per PCLK cycle, integrated over whole periods as -v i on each source, so that charge returned to\n"
+    append md "PCLK counts against what it delivered (the pattern [T energy cycles] of the template, D through a bench\n"
+    append md "inverter on its own supply, Q loaded with [format %g [expr {[T energy load]/1e-15}]] fF). idle: D held at 0 or 1; active: D toggling every\n"
+    append md "cycle. PCLK: net; delivered / returned: the integrals of the positive and negative part of PCLK's\n"
+    append md "power, with the returned fraction; VPWR: VPWR and the n-well, from one source. The driver and the Q\n"
+    append md "load are not part of the cell's energy and are listed on their own.\n\n"
+    set runs {}
+    set plot {}
+    foreach corner [T corners] {
+        set e [energy_read $cell $corner]
+        set run "e[expr {[llength $runs] + 1}]"
+        lappend runs "\[$run\] $corner: `[dict get $e run command]` run [dict get $e run date] on [dict get $e netlist file] (md5 [dict get $e netlist md5]), wrote build/$cell/energy_$corner.dict; [git_head] when this datasheet was written"
+        append md "### $corner ([dict get $e vdd] V, [dict get $e temp] C, RC [dict get $e rc]) \[$run\]\n\n"
+        append md "| f (MHz) | idle D=0 | idle D=1 | active | active PCLK | active VPWR | PCLK delivered | PCLK returned | returned | idle PCLK returned | driver (active) | Q load (active) | Q follows D |\n"
+        append md "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
+        foreach f [dict get $e freqs] {
+            set en [dict get $e energy $f]
+            set fj {apply {{x} {format %.3f [expr {$x/1e-15}]}}}
+            set t [dict get $en toggle]
+            set ret [expr {[dict get $t pclk_delivered] > 0 ? [format %.0f%% [expr {100.0*[dict get $t pclk_returned]/[dict get $t pclk_delivered]}]] : "-"}]
+            set iret [expr {[dict get $en idle0 pclk_delivered] > 0 ? [format %.0f%% [expr {100.0*[dict get $en idle0 pclk_returned]/[dict get $en idle0 pclk_delivered]}]] : "-"}]
+            set inr [expr {$f >= [T pclk f_min]*(1-1e-9) && $f <= [T pclk f_max]*(1+1e-9)}]
+            append md "| [format %g [expr {$f/1e6}]][expr {$inr ? {} : { (outside the range)}}] | [{*}$fj [dict get $en idle0 total]] | [{*}$fj [dict get $en idle1 total]] | [{*}$fj [dict get $t total]] | [{*}$fj [dict get $t pclk]] | [{*}$fj [dict get $t vpwr]] | [{*}$fj [dict get $t pclk_delivered]] | [{*}$fj [dict get $t pclk_returned]] | $ret | $iret | [{*}$fj [dict get $t driver]] | [{*}$fj [dict get $t load]] | [expr {[dict get $en follows] ? {yes} : {no}}] |\n"
+            set dq [expr {[dict exists $e dq $f] ? [lib::greatest [dict get $e dq $f]] : ""}]
+            lappend plot [list $corner $f $dq [dict get $en idle0 total] [dict get $en idle1 total] [dict get $t total]]
+        }
+        append md "\nLeakage, PCLK held and D held (Q = D), nW: "
+        set l {}
+        foreach lv {trough peak} { foreach b {0 1} { lappend l "PCLK at its $lv, D=$b: [format %.4g [expr {[dict get $e leakage $lv $b total]/1e-9}]]" } }
+        append md "[join $l {; }]; the greatest [format %.4g [expr {[dict get $e leak_worst]/1e-9}]] nW \[$run\].\n\n"
+    }
+    append md "Runs:\n\n"
+    foreach r $runs { append md "- $r\n" }
+    append md "\nThe paper's idle-energy claim (\"A 225 MHz Resonant Clocked ASIC Chip\", section 5: near-zero idle energy) is\n"
+    append md "printed, not gated, in each corner's report (build/$cell/energy_CORNER.rpt): idle over active energy per cycle.\n"
+    # the minimum working supply (first corner)
+    set c0 [lindex [T corners] 0]
+    append md "\n## Minimum working supply\n\n"
+    set vr [file join [Troot] build $cell vmin_$c0.rpt]
+    if {![file exists $vr]} {
+        append md "build/$cell/vmin_$c0.rpt not present: `tclsh flow/sim.tcl vmin $cell $c0` was not run for this datasheet.\n"
+    } else {
+        append md "From build/$cell/vmin_$c0.rpt of [mtime_utc $vr] (`tclsh flow/sim.tcl vmin $cell $c0`; [T vmin step] V steps):\n\n"
+        foreach l [lsearch -all -inline -regexp [split [slurp $vr] \n] {least working supply|paper's claim|GATE}] { append md "- `[string trim $l]`\n" }
+        foreach c [lrange [T corners] 1 end] { append md "- $c: not run (the search runs at [lindex [T corners] 0] only).\n" }
+    }
+    append md "\n## Plots\n\n"
+    append md [plots $cell $plot]
+    return $md
+}
+# gnuplot (Debian's gnuplot-nox) writes build/CELL/dq.svg (D-Q delay, D at
+# the setup) and build/CELL/energy.svg (energy per cycle) against frequency
+# for every corner, from ROWS {corner f dq idle0 idle1 active} (SI units)
+proc plots {cell rows} {
+    set gp [need_tool gnuplot]
+    set bd [bdir $cell]
+    set script "set terminal svg size 640,420 font 'sans,11'\nset logscale x\nset grid\nset key top left\nset xlabel 'PCLK frequency (MHz)'\n"
+    set pl_dq {}; set pl_e {}
+    foreach corner [T corners] {
+        set dat [file join $bd plot_$corner.dat]
+        set txt "# $cell $corner: f_MHz DQ_ns idle0_fJ idle1_fJ active_fJ (from build/$cell/energy_$corner.dict)\n"
+        foreach r $rows {
+            lassign $r c f dq i0 i1 a
+            if {$c ne $corner} continue
+            # gnuplot leaves out a point written as NaN (no capture, no delay)
+            set dqs [expr {$dq eq "" ? "N" : [format %.5g [expr {$dq/1e-9}]]}]
+            if {$dqs eq "N"} { set dqs NaN }
+            append txt [format "%g %s %.5g %.5g %.5g\n" [expr {$f/1e6}] $dqs [expr {$i0/1e-15}] [expr {$i1/1e-15}] [expr {$a/1e-15}]]
+        }
+        spit $dat $txt
+        lappend pl_dq "'$dat' using 1:2 with linespoints title '$corner D-Q (greater edge)'"
+        lappend pl_e "'$dat' using 1:5 with linespoints title '$corner active'" "'$dat' using 1:3 with linespoints title '$corner idle D=0'" "'$dat' using 1:4 with linespoints title '$corner idle D=1'"
+    }
+    append script "set output '[file join $bd dq.svg]'\nset ylabel 'D-Q delay, D at the setup (ns)'\nplot [join $pl_dq {, }]\n"
+    append script "set output '[file join $bd energy.svg]'\nset ylabel 'energy per PCLK cycle (fJ)'\nset logscale y\nplot [join $pl_e {, }]\n"
+    spit [file join $bd plots.gp] $script
+    foreach f {dq.svg energy.svg} { file delete -force [file join $bd $f] }
+    run_logged [file join $bd plots.log] $gp [file join $bd plots.gp]
+    foreach f {dq.svg energy.svg} {
+        set p [file join $bd $f]
+        if {![file exists $p] || [file size $p] < 200 || ![string match *</svg>* [slurp $p]]} { error "gnuplot wrote no complete $p" }
+    }
+    return "build/$cell/dq.svg (D-Q delay against frequency, both corners) and build/$cell/energy.svg (idle and active\nenergy per cycle against frequency, both corners), written by gnuplot from build/$cell/plot_CORNER.dat\n(tclsh flow/writers.tcl datasheet $cell); not committed: they are made again with the datasheet.\n"
 }
 
 # --- check-lib: committed Liberty against the regenerated one ---------------
@@ -486,6 +707,9 @@ namespace eval ::cmp {
     variable table_types {cell_rise cell_fall rise_transition fall_transition rise_constraint fall_constraint}
     variable cap_attrs {capacitance rise_capacitance fall_capacitance max_capacitance}
     variable time_attrs {max_transition}
+    # leakage (leakage_power_unit) and internal energy tables
+    variable leak_attrs {value cell_leakage_power}
+    variable power_types {rise_power fall_power}
 }
 proc ::cmp::reset {} {
     variable n 0; variable misses {}; variable worst {0 "" 0 0 0}
@@ -499,6 +723,8 @@ proc ::cmp::fig {path kind ref new} {
     set lim [expr {$rel * abs($ref)}]
     if {$kind eq "time"} { set lim [expr {max($lim, [T limit liberty_abs])}] }
     if {$kind eq "cap"}  { set lim [expr {max($lim, [T liberty cap_abs])}] }
+    if {$kind eq "energy"} { set lim [expr {max($lim, [T energy abs])}] }
+    if {$kind eq "leak"} { set lim [expr {max($lim, [T energy leak_abs])}] }
     set d [expr {abs($new - $ref)}]
     set r [expr {$lim > 0 ? $d / $lim : ($d > 0 ? 1e9 : 0)}]
     if {$r > [lindex $worst 0]} { set worst [list $r $path $ref $new $lim] }
@@ -517,6 +743,10 @@ proc ::cmp::key {k} {
             if {[lindex $k 1] eq "timing"} {
                 return "timing([lib::attr $k related_pin ?],[lib::attr $k timing_type ?])"
             }
+            if {[lindex $k 1] eq "internal_power"} {
+                return "internal_power([lib::attr $k related_pin ?],[lib::attr $k when ?])"
+            }
+            if {[lindex $k 1] eq "leakage_power"} { return "leakage_power([lib::attr $k when ?])" }
             return "[lindex $k 1]([join [lindex $k 2] ,])"
         }
     }
@@ -539,6 +769,7 @@ proc ::cmp::same_numbers {path a b} {
 }
 proc ::cmp::node {path ref new} {
     variable table_types; variable cap_attrs; variable time_attrs; variable U
+    variable leak_attrs; variable power_types
     set kr [cmp::keyed $ref $path]; set kn [cmp::keyed $new $path]
     foreach key [dict keys $kr] { if {![dict exists $kn $key]} { cmp::miss "$path/$key: only in the regenerated file" } }
     foreach key [dict keys $kn] { if {![dict exists $kr $key]} { cmp::miss "$path/$key: only in the committed file" } }
@@ -552,9 +783,11 @@ proc ::cmp::node {path ref new} {
                 set rv [lindex $r 2]; set nv [lindex $n 2]
                 set num [expr {[string is double -strict $rv] && [string is double -strict $nv]}]
                 set name [lindex $r 1]
-                if {$name in $cap_attrs || $name in $time_attrs || $name eq "area"} {
+                if {$name in $cap_attrs || $name in $time_attrs || $name in $leak_attrs || $name eq "area"} {
                     if {!$num} { cmp::miss "$p: not a number ('$nv' committed, '$rv' regenerated)"; continue }
-                    if {$name in $cap_attrs} {
+                    if {$name in $leak_attrs} {
+                        cmp::fig $p leak [expr {$rv * [lscale]}] [expr {$nv * [lscale]}]
+                    } elseif {$name in $cap_attrs} {
                         cmp::fig $p cap [expr {$rv * [dict get $U ref cap]}] [expr {$nv * [dict get $U new cap]}]
                     } elseif {$name in $time_attrs} {
                         cmp::fig $p time [expr {$rv * [dict get $U ref time]}] [expr {$nv * [dict get $U new time]}]
@@ -573,7 +806,9 @@ proc ::cmp::node {path ref new} {
                 }
             }
             g {
-                if {[lindex $r 1] in $table_types} { cmp::table $p $r $n } else { cmp::node $p $r $n }
+                if {[lindex $r 1] in $table_types} { cmp::table $p $r $n
+                } elseif {[lindex $r 1] in $power_types} { cmp::ptable $p $r $n
+                } else { cmp::node $p $r $n }
             }
         }
     }
@@ -595,6 +830,18 @@ proc ::cmp::table {p r n} {
         foreach x $rr y $nr { cmp::fig "$p\[$i,$j\]" time $x $y; incr j }
         incr i
     }
+}
+# an internal energy table (one index, input transition): template and
+# index equal; values energies within max(liberty_rel x |regenerated|, T energy abs)
+proc ::cmp::ptable {p r n} {
+    variable U
+    if {[lindex $r 2] ne [lindex $n 2]} { cmp::miss "$p: template [lindex $n 2] committed, [lindex $r 2] regenerated" }
+    set tr [lib::table $r [dict get $U ref cap] [dict get $U ref time]]
+    set tn [lib::table $n [dict get $U new cap] [dict get $U new time]]
+    if {![cmp::same_numbers "$p index_1" [dict get $tr i1] [dict get $tn i1]]} return
+    if {[llength [dict get $tr i2]] || [llength [dict get $tn i2]]} { cmp::miss "$p: an index_2 in a power table"; return }
+    set j 0
+    foreach x [lindex [dict get $tr values] 0] y [lindex [dict get $tn values] 0] { cmp::fig "$p\[$j\]" energy $x $y; incr j }
 }
 proc check_lib {corners} {
     set ok 1; set lines {}
@@ -931,6 +1178,219 @@ proc check_arc_resolution {type slew dslew} {
     return [list $rc $rr]
 }
 
+# --- check-energy: every energy figure and power entry against the re-simulation ---
+# Reads build/CELL/energy_CORNER.dict (flow/energy.tcl, the main session),
+# build/CELL/eresim_CORNER.dict (flow/energy.tcl -resim, its own benches)
+# and lib/<lib>.lib (committed).  Three parts, each figure within
+# max(arc_rel x |main or Liberty figure|, floor), the floors T energy abs (J)
+# and T energy leak_abs (W):
+#  1. every figure of the main session (each frequency, segment and part,
+#     each held state's leakage and the greatest of them) against the
+#     re-simulation's, at the frequencies where Q followed D in both benches
+#     (the others are listed as not compared; one inside T pclk f_min ..
+#     f_max is a miss);
+#  2. every power entry of the cell's Liberty (leakage_power per state,
+#     cell_leakage_power, internal_power of the clock pin per state and of
+#     the output, rise and fall, at each index point) against the same
+#     entry derived here from the re-simulation (the decomposition is
+#     written again here, not taken from the writer);
+#  3. the Liberty reproduces the main session's per-cycle energies: at each
+#     index point, internal energy plus leakage times the period against
+#     the measured idle (each held D) and active energies.
+# Every power entry of the Liberty needs a compared point: one without is a miss.
+proc check_energy {cell corner} {
+    set ok 1; set lines {}
+    set m [energy_read $cell $corner]
+    set rp [file join [Troot] build $cell eresim_$corner.dict]
+    set r [energy_check_dict [slurp $rp] $rp $cell $corner]
+    if {![dict exists $r netlist md5] || [dict get $r netlist md5] ne [dict get $m netlist md5]} {
+        error "$rp was made on another netlist than [energy_path $cell $corner]"
+    }
+    set rel [T limit arc_rel]
+    set fe [T energy abs]; set fl [T energy leak_abs]
+    lappend lines "main session: [dict get $m run command] ([dict get $m run date]); re-simulation: [dict get $r command] ([dict get $r date])"
+    lappend lines "limit: max($rel x |figure|, [format %g [expr {$fe/1e-15}]] fJ) for energies, max($rel x |figure|, [format %g [expr {$fl/1e-9}]] nW) for leakage"
+    # 1. figures
+    set n 0
+    foreach f [dict get $m freqs] {
+        if {![dict exists $r energy $f]} { error "$rp: no figures at $f Hz" }
+        set inr [expr {$f >= [T pclk f_min]*(1-1e-9) && $f <= [T pclk f_max]*(1+1e-9)}]
+        set fm [dict get $m energy $f follows]; set fr [dict get $r energy $f follows]
+        if {!($fm && $fr)} {
+            set why "Q did not follow D in [expr {$fm ? {the re-simulation} : ($fr ? {the main session} : {both benches})}]"
+            if {$inr} { lappend lines "MISS $f Hz: $why, inside [T pclk f_min] .. [T pclk f_max] Hz"; set ok 0 } else {
+                lappend lines "$f Hz: not compared: $why (outside [T pclk f_min] .. [T pclk f_max] Hz)"
+            }
+            continue
+        }
+        foreach seg {idle0 idle1 toggle} {
+            foreach k [energy_keys $seg] {
+                set a [dict get $m energy $f $seg $k]; set b [dict get $r energy $f $seg $k]
+                lassign [ce_cmp $a $b $rel $fe] pass lim
+                incr n
+                if {!$pass} {
+                    set ok 0
+                    lappend lines [format "MISS %s Hz %s %s: main %.5g fJ, re-simulated %.5g fJ (off %.3g fJ, limit %.3g fJ)" $f $seg $k [expr {$a/1e-15}] [expr {$b/1e-15}] [expr {abs($a-$b)/1e-15}] [expr {$lim/1e-15}]]
+                }
+            }
+        }
+        set t [dict get $m energy $f toggle total]; set tr [dict get $r energy $f toggle total]
+        lappend lines [format "%s Hz: %d figures compared; e.g. active %.4g fJ, re-simulated %.4g fJ" $f [llength [concat [energy_keys idle0] [energy_keys idle1] [energy_keys toggle]]] [expr {$t/1e-15}] [expr {$tr/1e-15}]]
+    }
+    set lw {}
+    foreach lv {trough peak} {
+        foreach b {0 1} {
+            foreach k {total pclk vpwr} {
+                set a [dict get $m leakage $lv $b $k]; set x [dict get $r leakage $lv $b $k]
+                lassign [ce_cmp $a $x $rel $fl] pass lim
+                incr n
+                set line [format "leakage PCLK %s D=%s %s: main %.5g nW, re-simulated %.5g nW (limit %.3g nW)" $lv $b $k [expr {$a/1e-9}] [expr {$x/1e-9}] [expr {$lim/1e-9}]]
+                if {!$pass} { set ok 0; set line "MISS $line" }
+                if {$k eq "total"} { lappend lines $line; lappend lw $x } elseif {!$pass} { lappend lines $line }
+            }
+        }
+    }
+    # the greatest of the held states, against the re-simulation's greatest
+    set a [dict get $m leak_worst]; set x [lib::greatest $lw]
+    lassign [ce_cmp $a $x $rel $fl] pass lim
+    incr n
+    set line [format "greatest leakage of the held states: main %.5g nW, re-simulated %.5g nW (limit %.3g nW)" [expr {$a/1e-9}] [expr {$x/1e-9}] [expr {$lim/1e-9}]]
+    if {!$pass} { set ok 0; set line "MISS $line" }
+    lappend lines $line "figures compared with the re-simulation: $n"
+    # 2. and 3. the Liberty
+    set L [lib::read_file [committed_lib $corner]]
+    set u [lib::units $L]
+    set es [dict get $u cap]; set ls [lscale]
+    set c [lib::group $L cell $cell]
+    set clk [cell_get $cell clock]; set dat [cell_get $cell data]; set out [cell_get $cell out]
+    set vdd [Tcorner $corner vdd]
+    set seen 0; set total 0
+    # leakage per state
+    set lk [dict create]
+    foreach g [lib::groups $c leakage_power] {
+        incr total
+        set st [ce_when [lib::attr $g when] [list $clk $dat $out]]
+        set lv [expr {[dict get $st $clk] ? "peak" : "trough"}]; set b [dict get $st $dat]
+        if {[dict get $st $out] != $b} { error "leakage_power when '[lib::attr $g when]': the cell holds $out = $dat" }
+        set v [expr {[lib::num [lib::attr $g value]] * $ls}]
+        dict set lk $lv $b $v
+        lassign [ce_cmp $v [dict get $r leakage $lv $b total] $rel $fl] pass lim
+        incr seen
+        set line [format "Liberty leakage_power when \"%s\": %.5g nW, re-simulated %.5g nW (limit %.3g nW)" [lib::attr $g when] [expr {$v/1e-9}] [expr {[dict get $r leakage $lv $b total]/1e-9}] [expr {$lim/1e-9}]]
+        if {!$pass} { set ok 0; set line "MISS $line" }
+        lappend lines $line
+    }
+    foreach lv {trough peak} { foreach b {0 1} { if {![dict exists $lk $lv $b]} { error "the Liberty has no leakage_power for PCLK $lv, $dat=$b" } } }
+    incr total
+    set cl [expr {[lib::num [lib::attr $c cell_leakage_power]] * $ls}]
+    set rl [expr {([dict get $r leakage trough 0 total] + [dict get $r leakage trough 1 total] + [dict get $r leakage peak 0 total] + [dict get $r leakage peak 1 total]) / 4.0}]
+    lassign [ce_cmp $cl $rl $rel $fl] pass lim
+    incr seen
+    set line [format "Liberty cell_leakage_power: %.5g nW, re-simulated mean of the four states %.5g nW (limit %.3g nW)" [expr {$cl/1e-9}] [expr {$rl/1e-9}] [expr {$lim/1e-9}]]
+    if {!$pass} { set ok 0; set line "MISS $line" }
+    lappend lines $line
+    # internal power of the clock pin, per held D
+    set load [dict get $m load]
+    set clkint [dict create]
+    foreach g [lib::groups [lib::group $c pin $clk] internal_power] {
+        set st [ce_when [lib::attr $g when] [list $dat $out]]
+        set b [dict get $st $dat]
+        if {[dict get $st $out] != $b} { error "internal_power when '[lib::attr $g when]' on $clk: the cell holds $out = $dat" }
+        foreach tt {rise_power fall_power} half {rise_half fall_half} {
+            incr total
+            set tab [lib::table [lib::one $g $tt] $es [dict get $u time]]
+            set vals [lindex [dict get $tab values] 0]
+            dict set clkint $b $tt [list [dict get $tab i1] $vals]
+            foreach s [dict get $tab i1] v $vals {
+                set f [energy_freq_at $r $s]; set T [expr {1.0/$f}]
+                set lr [expr {([dict get $r leakage trough $b total] + [dict get $r leakage peak $b total]) / 2.0}]
+                set want [expr {[dict get $r energy $f idle$b $half] - $lr * $T / 2.0}]
+                lassign [ce_cmp $v $want $rel $fe] pass lim
+                set line [format "Liberty %s internal_power when \"%s\" %s at %g Hz: %.5g fJ, re-simulated %.5g fJ (limit %.3g fJ)" $clk [lib::attr $g when] $tt $f [expr {$v/1e-15}] [expr {$want/1e-15}] [expr {$lim/1e-15}]]
+                if {!$pass} { set ok 0; set line "MISS $line" }
+                lappend lines $line
+            }
+            incr seen
+        }
+    }
+    foreach b {0 1} { if {![dict exists $clkint $b]} { error "the Liberty has no internal_power on $clk for $dat=$b" } }
+    # internal power of the output, related to the clock
+    set qint [dict create]
+    foreach g [lib::groups [lib::group $c pin $out] internal_power] {
+        if {[lib::attr $g related_pin ""] ne $clk} { error "internal_power on $out related to '[lib::attr $g related_pin ""]', not $clk" }
+        foreach tt {rise_power fall_power} e {rise fall} {
+            incr total
+            set tab [lib::table [lib::one $g $tt] $es [dict get $u time]]
+            set vals [lindex [dict get $tab values] 0]
+            dict set qint $tt [list [dict get $tab i1] $vals]
+            foreach s [dict get $tab i1] v $vals {
+                set f [energy_freq_at $r $s]
+                set base [expr {([dict get $r energy $f idle0 total] + [dict get $r energy $f idle1 total]) / 2.0}]
+                set want [expr {[dict get $r energy $f toggle $e] - $base - $load * $vdd * $vdd / 2.0}]
+                lassign [ce_cmp $v $want $rel $fe] pass lim
+                set line [format "Liberty %s internal_power (related %s) %s at %g Hz: %.5g fJ, re-simulated %.5g fJ (limit %.3g fJ)" $out $clk $tt $f [expr {$v/1e-15}] [expr {$want/1e-15}] [expr {$lim/1e-15}]]
+                if {!$pass} { set ok 0; set line "MISS $line" }
+                lappend lines $line
+            }
+            incr seen
+        }
+    }
+    if {![dict size $qint]} { error "the Liberty has no internal_power on $out" }
+    # every power group of the cell is one of those compared
+    set pg 0
+    foreach p [lib::groups $c pin] { incr pg [llength [lib::groups $p internal_power]] }
+    set known [expr {[dict size $clkint] + 1}]
+    if {$pg != $known} { error "the cell has $pg internal_power groups, of which $known were compared" }
+    lappend lines "power entries of $cell in lib/[libname $corner].lib: $total, with a re-simulated point: $seen"
+    if {$seen != $total} { set ok 0; lappend lines "MISS [expr {$total - $seen}] power entries without a re-simulated point" }
+    # 3. the Liberty reproduces the measured energies
+    set lkd [dict get $lk]
+    foreach s [lindex [dict get $clkint 0 rise_power] 0] {
+        set f [energy_freq_at $m $s]; set T [expr {1.0/$f}]
+        set in {}
+        foreach b {0 1} {
+            set ri [lib::interp1 {*}[dict get $clkint $b rise_power] $s]
+            set fa [lib::interp1 {*}[dict get $clkint $b fall_power] $s]
+            set lb [expr {([dict get $lk trough $b] + [dict get $lk peak $b]) / 2.0}]
+            set lib_idle [expr {$ri + $fa + $lb * $T}]
+            lappend in [expr {$ri + $fa}]
+            set meas [dict get $m energy $f idle$b total]
+            lassign [ce_cmp $lib_idle $meas $rel $fe] pass lim
+            set line [format "Liberty idle energy (%s=%s) at %g Hz: internal %.5g fJ + leakage x T %.5g fJ = %.5g fJ, measured %.5g fJ (limit %.3g fJ)" $dat $b $f [expr {($ri+$fa)/1e-15}] [expr {$lb*$T/1e-15}] [expr {$lib_idle/1e-15}] [expr {$meas/1e-15}] [expr {$lim/1e-15}]]
+            if {!$pass} { set ok 0; set line "MISS $line" }
+            lappend lines $line
+        }
+        set qr [lib::interp1 {*}[dict get $qint rise_power] $s]
+        set qf [lib::interp1 {*}[dict get $qint fall_power] $s]
+        set lib_act [expr {([lindex $in 0] + [lindex $in 1]) / 2.0 + ($qr + $qf) / 2.0 + $load * $vdd * $vdd / 2.0 + $cl * $T}]
+        set meas [dict get $m energy $f toggle total]
+        lassign [ce_cmp $lib_act $meas $rel $fe] pass lim
+        set line [format "Liberty active energy at %g Hz: clock internal %.5g + output internal %.5g + load C V^2/2 %.5g + cell leakage x T %.5g = %.5g fJ, measured %.5g fJ (limit %.3g fJ)" $f \
+            [expr {([lindex $in 0] + [lindex $in 1]) / 2.0 / 1e-15}] [expr {($qr + $qf) / 2.0 / 1e-15}] [expr {$load * $vdd * $vdd / 2.0 / 1e-15}] [expr {$cl * $T / 1e-15}] [expr {$lib_act/1e-15}] [expr {$meas/1e-15}] [expr {$lim/1e-15}]]
+        if {!$pass} { set ok 0; set line "MISS $line" }
+        lappend lines $line
+    }
+    gate_end check-energy $ok $lines
+}
+# A figure A against the reference B: {pass limit}, limit max(rel |A|, floor)
+proc ce_cmp {a b rel floor} {
+    set lim [expr {max($rel * abs($a), $floor)}]
+    return [list [expr {abs($a - $b) <= $lim}] $lim]
+}
+# the state of a Liberty `when` (terms joined by &, each PIN or !PIN) over
+# the pins PINS: dict PIN -> 0|1; every pin must appear once, no other term
+proc ce_when {w pins} {
+    set st [dict create]
+    foreach t [split [string map {" " ""} $w] &] {
+        if {![regexp {^(!?)([A-Za-z_]\w*)$} $t -> neg p]} { error "when '$w': unparsed term '$t'" }
+        if {$p ni $pins} { error "when '$w': pin $p is not one of $pins" }
+        if {[dict exists $st $p]} { error "when '$w': $p twice" }
+        dict set st $p [expr {$neg eq "" ? 1 : 0}]
+    }
+    foreach p $pins { if {![dict exists $st $p]} { error "when '$w' does not name $p" } }
+    return $st
+}
+
 # --- check-sta: OpenSTA reads each Liberty file ------------------------------
 # Every line of OpenSTA's output with 'warning' or 'error' must match one of
 # these explained patterns (none so far); each library must list every cell.
@@ -981,6 +1441,10 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         check-lib     { gate check-lib { check_lib [expr {[llength $rest] ? $rest : [T corners]}] } }
         check-verilog { gate check-verilog { check_verilog [expr {[llength $rest] ? $rest : [cells]}] } }
         check-lef     { gate check-lef { check_lef [expr {[llength $rest] ? $rest : [cells]}] } }
+        check-energy  {
+            if {[llength $rest] != 2} { puts "usage: check-energy CELL CORNER"; puts "GATE check-energy: FAIL"; exit 1 }
+            gate check-energy { check_energy {*}$rest }
+        }
         check-arc     {
             if {[llength $rest] != 2} { puts "usage: check-arc CELL CORNER"; puts "GATE check-arc: FAIL"; exit 1 }
             gate check-arc { check_arc {*}$rest }

@@ -2,7 +2,7 @@
    Written by: tclsh flow/writers.tcl liberty ss.  Read from:
      fill_1: LEF SIZE 0.480 x 3.330 from build/fill_1/fill_1.lef
      pterf_1: LEF SIZE 10.080 x 3.330 from build/pterf_1/pterf_1.lef
-     pterf_1: build/pterf_1/char_ss.dict of 2026-12-17 09:12 UTC, made by 'tclsh flow/char.tcl pterf_1 ss' on pterf_1.pex_ss.spice
+     pterf_1: build/pterf_1/char_ss.dict of 2026-12-17 15:00 UTC, made by 'tclsh flow/char.tcl pterf_1 ss' on pterf_1.pex_ss.spice; power from build/pterf_1/energy_ss.dict of 2026-12-17 15:28 UTC, made by 'tclsh flow/energy.tcl pterf_1 ss'
      tap_1: LEF SIZE 0.960 x 3.330 from build/tap_1/tap_1.lef
    Thresholds: delays at 50 %, transitions 20-80 % of supply. */
 library ("joulatch_ss") {
@@ -49,6 +49,10 @@ library ("joulatch_ss") {
     index_1 ("40.96, 102.4, 204.8") ;
     index_2 ("1, 5, 15") ;
   }
+  power_lut_template ("power_3") {
+    variable_1 : "input_transition_time" ;
+    index_1 ("40.96, 102.4, 204.8") ;
+  }
   cell ("fill_1") {
     area : 1.5984 ;
     dont_touch : true ;
@@ -72,6 +76,23 @@ library ("joulatch_ss") {
   }
   cell ("pterf_1") {
     area : 33.5664 ;
+    leakage_power () {
+      value : 0.00519734 ;
+      when : "!PCLK&!D&!Q" ;
+    }
+    leakage_power () {
+      value : 0.00519558 ;
+      when : "!PCLK&D&Q" ;
+    }
+    leakage_power () {
+      value : 0.002986684 ;
+      when : "PCLK&!D&!Q" ;
+    }
+    leakage_power () {
+      value : 0.002986546 ;
+      when : "PCLK&D&Q" ;
+    }
+    cell_leakage_power : 0.004091537 ;
     ff ("IQ", "IQN") {
       clocked_on : "PCLK" ;
       next_state : "D" ;
@@ -142,6 +163,28 @@ library ("joulatch_ss") {
       max_transition : 204.8 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
+      internal_power () {
+        when : "!D&!Q" ;
+        rise_power ("power_3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          values ("0.0006166665, 0.0006636333, 0.000684889") ;
+        }
+        fall_power ("power_3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          values ("-0.0003315845, -0.000408587, -0.0004554627") ;
+        }
+      }
+      internal_power () {
+        when : "D&Q" ;
+        rise_power ("power_3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          values ("0.0005979502, 0.0006419286, 0.0006617678") ;
+        }
+        fall_power ("power_3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          values ("-0.0003216014, -0.0003951151, -0.0004400825") ;
+        }
+      }
     }
     pin ("Q") {
       direction : "output" ;
@@ -149,6 +192,17 @@ library ("joulatch_ss") {
       max_capacitance : 0.009 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
+      internal_power () {
+        related_pin : "PCLK" ;
+        rise_power ("power_3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          values ("0.005094252, 0.004856785, 0.004676232") ;
+        }
+        fall_power ("power_3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          values ("0.005958274, 0.005736704, 0.005548055") ;
+        }
+      }
       timing () {
         related_pin : "PCLK" ;
         timing_type : "rising_edge" ;

@@ -2,7 +2,7 @@
    Written by: tclsh flow/writers.tcl liberty tt.  Read from:
      fill_1: LEF SIZE 0.480 x 3.330 from build/fill_1/fill_1.lef
      pterf_1: LEF SIZE 10.080 x 3.330 from build/pterf_1/pterf_1.lef
-     pterf_1: build/pterf_1/char_tt.dict of 2026-12-17 09:10 UTC, made by 'tclsh flow/char.tcl pterf_1 tt' on pterf_1.pex_tt.spice
+     pterf_1: build/pterf_1/char_tt.dict of 2026-12-17 15:01 UTC, made by 'tclsh flow/char.tcl pterf_1 tt' on pterf_1.pex_tt.spice; power from build/pterf_1/energy_tt.dict of 2026-12-17 15:28 UTC, made by 'tclsh flow/energy.tcl pterf_1 tt'
      tap_1: LEF SIZE 0.960 x 3.330 from build/tap_1/tap_1.lef
    Thresholds: delays at 50 %, transitions 20-80 % of supply. */
 library ("joulatch_tt") {
@@ -49,6 +49,10 @@ library ("joulatch_tt") {
     index_1 ("40.96, 102.4, 204.8") ;
     index_2 ("1, 5, 15") ;
   }
+  power_lut_template ("power_3") {
+    variable_1 : "input_transition_time" ;
+    index_1 ("40.96, 102.4, 204.8") ;
+  }
   cell ("fill_1") {
     area : 1.5984 ;
     dont_touch : true ;
@@ -72,6 +76,23 @@ library ("joulatch_tt") {
   }
   cell ("pterf_1") {
     area : 33.5664 ;
+    leakage_power () {
+      value : 1.09093 ;
+      when : "!PCLK&!D&!Q" ;
+    }
+    leakage_power () {
+      value : 1.090914 ;
+      when : "!PCLK&D&Q" ;
+    }
+    leakage_power () {
+      value : 1.207236 ;
+      when : "PCLK&!D&!Q" ;
+    }
+    leakage_power () {
+      value : 1.20723 ;
+      when : "PCLK&D&Q" ;
+    }
+    cell_leakage_power : 1.149077 ;
     ff ("IQ", "IQN") {
       clocked_on : "PCLK" ;
       next_state : "D" ;
@@ -142,6 +163,28 @@ library ("joulatch_tt") {
       max_transition : 204.8 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
+      internal_power () {
+        when : "!D&!Q" ;
+        rise_power ("power_3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          values ("0.0005722477, 0.0005574442, 0.0005399185") ;
+        }
+        fall_power ("power_3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          values ("-0.0003954863, -0.0004309137, -0.0004551405") ;
+        }
+      }
+      internal_power () {
+        when : "D&Q" ;
+        rise_power ("power_3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          values ("0.0005492218, 0.000533975, 0.000516264") ;
+        }
+        fall_power ("power_3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          values ("-0.0003798622, -0.00041336, -0.000436466") ;
+        }
+      }
     }
     pin ("Q") {
       direction : "output" ;
@@ -149,6 +192,17 @@ library ("joulatch_tt") {
       max_capacitance : 0.009 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
+      internal_power () {
+        related_pin : "PCLK" ;
+        rise_power ("power_3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          values ("0.002982085, 0.002897887, 0.003024983") ;
+        }
+        fall_power ("power_3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          values ("0.003369947, 0.003152689, 0.003036861") ;
+        }
+      }
       timing () {
         related_pin : "PCLK" ;
         timing_type : "rising_edge" ;

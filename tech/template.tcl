@@ -113,6 +113,20 @@ namespace eval ::joulatch {
     dict set table pclk f_max                  5e6
     dict set table pclk f_nominal              5e6
 
+    # --- minimum working supply (project's choices) ---
+    # tclsh flow/sim.tcl vmin CELL ?CORNER?: the supply grid runs from the
+    # corner's VDD down in steps of `step` (V) to the last point at or above
+    # `floor` (V); the search runs the corner's VDD, then the lowest grid
+    # point, then `bisect_steps` bisection steps between the greatest failing
+    # and the least passing point (2^bisect_steps must reach the grid's
+    # count of steps, or the bracket stays open and the step fails).  Two
+    # searches on this grid: D edges at the datasheet's setup, and D edges
+    # T char d_lead periods before the PCLK crossing (the trough); the floor
+    # must lie below both answers (a lowest grid point that passes fails the step)
+    dict set table vmin step           0.01
+    dict set table vmin floor          0.2
+    dict set table vmin bisect_steps   5
+
     # --- flop simulation and characterisation (project's choices) ---
     # spice: tran steps per PCLK period (arcs: in the clock-to-Q runs, whose
     # Q edges of a few ns need finer steps at 1 MHz).  sim: D bits in order (the first is
@@ -156,6 +170,38 @@ namespace eval ::joulatch {
     dict set table char resim_scan_steps       250
     dict set table char resim_cap_bias         41
     dict set table char resim_cap_freq         1e3
+
+    # --- energy per cycle and leakage (project's choices within use case 1) ---
+    # flow/energy.tcl, one ngspice session per corner, at every sweep
+    # frequency (T sim f_sweep_extra and the char index): a pattern of
+    # `cycles` (D held 0, D toggling every cycle starting with 1, D held 1),
+    # D edges at the PCLK trough (T char d_lead before the 50 % crossing);
+    # the first `settle` cycles of each segment are not measured, nor the
+    # last cycle of an idle segment (its closing trough holds the next D
+    # edge).  Idle windows are whole periods trough to trough (and their
+    # rising and falling halves); toggling windows start window_phase periods
+    # before the trough, so that a window holds its own D edge, PCLK rise and
+    # Q edge.
+    # load: the capacitor on Q.  driver: the bench inverter that drives D from
+    # a supply of its own (kit devices of the `device` rows, W and L in um).
+    # leakage: PCLK held at its trough or peak, D held; the mean power over
+    # `window` s after `settle` s.  abs: the floor of the comparisons of
+    # energies (J) and leakage powers (W) with the re-simulation and of the
+    # committed Liberty power figures with the regenerated ones.
+    dict set table energy cycles       {idle0 6 toggle 12 idle1 6}
+    dict set table energy settle       2
+    dict set table energy window_phase 0.125
+    dict set table energy load         5e-15
+    dict set table energy driver       {n nfet_lvt wn 0.84 p pfet_lvt wp 0.84 l 0.35}
+    dict set table energy leak_settle  5e-6
+    dict set table energy leak_window  5e-6
+    dict set table energy abs          0.02e-15
+    dict set table energy leak_abs     1e-15
+    dict set table energy resim_steps_per_period 1000
+    # ngspice options of the energy benches (both): the default time-step
+    # control leaves the driver's energy of a toggling cycle 21 % under the
+    # value a 0.1 ns step gives (1 MHz, tt, 2026-12-17); these leave it 2 %
+    dict set table energy spice_options {reltol=1e-4 trtol=1}
 
     # --- Liberty and Verilog writers (project's choices) ---
     # units written to Liberty; measurement thresholds (% of supply) the

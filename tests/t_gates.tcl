@@ -1,6 +1,9 @@
 # The sign-off gates on the library as built by `make`: each report that the
-# Makefile's gate rules leave in build/ must exist and end with a PASS verdict.
-# A missing report or one without a verdict line is a failure.
+# Makefile's gate rules leave in build/ must exist and end with a PASS verdict,
+# and be up to date for make (`make -q REPORT` in the tree exits 0: no input
+# it was made from is newer, tests/cases/make_tree.tcl make_current).  A
+# missing report, one without a verdict line, or a stale one is a failure.
+source [file join [Troot] tests cases make_tree.tcl]
 
 proc report_verdict {path} {
     if {![file exists $path]} { error "missing report $path (the gate did not run)" }
@@ -10,27 +13,33 @@ proc report_verdict {path} {
     if {![llength $v]} { error "no GATE verdict in $path:\n[join [lrange $lines end-15 end] \n]" }
     return $v
 }
-proc expect_pass {path} {
-    set v [report_verdict $path]
+# PATH: a report; with ROOT, a report target of ROOT's Makefile (PATH under
+# ROOT), which must also be up to date for make
+proc expect_pass {path {root ""}} {
+    set full [expr {$root eq "" ? $path : [file join $root $path]}]
+    set v [report_verdict $full]
     dict for {n r} $v {
         if {$r ne "PASS"} {
-            error "$n: $r in $path:\n[join [lrange [split [slurp $path] \n] end-30 end] \n]"
+            error "$n: $r in $full:\n[join [lrange [split [slurp $full] \n] end-30 end] \n]"
         }
     }
+    if {$root ne ""} { make_current $root $path }
 }
 
 foreach c [cells] {
     foreach step {drc kdrc lvs xor} {
-        test gate_${step}_$c [list expect_pass [file join [Troot] build $c $step.rpt]]
+        test gate_${step}_$c [list expect_pass build/$c/$step.rpt [Troot]]
     }
     if {[cell_get $c kind] eq "flop"} {
         foreach k [T corners] {
-            test gate_sim_${c}_$k [list expect_pass [file join [Troot] build $c sim_$k.rpt]]
+            test gate_sim_${c}_$k [list expect_pass build/$c/sim_$k.rpt [Troot]]
+            # check-arc: the re-simulation (flow/char.tcl -resim) against lib/
+            test gate_arc_${c}_$k [list expect_pass build/$c/arc_$k.rpt [Troot]]
         }
     }
 }
 foreach step {block drc kdrc lvs sta} {
-    test gate_${step}_[T block name] [list expect_pass [file join [Troot] build [T block name] $step.rpt]]
+    test gate_${step}_[T block name] [list expect_pass build/[T block name]/$step.rpt [Troot]]
 }
 
 # the reader itself: a report with no verdict, a FAIL, a missing file
@@ -44,6 +53,28 @@ test gate_reader_rejects_bad_reports {
         assert {[catch {expect_pass $d/$f}]} "$f accepted"
     }
     expect_pass $d/ok.rpt
+}
+# the reader on a stale report: a copy of the tree (make_tree) holding
+# fill_1's netlist and GDS with times make finds up to date, and an XOR
+# report saying PASS written after them; the report is taken, then refused
+# once its gate script, or the draw script the GDS was made from, is newer
+# than it, or the GDS is missing
+test gate_reader_rejects_stale_reports {
+    set rpt build/fill_1/xor.rpt
+    set d [make_tree gate_stale [list fill_1/fill_1.spice fill_1/fill_1.gds]]
+    spit [file join $d $rpt] "xor ran\nGATE xor: PASS\n"
+    file mtime [file join $d $rpt] [expr {[clock seconds] - 60}]
+    expect_pass $rpt $d
+    foreach f {flow/xor.tcl cells/fill_1/fill_1.tcl build/fill_1/fill_1.gds} {
+        set p [file join $d $f]
+        set t [file mtime $p]
+        if {[string match build/* $f]} { file rename $p $p.away } else { exec touch $p }
+        set m "expect_pass took the report"
+        catch {expect_pass $rpt $d} m
+        assert {[string match "stale: make would remake $rpt*" $m]} "$f: $m"
+        if {[string match build/* $f]} { file rename $p.away $p } else { file mtime $p $t }
+        expect_pass $rpt $d
+    }
 }
 
 # The committed .mag views equal the regenerated ones, all but Magic's

@@ -24,12 +24,15 @@ proc netlist_must_fail {dir cell {pattern {}} {env {}}} {
 }
 
 # every cell of the template exports and passes; the netlist is where the
-# later steps look for it
+# later steps look for it.  Run in copies: a run in the tree itself would
+# write build/CELL/CELL.spice anew, newer than the reports make made from
+# it, which tests/t_gates.tcl then finds out of date
 foreach c [cells] {
     test netlist_$c [string map [list CELL $c] {
-        set out [must_pass netlist.tcl CELL]
+        set d [netlist_copy netlist_pass_CELL]
+        set out [must_pass [file join $d flow netlist.tcl] CELL]
         assert {[regexp {GATE netlist: PASS} $out]}
-        set sp [file join [Troot] build CELL CELL.spice]
+        set sp [file join $d build CELL CELL.spice]
         assert {[file exists $sp]} "(no build/CELL/CELL.spice)"
         assert {[regexp -line "^\\.subckt CELL [join [cell_get CELL ports] { }]\$" [slurp $sp]]} "(ports)"
     }]
@@ -37,9 +40,10 @@ foreach c [cells] {
 
 # pterf_1 has exactly the devices the layout script reads by name
 test netlist_pterf_1_devices {
-    must_pass netlist.tcl pterf_1
+    set d [netlist_copy netlist_pass_devices]
+    must_pass [file join $d flow netlist.tcl] pterf_1
     set names {}
-    foreach l [split [slurp [file join [Troot] build pterf_1 pterf_1.spice]] \n] {
+    foreach l [split [slurp [file join $d build pterf_1 pterf_1.spice]] \n] {
         if {[string match X* $l]} { lappend names [lindex $l 0] }
     }
     set want {XI1P XI1N XNF XNT XPT XPF XL1PA XL1PB XL1NA XL1NB XL2PA XL2PB XL2NA XL2NB XO1P XO1N}
@@ -48,10 +52,11 @@ test netlist_pterf_1_devices {
 
 # tap and fill: an empty .subckt with the template's supply ports in order
 test netlist_tap_fill_empty {
+    set d [netlist_copy netlist_pass_empty]
     foreach c {tap_1 fill_1} {
-        must_pass netlist.tcl $c
+        must_pass [file join $d flow netlist.tcl] $c
         set body {}
-        foreach l [split [slurp [file join [Troot] build $c $c.spice]] \n] {
+        foreach l [split [slurp [file join $d build $c $c.spice]] \n] {
             if {$l ne "" && ![string match {\**} $l]} { lappend body $l }
         }
         assert {$body eq [list ".subckt $c [join [cell_get $c ports] { }]" ".ends"]} "($c: $body)"

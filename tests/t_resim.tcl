@@ -277,6 +277,43 @@ foreach corner [T corners] {
     }]
 }
 
+# --- the Makefile's rule build/CELL/arc_CORNER.rpt: the limit through make -----------
+# A copy of the tree for make (tests/cases/make_tree.tcl: the Makefile,
+# sources and pterf_1's build files up to the re-simulation dict, with times
+# make finds up to date) whose committed Liberty has the cell_rise point of
+# the re-simulation (PCLK slew 102.4 ns) set just past check-arc's limit
+# (|re-simulated - table| = arc_rel x |table| + 5 ps) or just inside it
+# (- 5 ps): `make build/pterf_1/arc_CORNER.rpt` runs check-arc alone and
+# leaves a report ending GATE check-arc: FAIL with that one MISS, or PASS.
+source [file join [Troot] tests cases make_tree.tcl]
+proc rs_make_edge {corner delta verdict} {
+    set m {arc {PCLK Q rising_edge} table cell_rise slew 1.024e-07}
+    set r [rs_point $corner $m]
+    set u [rs_units $corner]
+    set d [make_tree e3_make_$verdict [list pterf_1/pterf_1.spice pterf_1/pterf_1.gds pterf_1/pterf_1.lvs.spice \
+        pterf_1/char_$corner.dict pterf_1/resim_$corner.dict]]
+    set rpt build/pterf_1/arc_$corner.rpt
+    make_current $d build/pterf_1/resim_$corner.dict
+    set tv [rs_edge [dict get $r value] 1 [T limit arc_abs] $delta]
+    assert {[T limit arc_rel] * abs($tv) > [T limit arc_abs] + 2 * abs($delta)} "the floor arc_abs governs at $tv, not arc_rel"
+    set ij [rs_grid [rs_lib $d $corner] Q PCLK rising_edge cell_rise [dict get $r slew] [dict get $r load] [dict get $u cap]]
+    lib_damage lib-value [rs_lib $d $corner] pterf_1 Q rising_edge cell_rise {*}$ij set [format %.9g [expr {$tv / [dict get $u time]}]]
+    # make must run check-arc and nothing else (no char or re-simulation)
+    lassign [make_run $d -n $rpt] rc plan
+    set runs [regexp -all -inline -line {tclsh flow/\S+[^;]*} $plan]
+    assert {$rc == 0 && $runs eq [list "tclsh flow/writers.tcl check-arc pterf_1 $corner > $rpt.tmp 2>&1"]} "make would run more than check-arc:\n$plan"
+    lassign [make_run $d $rpt] rc out
+    assert {$rc == 0} "make $rpt exited $rc:\n$out"
+    set txt [slurp [file join $d $rpt]]
+    assert {[lindex [split [string trim $txt] \n] end] eq "GATE check-arc: [string toupper $verdict]"} $txt
+    if {$verdict eq "fail"} { one_miss $txt "cell_rise at slew" } else { assert {![llength [miss_lines $txt]]} $txt }
+    make_current $d $rpt
+}
+foreach corner [lrange [T corners] 0 0] {
+    test resim_make_rule_past_limit_$corner [list rs_make_edge $corner $::rs_delta_t fail]
+    test resim_make_rule_inside_limit_$corner [list rs_make_edge $corner [expr {-$::rs_delta_t}] pass]
+}
+
 # --- inputs removed or garbled: check-arc fails ---------------------------------------
 test resim_inputs_removed_or_garbled {
     set c [lindex [T corners] 0]

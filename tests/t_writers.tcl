@@ -47,6 +47,9 @@ test verilog_interpolates_nominal_slew {
     set d [example_tree v_interp]
     # 40.96 ns now lies between 10.24 and 81.92 ns: t = 30.72/71.68
     damage text [file join $d build pterf_1 char_tt.dict] "index_slew {10.24e-9 40.96e-9 204.8e-9}" "index_slew {10.24e-9 81.92e-9 204.8e-9}"
+    # the example energy figures follow the index: 5 MHz becomes 2.5 MHz
+    damage text [file join $d build pterf_1 energy_tt.dict] "freqs {1e+06 5e+06 2e+07}" "freqs {1e+06 2.5e+06 2e+07}"
+    damage text [file join $d build pterf_1 energy_tt.dict] "  5e+06 \{idle0" "  2.5e+06 \{idle0"
     example_views $d
     lassign [specify_of [file join $d build pterf_1 pterf_1.v]] r f
     set want [format %.3f [expr {12 + (30.72/71.68) * 3}]]
@@ -129,11 +132,26 @@ test datasheet_figures {
     assert {[regexp {\[r1\] tt: .*EXAMPLE VALUES} $t]} "each figure names its run"
     assert {[regexp {7.680 x 3.330 um} $t]}
     assert {[regexp {sim_tt.rpt not present} $t]} "a missing report is said, not skipped"
+    # energy: the example dict's figures (fJ), each corner naming its run, and the plots
+    assert {[regexp {\| 5 \| 0.400 \| 0.380 \| 4.200 \| 0.700 \| 3.500 \| 1.400 \| 0.700 \| 50% \|} $t]} "energy row at 5 MHz, tt"
+    assert {[regexp {\| 20 \(outside the range\) \|} $t]}
+    assert {[regexp {PCLK at its peak, D=1: 1.3\M} $t] && [regexp {the greatest 1.3 nW \[e1\]} $t]} "leakage, tt"
+    assert {[regexp {the greatest 1.95 nW \[e2\]} $t]} "leakage, ss"
+    assert {[regexp {\[e1\] tt: `tclsh flow/energy.tcl pterf_1 tt` run EXAMPLE} $t]}
+    assert {[regexp {vmin_tt.rpt not present} $t]} "a missing minimum-supply report is said"
+    foreach f {dq.svg energy.svg} { assert {[string match *</svg>* [slurp [file join $d build pterf_1 $f]]]} "$f" }
     set t [slurp [file join $d build tap_1 datasheet.md]]
     assert {[regexp {DC role} $t]}
 }
+test datasheet_fails_without_gnuplot {
+    set d [example_committed ds_nognuplot]
+    with_path [bare_bin [file join $d bin] tclsh] {
+        lassign [wrun $d datasheet pterf_1] rc out
+    }
+    assert {$rc != 0 && [regexp {gnuplot} $out]} $out
+}
 test datasheet_fails_without_inputs {
-    foreach f {char_ss.dict pterf_1.spice pterf_1.lef} {
+    foreach f {char_ss.dict pterf_1.spice pterf_1.lef energy_tt.dict} {
         set d [example_tree ds_missing]
         file delete [file join $d build pterf_1 $f]
         lassign [wrun $d datasheet pterf_1] rc out

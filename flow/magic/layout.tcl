@@ -3,12 +3,12 @@
 # never run on a cell loaded from $PDK_ROOT.
 #
 # Environment: JOULATCH_ROOT (tree), JOULATCH_CELL (cell name),
-#              JOULATCH_OUT (build folder of the cell, made by the caller).
+#              JOULATCH_OUT (the caller's stage folder build/C/stage_layout).
 #
 # ---- The contract for a draw script cells/C/C.tcl ----------------------------
 # * It is sourced at global level inside Magic, after tech/template.tcl is
 #   sourced (so [T ...], [Tcorner ...], [Troot] work) and after `load C` of a
-#   new, empty cell, with the working folder build/C/.  `snap internal` and
+#   new, empty cell, with the working folder JOULATCH_OUT.  `snap internal` and
 #   `units microns` are set: `box x1 y1 x2 y2` takes microns.  The variable
 #   `cell` holds the cell name.
 # * It paints the cell with the origin at the bottom-left corner of the cell
@@ -35,8 +35,8 @@
 # cell boundary, which makes areaid.standardc 81/4 in the GDS); makes the
 # port labels ports (those that are not yet) and gives them indices in the order of [T cell C ports], class and
 # use (VPWR power, VGND ground, VPB power, VNB ground; data/clock inputs,
-# out output); sets LEFclass / LEFsite / LEFsymmetry; saves build/C/C.mag;
-# writes build/C/C.gds and build/C/C.lef (`lef write`); and, because Magic
+# out output); sets LEFclass / LEFsite / LEFsymmetry; saves C.mag; writes
+# C.gds and C.lef (`lef write`), all in JOULATCH_OUT; and, because Magic
 # 8.3.629 saves MASKHINTS_STDCELL empty, writes the boundary into that line
 # of the saved .mag so a reload keeps 81/4.  Every step that fails stops
 # Magic with a message starting "LAYOUT-ERROR"; the caller then fails.

@@ -1,6 +1,7 @@
 # Test helper for tests/t_writers.tcl and tests/t_liberty.tcl (not a damage
 # script): makes a copy of the tree under build/tests/NAME with the example
-# inputs of tests/cases (char_example_*.dict, lib_example_*.lef, .spice) in
+# inputs of tests/cases (char_example_*.dict, energy_example_*.dict,
+# lib_example_*.lef, .spice) in
 # place of the build's, so the writers and gates run on known numbers.
 proc example_tree {name {corners {}}} {
     set d [scratch_tree e2_$name]
@@ -11,6 +12,7 @@ proc example_tree {name {corners {}}} {
             file copy [file join [Troot] tests cases lib_example_$c.spice] [file join $d build $c $c.spice]
             foreach k [T corners] {
                 file copy [file join [Troot] tests cases char_example_$k.dict] [file join $d build $c char_$k.dict]
+                file copy [file join [Troot] tests cases energy_example_$k.dict] [file join $d build $c energy_$k.dict]
             }
         }
     }

@@ -1,0 +1,477 @@
+# Tests of the acceptance session (flow/energy.tcl: energy per cycle,
+# leakage, D-Q sweep), its independent re-simulation (flow/energy.tcl
+# -resim) and the gate that compares them with each other and with the
+# Liberty's power entries (check-energy in flow/writers.tcl).  Inputs: the
+# real tree's build/pterf_1/energy_CORNER.dict, .rpt, eresim_CORNER.dict and
+# run_energy_CORNER/energy_CORNER.log (made by `make`) and lib/*.lib.
+# Damage: tests/cases/energy_damage.tcl on copies under build/tests/.
+set argv0 harness
+source [file join [Troot] flow energy.tcl]
+
+set ::ec_cell pterf_1
+
+# --- helpers ------------------------------------------------------------------
+# a copy of tech, flow and lib with the real energy and re-simulation dicts
+proc ec_tree {name} {
+    set d [scratch_tree en_$name {tech flow lib}]
+    file mkdir [file join $d build $::ec_cell]
+    foreach c [T corners] {
+        foreach f [list energy_$c.dict eresim_$c.dict] {
+            set src [file join [Troot] build $::ec_cell $f]
+            if {![file exists $src]} { error "build output missing: $src (run make first)" }
+            file copy $src [file join $d build $::ec_cell $f]
+        }
+    }
+    return $d
+}
+proc ec_dict {d c} { return [file join $d build $::ec_cell energy_$c.dict] }
+proc ec_rdict {d c} { return [file join $d build $::ec_cell eresim_$c.dict] }
+proc ec_lib {d c} { return [file join $d lib [Tcorner $c lib].lib] }
+proc ec_pass {d c} { return [must_pass_as check-energy [file join $d flow writers.tcl] check-energy $::ec_cell $c] }
+proc ec_fail {d c} { return [must_fail_as check-energy [file join $d flow writers.tcl] check-energy $::ec_cell $c] }
+proc ec_other {c} { return [lmap k [T corners] { if {$k eq $c} continue; set k }] }
+proc edamage {args} { exec tclsh [file join [Troot] tests cases energy_damage.tcl] {*}$args 2>@1 }
+proc miss_lines {out} { return [regexp -all -inline -line {^\s*MISS .*$} $out] }
+# every MISS line matches RE, and there is at least one
+proc all_miss {out re} {
+    set m [miss_lines $out]
+    if {![llength $m]} { error "no MISS line:\n$out" }
+    foreach l $m { if {![regexp $re $l]} { error "a MISS line not matching /$re/: $l" } }
+    return [llength $m]
+}
+proc ec_real {c} { return [slurp [file join [Troot] build $::ec_cell energy_$c.dict]] }
+proc ec_rreal {c} { return [slurp [file join [Troot] build $::ec_cell eresim_$c.dict]] }
+# rewrite a dict file of a copy: SCRIPT runs with variable d bound to the dict
+proc ec_edit {path script} {
+    set d [slurp $path]
+    eval $script
+    set t ""; dict for {k v} $d { append t [list $k $v] \n }
+    spit $path $t
+}
+# the value of A at which |A - B| = max(rel |A|, floor) + DELTA, above (+1) or below (-1) B
+proc ec_edge {b side floor delta} {
+    set a $b
+    for {set k 0} {$k < 200} {incr k} {
+        set a [expr {$b + $side * (max([T limit arc_rel] * abs($a), $floor) + $delta)}]
+    }
+    return $a
+}
+set ::fnom [format %.6g [T pclk f_nominal]]
+
+# --- the real tree -----------------------------------------------------------------
+foreach corner [T corners] {
+    test energy_report_$corner [string map [list CORNER $corner] {
+        set rp [file join [Troot] build $::ec_cell energy_CORNER.rpt]
+        set t [slurp $rp]
+        assert {[regexp {GATE energy: PASS} $t]} "energy_CORNER.rpt:\n[string range $t end-2000 end]"
+        set e [ec_real CORNER]
+        assert {[dict get $e netlist md5] eq [sp_md5 [sp_pex $::ec_cell CORNER]]} "energy dict made on another netlist"
+        # the figures, printed for CI (scores, not limits)
+        foreach f [list [format %.6g [T pclk f_min]] $::fnom] {
+            set en [dict get $e energy $f]
+            puts [format "energy pterf_1 CORNER %g MHz (fJ per cycle): idle D=0 %.3f, idle D=1 %.3f, active %.3f (PCLK %.3f: delivered %.3f, returned %.3f; VPWR %.3f); from build/pterf_1/energy_CORNER.dict (tclsh flow/energy.tcl pterf_1 CORNER)" \
+                [expr {$f/1e6}] [expr {[dict get $en idle0 total]/1e-15}] [expr {[dict get $en idle1 total]/1e-15}] \
+                [expr {[dict get $en toggle total]/1e-15}] [expr {[dict get $en toggle pclk]/1e-15}] \
+                [expr {[dict get $en toggle pclk_delivered]/1e-15}] [expr {[dict get $en toggle pclk_returned]/1e-15}] [expr {[dict get $en toggle vpwr]/1e-15}]]
+        }
+        set l {}
+        foreach lv {trough peak} { foreach b {0 1} { lappend l "PCLK $lv D=$b [format %.4g [expr {[dict get $e leakage $lv $b total]/1e-9}]]" } }
+        puts "leakage pterf_1 CORNER (nW): [join $l {, }]"
+    }]
+    test echeck_real_$corner [string map [list CORNER $corner] {
+        set out [must_pass_as check-energy writers.tcl check-energy $::ec_cell CORNER]
+        assert {[regexp {power entries of pterf_1 in lib/\S+: (\d+), with a re-simulated point: (\d+)} $out -> n k] && $n == $k && $n == 11} $out
+        assert {[regexp {figures compared with the re-simulation: (\d+)} $out -> n] && $n > 100} $out
+        # the reproduce check ran at every index point: idle (both D) and active
+        set d [slurp [file join [Troot] build $::ec_cell char_CORNER.dict]]
+        assert {[llength [regexp -all -inline {Liberty active energy at} $out]] == [llength [dict get $d index_slew]]} $out
+        assert {[llength [regexp -all -inline {Liberty idle energy} $out]] == 2 * [llength [dict get $d index_slew]]} $out
+        # made on the netlist of the char dict
+        assert {[dict get [ec_rreal CORNER] netlist md5] eq [dict get $d netlist md5]}
+    }]
+}
+
+# --- planted cases: each caught at its corner, the other corner passes -------------
+foreach corner [T corners] {
+    test echeck_returned_dropped_$corner [string map [list CORNER $corner] {
+        set d [ec_tree drop]
+        edamage drop-returned [ec_dict $d CORNER]
+        all_miss [ec_fail $d CORNER] {(pclk|total|idle energy|active energy)}
+        foreach o [ec_other CORNER] { ec_pass $d $o }
+    }]
+    test echeck_parts_swapped_$corner [string map [list CORNER $corner] {
+        set d [ec_tree swap]
+        edamage swap-parts [ec_dict $d CORNER]
+        all_miss [ec_fail $d CORNER] { (pclk|vpwr):}
+        foreach o [ec_other CORNER] { ec_pass $d $o }
+    }]
+    test echeck_idle_for_active_$corner [string map [list CORNER $corner] {
+        set d [ec_tree idle]
+        edamage idle-for-active [ec_dict $d CORNER] $::fnom
+        all_miss [ec_fail $d CORNER] "($::fnom Hz toggle|active energy at)"
+        foreach o [ec_other CORNER] { ec_pass $d $o }
+    }]
+    test echeck_factor2_figure_$corner [string map [list CORNER $corner] {
+        foreach x {2 0.5} {
+            set d [ec_tree f2]
+            edamage scale [ec_dict $d CORNER] $::fnom toggle total $x
+            all_miss [ec_fail $d CORNER] "($::fnom Hz toggle total|active energy at)"
+            foreach o [ec_other CORNER] { ec_pass $d $o }
+        }
+    }]
+    test echeck_factor2_liberty_$corner [string map [list CORNER $corner] {
+        # the output's rise_power and the clock's fall_power (D held 0) at the
+        # nominal frequency's index point, doubled
+        set s [sp_sine_slew [T pclk f_nominal]]
+        set k [lsearch -real [lmap x [dict get [slurp [file join [Troot] build $::ec_cell char_CORNER.dict]] index_slew] {format %.5g $x}] [format %.5g $s]]
+        assert {$k >= 0}
+        foreach {pin when table} {Q - rise_power PCLK !D&!Q fall_power} {
+            set d [ec_tree f2lib]
+            edamage lib-power [ec_lib $d CORNER] $::ec_cell $pin $when $table $k scale 2
+            all_miss [ec_fail $d CORNER] "Liberty ($pin internal_power|(idle|active) energy)"
+            foreach o [ec_other CORNER] { ec_pass $d $o }
+        }
+    }]
+    test echeck_leak_least_for_greatest_$corner [string map [list CORNER $corner] {
+        set d [ec_tree least]
+        edamage leak-least [ec_dict $d CORNER]
+        set n [all_miss [ec_fail $d CORNER] {greatest leakage}]
+        assert {$n == 1}
+        foreach o [ec_other CORNER] { ec_pass $d $o }
+    }]
+    test echeck_leak_states_swapped_$corner [string map [list CORNER $corner] {
+        # PCLK at its trough and at its peak trade places (D held 0)
+        set d [ec_tree lswap]
+        edamage lib-leak-swap [ec_lib $d CORNER] $::ec_cell "!PCLK&!D&!Q" "PCLK&!D&!Q"
+        set n [all_miss [ec_fail $d CORNER] {leakage_power when}]
+        assert {$n == 2}
+        foreach o [ec_other CORNER] { ec_pass $d $o }
+    }]
+}
+
+# --- limits: one figure just past its limit fails, just inside passes, each side ---
+foreach corner [T corners] {
+    # the relative term: the active energy at the nominal frequency
+    test echeck_limit_rel_$corner [string map [list CORNER $corner] {
+        set b [dict get [ec_rreal CORNER] energy $::fnom toggle total]
+        set lim [expr {[T limit arc_rel] * abs($b)}]
+        assert {$lim > 2 * [T energy abs]} "the floor governs here"
+        set dl [expr {1e-3 * $lim}]
+        foreach side {1 -1} {
+            foreach {delta must} [list $dl fail [expr {-$dl}] pass] {
+                set d [ec_tree lim]
+                edamage set [ec_dict $d CORNER] $::fnom toggle total [ec_edge $b $side 0 $delta]
+                if {$must eq "fail"} { all_miss [ec_fail $d CORNER] "$::fnom Hz toggle total" } else { ec_pass $d CORNER }
+            }
+        }
+    }]
+    # the floor term: the load's energy in an idle cycle (near zero)
+    test echeck_limit_floor_$corner [string map [list CORNER $corner] {
+        set b [dict get [ec_rreal CORNER] energy $::fnom idle0 load]
+        set fl [T energy abs]
+        assert {[T limit arc_rel] * ($b + $fl) < $fl} "the relative term governs here"
+        set dl [expr {1e-3 * $fl}]
+        foreach side {1 -1} {
+            foreach {delta must} [list $dl fail [expr {-$dl}] pass] {
+                set d [ec_tree flo]
+                set a [expr {$b + $side * ($fl + $delta)}]
+                edamage set [ec_dict $d CORNER] $::fnom idle0 load $a
+                if {$must eq "fail"} { all_miss [ec_fail $d CORNER] "$::fnom Hz idle0 load" } else { ec_pass $d CORNER }
+            }
+        }
+    }]
+    # a leakage figure, relative term (the greatest state, PCLK at its peak, D held 1)
+    test echeck_limit_leak_$corner [string map [list CORNER $corner] {
+        set b [dict get [ec_rreal CORNER] leakage peak 1 total]
+        set lim [expr {[T limit arc_rel] * abs($b)}]
+        assert {$lim > 2 * [T energy leak_abs]}
+        set dl [expr {1e-3 * $lim}]
+        foreach side {1 -1} {
+            foreach {delta must} [list $dl fail [expr {-$dl}] pass] {
+                set d [ec_tree lk]
+                ec_edit [ec_dict $d CORNER] [list dict set d leakage peak 1 total [ec_edge $b $side 0 $delta]]
+                if {$must eq "fail"} { all_miss [ec_fail $d CORNER] "leakage PCLK peak D=1 total" } else { ec_pass $d CORNER }
+            }
+        }
+    }]
+    # a Liberty power entry against the re-simulation, each side: the
+    # output's rise_power at the first index point (the reproduce check's
+    # tolerance, 5 % of the active energy, is wider there)
+    test echeck_limit_liberty_$corner [string map [list CORNER $corner] {
+        lassign [ec_libpow CORNER Q - rise_power 0] v es s
+        set r [ec_rreal CORNER]
+        set f [energy_freq_at $r $s]
+        set base [expr {([dict get $r energy $f idle0 total] + [dict get $r energy $f idle1 total]) / 2.0}]
+        set vdd [Tcorner CORNER vdd]
+        set want [expr {[dict get $r energy $f toggle rise] - $base - [T energy load] * $vdd * $vdd / 2.0}]
+        foreach side {1 -1} {
+            foreach {k must} {1.01 fail 0.99 pass} {
+                set d [ec_tree lib]
+                set a [ec_edge_k $want $side $k [T energy abs]]
+                edamage lib-power [ec_lib $d CORNER] $::ec_cell Q - rise_power 0 add [expr {$a / $es - $v}]
+                if {$must eq "fail"} {
+                    all_miss [ec_fail $d CORNER] {Liberty Q internal_power \(related PCLK\) rise_power}
+                } else { ec_pass $d CORNER }
+            }
+        }
+    }]
+    # the reproduce check alone, each side: the clock's rise_power (D held 0)
+    # at the nominal frequency moved so that the idle energy it gives lands
+    # just past (or inside) 5 % of the measured one, while the entry stays
+    # inside its own limit against the re-simulation
+    test echeck_limit_reproduce_$corner [string map [list CORNER $corner] {
+        set dd [slurp [file join [Troot] build $::ec_cell char_CORNER.dict]]
+        set s0 [sp_sine_slew [T pclk f_nominal]]
+        set k0 [lsearch -real [lmap x [dict get $dd index_slew] {format %.5g $x}] [format %.5g $s0]]
+        lassign [ec_libpow CORNER PCLK !D&!Q rise_power $k0] ri es s
+        lassign [ec_libpow CORNER PCLK !D&!Q fall_power $k0] fa
+        set L [lib::read_file [file join [Troot] lib [Tcorner CORNER lib].lib]]
+        set lk {}
+        foreach g [lib::groups [lib::group $L cell $::ec_cell] leakage_power] { dict set lk [lib::attr $g when] [expr {[lib::attr $g value] * 1e-9}] }
+        set f [energy_freq_at [ec_real CORNER] $s]
+        set lb [expr {([dict get $lk !PCLK&!D&!Q] + [dict get $lk PCLK&!D&!Q]) / 2.0}]
+        set libidle [expr {($ri + $fa) * $es + $lb / $f}]
+        set meas [dict get [ec_real CORNER] energy $f idle0 total]
+        set ran 0
+        foreach side {1 -1} {
+            foreach {k must} {1.01 fail 0.99 pass} {
+                set a [ec_edge_k $meas $side $k [T energy abs]]
+                set x [expr {$a - $libidle}]
+                # the entry's own limit against the re-simulation must not bite
+                set r [ec_rreal CORNER]
+                set want [expr {[dict get $r energy $f idle0 rise_half] - ([dict get $r leakage trough 0 total] + [dict get $r leakage peak 0 total]) / 4.0 / $f}]
+                set new [expr {$ri * $es + $x}]
+                if {abs($new - $want) > max([T limit arc_rel] * abs($new), [T energy abs])} continue
+                incr ran
+                set d [ec_tree rep]
+                edamage lib-power [ec_lib $d CORNER] $::ec_cell PCLK !D&!Q rise_power $k0 add [expr {$x / $es}]
+                if {$must eq "fail"} {
+                    all_miss [ec_fail $d CORNER] {Liberty idle energy \(D=0\)}
+                } else { ec_pass $d CORNER }
+            }
+        }
+        assert {$ran >= 2} "no side where the reproduce check alone can be moved past its limit"
+    }]
+}
+# the value of A at which |A - B| = K max(rel |A|, floor), on SIDE of B
+proc ec_edge_k {b side k floor} {
+    set a $b
+    for {set i 0} {$i < 200} {incr i} { set a [expr {$b + $side * $k * max([T limit arc_rel] * abs($a), $floor)}] }
+    return $a
+}
+# a value of a power table of the committed Liberty: {value J-per-unit
+# index-slew-in-s}; WHEN '-' picks the group with a related_pin
+proc ec_libpow {c pin when table k} {
+    set L [lib::read_file [file join [Troot] lib [Tcorner $c lib].lib]]
+    set u [lib::units $L]
+    set hit {}
+    foreach x [lib::groups [lib::group [lib::group $L cell $::ec_cell] pin $pin] internal_power] {
+        if {($when eq "-" && [lib::attr $x related_pin ""] ne "") || ($when ne "-" && [lib::attr $x when ""] eq $when)} { lappend hit $x }
+    }
+    if {[llength $hit] != 1} { error "[llength $hit] internal_power groups on $pin when $when" }
+    set tab [lib::table [lib::one [lindex $hit 0] $table]]
+    return [list [lindex [dict get $tab values] 0 $k] [dict get $u cap] [expr {[lindex [dict get $tab i1] $k] * [dict get $u time]}]]
+}
+
+# --- inputs removed or garbled: the gate fails ----------------------------------------
+test echeck_inputs_removed_or_garbled {
+    foreach {what script} {
+        {no energy dict}     { file delete [ec_dict $d tt] }
+        {no re-simulation}   { file delete [ec_rdict $d tt] }
+        {no Liberty}         { file delete [ec_lib $d tt] }
+        {garbled dict}       { spit [ec_dict $d tt] "cell pterf_1 energy \{1e+06" }
+        {a figure not a number} { ec_edit [ec_dict $d tt] {dict set d energy $::fnom idle0 total nan} }
+        {a figure missing}   { ec_edit [ec_rdict $d tt] {dict unset d energy $::fnom toggle rise} }
+        {a frequency missing in the re-simulation} { ec_edit [ec_rdict $d tt] {dict unset d energy $::fnom} }
+        {a leakage state missing} { ec_edit [ec_dict $d tt] {dict unset d leakage peak 0} }
+        {re-simulation on another netlist} { ec_edit [ec_rdict $d tt] {dict set d netlist md5 0123} }
+        {Liberty without leakage} { set t [slurp [ec_lib $d tt]]; regsub -all {leakage_power \(\) \{[^{}]*\}} $t {} t; spit [ec_lib $d tt] $t }
+        {Liberty without internal power} { set t [slurp [ec_lib $d tt]]; regsub -all {internal_power \(\) \{[^{}]*(\{[^{}]*\}[^{}]*)*\}} $t {} t; spit [ec_lib $d tt] $t }
+        {Liberty cut} { set t [slurp [ec_lib $d tt]]; spit [ec_lib $d tt] [string range $t 0 [expr {[string length $t]*2/3}]] }
+        {wrong cell} { ec_edit [ec_rdict $d tt] {dict set d cell fill_1} }
+    } {
+        set d [ec_tree in]
+        eval $script
+        if {[catch {ec_fail $d tt} err]} { error "$what: $err" }
+        ec_pass $d ss
+    }
+}
+test echeck_no_args {
+    lassign [gate_run writers.tcl check-energy pterf_1] rc out
+    assert {$rc != 0 && [regexp {GATE check-energy: FAIL} $out]} $out
+}
+
+# --- the session's report on its own log, damaged (no ngspice) -----------------------
+# the real log read again passes; one in-range frequency whose energy
+# instance misses a toggling cycle fails, one outside the range does not
+proc q_flip {name k res} {
+    set v [dict get $res $name q$k]
+    dict set res $name q$k [expr {$v > 0.25 ? 0.0 : 0.6}]
+    return $res
+}
+proc en_log {c} { return [file join [Troot] build $::ec_cell run_energy_$c energy_$c.log] }
+foreach corner [T corners] {
+    test energy_replay_$corner [string map [list CORNER $corner] {
+        lassign [en_replay $::ec_cell CORNER [sp_pex $::ec_cell CORNER] [en_log CORNER]] ok rpt d
+        assert {$ok} [join $rpt \n]
+        # the figures read again equal the dict that make wrote
+        set e [ec_real CORNER]
+        foreach f [dict get $e freqs] { assert {[same [dict get $d energy $f toggle total] [dict get $e energy $f toggle total]]} }
+    }]
+}
+test energy_replay_one_frequency_misses {
+    set k [lindex [dict get [en_pattern] rise] 0]
+    foreach {f must} [list [format %.6g [T pclk f_min]] 0 [format %.6g [T pclk f_max]] 0 7e+06 1] {
+        lassign [en_replay $::ec_cell tt [sp_pex $::ec_cell tt] [en_log tt] [list q_flip "e$f" $k]] ok rpt
+        assert {$ok == $must} "$f: verdict $ok\n[join $rpt \n]"
+        if {!$must} { assert {[string match "*$f Hz: Q of the energy instance did not follow D*" [join $rpt \n]]} }
+    }
+    # the sweep instance at the nominal frequency misses its capture
+    lassign [en_replay $::ec_cell tt [sp_pex $::ec_cell tt] [en_log tt] [list q_flip "dq$::fnom" 1]] ok rpt
+    assert {!$ok}
+    # a leakage case whose Q is not D
+    lassign [en_replay $::ec_cell tt [sp_pex $::ec_cell tt] [en_log tt] {apply {{res} { dict set res leak_peak_1 qend 0.0; return $res }}}] ok rpt
+    assert {!$ok}
+}
+test energy_replay_missing_or_failed_measure {
+    foreach dmg {
+        {apply {{res} { dict unset res e5e+06 toggle_pd; return $res }}}
+        {apply {{res} { dict set res e1e+06 idle1_pcn FAILED; return $res }}}
+        {apply {{res} { dict unset res leak_trough_0; return $res }}}
+        {apply {{res} { dict set res e2e+06 q3 FAILED; return $res }}}
+    } {
+        assert {[catch {en_replay $::ec_cell tt [sp_pex $::ec_cell tt] [en_log tt] $dmg} err]} "passed with $dmg"
+    }
+}
+
+# --- the session and the re-simulation cannot run: they fail ---------------------------
+proc en_copy {name} {
+    set d [scratch_tree en_$name {tech flow}]
+    file mkdir [file join $d build $::ec_cell]
+    foreach c [T corners] {
+        foreach f [list $::ec_cell.pex_$c.spice char_$c.dict energy_$c.dict] {
+            file copy [file join [Troot] build $::ec_cell $f] [file join $d build $::ec_cell $f]
+        }
+    }
+    return $d
+}
+test energy_missing_inputs_fail {
+    foreach {what file} {netlist pterf_1.pex_tt.spice {char dict} char_tt.dict} {
+        set d [en_copy miss]
+        file delete [file join $d build $::ec_cell $file]
+        set out [must_fail_as energy [file join $d flow energy.tcl] $::ec_cell tt]
+        assert {![file exists [file join $d build $::ec_cell energy_tt.dict]]} "$what: an old dict was left"
+    }
+    set d [en_copy miss2]
+    must_fail_as energy [file join $d flow energy.tcl] $::ec_cell nocorner
+    must_fail_as energy [file join $d flow energy.tcl] tap_1 tt
+}
+test energy_ngspice_killed_or_silent_fail {
+    foreach mode {kill noreport} {
+        set d [en_copy $mode]
+        set bin [tool_stub $d ngspice "*energy_tt*" $mode]
+        with_path "$bin:$::env(PATH)" { must_fail_as energy [file join $d flow energy.tcl] $::ec_cell tt }
+        assert {![file exists [file join $d build $::ec_cell energy_tt.dict]]}
+    }
+    # the re-simulation: one of its runs killed
+    set d [en_copy rkill]
+    set bin [tool_stub $d ngspice "*eresim_5e+06*" kill]
+    with_path "$bin:$::env(PATH)" { must_fail_as eresim [file join $d flow energy.tcl] $::ec_cell tt -resim }
+    assert {![file exists [file join $d build $::ec_cell eresim_tt.dict]]}
+}
+test eresim_truncated_waveform_fails {
+    # the waveform reader on a cut file: a line with too few columns
+    set d [scratch en_wave]
+    set lines {}
+    for {set i 0} {$i < 20} {incr i} { lappend lines "[expr {$i*1e-9}] 0.1 0.2 0.3 0.4 0.5 0.6" }
+    lappend lines "2e-8 0.1 0.2"
+    spit $d/w.txt [join $lines \n]
+    assert {[catch {rs_columns $d/w.txt 7}]}
+    spit $d/w.txt [join [lrange $lines 0 3] \n]
+    assert {[catch {rs_columns $d/w.txt 7}]}
+}
+
+# --- procs on hand-made inputs -------------------------------------------------------------
+test energy_leak_worst_both_orders {
+    set a [dict create trough {0 {total 1e-9} 1 {total 1e-9}} peak {0 {total 2e-9} 1 {total 1.5e-9}}]
+    set b [dict create trough {0 {total 2e-9} 1 {total 1.5e-9}} peak {0 {total 1e-9} 1 {total 1e-9}}]
+    assert {[en_leak_worst $a] == 2e-9}
+    assert {[en_leak_worst $b] == 2e-9}
+}
+test energy_pattern_counts {
+    set p [en_pattern]
+    set c [T energy cycles]
+    assert {[dict get $p n] == [dict get $c idle0] + [dict get $c toggle] + [dict get $c idle1]}
+    assert {[llength [dict get $p rise]] == [llength [dict get $p fall]]}
+    foreach k [dict get $p rise] { assert {[lindex [dict get $p bits] $k] == 1 && [lindex [dict get $p bits] $k-1] == 0} }
+    foreach k [dict get $p fall] { assert {[lindex [dict get $p bits] $k] == 0 && [lindex [dict get $p bits] $k-1] == 1} }
+    foreach k [dict get $p idle0] { assert {[lindex [dict get $p bits] $k] == 0 && [lindex [dict get $p bits] $k-1] == 0} }
+    foreach k [dict get $p idle1] { assert {[lindex [dict get $p bits] $k] == 1 && [lindex [dict get $p bits] $k-1] == 1} }
+    # the re-simulation's pattern: the same counts, another order
+    set q [er_pattern]
+    assert {[llength [dict get $q bits]] == [dict get $p n]}
+    assert {[dict get $q bits] ne [dict get $p bits]}
+}
+test energy_er_energy_parts {
+    # a capacitor C on a sine source: net zero over a period, delivered =
+    # returned = C VA^2 ... split by the sign of the power, per interval
+    set ts {}; set vs {}; set is {}
+    set C 1e-15; set f 1e6; set vo 0.25; set va 0.25; set n 4000
+    for {set k 0} {$k <= $n} {incr k} {
+        set t [expr {$k/double($n)/$f}]
+        lappend ts $t
+        lappend vs [expr {$vo - $va*cos(2*acos(-1)*$f*$t)}]
+        # current into the + terminal of the source = - current into the capacitor
+        lappend is [expr {-$C*$va*2*acos(-1)*$f*sin(2*acos(-1)*$f*$t)}]
+    }
+    lassign [er_energy $ts $vs $is 0 [expr {0.999/$f}]] net pos neg
+    assert {abs($net) < 1e-3 * $pos} "net $net"
+    # delivered: from trough to peak, C (Vpeak^2 - Vtrough^2)/2
+    set want [expr {$C*(($vo+$va)**2 - ($vo-$va)**2)/2}]
+    assert {abs($pos - $want) < 1e-3*$want} "pos $pos want $want"
+    assert {abs($neg + $want) < 1e-3*$want} "neg $neg"
+    # a resistor on a DC source: all delivered
+    lassign [er_energy {0 1e-6 2e-6} {0.5 0.5 0.5} {-1e-6 -1e-6 -1e-6} 0 1.5e-6] net pos neg
+    assert {abs($net - 0.5*1e-6*1.5e-6) < 1e-20 && $neg == 0}
+}
+test energy_when_parse {
+    assert {[ce_when "!PCLK&D&Q" {PCLK D Q}] eq {PCLK 0 D 1 Q 1}}
+    assert {[ce_when "D & !Q" {D Q}] eq {D 1 Q 0}}
+    foreach bad {"D&" "D|Q" "!D" "D&D&Q" "D&Q&X"} {
+        assert {[catch {ce_when $bad {D Q}}]} "accepted '$bad'"
+    }
+}
+test energy_cmp_limit_terms {
+    # relative term: 5 % of 1.0
+    lassign [ce_cmp 1.0 1.0499 0.05 0.01] p; assert {$p}
+    lassign [ce_cmp 1.0 1.0501 0.05 0.01] p; assert {!$p}
+    lassign [ce_cmp 1.0 0.9501 0.05 0.01] p; assert {$p}
+    lassign [ce_cmp 1.0 0.9499 0.05 0.01] p; assert {!$p}
+    # floor term
+    lassign [ce_cmp 0.001 0.0109 0.05 0.01] p; assert {$p}
+    lassign [ce_cmp 0.001 0.0111 0.05 0.01] p; assert {!$p}
+    lassign [ce_cmp 0.001 -0.0089 0.05 0.01] p; assert {$p}
+    lassign [ce_cmp 0.001 -0.0091 0.05 0.01] p; assert {!$p}
+}
+test energy_power_figures_hand_made {
+    # one frequency, known parts: the decomposition of the Liberty writer
+    set f 1e6; set T 1e-6; set vdd 0.5; set load 5e-15
+    set e [dict create vdd $vdd load $load freqs [list 1e+06] \
+        leakage [dict create trough {0 {total 1e-9} 1 {total 3e-9}} peak {0 {total 2e-9} 1 {total 5e-9}}] \
+        energy [dict create 1e+06 [dict create \
+            idle0 {total 1e-15 rise_half 0.9e-15 fall_half 0.1e-15} \
+            idle1 {total 3e-15 rise_half 2.5e-15 fall_half 0.5e-15} \
+            toggle {rise 10e-15 fall 8e-15}]]]
+    set pw [power_figures pterf_1 $e [list [expr {[T pclk sine_slew_per_period] / $f}]]]
+    assert {[dict get $pw cell_leak] == 2.75e-9}
+    assert {[dict get $pw leak] eq {!PCLK&!D&!Q 1e-9 !PCLK&D&Q 3e-9 PCLK&!D&!Q 2e-9 PCLK&D&Q 5e-9}}
+    # D held 0: leakage 1.5 nW over half a period is 0.75 fJ
+    assert {abs([lindex [dict get $pw clk !D&!Q rise] 0] - 0.15e-15) < 1e-24}
+    assert {abs([lindex [dict get $pw clk !D&!Q fall] 0] - (-0.65e-15)) < 1e-24}
+    assert {abs([lindex [dict get $pw clk D&Q rise] 0] - 0.5e-15) < 1e-24}
+    # output: 10 fJ less the idle mean 2 fJ less C V^2 / 2 = 0.625 fJ
+    assert {abs([lindex [dict get $pw q rise] 0] - 7.375e-15) < 1e-24}
+    assert {abs([lindex [dict get $pw q fall] 0] - 5.375e-15) < 1e-24}
+    # no figures at a frequency the session did not run: an error
+    assert {[catch {power_figures pterf_1 $e [list [expr {[T pclk sine_slew_per_period] / 2e6}]]}]}
+}

@@ -1,0 +1,496 @@
+# Tests of the specification's planted fault for pterf (the joulatch
+# specification, use case 1): "the pterf pull-down narrowed below the
+# cross-coupled PMOS. Capture must fail at ss."
+#
+# The fault is the patch tests/cases/fault_pulldown_narrow.patch (XNT and
+# XNF of cells/pterf_1/pterf_1.sch from W=0.9 L=0.5 to W=0.42 L=0.5, W/L 0.84
+# against the cross-coupled PMOS's 0.42/0.35, W/L 1.2; its first lines say
+# why), applied with patch --fuzz=0 to a copy of tech, flow, cells and lib
+# under build/tests/fault_pulldown_narrow, never to the tree.  The copy runs
+# its own steps: netlist, layout, extraction (all corners), Magic DRC
+# (between taps and in the array, tap_1.gds copied from the healthy build)
+# and LVS, each of which must pass (the copy is a consistent, narrowed
+# design, not a broken one).  Then the healthy build's char_ss.dict, its
+# md5 stamp changed to the narrowed pex_ss netlist's (the sim gate refuses a
+# dict made on another netlist; its setup and hold figures stay the healthy
+# cell's), and the healthy pterf_1.v go into the copy, and the copy's sim
+# gate runs at ss: it must FAIL, and on capture (ngspice Q differs from
+# Icarus or Q does not take both values), not on an error or a stale dict.
+# Before that, as a control, the same copy's sim gate runs on the healthy
+# pex_ss netlist (-netlist) with the healthy dict unstamped, and must PASS.
+#
+# The score (not a gate): setup rise and fall at ss at T pclk f_nominal,
+# the first D transition of T char dslews and the middle load, by the
+# characterisation's own bisection (bis_block, bisect_replay of
+# flow/char.tcl), one ngspice session on the healthy pex_ss netlist and one
+# on the narrowed copy's; printed with their move as a fraction of the
+# period.  The healthy run must reproduce the healthy dict's setup within
+# one bisection step (the same method as the datasheet's figure).
+#
+# The other cases: the fault case's input removed or garbled (the patch
+# missing, truncated, or no longer matching the schematic), each of which
+# must stop the copy with an error; the patch on a plain copy of cells
+# (it changes the two W lines only); the narrowed-device check on the
+# healthy build's netlists and on hand-made ones (one pull-down narrowed,
+# no cross-coupled pair, an unread line, a cut netlist), each of which must
+# fail; the reader of the sim gate's output on hand-made text.
+set argv0 harness
+# bis_block, bisect_replay, char_index, mid_of, inst_line and the sp_*
+# procs of flow/spice.tcl; char.tcl's main part does not run when sourced
+source [file join [Troot] flow char.tcl]
+
+set ::fault_cell pterf_1
+set ::fault_corner ss
+set ::fault_patch [file join [Troot] tests cases fault_pulldown_narrow.patch]
+
+# --- inputs from the healthy build ------------------------------------------
+# the healthy build's files the case reads; a missing one is an error
+proc fault_healthy {name} {
+    set p [file join [Troot] build {*}$name]
+    if {![file exists $p]} { error "healthy build output missing: $p (run the flow first)" }
+    return $p
+}
+
+# apply a patch (a whole path) to the copy DIR with no fuzz: a hunk whose
+# context or removed lines differ from the copy fails, never lands elsewhere
+proc fault_apply {dir patch} {
+    if {![file exists $patch]} { error "missing patch $patch" }
+    exec patch -s -p1 --fuzz=0 --no-backup-if-mismatch -d $dir -i $patch 2>@1
+}
+
+# the copy for one case: tech flow cells lib, the healthy files the steps
+# need, reference copies of the healthy netlists and dict under healthy/;
+# DAMAGE (a script of one argument, the copy's root) runs before the patch;
+# then the patch and the copy's own steps, each of which must pass
+proc fault_copy {name patch {damage ""}} {
+    set c $::fault_cell; set k $::fault_corner
+    set d [scratch_tree $name {tech flow cells lib}]
+    file mkdir [file join $d build $c] [file join $d build [T tap cell]] [file join $d healthy]
+    foreach f [list char_$k.dict $c.v] { file copy [fault_healthy [list $c $f]] [file join $d build $c $f] }
+    file copy [fault_healthy [list [T tap cell] [T tap cell].gds]] [file join $d build [T tap cell]]
+    foreach f [list char_$k.dict $c.pex_$k.spice $c.spice $c.lvs.spice] {
+        file copy [fault_healthy [list $c $f]] [file join $d healthy $f]
+    }
+    # the healthy dict must have been made on the healthy extracted netlist
+    set hd [slurp [file join $d healthy char_$k.dict]]
+    set hm [sp_md5 [file join $d healthy $c.pex_$k.spice]]
+    if {[dict get $hd netlist md5] ne $hm} {
+        error "the healthy build's char_$k.dict was made on a netlist with md5 [dict get $hd netlist md5], not on its $c.pex_$k.spice ($hm): rebuild it"
+    }
+    if {$damage ne ""} { apply [list {d} $damage] $d }
+    fault_apply $d $patch
+    foreach {g script args} [list netlist netlist.tcl [list $c] layout layout.tcl [list $c] \
+            extract extract.tcl [list $c] drc drc.tcl [list $c] lvs lvs.tcl [list $c]] {
+        must_pass_as $g [file join $d flow $script] {*}$args
+    }
+    return $d
+}
+# the narrowed copy, made once per run of this file
+proc narrow_copy {} {
+    if {![info exists ::narrow_dir]} {
+        set ::narrow_dir [fault_copy fault_pulldown_narrow $::fault_patch]
+    }
+    return $::narrow_dir
+}
+
+# --- netlist readers -------------------------------------------------------
+# MOSFET rows of .subckt CELL in a SPICE netlist (xschem's or Magic's):
+# list of {name d g s b type w l}, type n or p (the template's device list),
+# w the width times m/mult; Magic's node suffixes .tN are dropped.  R and C
+# lines are skipped; any other element line, a model outside the template's
+# list, or a missing w/l is an error.
+proc fet_rows {path cell} {
+    set types [dict create]
+    dict for {key v} [T device] { dict set types [dict get $v model] [string index $key 0] }
+    set txt [slurp $path]
+    regsub -all {\n\+} $txt " " txt
+    set in 0; set done 0; set rows {}
+    foreach line [split $txt \n] {
+        set l [string trim $line]
+        if {$l eq "" || [string index $l 0] eq "*"} continue
+        set w [regexp -all -inline {\S+} $l]
+        set k [string tolower [lindex $w 0]]
+        if {$k eq ".subckt"} { set in [expr {[lindex $w 1] eq $cell}]; continue }
+        if {$k eq ".ends"} { if {$in} { set done 1 }; set in 0; continue }
+        if {!$in} continue
+        if {[string match {[rc]*} $k]} continue
+        if {![string match x* $k] || [llength $w] < 6} { error "$path: line not read by fet_rows: $l" }
+        set model [lindex $w 5]
+        if {![dict exists $types $model]} { error "$path: model $model is not in the template's device list: $l" }
+        set p [dict create m 1]
+        foreach kv [lrange $w 6 end] {
+            if {![regexp {^(\w+)=(\S+)$} $kv -> pk pv]} { error "$path: unparsed parameter '$kv': $l" }
+            dict set p [string tolower $pk] $pv
+        }
+        if {[dict exists $p mult]} { dict set p m [dict get $p mult] }
+        foreach q {w l m} {
+            if {![dict exists $p $q] || ![string is double -strict [dict get $p $q]]} { error "$path: no numeric $q: $l" }
+        }
+        set nets [lmap n [lrange $w 1 4] { regsub {\.t\d+$} $n "" }]
+        lappend rows [list [lindex $w 0] {*}$nets [dict get $types $model] \
+            [expr {[dict get $p w] * [dict get $p m]}] [dict get $p l]]
+    }
+    if {!$done} { error "$path: no .subckt $cell with its .ends" }
+    return $rows
+}
+
+# the pterf's two storage nodes and what drives them, found by topology
+# (Magic's extracted nets carry no schematic names): the cross-coupled PMOS
+# are the p devices with a source/drain on the clock port, each gated by the
+# other's node; a pull-down is an n device between a storage node and the
+# bottom rail.  Returns a dict: node -> {pw pl nw nl ngate} (widths summed
+# over parallel devices, which must share L).  Errors unless there are two
+# nodes, cross-coupled, each with PMOS and pull-down.
+proc pulldown_pairs {path cell} {
+    set clk [cell_get $cell clock]
+    set gnd [T rail bottom]
+    set rows [fet_rows $path $cell]
+    set pm [dict create]
+    foreach r $rows {
+        lassign $r name dd g s b type w l
+        if {$type ne "p" || ($dd ne $clk && $s ne $clk)} continue
+        set node [expr {$dd eq $clk ? $s : $dd}]
+        dict lappend pm $node [list $g $w $l]
+    }
+    if {[dict size $pm] != 2} { error "$path: [dict size $pm] nodes reached by a PMOS from $clk ([dict keys $pm]), not 2" }
+    lassign [dict keys $pm] n1 n2
+    set out [dict create]
+    foreach n [list $n1 $n2] o [list $n2 $n1] {
+        set pw 0; set pl ""
+        foreach x [dict get $pm $n] {
+            lassign $x g w l
+            if {$g ne $o} { error "$path: the PMOS from $clk to $n is gated by $g, not by the other node $o (not cross-coupled)" }
+            if {$pl ne "" && $l != $pl} { error "$path: PMOS from $clk to $n of unequal L ($pl, $l)" }
+            set pl $l; set pw [expr {$pw + $w}]
+        }
+        set nw 0; set nl ""; set ng ""
+        foreach r $rows {
+            lassign $r name dd g s b type w l
+            if {$type ne "n" || [lsort [list $dd $s]] ne [lsort [list $n $gnd]]} continue
+            if {$nl ne "" && $l != $nl} { error "$path: pull-downs of $n of unequal L ($nl, $l)" }
+            if {$ng ne "" && $g ne $ng} { error "$path: pull-downs of $n with gates $ng and $g" }
+            set nl $l; set ng $g; set nw [expr {$nw + $w}]
+        }
+        if {$nl eq ""} { error "$path: no NMOS from $n to $gnd" }
+        dict set out $n [dict create pw $pw pl $pl nw $nw nl $nl ngate $ng]
+    }
+    return $out
+}
+# the two pull-downs by their role: XNF is gated by the data port, XNT by
+# the other (the inverted data); returns {XNF {w l ratio} XNT {...} pmin R}
+# with R the least W/L of the cross-coupled PMOS
+proc pulldown_roles {path cell} {
+    set pp [pulldown_pairs $path $cell]
+    set data [cell_get $cell data]
+    set out [dict create]
+    set pr {}
+    dict for {n v} $pp {
+        dict with v {
+            set role [expr {$ngate eq $data ? "XNF" : "XNT"}]
+            if {[dict exists $out $role]} { error "$path: both pull-downs read as $role (gates of the pair: [dict keys $pp])" }
+            dict set out $role [list $nw $nl [expr {$nw/$nl}]]
+            lappend pr [expr {$pw/$pl}]
+        }
+    }
+    dict set out pmin [least $pr]
+    return $out
+}
+# the narrowed devices are there: both pull-downs' W/L below the least W/L
+# of the cross-coupled PMOS; returns a line of figures, errors otherwise
+proc narrowed_check {path cell} {
+    set r [pulldown_roles $path $cell]
+    set pmin [dict get $r pmin]
+    set bad {}; set txt {}
+    foreach role {XNT XNF} {
+        lassign [dict get $r $role] w l q
+        lappend txt [format "%s W %.3g L %.3g W/L %.3g" $role $w $l $q]
+        if {!($q < $pmin)} { lappend bad $role }
+    }
+    set line "[file tail $path]: [join $txt {, }]; cross-coupled PMOS least W/L [format %.3g $pmin]"
+    if {[llength $bad]} { error "not narrowed below the cross-coupled PMOS: [join $bad { and }] ($line)" }
+    return $line
+}
+# device names whose lines differ between two xschem netlists of CELL (or
+# that one of them lacks)
+proc sch_diff {a b cell} {
+    foreach side {a b} p [list $a $b] {
+        set $side [dict create]
+        foreach r [fet_rows $p $cell] { dict set $side [lindex $r 0] [lrange $r 1 end] }
+    }
+    set names [lsort -unique [concat [dict keys $a] [dict keys $b]]]
+    return [lmap n $names {
+        if {[dict exists $a $n] && [dict exists $b $n] && [dict get $a $n] eq [dict get $b $n]} continue
+        set n
+    }]
+}
+
+# --- the sim gate's output --------------------------------------------------
+# why a sim gate run failed: a dict error (an error line), stale (the dict
+# was made on another netlist), capture (the sequences that differ from
+# Icarus or miss a Q value or edge), lines (the ngspice/Icarus Q lines)
+proc sim_verdict {out} {
+    set v [dict create error {} stale 0 capture {} lines {} setup {}]
+    foreach l [split $out \n] {
+        set l [string trim $l]
+        if {[regexp {^error: (.*)$} $l -> e]} { dict lappend v error $e }
+        if {[string match "char dict made on a netlist with md5 *" $l]} { dict set v stale 1 }
+        if {[regexp {^(late|early): (equal|DIFFERENT); Q took 0 and 1 and both edges: (yes|NO)$} $l -> nm eq both]} {
+            if {$eq eq "DIFFERENT" || $both eq "NO"} { dict lappend v capture $nm }
+        }
+        if {[regexp {^(late|early): (D bits|ngspice Q|Icarus Q) } $l]} { dict lappend v lines $l }
+        if {[regexp {^setup rise (\S+) fall (\S+);} $l -> sr sf]} { dict set v setup [list $sr $sf] }
+    }
+    return $v
+}
+
+# record the narrowed netlist's md5 in the copy's (healthy) dict, as a char
+# run on it would; nothing else of the dict changes
+proc fault_restamp {dpath netlist} {
+    set d [slurp $dpath]
+    dict set d netlist md5 [sp_md5 $netlist]
+    set txt ""; dict for {k v} $d { append txt [list $k $v] \n }
+    spit $dpath $txt
+}
+# the index of the PCLK slew of f_nominal in a char dict
+proc nominal_slew_index {d} {
+    set s [sp_sine_slew [T pclk f_nominal]]
+    set i 0
+    foreach x [dict get $d index_slew] {
+        if {abs($x - $s) <= 1e-6*$s} { return $i }
+        incr i
+    }
+    error "PCLK slew $s of f_nominal is not on the dict's index [dict get $d index_slew]"
+}
+
+# --- the setup bisection of the characterisation, one point ----------------
+# setup rise and fall of CELL at CORNER on NETLIST at T pclk f_nominal, the
+# first D transition of the char index, the middle load: one ngspice
+# session (in DIR) of the two bisections char_run writes for this point,
+# replayed by bisect_replay.  Returns {rise {pass fail} fall {pass fail}} (s).
+proc setup_nominal {cell corner netlist dir} {
+    sp_check_netlist $netlist $cell
+    set idx [char_index]
+    set f [T pclk f_nominal]
+    set ds [lindex [dict get $idx dslews] 0]
+    set lmid [mid_of [dict get $idx loads]]
+    set steps [T char bisect_steps]
+    set deck [sp_header $corner $netlist "setup score $cell $corner"]
+    append deck "VP PCLK 0 sin([sp_sin_args $corner $f])\nVD D 0 pwl(0 0 1e-9 0)\n"
+    append deck "[inst_line $cell]\nCL Q 0 $lmid\n.control\n"
+    set info [dict create]
+    foreach edge {rise fall} {
+        lassign [bis_block setup_$edge setup $edge $corner $f $ds $steps] c i
+        append deck "alter cl = $lmid\n$c"
+        dict set info $edge $i
+    }
+    append deck "echo \"@@END\"\n.endc\n.end\n"
+    set res [sp_parse [sp_run $dir setup_$corner $deck]]
+    set out [dict create]
+    foreach edge {rise fall} {
+        if {![dict exists $res setup_$edge]} { error "no results for setup_$edge in $dir" }
+        set trace {}
+        foreach w [dict get $res setup_$edge @lines] {
+            if {[lindex $w 0] eq "B"} { lappend trace [lrange $w 1 end] }
+        }
+        set i [dict get $info $edge]
+        dict set out $edge [bisect_replay [dict get $i pass0] [dict get $i fail0] $steps $trace \
+            [dict get $i expect] [Tcorner $corner vdd] [T char settle_frac]]
+    }
+    return $out
+}
+
+# --- the planted fault ------------------------------------------------------
+test fault_pulldown_narrow_ss_capture_fails {
+    set c $::fault_cell; set k $::fault_corner
+    set d [narrow_copy]
+    set hd [file join $d healthy]
+    set nd [file join $d build $c]
+    # the schematic netlist: XNT and XNF only differ from the healthy one
+    set diff [sch_diff [file join $hd $c.spice] [file join $nd $c.spice] $c]
+    assert {$diff eq {XNF XNT}} "devices changed by the patch: $diff"
+    # the narrowed devices were drawn and extracted: both extracted netlists
+    # and the schematic's have them; the healthy pex_ss does not
+    foreach p [list [file join $nd $c.spice] [file join $nd $c.lvs.spice] [file join $nd $c.pex_$k.spice]] {
+        puts "narrowed copy: [narrowed_check $p $c]"
+    }
+    set h [pulldown_roles [file join $hd $c.pex_$k.spice] $c]
+    set n [pulldown_roles [file join $nd $c.pex_$k.spice] $c]
+    foreach role {XNT XNF} {
+        lassign [dict get $h $role] hw hl
+        lassign [dict get $n $role] nw nl
+        puts [format "extracted %s at %s: healthy W %.3g L %.3g, narrowed W %.3g L %.3g" $role $k $hw $hl $nw $nl]
+        assert {$nw < $hw && $nl == $hl} "$role: healthy $hw/$hl, narrowed $nw/$nl"
+    }
+    # control: the copy's sim gate with the healthy dict on the healthy
+    # extracted netlist (the one the dict was made on) passes
+    set t0 [clock milliseconds]
+    lassign [gate_run [file join $d flow sim.tcl] $c $k -netlist [file join $hd $c.pex_%c.spice]] rc out
+    set v [sim_verdict $out]
+    assert {$rc == 0 && [regexp "GATE sim: PASS" $out]} "the control run on the healthy netlist did not pass: [string range $out end-2000 end]"
+    puts "control: sim gate at $k on the healthy netlist: PASS, [expr {([clock milliseconds] - $t0)/1000.0}] s; [join [lrange [dict get $v lines] 0 2] {; }]"
+    # the healthy dict, its md5 stamp on the narrowed netlist; setups unchanged
+    set dp [file join $nd char_$k.dict]
+    fault_restamp $dp [file join $nd $c.pex_$k.spice]
+    set dd [slurp $dp]
+    set si [nominal_slew_index $dd]
+    set want [lmap e {rise fall} { lindex [dict get $dd setup $e] $si 0 }]
+    set t0 [clock milliseconds]
+    lassign [gate_run [file join $d flow sim.tcl] $c $k] rc out
+    set secs [expr {([clock milliseconds] - $t0)/1000.0}]
+    set v [sim_verdict $out]
+    foreach l [dict get $v lines] { puts "$k $l" }
+    puts "sim gate at $k on the narrowed copy: exit $rc, $secs s; D edges at setup rise/fall [join [dict get $v setup] /] s"
+    if {$rc == 0} {
+        error "capture did not fail at $k: the narrowed copy passed the sim gate with D at the healthy setup (rise/fall [join $want /] s): [join [dict get $v lines] {; }]"
+    }
+    assert {[regexp "GATE sim: FAIL" $out]} [string range $out end-1500 end]
+    assert {![llength [dict get $v error]]} "the sim gate failed on an error, not on capture: [dict get $v error]"
+    assert {![dict get $v stale]} "the sim gate refused the dict (md5), not a capture failure"
+    assert {[string match "*char dict: *made on this netlist*" $out]} [string range $out 0 1500]
+    assert {[llength [dict get $v setup]] == 2 && [same [lindex [dict get $v setup] 0] [lindex $want 0]] && [same [lindex [dict get $v setup] 1] [lindex $want 1]]} \
+        "D was not at the healthy setup: [dict get $v setup], healthy $want"
+    assert {[llength [dict get $v capture]]} "the sim gate failed, but not on the Q sequences: [string range $out end-2500 end]"
+    puts "capture failed at $k in: [join [dict get $v capture] {, }]"
+}
+
+test fault_pulldown_narrow_setup_score {
+    set c $::fault_cell; set k $::fault_corner
+    set d [narrow_copy]
+    set T [expr {1.0/[T pclk f_nominal]}]
+    set t0 [clock milliseconds]
+    set h [setup_nominal $c $k [file join $d healthy $c.pex_$k.spice] [file join $d score healthy]]
+    set n [setup_nominal $c $k [file join $d build $c $c.pex_$k.spice] [file join $d score narrowed]]
+    set secs [expr {([clock milliseconds] - $t0)/1000.0}]
+    lassign [T char setup_bracket] bf bp
+    set step [expr {($bp - $bf)*$T / pow(2, [T char bisect_steps])}]
+    # the same method as the healthy datasheet's figure: the healthy run
+    # gives the healthy dict's setup at this point within one step
+    set hdict [slurp [file join $d healthy char_$k.dict]]
+    set si [nominal_slew_index $hdict]
+    set parts {}
+    foreach e {rise fall} {
+        set hs [lindex [dict get $h $e] 0]; set ns [lindex [dict get $n $e] 0]
+        set ds [lindex [dict get $hdict setup $e] $si 0]
+        assert {abs($hs - $ds) <= $step*1.001} "healthy setup $e here $hs s, in the healthy dict $ds s"
+        set mv [expr {$ns - $hs}]
+        lappend parts [format "%s healthy %.3f ns, narrowed %.3f ns, move %+.3f ns (%+.4f T)" $e [expr {$hs*1e9}] [expr {$ns*1e9}] [expr {$mv*1e9}] [expr {$mv/$T}]]
+    }
+    puts [format "score, not a gate: setup at %s, PCLK %g Hz (T %.0f ns), D transition %g s, load %g F, bisection step %.3f ns (%.4f T); %s; a positive move is D's latest arrival moved earlier; ngspice %.1f s" \
+        $k [T pclk f_nominal] [expr {$T*1e9}] [lindex [T char dslews] 0] [mid_of [lsort -real [T char loads]]] [expr {$step*1e9}] [expr {$step/$T}] [join $parts {; }] $secs]
+}
+
+# --- the fault case's inputs removed or garbled -----------------------------
+test fault_patch_missing_errors {
+    assert {[catch {fault_copy fault_patch_missing [file join [Troot] tests cases fault_no_such.patch]} e]} "a missing patch gave a copy"
+    assert {[string match "*missing patch*" $e]} $e
+}
+test fault_patch_truncated_errors {
+    # the patch cut in the middle of its second hunk
+    set d [scratch fault_patch_truncated_src]
+    set lines [split [slurp $::fault_patch] \n]
+    set i [lsearch -all -regexp $lines {^@@ }]
+    assert {[llength $i] == 2} "the patch has [llength $i] hunks"
+    set p [file join $d cut.patch]
+    spit $p [join [lrange $lines 0 [expr {[lindex $i 1] + 2}]] \n]\n
+    assert {[catch {fault_copy fault_patch_truncated $p} e]} "a truncated patch gave a copy"
+    assert {[string match "patch: *" $e]} "refused, but not by patch: $e"
+    puts "refused: [string range [string map {\n " | "} $e] 0 200]"
+}
+test fault_patch_stale_schematic_errors {
+    # the copy's schematic with XNT already resized (W 0.9 -> 1.0): the
+    # patch no longer applies there and the case errors, never narrows
+    # another device
+    set e ""
+    set r [catch {fault_copy fault_patch_stale $::fault_patch {
+        set p [file join $d cells pterf_1 pterf_1.sch]
+        set txt [slurp $p]
+        set n [regsub {(\{name=XNT\nL=0\.5\n)W=0\.9\n} $txt "\\1W=1.0\n" txt]
+        if {$n != 1} { error "the damage did not find XNT's W=0.9" }
+        spit $p $txt
+    }} e]
+    assert {$r} "the patch applied to a changed schematic"
+    assert {[string match "*FAILED*" $e]} $e
+}
+test fault_patch_clean_tree_applies {
+    # the patch applies to a plain copy of cells (the hunks match today's
+    # schematic) and changes the two W lines only
+    set d [scratch fault_patch_clean]
+    file copy [file join [Troot] cells] [file join $d cells]
+    fault_apply $d $::fault_patch
+    set a [split [slurp [file join [Troot] cells pterf_1 pterf_1.sch]] \n]
+    set b [split [slurp [file join $d cells pterf_1 pterf_1.sch]] \n]
+    assert {[llength $a] == [llength $b]}
+    set changed {}
+    foreach x $a y $b { if {$x ne $y} { lappend changed "$x -> $y" } }
+    assert {$changed eq {{W=0.9 -> W=0.42} {W=0.9 -> W=0.42}}} $changed
+}
+
+# --- the narrowed-device check on the healthy and hand-made netlists -------
+test fault_narrowed_check_healthy_fails {
+    # the healthy build's netlists: pull-downs W/L 1.8 above the PMOS's 1.2
+    foreach f {pterf_1.spice pterf_1.lvs.spice pterf_1.pex_ss.spice} {
+        set p [fault_healthy [list pterf_1 $f]]
+        assert {[catch {narrowed_check $p pterf_1} e]} "$f passed the narrowed check"
+        assert {[string match "*not narrowed*XNT and XNF*" $e]} $e
+    }
+}
+test fault_narrowed_check_one_side {
+    # one pull-down narrowed, the other healthy, each way round: the check
+    # names the healthy one
+    set d [scratch fault_narrowed_one_side]
+    set src [slurp [fault_healthy {pterf_1 pterf_1.spice}]]
+    foreach {narrow other} {XNT XNF XNF XNT} {
+        set p [file join $d $narrow.spice]
+        set n [regsub -line "^($narrow \[^\\n\]* )W=0\\.9 " $src {\1W=0.42 } txt]
+        assert {$n == 1} "no $narrow line with W=0.9"
+        spit $p $txt
+        assert {[catch {narrowed_check $p pterf_1} e]} "$narrow alone passed"
+        assert {[string match "*not narrowed*: $other (*" $e]} $e
+    }
+}
+test fault_narrowed_check_garbled_fails {
+    set d [scratch fault_narrowed_garbled]
+    set src [slurp [fault_healthy {pterf_1 pterf_1.spice}]]
+    # the PMOS from PCLK removed: no cross-coupled pair
+    set p [file join $d nopair.spice]
+    spit $p [regsub -all -line {^XP[TF] .*\n} $src ""]
+    assert {[catch {narrowed_check $p pterf_1} e]} "no pair passed"
+    assert {[string match "*not 2*" $e]} $e
+    # an element the reader does not know
+    set p [file join $d unread.spice]
+    spit $p [string map {".ends" "Q1 a b c npn\n.ends"} $src]
+    assert {[catch {narrowed_check $p pterf_1} e]} "an unread line passed"
+    assert {[string match "*not read*" $e]} $e
+    # cut before .ends
+    set p [file join $d cut.spice]
+    spit $p [string range $src 0 [expr {[string first ".ends" $src] - 1}]]
+    assert {[catch {narrowed_check $p pterf_1} e]} "a cut netlist passed"
+    # the PMOS gates swapped to their own drains: not cross-coupled
+    set p [file join $d notcross.spice]
+    spit $p [string map {"XPT xt xf PCLK" "XPT xt xt PCLK" "XPF xf xt PCLK" "XPF xf xf PCLK"} $src]
+    assert {[catch {narrowed_check $p pterf_1} e]} "an uncoupled pair passed"
+    assert {[string match "*not cross-coupled*" $e]} $e
+}
+
+# --- the sim gate's verdict reader on hand-made outputs --------------------
+test fault_sim_verdict_reasons {
+    set q "  late: D bits    0110\n  late: ngspice Q 0010\n  late: Icarus Q  0110\n"
+    set cap "  setup rise -2e-08 fall -1e-08; hold rise 4e-08 fall 4e-08 (s; from the dict)\n$q  late: DIFFERENT; Q took 0 and 1 and both edges: yes\n  early: equal; Q took 0 and 1 and both edges: yes\n  corner ss: FAIL\nGATE sim: FAIL\n"
+    set v [sim_verdict $cap]
+    assert {[dict get $v capture] eq {late} && ![dict get $v stale] && ![llength [dict get $v error]]} $v
+    assert {[dict get $v setup] eq {-2e-08 -1e-08}} $v
+    assert {[llength [dict get $v lines]] == 3} $v
+    # Q stuck: equal bits are impossible, but both-edges NO alone counts
+    set v [sim_verdict "  early: equal; Q took 0 and 1 and both edges: NO\n"]
+    assert {[dict get $v capture] eq {early}} $v
+    # a stale dict and an error are not capture failures
+    set v [sim_verdict "  char dict made on a netlist with md5 abc, not this one: FAIL\n  late: equal; Q took 0 and 1 and both edges: yes\n"]
+    assert {[dict get $v stale] && ![llength [dict get $v capture]]} $v
+    set v [sim_verdict "  error: missing netlist: x\n  corner ss: FAIL\n"]
+    assert {[llength [dict get $v error]] && ![llength [dict get $v capture]]} $v
+}
+test fault_setup_nominal_missing_netlist {
+    set d [scratch fault_setup_missing]
+    assert {[catch {setup_nominal pterf_1 ss [file join $d none.spice] $d} e]} "a missing netlist gave a setup"
+    assert {[string match "*missing netlist*" $e]} $e
+}

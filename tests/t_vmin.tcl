@@ -1,0 +1,376 @@
+# Tests of the minimum working supply, tclsh flow/sim.tcl vmin CELL ?CORNER?
+# (build/CELL/vmin_CORNER.rpt).  The two searches (D at the datasheet setup,
+# D at the PCLK trough) run once, in make; here the report is read and both
+# figures printed, the grid, the search's reduction, the D times of the
+# trough placement and the report's parser are checked on hand-made inputs,
+# and the failing cases run on
+# copies (tech, flow and the build's pterf_1 netlist, char dict and Verilog
+# model of the first corner) under build/tests/, failing before ngspice, with
+# a stand-in ngspice (tool_stub), or after a few runs.
+set argv0 harness
+source [file join [Troot] flow sim.tcl]
+
+proc vmin_corner0 {} { return [lindex [T corners] 0] }
+proc vmin_flops {} { return [lmap c [cells] { if {[cell_get $c kind] ne "flop"} continue; set c }] }
+proc vmin_freqs {} { return [lsort -real -unique [list [T pclk f_min] [T pclk f_nominal]]] }
+
+# copy what the vmin step reads into a scratch tree; returns its root
+proc vmin_tree {name} {
+    set d [scratch_tree $name]
+    set c [vmin_corner0]
+    set src [file join [Troot] build pterf_1]
+    file mkdir [file join $d build pterf_1]
+    foreach f [list pterf_1.pex_$c.spice char_$c.dict pterf_1.v] {
+        if {![file exists [file join $src $f]]} { error "build output missing: $src/$f (run the flow first)" }
+        file copy [file join $src $f] [file join $d build pterf_1 $f]
+    }
+    return $d
+}
+# the step on a copy must fail with GATE vmin: FAIL, and its report must say so
+proc vmin_must_fail {root args} {
+    set out [must_fail_as vmin [file join $root flow sim.tcl] vmin {*}$args]
+    set rp [file join $root build pterf_1 vmin_[vmin_corner0].rpt]
+    if {![file exists $rp]} { error "no report $rp written:\n$out" }
+    set lines [lsearch -all -inline -not -exact [split [slurp $rp] \n] ""]
+    if {[lindex $lines end] ne "GATE vmin: FAIL"} { error "$rp does not end with GATE vmin: FAIL" }
+    return $out
+}
+# record a (damaged) netlist's md5 in the copy's dict, as a char run on it would
+proc vmin_restamp {root} {
+    set c [vmin_corner0]
+    set dp [file join $root build pterf_1 char_$c.dict]
+    set d [slurp $dp]
+    dict set d netlist md5 [sp_md5 [file join $root build pterf_1 pterf_1.pex_$c.spice]]
+    set txt ""; dict for {k v} $d { append txt [list $k $v] \n }
+    spit $dp $txt
+}
+# the figures of a vmin report's text: a dict holding md5 (the netlist's)
+# and, for each D placement of vmin_placements, a dict f -> {least below}
+# and both.  The setup search's lines carry no placement (as the report has
+# printed them from the first), the others ", LABEL" after "supply"; either
+# search may come first, and each line must appear once.
+proc vmin_parse_figures {txt} {
+    if {![regexp {netlist: \S+ \(md5 ([0-9a-f]+)\)} $txt -> md5]} { error "no netlist md5" }
+    set out [dict create md5 $md5]
+    foreach pl [vmin_placements] {
+        set tag [expr {$pl eq "setup" ? "" : ", [vmin_label $pl]"}]
+        foreach f [vmin_freqs] {
+            set re "^\\s*least working supply$tag: (\\S+) V at [vmin_mhz $f] \\((\\S+) V run below it: fails\\)\\s*$"
+            set n [regexp -all -line $re $txt]
+            if {$n != 1} { error "[expr {$n ? "$n lines" : "no line"}] 'least working supply$tag: V at [vmin_mhz $f]'" }
+            regexp -line $re $txt -> v below
+            dict set out $pl $f [list $v $below]
+        }
+        set re "^\\s*least working supply at both frequencies$tag: (\\S+) V\\s*$"
+        set n [regexp -all -line $re $txt]
+        if {$n != 1} { error "[expr {$n ? "$n lines" : "no line"}] 'least working supply at both frequencies$tag: V'" }
+        regexp -line $re $txt -> both
+        dict set out $pl both $both
+    }
+    return $out
+}
+# the figures of the vmin report RP (vmin_parse_figures), which must end
+# with GATE vmin: PASS
+proc vmin_figures {rp} {
+    if {![file exists $rp]} { error "no $rp (made by make: make vmin-CELL)" }
+    set txt [slurp $rp]
+    set lines [lsearch -all -inline -not -exact [split $txt \n] ""]
+    if {[string trim [lindex $lines end]] ne "GATE vmin: PASS"} { error "$rp does not end with GATE vmin: PASS:\n$txt" }
+    if {[catch {vmin_parse_figures $txt} fig]} { error "$rp: $fig" }
+    return $fig
+}
+
+# --- the real run (made by make) -------------------------------------------
+test vmin_report_pterf_1 {
+    set c [vmin_corner0]
+    set grid [vmin_grid [T vmin floor] [Tcorner $c vdd] [T vmin step]]
+    foreach cell [vmin_flops] {
+        set rp [file join [Troot] build $cell vmin_$c.rpt]
+        set fig [vmin_figures $rp]
+        set md5 [sp_md5 [sp_pex $cell $c]]
+        assert {[dict get $fig md5] eq $md5} "$rp was made on a netlist with md5 [dict get $fig md5], the build's is $md5 (stale: make vmin-$cell)"
+        foreach pl [vmin_placements] {
+            set say {}
+            set leasts {}
+            foreach f [vmin_freqs] {
+                lassign [dict get $fig $pl $f] v below
+                set i [vmin_index $grid $v]
+                assert {$i > 0} "[vmin_label $pl]: $v V at [vmin_mhz $f] is not a grid point above the lowest"
+                assert {[same [lindex $grid $i-1] $below]} "[vmin_label $pl]: the run below $v V is $below V, not the grid point [lindex $grid $i-1] V"
+                lappend leasts $v
+                lappend say "$v V at [vmin_mhz $f]"
+            }
+            assert {[same [dict get $fig $pl both] [greatest $leasts]]} "[vmin_label $pl], both frequencies: [dict get $fig $pl both] V, the greater answer is [greatest $leasts] V"
+            puts "vmin $cell $c ([vmin_label $pl]): [join $say {, }], [dict get $fig $pl both] V at both, from build/$cell/vmin_$c.rpt (tclsh flow/sim.tcl vmin $cell $c)"
+        }
+    }
+}
+
+# --- missing, garbled or stale inputs (fail before ngspice) ------------------
+foreach {name file said} {
+    vmin_missing_netlist pterf_1.pex_tt.spice {missing netlist}
+    vmin_missing_dict    char_tt.dict         {missing characterization}
+    vmin_missing_model   pterf_1.v            {missing Verilog model}
+} {
+    test $name [list apply {{name file said} {
+        set r [vmin_tree $name]
+        file delete [file join $r build pterf_1 $file]
+        set out [vmin_must_fail $r pterf_1]
+        assert {[string match "*$said*" $out]} $out
+        assert {![file exists [file join $r build pterf_1 run_vmin_tt vmin_tt.sp]]} "ngspice was started"
+    }} $name $file $said]
+}
+test vmin_garbled_dict {
+    set r [vmin_tree vmin_garbled_dict]
+    # an unbalanced brace: not a Tcl dict
+    spit [file join $r build pterf_1 char_tt.dict] "cell pterf_1 setup \{rise"
+    set out [vmin_must_fail $r pterf_1]
+    assert {[string match "*not a Tcl dict*" $out]} $out
+}
+test vmin_stale_dict {
+    # the dict was made on another netlist
+    set r [vmin_tree vmin_stale]
+    set p [file join $r build pterf_1 pterf_1.pex_tt.spice]
+    spit $p "[slurp $p]* one more line\n"
+    set out [vmin_must_fail $r pterf_1]
+    assert {[string match "*not this one*" $out]} $out
+}
+test vmin_bad_arguments {
+    # no cell, an unknown corner, a cell that is not a flop
+    foreach a {{} {pterf_1 nocorner} {tap_1}} {
+        lassign [gate_run sim.tcl vmin {*}$a] rc out
+        assert {$rc != 0 && [regexp {GATE vmin: FAIL} $out]} "vmin $a: $out"
+    }
+}
+
+# --- ngspice killed or silent (a stand-in, no simulation) --------------------
+foreach {name mode} {vmin_ngspice_killed kill vmin_ngspice_silent noreport} {
+    test $name [list apply {{name mode} {
+        set r [vmin_tree $name]
+        set bin [tool_stub $r ngspice "*vmin_*" $mode]
+        set out [with_path "$bin:$::env(PATH)" { vmin_must_fail $r pterf_1 }]
+        assert {[string match "*error: ngspice session *vmin_tt.sp, run 1: *" $out]} $out
+        assert {![string match "*least working supply:*" $out]} "a figure from a $mode ngspice: $out"
+    }} $name $mode]
+}
+
+# --- short real runs on copies -----------------------------------------------
+test vmin_unbracketed {
+    # the floor of a template copy at the real answer with D at the datasheet
+    # setup (from make's report): the lowest grid point passes in both
+    # searches, neither least is bracketed
+    set fig [vmin_figures [file join [Troot] build pterf_1 vmin_[vmin_corner0].rpt]]
+    set both [dict get $fig setup both]
+    set vdd [Tcorner [vmin_corner0] vdd]
+    if {$both >= $vdd - 1e-9} { error "the real answer $both V is the corner's VDD: no floor below VDD at or above it" }
+    set r [vmin_tree vmin_unbracketed]
+    set tp [file join $r tech template.tcl]
+    set n [regsub {(\n\s*dict set table vmin floor\s+)\S+} [slurp $tp] "\\1$both" txt]
+    assert {$n == 1} "no vmin floor line in the template"
+    spit $tp $txt
+    set out [vmin_must_fail $r pterf_1]
+    foreach f [vmin_freqs] {
+        assert {[string match "*least working supply at [vmin_mhz $f]: undecided, the lowest grid point $both V passes*" $out]} $out
+        assert {[string match "*least working supply, [vmin_label trough], at [vmin_mhz $f]: undecided, the lowest grid point $both V passes*" $out]} $out
+    }
+}
+test vmin_trough_unbracketed {
+    # the floor of a template copy at the real answer with D at the PCLK
+    # trough: the setup search is decided, the trough search is not, and
+    # the step fails (its verdict needs both)
+    set fig [vmin_figures [file join [Troot] build pterf_1 vmin_[vmin_corner0].rpt]]
+    set both [dict get $fig trough both]
+    if {$both >= [dict get $fig setup both] - 1e-9} { error "the trough answer $both V is not below the setup answer [dict get $fig setup both] V: no floor that brackets one search and not the other" }
+    set r [vmin_tree vmin_trough_unbracketed]
+    set tp [file join $r tech template.tcl]
+    set n [regsub {(\n\s*dict set table vmin floor\s+)\S+} [slurp $tp] "\\1$both" txt]
+    assert {$n == 1} "no vmin floor line in the template"
+    spit $tp $txt
+    set out [vmin_must_fail $r pterf_1]
+    foreach f [vmin_freqs] {
+        lassign [dict get $fig setup $f] v below
+        assert {[string match "*least working supply: $v V at [vmin_mhz $f] ($below V run below it: fails)*" $out]} $out
+        assert {[string match "*least working supply, [vmin_label trough], at [vmin_mhz $f]: undecided, *" $out]} $out
+    }
+    assert {[string match "*least working supply at both frequencies: [dict get $fig setup both] V*" $out]} $out
+    assert {[string match "*least working supply at both frequencies, [vmin_label trough]: undecided*" $out]} $out
+}
+test vmin_corner_supply_fails {
+    # Q cut to VGND in a copy of the netlist (tests/cases/sim_q_stuck.tcl):
+    # the corner's own supply does not capture
+    set r [vmin_tree vmin_q_stuck]
+    exec tclsh [file join [Troot] tests cases sim_q_stuck.tcl] [file join $r build pterf_1 pterf_1.pex_tt.spice]
+    vmin_restamp $r
+    set out [vmin_must_fail $r pterf_1]
+    set vdd [Tcorner [vmin_corner0] vdd]
+    foreach f [vmin_freqs] {
+        assert {[string match "*least working supply at [vmin_mhz $f]: undecided, the corner's supply $vdd V does not capture*" $out]} $out
+        assert {[string match "*least working supply, [vmin_label trough], at [vmin_mhz $f]: undecided, the corner's supply $vdd V does not capture*" $out]} $out
+    }
+}
+
+# --- the grid and the search on hand-made inputs -------------------------------
+test vmin_grid_by_count {
+    # the template's grid: from the first corner's VDD down by T vmin step to
+    # the last point at or above T vmin floor
+    set vdd [Tcorner [vmin_corner0] vdd]; set fl [T vmin floor]; set st [T vmin step]
+    set g [vmin_grid $fl $vdd $st]
+    assert {[same [lindex $g end] $vdd]} "top [lindex $g end]"
+    assert {[lindex $g 0] >= $fl - 1e-9 && [lindex $g 0] - $st < $fl - 1e-9} "bottom [lindex $g 0]"
+    for {set i 1} {$i < [llength $g]} {incr i} {
+        assert {abs([lindex $g $i] - [lindex $g $i-1] - $st) < 1e-9} "step at $i"
+    }
+    # at its ends: a floor on the grid, just off it, one step and no step below VDD
+    set g [vmin_grid 0.2 0.5 0.01]
+    assert {[llength $g] == 31 && [lindex $g 0] == 0.2 && [lindex $g end] == 0.5} $g
+    set g [vmin_grid 0.205 0.5 0.01]
+    assert {[llength $g] == 30 && [lindex $g 0] == 0.21} $g
+    set g [vmin_grid 0.19999999 0.5 0.01]
+    assert {[llength $g] == 31 && [lindex $g 0] == 0.2} $g
+    assert {[vmin_grid 0.49 0.5 0.01] eq {0.49 0.5}}
+    foreach bad {{0.5 0.5 0.01} {0.495 0.5 0.01} {0.6 0.5 0.01} {0.2 0.5 0} {0.2 0.5 -0.01} {x 0.5 0.01}} {
+        assert {[catch {vmin_grid {*}$bad}]} "vmin_grid $bad gave a grid"
+    }
+}
+test vmin_answer_both_orders {
+    set g [vmin_grid 0.2 0.5 0.01]
+    set runs {{0.5 1} {0.2 0} {0.35 0} {0.43 1} {0.39 0} {0.41 1} {0.40 0}}
+    foreach r [list $runs [lreverse $runs]] {
+        set a [vmin_answer $g $r]
+        assert {[dict get $a why] eq "" && [same [dict get $a least] 0.41] && [same [dict get $a below] 0.4]} $a
+    }
+    # the bracket open: 0.41 passes, 0.40 not run
+    set runs {{0.5 1} {0.2 0} {0.39 0} {0.41 1}}
+    foreach r [list $runs [lreverse $runs]] {
+        set a [vmin_answer $g $r]
+        assert {[dict get $a least] eq "" && [string match "*bracket is open*" [dict get $a why]]} $a
+    }
+    # the corner's supply fails; not run; the lowest point passes
+    foreach {r want} {
+        {{0.5 0}}               "*corner's supply 0.5 V does not capture*"
+        {{0.2 0} {0.35 1}}      "*corner's supply 0.5 V was not run*"
+        {{0.5 1} {0.2 1}}       "*lowest grid point 0.2 V passes*"
+        {{0.2 1} {0.5 1}}       "*lowest grid point 0.2 V passes*"
+        {{0.5 1} {0.45 0} {0.2 0} {0.4 1} {0.39 0}} "*not monotonic*"
+        {{0.5 1} {0.2 0} {0.305 1}} "*not on the grid*"
+    } {
+        set a [vmin_answer $g $r]
+        assert {[dict get $a least] eq "" && [string match $want [dict get $a why]]} "$r: $a"
+    }
+}
+test vmin_search_every_answer {
+    # a hand-made flop that captures from TH up, for every TH of the
+    # template's grid: the template's count of steps finds each one, with the
+    # point below run and failing, in at most 2 + bisect_steps runs
+    set g [vmin_grid [T vmin floor] [Tcorner [vmin_corner0] vdd] [T vmin step]]
+    set steps [T vmin bisect_steps]
+    set run {apply {{th v} { expr {$v >= $th - 1e-9} }}}
+    for {set i 1} {$i < [llength $g]} {incr i} {
+        set th [lindex $g $i]
+        set runs [vmin_search $g $steps [list {*}$run $th]]
+        assert {[llength $runs] <= 2 + $steps} "$th: [llength $runs] runs"
+        assert {[lindex $runs 0 0] == [lindex $g end]} "$th: the corner's supply was not run first"
+        set a [vmin_answer $g $runs]
+        assert {[same [dict get $a least] $th] && [same [dict get $a below] [lindex $g $i-1]]} "$th: $a ($runs)"
+    }
+    # the lowest point passes: unbracketed after two runs; the corner fails: one run
+    set runs [vmin_search $g $steps [list {*}$run [lindex $g 0]]]
+    assert {[llength $runs] == 2 && [string match "*not bracketed*" [dict get [vmin_answer $g $runs] why]]} $runs
+    set runs [vmin_search $g $steps [list {*}$run 9]]
+    assert {[llength $runs] == 1 && [string match "*does not capture*" [dict get [vmin_answer $g $runs] why]]} $runs
+    # a step fewer leaves some bracket open when the grid needs them all
+    if {(1 << ($steps - 1)) < [llength $g] - 1} {
+        set open 0
+        for {set i 1} {$i < [llength $g]} {incr i} {
+            set a [vmin_answer $g [vmin_search $g [expr {$steps - 1}] [list {*}$run [lindex $g $i]]]]
+            if {[string match "*bracket is open*" [dict get $a why]]} { incr open }
+        }
+        assert {$open > 0} "every answer found with [expr {$steps - 1}] steps"
+    }
+    # a run that gives neither 0 nor 1 is an error
+    assert {[catch {vmin_search $g $steps {apply {{v} { return X }}}}]}
+}
+
+# --- the trough placement, the both-frequency reducer and the report's parser
+test vmin_lead_times_trough {
+    # D T char d_lead periods before each crossing of the first corner; the
+    # change times are crossing k less the lead, and the first bit's is 0
+    set c [vmin_corner0]
+    set n [llength [T sim bits]]
+    foreach f [vmin_freqs] {
+        set T [expr {1.0/$f}]
+        set lead [expr {[T char d_lead]*$T}]
+        # a setup and a hold each a tenth of the period: clear of the lead
+        set dch [vmin_lead_times $c $f $lead [expr {0.1*$T}] [expr {0.1*$T}] $n]
+        assert {[llength $dch] == $n && [lindex $dch 0] == 0} $dch
+        for {set k 1} {$k < $n} {incr k} {
+            assert {[same [lindex $dch $k] [expr {[sp_ref $c $f $k] - $lead}]]} "bit $k: [lindex $dch $k]"
+        }
+        # inside the setup window (a setup longer than the lead) and inside
+        # the hold window (a hold reaching past the lead from the crossing before)
+        set bad [catch {vmin_lead_times $c $f $lead [expr {$lead + 0.01*$T}] 0 $n} e]
+        assert {$bad && [string match "*inside the setup*" $e]} $e
+        set bad [catch {vmin_lead_times $c $f $lead 0 [expr {$T - $lead + 0.01*$T}] $n} e]
+        assert {$bad && [string match "*hold*window*" $e]} $e
+    }
+}
+test vmin_both_both_orders {
+    # the greater of the answers' least supplies, whatever the order of the
+    # frequencies; undecided when any answer is
+    set a1 [dict create least 0.34 below 0.33 why ""]
+    set a5 [dict create least 0.42 below 0.41 why ""]
+    set au [dict create least "" below "" why "the lowest grid point 0.2 V passes"]
+    foreach {ans want} [list \
+        [dict create 1e6 $a1 5e6 $a5] 0.42  [dict create 5e6 $a5 1e6 $a1] 0.42 \
+        [dict create 1e6 $a1 5e6 $au] ""    [dict create 5e6 $au 1e6 $a1] "" \
+        [dict create] ""] {
+        assert {[same [vmin_both $ans] $want]} "$ans: [vmin_both $ans], not '$want'"
+    }
+}
+test vmin_parse_both_orders {
+    # a hand-made report with the setup search first and with the trough
+    # search first: the same figures; a report lacking one search's line or
+    # holding it twice does not parse
+    set fs [vmin_freqs]
+    set lab [vmin_label trough]
+    set head "vmin pterf_1 tt\nnetlist: /x/pterf_1.pex_tt.spice (md5 0123abcd); models tt\n"
+    set su ""; set tr ""
+    set want [dict create md5 0123abcd]
+    set i 0
+    foreach f $fs {
+        set vs [expr {0.48 + 0.01*$i}]; set vt [expr {0.34 + 0.08*$i}]
+        append su "runs at [vmin_mhz $f] (in the order run):\n  1    0.5     011001011100   yes    yes         passes\n"
+        append su "least working supply: $vs V at [vmin_mhz $f] ([expr {$vs - 0.01}] V run below it: fails)\n"
+        append tr "runs at [vmin_mhz $f], $lab (in the order run):\n  9    0.5     011001011100   yes    yes         passes\n"
+        append tr "  least working supply, $lab: $vt V at [vmin_mhz $f] ([expr {$vt - 0.01}] V run below it: fails)\n"
+        dict set want setup $f [list $vs [expr {$vs - 0.01}]]
+        dict set want trough $f [list $vt [expr {$vt - 0.01}]]
+        incr i
+    }
+    append su "least working supply at both frequencies: 0.49 V\n"
+    append tr "least working supply at both frequencies, $lab: 0.42 V\n"
+    dict set want setup both 0.49
+    dict set want trough both 0.42
+    foreach txt [list "$head$su$tr" "$head$tr$su"] {
+        set got [vmin_parse_figures "${txt}GATE vmin: PASS\n"]
+        foreach k {md5 setup trough} {
+            if {$k eq "md5"} {
+                assert {[dict get $got md5] eq [dict get $want md5]} $got
+                continue
+            }
+            foreach f [concat $fs both] {
+                foreach a [dict get $got $k $f] b [dict get $want $k $f] { assert {[same $a $b]} "$k $f: [dict get $got $k $f]" }
+            }
+        }
+    }
+    # the trough search missing, the setup search's both-frequency line
+    # missing, a line twice, the md5 missing
+    foreach {txt said} [list \
+        "$head$su" "*no line 'least working supply, $lab: V at*" \
+        "$head[string map [list "least working supply at both frequencies: 0.49 V\n" {}] $su]$tr" "*no line 'least working supply at both frequencies: V'*" \
+        "$head$su$tr$tr" "*2 lines*" \
+        "$su$tr" "*no netlist md5*"] {
+        set bad [catch {vmin_parse_figures $txt} e]
+        assert {$bad && [string match $said $e]} "[string range $txt 0 200]: $e"
+    }
+}

@@ -35,12 +35,16 @@ lines as written here.
 
 Every tool the specification names is served here, so none is replaced: Magic 8.3.629, netgen
 1.5.321, ngspice 45, xschem 3.4.7, KLayout 0.30.8 with the kit's deck `sky130A_mr.drc`, OpenROAD and
-OpenSTA, Icarus Verilog 13, tclsh 8.6 with tcllib, all as installed on the machine (versions read
+OpenSTA, Icarus Verilog 13, tclsh 8.6 with tcllib, all as installed on the machine, and gnuplot
+(Debian's gnuplot-nox, installed by `.ci/run`) for the datasheets' plots (versions read
 with each tool's version flag on 2026-12-17); sky130A from `$PDK_ROOT`.
 
 ## Where things stand
 
 The unmet list (`UNMET.md`) names every cell, row, fault and figure of the specification not yet
-built or met. Built: pterf_1, tap_1 and fill_1 through every sign-off step, Liberty for tt and ss,
+built or met. Built: pterf_1, tap_1 and fill_1 through every sign-off step, Liberty for tt and ss
+(timing, and power: leakage per state and internal energy per PCLK transition), pterf_1's
+acceptance session (energy per cycle with returned charge counted, leakage, D-Q delay against
+frequency, each checked against an independent re-simulation), its minimum working supply at tt,
 and the routed two-flop block `pterf_chain`. Each cell's datasheet (`cells/NAME/datasheet.md`) names
 the runs its figures come from.

@@ -15,11 +15,9 @@ when a listed miss passes).
 | cell | inv_1, buf_2, buf_4, nor2_1, conb_1 | not built yet (use case 2) |
 | cell | fill_2, decap_4 | not built yet (use case 2) |
 | row | sky130_fd_sc_hd__dfxtp_1 at 1.8 V listed beside the flops as a reference | not built yet (use case 1) |
-| figure | idle and active energy per cycle, integrated over the Pclk and Vdd sources with returned charge counted | not measured yet (use case 1) |
 | figure | dffpg crossover energy under slow clock ramps up to 100 ns | needs dffpg (use case 1) |
-| figure | minimum working supply of each flop | not measured yet (use case 1) |
-| figure | the paper's claims (near-zero idle energy, minimum supply no worse than conventional) recomputed and printed | needs the energy and minimum-supply figures (use case 1) |
-| fault | pterf pull-down narrowed below the cross-coupled PMOS: capture must fail at ss | not built yet (use case 1). Found on the schematic netlist with cells/pterf_1/sizing.tcl (2026-12-17): pull-downs narrowed to the kit's least NMOS width, 0.42/0.5, against PMOS of 0.42 to 2.0 um still capture at ss from 1 to 15 MHz; only 0.42/2.0 against 1.0/0.35 fails at ss. The fault as worded needs a longer L or wider PMOS to bite; not decided yet |
+| figure | minimum working supply at ss, and of dffpg and dffdk | the search (`tclsh flow/sim.tcl vmin pterf_1 tt`, in `make`) runs at tt only; ss is not searched, and the other flops are not built (use case 1) |
+| figure | the paper's claim "minimum supply no worse than conventional" recomputed and printed | pterf_1's minimum supply is printed twice (build/pterf_1/vmin_tt.rpt: with D at the PCLK trough, the figure the claim compares; with D at the datasheet setup, a setup margin); the conventional flop to compare with (dffpg) is not built (use case 1). Delay near a quarter of the period and near-zero idle energy are recomputed and printed in build/pterf_1/energy_CORNER.rpt |
 | row | domino acceptance at both corners: evaluation against the keeper, hold for a stated number of idle cycles, stated glitch on an off input | needs the domino cells (use case 2) |
 | fault | keeper width widened 4x: evaluation must fail | needs the domino cells (use case 2) |
 | fault | dao21 A1 and B1 swapped in the layout: LVS and the function test must fail | needs dao21 (use case 2) |
