@@ -58,9 +58,9 @@ $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 # sequential cells: characterization and simulation per corner
 SEQ := $(shell $(TCL) flow/query.tcl cells flop)
 define SEQ_RULES
-$(B)/$(1)/char_$(2).dict: $(B)/$(1)/$(1).lvs.spice flow/char.tcl flow/spice.tcl
+$(B)/$(1)/char_$(2).dict: $(B)/$(1)/$(1).lvs.spice flow/char.tcl flow/spice.tcl $(TECH)
 	$(TCL) flow/char.tcl $(1) $(2)
-$(B)/$(1)/sim_$(2).rpt: $(B)/$(1)/char_$(2).dict $(B)/$(1)/$(1).v flow/sim.tcl flow/spice.tcl flow/char.tcl flow/writers.tcl flow/liberty.tcl
+$(B)/$(1)/sim_$(2).rpt: $(B)/$(1)/char_$(2).dict $(B)/$(1)/$(1).v flow/sim.tcl flow/spice.tcl flow/char.tcl flow/writers.tcl flow/liberty.tcl $(TECH)
 	$(call gate,flow/sim.tcl $(1) $(2),$(B)/$(1)/sim_$(2).rpt)
 $(B)/$(1)/resim_$(2).dict: $(B)/$(1)/char_$(2).dict flow/char.tcl flow/spice.tcl $(TECH)
 	$(TCL) flow/char.tcl $(1) $(2) -resim

@@ -721,6 +721,342 @@ proc vmin_corner {cell corner} {
     return [list $ok $rpt]
 }
 
+# --- the re-simulation of the minimum working supply ----------------------
+# tclsh flow/sim.tcl vmin-check CELL ?CORNER? ?-only PLACEMENT F?
+# (the gate vmin-check; make keeps its output as build/CELL/vmincheck_CORNER.rpt).
+# The figures of build/CELL/vmin_CORNER.rpt (vmin_report_figures) against
+# runs of a bench written here (vc_deck, vc_run), not vmin_point's session:
+# for each D placement (vmin_placements) and frequency (T pclk f_min and
+# f_nominal), one ngspice batch run at the reported least supply V, which
+# must capture, and one at V less T vmin step, which must not.  A run's deck:
+# the corner's models and temperature, the extracted netlist, each supply net
+# at the corner's level scaled by V over the corner's VDD, PCLK a behavioural
+# source VO - VA cos(2 pi f t) (VO = T limit pclk_bias x V, VA the full swing
+# V allows), D a PWL written by vc_d_pwl with the bits of T sim bits at 0 and
+# V and the first D transition of the char index, each D edge the
+# placement's lead (as the vmin step places it: the datasheet's setup, or T
+# char d_lead periods) before the PCLK crossing of V/2 that vc_cross_time
+# computes, Q loaded with the middle load of the index.  ngspice writes t,
+# PCLK, D and Q with wrdata; here the PCLK and D crossings of V/2 in the
+# waveform are checked against the times the deck was written for (a bench
+# that is off is an error: the check fails), Q is read T sim sample_phase
+# periods after each PCLK crossing found in the waveform (vc_bit), and a run
+# captures when those bits equal the Verilog model's bits in Icarus (with the
+# vmin step's D-time procs: the model's timing, not the bench) and Q crossed
+# V/2 both ways in the waveform between the first and the last sample.  PASS
+# when every checked placement and frequency agrees with the report on both
+# sides.  -only PLACEMENT F checks one placement and frequency (the tests'
+# short runs; the report says so); the default, and make's rule, check all.
+
+# a regexp that matches the text S literally
+proc vc_re {s} { return [regsub -all {[][{}()*+?.\\^$|]} $s {\\&}] }
+
+# The figures of a vmin report's text TXT for CELL at CORNER, frequencies
+# FS, supply GRID (ascending).  Returns a dict: md5 (the netlist's), cond
+# {bits dslew load phase} (the "each run" line), lead PL F (the printed time
+# of each D edge before the crossing), PL F {least below} and PL both for
+# each placement PL.  Each line of these forms, and the title line, must
+# appear exactly once; an error when one is missing or repeated, when a line
+# beginning "least working supply" is of none of these forms, when the last
+# line is not "GATE vmin: PASS" or another GATE line comes before it, when a
+# number does not read as one, when a least supply is not on GRID above its
+# lowest point or its "below" is not the grid point under it, and when a
+# both-frequency figure is not the greater of its placement's two.
+proc vmin_report_figures {txt cell corner fs grid} {
+    set lines {}
+    foreach l [split $txt \n] {
+        set l [string trim $l]
+        if {$l ne ""} { lappend lines $l }
+    }
+    if {![llength $lines]} { error "the report is empty" }
+    if {[lindex $lines end] ne "GATE vmin: PASS"} { error "the last line is '[lindex $lines end]', not 'GATE vmin: PASS'" }
+    foreach l [lrange $lines 0 end-1] {
+        if {[string match "GATE *" $l]} { error "a verdict line before the last: '$l'" }
+    }
+    set num {(\S+)}
+    set forms [dict create]
+    dict set forms title "^[vc_re "vmin $cell $corner (tclsh flow/sim.tcl vmin $cell $corner)"]\$"
+    dict set forms md5 {^netlist: \S+ \(md5 ([0-9a-f]{32})\); }
+    dict set forms cond "^each run: .*, D bits (\\S+) at levels 0 and V with D transition $num s, Q load $num F, Q sampled $num T after each PCLK 50 % rising crossing\$"
+    foreach f $fs {
+        set m [vc_re [vmin_mhz $f]]
+        dict set forms [list lead setup $f] "^$m: PCLK slew $num s; the datasheet's setup there $num s \\(greatest over both D edges and every D transition of the char dict\\), "
+        dict set forms [list lead trough $f] "^$m: each D edge $num s before the crossing \\(the PCLK trough lies "
+    }
+    foreach pl [vmin_placements] {
+        set tag [expr {$pl eq "setup" ? "" : ", [vmin_label $pl]"}]
+        foreach f $fs {
+            dict set forms [list fig $pl $f] "^[vc_re "least working supply$tag: "]$num V at [vc_re [vmin_mhz $f]] \\($num V run below it: fails\\)\$"
+        }
+        dict set forms [list both $pl] "^[vc_re "least working supply at both frequencies$tag: "]$num V\$"
+    }
+    set got [dict create]
+    foreach l $lines {
+        set hit ""
+        dict for {k re} $forms {
+            if {[regexp $re $l]} { set hit $k; break }
+        }
+        if {$hit eq ""} {
+            if {[string match "least working supply*" $l]} { error "unparsed figure line '$l'" }
+            continue
+        }
+        if {[dict exists $got $hit]} { error "a second line of the form {$hit}: '$l'" }
+        set vals [lrange [regexp -inline $re $l] 1 end]
+        foreach x $vals {
+            if {$hit ni {title md5} && [lindex $hit 0] ne "cond" && ![string is double -strict $x]} { error "'$x' is not a number in '$l'" }
+        }
+        dict set got $hit $vals
+    }
+    dict for {k re} $forms {
+        if {![dict exists $got $k]} { error "no line of the form {$k} (/$re/)" }
+    }
+    set out [dict create md5 [lindex [dict get $got md5] 0]]
+    lassign [dict get $got cond] b ds load ph
+    foreach x [list $ds $load $ph] {
+        if {![string is double -strict $x]} { error "'$x' is not a number in the 'each run' line" }
+    }
+    dict set out cond [list $b $ds $load $ph]
+    foreach pl [vmin_placements] {
+        set leasts {}
+        foreach f $fs {
+            dict set out lead $pl $f [lindex [dict get $got [list lead $pl $f]] end]
+            lassign [dict get $got [list fig $pl $f]] least below
+            set i [vmin_index $grid $least]
+            if {$i < 1} { error "[vmin_label $pl] at [vmin_mhz $f]: $least V is not a grid point above the lowest, [lindex $grid 0] V" }
+            if {abs($below - [lindex $grid $i-1]) > 1e-9} { error "[vmin_label $pl] at [vmin_mhz $f]: the run below $least V is said to be $below V, not the grid point [lindex $grid $i-1] V" }
+            dict set out $pl $f [list $least [lindex $grid $i-1]]
+            lappend leasts $least
+        }
+        set both [lindex [dict get $got [list both $pl]] 0]
+        if {abs($both - [greatest $leasts]) > 1e-9} { error "[vmin_label $pl]: the figure at both frequencies is $both V, the greater of [join $leasts { and }] V is [greatest $leasts] V" }
+        dict set out $pl both $both
+    }
+    return $out
+}
+
+# the time of the K-th rising crossing of V/2 (T liberty delay_pct) by the
+# bench's PCLK VO - VA cos(2 pi F t)
+proc vc_cross_time {vo va f v k} {
+    set x [expr {($vo - [T liberty delay_pct]/100.0*$v)/double($va)}]
+    if {abs($x) >= 1} { error "PCLK $vo - $va cos(2 pi f t) never crosses [T liberty delay_pct] % of $v V" }
+    return [expr {($k + acos($x)/(2*acos(-1)))/$f}]
+}
+# the PWL points of D: bit k of BITS (0 or 1) at levels 0 and V; bit 0 from
+# t = 0, bit k from its edge, which crosses V/2 at TIMES(k) (k >= 1; unused
+# where the bit does not change) and ramps linearly over RAMP s
+proc vc_d_pwl {bits v times ramp} {
+    set lvl [expr {[lindex $bits 0] ? $v : 0}]
+    set pts [list 0 $lvl]
+    set last 0.0
+    for {set k 1} {$k < [llength $bits]} {incr k} {
+        set nl [expr {[lindex $bits $k] ? $v : 0}]
+        if {$nl == $lvl} continue
+        set t [lindex $times $k]
+        set t0 [expr {$t - $ramp/2.0}]; set t1 [expr {$t + $ramp/2.0}]
+        if {$t0 <= $last} { error "D edge of bit $k at $t s starts before the one before ends" }
+        lappend pts [format %.9g $t0] $lvl [format %.9g $t1] $nl
+        set last $t1
+        set lvl $nl
+    }
+    return $pts
+}
+# a sampled Q voltage at supply V: 1, 0 or X
+proc vc_bit {q v} {
+    set fr [T char settle_frac]
+    if {$q > (1.0 - $fr)*$v} { return 1 }
+    if {$q < $fr*$v} { return 0 }
+    return X
+}
+# the deck of one run: CELL on NETLIST at CORNER's models and temperature,
+# supply V, PCLK at F, D edges LEAD s before each crossing, D transition DS
+# (20-80 %), Q load LOAD; t, PCLK, D and Q to WAVE.  Returns {deck times
+# tstop tstep}: times the D change of bit k (k >= 1).
+proc vc_deck {cell corner netlist f v lead ds load wave} {
+    set lib [file join [pdk_tech] combined sky130.lib.spice]
+    if {![file exists $lib]} { error "missing model library: $lib" }
+    set bits [T sim bits]
+    set n [llength $bits]
+    set T [expr {1.0/$f}]
+    set vdd [Tcorner $corner vdd]
+    set vo [expr {[T limit pclk_bias]*$v}]
+    set va [expr {min($vo, $v - $vo)}]
+    set times [list 0]
+    for {set k 1} {$k < $n} {incr k} { lappend times [expr {[vc_cross_time $vo $va $f $v $k] - $lead}] }
+    lassign [T liberty slew_pct] plo phi
+    set ramp [expr {$ds*100.0/($phi - $plo)}]
+    set tstep [expr {$T/[T spice steps_per_period]}]
+    set tstop [expr {[vc_cross_time $vo $va $f $v [expr {$n-1}]] + [T sim sample_phase]*$T + 10*$tstep}]
+    set deck "* vmin-check $cell $corner: supply $v V, PCLK $f Hz, D edges $lead s before the PCLK crossings\n"
+    append deck ".lib $lib [Tcorner $corner spice]\n.include $netlist\n.temp [Tcorner $corner temp]\n.options method=gear\n"
+    dict for {net x} [sp_supplies $corner] {
+        append deck "VS$net $net 0 [format %.6g [expr {$x*$v/$vdd}]]\n"
+    }
+    append deck "BP PCLK 0 V = [format %.6g $vo] - [format %.6g $va] * cos(2 * [expr {acos(-1)}] * $f * time)\n"
+    append deck "VD D 0 pwl([join [vc_d_pwl $bits $v $times $ramp] { }])\n"
+    append deck [rs_inst $cell X1 {}]
+    append deck "CL Q 0 $load\n"
+    append deck ".control\nset wr_singlescale\ntran $tstep $tstop\nwrdata $wave v(pclk) v(d) v(q)\necho \"@@CASE w\"\necho \"@@END\"\n.endc\n.end\n"
+    return [list $deck $times $tstop $tstep]
+}
+# one run in DIR named NAME; ICB the model's Q bits.  Returns a dict: q (the
+# bits read), captures (0/1), equal, edges {Q rising and falling crossings
+# of V/2 between the first and the last sample}.  An error when the PCLK
+# or D crossings in the waveform are not where the deck put them.
+proc vc_run {cell corner netlist dir name f v lead ds load icb} {
+    set wave [file join $dir $name.txt]
+    file delete -force $wave
+    lassign [vc_deck $cell $corner $netlist $f $v $lead $ds $load $wave] deck times tstop tstep
+    rs_run $dir $name $deck
+    lassign [rs_columns $wave 4] ts pc dw qw
+    set bits [T sim bits]
+    set n [llength $bits]
+    set T [expr {1.0/$f}]
+    set half [expr {[T liberty delay_pct]/100.0*$v}]
+    set vo [expr {[T limit pclk_bias]*$v}]
+    set va [expr {min($vo, $v - $vo)}]
+    set tol [expr {2*$tstep}]
+    # PCLK: one rising crossing of V/2 near each computed one
+    set tps {}
+    for {set k 0} {$k < $n} {incr k} {
+        set tc [vc_cross_time $vo $va $f $v $k]
+        set c [rs_cross $ts $pc $half rise [expr {$tc - 0.25*$T}] [expr {$tc + 0.25*$T}]]
+        if {$c eq "" || abs([lindex $c 0] - $tc) > $tol} { error "$name: PCLK crossing $k of $half V at [expr {$c eq {} ? {none} : [lindex $c 0]}], the deck's is $tc s" }
+        lappend tps [lindex $c 0]
+    }
+    # D: its crossings of V/2 are the bit edges, in direction and time
+    set want {}
+    for {set k 1} {$k < $n} {incr k} {
+        set a [lindex $bits $k-1]; set b [lindex $bits $k]
+        if {$a != $b} { lappend want [list [lindex $times $k] [expr {$b ? "rise" : "fall"}]] }
+    }
+    set seen {}
+    set t0 [lindex $ts 0]
+    while {[set c [rs_cross $ts $dw $half any $t0]] ne ""} {
+        lappend seen $c
+        set t0 [expr {[lindex $c 0] + $tstep/10.0}]
+    }
+    if {[llength $seen] != [llength $want]} { error "$name: D crosses $half V [llength $seen] times, the bits have [llength $want] edges" }
+    foreach s $seen w $want {
+        if {[lindex $s 1] ne [lindex $w 1] || abs([lindex $s 0] - [lindex $w 0]) > $tol} { error "$name: D edge $s, the deck's is $w" }
+    }
+    # Q at the samples, and its crossings between the first and the last
+    set q {}
+    foreach tp $tps { lappend q [vc_bit [rs_at $ts $qw [expr {$tp + [T sim sample_phase]*$T}]] $v] }
+    set ta [expr {[lindex $tps 0] + [T sim sample_phase]*$T}]
+    set tb [expr {[lindex $tps end] + [T sim sample_phase]*$T}]
+    set up 0; set down 0
+    set t0 $ta
+    while {[set c [rs_cross $ts $qw $half any $t0 $tb]] ne ""} {
+        if {[lindex $c 1] eq "rise"} { incr up } else { incr down }
+        set t0 [expr {[lindex $c 0] + $tstep/10.0}]
+    }
+    set equal [expr {$q eq $icb}]
+    return [dict create q $q equal $equal edges [list $up $down] captures [expr {$equal && $up > 0 && $down > 0}]]
+}
+
+# the check of CELL's vmin report at CORNER; ONLY "" or {PLACEMENT F}.
+# Returns {ok report-lines}.
+proc vmin_check {cell corner only} {
+    set bd [file join [Troot] build $cell]
+    set dir [file join $bd run_vmin_check_$corner]
+    set rp [file join $bd vmin_$corner.rpt]
+    set netlist [sp_pex $cell $corner]
+    sp_check_netlist $netlist $cell
+    set md5 [sp_md5 $netlist]
+    set model [file join $bd $cell.v]
+    if {![file exists $model]} { error "missing Verilog model: $model (run tclsh flow/writers.tcl verilog $cell)" }
+    set dpath [char_path $cell $corner]
+    if {![file exists $dpath]} { error "missing characterization: $dpath (run tclsh flow/char.tcl $cell $corner)" }
+    set d [char_read $cell $corner]
+    if {![dict exists $d netlist md5] || [dict get $d netlist md5] ne $md5} {
+        error "$dpath was not made on this netlist (md5 $md5)"
+    }
+    set vdd [Tcorner $corner vdd]
+    set step [T vmin step]
+    set grid [vmin_grid [T vmin floor] $vdd $step]
+    set fs [lsort -real -unique [list [T pclk f_min] [T pclk f_nominal]]]
+    if {![file exists $rp]} { error "missing vmin report: $rp (run tclsh flow/sim.tcl vmin $cell $corner)" }
+    if {[catch {vmin_report_figures [slurp $rp] $cell $corner $fs $grid} fig]} { error "$rp: $fig" }
+    if {[dict get $fig md5] ne $md5} { error "$rp was made on a netlist with md5 [dict get $fig md5], not this one (md5 $md5): stale" }
+    # the conditions of the report's runs are this check's
+    set bits [T sim bits]
+    set ds [lindex [dict get $d index_dslew] 0]
+    set loads [dict get $d index_load]
+    set load [lindex $loads [expr {[llength $loads]/2}]]
+    lassign [dict get $fig cond] rb rds rload rph
+    if {$rb ne [join $bits {}] || abs($rds - $ds) > 1e-9*$ds || abs($rload - $load) > 1e-9*$load || abs($rph - [T sim sample_phase]) > 1e-9} {
+        error "$rp: runs with D bits $rb, D transition $rds s, load $rload F, sample at $rph T; this check's are [join $bits {}], $ds s, $load F, [T sim sample_phase] T"
+    }
+    # which placements and frequencies
+    set todo {}
+    foreach pl [vmin_placements] { foreach f $fs { lappend todo [list $pl $f] } }
+    if {$only ne ""} {
+        lassign $only opl of
+        if {$opl ni [vmin_placements]} { error "-only: no placement '$opl' (one of [vmin_placements])" }
+        set hit ""
+        foreach f $fs { if {[string is double -strict $of] && abs($f - $of) <= 1e-9*$f} { set hit $f } }
+        if {$hit eq ""} { error "-only: frequency '$of' is not one of $fs" }
+        set todo [list [list $opl $hit]]
+    }
+    set rpt [list "vmin report: $rp (GATE vmin: PASS; made on this netlist, md5 $md5)" \
+        "netlist: $netlist; models [Tcorner $corner spice] of the kit, [Tcorner $corner temp] C, RC [Tcorner $corner rc]" \
+        "char dict: $dpath, made on this netlist; Verilog model: $model (Icarus, -gspecify: the reference bits)" \
+        "checked: [expr {$only eq {} ? {every placement and frequency of the report} : "[vmin_label [lindex $todo 0 0]] at [vmin_mhz [lindex $todo 0 1]] only (-only; the default checks every placement and frequency)"}]" \
+        "each run: one ngspice batch run of a deck written by vmin-check (flow/sim.tcl vc_deck; not the vmin step's session): supply nets scaled to V, PCLK = [T limit pclk_bias] V - [T limit pclk_bias] V cos(2 pi f t) (a behavioural source), D a PWL of bits [join $bits {}] at 0 and V with D transition $ds s, Q load $load F; t, PCLK, D, Q written by wrdata; Q read [T sim sample_phase] T after each PCLK crossing of V/2 found in the waveform, 1 above [expr {1 - [T char settle_frac]}] V, 0 below [T char settle_frac] V, else X; captures: Q equals Icarus's bits and crossed V/2 both ways" \
+        "expected: captures at the reported least supply, does not capture one grid step ([T vmin step] V) below it"]
+    # the D lead and Icarus's bits of each placement and frequency
+    foreach f $fs {
+        set slew [sp_sine_slew $f]
+        foreach c {setup hold} {
+            set x($c) [constraint_at_point [char_table $d [dict get $d $c rise] dslew] [char_table $d [dict get $d $c fall] dslew] $slew]
+        }
+        set n [llength $bits]
+        set lead(setup,$f) $x(setup)
+        set lead(trough,$f) [expr {[T char d_lead]/$f}]
+        set dch(setup) [icarus_d_times $corner $f $x(setup) $x(hold) $n]
+        set dch(trough) [vmin_lead_times $corner $f $lead(trough,$f) $x(setup) $x(hold) $n]
+        foreach pl [vmin_placements] {
+            set said [dict get $fig lead $pl $f]
+            if {abs($said - [format %.4g $lead($pl,$f)]) > 1e-9*abs($said)} {
+                error "$rp: [vmin_label $pl] at [vmin_mhz $f], D [format %.4g $lead($pl,$f)] s before the crossing here, $said s in the report"
+            }
+        }
+        foreach pl [vmin_placements] {
+            if {[lsearch -exact $todo [list $pl $f]] < 0} continue
+            set ib [icarus_bits $cell $model [file join $dir icarus_${pl}_[format %g $f]] $f $corner [list [list q $bits]] $dch($pl)]
+            set icb($pl,$f) [dict get $ib q]
+        }
+    }
+    lappend rpt [format "  %-7s %-6s %-6s %-16s %-13s %-13s %-9s %-9s %s" placement f V role ngspice_Q Icarus_Q captures expected agrees]
+    set ok 1
+    set nrun 0
+    set verdicts {}
+    set t0 [clock milliseconds]
+    foreach pf $todo {
+        lassign $pf pl f
+        lassign [dict get $fig $pl $f] least below
+        set agree 1
+        foreach v [list $least $below] want {1 0} role {"reported least" "one step below"} {
+            set name "vc_${pl}_[format %g [expr {$f/1e6}]]MHz_v$v"
+            incr nrun
+            if {[catch {vc_run $cell $corner $netlist $dir $name $f $v $lead($pl,$f) $ds $load $icb($pl,$f)} r]} {
+                error "run $nrun ([file join $dir $name.sp]): $r"
+            }
+            set cap [dict get $r captures]
+            set ag [expr {$cap == $want}]
+            if {!$ag} { set agree 0 }
+            lappend rpt [format "  %-7s %-6s %-6s %-16s %-13s %-13s %-9s %-9s %s" $pl [vmin_mhz $f] $v $role \
+                [join [dict get $r q] {}] [join $icb($pl,$f) {}] [expr {$cap ? "yes" : "NO"}] [expr {$want ? "yes" : "NO"}] [expr {$ag ? "yes" : "NO"}]]
+        }
+        if {!$agree} { set ok 0 }
+        lappend verdicts "[vmin_label $pl] at [vmin_mhz $f]: reported least working supply $least V ($below V below it): [expr {$agree ? {agrees} : {DISAGREES}}] with the re-simulation"
+    }
+    set secs [expr {([clock milliseconds] - $t0)/1000.0}]
+    lappend rpt {*}$verdicts
+    lappend rpt "ngspice: $nrun runs, $secs s, one thread each: $dir"
+    return [list $ok $rpt]
+}
+
 # --- main ----------------------------------------------------------------
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     gate [expr {[lindex $argv 0] in {sweep vmin} ? [lindex $argv 0] : "sim"}] {

@@ -57,6 +57,8 @@ proc ec_edge {b side floor delta} {
     return $a
 }
 set ::fnom [format %.6g [T pclk f_nominal]]
+# the same, as a regular expression
+set ::fnom_re [string map {+ \\+ . \\.} $::fnom]
 
 # --- the real tree -----------------------------------------------------------------
 foreach corner [T corners] {
@@ -108,14 +110,14 @@ foreach corner [T corners] {
     test echeck_idle_for_active_$corner [string map [list CORNER $corner] {
         set d [ec_tree idle]
         edamage idle-for-active [ec_dict $d CORNER] $::fnom
-        all_miss [ec_fail $d CORNER] "($::fnom Hz toggle|active energy at)"
+        all_miss [ec_fail $d CORNER] "($::fnom_re Hz toggle|active energy at)"
         foreach o [ec_other CORNER] { ec_pass $d $o }
     }]
     test echeck_factor2_figure_$corner [string map [list CORNER $corner] {
         foreach x {2 0.5} {
             set d [ec_tree f2]
             edamage scale [ec_dict $d CORNER] $::fnom toggle total $x
-            all_miss [ec_fail $d CORNER] "($::fnom Hz toggle total|active energy at)"
+            all_miss [ec_fail $d CORNER] "($::fnom_re Hz toggle total|active energy at)"
             foreach o [ec_other CORNER] { ec_pass $d $o }
         }
     }]
@@ -132,12 +134,33 @@ foreach corner [T corners] {
             foreach o [ec_other CORNER] { ec_pass $d $o }
         }
     }]
+    # the least of the held states' leakages where the greatest belongs, with
+    # the states in the build's order and again with PCLK's trough and peak
+    # traded in both dicts (the greatest then sits in the other place)
     test echeck_leak_least_for_greatest_$corner [string map [list CORNER $corner] {
-        set d [ec_tree least]
-        edamage leak-least [ec_dict $d CORNER]
-        set n [all_miss [ec_fail $d CORNER] {greatest leakage}]
-        assert {$n == 1}
-        foreach o [ec_other CORNER] { ec_pass $d $o }
+        foreach order {as-built traded} {
+            set d [ec_tree least]
+            if {$order eq "traded"} {
+                foreach p [list [ec_dict $d CORNER] [ec_rdict $d CORNER]] {
+                    ec_edit $p {
+                        set lk [dict get $d leakage]
+                        dict set d leakage [dict create trough [dict get $lk peak] peak [dict get $lk trough]]
+                    }
+                }
+                # and in the Liberty copy, so that all three agree again
+                edamage lib-leak-swap [ec_lib $d CORNER] $::ec_cell "!PCLK&!D&!Q" "PCLK&!D&!Q"
+                edamage lib-leak-swap [ec_lib $d CORNER] $::ec_cell "!PCLK&D&Q" "PCLK&D&Q"
+                ec_pass $d CORNER
+            }
+            set e [slurp [ec_dict $d CORNER]]
+            set tot {}
+            foreach lv {trough peak} { foreach b {0 1} { lappend tot [dict get $e leakage $lv $b total] } }
+            assert {[lib::least $tot] < [lib::greatest $tot]} "$order: the states are equal"
+            edamage leak-least [ec_dict $d CORNER]
+            set n [all_miss [ec_fail $d CORNER] {greatest leakage}]
+            assert {$n == 1} "$order"
+            foreach o [ec_other CORNER] { ec_pass $d $o }
+        }
     }]
     test echeck_leak_states_swapped_$corner [string map [list CORNER $corner] {
         # PCLK at its trough and at its peak trade places (D held 0)
@@ -149,19 +172,40 @@ foreach corner [T corners] {
     }]
 }
 
+# the value of A at which |A - B| = K max(rel |A|, floor), on SIDE of B
+proc ec_edge_k {b side k floor} {
+    set a $b
+    for {set i 0} {$i < 200} {incr i} { set a [expr {$b + $side * $k * max([T limit arc_rel] * abs($a), $floor)}] }
+    return $a
+}
+# a value of a power table of the committed Liberty: {value J-per-unit
+# index-slew-in-s}; WHEN '-' picks the group with a related_pin
+proc ec_libpow {c pin when table k} {
+    set L [lib::read_file [file join [Troot] lib [Tcorner $c lib].lib]]
+    set u [lib::units $L]
+    set hit {}
+    foreach x [lib::groups [lib::group [lib::group $L cell $::ec_cell] pin $pin] internal_power] {
+        if {($when eq "-" && [lib::attr $x related_pin ""] ne "") || ($when ne "-" && [lib::attr $x when ""] eq $when)} { lappend hit $x }
+    }
+    if {[llength $hit] != 1} { error "[llength $hit] internal_power groups on $pin when $when" }
+    set tab [lib::table [lib::one [lindex $hit 0] $table]]
+    return [list [lindex [dict get $tab values] 0 $k] [dict get $u cap] [expr {[lindex [dict get $tab i1] $k] * [dict get $u time]}]]
+}
+
 # --- limits: one figure just past its limit fails, just inside passes, each side ---
 foreach corner [T corners] {
-    # the relative term: the active energy at the nominal frequency
+    # the relative term: the VPWR part of the active energy at the nominal
+    # frequency (a part, which the Liberty's reproduce check does not read)
     test echeck_limit_rel_$corner [string map [list CORNER $corner] {
-        set b [dict get [ec_rreal CORNER] energy $::fnom toggle total]
+        set b [dict get [ec_rreal CORNER] energy $::fnom toggle vpwr]
         set lim [expr {[T limit arc_rel] * abs($b)}]
         assert {$lim > 2 * [T energy abs]} "the floor governs here"
         set dl [expr {1e-3 * $lim}]
         foreach side {1 -1} {
             foreach {delta must} [list $dl fail [expr {-$dl}] pass] {
                 set d [ec_tree lim]
-                edamage set [ec_dict $d CORNER] $::fnom toggle total [ec_edge $b $side 0 $delta]
-                if {$must eq "fail"} { all_miss [ec_fail $d CORNER] "$::fnom Hz toggle total" } else { ec_pass $d CORNER }
+                edamage set [ec_dict $d CORNER] $::fnom toggle vpwr [ec_edge $b $side 0 $delta]
+                if {$must eq "fail"} { all_miss [ec_fail $d CORNER] "$::fnom_re Hz toggle vpwr" } else { ec_pass $d CORNER }
             }
         }
     }]
@@ -176,7 +220,7 @@ foreach corner [T corners] {
                 set d [ec_tree flo]
                 set a [expr {$b + $side * ($fl + $delta)}]
                 edamage set [ec_dict $d CORNER] $::fnom idle0 load $a
-                if {$must eq "fail"} { all_miss [ec_fail $d CORNER] "$::fnom Hz idle0 load" } else { ec_pass $d CORNER }
+                if {$must eq "fail"} { all_miss [ec_fail $d CORNER] "$::fnom_re Hz idle0 load" } else { ec_pass $d CORNER }
             }
         }
     }]
@@ -253,26 +297,6 @@ foreach corner [T corners] {
         assert {$ran >= 2} "no side where the reproduce check alone can be moved past its limit"
     }]
 }
-# the value of A at which |A - B| = K max(rel |A|, floor), on SIDE of B
-proc ec_edge_k {b side k floor} {
-    set a $b
-    for {set i 0} {$i < 200} {incr i} { set a [expr {$b + $side * $k * max([T limit arc_rel] * abs($a), $floor)}] }
-    return $a
-}
-# a value of a power table of the committed Liberty: {value J-per-unit
-# index-slew-in-s}; WHEN '-' picks the group with a related_pin
-proc ec_libpow {c pin when table k} {
-    set L [lib::read_file [file join [Troot] lib [Tcorner $c lib].lib]]
-    set u [lib::units $L]
-    set hit {}
-    foreach x [lib::groups [lib::group [lib::group $L cell $::ec_cell] pin $pin] internal_power] {
-        if {($when eq "-" && [lib::attr $x related_pin ""] ne "") || ($when ne "-" && [lib::attr $x when ""] eq $when)} { lappend hit $x }
-    }
-    if {[llength $hit] != 1} { error "[llength $hit] internal_power groups on $pin when $when" }
-    set tab [lib::table [lib::one [lindex $hit 0] $table]]
-    return [list [lindex [dict get $tab values] 0 $k] [dict get $u cap] [expr {[lindex [dict get $tab i1] $k] * [dict get $u time]}]]
-}
-
 # --- inputs removed or garbled: the gate fails ----------------------------------------
 test echeck_inputs_removed_or_garbled {
     foreach {what script} {
@@ -375,7 +399,7 @@ test energy_ngspice_killed_or_silent_fail {
     }
     # the re-simulation: one of its runs killed
     set d [en_copy rkill]
-    set bin [tool_stub $d ngspice "*eresim_5e+06*" kill]
+    set bin [tool_stub $d ngspice "*eresim_1e+06*" kill]
     with_path "$bin:$::env(PATH)" { must_fail_as eresim [file join $d flow energy.tcl] $::ec_cell tt -resim }
     assert {![file exists [file join $d build $::ec_cell eresim_tt.dict]]}
 }
@@ -463,7 +487,7 @@ test energy_power_figures_hand_made {
             idle1 {total 3e-15 rise_half 2.5e-15 fall_half 0.5e-15} \
             toggle {rise 10e-15 fall 8e-15}]]]
     set pw [power_figures pterf_1 $e [list [expr {[T pclk sine_slew_per_period] / $f}]]]
-    assert {[dict get $pw cell_leak] == 2.75e-9}
+    assert {abs([dict get $pw cell_leak] - 2.75e-9) < 1e-20}
     assert {[dict get $pw leak] eq {!PCLK&!D&!Q 1e-9 !PCLK&D&Q 3e-9 PCLK&!D&!Q 2e-9 PCLK&D&Q 5e-9}}
     # D held 0: leakage 1.5 nW over half a period is 0.75 fJ
     assert {abs([lindex [dict get $pw clk !D&!Q rise] 0] - 0.15e-15) < 1e-24}

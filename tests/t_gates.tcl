@@ -35,7 +35,12 @@ foreach c [cells] {
             test gate_sim_${c}_$k [list expect_pass build/$c/sim_$k.rpt [Troot]]
             # check-arc: the re-simulation (flow/char.tcl -resim) against lib/
             test gate_arc_${c}_$k [list expect_pass build/$c/arc_$k.rpt [Troot]]
+            # the acceptance session (flow/energy.tcl) and check-energy
+            test gate_energy_${c}_$k [list expect_pass build/$c/energy_$k.rpt [Troot]]
+            test gate_echeck_${c}_$k [list expect_pass build/$c/echeck_$k.rpt [Troot]]
         }
+        # the minimum working supply, first corner only
+        test gate_vmin_$c [list expect_pass build/$c/vmin_[lindex [T corners] 0].rpt [Troot]]
     }
 }
 foreach step {block drc kdrc lvs sta} {
