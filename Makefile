@@ -87,6 +87,14 @@ $(1): $(B)/$(1)/vmin_$(2).rpt
 vmin-$(1): $(B)/$(1)/vmin_$(2).rpt
 endef
 $(foreach c,$(SEQ),$(eval $(call VMIN_RULES,$(c),$(VMIN_CORNER))))
+# vmin-check: the vmin report's figures against a re-simulation of its own bench
+define VMINCHECK_RULES
+$(B)/$(1)/vmincheck_$(2).rpt: $(B)/$(1)/vmin_$(2).rpt $(B)/$(1)/char_$(2).dict $(B)/$(1)/$(1).v flow/sim.tcl flow/spice.tcl flow/char.tcl flow/writers.tcl flow/liberty.tcl $(TECH)
+	$(call gate,flow/sim.tcl vmin-check $(1) $(2),$(B)/$(1)/vmincheck_$(2).rpt)
+$(1): $(B)/$(1)/vmincheck_$(2).rpt
+vmin-$(1): $(B)/$(1)/vmincheck_$(2).rpt
+endef
+$(foreach c,$(SEQ),$(eval $(call VMINCHECK_RULES,$(c),$(VMIN_CORNER))))
 
 LIBS := $(foreach k,$(CORNERS),$(B)/lib/joulatch_$(k).lib)
 $(B)/lib/joulatch_%.lib: $(foreach c,$(SEQ),$(B)/$(c)/char_%.dict $(B)/$(c)/energy_%.dict) $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) flow/writers.tcl flow/liberty.tcl $(TECH)

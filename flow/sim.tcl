@@ -3,6 +3,8 @@
 #   tclsh flow/sim.tcl sweep ?CELL?   (the supply sweep, see supply_sweep)
 #   tclsh flow/sim.tcl vmin CELL ?CORNER?   (the minimum working supply,
 #       build/CELL/vmin_CORNER.rpt; see vmin_corner)
+#   tclsh flow/sim.tcl vmin-check CELL ?CORNER? ?-only PLACEMENT F?   (the
+#       re-simulation of that report's figures; see vmin_check)
 # For each corner of the template (or the one named), one ngspice session on the extracted
 # netlist build/CELL/CELL.pex_CORNER.spice (PATTERN: another file, %c for
 # the corner; for development only, the report names the file used) with a
@@ -957,6 +959,18 @@ proc vc_run {cell corner netlist dir name f v lead ds load icb} {
 # the check of CELL's vmin report at CORNER; ONLY "" or {PLACEMENT F}.
 # Returns {ok report-lines}.
 proc vmin_check {cell corner only} {
+    set fs [lsort -real -unique [list [T pclk f_min] [T pclk f_nominal]]]
+    # which placements and frequencies
+    set todo {}
+    foreach pl [vmin_placements] { foreach f $fs { lappend todo [list $pl $f] } }
+    if {$only ne ""} {
+        lassign $only opl of
+        if {$opl ni [vmin_placements]} { error "-only: no placement '$opl' (one of [vmin_placements])" }
+        set hit ""
+        foreach f $fs { if {[string is double -strict $of] && abs($f - $of) <= 1e-9*$f} { set hit $f } }
+        if {$hit eq ""} { error "-only: frequency '$of' is not one of $fs" }
+        set todo [list [list $opl $hit]]
+    }
     set bd [file join [Troot] build $cell]
     set dir [file join $bd run_vmin_check_$corner]
     set rp [file join $bd vmin_$corner.rpt]
@@ -974,7 +988,6 @@ proc vmin_check {cell corner only} {
     set vdd [Tcorner $corner vdd]
     set step [T vmin step]
     set grid [vmin_grid [T vmin floor] $vdd $step]
-    set fs [lsort -real -unique [list [T pclk f_min] [T pclk f_nominal]]]
     if {![file exists $rp]} { error "missing vmin report: $rp (run tclsh flow/sim.tcl vmin $cell $corner)" }
     if {[catch {vmin_report_figures [slurp $rp] $cell $corner $fs $grid} fig]} { error "$rp: $fig" }
     if {[dict get $fig md5] ne $md5} { error "$rp was made on a netlist with md5 [dict get $fig md5], not this one (md5 $md5): stale" }
@@ -987,22 +1000,11 @@ proc vmin_check {cell corner only} {
     if {$rb ne [join $bits {}] || abs($rds - $ds) > 1e-9*$ds || abs($rload - $load) > 1e-9*$load || abs($rph - [T sim sample_phase]) > 1e-9} {
         error "$rp: runs with D bits $rb, D transition $rds s, load $rload F, sample at $rph T; this check's are [join $bits {}], $ds s, $load F, [T sim sample_phase] T"
     }
-    # which placements and frequencies
-    set todo {}
-    foreach pl [vmin_placements] { foreach f $fs { lappend todo [list $pl $f] } }
-    if {$only ne ""} {
-        lassign $only opl of
-        if {$opl ni [vmin_placements]} { error "-only: no placement '$opl' (one of [vmin_placements])" }
-        set hit ""
-        foreach f $fs { if {[string is double -strict $of] && abs($f - $of) <= 1e-9*$f} { set hit $f } }
-        if {$hit eq ""} { error "-only: frequency '$of' is not one of $fs" }
-        set todo [list [list $opl $hit]]
-    }
     set rpt [list "vmin report: $rp (GATE vmin: PASS; made on this netlist, md5 $md5)" \
         "netlist: $netlist; models [Tcorner $corner spice] of the kit, [Tcorner $corner temp] C, RC [Tcorner $corner rc]" \
         "char dict: $dpath, made on this netlist; Verilog model: $model (Icarus, -gspecify: the reference bits)" \
         "checked: [expr {$only eq {} ? {every placement and frequency of the report} : "[vmin_label [lindex $todo 0 0]] at [vmin_mhz [lindex $todo 0 1]] only (-only; the default checks every placement and frequency)"}]" \
-        "each run: one ngspice batch run of a deck written by vmin-check (flow/sim.tcl vc_deck; not the vmin step's session): supply nets scaled to V, PCLK = [T limit pclk_bias] V - [T limit pclk_bias] V cos(2 pi f t) (a behavioural source), D a PWL of bits [join $bits {}] at 0 and V with D transition $ds s, Q load $load F; t, PCLK, D, Q written by wrdata; Q read [T sim sample_phase] T after each PCLK crossing of V/2 found in the waveform, 1 above [expr {1 - [T char settle_frac]}] V, 0 below [T char settle_frac] V, else X; captures: Q equals Icarus's bits and crossed V/2 both ways" \
+        "each run: one ngspice batch run of a deck written by vmin-check (flow/sim.tcl vc_deck; not the vmin step's session): supply nets scaled to V, PCLK a behavioural source VO - VA cos(2 pi f t), VO = [T limit pclk_bias] x V, VA = min(VO, V - VO), D a PWL of bits [join $bits {}] at 0 and V with D transition $ds s, Q load $load F; t, PCLK, D, Q written by wrdata; Q read [T sim sample_phase] T after each PCLK crossing of V/2 found in the waveform, 1 above [expr {1 - [T char settle_frac]}] x V, 0 below [T char settle_frac] x V, else X; captures: Q equals Icarus's bits and crossed V/2 both ways" \
         "expected: captures at the reported least supply, does not capture one grid step ([T vmin step] V) below it"]
     # the D lead and Icarus's bits of each placement and frequency
     foreach f $fs {
@@ -1027,7 +1029,7 @@ proc vmin_check {cell corner only} {
             set icb($pl,$f) [dict get $ib q]
         }
     }
-    lappend rpt [format "  %-7s %-6s %-6s %-16s %-13s %-13s %-9s %-9s %s" placement f V role ngspice_Q Icarus_Q captures expected agrees]
+    lappend rpt [format "  %-9s %-6s %-6s %-16s %-13s %-13s %-9s %-9s %s" placement f V role ngspice_Q Icarus_Q captures expected agrees]
     set ok 1
     set nrun 0
     set verdicts {}
@@ -1045,7 +1047,7 @@ proc vmin_check {cell corner only} {
             set cap [dict get $r captures]
             set ag [expr {$cap == $want}]
             if {!$ag} { set agree 0 }
-            lappend rpt [format "  %-7s %-6s %-6s %-16s %-13s %-13s %-9s %-9s %s" $pl [vmin_mhz $f] $v $role \
+            lappend rpt [format "  %-9s %-6s %-6s %-16s %-13s %-13s %-9s %-9s %s" $pl [vmin_mhz $f] $v $role \
                 [join [dict get $r q] {}] [join $icb($pl,$f) {}] [expr {$cap ? "yes" : "NO"}] [expr {$want ? "yes" : "NO"}] [expr {$ag ? "yes" : "NO"}]]
         }
         if {!$agree} { set ok 0 }
@@ -1059,9 +1061,28 @@ proc vmin_check {cell corner only} {
 
 # --- main ----------------------------------------------------------------
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    gate [expr {[lindex $argv 0] in {sweep vmin} ? [lindex $argv 0] : "sim"}] {
+    gate [expr {[lindex $argv 0] in {sweep vmin vmin-check} ? [lindex $argv 0] : "sim"}] {
         set args $argv
-        if {![llength $args]} { error "usage: tclsh flow/sim.tcl CELL ?CORNER? ?-netlist PATTERN? ?-model PATH?  |  tclsh flow/sim.tcl sweep ?CELL?  |  tclsh flow/sim.tcl vmin CELL ?CORNER?" }
+        if {![llength $args]} { error "usage: tclsh flow/sim.tcl CELL ?CORNER? ?-netlist PATTERN? ?-model PATH?  |  tclsh flow/sim.tcl sweep ?CELL?  |  tclsh flow/sim.tcl vmin CELL ?CORNER?  |  tclsh flow/sim.tcl vmin-check CELL ?CORNER? ?-only PLACEMENT F?" }
+        if {[lindex $args 0] eq "vmin-check"} {
+            set use "usage: tclsh flow/sim.tcl vmin-check CELL ?CORNER? ?-only PLACEMENT F?"
+            set rest [lrange $args 1 end]
+            set only ""
+            set i [lsearch -exact $rest -only]
+            if {$i >= 0} {
+                if {[llength $rest] != $i + 3} { error $use }
+                set only [lrange $rest $i+1 $i+2]
+                set rest [lrange $rest 0 $i-1]
+            }
+            if {[llength $rest] < 1 || [llength $rest] > 2} { error $use }
+            set cell [lindex $rest 0]
+            set corner [expr {[llength $rest] == 2 ? [lindex $rest 1] : [lindex [T corners] 0]}]
+            if {$corner ni [T corners]} { error "unknown corner '$corner'" }
+            T cell $cell
+            if {[cell_get $cell kind] ne "flop"} { error "$cell is not a flop" }
+            lassign [vmin_check $cell $corner $only] ok rpt
+            gate_end vmin-check $ok [list "vmin-check $cell $corner (tclsh flow/sim.tcl $args)" {*}$rpt]
+        }
         if {[lindex $args 0] eq "vmin"} {
             if {[llength $args] < 2 || [llength $args] > 3} { error "usage: tclsh flow/sim.tcl vmin CELL ?CORNER?" }
             set cell [lindex $args 1]

@@ -2,7 +2,7 @@
    Written by: tclsh flow/writers.tcl liberty ss.  Read from:
      fill_1: LEF SIZE 0.480 x 3.330 from build/fill_1/fill_1.lef
      pterf_1: LEF SIZE 10.080 x 3.330 from build/pterf_1/pterf_1.lef
-     pterf_1: build/pterf_1/char_ss.dict of 2026-12-17 15:00 UTC, made by 'tclsh flow/char.tcl pterf_1 ss' on pterf_1.pex_ss.spice; power from build/pterf_1/energy_ss.dict of 2026-12-17 15:28 UTC, made by 'tclsh flow/energy.tcl pterf_1 ss'
+     pterf_1: build/pterf_1/char_ss.dict of 2026-12-17 15:39 UTC, made by 'tclsh flow/char.tcl pterf_1 ss' on pterf_1.pex_ss.spice; power from build/pterf_1/energy_ss.dict of 2026-12-17 15:41 UTC, made by 'tclsh flow/energy.tcl pterf_1 ss'
      tap_1: LEF SIZE 0.960 x 3.330 from build/tap_1/tap_1.lef
    Thresholds: delays at 50 %, transitions 20-80 % of supply. */
 library ("joulatch_ss") {

@@ -2,7 +2,7 @@
    Written by: tclsh flow/writers.tcl liberty tt.  Read from:
      fill_1: LEF SIZE 0.480 x 3.330 from build/fill_1/fill_1.lef
      pterf_1: LEF SIZE 10.080 x 3.330 from build/pterf_1/pterf_1.lef
-     pterf_1: build/pterf_1/char_tt.dict of 2026-12-17 15:01 UTC, made by 'tclsh flow/char.tcl pterf_1 tt' on pterf_1.pex_tt.spice; power from build/pterf_1/energy_tt.dict of 2026-12-17 15:28 UTC, made by 'tclsh flow/energy.tcl pterf_1 tt'
+     pterf_1: build/pterf_1/char_tt.dict of 2026-12-17 15:39 UTC, made by 'tclsh flow/char.tcl pterf_1 tt' on pterf_1.pex_tt.spice; power from build/pterf_1/energy_tt.dict of 2026-12-17 15:41 UTC, made by 'tclsh flow/energy.tcl pterf_1 tt'
      tap_1: LEF SIZE 0.960 x 3.330 from build/tap_1/tap_1.lef
    Thresholds: delays at 50 %, transitions 20-80 % of supply. */
 library ("joulatch_tt") {
@@ -171,18 +171,18 @@ library ("joulatch_tt") {
         }
         fall_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("-0.0003954863, -0.0004309137, -0.0004551405") ;
+          values ("-0.0003954863, -0.0004309137, -0.0004551408") ;
         }
       }
       internal_power () {
         when : "D&Q" ;
         rise_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.0005492218, 0.000533975, 0.000516264") ;
+          values ("0.0005492218, 0.000533977, 0.000516264") ;
         }
         fall_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("-0.0003798622, -0.00041336, -0.000436466") ;
+          values ("-0.0003798622, -0.000413359, -0.000436465") ;
         }
       }
     }
@@ -196,11 +196,11 @@ library ("joulatch_tt") {
         related_pin : "PCLK" ;
         rise_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.002982085, 0.002897887, 0.003024983") ;
+          values ("0.002982085, 0.002899819, 0.003024985") ;
         }
         fall_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.003369947, 0.003152689, 0.003036861") ;
+          values ("0.003369945, 0.003153709, 0.003034857") ;
         }
       }
       timing () {

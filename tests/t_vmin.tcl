@@ -6,7 +6,10 @@
 # and the failing cases run on
 # copies (tech, flow and the build's pterf_1 netlist, char dict and Verilog
 # model of the first corner) under build/tests/, failing before ngspice, with
-# a stand-in ngspice (tool_stub), or after a few runs.
+# a stand-in ngspice (tool_stub), or after a few runs.  The re-simulation
+# (tclsh flow/sim.tcl vmin-check) runs once in make too; here its report is
+# read, and copies of the vmin report with a figure moved one grid step down
+# or up, missing or garbled, and a killed ngspice must fail.
 set argv0 harness
 source [file join [Troot] flow sim.tcl]
 
@@ -373,4 +376,222 @@ test vmin_parse_both_orders {
         set bad [catch {vmin_parse_figures $txt} e]
         assert {$bad && [string match $said $e]} "[string range $txt 0 200]: $e"
     }
+}
+
+# --- vmin-check: the report's figures against a re-simulation ------------------
+# (tclsh flow/sim.tcl vmin-check CELL ?CORNER? ?-only PLACEMENT F?; make keeps
+# its output as build/CELL/vmincheck_CORNER.rpt)
+
+# a copy for vmin-check: vmin_tree and the build's vmin report of the first corner
+proc vc_tree {name} {
+    set r [vmin_tree $name]
+    set c [vmin_corner0]
+    set rp [file join [Troot] build pterf_1 vmin_$c.rpt]
+    if {![file exists $rp]} { error "build output missing: $rp (run the flow first)" }
+    file copy $rp [file join $r build pterf_1 vmin_$c.rpt]
+    return $r
+}
+proc vc_grid {} { return [vmin_grid [T vmin floor] [Tcorner [vmin_corner0] vdd] [T vmin step]] }
+# the copy's vmin report, its text and its figures (vmin_report_figures)
+proc vc_rpt {root} { return [file join $root build pterf_1 vmin_[vmin_corner0].rpt] }
+proc vc_figs {txt} { return [vmin_report_figures $txt pterf_1 [vmin_corner0] [vmin_freqs] [vc_grid]] }
+# TXT with the least supply of placement PL at frequency F moved by DSTEPS
+# grid steps, its "below" with it and its placement's both-frequency figure
+# recomputed (so that the report still reads as consistent); returns the new text
+proc vc_move {txt pl f dsteps} {
+    set g [vc_grid]
+    set fig [vc_figs $txt]
+    lassign [dict get $fig $pl $f] least below
+    set i [expr {[vmin_index $g $least] + $dsteps}]
+    if {$i < 1 || $i >= [llength $g]} { error "[vmin_label $pl] at [vmin_mhz $f]: $least V moved by $dsteps steps leaves the grid" }
+    set nl [lindex $g $i]; set nb [lindex $g $i-1]
+    set tag [expr {$pl eq "setup" ? "" : ", [vmin_label $pl]"}]
+    set old "least working supply$tag: $least V at [vmin_mhz $f] ($below V run below it: fails)"
+    set new "least working supply$tag: $nl V at [vmin_mhz $f] ($nb V run below it: fails)"
+    if {[string first $old $txt] < 0} { error "no line '$old'" }
+    set txt [string map [list $old $new] $txt]
+    set leasts {}
+    foreach ff [vmin_freqs] { lappend leasts [expr {$ff == $f ? $nl : [lindex [dict get $fig $pl $ff] 0]}] }
+    set ob "least working supply at both frequencies$tag: [dict get $fig $pl both] V\n"
+    set nbth "least working supply at both frequencies$tag: [greatest $leasts] V\n"
+    if {[string first $ob $txt] < 0} { error "no line '[string trim $ob]'" }
+    return [string map [list $ob $nbth] $txt]
+}
+# the gate on a copy must fail as vmin-check
+proc vc_must_fail {root args} {
+    return [must_fail_as vmin-check [file join $root flow sim.tcl] vmin-check pterf_1 {*}$args]
+}
+# the rows of a vmin-check output: dict {PL MHZ V} -> {role ngspice_Q
+# Icarus_Q captures expected agrees}, MHZ as vmin_mhz prints it, V as %.6g
+proc vc_rows {out} {
+    set rows [dict create]
+    foreach l [split $out \n] {
+        if {[regexp {^\s*(\S+)\s+(\S+) MHz\s+(\S+)\s+(reported least|one step below)\s+(\S+)\s+(\S+)\s+(yes|NO)\s+(yes|NO)\s+(yes|NO)\s*$} $l -> pl mhz v role q ic cap exp ag]} {
+            dict set rows [list $pl "$mhz MHz" [format %.6g $v]] [list $role $q $ic $cap $exp $ag]
+        }
+    }
+    return $rows
+}
+
+test vmincheck_report_pterf_1 {
+    # the report make made (build/CELL/vmincheck_CORNER.rpt): PASS, not older
+    # than the vmin report it checked nor made on another netlist, every
+    # placement and frequency checked at the vmin report's figures, both sides
+    set c [vmin_corner0]
+    foreach cell [vmin_flops] {
+        set vr [file join [Troot] build $cell vmin_$c.rpt]
+        set rp [file join [Troot] build $cell vmincheck_$c.rpt]
+        if {![file exists $rp]} { error "no $rp (made by make: make vmin-$cell)" }
+        if {![file exists $vr]} { error "no $vr (made by make: make vmin-$cell)" }
+        assert {[file mtime $rp] >= [file mtime $vr]} "$rp is older than $vr (stale: make vmin-$cell)"
+        set txt [slurp $rp]
+        set lines [lsearch -all -inline -not -exact [split $txt \n] ""]
+        assert {[string trim [lindex $lines end]] eq "GATE vmin-check: PASS"} "$rp does not end with GATE vmin-check: PASS:\n$txt"
+        set md5 [sp_md5 [sp_pex $cell $c]]
+        assert {[regexp "made on this netlist, md5 $md5\\)" $txt]} "$rp was not made on the build's netlist (md5 $md5)"
+        assert {[regexp -line {^\s*checked: every placement and frequency of the report$} $txt]} "$rp did not check every placement and frequency"
+        set fig [vmin_report_figures [slurp $vr] $cell $c [vmin_freqs] [vc_grid]]
+        set rows [vc_rows $txt]
+        assert {[dict size $rows] == 2*[llength [vmin_placements]]*[llength [vmin_freqs]]} "[dict size $rows] runs in $rp"
+        foreach pl [vmin_placements] {
+            foreach f [vmin_freqs] {
+                lassign [dict get $fig $pl $f] least below
+                assert {[regexp -line "^\\s*[vc_re "[vmin_label $pl] at [vmin_mhz $f]: reported least working supply $least V ($below V below it): agrees with the re-simulation"]\$" $txt]} "$rp: no agreement at $least V for [vmin_label $pl] at [vmin_mhz $f]"
+                foreach v [list $least $below] want {yes NO} {
+                    set k [list $pl [vmin_mhz $f] [format %.6g $v]]
+                    assert {[dict exists $rows $k]} "$rp: no run at $v V for [vmin_label $pl] at [vmin_mhz $f]"
+                    lassign [dict get $rows $k] role q ic cap exp ag
+                    assert {$cap eq $want && $exp eq $want && $ag eq "yes"} "$rp, $k: captures $cap, expected $exp, agrees $ag"
+                    puts "vmin-check $cell $c, [vmin_label $pl] at [vmin_mhz $f], $v V ($role): ngspice Q $q, Icarus Q $ic, captures $cap (build/$cell/vmincheck_$c.rpt)"
+                }
+            }
+        }
+    }
+}
+
+test vmincheck_figure_down_fails {
+    # the setup figure at f_nominal moved one grid step down in a copy of the
+    # report: the re-simulation at the claimed least supply does not capture
+    set f [T pclk f_nominal]
+    set r [vc_tree vmincheck_down]
+    set rp [vc_rpt $r]
+    set txt [vc_move [slurp $rp] setup $f -1]
+    spit $rp $txt
+    lassign [dict get [vc_figs $txt] setup $f] least below
+    set out [vc_must_fail $r -only setup $f]
+    set rows [vc_rows $out]
+    lassign [dict get $rows [list setup [vmin_mhz $f] [format %.6g $least]]] role q ic cap exp ag
+    assert {$role eq "reported least" && $cap eq "NO" && $exp eq "yes" && $ag eq "NO"} $out
+    lassign [dict get $rows [list setup [vmin_mhz $f] [format %.6g $below]]] role q ic cap exp ag
+    assert {$cap eq "NO" && $ag eq "yes"} $out
+    assert {[string match "*[vmin_label setup] at [vmin_mhz $f]: reported least working supply $least V ($below V below it): DISAGREES*" $out]} $out
+}
+test vmincheck_figure_up_fails {
+    # the trough figure at f_min moved one grid step up in a copy of the
+    # report: the re-simulation one step below the claimed least (the real
+    # least) captures
+    set f [T pclk f_min]
+    set r [vc_tree vmincheck_up]
+    set rp [vc_rpt $r]
+    set txt [vc_move [slurp $rp] trough $f 1]
+    spit $rp $txt
+    lassign [dict get [vc_figs $txt] trough $f] least below
+    set out [vc_must_fail $r -only trough $f]
+    set rows [vc_rows $out]
+    lassign [dict get $rows [list trough [vmin_mhz $f] [format %.6g $below]]] role q ic cap exp ag
+    assert {$role eq "one step below" && $cap eq "yes" && $exp eq "NO" && $ag eq "NO"} $out
+    lassign [dict get $rows [list trough [vmin_mhz $f] [format %.6g $least]]] role q ic cap exp ag
+    assert {$cap eq "yes" && $ag eq "yes"} $out
+    assert {[string match "*[vmin_label trough] at [vmin_mhz $f]: reported least working supply $least V ($below V below it): DISAGREES*" $out]} $out
+}
+
+test vmincheck_missing_or_garbled_report {
+    # fails before any ngspice run: no report; a figure line not a number,
+    # off the grid, missing, twice; its "below" not the grid point under it;
+    # a both-frequency figure not the greater; the vmin verdict FAIL or cut
+    # off; another netlist's md5; other run conditions; another D placement
+    set c [vmin_corner0]
+    set r [vc_tree vmincheck_garbled]
+    set rp [vc_rpt $r]
+    set good [slurp $rp]
+    set fig [vc_figs $good]
+    set f [T pclk f_nominal]
+    lassign [dict get $fig setup $f] least below
+    set line "least working supply: $least V at [vmin_mhz $f] ($below V run below it: fails)"
+    set both "least working supply at both frequencies: [dict get $fig setup both] V"
+    set lead [dict get $fig lead setup $f]
+    assert {[string first $line $good] >= 0 && [string first $both $good] >= 0} "the report lacks '$line' or '$both'"
+    set cases [list \
+        missing       {}                                                           "*missing vmin report*" \
+        notnumber     [string map [list $line [string map [list "$least V" "0.4x V"] $line]] $good] "*'0.4x' is not a number*" \
+        offgrid       [string map [list $line [string map [list "$least V" "[expr {$least + 0.005}] V"] $line]] $good] "*not a grid point*" \
+        unparsed      [string map [list $line "least working supply: $least V at [vmin_mhz $f]"] $good] "*unparsed figure line*" \
+        dropped       [string map [list "$line\n" ""] $good]                       "*no line of the form*" \
+        twice         [string map [list $line "$line\n$line"] $good]               "*a second line*" \
+        below         [string map [list "($below V run below" "([expr {$below - 0.01}] V run below"] $good] "*not the grid point*" \
+        both          [string map [list $both "least working supply at both frequencies: [expr {[dict get $fig setup both] + 0.01}] V"] $good] "*the figure at both frequencies is*" \
+        gatefail      [string map [list "GATE vmin: PASS" "GATE vmin: FAIL"] $good] "*not 'GATE vmin: PASS'*" \
+        cut           [string range $good 0 [expr {[string length $good]/2}]]      "*not 'GATE vmin: PASS'*" \
+        empty         ""                                                           "*empty*" \
+        md5           [regsub {\(md5 [0-9a-f]{32}\)} $good "(md5 [string repeat 0 32])"] "*stale*" \
+        dslew         [regsub {with D transition \S+ s} $good {with D transition 7e-9 s}] "*this check's are*" \
+        lead          [string map [list "setup there $lead s" "setup there [format %.4g [expr {$lead*2}]] s"] $good] "*in the report*" \
+    ]
+    foreach {name txt said} $cases {
+        set run [file join $r build pterf_1 run_vmin_check_$c]
+        file delete -force $run
+        if {$name eq "missing"} { file delete $rp } else { spit $rp $txt }
+        if {$name ni {missing} && $txt eq $good} { error "case $name: the report was not changed" }
+        set out [vc_must_fail $r]
+        assert {[string match $said $out]} "$name: $out"
+        assert {[glob -nocomplain -directory $run *.sp] eq ""} "$name: ngspice was started"
+    }
+    # the good report parses (the cases above fail for what they changed)
+    spit $rp $good
+    vc_figs $good
+}
+
+test vmincheck_ngspice_killed {
+    # a stand-in ngspice killed on every vmin-check run: the gate fails with
+    # the run named, and prints no agreement
+    set r [vc_tree vmincheck_killed]
+    set bin [tool_stub $r ngspice "*vc_*" kill]
+    set out [with_path "$bin:$::env(PATH)" { vc_must_fail $r }]
+    assert {[string match "*error: run 1 (*vc_*.sp): ngspice failed*" $out]} $out
+    assert {![string match "*agrees*" $out] && ![string match "*DISAGREES*" $out]} $out
+}
+
+test vmincheck_bad_arguments {
+    # no cell, an unknown corner, a cell that is not a flop, -only with an
+    # unknown placement, a frequency not checked, or a missing value
+    set c [vmin_corner0]
+    foreach {a said} [list {} usage {pterf_1 nocorner} "unknown corner" tap_1 "not a flop" \
+            [list pterf_1 $c -only nowhere [T pclk f_min]] "no placement 'nowhere'" \
+            [list pterf_1 $c -only setup 2.5e6] "frequency '2.5e6' is not one of" {pterf_1 -only setup} usage] {
+        lassign [gate_run sim.tcl vmin-check {*}$a] rc out
+        assert {$rc != 0 && [regexp {GATE vmin-check: FAIL} $out] && [string first $said $out] >= 0} "vmin-check $a: $out"
+    }
+}
+
+test vmincheck_bench_procs {
+    # the bench's PCLK crossings (computed from its cosine) at every supply
+    # of the grid are the vmin step's (sp_ref, at the corner's VDD; the PCLK
+    # levels are fractions of the supply); the D PWL of hand-made bits
+    set c [vmin_corner0]
+    foreach f [vmin_freqs] {
+        foreach v [list [lindex [vc_grid] 0] [Tcorner $c vdd]] {
+            set vo [expr {[T limit pclk_bias]*$v}]
+            set va [expr {min($vo, $v - $vo)}]
+            foreach k {0 1 11} {
+                assert {abs([vc_cross_time $vo $va $f $v $k] - [sp_ref $c $f $k]) < 1e-6/$f} "$v V, [vmin_mhz $f], crossing $k"
+            }
+        }
+    }
+    set p [vc_d_pwl {0 1 1 0 1} 0.4 {0 10e-9 20e-9 30e-9 40e-9} 2e-9]
+    assert {$p eq {0 0 9e-09 0 1.1e-08 0.4 2.9e-08 0.4 3.1e-08 0 3.9e-08 0 4.1e-08 0.4}} $p
+    # an edge that starts before the one before ends
+    assert {[catch {vc_d_pwl {0 1 0} 0.4 {0 10e-9 11e-9} 2e-9}]}
+    # a sampled Q: 1, 0 or X at the settle fraction of the supply
+    set fr [T char settle_frac]
+    assert {[vc_bit [expr {0.4*(1-$fr) + 0.001}] 0.4] eq 1 && [vc_bit [expr {0.4*$fr - 0.001}] 0.4] eq 0 && [vc_bit 0.2 0.4] eq "X"}
 }

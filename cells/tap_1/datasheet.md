@@ -21,7 +21,9 @@ From build/tap_1/tap_1.spice: 0 devices.
 
 ## Simulation reports
 
-- tt: build/tap_1/sim_tt.rpt not present: the simulation at tt was not run for this datasheet.
-- ss: build/tap_1/sim_ss.rpt not present: the simulation at ss was not run for this datasheet.
+- tt: build/tap_1/sim_tt.rpt not present: `tclsh flow/sim.tcl tap_1 tt` was not run for this datasheet.
+- tt: build/tap_1/energy_tt.rpt not present: `tclsh flow/energy.tcl tap_1 tt` was not run for this datasheet.
+- ss: build/tap_1/sim_ss.rpt not present: `tclsh flow/sim.tcl tap_1 ss` was not run for this datasheet.
+- ss: build/tap_1/energy_ss.rpt not present: `tclsh flow/energy.tcl tap_1 ss` was not run for this datasheet.
 
-Written by: tclsh flow/writers.tcl datasheet tap_1 (commit 10527c0, with uncommitted changes in flow/ cells/ tech/).
+Written by: tclsh flow/writers.tcl datasheet tap_1 (commit 5148565, with uncommitted changes in flow/ cells/ tech/).
