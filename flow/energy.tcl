@@ -176,7 +176,7 @@ proc en_leak_case {name corner level bit} {
     append c "meas tran pc integ pc from=$a to=$b\nmeas tran pv integ pv from=$a to=$b\n"
     append c "meas tran vclk find v(pclke) at=$b\nmeas tran qend find v(qe) at=$b\n"
     append c "destroy all\n"
-    return [list $c $win]
+    return $c
 }
 # control text of a D-Q sweep case on X1 (XE parked); returns {text info}
 proc en_sweep_case {name corner d fs} {
@@ -300,11 +300,9 @@ proc energy_run {cell corner netlist} {
         dict set sw $fs $info
     }
     foreach fs $freqs { append deck [en_case "e$fs" $corner $fs] }
-    set leaks {}
     foreach level {trough peak} {
         foreach bit {0 1} {
-            lassign [en_leak_case "leak_${level}_$bit" $corner $level $bit] c win
-            append deck $c
+            append deck [en_leak_case "leak_${level}_$bit" $corner $level $bit]
         }
     }
     append deck "echo \"@@END\"\n.endc\n.end\n"

@@ -674,46 +674,34 @@ proc vmin_corner {cell corner} {
     rs_close ::vmin::sess
     set secs [expr {([clock milliseconds] - $t0)/1000.0}]
     set ok 1
-    # the first search (D at the datasheet setup), its lines as before
-    foreach f $fs {
-        lappend rpt "runs at [vmin_mhz $f] (in the order run):" [format "  %-4s %-7s %-14s %-6s %-11s %s" run V ngspice_Q equal both_edges verdict]
-        lappend rpt {*}$::vmin::rows(setup,$f)
-        set a [dict get $ans setup $f answer]
-        if {[dict get $a why] eq ""} {
-            lappend rpt "least working supply: [dict get $a least] V at [vmin_mhz $f] ([dict get $a below] V run below it: fails)"
+    # the two searches' lines: the first (D at the datasheet setup) without a
+    # label, as the report had them before the second; the second (D at the
+    # PCLK trough) after its own header lines, each line naming it
+    foreach pl [vmin_placements] {
+        if {$pl eq "setup"} { set sfx ""; set sfx2 "" } else {
+            lappend rpt {*}$rpt2
+            set sfx ", [vmin_label $pl]"; set sfx2 "$sfx,"
+        }
+        foreach f $fs {
+            lappend rpt "runs at [vmin_mhz $f]$sfx (in the order run):" [format "  %-4s %-7s %-14s %-6s %-11s %s" run V ngspice_Q equal both_edges verdict]
+            lappend rpt {*}$::vmin::rows($pl,$f)
+            set a [dict get $ans $pl $f answer]
+            if {[dict get $a why] eq ""} {
+                lappend rpt "least working supply$sfx: [dict get $a least] V at [vmin_mhz $f] ([dict get $a below] V run below it: fails)"
+            } else {
+                lappend rpt "least working supply$sfx2 at [vmin_mhz $f]: undecided, [dict get $a why]"
+                set ok 0
+            }
+        }
+        set both($pl) [vmin_both [dict map {f a} [dict get $ans $pl] { dict get $a answer }]]
+        if {$both($pl) ne ""} {
+            lappend rpt "least working supply at both frequencies$sfx: $both($pl) V"
         } else {
-            lappend rpt "least working supply at [vmin_mhz $f]: undecided, [dict get $a why]"
             set ok 0
+            lappend rpt "least working supply at both frequencies$sfx: undecided"
         }
     }
-    set both(setup) [vmin_both [dict map {f a} [dict get $ans setup] { dict get $a answer }]]
-    if {$both(setup) ne ""} {
-        lappend rpt "least working supply at both frequencies: $both(setup) V"
-    } else {
-        set ok 0
-        lappend rpt "least working supply at both frequencies: undecided"
-    }
-    # the second search (D at the PCLK trough)
-    lappend rpt {*}$rpt2
     set lab [vmin_label trough]
-    foreach f $fs {
-        lappend rpt "runs at [vmin_mhz $f], $lab (in the order run):" [format "  %-4s %-7s %-14s %-6s %-11s %s" run V ngspice_Q equal both_edges verdict]
-        lappend rpt {*}$::vmin::rows(trough,$f)
-        set a [dict get $ans trough $f answer]
-        if {[dict get $a why] eq ""} {
-            lappend rpt "least working supply, $lab: [dict get $a least] V at [vmin_mhz $f] ([dict get $a below] V run below it: fails)"
-        } else {
-            lappend rpt "least working supply, $lab, at [vmin_mhz $f]: undecided, [dict get $a why]"
-            set ok 0
-        }
-    }
-    set both(trough) [vmin_both [dict map {f a} [dict get $ans trough] { dict get $a answer }]]
-    if {$both(trough) ne ""} {
-        lappend rpt "least working supply at both frequencies, $lab: $both(trough) V"
-    } else {
-        set ok 0
-        lappend rpt "least working supply at both frequencies, $lab: undecided"
-    }
     # the paper's claim: both figures, each named
     set say(trough) "[expr {$both(trough) eq {} ? {undecided} : "$both(trough) V"}] at both frequencies with $lab (the supply at which the flop runs with D settled well before the clock: the figure to hold against a conventional flop's minimum supply)"
     set say(setup) "[expr {$both(setup) eq {} ? {undecided} : "$both(setup) V"}] at both frequencies with [vmin_label setup] (a measure of the setup's margin against supply: that setup is the char bisection's least passing time at the corner's $vdd V)"

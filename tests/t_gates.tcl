@@ -41,6 +41,8 @@ foreach c [cells] {
         }
         # the minimum working supply, first corner only
         test gate_vmin_$c [list expect_pass build/$c/vmin_[lindex [T corners] 0].rpt [Troot]]
+        # its independent re-simulation at each figure and one step below
+        test gate_vmincheck_$c [list expect_pass build/$c/vmincheck_[lindex [T corners] 0].rpt [Troot]]
     }
 }
 foreach step {block drc kdrc lvs sta} {

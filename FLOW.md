@@ -31,7 +31,8 @@
 | resim, arc | flow/char.tcl -resim, flow/writers.tcl check-arc | C.pex_CORNER.spice, lib/ | resim_CORNER.dict, arc_CORNER.rpt |
 | energy | flow/energy.tcl | C.pex_CORNER.spice, char_CORNER.dict | energy_CORNER.dict, energy_CORNER.rpt (D-Q sweep, energy per cycle, leakage) |
 | eresim, echeck | flow/energy.tcl -resim, flow/writers.tcl check-energy | energy_CORNER.dict, lib/ | eresim_CORNER.dict, echeck_CORNER.rpt |
-| vmin | flow/sim.tcl vmin | C.pex_tt.spice, char_tt.dict, C.v | vmin_tt.rpt (first corner only) |
+| vmin | flow/sim.tcl vmin | C.pex_tt.spice, char_tt.dict, C.v | vmin_tt.rpt (first corner only; D at the datasheet setup and at the PCLK trough) |
+| vmin-check | flow/sim.tcl vmin-check | vmin_tt.rpt, C.pex_tt.spice | vmincheck_tt.rpt (a bench of its own at each figure and one step below) |
 | writers | flow/writers.tcl | char_*.dict, energy_*.dict, vmin_tt.rpt | build/lib/joulatch_CORNER.lib, C.v, datasheet.md, dq.svg, energy.svg (gnuplot) |
 | xor | flow/xor.tcl | C.gds, kit hd GDS | xor.rpt |
 | block | flow/block.tcl | cells' LEF, .mag, netlists, Liberty | build/pterf_chain/ (netlist, SDC, DEF, SPEF, merged GDS, LVS netlists) |
