@@ -42,7 +42,7 @@
 #    from the trough on); D held by the driver; the mean of pc and pv over
 #    T energy leak_window after T energy leak_settle.
 # Verdict (a gate): PASS when every sweep frequency from T pclk f_min to
-# f_max captures (X1), Q of XE follows D over the whole energy pattern at
+# f_max captures (X1), Q of XE follows D from the settle on over the energy pattern at
 # those frequencies, Q equals D in each leakage case, and every measure was
 # read.  The energy and leakage figures themselves are printed scores, not
 # limits; the paper's claims ("A 225 MHz Resonant Clocked ASIC Chip",
