@@ -912,11 +912,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             exit 0
         }
         set d [char_run $cell $corner $netlist $dir]
-        # one key per line
-        set txt ""
-        dict for {k v} $d { append txt [list $k $v] \n }
         set stage [stage_dir $cell char_$corner]
-        spit [file join $stage char_$corner.dict] $txt
+        spit_dict [file join $stage char_$corner.dict] $d
         set out [lindex [stage_commit $stage [list char_$corner.dict]] 0]
         set lines [list "netlist: $netlist" "wrote $out (checked by the simulation gate, tclsh flow/sim.tcl $cell $corner)"]
         foreach k {index_slew index_load index_dslew pins max_freq} { lappend lines "$k: [dict get $d $k]" }

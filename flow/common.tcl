@@ -49,6 +49,12 @@ proc spit {path text} {
     file mkdir [file dirname $path]
     set f [open $path w]; puts -nonewline $f $text; close $f
 }
+# a dict file, one key per line (the form of the char and energy dicts)
+proc spit_dict {path d} {
+    set txt ""
+    dict for {k v} $d { append txt [list $k $v] \n }
+    spit $path $txt
+}
 
 # Magic in batch on a script; the caller passes values as env JOULATCH_*
 proc run_magic {log script args} {

@@ -260,7 +260,6 @@ proc en_read {res name corner} {
     dict set out follows [expr {[lrange $qb $s end] eq [lrange [dict get $p bits] $s end]}]
     return $out
 }
-proc en_sum {l} { set s 0.0; foreach x $l { set s [expr {$s + $x}] }; return $s }
 # the returned fraction of PCLK's delivered energy ("" when none delivered)
 proc en_returned_frac {seg} {
     set dl [dict get $seg pclk_delivered]
@@ -318,7 +317,8 @@ proc en_sweep_info {corner d} {
     return $sw
 }
 # the report of a session's log read again (for the tests): {ok rpt dict};
-# RESVAR names a command prefix applied to the parsed results first (a damage)
+# DAMAGE, when given, is a command prefix applied to the parsed results
+# first (a test's damage)
 proc en_replay {cell corner netlist logpath {damage ""}} {
     set d [slurp [file join [Troot] build $cell char_$corner.dict]]
     set res [sp_parse [slurp $logpath]]
@@ -637,12 +637,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set out [file join $bd energy_$corner.dict]
         file delete -force $out
         lassign [energy_run $cell $corner $netlist] ok rpt d
-        set txt ""
-        dict for {k v} $d { append txt [list $k $v] \n }
         # written whatever the verdict (the figures were measured; a FAIL
         # stays in the report, which the tests read), through a stage folder
         set stage [stage_dir $cell energy_$corner]
-        spit [file join $stage energy_$corner.dict] $txt
+        spit_dict [file join $stage energy_$corner.dict] $d
         stage_commit $stage [list energy_$corner.dict]
         lappend rpt "wrote $out"
         gate_end energy $ok $rpt

@@ -592,15 +592,13 @@ proc vmin_place_search {pl fs grid steps} {
     return $ans
 }
 
-# the search at both frequencies and with both D placements for CELL at
-# CORNER; returns {ok report-lines}
-proc vmin_corner {cell corner} {
-    set bd [file join [Troot] build $cell]
-    set dir [file join $bd run_vmin_$corner]
+# the inputs of the search and of its check, each checked: {netlist md5
+# model char-dict-path char-dict}; the char dict must be made on the netlist
+proc vmin_inputs {cell corner} {
     set netlist [sp_pex $cell $corner]
     sp_check_netlist $netlist $cell
     set md5 [sp_md5 $netlist]
-    set model [file join $bd $cell.v]
+    set model [file join [Troot] build $cell $cell.v]
     if {![file exists $model]} { error "missing Verilog model: $model (run tclsh flow/writers.tcl verilog $cell)" }
     set dpath [char_path $cell $corner]
     if {![file exists $dpath]} { error "missing characterization: $dpath (run tclsh flow/char.tcl $cell $corner)" }
@@ -609,6 +607,14 @@ proc vmin_corner {cell corner} {
     if {[dict get $d netlist md5] ne $md5} {
         error "$dpath was made on a netlist with md5 [dict get $d netlist md5], not this one (md5 $md5)"
     }
+    return [list $netlist $md5 $model $dpath $d]
+}
+# the search at both frequencies and with both D placements for CELL at
+# CORNER; returns {ok report-lines}
+proc vmin_corner {cell corner} {
+    set bd [file join [Troot] build $cell]
+    set dir [file join $bd run_vmin_$corner]
+    lassign [vmin_inputs $cell $corner] netlist md5 model dpath d
     set vdd [Tcorner $corner vdd]
     set grid [vmin_grid [T vmin floor] $vdd [T vmin step]]
     set steps [T vmin bisect_steps]
@@ -962,17 +968,7 @@ proc vmin_check {cell corner only} {
     set bd [file join [Troot] build $cell]
     set dir [file join $bd run_vmin_check_$corner]
     set rp [file join $bd vmin_$corner.rpt]
-    set netlist [sp_pex $cell $corner]
-    sp_check_netlist $netlist $cell
-    set md5 [sp_md5 $netlist]
-    set model [file join $bd $cell.v]
-    if {![file exists $model]} { error "missing Verilog model: $model (run tclsh flow/writers.tcl verilog $cell)" }
-    set dpath [char_path $cell $corner]
-    if {![file exists $dpath]} { error "missing characterization: $dpath (run tclsh flow/char.tcl $cell $corner)" }
-    set d [char_read $cell $corner]
-    if {![dict exists $d netlist md5] || [dict get $d netlist md5] ne $md5} {
-        error "$dpath was not made on this netlist (md5 $md5)"
-    }
+    lassign [vmin_inputs $cell $corner] netlist md5 model dpath d
     set vdd [Tcorner $corner vdd]
     set step [T vmin step]
     set grid [vmin_grid [T vmin floor] $vdd $step]

@@ -233,9 +233,10 @@ proc power_figures {cell e slews} {
     return [dict create leak $leak cell_leak [dict get $res cell_leak] clk $clkd \
         q [dict create rise [lmap x [dict get $res q] {lindex $x 0}] fall [lmap x [dict get $res q] {lindex $x 1}]]]
 }
+proc en_sum {l} { set s 0.0; foreach x $l { set s [expr {$s + $x}] }; return $s }
 proc en_mean {l} {
     if {![llength $l]} { error "mean of nothing" }
-    set s 0.0; foreach x $l { set s [expr {$s + $x}] }; return [expr {$s / [llength $l]}]
+    return [expr {[en_sum $l] / [llength $l]}]
 }
 # Liberty units of energy (J per unit: capacitive_load_unit x 1 V^2) and leakage (W per unit)
 proc escale {} { return [cscale] }

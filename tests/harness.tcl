@@ -128,6 +128,15 @@ proc kdrc_grid {} {
     return $g
 }
 
+# record NETLIST's md5 in the char dict DPATH of a copy, as a char run on
+# that netlist would; nothing else of the dict changes (sp_md5: flow/spice.tcl,
+# sourced by the test files that call this)
+proc restamp_dict {dpath netlist} {
+    set d [slurp $dpath]
+    dict set d netlist md5 [sp_md5 $netlist]
+    spit_dict $dpath $d
+}
+
 # two values the same: numbers within 1e-9 relative, anything else as text
 proc same {a b} {
     if {[string is double -strict $a] && [string is double -strict $b]} {

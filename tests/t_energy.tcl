@@ -45,8 +45,7 @@ proc ec_rreal {c} { return [slurp [file join [Troot] build $::ec_cell eresim_$c.
 proc ec_edit {path script} {
     set d [slurp $path]
     eval $script
-    set t ""; dict for {k v} $d { append t [list $k $v] \n }
-    spit $path $t
+    spit_dict $path $d
 }
 # the value of A at which |A - B| = max(rel |A|, floor) + DELTA, above (+1) or below (-1) B
 proc ec_edge {b side floor delta} {

@@ -243,14 +243,6 @@ proc sim_verdict {out} {
     return $v
 }
 
-# record the narrowed netlist's md5 in the copy's (healthy) dict, as a char
-# run on it would; nothing else of the dict changes
-proc fault_restamp {dpath netlist} {
-    set d [slurp $dpath]
-    dict set d netlist md5 [sp_md5 $netlist]
-    set txt ""; dict for {k v} $d { append txt [list $k $v] \n }
-    spit $dpath $txt
-}
 # the index of the PCLK slew of f_nominal in a char dict
 proc nominal_slew_index {d} {
     set s [sp_sine_slew [T pclk f_nominal]]
@@ -330,7 +322,7 @@ test fault_pulldown_narrow_ss_capture_fails {
     puts "control: sim gate at $k on the healthy netlist: PASS, [expr {([clock milliseconds] - $t0)/1000.0}] s; [join [lrange [dict get $v lines] 0 2] {; }]"
     # the healthy dict, its md5 stamp on the narrowed netlist; setups unchanged
     set dp [file join $nd char_$k.dict]
-    fault_restamp $dp [file join $nd $c.pex_$k.spice]
+    restamp_dict $dp [file join $nd $c.pex_$k.spice]
     set dd [slurp $dp]
     set si [nominal_slew_index $dd]
     set want [lmap e {rise fall} { lindex [dict get $dd setup $e] $si 0 }]

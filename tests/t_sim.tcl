@@ -33,11 +33,7 @@ proc sim_must_fail {root args} {
 }
 # record a (damaged) netlist's md5 in the copy's dict, as a char run on it would
 proc restamp {root corner} {
-    set dp [file join $root build pterf_1 char_$corner.dict]
-    set d [slurp $dp]
-    dict set d netlist md5 [sp_md5 [file join $root build pterf_1 pterf_1.pex_$corner.spice]]
-    set txt ""; dict for {k v} $d { append txt [list $k $v] \n }
-    spit $dp $txt
+    restamp_dict [file join $root build pterf_1 char_$corner.dict] [file join $root build pterf_1 pterf_1.pex_$corner.spice]
 }
 proc damage {root corner script} {
     exec tclsh [file join [Troot] tests cases $script] [file join $root build pterf_1 pterf_1.pex_$corner.spice]
@@ -92,8 +88,7 @@ test sim_setup_far_past {
         lset t $si $row
         dict set d setup $e $t
     }
-    set txt ""; dict for {k v} $d { append txt [list $k $v] \n }
-    spit $dp $txt
+    spit_dict $dp $d
     set out [sim_must_fail $r pterf_1]
     assert {[string match "*corner tt: FAIL*" $out]} $out
     assert {[string match "*corner ss: PASS*" $out]} $out

@@ -41,11 +41,7 @@ proc vmin_must_fail {root args} {
 # record a (damaged) netlist's md5 in the copy's dict, as a char run on it would
 proc vmin_restamp {root} {
     set c [vmin_corner0]
-    set dp [file join $root build pterf_1 char_$c.dict]
-    set d [slurp $dp]
-    dict set d netlist md5 [sp_md5 [file join $root build pterf_1 pterf_1.pex_$c.spice]]
-    set txt ""; dict for {k v} $d { append txt [list $k $v] \n }
-    spit $dp $txt
+    restamp_dict [file join $root build pterf_1 char_$c.dict] [file join $root build pterf_1 pterf_1.pex_$c.spice]
 }
 # the figures of a vmin report's text: a dict holding md5 (the netlist's)
 # and, for each D placement of vmin_placements, a dict f -> {least below}
@@ -469,40 +465,32 @@ test vmincheck_report_pterf_1 {
     }
 }
 
-test vmincheck_figure_down_fails {
-    # the setup figure at f_nominal moved one grid step down in a copy of the
-    # report: the re-simulation at the claimed least supply does not capture
-    set f [T pclk f_nominal]
-    set r [vc_tree vmincheck_down]
-    set rp [vc_rpt $r]
-    set txt [vc_move [slurp $rp] setup $f -1]
-    spit $rp $txt
-    lassign [dict get [vc_figs $txt] setup $f] least below
-    set out [vc_must_fail $r -only setup $f]
-    set rows [vc_rows $out]
-    lassign [dict get $rows [list setup [vmin_mhz $f] [format %.6g $least]]] role q ic cap exp ag
-    assert {$role eq "reported least" && $cap eq "NO" && $exp eq "yes" && $ag eq "NO"} $out
-    lassign [dict get $rows [list setup [vmin_mhz $f] [format %.6g $below]]] role q ic cap exp ag
-    assert {$cap eq "NO" && $ag eq "yes"} $out
-    assert {[string match "*[vmin_label setup] at [vmin_mhz $f]: reported least working supply $least V ($below V below it): DISAGREES*" $out]} $out
-}
-test vmincheck_figure_up_fails {
-    # the trough figure at f_min moved one grid step up in a copy of the
-    # report: the re-simulation one step below the claimed least (the real
-    # least) captures
-    set f [T pclk f_min]
-    set r [vc_tree vmincheck_up]
-    set rp [vc_rpt $r]
-    set txt [vc_move [slurp $rp] trough $f 1]
-    spit $rp $txt
-    lassign [dict get [vc_figs $txt] trough $f] least below
-    set out [vc_must_fail $r -only trough $f]
-    set rows [vc_rows $out]
-    lassign [dict get $rows [list trough [vmin_mhz $f] [format %.6g $below]]] role q ic cap exp ag
-    assert {$role eq "one step below" && $cap eq "yes" && $exp eq "NO" && $ag eq "NO"} $out
-    lassign [dict get $rows [list trough [vmin_mhz $f] [format %.6g $least]]] role q ic cap exp ag
-    assert {$cap eq "yes" && $ag eq "yes"} $out
-    assert {[string match "*[vmin_label trough] at [vmin_mhz $f]: reported least working supply $least V ($below V below it): DISAGREES*" $out]} $out
+# one figure of a copy of the report moved one grid step, for one placement
+# and frequency while the rest stay: down (the setup figure at f_nominal),
+# the re-simulation at the claimed least supply does not capture; up (the
+# trough figure at f_min), the one a step below the claimed least (the real
+# least) captures.  Each row: name placement f step, the point that must
+# disagree and its role, and whether both points capture
+foreach {name pl fk dir bad role cap} {
+    vmincheck_figure_down_fails setup  f_nominal -1 least "reported least" NO
+    vmincheck_figure_up_fails   trough f_min      1 below "one step below" yes
+} {
+    test $name [list apply {{name pl fk dir bad role cap} {
+        set f [T pclk $fk]
+        set r [vc_tree $name]
+        set rp [vc_rpt $r]
+        set txt [vc_move [slurp $rp] $pl $f $dir]
+        spit $rp $txt
+        lassign [dict get [vc_figs $txt] $pl $f] least below
+        set good [expr {$bad eq "least" ? "below" : "least"}]
+        set out [vc_must_fail $r -only $pl $f]
+        set rows [vc_rows $out]
+        lassign [dict get $rows [list $pl [vmin_mhz $f] [format %.6g [set $bad]]]] ro q ic c exp ag
+        assert {$ro eq $role && $c eq $cap && $exp ne $cap && $ag eq "NO"} $out
+        lassign [dict get $rows [list $pl [vmin_mhz $f] [format %.6g [set $good]]]] ro q ic c exp ag
+        assert {$c eq $cap && $ag eq "yes"} $out
+        assert {[string match "*[vmin_label $pl] at [vmin_mhz $f]: reported least working supply $least V ($below V below it): DISAGREES*" $out]} $out
+    }} $name $pl $fk $dir $bad $role $cap]
 }
 
 test vmincheck_missing_or_garbled_report {
