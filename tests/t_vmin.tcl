@@ -153,6 +153,15 @@ foreach {name mode} {vmin_ngspice_killed kill vmin_ngspice_silent noreport} {
     }} $name $mode]
 }
 
+# a copy (vmin_tree NAME) whose template puts the grid's floor at FLOOR V
+proc vmin_floor_tree {name floor} {
+    set r [vmin_tree $name]
+    set tp [file join $r tech template.tcl]
+    set n [regsub {(\n\s*dict set table vmin floor\s+)\S+} [slurp $tp] "\\1$floor" txt]
+    if {$n != 1} { error "no vmin floor line in the template" }
+    spit $tp $txt
+    return $r
+}
 # --- short real runs on copies -----------------------------------------------
 test vmin_unbracketed {
     # the floor of a template copy at the real answer with D at the datasheet
@@ -162,11 +171,7 @@ test vmin_unbracketed {
     set both [dict get $fig setup both]
     set vdd [Tcorner [vmin_corner0] vdd]
     if {$both >= $vdd - 1e-9} { error "the real answer $both V is the corner's VDD: no floor below VDD at or above it" }
-    set r [vmin_tree vmin_unbracketed]
-    set tp [file join $r tech template.tcl]
-    set n [regsub {(\n\s*dict set table vmin floor\s+)\S+} [slurp $tp] "\\1$both" txt]
-    assert {$n == 1} "no vmin floor line in the template"
-    spit $tp $txt
+    set r [vmin_floor_tree vmin_unbracketed $both]
     set out [vmin_must_fail $r pterf_1]
     foreach f [vmin_freqs] {
         assert {[string match "*least working supply at [vmin_mhz $f]: undecided, the lowest grid point $both V passes*" $out]} $out
@@ -180,11 +185,7 @@ test vmin_trough_unbracketed {
     set fig [vmin_figures [file join [Troot] build pterf_1 vmin_[vmin_corner0].rpt]]
     set both [dict get $fig trough both]
     if {$both >= [dict get $fig setup both] - 1e-9} { error "the trough answer $both V is not below the setup answer [dict get $fig setup both] V: no floor that brackets one search and not the other" }
-    set r [vmin_tree vmin_trough_unbracketed]
-    set tp [file join $r tech template.tcl]
-    set n [regsub {(\n\s*dict set table vmin floor\s+)\S+} [slurp $tp] "\\1$both" txt]
-    assert {$n == 1} "no vmin floor line in the template"
-    spit $tp $txt
+    set r [vmin_floor_tree vmin_trough_unbracketed $both]
     set out [vmin_must_fail $r pterf_1]
     foreach f [vmin_freqs] {
         lassign [dict get $fig setup $f] v below
