@@ -6,6 +6,7 @@
 #   make sweep      the 0.4-0.9 V supply sweep (not run in CI)
 #   make energy-CELL  the acceptance session and its re-simulation check;
 #   make vmin-CELL    the minimum working supply (first corner)
+#   make compare      the comparison of the flops (build/compare.rpt)
 # A gate's rule records its verdict in its report and does not stop make; the
 # tests read every report and fail on a FAIL, a missing report, or a report
 # that `make -q` finds out of date (an input newer than it).
@@ -19,8 +20,8 @@ TAP     := $(shell $(TCL) flow/query.tcl tap)
 TECH    := tech/template.tcl flow/common.tcl
 export OMP_NUM_THREADS := 1
 
-.PHONY: all lib block test views sweep clean $(CELLS)
-all: $(CELLS) lib block
+.PHONY: all lib block compare test views sweep clean $(CELLS)
+all: $(CELLS) lib block compare
 
 # a recipe that fails or is stopped leaves no target behind that it changed
 # (the producer steps also stage their outputs: stage_dir in flow/common.tcl)
@@ -103,10 +104,19 @@ $(foreach c,$(CELLS),$(eval $(B)/$(c)/$(c).v: $(LIBS) flow/writers.tcl flow/libe
 $(foreach c,$(CELLS),$(eval $(B)/$(c)/datasheet.md: $(LIBS) $(B)/$(c)/$(c).spice $(B)/$(c)/$(c).gds flow/writers.tcl $(foreach k,$(CORNERS),$(if $(filter $(c),$(SEQ)),$(B)/$(c)/sim_$(k).rpt $(B)/$(c)/energy_$(k).rpt $(B)/$(c)/energy_$(k).dict)) $(if $(filter $(c),$(SEQ)),$(B)/$(c)/vmin_$(VMIN_CORNER).rpt) ; $(TCL) flow/writers.tcl datasheet $(c)))
 lib: $(LIBS) $(foreach c,$(CELLS),$(B)/$(c)/$(c).v $(B)/$(c)/datasheet.md)
 
+# the comparison of the flops (use case 1): a report, its claims not gated
+COMPARE_IN := $(foreach c,$(SEQ),$(foreach k,$(CORNERS),$(B)/$(c)/energy_$(k).dict) $(B)/$(c)/vmin_$(VMIN_CORNER).rpt $(B)/$(c)/$(c).lef $(B)/$(c)/$(c).spice)
+$(B)/compare.rpt: $(COMPARE_IN) flow/compare.tcl flow/sim.tcl flow/writers.tcl $(TECH)
+	$(call gate,flow/compare.tcl,$@)
+compare: $(B)/compare.rpt
+
 BLOCK_RPTS := $(foreach s,drc kdrc lvs sta,$(B)/$(BLOCK)/$(s).rpt)
 block: $(B)/$(BLOCK)/block.rpt $(BLOCK_RPTS)
-$(B)/$(BLOCK)/block.rpt: $(LIBS) $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds $(B)/$(c)/$(c).spice) flow/block.tcl
+# the block reads the cells' layouts (LEF, .mag) and netlists, not Liberty;
+# OpenSTA reads the Liberty files
+$(B)/$(BLOCK)/block.rpt: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds $(B)/$(c)/$(c).spice) flow/block.tcl flow/openroad/open.tcl flow/openroad/pnr.tcl flow/openroad/check.tcl flow/magic/extract.tcl flow/magic/session.tcl $(TECH)
 	$(call gate,flow/block.tcl,$@)
+$(B)/$(BLOCK)/sta.rpt: $(LIBS) flow/openroad/sta.tcl
 $(B)/$(BLOCK)/%.rpt: $(B)/$(BLOCK)/block.rpt flow/%.tcl
 	$(call gate,flow/$*.tcl $(BLOCK),$@)
 

@@ -1,20 +1,27 @@
-# The routed block (T block name): a shift chain of the template's
-# `block chain` flops (D_in -> ff0 -> ff1 -> Q_out) on one unbuffered forked
-# clock net, with tap_1 and fill_1, placed and routed by OpenROAD on the
-# project's own site and tracks.
+# The routed block (T block name): the template's shift chains (`block
+# chains`: per chain a clock port, a data-in and a data-out port and its
+# flops in order, data -> first flop ... last flop -> out), each chain's
+# clock one unbuffered forked net to its flops, with tap_1 and fill_1,
+# placed and routed by OpenROAD on the project's own site and tracks.
 #
 #   tclsh flow/block.tcl ?BLOCK? ?STAGE?
 #
 # BLOCK must be the template's block name.  STAGE is `all` (the default) or
 # one of the stages below, run on the outputs already in build/BLOCK:
-#   plan     plan.tcl (rows, tap sites, die and core) and site.lef, from the
-#            template and the cells' LEF sizes (build/CELL/CELL.lef): one row
-#            per flop, each row `block tap_intervals` tap pitches long with a
-#            tap at both ends and every tap pitch (centre to centre)
+#   plan     plan.tcl (the chains as checked, rows, tap sites, die and core)
+#            and site.lef, from the template and the cells' LEF sizes
+#            (build/CELL/CELL.lef): one row per flop of every chain, each row
+#            `block tap_intervals` tap pitches long with a tap at both ends
+#            and every tap pitch (centre to centre)
 #   netlist  BLOCK.v: the Tcl-written structural netlist; every cell of the
-#            table is instanced (the flops, the taps, and one fill cell for
-#            each site the flops and taps leave free)
-#   sdc      BLOCK.sdc from the template's block section, in the Liberty's units
+#            table is instanced (the chains' flops, the taps, and one fill
+#            cell for each site the flops and taps leave free)
+#   sdc      BLOCK.sdc from the template's block section, in the Liberty's
+#            units: per chain its clock at the block period with the
+#            transition of its cells' clocking (sine: T pclk
+#            sine_slew_per_period x period; square: the least of T square
+#            slews), input and output delays, input transition and load on
+#            its data ports; the derates
 #   pnr      OpenROAD (flow/openroad/pnr.tcl): floorplan, tracks, taps fixed
 #            at the plan's sites, met1 rails and met2 stripes (pdngen), pins,
 #            global and detailed placement of the flops, the netlist's fill
@@ -36,8 +43,9 @@
 #   extract  flow/magic/extract.tcl (lvs mode) on a copy of BLOCK.mag ->
 #            BLOCK.lvs.spice, whose ports must be the netlist's, in order
 # The gate `block` fails when a stage cannot run (a missing file or tool, a
-# tool that stops early) or when a check of the check stage misses; the
-# routing limit is the specification's zero DRC errors (T limit drc_errors).
+# tool that stops early, a chain entry that is not well formed) or when a
+# check of the check stage misses; the routing limit is the specification's
+# zero DRC errors (T limit drc_errors).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set B [T block name]
@@ -72,10 +80,62 @@ proc kind_cells {kind} {
     if {![llength $out]} { error "the template's cell table has no cell of kind $kind" }
     return $out
 }
-# the block's ports, in the LVS netlists' order
+# the template's chains (T block chains), checked: a list of dicts with the
+# entry's keys (clock data out flops) and clocking (the clocking of its
+# cells) and cells (its flops' cells in chain order).  Every flop is a flop
+# row of the cell table, one clocking (sine or square) per chain; ports,
+# rails and instance names are each named once.
+proc block_chains {} {
+    set out {}
+    set names [list [T rail top] [T rail bottom]]
+    set insts {}
+    set chains [T block chains]
+    if {![llength $chains]} { error "block chains: the template names no chain" }
+    foreach ch $chains {
+        if {[llength $ch] % 2 || [lsort [dict keys $ch]] ne {clock data flops out}} {
+            error "block chains: an entry is not {clock P data P out P flops {INST CELL ...}}: $ch"
+        }
+        set flops [dict get $ch flops]
+        if {![llength $flops] || [llength $flops] % 2} {
+            error "block chains: flops {$flops} of clock [dict get $ch clock] are not instance-cell pairs"
+        }
+        foreach p [list [dict get $ch clock] [dict get $ch data] [dict get $ch out]] {
+            if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $p]} { error "block chains: port '$p' is not a plain name" }
+            if {$p in $names} { error "block chains: port $p is named twice" }
+            lappend names $p
+        }
+        set clocking ""
+        set cells {}
+        foreach {inst c} $flops {
+            if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $inst]} { error "block chains: instance '$inst' is not a plain name" }
+            if {$inst in $insts} { error "block chains: instance $inst is named twice" }
+            lappend insts $inst
+            if {![dict exists $::joulatch::table cell $c] || [cell_get $c kind] ne "flop"} {
+                error "block chains: $inst: $c is not a flop of the cell table"
+            }
+            set k [cell_get $c clocking]
+            if {$k ni {sine square}} { error "block chains: $c has clocking '$k' (sine or square)" }
+            if {$clocking eq ""} {
+                set clocking $k
+            } elseif {$k ne $clocking} {
+                error "block chains: $inst ($c, $k) on the $clocking clock [dict get $ch clock]"
+            }
+            lappend cells $c
+        }
+        dict set ch clocking $clocking
+        dict set ch cells $cells
+        lappend out $ch
+    }
+    return $out
+}
+# the block's ports, in the LVS netlists' order: each chain's data, clock
+# and out, then the rails
 proc block_ports {plan} {
-    set clk [cell_get [lindex [dict get $plan chain] 0] clock]
-    return [list D_in $clk Q_out [T rail top] [T rail bottom]]
+    set ports {}
+    foreach ch [dict get $plan chains] {
+        lappend ports [dict get $ch data] [dict get $ch clock] [dict get $ch out]
+    }
+    return [concat $ports [list [T rail top] [T rail bottom]]]
 }
 proc fmt {v} { return [format %.4f $v] }
 proc tech_lef {} {
@@ -110,10 +170,13 @@ proc stage_plan {bd} {
     set h [T row height]
     set tap [T tap cell]
     set fill [lindex [kind_cells fill] 0]
-    set chain [T block chain]
+    set chains [block_chains]
+    # one row per flop, in chain order
+    set flops {}
+    foreach ch $chains { lappend flops {*}[dict get $ch cells] }
     lassign [lef_size [cell_lef $tap] $tap] tw th
     lassign [lef_size [cell_lef $fill] $fill] fw fh
-    foreach c [concat $tap $fill $chain] {
+    foreach c [lsort -unique [concat $tap $fill $flops]] {
         lassign [lef_size [cell_lef $c] $c] w hh
         if {abs($hh - $h) > 1e-6} { error "$c: LEF height $hh is not the row height $h" }
         units $w $site "$c width"
@@ -123,7 +186,7 @@ proc stage_plan {bd} {
     if {$fill_sites != 1} { error "$fill is $fill_sites sites wide: the rows are filled with 1-site fill" }
     set pitch_sites [units [T tap pitch] $site "tap pitch"]
     set nint [T block tap_intervals]
-    set rows [llength $chain]
+    set rows [llength $flops]
     set row_sites [expr {$nint*$pitch_sites + $tap_sites}]
     set taps {}
     set used 0
@@ -132,7 +195,7 @@ proc stage_plan {bd} {
             lappend taps [list tap_r${r}_$k $r [expr {$k*$pitch_sites}]]
             incr used $tap_sites
         }
-        set c [lindex $chain $r]
+        set c [lindex $flops $r]
         set fs [units [lindex [lef_size [cell_lef $c] $c] 0] $site "$c width"]
         if {$fs > $pitch_sites - $tap_sites} {
             error "$c ($fs sites) does not fit between two taps at the tap pitch ([expr {$pitch_sites-$tap_sites}] sites free)"
@@ -148,12 +211,13 @@ proc stage_plan {bd} {
         pitch_sites $pitch_sites taps $taps nfill $nfill fill $fill tap $tap \
         core [lmap v [list $mx $my [expr {$mx+$cw}] [expr {$my+$ch}]] {fmt $v}] \
         die [lmap v [list 0 0 [expr {2*$mx+$cw}] [expr {2*$my+$ch}]] {fmt $v}] \
-        cells [cells] chain $chain]
+        cells [cells] chains $chains]
     spit [file join $bd plan.tcl] "# written by flow/block.tcl from the template\nset plan {$plan}\n"
     spit [file join $bd site.lef] [join [list \
         "VERSION 5.7 ;" "# the project's own site, written by flow/block.tcl from the template" \
         "SITE [T site name]" "  CLASS [T site class] ;" "  SYMMETRY [T site symmetry] ;" \
         "  SIZE [fmt $site] BY [fmt $h] ;" "END [T site name]" "END LIBRARY" ""] \n]
+    say "plan: [llength $chains] chains ([join [lmap ch $chains {string cat [dict get $ch clock] " " [dict get $ch clocking] ": " [join [dict get $ch cells] { }]}] {; }])"
     say "plan: $rows rows of $row_sites sites, [llength $taps] taps ($tap_sites sites each, pitch $pitch_sites sites), $nfill fill sites"
     say "die [dict get $plan die] core [dict get $plan core]"
     return $plan
@@ -165,35 +229,58 @@ proc load_plan {bd} {
 }
 
 # --- netlist: every cell of the table instanced ----------------------------
+# Chain nets: the data port into the first flop, INST_out from each flop to
+# the next, the out port from the last; the clock port to every flop's
+# clock pin and nothing else.
 proc stage_netlist {bd plan} {
     set B [T block name]
-    set chain [dict get $plan chain]
-    set clk [cell_get [lindex $chain 0] clock]
-    set v "// $B: written by flow/block.tcl from the template's cell table\n"
-    append v "// a shift chain of [llength $chain] flops on one unbuffered forked $clk net\n"
-    append v "module $B (D_in, $clk, Q_out);\n  input D_in;\n  input $clk;\n  output Q_out;\n"
-    set n [llength $chain]
-    for {set i 1} {$i < $n} {incr i} { append v "  wire n$i;\n" }
-    set used {}
-    for {set i 0} {$i < $n} {incr i} {
-        set c [lindex $chain $i]
-        if {[cell_get $c kind] ne "flop" || [cell_get $c clock] ne $clk} {
-            error "block chain: $c is not a flop on $clk"
-        }
-        set din  [expr {$i == 0 ? "D_in" : "n$i"}]
-        set dout [expr {$i == $n-1 ? "Q_out" : "n[expr {$i+1}]"}]
-        append v "  $c ff$i (.[cell_get $c data]($din), .$clk\($clk), .[cell_get $c out]($dout));\n"
-        lappend used $c
+    set chains [dict get $plan chains]
+    set v "// $B: written by flow/block.tcl from the template's block chains and cell table\n"
+    foreach ch $chains {
+        append v "// [dict get $ch data] -> [join [lmap {i c} [dict get $ch flops] {string cat $i " ($c)"}] { -> }] -> [dict get $ch out]"
+        append v " on one unbuffered forked [dict get $ch clocking] clock net [dict get $ch clock]\n"
     }
+    set ports [lrange [block_ports $plan] 0 end-2]
+    append v "module $B ([join $ports {, }]);\n"
+    set wires {}
+    set body ""
+    set insts {}
+    set used {}
+    foreach ch $chains {
+        append v "  input [dict get $ch data];\n  input [dict get $ch clock];\n  output [dict get $ch out];\n"
+        set clk [dict get $ch clock]
+        set din [dict get $ch data]
+        set flops [dict get $ch flops]
+        set n [expr {[llength $flops]/2}]
+        set k 0
+        foreach {inst c} $flops {
+            incr k
+            set dout [expr {$k == $n ? [dict get $ch out] : "${inst}_out"}]
+            if {$k < $n} { lappend wires $dout }
+            append body "  $c $inst (.[cell_get $c data]($din), .[cell_get $c clock]($clk), .[cell_get $c out]($dout));\n"
+            lappend insts $inst
+            lappend used $c
+            set din $dout
+        }
+    }
+    foreach w $wires { append v "  wire $w;\n" }
+    append v $body
     foreach t [dict get $plan taps] {
         append v "  [dict get $plan tap] [lindex $t 0] ();\n"
+        lappend insts [lindex $t 0]
         lappend used [dict get $plan tap]
     }
     for {set i 0} {$i < [dict get $plan nfill]} {incr i} {
         append v "  [dict get $plan fill] filler_$i ();\n"
+        lappend insts filler_$i
         lappend used [dict get $plan fill]
     }
     append v "endmodule\n"
+    foreach {what names} [list instance $insts net [concat $ports $wires]] {
+        if {[llength [lsort -unique $names]] != [llength $names]} {
+            error "netlist: an $what name is used twice: [lsort $names]"
+        }
+    }
     foreach c [cells] {
         if {$c ni $used} { error "netlist: cell $c of the table is not instanced" }
     }
@@ -203,10 +290,28 @@ proc stage_netlist {bd plan} {
 
 # --- sdc: every value from the template ------------------------------------
 # Written in the Liberty's time and capacitance units (T liberty time_unit,
-# cap_unit); set_units makes OpenSTA check them against the library.
+# cap_unit); set_units makes OpenSTA check them against the library.  One
+# clock per chain, on its clock port, at the block period; its transition
+# from the chain's clocking: sine, a full-swing sine's 20-80 % transition
+# at the period; square, the least of T square slews (the sharp square
+# clock, the least clock transition of the square flops' Liberty index),
+# which must not pass the specification's slowest ramp (limit
+# dffpg_ramp_max).
+proc clock_transition {clocking p} {
+    switch -- $clocking {
+        sine   { return [list [expr {[T pclk sine_slew_per_period]*$p}] "a full-swing sine's 20-80 % transition at the block period"] }
+        square {
+            set t [tcl::mathfunc::min {*}[T square slews]]
+            if {$t > [T limit dffpg_ramp_max]} {
+                error "sdc: the least square slew $t passes the specification's slowest ramp [T limit dffpg_ramp_max]"
+            }
+            return [list $t "a square clock at the least of the square slews (the sharp clock)"]
+        }
+        default { error "sdc: no clock transition for clocking '$clocking'" }
+    }
+}
 proc stage_sdc {bd plan} {
     set B [T block name]
-    set clk [cell_get [lindex [dict get $plan chain] 0] clock]
     set p [T block period]
     if {![regexp {^1(ps|ns|us)$} [string tolower [T liberty time_unit]] -> tu]} { error "sdc: time unit [T liberty time_unit] not read" }
     if {![regexp {^1(ff|pf)$} [string tolower [T liberty cap_unit]] -> cu]} { error "sdc: cap unit [T liberty cap_unit] not read" }
@@ -215,17 +320,22 @@ proc stage_sdc {bd plan} {
     set cu [dict get {ff fF pf pF} $cu]
     set s "# $B: written by flow/block.tcl from the template's block section\n"
     append s "set_units -time $tu -capacitance $cu\n"
-    append s "create_clock -name $clk -period [fmt [expr {$p*$ns}]] \[get_ports $clk\]\n"
-    append s "# a full-swing sine's 20-80 % transition at the block period\n"
-    append s "set_clock_transition [fmt [expr {[T pclk sine_slew_per_period]*$p*$ns}]] \[get_clocks $clk\]\n"
-    append s "set_input_delay [fmt [expr {[T block input_delay_frac]*$p*$ns}]] -clock $clk \[get_ports D_in\]\n"
-    append s "set_output_delay [fmt [expr {[T block output_delay_frac]*$p*$ns}]] -clock $clk \[get_ports Q_out\]\n"
-    append s "set_input_transition [fmt [expr {[T block input_slew]*$ns}]] \[get_ports D_in\]\n"
-    append s "set_load [format %.6g [expr {[T block output_load]*$pf}]] \[get_ports Q_out\]\n"
+    foreach ch [dict get $plan chains] {
+        set clk [dict get $ch clock]
+        lassign [clock_transition [dict get $ch clocking] $p] tr why
+        append s "# chain [dict get $ch data] -> [dict get $ch out] on $clk ([dict get $ch clocking]: [join [dict get $ch cells] { }])\n"
+        append s "create_clock -name $clk -period [fmt [expr {$p*$ns}]] \[get_ports $clk\]\n"
+        append s "# $why\n"
+        append s "set_clock_transition [fmt [expr {$tr*$ns}]] \[get_clocks $clk\]\n"
+        append s "set_input_delay [fmt [expr {[T block input_delay_frac]*$p*$ns}]] -clock $clk \[get_ports [dict get $ch data]\]\n"
+        append s "set_output_delay [fmt [expr {[T block output_delay_frac]*$p*$ns}]] -clock $clk \[get_ports [dict get $ch out]\]\n"
+        append s "set_input_transition [fmt [expr {[T block input_slew]*$ns}]] \[get_ports [dict get $ch data]\]\n"
+        append s "set_load [format %.6g [expr {[T block output_load]*$pf}]] \[get_ports [dict get $ch out]\]\n"
+    }
     append s "set_timing_derate -early [T block derate_early]\n"
     append s "set_timing_derate -late [T block derate_late]\n"
     spit [file join $bd $B.sdc] $s
-    say "sdc: [llength [split [string trim $s] \n]] lines"
+    say "sdc: [llength [split [string trim $s] \n]] lines, clocks [join [lmap ch [dict get $plan chains] {dict get $ch clock}] {, }]"
 }
 
 # --- pnr and check: OpenROAD ----------------------------------------------

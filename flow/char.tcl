@@ -27,15 +27,33 @@
 source [file join [file dirname [file normalize [info script]]] spice.tcl]
 
 # --- index --------------------------------------------------------------
-# PCLK slews: sines at f_max, f_nominal, f_min and T char f_extra
-# (ascending slew)
-proc char_index {} {
+# clock slews (ascending) and the frequency each runs at.  sine: the slews
+# of sines at f_max, f_nominal, f_min and T char f_extra, each at its own
+# frequency.  square: T square slews and the specification's slowest ramp
+# (limit dffpg_ramp_max), all at T pclk f_min.
+proc char_index {cell} {
     set slews {}
-    foreach f [list [T pclk f_max] [T pclk f_nominal] [T pclk f_min] {*}[T char f_extra]] {
-        lappend slews [sp_sine_slew $f]
+    if {[sp_clocking $cell] eq "sine"} {
+        foreach f [list [T pclk f_max] [T pclk f_nominal] [T pclk f_min] {*}[T char f_extra]] {
+            lappend slews [sp_sine_slew $f]
+        }
+    } else {
+        set slews [concat [T square slews] [T limit dffpg_ramp_max]]
     }
     return [dict create slews [lsort -real -unique $slews] \
         loads [lsort -real [T char loads]] dslews [lsort -real [T char dslews]]]
+}
+# the clock as the dict's method states it
+proc char_clock_method {cell} {
+    if {[sp_clocking $cell] eq "sine"} {
+        return "sine biased at limit pclk_bias x VDD, full swing, trough at t=0; index_slew = 20-80 % transition of a sine of period T = slew / [T pclk sine_slew_per_period] (T pclk f_max, f_nominal, f_min, T char f_extra)"
+    }
+    return "square: a trapezoid 0 to VDD with linear ramps, rising 50 % crossing T/4 after t=0, falling 3T/4; index_slew = the ramps' 20-80 % transition (T square slews and limit dffpg_ramp_max), every point at T = 1 / T pclk f_min"
+}
+# the frequency an index slew runs at
+proc char_freq {cell slew} {
+    if {[sp_clocking $cell] eq "sine"} { return [sp_slew_freq $slew] }
+    return [T pclk f_min]
 }
 # numbers as written to the dict: 6 significant digits
 proc fmt6 {x} { return [format %.6g $x] }
@@ -92,13 +110,13 @@ proc bisect_replay {pass0 fail0 steps trace expect vdd frac} {
 
 # --- the characterization bench ------------------------------------------
 proc inst_line {cell} {
-    return "X1 [join [cell_get $cell ports] { }] $cell"
+    return "X1 [join [lmap p [cell_get $cell ports] {sp_node $cell $p}] { }] $cell"
 }
 
 # control text for one bisection; kind setup|hold, dir rise|fall (the D
 # edge that is timed: setup rise = D rising s before the reference; hold
 # rise = D rising h after it, having held 0 since lead*T before it)
-proc bis_block {name kind dir corner f dslew steps} {
+proc bis_block {name cell kind dir corner f s dslew steps} {
     set vdd [Tcorner $corner vdd]
     set T [expr {1.0/$f}]
     set ph [T sim sample_phase]
@@ -142,7 +160,7 @@ proc bis_block {name kind dir corner f dslew steps} {
     set run "${pw}alter @vd\[pwl\] = pw\n[sp_tran $tstep $ts]\nmeas tran qpre find v(q) at=$tpre\nmeas tran qs find v(q) at=$ts\n"
     set tail "meas tran qpush find v(q) at=\$&tlim\nlet ok = $okx\necho \"@@B \$&s \$&qpre \$&qs \$&qpush \$&tq0\"\n"
     set c "echo \"@@CASE $name\"\n"
-    append c "alter @vp\[sin\] = [sp_vec [sp_sin_args $corner $f]]\n"
+    append c [sp_clk_alter $cell $corner $f $s]
     append c "let lo = $fail0\nlet hi = $pass0\nlet tq0 = 0\nlet tlim = 0\nlet ok = 0\n"
     # the passing end sets the clock-to-Q that the push-out limit scales
     append c "let s = hi\n${run}meas tran tqa when v(q)=$half $qdir=1 td=[expr {$rb - 0.25*$T}]\n"
@@ -154,7 +172,7 @@ proc bis_block {name kind dir corner f dslew steps} {
 
 # control text for a clock-to-Q case: D 0 in cycle 0, 1 in cycle 1, 0 in
 # cycle 2, each edge lead*T before its reference point
-proc ctq_block {name corner f load dslew} {
+proc ctq_block {name cell corner f s load dslew} {
     set lv [sp_levels $corner]
     set vdd [dict get $lv vdd]
     set T [expr {1.0/$f}]
@@ -166,7 +184,7 @@ proc ctq_block {name corner f load dslew} {
     set tstop [expr {$r2 + $T}]
     set w1 [expr {$r1 - $lead}]; set w2 [expr {$r2 - $lead}]
     set d50 [dict get $lv d50]; set lo [dict get $lv lo]; set hi [dict get $lv hi]
-    set c "alter @vp\[sin\] = [sp_vec [sp_sin_args $corner $f]]\n"
+    set c [sp_clk_alter $cell $corner $f $s]
     append c "alter @vd\[pwl\] = [sp_vec $pw]\n"
     append c "alter cl = $load\n"
     append c "[sp_tran [expr {$T/[T spice steps_per_period_arcs]}] $tstop]\n"
@@ -190,14 +208,14 @@ proc ctq_block {name corner f load dslew} {
 # edges lead*T before their reference points; PCLK charge over each
 # rising half (trough to peak) of cycles 1..4; D charge from the start of
 # each D ramp to the next reference point
-proc cap_block {name corner f load dslew} {
+proc cap_block {name cell corner f s load dslew} {
     set vdd [Tcorner $corner vdd]
     set T [expr {1.0/$f}]
     set lead [expr {[T char d_lead]*$T}]
     set r [sp_ramp $dslew]
     set r2 [sp_ref $corner $f 2]; set r4 [sp_ref $corner $f 4]
     set pw [sp_pwl 0 [list [list [expr {$r2-$lead}] $vdd] [list [expr {$r4-$lead}] 0]] $dslew]
-    set c "alter @vp\[sin\] = [sp_vec [sp_sin_args $corner $f]]\n"
+    set c [sp_clk_alter $cell $corner $f $s]
     append c "alter @vd\[pwl\] = [sp_vec $pw]\n"
     append c "alter cl = $load\n"
     append c "[sp_tran [expr {$T/[T spice steps_per_period]}] [expr {5*$T}]]\n"
@@ -213,34 +231,35 @@ proc cap_block {name corner f load dslew} {
 
 proc char_run {cell corner netlist dir} {
     sp_check_netlist $netlist $cell
-    set idx [char_index]
+    set idx [char_index $cell]
     set slews [dict get $idx slews]; set loads [dict get $idx loads]; set dslews [dict get $idx dslews]
     set vdd [Tcorner $corner vdd]
     set steps [T char bisect_steps]
     set lmid [mid_of $loads]
+    set clk [cell_get $cell clock]
     set deck [sp_header $corner $netlist "char $cell $corner"]
-    append deck "VP PCLK 0 sin([sp_sin_args $corner [T pclk f_nominal]])\n"
+    append deck [sp_clk_src $cell $corner [T pclk f_nominal]]
     append deck "VD D 0 pwl(0 0 1e-9 0)\n"
     append deck "[inst_line $cell]\nCL Q 0 $lmid\n.control\n"
     set bis {}
     foreach s $slews {
-        set f [sp_slew_freq $s]
+        set f [char_freq $cell $s]
         foreach l $loads {
-            append deck [ctq_block "ctq_${s}_$l" $corner $f $l [lindex $dslews 0]]
+            append deck [ctq_block "ctq_${s}_$l" $cell $corner $f $s $l [lindex $dslews 0]]
         }
         foreach ds $dslews {
             foreach kind {setup hold} {
                 foreach edge {rise fall} {
                     set n "${kind}_${edge}_${s}_$ds"
-                    lassign [bis_block $n $kind $edge $corner $f $ds $steps] c info
+                    lassign [bis_block $n $cell $kind $edge $corner $f $s $ds $steps] c info
                     append deck "alter cl = $lmid\n$c"
                     dict set bis $n $info
                 }
             }
         }
     }
-    set fcap [sp_slew_freq [mid_of $slews]]
-    append deck [cap_block caps $corner $fcap $lmid [lindex $dslews 0]]
+    set scap [mid_of $slews]
+    append deck [cap_block caps $cell $corner [char_freq $cell $scap] $scap $lmid [lindex $dslews 0]]
     append deck "echo \"@@END\"\n.endc\n.end\n"
     set t0 [clock milliseconds]
     set log [sp_run $dir char_$corner $deck]
@@ -310,20 +329,21 @@ proc char_run {cell corner netlist dir} {
 
     set d [dict create cell $cell corner $corner vdd $vdd temp [Tcorner $corner temp] \
         rc [Tcorner $corner rc] index_slew [lmap v $slews {fmt6 $v}] index_load $loads index_dslew $dslews]
-    dict set d pins [dict create D [dict create cap [greatest $cd]] PCLK [dict create cap [greatest $cp]]]
-    dict set d arcs [list [list PCLK Q rising_edge] $tabs]
+    set dat [cell_get $cell data]; set out [cell_get $cell out]
+    dict set d pins [dict create $dat [dict create cap [greatest $cd]] $clk [dict create cap [greatest $cp]]]
+    dict set d arcs [list [list $clk $out rising_edge] $tabs]
     dict set d setup [dict get $cons setup]
     dict set d hold [dict get $cons hold]
-    dict set d max_freq [fmt6 [sp_slew_freq [lindex $slews 0]]]
+    dict set d max_freq [fmt6 [greatest [lmap s $slews {char_freq $cell $s}]]]
     dict set d setup_failing [dict get $fails setup]
     dict set d hold_failing [dict get $fails hold]
-    dict set d cap_samples [dict create D $cd PCLK $cp]
+    dict set d cap_samples [dict create $dat $cd $clk $cp]
     dict set d netlist [dict create file [file tail $netlist] md5 [sp_md5 $netlist]]
     dict set d run [dict create command "tclsh flow/char.tcl $cell $corner" \
         date [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%SZ -gmt 1] ngspice_seconds $secs]
     dict set d method [dict create \
         sessions "one ngspice session (one thread) for every case of the corner, models '[Tcorner $corner spice]' of the kit's combined library, .temp [Tcorner $corner temp], the netlist named under 'netlist'" \
-        pclk "sine biased at limit pclk_bias x VDD, full swing, trough at t=0; index_slew = 20-80 % transition of a sine of period T = slew / [T pclk sine_slew_per_period] (T pclk f_max, f_nominal, f_min, T char f_extra)" \
+        pclk [char_clock_method $cell] \
         d "PWL linear ramps; index_dslew = their 20-80 % transition" \
         arcs "D 0,1,0 in cycles 0,1,2, each edge [T char d_lead] T before the PCLK 50 % rising crossing; cell_rise/fall from that crossing to Q crossing [T liberty delay_pct] %; transitions [join [T liberty slew_pct] -] % of VDD; D transition [lindex $dslews 0]; load a capacitor on Q" \
         setup "bisection, [T char bisect_steps] steps inside ngspice from bracket [T char setup_bracket] T, replayed in Tcl: least time from D crossing 50 % to the PCLK 50 % rising crossing at which Q, sampled [T sim sample_phase] T after that crossing, lies within [T char settle_frac] VDD of the new value (and held the old one a cycle before), and Q crossed 50 % by the reference point plus (1 + [T char pushout]) x the clock-to-Q of the passing end (D [lindex [T char setup_bracket] 1] T early); rise = D rising; load [mid_of $loads]; setup_failing holds the greatest failing time" \
@@ -429,9 +449,28 @@ proc rs_ref {corner f k} {
     set x [expr {(0.5*[Tcorner $corner vdd] - $vo)/$va}]
     return [expr {($k + acos(-$x)/(2*acos(-1)))/$f}]
 }
-proc rs_pclk_line {corner f {node PCLK}} {
-    lassign [sp_pclk_levels $corner] vo va
-    return "BP $node 0 V = $vo - $va * cos(2 * [expr {acos(-1)}] * $f * time)\n"
+# the re-simulation's clock, a behavioural source of its own: sine, the
+# cosine VO - VA cos(2 pi f t); square, VDD x clamp(1/2 + (T/4 - |u|) / r)
+# with u the time from the middle of the high half-period, (t mod T) - T/2,
+# and r the full ramp of the 20-80 % transition SLEW
+proc rs_clk_line {cell corner f slew {node PCLK} {vdd ""}} {
+    if {$vdd eq ""} { set vdd [Tcorner $corner vdd] }
+    if {[sp_clocking $cell] eq "sine"} {
+        lassign [sp_pclk_levels $corner $vdd] vo va
+        return "BP $node 0 V = $vo - $va * cos(2 * [expr {acos(-1)}] * $f * time)\n"
+    }
+    set T [expr {1.0/$f}]; set r [sp_ramp $slew]
+    set u "(time - $T * floor(time / $T) - [expr {$T/2.0}])"
+    # a PULSE on a node of its own with the trapezoid's corners: ngspice
+    # puts its time points there (a behavioural source gives it none), so
+    # that a run stepping coarser than the ramp still sees the edges
+    set mk "VMK$node MK$node 0 pulse(0 1 [expr {$T/4.0 - $r/2.0}] $r $r [expr {$T/2.0 - $r}] $T)\nRMK$node MK$node 0 1k\n"
+    return "BP $node 0 V = $vdd * min(1, max(0, 0.5 + ([expr {$T/4.0}] - abs($u)) / $r))\n$mk"
+}
+# the clock's low level (its trough)
+proc rs_clk_low {cell corner} {
+    if {[sp_clocking $cell] eq "sine"} { lassign [sp_pclk_levels $corner] vo va; return [expr {$vo - $va}] }
+    return 0
 }
 # sp_run, its wall time added to ::rs_ngspice_ms
 proc rs_run {dir name deck} {
@@ -441,12 +480,13 @@ proc rs_run {dir name deck} {
     }
 }
 proc rs_inst {cell name map} {
-    return "$name [join [lmap p [cell_get $cell ports] { expr {[dict exists $map $p] ? [dict get $map $p] : $p} }] { }] $cell\n"
+    return "$name [join [lmap p [cell_get $cell ports] { set n [sp_node $cell $p]; expr {[dict exists $map $n] ? [dict get $map $n] : $n} }] { }] $cell\n"
 }
 
 # --- clock-to-Q points and the PCLK capacitance
 proc rs_arcs {cell corner netlist dir} {
-    set idx [char_index]
+    set idx [char_index $cell]
+    set arc [list [cell_get $cell clock] [cell_get $cell out] rising_edge]
     set lv [sp_levels $corner]
     set vdd [dict get $lv vdd]
     set d50 [dict get $lv d50]; set v20 [dict get $lv lo]; set v80 [dict get $lv hi]
@@ -465,14 +505,14 @@ proc rs_arcs {cell corner netlist dir} {
     set pts {}; set capc {}
     set g 0
     dict for {s loads} $groups {
-        set f [sp_slew_freq $s]; set T [expr {1.0/$f}]
+        set f [char_freq $cell $s]; set T [expr {1.0/$f}]
         set ref2 [rs_ref $corner $f 2]; set ref4 [rs_ref $corner $f 4]
         set lead [expr {[T char d_lead]*$T}]
         set td [expr {$ref2 - $lead - $ramp/2}]
         set pw [expr {($ref4 - $lead - $ramp/2) - ($td + $ramp)}]
         set tstop [expr {$ref4 + [T sim sample_phase]*$T}]
         set deck [sp_header $corner $netlist "resim $cell $corner slew $s"]
-        append deck [rs_pclk_line $corner $f]
+        append deck [rs_clk_line $cell $corner $f $s]
         append deck "VD D 0 pulse(0 $vdd $td $ramp $ramp $pw [expr {10*$T}])\n"
         set vecs {v(pclk)}
         set i 0
@@ -510,7 +550,7 @@ proc rs_arcs {cell corner netlist dir} {
                 set rt [expr {[crossing $ts $q $v80 rise [expr {$ref2 - $T/4}]] - [crossing $ts $q $v20 rise [expr {$ref2 - $T/4}]]}]
                 set ft [expr {[crossing $ts $q $v20 fall [expr {$ref4 - $T/4}]] - [crossing $ts $q $v80 fall [expr {$ref4 - $T/4}]]}]
                 foreach {tab v} [list cell_rise $cr cell_fall $cf rise_transition $rt fall_transition $ft] {
-                    lappend pts [list arc {PCLK Q rising_edge} table $tab slew [fmt6 $s] load $l value [fmt6 $v]]
+                    lappend pts [list arc $arc table $tab slew [fmt6 $s] load $l value [fmt6 $v]]
                 }
             }
             if {$s == $smid && $l == $lmid} {
@@ -588,14 +628,13 @@ proc rs_close {sessVar} {
 # held at the trough by a DC source, a session of its own (in the bank's
 # session each AC point's operating point costs the whole bank)
 proc rs_dcap {cell corner netlist dir} {
-    set load [mid_of [dict get [char_index] loads]]
+    set load [mid_of [dict get [char_index $cell] loads]]
     set deck [sp_header $corner $netlist "resim $cell $corner D capacitance"]
     append deck [rs_dcap_deck $cell $corner $load] ".control\n[rs_dcap_cmds $corner]\n.endc\n.end\n"
     return [rs_dcap_result $corner [split [rs_run $dir resim_dcap $deck] \n]]
 }
 proc rs_dcap_deck {cell corner load} {
-    lassign [sp_pclk_levels $corner] vo va
-    return "VCP PCLKC 0 [expr {$vo - $va}]\nVCD DC 0 dc 0 ac 1\n[rs_inst $cell XC [dict create D DC PCLK PCLKC Q QC]]CC QC 0 $load\n"
+    return "VCP PCLKC 0 [rs_clk_low $cell $corner]\nVCD DC 0 dc 0 ac 1\n[rs_inst $cell XC [dict create D DC PCLK PCLKC Q QC]]CC QC 0 $load\n"
 }
 proc rs_dcap_cmds {corner} {
     set n [T char resim_cap_bias]
@@ -683,9 +722,9 @@ proc rs_capture {ts q qnew tp t_old tsam vdd ref} {
 }
 # the bank's deck: one cosine PCLK; flop I (of N) with its own PULSE source
 # VDI on net DI, output QI with LOAD; the sources are set by rs_bank_pass
-proc rs_bank_deck {cell corner netlist f load n} {
+proc rs_bank_deck {cell corner netlist f slew load n} {
     set deck [sp_header $corner $netlist "resim $cell $corner setup/hold bank and D capacitance"]
-    append deck [rs_pclk_line $corner $f]
+    append deck [rs_clk_line $cell $corner $f $slew]
     for {set i 0} {$i < $n} {incr i} {
         append deck "VD$i D$i 0 pulse(0 0 0 1e-9 1e-9 1e-9 1)\n"
         append deck [rs_inst $cell XB$i [dict create D D$i Q Q$i]]
@@ -777,13 +816,13 @@ proc rs_boundary {rows lo hi} {
 # resolution ctq ref below_passing scan} (value: the measured time of the
 # least passing flop above the greatest failing one)
 proc rs_constraints {cell corner netlist dir} {
-    set idx [char_index]
+    set idx [char_index $cell]
     lassign [T char resim_constraint_point] si di
     set s [lindex [dict get $idx slews] $si]; set ds [lindex [dict get $idx dslews] $di]
     if {$s eq "" || $ds eq "" || $si < 0 || $di < 0} { error "resim constraint point {$si $di} is outside the index" }
     lassign [T char resim_scan] nf np
     if {$nf < 3 || $np < 1} { error "T char resim_scan {$nf $np}: too few flops or passes" }
-    set f [sp_slew_freq $s]; set T [expr {1.0/$f}]
+    set f [char_freq $cell $s]; set T [expr {1.0/$f}]
     set ramp [sp_ramp $ds]
     set load [mid_of [dict get $idx loads]]
     set br {}
@@ -794,7 +833,7 @@ proc rs_constraints {cell corner netlist dir} {
         if {$kind eq "hold"} { set lo [expr {max($lo, 1.5*$ramp - [T char hold_lead]*$T)}] }
         foreach edge {rise fall} { dict set br "$kind $edge" [list $lo [expr {$bp*$T}]] }
     }
-    set deck [rs_bank_deck $cell $corner $netlist $f $load [expr {$nf * [dict size $br]}]]
+    set deck [rs_bank_deck $cell $corner $netlist $f $s $load [expr {$nf * [dict size $br]}]]
     append deck ".end\n"
     set sess [rs_open $dir resim_bank $deck]
     try {
@@ -859,15 +898,16 @@ proc resim_points {cell corner netlist dir} {
         }
     }
     lappend pts [list pin $dat cap [fmt6 $cd]] [list pin $clk cap [fmt6 [greatest $capc]]]
-    set idx [char_index]
+    set idx [char_index $cell]
+    set clkm [expr {[sp_clocking $cell] eq "sine" ? "a behavioural source VO - VA cos(2 pi f t)" : "a behavioural trapezoid VDD x clamp(1/2 + (T/4 - |(t mod T) - T/2|) / ramp)"}]
     return [dict create cell $cell corner $corner \
         command "tclsh flow/char.tcl $cell $corner -resim" \
         date [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%SZ -gmt 1] \
         netlist [dict create file [file tail $netlist] md5 [sp_md5 $netlist]] \
         seconds [dict create total $secs ngspice [expr {$::rs_ngspice_ms/1000.0}]] \
         method [dict create \
-            arcs "separate bench: PCLK from a behavioural source VO - VA cos(2 pi f t), D from a PULSE rising [T char d_lead] T before the PCLK 50 % rising crossing of cycle 2 and falling as much before that of cycle 4, one instance per load each on its own PCLK ammeter, waveforms written by wrdata at [T char resim_steps_per_period] steps per period and crossings interpolated in Tcl (no .meas); D transition [lindex [dict get $idx dslews] 0]" \
-            constraints "a bank of [lindex [T char resim_scan] 0] flops per case (setup/hold x D rise/fall) on one cosine PCLK at the index point slew [fmt6 $s] s, D transition [fmt6 $ds] s, load [dict get $cons load] F, each with its own PULSE D; pass 1 spreads the timed D edge evenly over the char bracket, each later pass ([lindex [T char resim_scan] 1] in all, one interactive ngspice session, tran at [T char resim_scan_steps] steps per period) over the previous pass's bracket; a flop captures when Q, old before, crosses 50 % once to the new side within (1 + [T char pushout]) x the clock-to-Q of the passing end's flop, does not cross back before the sample [T sim sample_phase] T after the PCLK crossing, and is within [T char settle_frac] VDD of the new rail there; value: D 50 % to PCLK 50 % read from the waveform of the least passing flop above the greatest failing one; resolution: the last bracket's width" \
+            arcs "separate bench: the clock from $clkm, D from a PULSE rising [T char d_lead] T before the PCLK 50 % rising crossing of cycle 2 and falling as much before that of cycle 4, one instance per load each on its own PCLK ammeter, waveforms written by wrdata at [T char resim_steps_per_period] steps per period and crossings interpolated in Tcl (no .meas); D transition [lindex [dict get $idx dslews] 0]" \
+            constraints "a bank of [lindex [T char resim_scan] 0] flops per case (setup/hold x D rise/fall) on one clock ($clkm) at the index point slew [fmt6 $s] s, D transition [fmt6 $ds] s, load [dict get $cons load] F, each with its own PULSE D; pass 1 spreads the timed D edge evenly over the char bracket, each later pass ([lindex [T char resim_scan] 1] in all, one interactive ngspice session, tran at [T char resim_scan_steps] steps per period) over the previous pass's bracket; a flop captures when Q, old before, crosses 50 % once to the new side within (1 + [T char pushout]) x the clock-to-Q of the passing end's flop, does not cross back before the sample [T sim sample_phase] T after the PCLK crossing, and is within [T char settle_frac] VDD of the new rail there; value: D 50 % to PCLK 50 % read from the waveform of the least passing flop above the greatest failing one; resolution: the last bracket's width" \
             pins "D: mean over 0..VDD of the small-signal C(V) = -Im(i)/(2 pi f) at [T char resim_cap_bias] DC bias points, [T char resim_cap_freq] Hz, PCLK at its trough (C(V) from [fmt6 $cdmin] to [fmt6 $cdmax] F); PCLK: charge through the instance's ammeter over the rising half of cycles 1-4 of the arc bench (middle slew, middle load) over the swing read there, greatest of [lmap c $capc {fmt6 $c}]"] \
         constraints [dict remove $cons point load] \
         points $pts]

@@ -1,6 +1,8 @@
-# The acceptance session of a sine-clocked flop (use case 1 of the joulatch
+# The acceptance session of a flop (use case 1 of the joulatch
 # specification): energy per cycle with returned charge counted, leakage,
-# and the D-Q delay against frequency.
+# and the D-Q delay against frequency; for a square-clocked flop also the
+# crossover energy under slow clock ramps, the same flop on the sine clock
+# and the figure an ideal clock source would give.
 #   tclsh flow/energy.tcl CELL CORNER ?-netlist PATH?
 #       one ngspice session (one thread) on the extracted netlist with R and
 #       C (build/CELL/CELL.pex_CORNER.spice), writes build/CELL/energy_CORNER.dict
@@ -14,12 +16,13 @@
 #       writes build/CELL/eresim_CORNER.dict; compared by
 #       `tclsh flow/writers.tcl check-energy CELL CORNER`
 #
-# The session holds two instances of the cell on sources of their own:
+# A sine-clocked flop (the row's clocking sine: the power-clock PCLK).  The
+# session holds two instances of the cell on sources of their own:
 #  - X1, the D-Q sweep (moved here from the simulation gate): an ideal PWL D,
-#    D 0,1,0 at each frequency of the sweep (T sim f_sweep_extra and the char
-#    index), edges at the characterised setup interpolated over PCLK slew
-#    (outside the characterised range: T char d_lead periods early); captures
-#    and D-Q delay (D 50 % to Q 50 %).
+#    D 0,1,0 at each frequency of the sweep (T sim f_sweep_extra and the
+#    frequencies of the char index), edges at the characterised setup
+#    interpolated over PCLK slew (outside the characterised range: T char
+#    d_lead periods early); captures and D-Q delay (D 50 % to Q 50 %).
 #  - XE, the energy instance: PCLK from its own sine source (VPE, in series
 #    with VPH, a second sine that is zero but in the trough-leakage cases),
 #    VPWR and VPB from one source of their own (VPWE; a tap ties the n-well to
@@ -41,12 +44,56 @@
 #    period of T pclk f_min and held there (VPH's delayed sine cancels VPE's
 #    from the trough on); D held by the driver; the mean of pc and pv over
 #    T energy leak_window after T energy leak_settle.
+# A square-clocked flop (clocking square; the bench's clock node is PCLK
+# whatever the pin's name, sp_node).  The same frequencies, D pattern, load,
+# D driver and integration as above; two instances:
+#  - XE, the energy instance, clocked by the bench's clock driver (T square
+#    driver): an inverter chain on a supply of its own (VCK) from an ideal
+#    square input (VCIN, of transition in_slew, complemented when the stage
+#    count is odd), reaching the pin through RCK (1 mOhm: the driver alone,
+#    the sharp point; or R = ramp / (ln 4 x the clock pin's characterised
+#    capacitance) for a slower ramp).  A second chain from the same input on
+#    a supply of its own (VCK0) drives nothing; the clock part of XE is
+#    VCK's energy less VCK0's (delivered and returned parts likewise): what
+#    the driver spends because of the clock pin, its C V^2 and the cell's
+#    load on the edge; both supplies' own figures are kept (clock_supply,
+#    clock_unloaded).  The chain's delay is measured first (a calibration
+#    case per RCK value at T pclk f_min, D held 0: the pin's 50 % crossings
+#    against the input's), and every case after advances the input by it,
+#    so that the pin's crossings lie where sp_ref places the clock's
+#    (rising) and half a period later (falling); the input's first edge
+#    comes a period late, so that no advance reaches before t = 0 (cycle 0
+#    has no clock edge; it is not measured).  The pin's 20-80 % rise and
+#    fall and its 50 % crossings are measured in the first measured cycle.
+#  - XI, on an ideal clock source: VIS (PULSE) in series with VIN (SIN),
+#    whose energy is integrated as PCLK's above (delivered, returned); its D
+#    from the ideal PWL VD through RDX or from a driver inverter of its own
+#    (VDRI) through RDI (the other resistor 1 TOhm; its Q load CLI set per
+#    case).  In the energy case at each sweep frequency XI runs the D-Q
+#    sweep (as X1 above: an ideal square at sp_clk_slew's default, the sharp
+#    transition; D at the characterised setup at that transition; Q loaded
+#    by the middle char load); at T pclk f_min, beside the crossover cases
+#    of XE, the energy pattern on an ideal square of the char index's second transition (en_ideal_slew)
+#    (the figure named "ideal source": a linear-ramp source takes back most
+#    of the charge it put into the pin, so its integral is not what a clock
+#    driver spends) and on the sine of a sine-clocked flop's PCLK (the same
+#    flop at equal clock shape); leakage: the clock held low (after one high
+#    pulse, so that Q = D) or high by VIS, an ideal DC level, so that the
+#    driver's own leakage is not charged to the flop, D held by XI's driver.
+#  Cases: the calibrations; at every sweep frequency the energy pattern on
+#  XE (the driver alone) with the sweep on XI; at T pclk f_min the crossover
+#  on XE at each clock transition of the char index and of T square ramps
+#  besides the least (the sharp point, which is the energy case at f_min),
+#  XI taking the ideal source and then the sine in these cases; leakage
+#  (clock low or high, D 0 or 1).
 # Verdict (a gate): PASS when every sweep frequency from T pclk f_min to
-# f_max captures (X1), Q of XE follows D from the settle on over the energy pattern at
-# those frequencies, Q equals D in each leakage case, and every measure was
-# read.  The energy and leakage figures themselves are printed scores, not
-# limits; the paper's claims ("A 225 MHz Resonant Clocked ASIC Chip",
-# sections 3.2 and 5) are recomputed and printed, never gated.
+# f_max captures (X1; XI for a square-clocked flop), Q of each energy
+# instance follows D from the settle on over the energy pattern at those
+# frequencies (and in every crossover, ideal-source and sine case), Q equals
+# D in each leakage case, and every measure was read.  The energy and leakage figures themselves are printed scores, not
+# limits; for a sine-clocked flop the paper's claims ("A 225 MHz Resonant
+# Clocked ASIC Chip", sections 3.2 and 5) are recomputed and printed, never
+# gated.
 set here [file dirname [file normalize [info script]]]
 source [file join $here sim.tcl]
 source [file join $here char.tcl]
@@ -76,10 +123,17 @@ proc en_pattern {} {
     for {set k [expr {$n0 + $nt + $s}]} {$k < $n0 + $nt + $n1 - 1} {incr k} { dict lappend p idle1 $k }
     return $p
 }
-# the sweep frequencies of a char dict: T sim f_sweep_extra and the index
+# the sweep frequencies, the same list for both clockings: T sim
+# f_sweep_extra and the frequencies of the sine index (T pclk f_max,
+# f_nominal, f_min, T char f_extra); for a sine-clocked flop also the
+# frequency of every clock transition of its char dict D (the same ones
+# when the dict is the template's)
 proc en_freqs {d} {
-    set fl [T sim f_sweep_extra]
-    foreach sl [dict get $d index_slew] { lappend fl [sp_slew_freq $sl] }
+    set fl [concat [T sim f_sweep_extra] [T pclk f_max] [T pclk f_nominal] [T pclk f_min] [T char f_extra]]
+    if {![dict exists $d cell]} { error "char dict without 'cell'" }
+    if {[sp_clocking [dict get $d cell]] eq "sine"} {
+        foreach sl [dict get $d index_slew] { lappend fl [sp_slew_freq $sl] }
+    }
     return [lsort -real -unique [lmap x $fl {format %.6g $x}]]
 }
 # the driver inverter's lines: input IN, output OUT, supply SUP
@@ -90,24 +144,43 @@ proc en_driver {name in out sup} {
     set l [dict get $dr l]
     return "X${name}N $out $in 0 0 $n W=[dict get $dr wn] L=$l nf=1 m=1\nX${name}P $out $in $sup $sup $p W=[dict get $dr wp] L=$l nf=1 m=1\n"
 }
-# the ports of CELL mapped for the energy instance
-proc en_map {cell args} {
-    set m [dict create [cell_get $cell data] DE [cell_get $cell clock] PCLKE [cell_get $cell out] QE VPWR VPWRE VPB VPWRE]
-    foreach {k v} $args { dict set m $k $v }
-    return $m
+# the bench nodes of CELL's ports for an energy instance (rs_inst's map,
+# keyed by the bench node, sp_node): D, clock, Q and VPWR/VPB on the nets named
+proc en_map {cell {dn DE} {cn PCLKE} {qn QE} {vn VPWRE}} {
+    return [dict create [sp_node $cell [cell_get $cell data]] $dn [sp_node $cell [cell_get $cell clock]] $cn \
+        [sp_node $cell [cell_get $cell out]] $qn VPWR $vn VPB $vn]
 }
-
-# --- the session deck --------------------------------------------------------
-# control text of one energy case at frequency f: the pattern's D through
-# the driver, X1 held (its PCLK parked at its trough)
-proc en_case {name corner f} {
+# the .meas lines of the energy windows of pattern P at period T: each
+# vector of VECS (with the suffix SFX of the instance) over the idle
+# segments (trough to trough) and the toggling one (from window_phase
+# periods before the trough), and the total pt (pt SFX) over each idle
+# cycle's rising and falling half and each toggling window
+proc en_meas {p T sfx vecs} {
+    set ph [T energy window_phase]
+    set c ""
+    foreach seg {idle0 idle1} {
+        set ks [dict get $p $seg]
+        set a [expr {[lindex $ks 0]*$T}]; set b [expr {([lindex $ks end]+1)*$T}]
+        foreach v $vecs { append c "meas tran ${seg}_$v$sfx integ $v$sfx from=$a to=$b\n" }
+        foreach k $ks {
+            append c "meas tran ${seg}_r$k$sfx integ pt$sfx from=[expr {$k*$T}] to=[expr {($k+0.5)*$T}]\n"
+            append c "meas tran ${seg}_f$k$sfx integ pt$sfx from=[expr {($k+0.5)*$T}] to=[expr {($k+1)*$T}]\n"
+        }
+    }
+    set ks [lsort -integer [concat [dict get $p rise] [dict get $p fall]]]
+    set a [expr {([lindex $ks 0]-$ph)*$T}]; set b [expr {([lindex $ks end]+1-$ph)*$T}]
+    foreach v $vecs { append c "meas tran toggle_$v$sfx integ $v$sfx from=$a to=$b\n" }
+    foreach k $ks { append c "meas tran toggle_w$k$sfx integ pt$sfx from=[expr {($k-$ph)*$T}] to=[expr {($k+1-$ph)*$T}]\n" }
+    return $c
+}
+# the PWL of the driver's input for pattern P at frequency f (the
+# complement of D; edges at the trough, T char d_lead before the clock's
+# 50 % rising crossing, with the least D transition of the template)
+proc en_din {corner f p} {
     set vdd [Tcorner $corner vdd]
-    lassign [sp_pclk_levels $corner] vo va
     set T [expr {1.0/$f}]
-    set p [en_pattern]
     set bits [dict get $p bits]; set n [dict get $p n]
     set ds [lindex [T char dslews] 0]
-    # the driver's input is the complement of D; edges at the trough
     set edges {}
     for {set k 1} {$k < $n} {incr k} {
         if {[lindex $bits $k] != [lindex $bits $k-1]} {
@@ -115,29 +188,25 @@ proc en_case {name corner f} {
         }
     }
     set in0 [expr {[lindex $bits 0] ? 0 : $vdd}]
-    set ph [T energy window_phase]
+    return [sp_pwl $in0 $edges $ds]
+}
+
+# --- the session deck of a sine-clocked flop ------------------------------------
+# control text of one energy case at frequency f: the pattern's D through
+# the driver, X1 held (its PCLK parked at its trough)
+proc en_case {name corner f} {
+    lassign [sp_pclk_levels $corner] vo va
+    set T [expr {1.0/$f}]
+    set p [en_pattern]
+    set n [dict get $p n]
     set c "alter @vp\[sin\] = [sp_vec [list $vo $va $f 1 0 -90]]\n"
     append c "alter @vpe\[sin\] = [sp_vec [sp_sin_args $corner $f]]\n"
     append c "alter @vph\[sin\] = [sp_vec [list 0 0 $f 0 0 90]]\n"
-    append c "alter @vdin\[pwl\] = [sp_vec [sp_pwl $in0 $edges $ds]]\n"
+    append c "alter @vdin\[pwl\] = [sp_vec [en_din $corner $f $p]]\n"
     append c "[sp_tran [expr {$T/[T spice steps_per_period]}] [expr {$n*$T}]]\n"
     append c "echo \"@@CASE $name\"\n"
     append c [en_lets]
-    # idle: whole segment, and each cycle's rising and falling half
-    foreach seg {idle0 idle1} {
-        set ks [dict get $p $seg]
-        set a [expr {[lindex $ks 0]*$T}]; set b [expr {([lindex $ks end]+1)*$T}]
-        foreach v {pt pc pcp pcn pv pd plp} { append c "meas tran ${seg}_$v integ $v from=$a to=$b\n" }
-        foreach k $ks {
-            append c "meas tran ${seg}_r$k integ pt from=[expr {$k*$T}] to=[expr {($k+0.5)*$T}]\n"
-            append c "meas tran ${seg}_f$k integ pt from=[expr {($k+0.5)*$T}] to=[expr {($k+1)*$T}]\n"
-        }
-    }
-    # toggling: each window's total, the segment's parts
-    set ks [lsort -integer [concat [dict get $p rise] [dict get $p fall]]]
-    set a [expr {([lindex $ks 0]-$ph)*$T}]; set b [expr {([lindex $ks end]+1-$ph)*$T}]
-    foreach v {pt pc pcp pcn pv pd plp} { append c "meas tran toggle_$v integ $v from=$a to=$b\n" }
-    foreach k $ks { append c "meas tran toggle_w$k integ pt from=[expr {($k-$ph)*$T}] to=[expr {($k+1-$ph)*$T}]\n" }
+    append c [en_meas $p $T "" {pt pc pcp pcn pv pd plp}]
     # Q of every cycle at the sample
     for {set k 0} {$k < $n} {incr k} {
         append c "meas tran q$k find v(qe) at=[expr {[sp_ref $corner $f $k] + [T sim sample_phase]*$T}]\n"
@@ -178,13 +247,20 @@ proc en_leak_case {name corner level bit} {
     append c "destroy all\n"
     return $c
 }
-# control text of a D-Q sweep case on X1 (XE parked); returns {text info}
+# control text of a D-Q sweep case on X1 (the energy instance parked);
+# returns {text info}.  The clock: a sine's at fs, or the square clock at
+# sp_clk_slew's default transition; D edges at the char dict's setup at that
+# transition (interpolated; outside the characterised range T char d_lead
+# periods early).  A square-clocked flop's sweep runs on XI inside the
+# energy case at fs (en_sq_case): no text here, and INFO holds D's PWL (pw)
 proc en_sweep_case {name corner d fs} {
+    if {![dict exists $d cell]} { error "char dict without 'cell'" }
+    set cell [dict get $d cell]
     set lv [sp_levels $corner]
     set vdd [dict get $lv vdd]; set d50 [dict get $lv d50]
     lassign [sp_pclk_levels $corner] vo va
     set Ts [expr {1.0/$fs}]
-    set sl [sp_sine_slew $fs]
+    set sl [sp_clk_slew $cell $fs]
     set xs [dict get $d index_slew]
     if {$sl >= [lindex $xs 0]*(1-1e-6) && $sl <= [lindex $xs end]*(1+1e-6)} {
         set su [dict_at $d [dict get $d setup rise] $sl]
@@ -197,6 +273,10 @@ proc en_sweep_case {name corner d fs} {
     set ds [lindex [dict get $d index_dslew] 0]
     set pw [sp_pwl 0 [list [list $t1 $vdd] [list $t2 0]] $ds]
     set ph [T sim sample_phase]
+    if {[sp_clocking $cell] eq "square"} {
+        # the sweep rides on XI in the square session's energy cases (en_sq_case)
+        return [list "" [dict create f $fs su $su sd $sd t1 $t1 t2 $t2 pw $pw]]
+    }
     set c "alter @vpe\[sin\] = [sp_vec [list $vo $va $fs 1 0 -90]]\n"
     append c "alter @vph\[sin\] = [sp_vec [list 0 0 $fs 0 0 90]]\n"
     append c "alter @vp\[sin\] = [sp_vec [sp_sin_args $corner $fs]]\n"
@@ -224,37 +304,332 @@ proc en_deck {cell corner netlist d} {
     return $deck
 }
 
+# --- the session deck of a square-clocked flop ----------------------------------
+# the bench's clock driver, checked (T square driver)
+proc en_sq_driver {} {
+    set dr [T square driver]
+    foreach k {stages n wn p wp l taper in_slew} { if {![dict exists $dr $k]} { error "T square driver: no '$k'" } }
+    if {[dict get $dr stages] < 1} { error "T square driver: no stage" }
+    return $dr
+}
+# the chain's lines: stages NAME_k from IN to OUT on supply SUP, stage k's
+# widths taper^k times the first's
+proc en_chain {name in out sup} {
+    set dr [en_sq_driver]
+    set n [dict get [T device [dict get $dr n]] model]
+    set p [dict get [T device [dict get $dr p]] model]
+    set ns [dict get $dr stages]
+    set s ""; set prev $in
+    for {set k 0} {$k < $ns} {incr k} {
+        set m [expr {pow([dict get $dr taper], $k)}]
+        set o [expr {$k == $ns - 1 ? $out : "${name}_$k"}]
+        append s "X${name}N$k $o $prev 0 0 $n W=[format %.6g [expr {[dict get $dr wn]*$m}]] L=[dict get $dr l] nf=1 m=1\n"
+        append s "X${name}P$k $o $prev $sup $sup $p W=[format %.6g [expr {[dict get $dr wp]*$m}]] L=[dict get $dr l] nf=1 m=1\n"
+        set prev $o
+    }
+    return $s
+}
+# the chain's input level that holds its output low
+proc en_sq_in_low {corner} {
+    return [expr {[dict get [en_sq_driver] stages] % 2 ? [Tcorner $corner vdd] : 0}]
+}
+# the lines that set XI's sources for MODE at frequency F: sweep (the D-Q
+# sweep: an ideal square at the sharp transition, D the ideal PWL PW
+# through RDX, Q loaded by LOAD), {square SLEW} (an ideal square of that
+# transition), sine (the sine of a sine-clocked flop's PCLK), {level
+# LOW|HIGH} (leakage: held low after one high pulse, or high after one
+# rising edge, of a sharp square at T pclk f_min), park (clock 0); in all
+# modes but sweep D comes from XI's driver through RDI and Q is loaded by T
+# energy load
+proc en_sq_xi {corner f mode {pw {}} {load {}}} {
+    set vdd [Tcorner $corner vdd]
+    set off [sp_vec {0 0 0 1e-9 1e-9 1e-9 1}]
+    set sin0 "alter @vin\[sin\] = [sp_vec [list 0 0 $f 0 0 90]]\n"
+    if {[lindex $mode 0] eq "sweep"} {
+        set c "alter rdx = 1e-3\nalter rdi = 1e12\nalter cli = $load\n"
+        append c "alter @vd\[pwl\] = [sp_vec $pw]\n"
+        append c "alter @vis\[pulse\] = [sp_vec [sp_square_args $corner $f [sp_clk_slew [lindex $mode 1] $f]]]\n$sin0"
+        return $c
+    }
+    set c "alter rdx = 1e12\nalter rdi = 1e-3\nalter cli = [T energy load]\nalter @vd\[pwl\] = [sp_vec {0 0 1e-9 0}]\n"
+    switch -- [lindex $mode 0] {
+        square { append c "alter @vis\[pulse\] = [sp_vec [sp_square_args $corner $f [lindex $mode 1]]]\n$sin0" }
+        sine { append c "alter @vis\[pulse\] = $off\nalter @vin\[sin\] = [sp_vec [sp_sin_args $corner $f]]\n" }
+        park { append c "alter @vis\[pulse\] = $off\n$sin0" }
+        level {
+            set T [expr {1.0/[T pclk f_min]}]
+            set r [sp_ramp [least [T square slews]]]
+            set t1 [expr {[sp_ref $corner [T pclk f_min] 0] - $r/2}]
+            set w [expr {[lindex $mode 1] eq "high" ? 1 : 0.5*$T - $r}]
+            append c "alter @vis\[pulse\] = [sp_vec [list 0 $vdd $t1 $r $r $w 2]]\n$sin0"
+        }
+        default { error "en_sq_xi: mode '$mode'" }
+    }
+    return $c
+}
+# the time the leakage clock of en_sq_xi reaches its held level
+proc en_sq_level_t0 {corner level} {
+    set T [expr {1.0/[T pclk f_min]}]
+    set r [sp_ramp [least [T square slews]]]
+    set t1 [expr {[sp_ref $corner [T pclk f_min] 0] - $r/2}]
+    return [expr {$level eq "high" ? $t1 + $r : $t1 + 0.5*$T + $r}]
+}
+# the line that parks XE: the chain's input held, its output (the pin) low
+proc en_sq_park_xe {corner} {
+    set v [en_sq_in_low $corner]
+    return "alter @vcin\[pulse\] = [sp_vec [list $v $v 0 1e-9 1e-9 1e-9 1]]\n"
+}
+# control text that sets the chain's input VCIN for frequency F: its 50 %
+# crossings a period after sp_ref's rising one and half a period later,
+# each advanced by the chain's delay of calibration K (the control
+# variables dr_K, df_K; K "" for none), so that the pin's rising crossings
+# lie at sp_ref and its falling ones half a period later
+proc en_sq_cin {corner f k} {
+    set vdd [Tcorner $corner vdd]
+    set dr [en_sq_driver]
+    set r [sp_ramp [dict get $dr in_slew]]
+    set T [expr {1.0/$f}]
+    if {$r >= 0.5*$T} { error "T square driver in_slew: ramp [format %.3g $r] s does not fit half the period" }
+    set v1 [en_sq_in_low $corner]; set v2 [expr {$v1 == 0 ? $vdd : 0}]
+    if {$k eq ""} { set xr 0; set xf 0 } else { set xr "\$dr_$k"; set xf "\$df_$k" }
+    set c "let ckv = vector(7)\nlet ckv\[0\] = $v1\nlet ckv\[1\] = $v2\n"
+    append c "let ckv\[2\] = [expr {[sp_ref $corner $f 1] - $r/2}] - ($xr)\n"
+    append c "let ckv\[3\] = $r\nlet ckv\[4\] = $r\n"
+    append c "let ckv\[5\] = [expr {0.5*$T - $r}] + ($xr) - ($xf)\n"
+    append c "let ckv\[6\] = $T\nalter @vcin\[pulse\] = ckv\n"
+    return $c
+}
+# the ideal source's clock transition: the char index's second.  Its net
+# integral is a tenth of the charge the edges move; on the sharp (least)
+# transition both benches step the edges too coarsely for it (at ss they
+# differed by a quarter, energy runs of 2026-12-17)
+proc en_ideal_slew {cell} {
+    set sl [dict get [char_index $cell] slews]
+    if {[llength $sl] < 2} { error "the char index of $cell has one clock transition: no second for the ideal source" }
+    return [lindex $sl 1]
+}
+# the crossover's clock transitions (ascending, %.6g): those of the char
+# dict's index and T square ramps; the least must be the sharp clock
+# (sp_clk_slew's default), the driver alone
+proc en_sq_ramps {d} {
+    set cell [dict get $d cell]
+    set l [lsort -real -unique [lmap x [concat [dict get $d index_slew] [T square ramps]] {format %.6g $x}]]
+    set sharp [sp_clk_slew $cell [T pclk f_min]]
+    if {abs([lindex $l 0] - $sharp) > 1e-6*$sharp} { error "crossover: the least clock transition [lindex $l 0] s is not the sharp clock's $sharp s" }
+    if {[lindex $l end] > [T limit dffpg_ramp_max]*(1+1e-9)} { error "crossover: transition [lindex $l end] s beyond limit dffpg_ramp_max" }
+    return $l
+}
+# the series resistor of a crossover transition: ramp / (ln 4 x the clock
+# pin's characterised capacitance); the sharp point's (the least) 1 mOhm
+proc en_sq_r {d ramp} {
+    set cell [dict get $d cell]
+    set ramps [en_sq_ramps $d]
+    if {abs($ramp - [lindex $ramps 0]) <= 1e-6*$ramp} { return 1e-3 }
+    set c [dict get $d pins [cell_get $cell clock] cap]
+    if {![string is double -strict $c] || $c <= 0} { error "char dict: clock pin capacitance '$c'" }
+    return [format %.6g [expr {$ramp / (log(4.0) * $c)}]]
+}
+# control text of a calibration case K: the chain's input not advanced,
+# RCK = R, D held 0, XI parked; the pin's 50 % crossings of cycle 1
+# against sp_ref's (the rising: dr_K) and half a period later (the
+# falling: df_K), kept as control variables for the cases after
+proc en_sq_cal {name corner k R} {
+    set vdd [Tcorner $corner vdd]
+    set f [T pclk f_min]; set T [expr {1.0/$f}]
+    set c [en_sq_xi $corner $f park]
+    append c "alter @vdin\[pwl\] = [sp_vec [list 0 $vdd 1e-9 $vdd]]\n"
+    append c [en_sq_cin $corner $f ""] "alter rck = $R\n"
+    set t1 [sp_ref $corner $f 1]
+    append c "[sp_tran [expr {$T/[T spice steps_per_period]}] [expr {$t1 + $T}]]\n"
+    append c "echo \"@@CASE $name\"\n"
+    append c "meas tran tcr when v(pclke)=[expr {0.5*$vdd}] rise=1 td=$T\n"
+    append c "meas tran tcf when v(pclke)=[expr {0.5*$vdd}] fall=1 td=[expr {$t1 + 0.25*$T}]\n"
+    append c "let dlyr = tcr - $t1\nlet dlyf = tcf - [expr {$t1 + 0.5*$T}]\n"
+    append c "set dr_$k = \"\$&dlyr\"\nset df_$k = \"\$&dlyf\"\ndestroy all\n"
+    return $c
+}
+# the power vectors of XE (clock part: VCK less the unloaded chain's VCK0)
+# and of XI (suffix i: its clock source VIN/VIS)
+proc en_sq_lets_e {} {
+    set c "let pk = -v(vck)*i(vck)\nlet pk0 = -v(vck0)*i(vck0)\nlet pc = pk - pk0\n"
+    append c "let pcp = pk*(pk gt 0) - pk0*(pk0 gt 0)\nlet pcn = pk*(pk lt 0) - pk0*(pk0 lt 0)\n"
+    append c "let pv = -v(vpwre)*i(vpwe)\nlet pt = pc + pv\nlet pd = -v(vdrv)*i(vdrv)\nlet pl = v(qe)*i(vql)\nlet plp = pl*(pl gt 0)\n"
+    return $c
+}
+proc en_sq_lets_i {} {
+    set c "let pci = -v(pclki)*i(vin)\nlet pcpi = pci*(pci gt 0)\nlet pcni = pci*(pci lt 0)\nlet pvi = -v(vpwri)*i(vpwi)\n"
+    append c "let pti = pci + pvi\nlet pdi = -v(vdri)*i(vdri)\nlet pli = v(qi)*i(vqli)\nlet plpi = pli*(pli gt 0)\n"
+    return $c
+}
+# control text of one transient of the square session at frequency F: XE
+# clocked by the driver through RCK = R with calibration K's delays taken
+# off (K "" parks XE), its energy case printed as case NAME; XI's job XI
+# ({sweep NAME INFO} for the D-Q sweep case NAME with en_sweep_case's INFO,
+# {energy NAME MODE} for an energy case NAME on en_sq_xi's MODE, or park);
+# D of the energy instances the pattern through their drivers
+proc en_sq_case {name cell corner f k R xi d} {
+    set T [expr {1.0/$f}]
+    set p [en_pattern]
+    set n [dict get $p n]
+    set ph [T sim sample_phase]
+    set c ""
+    if {$k eq ""} { append c [en_sq_park_xe $corner] } else { append c [en_sq_cin $corner $f $k] "alter rck = $R\n" }
+    switch -- [lindex $xi 0] {
+        sweep { append c [en_sq_xi $corner $f [list sweep $cell] [dict get [lindex $xi 2] pw] [mid_of [dict get $d index_load]]] }
+        energy { append c [en_sq_xi $corner $f [lindex $xi 2]] }
+        park { append c [en_sq_xi $corner $f park] }
+        default { error "en_sq_case: XI job '$xi'" }
+    }
+    append c "alter @vdin\[pwl\] = [sp_vec [en_din $corner $f $p]]\n"
+    append c "[sp_tran [expr {$T/[T spice steps_per_period]}] [expr {$n*$T}]]\n"
+    if {$k ne ""} {
+        append c "echo \"@@CASE $name\"\n" [en_sq_lets_e]
+        append c [en_meas $p $T "" {pt pc pcp pcn pv pd plp pk pk0}]
+        # the pin's edges in the first measured cycle
+        set lv [sp_levels $corner]
+        set k0 [lindex [dict get $p idle0] 0]
+        set tr [expr {$k0*$T}]; set tf [expr {($k0+0.5)*$T}]
+        append c "meas tran ramp_rise trig v(pclke) val=[dict get $lv lo] td=$tr rise=1 targ v(pclke) val=[dict get $lv hi] td=$tr rise=1\n"
+        append c "meas tran ramp_fall trig v(pclke) val=[dict get $lv hi] td=$tf fall=1 targ v(pclke) val=[dict get $lv lo] td=$tf fall=1\n"
+        append c "meas tran cross_rise when v(pclke)=[dict get $lv d50] rise=1 td=$tr\nmeas tran cross_fall when v(pclke)=[dict get $lv d50] fall=1 td=$tf\n"
+        for {set j 0} {$j < $n} {incr j} { append c "meas tran q$j find v(qe) at=[expr {[sp_ref $corner $f $j] + $ph*$T}]\n" }
+    }
+    switch -- [lindex $xi 0] {
+        sweep {
+            set info [lindex $xi 2]
+            set d50 [dict get [sp_levels $corner] d50]
+            append c "echo \"@@CASE [lindex $xi 1]\"\n"
+            foreach j {0 1 2} { append c "meas tran q$j find v(qi) at=[expr {[sp_ref $corner $f $j] + $ph*$T}]\n" }
+            append c "meas tran tqr when v(qi)=$d50 rise=1 td=[dict get $info t1]\nmeas tran tqf when v(qi)=$d50 fall=1 td=[dict get $info t2]\n"
+        }
+        energy {
+            append c "echo \"@@CASE [lindex $xi 1]\"\n" [en_sq_lets_i]
+            append c [en_meas $p $T i {pt pc pcp pcn pv pd plp}]
+            for {set j 0} {$j < $n} {incr j} { append c "meas tran q${j}i find v(qi) at=[expr {[sp_ref $corner $f $j] + $ph*$T}]\n" }
+        }
+    }
+    append c "destroy all\n"
+    return $c
+}
+# control text of a leakage case of the square session on XI: the clock
+# held at LEVEL (trough: low, after one high pulse; peak: high, after one
+# rising edge) by VIS, D at BIT through XI's driver; XE parked
+proc en_sq_leak_case {name corner level bit} {
+    set vdd [Tcorner $corner vdd]
+    set f [T pclk f_min]
+    set win [T energy leak_window]
+    set in [expr {$bit ? 0 : $vdd}]
+    set lvl [expr {$level eq "peak" ? "high" : "low"}]
+    set c [en_sq_park_xe $corner]
+    append c [en_sq_xi $corner $f [list level $lvl]]
+    append c "alter @vdin\[pwl\] = [sp_vec [list 0 $in 1e-9 $in]]\n"
+    set a [expr {[en_sq_level_t0 $corner $lvl] + [T energy leak_settle]}]; set b [expr {$a + $win}]
+    append c "[sp_tran [expr {$win/[T spice steps_per_period]}] $b]\n"
+    append c "echo \"@@CASE $name\"\n"
+    append c "let pci = -v(pclki)*i(vin)\nlet pvi = -v(vpwri)*i(vpwi)\n"
+    append c "meas tran pc integ pci from=$a to=$b\nmeas tran pv integ pvi from=$a to=$b\n"
+    append c "meas tran vclk find v(pclki) at=$b\nmeas tran qend find v(qi) at=$b\n"
+    append c "destroy all\n"
+    return $c
+}
+proc en_sq_deck {cell corner netlist d} {
+    set vdd [Tcorner $corner vdd]
+    set f0 [T pclk f_min]
+    set v1 [en_sq_in_low $corner]
+    set deck [sp_header $corner $netlist "energy $cell $corner"]
+    append deck ".options [T energy spice_options]\n"
+    append deck "* XE: the energy instance clocked by the bench's driver: ideal input VCIN, chain on VCK, RCK to the pin; the same chain unloaded on VCK0;\n"
+    append deck "* VPWR/VPB (VPWE), D driver (VDRV), load ammeter (VQL)\n"
+    append deck "VCIN CKIN 0 pulse($v1 $v1 0 1e-9 1e-9 1e-9 1)\nVCK VCK 0 $vdd\nVCK0 VCK0 0 $vdd\n"
+    append deck [en_chain CKE CKIN CKO VCK] "RCK CKO PCLKE 1e-3\n" [en_chain CKU CKIN CKUO VCK0]
+    append deck "VPWE VPWRE 0 $vdd\nVDRV VDRV 0 $vdd\nVDIN DIN 0 pwl(0 $vdd 1e-9 $vdd)\n"
+    append deck [en_driver DRV DIN DE VDRV]
+    append deck [rs_inst $cell XE [en_map $cell]]
+    append deck "VQL QE QEL 0\nCLE QEL 0 [T energy load]\n"
+    append deck "* XI: the instance on an ideal clock source, VIS (square) in series with VIN (sine); D from the ideal PWL VD through RDX (the D-Q sweep)\n"
+    append deck "* or from its driver (supply VDRI) through RDI, the other 1 TOhm; VPWR/VPB (VPWI); Q load CLI through the ammeter VQLI\n"
+    append deck "VIS PI 0 pulse(0 0 0 1e-9 1e-9 1e-9 1)\nVIN PCLKI PI sin(0 0 $f0 0 0 90)\n"
+    append deck "VD DX 0 pwl(0 0 1e-9 0)\nRDX DX DI 1e12\n"
+    append deck "VPWI VPWRI 0 $vdd\nVDRI VDRI 0 $vdd\n"
+    append deck [en_driver DRI DIN DR VDRI] "RDI DR DI 1e-3\n"
+    append deck [rs_inst $cell XI [en_map $cell DI PCLKI QI VPWRI]]
+    append deck "VQLI QI QIL 0\nCLI QIL 0 [T energy load]\n.control\n"
+    return $deck
+}
+# the jobs of XI at T pclk f_min besides the sweep: {case mode}
+proc en_sq_xi_jobs {cell} {
+    return [list [list ideal [list square [en_ideal_slew $cell]]] [list sine sine]]
+}
+# the square session's cases: the calibrations; at every sweep frequency
+# the energy case of XE (the driver alone) with the D-Q sweep on XI; at T
+# pclk f_min the crossover cases of XE (each slower transition through its
+# RCK), XI taking its jobs (en_sq_xi_jobs) in these cases in turn (in cases
+# of their own, XE parked, when there are more jobs than crossover cases);
+# leakage.  Returns the control text.
+proc en_sq_cases {cell corner d freqs} {
+    set fmin [format %.6g [T pclk f_min]]
+    if {$fmin ni $freqs} { error "T pclk f_min is not a sweep frequency" }
+    set ramps [en_sq_ramps $d]
+    set c ""
+    set k 0
+    foreach rp $ramps {
+        append c [en_sq_cal "cal$k" $corner $k [en_sq_r $d $rp]]
+        incr k
+    }
+    foreach fs $freqs {
+        set info [lindex [en_sweep_case "dq$fs" $corner $d $fs] 1]
+        append c [en_sq_case "e$fs" $cell $corner $fs 0 1e-3 [list sweep "dq$fs" $info] $d]
+    }
+    set jobs [en_sq_xi_jobs $cell]
+    set nx [expr {max([llength $ramps] - 1, [llength $jobs])}]
+    for {set j 0} {$j < $nx} {incr j} {
+        set k [expr {$j + 1}]
+        if {$j < [llength $jobs]} { set xi [concat energy [lindex $jobs $j]] } else { set xi park }
+        if {$k < [llength $ramps]} {
+            append c [en_sq_case "x$k" $cell $corner $fmin $k [en_sq_r $d [lindex $ramps $k]] $xi $d]
+        } else {
+            append c [en_sq_case "xi$j" $cell $corner $fmin "" 0 $xi $d]
+        }
+    }
+    foreach level {trough peak} {
+        foreach bit {0 1} { append c [en_sq_leak_case "leak_${level}_$bit" $corner $level $bit] }
+    }
+    return $c
+}
+
 # --- reading the results --------------------------------------------------------
 # the figures of one energy case: dict idle0|idle1|toggle -> {total pclk
 # pclk_delivered pclk_returned vpwr driver load} (J per cycle), idle0|idle1
 # also rise_half fall_half, toggle also rise fall (J per cycle whose Q rises
-# / falls); qbits; follows (Q equals D in every cycle from the settle on)
-proc en_read {res name corner} {
+# / falls); qbits; follows (Q equals D in every cycle from the settle on).
+# SFX: the instance's suffix of the measures (the square session's XI: i);
+# EXTRA: more {key vector} pairs read per segment
+proc en_read {res name corner {sfx ""} {extra {}}} {
     set p [en_pattern]
     set vdd [Tcorner $corner vdd]
     set out [dict create]
     foreach seg {idle0 idle1 toggle} {
         set ks [expr {$seg eq "toggle" ? [concat [dict get $p rise] [dict get $p fall]] : [dict get $p $seg]}]
         set nk [llength $ks]
-        foreach {key v} {total pt pclk pc pclk_delivered pcp pclk_returned pcn vpwr pv driver pd load plp} {
-            set x [expr {[sp_get $res $name ${seg}_$v] / $nk}]
+        foreach {key v} [concat {total pt pclk pc pclk_delivered pcp pclk_returned pcn vpwr pv driver pd load plp} $extra] {
+            set x [expr {[sp_get $res $name ${seg}_$v$sfx] / $nk}]
             if {$key eq "pclk_returned"} { set x [expr {-$x}] }
             dict set out $seg $key $x
         }
         if {$seg ne "toggle"} {
             set r {}; set f {}
-            foreach k $ks { lappend r [sp_get $res $name ${seg}_r$k]; lappend f [sp_get $res $name ${seg}_f$k] }
+            foreach k $ks { lappend r [sp_get $res $name ${seg}_r$k$sfx]; lappend f [sp_get $res $name ${seg}_f$k$sfx] }
             dict set out $seg rise_half [expr {[en_sum $r] / $nk}]
             dict set out $seg fall_half [expr {[en_sum $f] / $nk}]
         }
     }
     foreach e {rise fall} {
         set w {}
-        foreach k [dict get $p $e] { lappend w [sp_get $res $name toggle_w$k] }
+        foreach k [dict get $p $e] { lappend w [sp_get $res $name toggle_w$k$sfx] }
         dict set out toggle $e [expr {[en_sum $w] / [llength $w]}]
     }
     set qb {}
-    for {set k 0} {$k < [dict get $p n]} {incr k} { lappend qb [q_bit [sp_get $res $name q$k] $vdd] }
+    for {set k 0} {$k < [dict get $p n]} {incr k} { lappend qb [q_bit [sp_get $res $name q$k$sfx] $vdd] }
     dict set out qbits [join $qb {}]
     set s [T energy settle]
     dict set out follows [expr {[lrange $qb $s end] eq [lrange [dict get $p bits] $s end]}]
@@ -273,6 +648,23 @@ proc en_leak_worst {lk} {
     dict for {lv bs} $lk { dict for {b x} $bs { lappend v [dict get $x total] } }
     return [greatest $v]
 }
+# the square session's clock pin: measured 20-80 % ramps and the 50 %
+# crossings' offsets from their placement (first measured cycle) of case NAME
+proc en_sq_pin {res name corner f} {
+    set T [expr {1.0/$f}]
+    set k0 [lindex [dict get [en_pattern] idle0] 0]
+    set t [sp_ref $corner $f $k0]
+    return [dict create ramp_rise [sp_get $res $name ramp_rise] ramp_fall [sp_get $res $name ramp_fall] \
+        offset_rise [expr {[sp_get $res $name cross_rise] - $t}] offset_fall [expr {[sp_get $res $name cross_fall] - $t - 0.5*$T}]]
+}
+# each segment's total, clock and VPWR parts of E less those of BASE
+proc en_added {e base} {
+    set out {}
+    foreach seg {idle0 idle1 toggle} {
+        foreach k {total pclk vpwr} { dict set out $seg $k [expr {[dict get $e $seg $k] - [dict get $base $seg $k]}] }
+    }
+    return $out
+}
 
 proc energy_run {cell corner netlist} {
     sp_check_netlist $netlist $cell
@@ -281,8 +673,9 @@ proc energy_run {cell corner netlist} {
     if {![file exists $dpath]} { error "missing characterization: $dpath (run tclsh flow/char.tcl $cell $corner)" }
     set d [slurp $dpath]
     if {[catch {dict size $d}]} { error "$dpath is not a Tcl dict" }
-    foreach k {corner index_slew index_dslew index_load setup netlist} { if {![dict exists $d $k]} { error "$dpath: no '$k'" } }
+    foreach k {cell corner index_slew index_dslew index_load setup netlist pins} { if {![dict exists $d $k]} { error "$dpath: no '$k'" } }
     if {[dict get $d corner] ne $corner} { error "$dpath is for corner [dict get $d corner], not $corner" }
+    if {[dict get $d cell] ne $cell} { error "$dpath is for cell [dict get $d cell], not $cell" }
     set md5 [sp_md5 $netlist]
     set rpt [list "netlist: $netlist (md5 $md5)"]
     set ok 1
@@ -291,17 +684,22 @@ proc energy_run {cell corner netlist} {
         set ok 0
     }
     set freqs [en_freqs $d]
-    set deck [en_deck $cell $corner $netlist $d]
+    set sq [expr {[sp_clocking $cell] eq "square"}]
+    set deck [expr {$sq ? [en_sq_deck $cell $corner $netlist $d] : [en_deck $cell $corner $netlist $d]}]
     set sw {}
     foreach fs $freqs {
         lassign [en_sweep_case "dq$fs" $corner $d $fs] c info
         append deck $c
         dict set sw $fs $info
     }
-    foreach fs $freqs { append deck [en_case "e$fs" $corner $fs] }
-    foreach level {trough peak} {
-        foreach bit {0 1} {
-            append deck [en_leak_case "leak_${level}_$bit" $corner $level $bit]
+    if {$sq} {
+        append deck [en_sq_cases $cell $corner $d $freqs]
+    } else {
+        foreach fs $freqs { append deck [en_case "e$fs" $corner $fs] }
+        foreach level {trough peak} {
+            foreach bit {0 1} {
+                append deck [en_leak_case "leak_${level}_$bit" $corner $level $bit]
+            }
         }
     }
     append deck "echo \"@@END\"\n.endc\n.end\n"
@@ -325,6 +723,13 @@ proc en_replay {cell corner netlist logpath {damage ""}} {
     if {$damage ne ""} { set res [{*}$damage $res] }
     return [energy_report $cell $corner $netlist $d [en_sweep_info $corner $d] $res 0 1 {}]
 }
+# fJ with 4 decimals
+proc en_fj {x} { return [format %.4f [expr {$x/1e-15}]] }
+# TEXT when the condition COND (an expression, in the caller's frame) holds, else ""
+proc en_if {cond text} {
+    if {[uplevel 1 [list expr $cond]]} { return $text }
+    return ""
+}
 # the report, verdict and dict of a session's parsed results RES (sp_parse);
 # SW: the sweep cases' {f su sd t1 t2}; OK and RPT as far as energy_run got
 proc energy_report {cell corner netlist d sw res secs ok rpt} {
@@ -332,9 +737,16 @@ proc energy_report {cell corner netlist d sw res secs ok rpt} {
     set freqs [en_freqs $d]
     set md5 [sp_md5 $netlist]
     set vdd [Tcorner $corner vdd]
+    set sq [expr {[sp_clocking $cell] eq "square"}]
+    set clk [cell_get $cell clock]
 
     # the D-Q sweep
-    lappend rpt "D-Q sweep on X1 (D edges at the setup interpolated over PCLK slew, outside the char range [T char d_lead] T early; D-Q from D 50 % to Q 50 %):"
+    if {$sq} {
+        set sharp [sp_clk_slew $cell [T pclk f_min]]
+        lappend rpt "D-Q sweep on XI ($clk an ideal square of 20-80 % transition $sharp s, the sharp clock; D edges at the characterised setup at that transition; D-Q from D 50 % to Q 50 %):"
+    } else {
+        lappend rpt "D-Q sweep on X1 (D edges at the setup interpolated over PCLK slew, outside the char range [T char d_lead] T early; D-Q from D 50 % to Q 50 %):"
+    }
     lappend rpt [format "  %-10s %-11s %-11s %-8s %-11s %-11s %-8s %s" f_Hz setup_r_s setup_f_s captures DQ_rise_s DQ_fall_s DQ/T in_range]
     set pairs {}; set claim {}; set dq {}
     foreach fs $freqs {
@@ -359,14 +771,20 @@ proc energy_report {cell corner netlist d sw res secs ok rpt} {
     }
     set hf [highest_capture $pairs]
     lappend rpt "highest sweep frequency that captured: [expr {$hf eq {} ? {none} : $hf}] Hz"
-    lappend rpt "paper's claim (A 225 MHz Resonant Clocked ASIC Chip, section 3.2), recomputed, not gated: D-Q delay near a quarter of the period; here D-Q/T (the greater of rise and fall, D at the setup) = [join $claim {, }]"
+    if {!$sq} {
+        lappend rpt "paper's claim (A 225 MHz Resonant Clocked ASIC Chip, section 3.2), recomputed, not gated: D-Q delay near a quarter of the period; here D-Q/T (the greater of rise and fall, D at the setup) = [join $claim {, }]"
+    }
 
     # energy per cycle
     set p [en_pattern]
     set ld [T energy load]
+    set en {}
+    set extra {}
+    if {$sq} {
+        lassign [en_sq_report $cell $corner $d $res $freqs $ok $rpt] ok rpt en extra
+    } else {
     lappend rpt "energy per cycle on XE (pattern [T energy cycles], first [T energy settle] cycles of each segment not measured; D through the bench inverter [T energy driver] on its own supply; Q load [format %g [expr {$ld/1e-15}]] fF; fJ per cycle):"
     lappend rpt [format "  %-10s %-7s %-8s %-8s %-8s %-9s %-9s %-6s %-8s %-8s %s" f_Hz pattern total PCLK VPWR PCLK_del PCLK_ret ret% driver Q_load Q_follows_D]
-    set en {}
     set claim2 {}
     foreach fs $freqs {
         set e [en_read $res "e$fs" $corner]
@@ -391,10 +809,15 @@ proc energy_report {cell corner netlist d sw res secs ok rpt} {
         }
     }
     lappend rpt "paper's claim (A 225 MHz Resonant Clocked ASIC Chip, section 5), recomputed, not gated: near-zero idle energy; here idle energy / active energy per cycle = [join $claim2 {, }]"
+    }
 
     # leakage
     set lk {}
-    lappend rpt "leakage on XE (PCLK held, D held, mean over [T energy leak_window] s after [T energy leak_settle] s; nW):"
+    if {$sq} {
+        lappend rpt "leakage on XI ($clk held low, after one high pulse, or high by an ideal DC level (VIS), not by the driver, whose own leakage is not charged to the flop; D held by XI's driver; mean over [T energy leak_window] s after [T energy leak_settle] s; nW):"
+    } else {
+        lappend rpt "leakage on XE (PCLK held, D held, mean over [T energy leak_window] s after [T energy leak_settle] s; nW):"
+    }
     foreach level {trough peak} {
         foreach bit {0 1} {
             set nm "leak_${level}_$bit"
@@ -404,8 +827,13 @@ proc energy_report {cell corner netlist d sw res secs ok rpt} {
             dict set lk $level $bit [dict create pclk $pc vpwr $pv total [expr {$pc + $pv}] q $q vclk [sp_get $res $nm vclk]]
             set good [expr {$q eq $bit}]
             if {!$good} { set ok 0 }
+            if {$sq} {
+                lappend rpt [format "  %s %-4s (%.3f V) D=%s: total %.4g nW (clock %.4g, VPWR %.4g); Q=%s %s" $clk [expr {$level eq "peak" ? "high" : "low"}] [sp_get $res $nm vclk] $bit \
+                    [expr {($pc+$pv)/1e-9}] [expr {$pc/1e-9}] [expr {$pv/1e-9}] $q [expr {$good ? "" : "(not D: FAIL)"}]]
+            } else {
             lappend rpt [format "  PCLK at %-6s (%.3f V) D=%s: total %.4g nW (PCLK %.4g, VPWR %.4g); Q=%s %s" $level [sp_get $res $nm vclk] $bit \
                 [expr {($pc+$pv)/1e-9}] [expr {$pc/1e-9}] [expr {$pv/1e-9}] $q [expr {$good ? "" : "(not D: FAIL)"}]]
+            }
         }
     }
     set lw [en_leak_worst $lk]
@@ -417,7 +845,132 @@ proc energy_report {cell corner netlist d sw res secs ok rpt} {
         netlist [dict create file [file tail $netlist] md5 $md5] \
         run [dict create command "tclsh flow/energy.tcl $cell $corner" \
             date [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%SZ -gmt 1] ngspice_seconds $secs]]
+    dict for {k v} $extra { dict set out $k $v }
     return [list $ok $rpt $out]
+}
+# the energy part of the square session's report: {ok rpt energy extra},
+# EXTRA the dict's keys of a square-clocked flop (clocking, driver, cpin,
+# delays, ideal_f, ideal_slew, ideal, crossover_f, crossover, sine_f,
+# sine, method)
+proc en_sq_report {cell corner d res freqs ok rpt} {
+    set p [en_pattern]
+    set vdd [Tcorner $corner vdd]
+    set clk [cell_get $cell clock]
+    set ld [T energy load]
+    set fmin [format %.6g [T pclk f_min]]
+    set cpin [dict get $d pins $clk cap]
+    set ramps [en_sq_ramps $d]
+    set sharp [lindex $ramps 0]
+    set pbits [join [dict get $p bits] {}]
+    # the calibrations
+    set t1 [sp_ref $corner [T pclk f_min] 1]
+    set delays {}
+    lappend rpt "$clk from the bench's clock driver (T square driver: [T square driver]): an inverter chain on a supply of its own from an ideal square input; its delay to the pin (T pclk f_min, D held 0; taken off the input's edges in every case after):"
+    set k 0
+    foreach rp $ramps {
+        set R [en_sq_r $d $rp]
+        set dr [expr {[sp_get $res cal$k tcr] - $t1}]
+        set df [expr {[sp_get $res cal$k tcf] - $t1 - 0.5/[T pclk f_min]}]
+        dict set delays $rp [dict create R $R rise $dr fall $df]
+        lappend rpt [format "  transition %-8s RCK %-10.6g ohm: rising %.4g s, falling %.4g s" $rp $R $dr $df]
+        incr k
+    }
+    # energy at each frequency: XE (the driver alone)
+    lappend rpt "energy per cycle on XE (pattern [T energy cycles], first [T energy settle] cycles of each segment not measured; D through the bench inverter [T energy driver] on its own supply; Q load [format %g [expr {$ld/1e-15}]] fF; $clk from the driver alone; clock = the driver's supply less the same chain unloaded (clk_supply, unloaded: those two); fJ per cycle; pin: its 20-80 % rise and fall in ns):"
+    lappend rpt [format "  %-10s %-7s %-8s %-8s %-8s %-10s %-9s %-8s %-8s %-11s %s" f_Hz pattern total clock VPWR clk_supply unloaded driver Q_load pin_r/f_ns Q_follows_D]
+    set en {}
+    foreach fs $freqs {
+        set e [en_read $res "e$fs" $corner "" {clock_supply pk clock_unloaded pk0}]
+        set e [dict merge $e [en_sq_pin $res "e$fs" $corner $fs]]
+        dict set en $fs $e
+        foreach seg {idle0 toggle idle1} {
+            set s [dict get $e $seg]
+            lappend rpt [format "  %-10s %-7s %-8s %-8s %-8s %-10s %-9s %-8s %-8s %-11s %s" $fs $seg \
+                [en_fj [dict get $s total]] [en_fj [dict get $s pclk]] [en_fj [dict get $s vpwr]] \
+                [en_fj [dict get $s clock_supply]] [en_fj [dict get $s clock_unloaded]] \
+                [en_fj [dict get $s driver]] [en_fj [dict get $s load]] \
+                [en_if {$seg eq "idle0"} [format "%.3f/%.3f" [expr {[dict get $e ramp_rise]/1e-9}] [expr {[dict get $e ramp_fall]/1e-9}]]] \
+                [expr {$seg eq "toggle" ? ([dict get $e follows] ? "yes" : "NO") : ""}]]
+        }
+        if {[in_frange $fs] && ![dict get $e follows]} {
+            set ok 0
+            lappend rpt "  $fs Hz: Q of XE did not follow D: Q [dict get $e qbits], D $pbits: FAIL"
+        }
+    }
+    set offs {}
+    dict for {fs e} $en { lappend offs [dict get $e offset_rise] [dict get $e offset_fall] }
+    lappend rpt "  $clk's 50 % crossings at the pin lie within [format %.3g [greatest [lmap x $offs {expr {abs($x)}}]]] s of their placement (every frequency, first measured cycle)"
+    # the ideal source
+    set e0 [dict get $en $fmin]
+    set id [en_read $res ideal $corner i]
+    set cv2 [expr {$cpin*$vdd*$vdd}]
+    lappend rpt "ideal source: XI on an ideal square (VIS) of 20-80 % transition [en_ideal_slew $cell] s at $fmin Hz, the same pattern; the source's integral with returned charge counted, not what a clock driver spends; beside the driver's clock part at its own sharp edge (XE) and C V^2 = [en_fj $cv2] fJ of the clock pin's characterised [format %.4g [expr {$cpin/1e-15}]] fF (fJ per cycle):"
+    lappend rpt [format "  %-7s %-8s %-9s %-9s %-9s %-6s %-8s %-12s %s" pattern total source src_del src_ret ret% VPWR driver_clock Q_follows_D]
+    foreach seg {idle0 toggle idle1} {
+        set s [dict get $id $seg]
+        set rf [en_returned_frac $s]
+        lappend rpt [format "  %-7s %-8s %-9s %-9s %-9s %-6s %-8s %-12s %s" $seg [en_fj [dict get $s total]] [en_fj [dict get $s pclk]] \
+            [en_fj [dict get $s pclk_delivered]] [en_fj [dict get $s pclk_returned]] \
+            [expr {$rf eq "" ? "-" : [format %.1f [expr {100*$rf}]]}] [en_fj [dict get $s vpwr]] [en_fj [dict get $e0 $seg pclk]] \
+            [expr {$seg eq "toggle" ? ([dict get $id follows] ? "yes" : "NO") : ""}]]
+    }
+    if {![dict get $id follows]} {
+        set ok 0
+        lappend rpt "  ideal source: Q of XI did not follow D: Q [dict get $id qbits], D $pbits: FAIL"
+    }
+    # the crossover
+    set cross {}
+    set k 0
+    foreach rp $ramps {
+        if {$k == 0} {
+            set e $e0
+        } else {
+            set e [dict merge [en_read $res "x$k" $corner "" {clock_supply pk clock_unloaded pk0}] [en_sq_pin $res "x$k" $corner $fmin]]
+        }
+        dict set e target $rp
+        dict set e R [dict get $delays $rp R]
+        dict set e delay_rise [dict get $delays $rp rise]; dict set e delay_fall [dict get $delays $rp fall]
+        dict set cross $rp $e
+        incr k
+    }
+    dict for {rp e} $cross { dict set cross $rp added [en_added $e [dict get $cross $sharp]] }
+    lappend rpt "crossover at $fmin Hz against $clk's 20-80 % transition at the pin (XE: the driver through RCK = target / (ln 4 x [format %.4g [expr {$cpin/1e-15}]] fF), the least target the driver alone, the energy case at $fmin Hz; measured: the pin's rise/fall in ns; added: over the sharp point; fJ per cycle):"
+    lappend rpt [format "  %-9s %-10s %-15s %-7s %-8s %-8s %-8s %-8s %-9s %-10s %s" target_s RCK_ohm measured_ns pattern total clock VPWR added added_clk added_VPWR Q_follows_D]
+    dict for {rp e} $cross {
+        foreach seg {idle0 toggle idle1} {
+            set s [dict get $e $seg]; set a [dict get $e added $seg]
+            lappend rpt [format "  %-9s %-10s %-15s %-7s %-8s %-8s %-8s %-8s %-9s %-10s %s" \
+                [en_if {$seg eq "idle0"} $rp] [en_if {$seg eq "idle0"} [format %.4g [dict get $e R]]] \
+                [en_if {$seg eq "idle0"} [format "%.3f/%.3f" [expr {[dict get $e ramp_rise]/1e-9}] [expr {[dict get $e ramp_fall]/1e-9}]]] \
+                $seg [en_fj [dict get $s total]] [en_fj [dict get $s pclk]] [en_fj [dict get $s vpwr]] \
+                [en_fj [dict get $a total]] [en_fj [dict get $a pclk]] [en_fj [dict get $a vpwr]] \
+                [expr {$seg eq "toggle" ? ([dict get $e follows] ? "yes" : "NO") : ""}]]
+        }
+        if {![dict get $e follows]} {
+            set ok 0
+            lappend rpt "  transition $rp s: Q of XE did not follow D: Q [dict get $e qbits], D $pbits: FAIL"
+        }
+    }
+    # the sine case
+    set sn [en_read $res sine $corner i]
+    lassign [sp_sin_args $corner $fmin] vo va
+    lappend rpt "the same flop on a sine clock (XI on the sine of a sine-clocked flop's PCLK, $vo +- $va V at $fmin Hz, returned charge counted; fJ per cycle), beside the driver's sharp square at the same frequency (XE):"
+    lappend rpt [format "  %-7s %-8s %-8s %-9s %-9s %-6s %-8s %-13s %-12s %s" pattern total clock clk_del clk_ret ret% VPWR square_total square_VPWR Q_follows_D]
+    foreach seg {idle0 toggle idle1} {
+        set s [dict get $sn $seg]
+        set rf [en_returned_frac $s]
+        lappend rpt [format "  %-7s %-8s %-8s %-9s %-9s %-6s %-8s %-13s %-12s %s" $seg [en_fj [dict get $s total]] [en_fj [dict get $s pclk]] \
+            [en_fj [dict get $s pclk_delivered]] [en_fj [dict get $s pclk_returned]] [expr {$rf eq "" ? "-" : [format %.1f [expr {100*$rf}]]}] \
+            [en_fj [dict get $s vpwr]] [en_fj [dict get $e0 $seg total]] [en_fj [dict get $e0 $seg vpwr]] [expr {$seg eq "toggle" ? ([dict get $sn follows] ? "yes" : "NO") : ""}]]
+    }
+    if {![dict get $sn follows]} {
+        set ok 0
+        lappend rpt "  sine clock: Q of XI did not follow D: Q [dict get $sn qbits], D $pbits: FAIL"
+    }
+    set extra [dict create clocking square driver [T square driver] cpin $cpin delays $delays \
+        ideal_f $fmin ideal_slew [en_ideal_slew $cell] ideal $id crossover_f $fmin crossover $cross sine_f $fmin sine $sn \
+        method "energy: XE clocked by the driver alone; pclk parts = the driver's supply less the same chain unloaded (clock_supply, clock_unloaded: each alone); ideal: XI on an ideal square of transition ideal_slew at ideal_f, the source's integral; crossover: at crossover_f, XE through R = target / (ln 4 x cpin), the least target the driver alone (the energy case at crossover_f), ramp_rise/ramp_fall the pin's measured 20-80 % transitions, added = each segment less the sharp point's; sine: XI on the sine of a sine-clocked flop's PCLK at sine_f; leakage: XI, trough = clock held low, peak = clock held high, each by an ideal DC level"]
+    return [list $ok $rpt $en $extra]
 }
 
 # --- independent re-simulation ----------------------------------------------
@@ -482,7 +1035,7 @@ proc er_case {cell corner netlist dir f} {
         lappend pts [expr {$tc - $ramp/2}] [expr {[lindex $bits $k-1] ? 0 : $vdd}] [expr {$tc + $ramp/2}] [expr {[lindex $bits $k] ? 0 : $vdd}]
     }
     set deck [sp_header $corner $netlist "eresim $cell $corner f $f"][er_options]
-    append deck [rs_pclk_line $corner $f PB]
+    append deck [rs_clk_line $cell $corner $f [sp_sine_slew $f] PB]
     append deck "VMP PB PCLKE 0\nVPWE VPWRE 0 $vdd\nVDRV VDRV 0 $vdd\nVDIN DIN 0 pwl([join [lmap v $pts {format %.9g $v}] { }])\n"
     append deck [en_driver R DIN DE VDRV]
     append deck [rs_inst $cell XR [en_map $cell]]
@@ -598,6 +1151,353 @@ proc eresim_run {cell corner netlist freqs} {
         seconds [expr {([clock milliseconds]-$t0)/1000.0}] ngspice_seconds [expr {$::rs_ngspice_ms/1000.0}]]
 }
 
+
+# --- independent re-simulation of a square-clocked flop -------------------------
+# Benches of its own, written apart from the session's: the clock driver's
+# chain written again here (er_sq_chain) from T square driver, its input a
+# behavioural trapezoid (er_sq_wave) whose 50 % crossings are advanced by
+# the chain's delay measured here (er_sq_delays: one bench holding, for
+# every crossover transition, a chain, its series resistor and a flop with
+# D held 0; crossings read from the waveform in Tcl); the resistor R =
+# target / (ln 4 x the char dict's clock pin capacitance), computed here,
+# none for the least target (the driver alone); the unloaded chain beside
+# it; the ideal square a behavioural trapezoid and the sine a behavioural
+# cosine, each through a 0 V ammeter; a PULSE source on a resistor of its
+# own beside each trapezoid marks its corners as time-step break points
+# (er_sq_marks); the pattern in er_pattern's order; waveforms written by
+# wrdata at T energy resim_steps_per_period and every figure integrated here
+# in Tcl (er_energy).  One bench per sweep frequency (the driver alone),
+# one per slower crossover transition at T pclk f_min, each also holding a
+# second instance on an ideal clock (the sine first, then the ideal square
+# of en_ideal_slew's transition; in benches of their own when the transitions run
+# out), one for leakage (a flop per held state, each clock a behavioural
+# source through an ammeter, low after one high pulse or high after one
+# rising edge, D held through its own inverter; the mean over one window
+# after the last edge).
+# the behavioural trapezoid between 0 and VDD of period T, 50 % crossings
+# at TR (rising) and TF (falling) modulo T, full ramps R; INV: its complement
+proc er_sq_wave {vdd T r tr tf {inv 0}} {
+    set c [expr {0.5*($tr + $tf)}]; set h [expr {0.5*($tf - $tr)}]
+    if {$h <= 0.5*$r || $h >= 0.5*$T - 0.5*$r} { error "square wave: crossings $tr $tf leave no room for ramps of $r s in $T s" }
+    set u "((time - [format %.10g $c]) - [format %.10g $T] * floor((time - [format %.10g $c]) / [format %.10g $T] + 0.5))"
+    set w "$vdd * min(1, max(0, 0.5 + ([format %.10g $h] - abs($u)) / [format %.10g $r]))"
+    return [expr {$inv ? "$vdd - $w" : $w}]
+}
+# a PULSE source of its own on a resistor, whose corners at those of the
+# trapezoid er_sq_wave (period T, full ramps R, 50 % crossings TR and TF)
+# make them break points of ngspice's time steps (a behavioural source's
+# corners are not): lines of marker NAME
+proc er_sq_marks {name T r tr tf} {
+    set td [expr {$tr - 0.5*$r}]
+    set td [expr {$td - $T*floor($td/$T)}]
+    return "V$name $name 0 pulse(0 1 [format %.10g $td] [format %.10g $r] [format %.10g $r] [format %.10g [expr {$tf - $tr - $r}]] [format %.10g $T])\nR$name $name 0 1e6\n"
+}
+# the clock driver's chain, written here again: NAME's stages from IN to OUT on SUP
+proc er_sq_chain {name in out sup} {
+    set dr [T square driver]
+    set ns [dict get $dr stages]
+    set lines ""
+    set node $in
+    for {set k 0} {$k < $ns} {incr k} {
+        set scale [expr {[dict get $dr taper] ** $k}]
+        set next [expr {$k + 1 == $ns ? $out : "${name}s[expr {$k + 1}]"}]
+        foreach {t w rail} [list n [dict get $dr wn] 0 p [dict get $dr wp] $sup] {
+            set model [dict get [T device [dict get $dr $t]] model]
+            append lines "X${name}$t$k $next $node $rail $rail $model W=[format %.6g [expr {$w * $scale}]] L=[dict get $dr l] nf=1 m=1\n"
+        }
+        set node $next
+    }
+    return $lines
+}
+# the chain's input: the complement of the clock when the stage count is odd
+proc er_sq_inv {} { return [expr {[dict get [T square driver] stages] % 2}] }
+# the series resistors of the crossover's targets RAMPS: the least none (the
+# driver alone), the others target / (ln 4 x the clock pin's capacitance of
+# the char dict D)
+proc er_sq_rs {cell d ramps} {
+    set cp [dict get $d pins [cell_get $cell clock] cap]
+    set out {}
+    foreach rp $ramps { lappend out [expr {$rp == [lindex $ramps 0] ? 0 : $rp / (2.0 * log(2.0) * $cp)}] }
+    return $out
+}
+# the chain's delays to the pin for each resistor of RS: {rise fall} each,
+# the pin's 50 % crossings of cycle 1 at T pclk f_min less a quarter and
+# three quarters of that cycle
+proc er_sq_delays {cell corner netlist dir rs} {
+    set vdd [Tcorner $corner vdd]
+    set f [T pclk f_min]; set T [expr {1.0/$f}]
+    set rin [sp_ramp [dict get [T square driver] in_slew]]
+    set deck [sp_header $corner $netlist "eresim $cell $corner chain delays"][er_options]
+    append deck "VCK VCK 0 $vdd\nVDZ DZ 0 0\nBCI CKIN 0 V = [er_sq_wave $vdd $T $rin [expr {0.25*$T}] [expr {0.75*$T}] [er_sq_inv]]\n"
+    append deck [er_sq_marks MKC $T $rin [expr {0.25*$T}] [expr {0.75*$T}]]
+    set vecs {}
+    set i 0
+    foreach r $rs {
+        append deck [er_sq_chain C$i CKIN CO$i VCK]
+        if {$r > 0} { append deck "RC$i CO$i P$i $r\n" } else { append deck "VC$i CO$i P$i 0\n" }
+        append deck [rs_inst $cell XC$i [en_map $cell DZ P$i QC$i VPWR]] "CC$i QC$i 0 [T energy load]\n"
+        lappend vecs v(p$i)
+        incr i
+    }
+    set wave [file join $dir edelay.txt]
+    file delete -force $wave
+    append deck ".control\nset wr_singlescale\n[sp_tran [expr {$T/[T energy resim_steps_per_period]}] [expr {2.25*$T}]]\n"
+    append deck "wrdata $wave [join $vecs { }]\necho \"@@CASE w\"\necho \"@@END\"\n.endc\n.end\n"
+    rs_run $dir edelay $deck
+    set cols [rs_columns $wave [expr {[llength $rs] + 1}]]
+    set ts [lindex $cols 0]
+    set out {}
+    foreach v [lrange $cols 1 end] {
+        set tr [crossing $ts $v [expr {0.5*$vdd}] rise $T]
+        set tf [crossing $ts $v [expr {0.5*$vdd}] fall $tr]
+        lappend out [list [expr {$tr - 1.25*$T}] [expr {$tf - 1.75*$T}]]
+    }
+    return $out
+}
+# {net positive negative} of a clock part over [a, b]: the sum of COEF x
+# er_energy over its terms {v i coef}
+proc er_sq_part {ts terms a b} {
+    set s {0.0 0.0 0.0}
+    foreach t $terms {
+        lassign $t v i k
+        set s [lmap x $s y [er_energy $ts $v $i $a $b] { expr {$x + $k*$y} }]
+    }
+    return $s
+}
+# the figures of one instance, as er_case's: CLOCK the clock part's terms,
+# VV VDD at every point, IV IDR its VPWR's and its D driver's currents, VQ
+# IL its Q and load ammeter, EXTRA {key terms} figures of more clock parts
+proc er_sq_figs {ts clock vv iv idr vq il pat T extra} {
+    set vdd [lindex $vv 0]
+    set ph [T energy window_phase]
+    set bits [dict get $pat bits]
+    set phx 0.25
+    set ilc [lmap x $il {expr {-$x}}]
+    set out [dict create]
+    dict for {seg ab} [dict get $pat segs] {
+        lassign $ab k0 k1
+        set off [expr {$seg eq "toggle" ? $ph : 0.0}]
+        set a [expr {($k0 - $off)*$T}]; set b [expr {($k1 - $off)*$T}]
+        set nk [expr {$k1 - $k0}]
+        lassign [er_sq_part $ts $clock $a $b] pcn pcp pcm
+        lassign [er_energy $ts $vv $iv $a $b] pv
+        lassign [er_energy $ts $vv $idr $a $b] pd
+        lassign [er_energy $ts $vq $ilc $a $b] - plp
+        dict set out $seg [dict create total [expr {($pcn + $pv)/$nk}] pclk [expr {$pcn/$nk}] \
+            pclk_delivered [expr {$pcp/$nk}] pclk_returned [expr {-$pcm/$nk}] vpwr [expr {$pv/$nk}] \
+            driver [expr {$pd/$nk}] load [expr {$plp/$nk}]]
+        foreach {key terms} $extra { dict set out $seg $key [expr {[lindex [er_sq_part $ts $terms $a $b] 0]/$nk}] }
+        set tot [list]
+        for {set k $k0} {$k < $k1} {incr k} {
+            if {$seg eq "toggle"} {
+                set wins [list w [expr {($k-$ph)*$T}] [expr {($k+1-$ph)*$T}]]
+            } else {
+                set wins [list r [expr {$k*$T}] [expr {($k+0.5)*$T}] f [expr {($k+0.5)*$T}] [expr {($k+1)*$T}]]
+            }
+            foreach {h t0 t1} $wins {
+                lappend tot $h [lindex $bits $k] [expr {[lindex [er_sq_part $ts $clock $t0 $t1] 0] + [lindex [er_energy $ts $vv $iv $t0 $t1] 0]}]
+            }
+        }
+        if {$seg eq "toggle"} {
+            set r {}; set fl {}
+            foreach {h bit e} $tot { if {$bit} { lappend r $e } else { lappend fl $e } }
+            dict set out toggle rise [expr {[en_sum $r]/[llength $r]}]
+            dict set out toggle fall [expr {[en_sum $fl]/[llength $fl]}]
+        } else {
+            set r 0.0; set fl 0.0
+            foreach {h bit e} $tot { if {$h eq "r"} { set r [expr {$r + $e}] } else { set fl [expr {$fl + $e}] } }
+            dict set out $seg rise_half [expr {$r/$nk}]
+            dict set out $seg fall_half [expr {$fl/$nk}]
+        }
+    }
+    set qb {}; set want {}
+    dict for {seg ab} [dict get $pat segs] {
+        lassign $ab k0 k1
+        for {set k $k0} {$k < $k1} {incr k} {
+            lappend qb [q_bit [rs_at $ts $vq [expr {($k + $phx + [T sim sample_phase])*$T}]] $vdd]
+            lappend want [lindex $bits $k]
+        }
+    }
+    dict set out follows [expr {$qb eq $want}]
+    return $out
+}
+# one bench at frequency F: XE, when DRV is {R delay_rise delay_fall},
+# clocked by the chain (through R, none when 0) with its input's crossings
+# advanced by the delays; XI, when IDEAL is {square SLEW} or sine, on a
+# behavioural source of its own.  Returns dict xe {...} xi {...}
+proc er_sq_case {cell corner netlist dir name f drv ideal} {
+    set vdd [Tcorner $corner vdd]
+    set T [expr {1.0/$f}]
+    set pat [er_pattern]
+    set bits [dict get $pat bits]; set n [llength $bits]
+    set ramp [sp_ramp [lindex [T char dslews] 0]]
+    set pts [list 0 [expr {[lindex $bits 0] ? 0 : $vdd}]]
+    for {set k 1} {$k < $n} {incr k} {
+        if {[lindex $bits $k] == [lindex $bits $k-1]} continue
+        set tc [expr {($k + 0.25 - [T char d_lead])*$T}]
+        lappend pts [expr {$tc - $ramp/2}] [expr {[lindex $bits $k-1] ? 0 : $vdd}] [expr {$tc + $ramp/2}] [expr {[lindex $bits $k] ? 0 : $vdd}]
+    }
+    set deck [sp_header $corner $netlist "eresim $cell $corner $name f $f"][er_options]
+    append deck "VDIN DIN 0 pwl([join [lmap v $pts {format %.9g $v}] { }])\n"
+    set vecs {}
+    if {$drv ne ""} {
+        lassign $drv R dr df
+        set rin [sp_ramp [dict get [T square driver] in_slew]]
+        append deck "VCK VCK 0 $vdd\nVCK0 VCK0 0 $vdd\n"
+        append deck "BCI CKIN 0 V = [er_sq_wave $vdd $T $rin [expr {0.25*$T - $dr}] [expr {0.75*$T - $df}] [er_sq_inv]]\n"
+        append deck [er_sq_marks MKC $T $rin [expr {0.25*$T - $dr}] [expr {0.75*$T - $df}]]
+        append deck [er_sq_chain E CKIN CKO VCK] [er_sq_chain U CKIN CKU VCK0]
+        if {$R > 0} { append deck "RCK CKO PCLKE $R\n" } else { append deck "VCKW CKO PCLKE 0\n" }
+        append deck "VPWE VPWRE 0 $vdd\nVDRV VDRV 0 $vdd\n" [en_driver R DIN DE VDRV]
+        append deck [rs_inst $cell XR [en_map $cell]] "VQL QE QEL 0\nCLE QEL 0 [T energy load]\n"
+        lappend vecs v(pclke) i(vck) i(vck0) i(vpwe) i(vdrv) v(qe) i(vql)
+    }
+    if {$ideal ne ""} {
+        if {[lindex $ideal 0] eq "square"} {
+            append deck "BIS PBI 0 V = [er_sq_wave $vdd $T [sp_ramp [lindex $ideal 1]] [expr {0.25*$T}] [expr {0.75*$T}]]\n"
+            append deck [er_sq_marks MKI $T [sp_ramp [lindex $ideal 1]] [expr {0.25*$T}] [expr {0.75*$T}]]
+        } elseif {$ideal eq "sine"} {
+            lassign [sp_pclk_levels $corner] vo va
+            append deck "BIS PBI 0 V = $vo - $va * cos(2 * [expr {acos(-1)}] * $f * time)\n"
+        } else { error "er_sq_case: ideal clock '$ideal'" }
+        append deck "VMI PBI PCLKI 0\nVPWI VPWRI 0 $vdd\nVDRI VDRI 0 $vdd\n" [en_driver S DIN DI VDRI]
+        append deck [rs_inst $cell XS [en_map $cell DI PCLKI QI VPWRI]] "VQLI QI QIL 0\nCLI QIL 0 [T energy load]\n"
+        lappend vecs v(pclki) i(vmi) i(vpwi) i(vdri) v(qi) i(vqli)
+    }
+    set wave [file join $dir ewave_$name.txt]
+    file delete -force $wave
+    append deck ".control\nset wr_singlescale\n[sp_tran [expr {$T/[T energy resim_steps_per_period]}] [expr {$n*$T}]]\n"
+    append deck "wrdata $wave [join $vecs { }]\necho \"@@CASE w\"\necho \"@@END\"\n.endc\n.end\n"
+    rs_run $dir eresim_$name $deck
+    set cols [rs_columns $wave [expr {[llength $vecs] + 1}]]
+    set ts [lindex $cols 0]; set cols [lrange $cols 1 end]
+    set vv [lmap x $ts {expr {$vdd}}]
+    set out [dict create]
+    if {$drv ne ""} {
+        lassign $cols vc ik ik0 iv id vq il
+        set cols [lrange $cols 7 end]
+        set e [er_sq_figs $ts [list [list $vv $ik 1] [list $vv $ik0 -1]] $vv $iv $id $vq $il $pat $T \
+            [list clock_supply [list [list $vv $ik 1]] clock_unloaded [list [list $vv $ik0 1]]]]
+        # the pin's edges in the first measured cycle
+        set k0 [lindex [dict get $pat segs idle1] 0]
+        set lv [sp_levels $corner]
+        set r20 [crossing $ts $vc [dict get $lv lo] rise [expr {$k0*$T}]]
+        set r80 [crossing $ts $vc [dict get $lv hi] rise $r20]
+        set r50 [crossing $ts $vc [dict get $lv d50] rise [expr {$k0*$T}]]
+        set f80 [crossing $ts $vc [dict get $lv hi] fall [expr {($k0+0.5)*$T}]]
+        set f20 [crossing $ts $vc [dict get $lv lo] fall $f80]
+        set f50 [crossing $ts $vc [dict get $lv d50] fall [expr {($k0+0.5)*$T}]]
+        dict set e ramp_rise [expr {$r80 - $r20}]
+        dict set e ramp_fall [expr {$f20 - $f80}]
+        dict set e offset_rise [expr {$r50 - ($k0 + 0.25)*$T}]
+        dict set e offset_fall [expr {$f50 - ($k0 + 0.75)*$T}]
+        dict set out xe $e
+    }
+    if {$ideal ne ""} {
+        lassign $cols vc im iv id vq il
+        # VMI runs from the source to the cell: the source's power is v * i(vmi)
+        dict set out xi [er_sq_figs $ts [list [list $vc [lmap x $im {expr {-$x}}] 1]] $vv $iv $id $vq $il $pat $T {}]
+    }
+    return $out
+}
+# leakage: one bench, a flop per held state {level bit}
+proc er_sq_leak {cell corner netlist dir} {
+    set vdd [Tcorner $corner vdd]
+    set f [T pclk f_min]; set T [expr {1.0/$f}]
+    set r [sp_ramp [least [T square slews]]]
+    set t1 [expr {0.25*$T - 0.5*$r}]
+    set t2 [expr {$t1 + 0.5*$T}]
+    set a [expr {$t2 + $r + [T energy leak_settle]}]; set b [expr {$a + [T energy leak_window]}]
+    set deck [sp_header $corner $netlist "eresim $cell $corner leakage"][er_options]
+    append deck "VDRV VDRV 0 $vdd\n"
+    set states {}; set vecs {}
+    set j 0
+    foreach level {trough peak} {
+        foreach bit {0 1} {
+            set up "min(1, max(0, (time - $t1) / $r))"
+            set dn "min(1, max(0, (time - $t2) / $r))"
+            append deck "BL$j PL$j 0 V = $vdd * [expr {$level eq "peak" ? $up : "($up - $dn)"}]\n"
+            append deck "VML$j PL$j PC$j 0\nVPL$j VP$j 0 $vdd\nVDL$j DL$j 0 [expr {$bit ? 0 : $vdd}]\n"
+            append deck [en_driver L$j DL$j DD$j VDRV]
+            append deck [rs_inst $cell XL$j [en_map $cell DD$j PC$j QL$j VP$j]] "CL$j QL$j 0 [T energy load]\n"
+            lappend states [list $level $bit]
+            lappend vecs v(pc$j) i(vml$j) i(vpl$j) v(ql$j)
+            incr j
+        }
+    }
+    set wave [file join $dir eleak.txt]
+    file delete -force $wave
+    append deck ".control\nset wr_singlescale\n[sp_tran [expr {[T energy leak_window]/200.0}] $b]\n"
+    append deck "wrdata $wave [join $vecs { }]\necho \"@@CASE w\"\necho \"@@END\"\n.endc\n.end\n"
+    rs_run $dir eleak $deck
+    set cols [rs_columns $wave [expr {[llength $vecs] + 1}]]
+    set ts [lindex $cols 0]
+    set vv [lmap x $ts {expr {$vdd}}]
+    set out [dict create]
+    set j 0
+    foreach st $states {
+        lassign $st level bit
+        lassign [lrange $cols [expr {1 + 4*$j}] [expr {4 + 4*$j}]] vc ic iv vq
+        set pc [expr {[lindex [er_energy $ts $vc [lmap x $ic {expr {-$x}}] $a $b] 0] / ($b - $a)}]
+        set pv [expr {[lindex [er_energy $ts $vv $iv $a $b] 0] / ($b - $a)}]
+        dict set out $level $bit [dict create pclk $pc vpwr $pv total [expr {$pc + $pv}] q [q_bit [rs_at $ts $vq [lindex $ts end-1]] $vdd]]
+        incr j
+    }
+    return $out
+}
+proc eresim_sq_run {cell corner netlist freqs ramps} {
+    sp_check_netlist $netlist $cell
+    set dir [file join [Troot] build $cell run_eresim_$corner]
+    set t0 [clock milliseconds]
+    set ::rs_ngspice_ms 0
+    set d [slurp [file join [Troot] build $cell char_$corner.dict]]
+    set ramps [lsort -real $ramps]
+    set fmin [format %.6g [T pclk f_min]]
+    if {$fmin ni $freqs} { error "T pclk f_min is not among the frequencies $freqs" }
+    set rs [er_sq_rs $cell $d $ramps]
+    set dl [er_sq_delays $cell $corner $netlist $dir $rs]
+    set delays {}
+    foreach rp $ramps r $rs x $dl { dict set delays $rp [dict create R $r rise [lindex $x 0] fall [lindex $x 1]] }
+    set sharp [lindex $ramps 0]
+    # the driver alone at every frequency
+    set en {}
+    foreach f $freqs { dict set en $f [dict get [er_sq_case $cell $corner $netlist $dir e$f $f [list 0 {*}[lindex $dl 0]] ""] xe] }
+    # the slower transitions at f_min, each bench also holding one of the
+    # ideal clocks on a second instance (the sine first, then the ideal
+    # square of en_ideal_slew's transition; in benches of their own when the
+    # transitions run out)
+    set cross [dict create $sharp [dict get $en $fmin]]
+    set jobs [list sine [list square [en_ideal_slew $cell]]]
+    set xi {}
+    set nx [expr {max([llength $ramps] - 1, [llength $jobs])}]
+    for {set j 0} {$j < $nx} {incr j} {
+        set k [expr {$j + 1}]
+        set job ""; set drv ""
+        if {$j < [llength $jobs]} { set job [lindex $jobs $j] }
+        if {$k < [llength $ramps]} { set drv [list [lindex $rs $k] {*}[lindex $dl $k]] }
+        set y [er_sq_case $cell $corner $netlist $dir x$k $fmin $drv $job]
+        if {$drv ne ""} { dict set cross [lindex $ramps $k] [dict get $y xe] }
+        if {$job ne ""} { dict set xi [lindex $job 0] [dict get $y xi] }
+    }
+    dict for {rp e} $cross {
+        dict set cross $rp R [dict get $delays $rp R]
+        # the part each transition adds over the sharp point
+        set a {}
+        foreach seg {idle0 idle1 toggle} {
+            foreach key {total pclk vpwr} { dict set a $seg $key [expr {[dict get $e $seg $key] - [dict get $cross $sharp $seg $key]}] }
+        }
+        dict set cross $rp added $a
+    }
+    set lk [er_sq_leak $cell $corner $netlist $dir]
+    return [dict create cell $cell corner $corner clocking square load [T energy load] freqs $freqs energy $en \
+        ideal_f $fmin ideal_slew [en_ideal_slew $cell] ideal [dict get $xi square] crossover_f $fmin crossover $cross delays $delays \
+        sine_f $fmin sine [dict get $xi sine] leakage $lk \
+        netlist [dict create file [file tail $netlist] md5 [sp_md5 $netlist]] \
+        command "tclsh flow/energy.tcl $cell $corner -resim" \
+        date [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%SZ -gmt 1] \
+        seconds [expr {([clock milliseconds]-$t0)/1000.0}] ngspice_seconds [expr {$::rs_ngspice_ms/1000.0}]]
+}
+
 # --- main ----------------------------------------------------------------------
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set args $argv
@@ -622,12 +1522,18 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         if {$netlist eq ""} { set netlist [sp_pex $cell $corner] }
         set bd [bdir $cell]
         if {$resim} {
-            # the frequencies of the main session's dict
+            # the frequencies (and a square-clocked flop's crossover
+            # transitions) of the main session's dict
             set out [file join $bd eresim_$corner.dict]
             file delete -force $out
             set ed [slurp [file join $bd energy_$corner.dict]]
             if {[catch {dict get $ed freqs} freqs] || ![llength $freqs]} { error "energy_$corner.dict holds no frequencies" }
-            set r [eresim_run $cell $corner $netlist $freqs]
+            if {[sp_clocking $cell] eq "square"} {
+                if {[catch {dict keys [dict get $ed crossover]} ramps] || ![llength $ramps]} { error "energy_$corner.dict holds no crossover transitions" }
+                set r [eresim_sq_run $cell $corner $netlist $freqs $ramps]
+            } else {
+                set r [eresim_run $cell $corner $netlist $freqs]
+            }
             set stage [stage_dir $cell eresim_$corner]
             spit [file join $stage eresim_$corner.dict] "$r\n"
             stage_commit $stage [list eresim_$corner.dict]

@@ -97,7 +97,7 @@ proc icarus_bits {cell model dir f corner seqs dchange} {
     set v "`timescale 1ns/1ps\nmodule tb;\nreg PCLK;\n"
     foreach s $seqs {
         lassign $s nm bits
-        append v "reg D_$nm; wire Q_$nm;\n$cell dut_$nm (.D(D_$nm), .PCLK(PCLK), .Q(Q_$nm));\n"
+        append v "reg D_$nm; wire Q_$nm;\n$cell dut_$nm (.[cell_get $cell data](D_$nm), .[cell_get $cell clock](PCLK), .[cell_get $cell out](Q_$nm));\n"
     }
     # PCLK
     append v "initial begin\n  PCLK = 0;\n"
@@ -202,7 +202,7 @@ proc sim_corner {cell corner netlist model} {
     set f [T pclk f_nominal]
     set T [expr {1.0/$f}]
     set ph [T sim sample_phase]
-    set slew [sp_sine_slew $f]
+    set slew [sp_clk_slew $cell $f]
     set ds [lindex [dict get $d index_dslew] 0]
     set load [lindex [dict get $d index_load] [expr {[llength [dict get $d index_load]]/2}]]
     # the table point of this PCLK slew must be on the index
@@ -212,14 +212,14 @@ proc sim_corner {cell corner netlist model} {
         if {abs($s-$slew) <= 1e-6*$slew} { set si $i }
         incr i
     }
-    if {$si < 0} { error "PCLK slew $slew of f_nominal is not on the char index [dict get $d index_slew]" }
+    if {$si < 0} { error "clock slew $slew of f_nominal is not on the char index [dict get $d index_slew]" }
     foreach kind {setup hold} {
         foreach e {rise fall} {
             set c($kind,$e) [lindex [dict get $d $kind $e] $si 0]
             if {![string is double -strict $c($kind,$e)]} { error "$dpath: $kind $e at slew $slew is '$c($kind,$e)'" }
         }
     }
-    lappend rpt "f_nominal $f Hz, PCLK slew $slew s, D transition $ds s, load $load F"
+    lappend rpt "f_nominal $f Hz, clock ([sp_clocking $cell]) slew $slew s, D transition $ds s, load $load F"
     lappend rpt "setup rise $c(setup,rise) fall $c(setup,fall); hold rise $c(hold,rise) fall $c(hold,fall) (s; from the dict)"
     set bits [T sim bits]
     set n [llength $bits]
@@ -243,8 +243,8 @@ proc sim_corner {cell corner netlist model} {
     set tstep [expr {$T/[T spice steps_per_period]}]
     set tstop [expr {[sp_ref $corner $f [expr {$n-1}]] + $ph*$T}]
     set deck [sp_header $corner $netlist "sim $cell $corner"]
-    append deck "VP PCLK 0 sin([sp_sin_args $corner $f])\nVD D 0 pwl(0 $v0 1e-9 $v0)\n"
-    append deck "X1 [join [cell_get $cell ports] { }] $cell\nCL Q 0 $load\n.control\n"
+    append deck [sp_clk_src $cell $corner $f $slew] "VD D 0 pwl(0 $v0 1e-9 $v0)\n"
+    append deck "[inst_line $cell]\nCL Q 0 $load\n.control\n"
     foreach nm {late early} {
         append deck "alter @vd\[pwl\] = [sp_vec [sp_pwl $v0 [set $nm] $ds]]\n"
         append deck "[sp_tran $tstep $tstop]\necho \"@@CASE $nm\"\n"
@@ -312,8 +312,8 @@ proc supply_sweep {cell} {
     set load [lindex [lsort -real [T char loads]] [expr {[llength [T char loads]]/2}]]
     set ph [T sim sample_phase]
     set deck [sp_header $corner $netlist "supply sweep $cell $corner"]
-    append deck "VP PCLK 0 sin([sp_sin_args $corner [lindex $fs 0]])\nVD D 0 pwl(0 0 1e-9 0)\n"
-    append deck "X1 [join [cell_get $cell ports] { }] $cell\nCL Q 0 $load\n.control\n"
+    append deck [sp_clk_src $cell $corner [lindex $fs 0]] "VD D 0 pwl(0 0 1e-9 0)\n"
+    append deck "[inst_line $cell]\nCL Q 0 $load\n.control\n"
     set cases {}
     foreach v $vs {
         lassign [sp_pclk_levels $corner $v] vo va
@@ -325,7 +325,7 @@ proc supply_sweep {cell} {
             set nm "v${v}_f$f"
             dict set cases $nm [list $v $f]
             foreach n {VPWR VPB} { append deck "alter vsup_[string tolower $n] = $v\n" }
-            append deck "alter @vp\[sin\] = [sp_vec [list $vo $va $f 0 0 -90]]\n"
+            append deck [sp_clk_alter $cell $corner $f "" vp $v]
             append deck "alter @vd\[pwl\] = [sp_vec $pw]\n"
             append deck "[sp_tran [expr {$T/[T spice steps_per_period]}] [expr {$r2 + $ph*$T}]]\necho \"@@CASE $nm\"\n"
             foreach k {0 1 2} { append deck "meas tran q$k find v(q) at=[expr {[sp_ref $corner $f $k] + $ph*$T}]\n" }
@@ -540,7 +540,7 @@ proc vmin_point {pl f v} {
     dict for {net x} [sp_supplies $corner] {
         if {$x != 0} { append cmds "alter vsup_[string tolower $net] = $v\n" }
     }
-    append cmds "alter @vp\[sin\] = [sp_vec [sp_sin_args $corner $f $v]]\n"
+    append cmds [sp_clk_alter [dict get $ctx cell] $corner $f "" vp $v]
     # the crossings of 50 % of V: sp_ref's at the corner's VDD, the PCLK
     # levels being fractions of the supply
     set edges {}
@@ -636,12 +636,12 @@ proc vmin_corner {cell corner} {
     # setup and hold of the datasheet at each frequency's PCLK slew, the D
     # lead of each placement and Icarus's bits (they do not depend on the
     # supply)
-    set ctx [dict create corner $corner dslew $ds place {}]
+    set ctx [dict create corner $corner cell $cell dslew $ds place {}]
     foreach f $fs {
-        set slew [sp_sine_slew $f]
+        set slew [sp_clk_slew $cell $f]
         set on 0
         foreach s [dict get $d index_slew] { if {abs($s - $slew) <= 1e-6*$slew} { set on 1 } }
-        if {!$on} { error "PCLK slew $slew s of [vmin_mhz $f] is not on the char index [dict get $d index_slew]" }
+        if {!$on} { error "clock slew $slew s of [vmin_mhz $f] is not on the char index [dict get $d index_slew]" }
         foreach c {setup hold} {
             set x($c) [constraint_at_point [char_table $d [dict get $d $c rise] dslew] [char_table $d [dict get $d $c fall] dslew] $slew]
         }
@@ -661,8 +661,8 @@ proc vmin_corner {cell corner} {
     }
     # the session: the corner's deck, every run by alter
     set deck [sp_header $corner $netlist "vmin $cell $corner"]
-    append deck "VP PCLK 0 sin([sp_sin_args $corner [lindex $fs 0]])\nVD D 0 pwl(0 0 1e-9 0)\n"
-    append deck "X1 [join [cell_get $cell ports] { }] $cell\nCL Q 0 $load\n.end\n"
+    append deck [sp_clk_src $cell $corner [lindex $fs 0]] "VD D 0 pwl(0 0 1e-9 0)\n"
+    append deck "[inst_line $cell]\nCL Q 0 $load\n.end\n"
     set ::vmin::ctx $ctx
     set ::vmin::nrun 0
     array unset ::vmin::rows
@@ -711,7 +711,7 @@ proc vmin_corner {cell corner} {
     # the paper's claim: both figures, each named
     set say(trough) "[expr {$both(trough) eq {} ? {undecided} : "$both(trough) V"}] at both frequencies with $lab (the supply at which the flop runs with D settled well before the clock: the figure to hold against a conventional flop's minimum supply)"
     set say(setup) "[expr {$both(setup) eq {} ? {undecided} : "$both(setup) V"}] at both frequencies with [vmin_label setup] (a measure of the setup's margin against supply: that setup is the char bisection's least passing time at the corner's $vdd V)"
-    set conv [expr {"dffpg" in [cells] ? "dffpg is in the template, but this step does not compare it" : "the comparison with a conventional flop waits for dffpg (not built)"}]
+    set conv "the comparison with the other flops is made in the comparison report (tclsh flow/compare.tcl, build/compare.rpt)"
     lappend rpt "paper's claim: minimum supply no worse than conventional (A 225 MHz Resonant Clocked ASIC Chip, section 5): $cell's two figures printed above, $say(trough); and $say(setup); $conv"
     lappend rpt "ngspice: $::vmin::nrun runs, $secs s, one session: [file join $dir vmin_$corner.sp]"
     return [list $ok $rpt]
@@ -832,6 +832,12 @@ proc vmin_report_figures {txt cell corner fs grid} {
 
 # the time of the K-th rising crossing of V/2 (T liberty delay_pct) by the
 # bench's PCLK VO - VA cos(2 pi F t)
+# the crossing of a square clock (flow/char.tcl rs_clk_line): a quarter
+# period into cycle k at every supply
+proc vc_cross {cell vo va f v k} {
+    if {[sp_clocking $cell] eq "square"} { return [expr {($k + 0.25)/$f}] }
+    return [vc_cross_time $vo $va $f $v $k]
+}
 proc vc_cross_time {vo va f v k} {
     set x [expr {($vo - [T liberty delay_pct]/100.0*$v)/double($va)}]
     if {abs($x) >= 1} { error "PCLK $vo - $va cos(2 pi f t) never crosses [T liberty delay_pct] % of $v V" }
@@ -877,17 +883,21 @@ proc vc_deck {cell corner netlist f v lead ds load wave} {
     set vo [expr {[T limit pclk_bias]*$v}]
     set va [expr {min($vo, $v - $vo)}]
     set times [list 0]
-    for {set k 1} {$k < $n} {incr k} { lappend times [expr {[vc_cross_time $vo $va $f $v $k] - $lead}] }
+    for {set k 1} {$k < $n} {incr k} { lappend times [expr {[vc_cross $cell $vo $va $f $v $k] - $lead}] }
     lassign [T liberty slew_pct] plo phi
     set ramp [expr {$ds*100.0/($phi - $plo)}]
     set tstep [expr {$T/[T spice steps_per_period]}]
-    set tstop [expr {[vc_cross_time $vo $va $f $v [expr {$n-1}]] + [T sim sample_phase]*$T + 10*$tstep}]
+    set tstop [expr {[vc_cross $cell $vo $va $f $v [expr {$n-1}]] + [T sim sample_phase]*$T + 10*$tstep}]
     set deck "* vmin-check $cell $corner: supply $v V, PCLK $f Hz, D edges $lead s before the PCLK crossings\n"
     append deck ".lib $lib [Tcorner $corner spice]\n.include $netlist\n.temp [Tcorner $corner temp]\n.options method=gear\n"
     dict for {net x} [sp_supplies $corner] {
         append deck "VS$net $net 0 [format %.6g [expr {$x*$v/$vdd}]]\n"
     }
-    append deck "BP PCLK 0 V = [format %.6g $vo] - [format %.6g $va] * cos(2 * [expr {acos(-1)}] * $f * time)\n"
+    if {[sp_clocking $cell] eq "sine"} {
+        append deck "BP PCLK 0 V = [format %.6g $vo] - [format %.6g $va] * cos(2 * [expr {acos(-1)}] * $f * time)\n"
+    } else {
+        append deck [rs_clk_line $cell $corner $f [sp_clk_slew $cell $f] PCLK $v]
+    }
     append deck "VD D 0 pwl([join [vc_d_pwl $bits $v $times $ramp] { }])\n"
     append deck [rs_inst $cell X1 {}]
     append deck "CL Q 0 $load\n"
@@ -914,7 +924,7 @@ proc vc_run {cell corner netlist dir name f v lead ds load icb} {
     # PCLK: one rising crossing of V/2 near each computed one
     set tps {}
     for {set k 0} {$k < $n} {incr k} {
-        set tc [vc_cross_time $vo $va $f $v $k]
+        set tc [vc_cross $cell $vo $va $f $v $k]
         set c [rs_cross $ts $pc $half rise [expr {$tc - 0.25*$T}] [expr {$tc + 0.25*$T}]]
         if {$c eq "" || abs([lindex $c 0] - $tc) > $tol} { error "$name: PCLK crossing $k of $half V at [expr {$c eq {} ? {none} : [lindex $c 0]}], the deck's is $tc s" }
         lappend tps [lindex $c 0]
@@ -992,7 +1002,7 @@ proc vmin_check {cell corner only} {
         "expected: captures at the reported least supply, does not capture one grid step ([T vmin step] V) below it"]
     # the D lead and Icarus's bits of each placement and frequency
     foreach f $fs {
-        set slew [sp_sine_slew $f]
+        set slew [sp_clk_slew $cell $f]
         foreach c {setup hold} {
             set x($c) [constraint_at_point [char_table $d [dict get $d $c rise] dslew] [char_table $d [dict get $d $c fall] dslew] $slew]
         }

@@ -117,6 +117,52 @@ proc sp_ref {corner f k} {
 proc sp_sine_slew {f} { return [expr {[T pclk sine_slew_per_period] / $f}] }
 proc sp_slew_freq {slew} { return [expr {[T pclk sine_slew_per_period] / $slew}] }
 
+# --- the bench's clock, by the flop row's clocking ------------------------
+# Every bench names its clock node PCLK, whatever the cell's clock pin (the
+# row's `clock`; sp_node maps the pin to it).  sine: the power-clock above.
+# square: a trapezoid from 0 to VDD whose 50 % rising crossings lie at
+# sp_ref (as the sine's) and whose falling ones lie half a period later,
+# with linear ramps whose 20-80 % transition is the given slew.
+proc sp_clocking {cell} {
+    set c [cell_get $cell clocking]
+    if {$c ni {sine square}} { error "cell $cell: clocking '$c' is neither sine nor square" }
+    return $c
+}
+# the bench node of a port of CELL (the clock pin -> PCLK)
+proc sp_node {cell port} {
+    if {[dict exists [T cell $cell] clock] && $port eq [cell_get $cell clock]} { return PCLK }
+    return $port
+}
+# the PULSE() argument list of the square clock (at the corner's supply, or
+# at VDD when given); the full ramp must fit inside half a period
+proc sp_square_args {corner f slew {vdd ""}} {
+    if {$vdd eq ""} { set vdd [Tcorner $corner vdd] }
+    set T [expr {1.0/$f}]
+    set r [sp_ramp $slew]
+    if {$r >= 0.5*$T} { error "square clock: ramp [format %.3g $r] s does not fit half the period [format %.3g $T] s" }
+    set t50 [sp_ref $corner $f 0]
+    return [list 0 $vdd [expr {$t50 - $r/2.0}] $r $r [expr {0.5*$T - $r}] $T]
+}
+# the clock's 20-80 % transition of a case at frequency f: a sine's is set
+# by f; a square clock's is SLEW when given, else the least of T square
+# slews (the sharp clock of the simulation gate and the vmin search)
+proc sp_clk_slew {cell f {slew ""}} {
+    if {[sp_clocking $cell] eq "sine"} { return [sp_sine_slew $f] }
+    if {$slew eq ""} { return [least [T square slews]] }
+    return $slew
+}
+# source line of the bench clock (instance NAME, node NODE) and the alter
+# line that sets it for a case
+proc sp_clk_src {cell corner f {slew ""} {name VP} {node PCLK} {vdd ""}} {
+    if {[sp_clocking $cell] eq "sine"} { return "$name $node 0 sin([sp_sin_args $corner $f $vdd])\n" }
+    return "$name $node 0 pulse([sp_square_args $corner $f [sp_clk_slew $cell $f $slew] $vdd])\n"
+}
+proc sp_clk_alter {cell corner f {slew ""} {name vp} {vdd ""}} {
+    set name [string tolower $name]
+    if {[sp_clocking $cell] eq "sine"} { return "alter @$name\[sin\] = [sp_vec [sp_sin_args $corner $f $vdd]]\n" }
+    return "alter @$name\[pulse\] = [sp_vec [sp_square_args $corner $f [sp_clk_slew $cell $f $slew] $vdd]]\n"
+}
+
 # measurement levels of a corner: dict d50 lo hi (V)
 proc sp_levels {corner} {
     set vdd [Tcorner $corner vdd]

@@ -10,9 +10,11 @@
 #   warnings  every warning or error line of OpenSTA is in the explained
 #             list below (each with its reason); the list is empty unless
 #             a line is explained there
-#   clock     the clock is the SDC's, with the template's block period
+#   clock     every chain's clock (T block chains) is reported, with the
+#             template's block period, and no other clock
 #   paths     at every corner, setup and hold are reported for every
-#             endpoint of the chain (each flop's D and Q_out), no more, no less
+#             endpoint of every chain (each flop's data pin and the chain's
+#             out port), no more, no less
 #   slack     every reported slack is >= 0 (the worst of each corner is printed)
 #   drv       no max slew, max capacitance or max fanout violation
 # Writes build/BLOCK/sta.log (OpenSTA's output, with the full path reports);
@@ -75,23 +77,31 @@ gate sta {
         }
     }
     lappend lines "warnings: $nwarn unexplained, $nexpl explained"
-    # the clock, in the Liberty's time unit
-    set clk [cell_get [lindex [T block chain] 0] clock]
+    # the chains' clocks and endpoints (each flop's data pin, the out port)
+    set clks {}
+    set want_ends {}
+    foreach ch [T block chains] {
+        lappend clks [dict get $ch clock]
+        lappend want_ends [dict get $ch out]
+        foreach {inst c} [dict get $ch flops] { lappend want_ends $inst/[cell_get $c data] }
+    }
+    # the clocks, in the Liberty's time unit
     if {![regexp {^1(ps|ns|us)$} [T liberty time_unit] -> u]} { error "time unit [T liberty time_unit] not read" }
     set tu [dict get {ps 1e-12 ns 1e-9 us 1e-6} $u]
     set want [expr {[T block period]/$tu}]
-    if {![regexp -line "^JOULATCH clock $clk period (\\S+)$" $out -> per]} {
-        lappend lines "clock: no clock $clk"; set ok 0
-    } else {
-        set good [expr {abs($per - $want) <= 1e-6*$want}]
+    set seen {}
+    foreach {all clk per} [regexp -all -inline -line {^JOULATCH clock (\S+) period (\S+)$} $out] {
+        lappend seen $clk
+        if {$clk ni $clks} { lappend lines "clock: $clk is no chain's clock"; set ok 0; continue }
+        set good [expr {[string is double -strict $per] && abs($per - $want) <= 1e-6*$want}]
         lappend lines "clock: $clk period $per $u (template [format %g $want] $u)"
         if {!$good} { set ok 0 }
     }
-    # paths: every endpoint, both checks, every corner
-    set want_ends {Q_out}
-    for {set i 0} {$i < [llength [T block chain]]} {incr i} {
-        lappend want_ends ff$i/[cell_get [lindex [T block chain] $i] data]
+    foreach clk $clks {
+        set n [llength [lsearch -all -exact $seen $clk]]
+        if {$n != 1} { lappend lines "clock: $clk reported $n times"; set ok 0 }
     }
+    # paths: every endpoint, both checks, every corner
     foreach c [T corners] {
         foreach kind {setup hold} {
             set got {}

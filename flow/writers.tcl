@@ -17,6 +17,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here common.tcl]
 source [file join $here liberty.tcl]
+source [file join $here spice.tcl]
 
 # --- names and paths -----------------------------------------------------
 proc libname {corner} { return [Tcorner $corner lib] }
@@ -40,8 +41,14 @@ proc unit_scale {u} {
 }
 proc tscale {} { return [unit_scale [T liberty time_unit]] }
 proc cscale {} { return [unit_scale [T liberty cap_unit]] }
-# the PCLK transition of a sine at the nominal frequency (s)
-proc nominal_slew {} { return [expr {[T pclk sine_slew_per_period] / [T pclk f_nominal]}] }
+# the clock transition of the stated point (s): a sine clock's at the
+# nominal frequency, a square clock's the least of its index (sp_clk_slew)
+proc nominal_slew {cell} { return [sp_clk_slew $cell [T pclk f_nominal]] }
+# the stated point's clock in words
+proc nominal_clock_words {cell} {
+    if {[sp_clocking $cell] eq "sine"} { return "a sine at [format %g [expr {[T pclk f_nominal]/1e6}]] MHz, transition [T pclk sine_slew_per_period] T" }
+    return "a square clock's sharp edge, the least transition of the index"
+}
 
 # the text between the first match of START and the next match of END after
 # it ("" when either is absent)
@@ -125,7 +132,7 @@ proc char_table {d rows which} {
 }
 
 # --- the figures at the stated point (shared by Verilog, datasheet, checks)
-# Point: PCLK transition = nominal_slew (a sine at T pclk f_nominal),
+# Point: clock transition = nominal_slew (sine: at T pclk f_nominal; square: the least index transition),
 # interpolated linearly along index_1; delays at the least load of index_2;
 # setup and hold the greatest over both D edges and every D transition.
 # Tables are dicts {i1 i2 values} in one unit system.
@@ -191,12 +198,41 @@ proc energy_freq_at {e slew} {
     foreach k [dict get $e freqs] { if {abs($k - $f) <= 1e-6 * $f} { return $k } }
     error "no energy figures at [format %g $f] Hz (PCLK transition $slew s); the energy session ran at [dict get $e freqs]"
 }
+# the energy figures of one clock transition SLEW of the index and the
+# period they were measured at: {segments T}.  A sine clock's are those of
+# the frequency whose sine has that transition; a square clock's those of
+# the crossover run whose ramp is SLEW (at the dict's crossover_f).
+proc energy_at {cell e slew} {
+    if {[sp_clocking $cell] eq "sine"} {
+        set f [energy_freq_at $e $slew]
+        return [list [dict get $e energy $f] [expr {1.0 / $f}]]
+    }
+    foreach k {crossover crossover_f} { if {![dict exists $e $k]} { error "the energy dict has no '$k' (a square-clock flop's power comes from its crossover runs)" } }
+    dict for {r en} [dict get $e crossover] {
+        if {[string is double -strict $r] && abs($r - $slew) <= 1e-6 * $slew} { return [list $en [expr {1.0 / [dict get $e crossover_f]}]] }
+    }
+    error "no crossover figures at clock transition $slew s; the crossover runs are at [dict keys [dict get $e crossover]]"
+}
+# The switching energy a timing tool adds per transition of the clock pin
+# (1/2 C V^2 of its Liberty capacitance), which the clock pin's
+# internal_power leaves out: a square clock's part of each idle half-period
+# is what a CMOS driver spends, C V^2 per cycle on the pin and the flop's own
+# part, so that half of C V^2 is taken off each transition (the fall's can
+# then be negative).  A sine clock's part is the net energy of an
+# energy-recovering source, charge returned counted: nothing is taken off,
+# and a tool that adds 1/2 C V^2 on its clock net overstates it.  E: the
+# energy dict (cpin, the char dict's clock pin capacitance; vdd).
+proc clock_switching {cell e} {
+    if {[sp_clocking $cell] eq "sine"} { return 0.0 }
+    foreach k {cpin vdd} { if {![dict exists $e $k]} { error "the energy dict of $cell has no '$k'" } }
+    return [expr {0.5 * [dict get $e cpin] * [dict get $e vdd] * [dict get $e vdd]}]
+}
 # The Liberty's power figures of a flop from an energy dict E at the PCLK
 # transitions SLEWS (SI: J, W).  Leakage: one state per PCLK level and D
 # (Q = D, as the cell holds it); cell_leakage_power their mean, as the kit's
 # libraries write it.  PCLK internal_power for each held D: over the rising
 # and the falling half-period of an idle cycle, less the mean leakage of
-# that D's two states over the half-period.  Q internal_power related to
+# that D's two states over the half-period and less clock_switching.  Q internal_power related to
 # PCLK: a toggling cycle whose Q rises (falls) less the mean idle cycle of
 # the two D states and less the load's C V^2 / 2, which a tool counts as
 # switching power.  Returns dict leak {WHEN W ...} cell_leak W clk {WHEN
@@ -214,13 +250,12 @@ proc power_figures {cell e slews} {
     set ls [dict values $leak]
     set res [dict create leak $leak cell_leak [expr {[en_mean $ls]}]]
     set sw [expr {0.5 * [dict get $e load] * $vdd * $vdd}]
+    set csw [clock_switching $cell $e]
     foreach s $slews {
-        set f [energy_freq_at $e $s]
-        set T [expr {1.0 / $f}]
-        set en [dict get $e energy $f]
+        lassign [energy_at $cell $e $s] en T
         foreach b {0 1} w [list "!$dat&!$out" "$dat&$out"] {
             set l [expr {0.5 * ([dict get $lk trough $b total] + [dict get $lk peak $b total])}]
-            dict lappend res clk_$b [list [expr {[dict get $en idle$b rise_half] - $l * $T / 2}] [expr {[dict get $en idle$b fall_half] - $l * $T / 2}]]
+            dict lappend res clk_$b [list [expr {[dict get $en idle$b rise_half] - $l * $T / 2 - $csw}] [expr {[dict get $en idle$b fall_half] - $l * $T / 2 - $csw}]]
             dict set res when_$b $w
         }
         set base [expr {0.5 * ([dict get $en idle0 total] + [dict get $en idle1 total])}]
@@ -385,7 +420,7 @@ proc verilog_figures {libpath cell} {
     set clk [cell_get $cell clock]; set dat [cell_get $cell data]; set out [cell_get $cell out]
     set edge [cell_get $cell edge]
     set tg [lib::timing [lib::group $c pin $out] $clk ${edge}_edge]
-    set slew [nominal_slew]
+    set slew [nominal_slew $cell]
     set f [dict create slew $slew]
     foreach {k t} {rise cell_rise fall cell_fall} {
         set tab [lib::table [lib::one $tg $t] $ts $ts $cs]
@@ -422,8 +457,8 @@ proc verilog {cell} {
         set head "// $cell: behavioural model of the joulatch flop: a [cell_get $cell edge] edge of $clk\n"
         append head "// captures $dat; $out follows after the clock-to-$out delay.\n"
         append head "// Written by: tclsh flow/writers.tcl verilog $cell, from build/lib/[file tail $lp]\n"
-        append head "// (corner $corner).  Table point used: $clk transition [ns3 [dict get $f slew]] ns (a sine at\n"
-        append head "// [T pclk f_nominal] Hz, transition [T pclk sine_slew_per_period] T), interpolated linearly along\n"
+        append head "// (corner $corner).  Table point used: $clk transition [ns3 [dict get $f slew]] ns\n"
+        append head "// ([nominal_clock_words $cell]), interpolated linearly along\n"
         append head "// index_1; delays at the least load of index_2 ([format %.4g [expr {[dict get $f load] / 1e-12}]] pF); setup and hold are\n"
         append head "// the greatest over both $dat edges and every $dat transition of the table.\n"
         set v "$head$v`celldefine\nmodule $cell ([join $sig {, }]\n`ifdef USE_POWER_PINS\n    , [join $sup {, }]\n`endif\n);\n"
@@ -485,10 +520,16 @@ proc datasheet {cell} {
     set md "# $cell\n\n"
     if {$k eq "flop"} {
         set clk [cell_get $cell clock]; set dat [cell_get $cell data]; set out [cell_get $cell out]
-        append md "**Function.** Flip-flop of the joulatch library (pterf, an energy-recovering dynamic buffer driving a\n"
-        append md "cross-coupled NOR set/reset latch). A [cell_get $cell edge] edge of $clk captures $dat; $out = $dat captured\n"
-        append md "(Liberty: `ff (IQ, IQN)`, `clocked_on $clk`, `next_state $dat`, `$out = IQ`). $clk is meant to be a sine\n"
-        append md "biased at half the supply, from [format %g [expr {[T pclk f_min]/1e6}]] to [format %g [expr {[T pclk f_max]/1e6}]] MHz (the project's operating range).\n\n"
+        append md "**Function.** Flip-flop of the joulatch library ([cell_get $cell title]).\n"
+        append md "A [cell_get $cell edge] edge of $clk captures $dat; $out = $dat captured\n"
+        append md "(Liberty: `ff (IQ, IQN)`, `clocked_on $clk`, `next_state $dat`, `$out = IQ`). "
+        if {[sp_clocking $cell] eq "sine"} {
+            append md "$clk is meant to be a sine\nbiased at half the supply, from [format %g [expr {[T pclk f_min]/1e6}]] to [format %g [expr {[T pclk f_max]/1e6}]] MHz (the project's operating range).\n\n"
+        } else {
+            if {[info commands char_index] eq ""} { source [file join [Troot] flow char.tcl] }
+            set sl [dict get [char_index $cell] slews]
+            append md "$clk is meant to be a square clock;\nits Liberty is characterised at $clk transitions from [format %g [expr {[lindex $sl 0]/1e-9}]] to [format %g [expr {[lindex $sl end]/1e-9}]] ns (20-80 %; the last is the specification's slowest ramp), at [format %g [expr {[T pclk f_min]/1e6}]] MHz.\n\n"
+        }
     } elseif {$k eq "tap"} {
         append md "**Function.** Well tap, no logic. DC role: ties the n-well to VPWR and the p-substrate\n"
         append md "to VGND; placed at the template's tap pitch ([T tap pitch] um centre to centre) in every row.\n\n"
@@ -502,7 +543,7 @@ proc datasheet {cell} {
             set r [dict get {VPWR "supply" VGND "ground" VPB "n-well bias" VNB "p-substrate bias"} $p]
             append md "| $p | inout | $r |\n"
         } elseif {$k eq "flop" && $p eq [cell_get $cell out]} { append md "| $p | output | data out |\n"
-        } elseif {$k eq "flop" && $p eq [cell_get $cell clock]} { append md "| $p | input | power-clock |\n"
+        } elseif {$k eq "flop" && $p eq [cell_get $cell clock]} { append md "| $p | input | [expr {[sp_clocking $cell] eq {sine} ? {power-clock} : {clock}}] |\n"
         } else { append md "| $p | input | data in |\n" }
     }
     append md "\n## Size\n\n[format %.3f $w] x [format %.3f $h] um ([format %.4g [expr {$w*$h}]] um^2, [format %.3g [expr {$w / [T site width]}]] sites of [T site width] um),\n"
@@ -525,7 +566,7 @@ proc datasheet {cell} {
     }
     if {$k eq "flop"} {
         append md "\n## Figures per corner\n\n"
-        append md "Point: $clk transition [format %.4g [expr {[nominal_slew]/1e-9}]] ns (a sine at [format %g [expr {[T pclk f_nominal]/1e6}]] MHz), least table load; setup and hold\n"
+        append md "Point: $clk transition [format %.4g [expr {[nominal_slew $cell]/1e-9}]] ns ([nominal_clock_words $cell]), least table load; setup and hold\n"
         append md "the greatest over both $dat edges and every $dat transition. Each figure names its run, listed below the table.\n\n"
         set runs {}
         set rows [dict create]
@@ -543,7 +584,7 @@ proc datasheet {cell} {
             }
             if {[dict exists $d note]} { append desc " -- [dict get $d note]" }
             lappend runs "\[$run\] $corner: $desc"
-            set slew [nominal_slew]
+            set slew [nominal_slew $cell]
             set arc [dict get $d arcs [list $clk $out [cell_get $cell edge]_edge]]
             set f [dict create]
             dict set f vdd "[dict get $d vdd] V"
@@ -557,7 +598,7 @@ proc datasheet {cell} {
                 set v [constraint_at_point [char_table $d [dict get $d $c rise] dslew] [char_table $d [dict get $d $c fall] dslew] $slew]
                 dict set f "$c ($dat)" "[format %.4g [expr {$v/1e-9}]] ns \[$run\]"
             }
-            if {[dict exists $d max_freq]} { dict set f "highest characterised PCLK frequency (the sweep below goes further)" "[format %.4g [expr {[dict get $d max_freq]/1e6}]] MHz \[$run\]" }
+            if {[dict exists $d max_freq] && [sp_clocking $cell] eq "sine"} { dict set f "highest characterised PCLK frequency (the sweep below goes further)" "[format %.4g [expr {[dict get $d max_freq]/1e6}]] MHz \[$run\]" }
             dict set rows $corner $f
         }
         set names {}
@@ -610,7 +651,69 @@ proc datasheet {cell} {
 
 # the datasheet's energy part of a flop: energy per cycle, leakage and the
 # minimum working supply per corner, each naming its run; the plots
+# the energy section of a square-clocked flop: the energy per cycle on the
+# bench's clock driver, the crossover against the clock's ramp, the ideal
+# source's figure and the same flop on the sine clock; returns {md plot-rows}
+proc datasheet_energy_square {cell} {
+    set clk [cell_get $cell clock]; set dat [cell_get $cell data]
+    set fj {apply {{x} {format %.3f [expr {$x/1e-15}]}}}
+    set md "\n## Energy per cycle\n\n"
+    append md "fJ per $clk cycle (the pattern [T energy cycles] of the template, $dat through a bench inverter on its own\n"
+    append md "supply, Q loaded with [format %g [expr {[T energy load]/1e-15}]] fF). idle: $dat held at 0 or 1; active: $dat toggling every cycle. $clk comes from\n"
+    append md "the bench's CMOS clock driver (T square driver: an inverter chain on a supply of its own); clock: that\n"
+    append md "supply's energy less an identical chain's driving nothing, the part a clock tree must deliver to this\n"
+    append md "pin; VPWR: VPWR and the n-well, from one source. The $dat driver and the Q load are listed on their own.\n\n"
+    set runs {}; set plot {}
+    foreach corner [T corners] {
+        set e [energy_read $cell $corner]
+        foreach k {crossover crossover_f ideal ideal_f ideal_slew sine sine_f cpin} { if {![dict exists $e $k]} { error "[energy_path $cell $corner]: no '$k' (a square-clocked flop's session writes it)" } }
+        set run "e[expr {[llength $runs] + 1}]"
+        lappend runs "\[$run\] $corner: `[dict get $e run command]` run [dict get $e run date] on [dict get $e netlist file] (md5 [dict get $e netlist md5]), wrote build/$cell/energy_$corner.dict; [git_head] when this datasheet was written"
+        append md "### $corner ([dict get $e vdd] V, [dict get $e temp] C, RC [dict get $e rc]) \[$run\]\n\n"
+        append md "| f (MHz) | idle $dat=0 | idle $dat=1 | active | active clock | active VPWR | $clk rise / fall (ns) | driver (active) | Q load (active) | Q follows $dat |\n"
+        append md "|---|---|---|---|---|---|---|---|---|---|\n"
+        foreach f [dict get $e freqs] {
+            set en [dict get $e energy $f]
+            set t [dict get $en toggle]
+            set inr [expr {$f >= [T pclk f_min]*(1-1e-9) && $f <= [T pclk f_max]*(1+1e-9)}]
+            set pr [expr {[dict exists $en ramp_rise] ? "[format %.2f [expr {[dict get $en ramp_rise]/1e-9}]] / [format %.2f [expr {[dict get $en ramp_fall]/1e-9}]]" : "-"}]
+            append md "| [format %g [expr {$f/1e6}]][expr {$inr ? {} : { (outside the range)}}] | [{*}$fj [dict get $en idle0 total]] | [{*}$fj [dict get $en idle1 total]] | [{*}$fj [dict get $t total]] | [{*}$fj [dict get $t pclk]] | [{*}$fj [dict get $t vpwr]] | $pr | [{*}$fj [dict get $t driver]] | [{*}$fj [dict get $t load]] | [expr {[dict get $en follows] ? {yes} : {no}}] |\n"
+            set dq [expr {[dict exists $e dq $f] ? [lib::greatest [dict get $e dq $f]] : ""}]
+            lappend plot [list $corner $f $dq [dict get $en idle0 total] [dict get $en idle1 total] [dict get $t total]]
+        }
+        set cv2 [expr {[dict get $e cpin] * [dict get $e vdd] * [dict get $e vdd]}]
+        append md "\nCrossover at [format %g [expr {[dict get $e crossover_f]/1e6}]] MHz against $clk's 20-80 % transition at the pin (the driver through a series resistor\n"
+        append md "R = target / (ln 4 x [format %.3g [expr {[dict get $e cpin]/1e-15}]] fF, the characterised $clk capacitance); the least target is the driver alone;\n"
+        append md "added: over that sharp point, total (clock / VPWR); the flop's own crossover shows in VPWR):\n\n"
+        append md "| target (ns) | measured rise / fall (ns) | idle $dat=0 | idle $dat=1 | active | added idle $dat=0 | added active |\n|---|---|---|---|---|---|---|\n"
+        foreach r [lsort -real [dict keys [dict get $e crossover]]] {
+            set x [dict get $e crossover $r]
+            set ad [dict get $x added]
+            append md "| [format %g [expr {$r/1e-9}]] | [format %.2f [expr {[dict get $x ramp_rise]/1e-9}]] / [format %.2f [expr {[dict get $x ramp_fall]/1e-9}]] | [{*}$fj [dict get $x idle0 total]] | [{*}$fj [dict get $x idle1 total]] | [{*}$fj [dict get $x toggle total]] | [{*}$fj [dict get $ad idle0 total]] ([{*}$fj [dict get $ad idle0 pclk]] / [{*}$fj [dict get $ad idle0 vpwr]]) | [{*}$fj [dict get $ad toggle total]] ([{*}$fj [dict get $ad toggle pclk]] / [{*}$fj [dict get $ad toggle vpwr]]) |\n"
+        }
+        set id [dict get $e ideal]
+        append md "\nIdeal source (named as such, not what a clock driver spends): $clk from an ideal square of [format %g [expr {[dict get $e ideal_slew]/1e-9}]] ns at [format %g [expr {[dict get $e ideal_f]/1e6}]] MHz, its integral\n"
+        append md "with returned charge counted: idle $dat=0 [{*}$fj [dict get $id idle0 pclk]] fJ (delivered [{*}$fj [dict get $id idle0 pclk_delivered]], returned [{*}$fj [dict get $id idle0 pclk_returned]]),\n"
+        append md "against the driver's clock part at its own sharp edge [{*}$fj [dict get $e energy [dict get $e ideal_f] idle0 pclk]] fJ and C V^2 = [{*}$fj $cv2] fJ of the pin.\n\n"
+        set sn [dict get $e sine]
+        append md "On the sine clock of a sine-clocked flop at [format %g [expr {[dict get $e sine_f]/1e6}]] MHz (an ideal source, returned charge counted): idle $dat=0\n"
+        append md "[{*}$fj [dict get $sn idle0 total]] fJ (clock [{*}$fj [dict get $sn idle0 pclk]], VPWR [{*}$fj [dict get $sn idle0 vpwr]]), active [{*}$fj [dict get $sn toggle total]] fJ (clock [{*}$fj [dict get $sn toggle pclk]], VPWR [{*}$fj [dict get $sn toggle vpwr]]).\n"
+        append md "\nLeakage, $clk held by an ideal level and $dat held (Q = $dat), nW: "
+        set l {}
+        foreach lv {trough peak} { foreach b {0 1} { lappend l "$clk [expr {$lv eq {trough} ? {low} : {high}}], $dat=$b: [format %.4g [expr {[dict get $e leakage $lv $b total]/1e-9}]]" } }
+        append md "[join $l {; }]; the greatest [format %.4g [expr {[dict get $e leak_worst]/1e-9}]] nW \[$run\].\n\n"
+    }
+    append md "Runs:\n\n"
+    foreach r $runs { append md "- $r\n" }
+    append md "\nThe Liberty's $clk internal_power is read from the crossover runs at the index's transitions, less 1/2 C V^2 of\n"
+    append md "the pin per transition, which a timing tool adds as switching power.\n"
+    return [list $md $plot]
+}
 proc datasheet_energy {cell} {
+    if {[sp_clocking $cell] eq "square"} {
+        lassign [datasheet_energy_square $cell] md plot
+        return "$md[datasheet_vmin $cell][datasheet_plots $cell $plot]"
+    }
     set md "\n## Energy per cycle\n\n"
     append md "fJ per PCLK cycle, integrated over whole periods as -v i on each source, so that charge returned to\n"
     append md "PCLK counts against what it delivered (the pattern [T energy cycles] of the template, D through a bench\n"
@@ -647,7 +750,11 @@ proc datasheet_energy {cell} {
     foreach r $runs { append md "- $r\n" }
     append md "\nThe paper's idle-energy claim (\"A 225 MHz Resonant Clocked ASIC Chip\", section 5: near-zero idle energy) is\n"
     append md "printed, not gated, in each corner's report (build/$cell/energy_CORNER.rpt): idle over active energy per cycle.\n"
-    # the minimum working supply (first corner)
+    return "$md[datasheet_vmin $cell][datasheet_plots $cell $plot]"
+}
+# the datasheet's minimum working supply (first corner)
+proc datasheet_vmin {cell} {
+    set md ""
     set c0 [lindex [T corners] 0]
     append md "\n## Minimum working supply\n\n"
     set vr [file join [Troot] build $cell vmin_$c0.rpt]
@@ -658,17 +765,16 @@ proc datasheet_energy {cell} {
         foreach l [lsearch -all -inline -regexp [split [slurp $vr] \n] {least working supply|paper's claim|GATE}] { append md "- `[string trim $l]`\n" }
         foreach c [lrange [T corners] 1 end] { append md "- $c: not run (the search runs at [lindex [T corners] 0] only).\n" }
     }
-    append md "\n## Plots\n\n"
-    append md [plots $cell $plot]
     return $md
 }
+proc datasheet_plots {cell plot} { return "\n## Plots\n\n[plots $cell $plot]" }
 # gnuplot (Debian's gnuplot-nox) writes build/CELL/dq.svg (D-Q delay, D at
 # the setup) and build/CELL/energy.svg (energy per cycle) against frequency
 # for every corner, from ROWS {corner f dq idle0 idle1 active} (SI units)
 proc plots {cell rows} {
     set gp [need_tool gnuplot]
     set bd [bdir $cell]
-    set script "set terminal svg size 640,420 font 'sans,11'\nset logscale x\nset grid\nset key top left\nset xlabel 'PCLK frequency (MHz)'\n"
+    set script "set terminal svg size 640,420 font 'sans,11'\nset logscale x\nset grid\nset key top left\nset xlabel '[cell_get $cell clock] frequency (MHz)'\n"
     set pl_dq {}; set pl_e {}
     foreach corner [T corners] {
         set dat [file join $bd plot_$corner.dat]
@@ -686,7 +792,7 @@ proc plots {cell rows} {
         lappend pl_e "'$dat' using 1:5 with linespoints title '$corner active'" "'$dat' using 1:3 with linespoints title '$corner idle D=0'" "'$dat' using 1:4 with linespoints title '$corner idle D=1'"
     }
     append script "set output '[file join $bd dq.svg]'\nset ylabel 'D-Q delay, D at the setup (ns)'\nplot [join $pl_dq {, }]\n"
-    append script "set output '[file join $bd energy.svg]'\nset ylabel 'energy per PCLK cycle (fJ)'\nset logscale y\nplot [join $pl_e {, }]\n"
+    append script "set output '[file join $bd energy.svg]'\nset ylabel 'energy per [cell_get $cell clock] cycle (fJ)'\nset logscale y\nplot [join $pl_e {, }]\n"
     spit [file join $bd plots.gp] $script
     foreach f {dq.svg energy.svg} { file delete -force [file join $bd $f] }
     run_logged [file join $bd plots.log] $gp [file join $bd plots.gp]
@@ -1053,7 +1159,7 @@ proc check_arc {cell corner} {
         if {[dict exists $pt pin]} {
             lassign [check_arc_cap $rp $c $u $pt] pass line key
         } else {
-            lassign [check_arc_table $rp $c $u $pt] pass line key
+            lassign [check_arc_table $rp $c $u $pt $cell] pass line key
         }
         dict set seen $key 1
         lappend lines "[expr {$pass ? {} : {MISS }}]$line"
@@ -1117,7 +1223,7 @@ proc check_arc_cap {rp c u pt} {
     return [list $pass "pin $pin capacitance: re-simulated [{*}$f [expr {$v/1e-15}]] fF, Liberty [{*}$f [expr {$tv/1e-15}]] fF (off [{*}$f [expr {$dd/1e-15}]] fF, limit [{*}$f [expr {$lim/1e-15}]] fF = max([T limit arc_rel] x Liberty, cap_abs [{*}$f [expr {[T liberty cap_abs]/1e-15}]] fF))" [list pin $pin cap]]
 }
 # a table point (delay or constraint): {pass line type}
-proc check_arc_table {rp c u pt} {
+proc check_arc_table {rp c u pt cell} {
     foreach k {arc table value slew} { if {![dict exists $pt $k]} { error "$rp: a point has no '$k': $pt" } }
     if {[llength [dict get $pt arc]] != 3} { error "$rp: arc '[dict get $pt arc]' is not {FROM TO TYPE}" }
     lassign [dict get $pt arc] from to type
@@ -1143,7 +1249,7 @@ proc check_arc_table {rp c u pt} {
     set lim [expr {max($rel, [T limit arc_abs])}]
     set why ""
     if {$t in {rise_constraint fall_constraint}} {
-        lassign [check_arc_resolution $type [dict get $pt slew] $x2] rc rr
+        lassign [check_arc_resolution $type [dict get $pt slew] $x2 $cell] rc rr
         set why " = max([T limit arc_rel] x |table| [{*}$f [expr {$rel/1e-12}]] ps, arc_abs, resolution: char bisection [{*}$f [expr {$rc/1e-12}]] ps, re-simulation scan [{*}$f [expr {$rr/1e-12}]] ps)"
         set lim [expr {max($lim, $rc, $rr)}]
         if {[dict exists $pt resolution]} {
@@ -1159,17 +1265,17 @@ proc check_arc_table {rp c u pt} {
     return [list $pass $line [list timing $from $to $type $t]]
 }
 # The resolution of the two methods that find a setup or hold time at PCLK
-# transition SLEW and D transition DSLEW, from the template: {char rescan}.
+# transition SLEW and D transition DSLEW of CELL, from the template: {char rescan}.
 # char: the bisection's last bracket, (pass - fail end) / 2^bisect_steps;
 # re-simulation: the scan's last bracket, (pass - fail end) / ((n - 1)
 # (n + 1)^(passes - 1)) for T char resim_scan {n passes}.  Both start from
 # the bracket T char KIND_bracket in PCLK periods, the hold one's failing end
 # raised to 1.5 D ramps less T char hold_lead periods when that is later (a
 # D pulse holding the captured value needs room for its ramps).
-proc check_arc_resolution {type slew dslew} {
-    if {[info commands sp_ramp] eq ""} { source [file join [Troot] flow spice.tcl] }
+proc check_arc_resolution {type slew dslew cell} {
+    if {[info commands char_freq] eq ""} { source [file join [Troot] flow char.tcl] }
     if {![regexp {^(setup|hold)_} $type -> kind]} { error "no resolution for timing type '$type'" }
-    set per [expr {1.0 / [sp_slew_freq $slew]}]
+    set per [expr {1.0 / [char_freq $cell $slew]}]
     lassign [T char ${kind}_bracket] bf bp
     set lo [expr {$bf * $per}]; set hi [expr {$bp * $per}]
     if {$kind eq "hold"} { set lo [expr {max($lo, 1.5*[sp_ramp $dslew] - [T char hold_lead]*$per)}] }
@@ -1184,17 +1290,27 @@ proc check_arc_resolution {type slew dslew} {
 # build/CELL/eresim_CORNER.dict (flow/energy.tcl -resim, its own benches)
 # and lib/<lib>.lib (committed).  Three parts, each figure within
 # max(arc_rel x |main or Liberty figure|, floor), the floors T energy abs (J)
-# and T energy leak_abs (W):
+# and T energy leak_abs (W) (times: limit arc_abs s):
 #  1. every figure of the main session (each frequency, segment and part,
 #     each held state's leakage and the greatest of them) against the
 #     re-simulation's, at the frequencies where Q followed D in both benches
 #     (the others are listed as not compared; one inside T pclk f_min ..
-#     f_max is a miss);
+#     f_max is a miss).  A square-clocked flop's also: the clock driver's
+#     supply and the unloaded chain's (clock_supply, clock_unloaded) and the
+#     clock pin's measured 20-80 % rise and fall at each frequency; the
+#     ideal source's and the sine clock's figures; at each crossover
+#     transition every figure, the series resistor, the pin's measured rise
+#     and fall and the part added over the sharp point (total, clock, VPWR
+#     of each segment; floor T energy added_abs) (a crossover point, the
+#     ideal source or the sine clock where Q did not follow D in either
+#     bench is a miss, as are crossover transitions that the two dicts do
+#     not both hold);
 #  2. every power entry of the cell's Liberty (leakage_power per state,
 #     cell_leakage_power, internal_power of the clock pin per state and of
 #     the output, rise and fall, at each index point) against the same
 #     entry derived here from the re-simulation (the decomposition is
-#     written again here, not taken from the writer);
+#     written again here, not taken from the writer; a square-clocked
+#     flop's from the crossover run of that clock transition, energy_at);
 #  3. the Liberty reproduces the main session's per-cycle energies: at each
 #     index point, internal energy plus leakage times the period against
 #     the measured idle (each held D) and active energies.
@@ -1207,12 +1323,15 @@ proc check_energy {cell corner} {
     if {![dict exists $r netlist md5] || [dict get $r netlist md5] ne [dict get $m netlist md5]} {
         error "$rp was made on another netlist than [energy_path $cell $corner]"
     }
+    set sq [expr {[sp_clocking $cell] eq "square"}]
+    set clk [cell_get $cell clock]
     set rel [T limit arc_rel]
     set fe [T energy abs]; set fl [T energy leak_abs]
     lappend lines "main session: [dict get $m run command] ([dict get $m run date]); re-simulation: [dict get $r command] ([dict get $r date])"
-    lappend lines "limit: max($rel x |figure|, [format %g [expr {$fe/1e-15}]] fJ) for energies, max($rel x |figure|, [format %g [expr {$fl/1e-9}]] nW) for leakage"
+    lappend lines "limit: max($rel x |figure|, [format %g [expr {$fe/1e-15}]] fJ) for energies, max($rel x |figure|, [format %g [expr {$fl/1e-9}]] nW) for leakage[expr {$sq ? [format ", max(%s x |figure|, %g fJ) for the parts a crossover transition adds, max(%s x |figure|, %g ps) for times" $rel [expr {[T energy added_abs]/1e-15}] $rel [expr {[T limit arc_abs]/1e-12}]] : {}}]"
     # 1. figures
     set n 0
+    set xk [expr {$sq ? {clock_supply clock_unloaded} : {}}]
     foreach f [dict get $m freqs] {
         if {![dict exists $r energy $f]} { error "$rp: no figures at $f Hz" }
         set inr [expr {$f >= [T pclk f_min]*(1-1e-9) && $f <= [T pclk f_max]*(1+1e-9)}]
@@ -1224,19 +1343,17 @@ proc check_energy {cell corner} {
             }
             continue
         }
-        foreach seg {idle0 idle1 toggle} {
-            foreach k [energy_keys $seg] {
-                set a [dict get $m energy $f $seg $k]; set b [dict get $r energy $f $seg $k]
-                lassign [ce_cmp $a $b $rel $fe] pass lim
-                incr n
-                if {!$pass} {
-                    set ok 0
-                    lappend lines [format "MISS %s Hz %s %s: main %.5g fJ, re-simulated %.5g fJ (off %.3g fJ, limit %.3g fJ)" $f $seg $k [expr {$a/1e-15}] [expr {$b/1e-15}] [expr {abs($a-$b)/1e-15}] [expr {$lim/1e-15}]]
-                }
-            }
-        }
+        lassign [ce_segs "$f Hz" [dict get $m energy $f] [dict get $r energy $f] $xk $rel $fe] pass k ml
+        incr n $k
+        if {!$pass} { set ok 0; lappend lines {*}$ml }
         set t [dict get $m energy $f toggle total]; set tr [dict get $r energy $f toggle total]
-        lappend lines [format "%s Hz: %d figures compared; e.g. active %.4g fJ, re-simulated %.4g fJ" $f [llength [concat [energy_keys idle0] [energy_keys idle1] [energy_keys toggle]]] [expr {$t/1e-15}] [expr {$tr/1e-15}]]
+        lappend lines [format "%s Hz: %d figures compared; e.g. active %.4g fJ, re-simulated %.4g fJ" $f $k [expr {$t/1e-15}] [expr {$tr/1e-15}]]
+    }
+    if {$sq} {
+        lassign [ce_square $m $r $rel $fe] pass k ml
+        incr n $k
+        if {!$pass} { set ok 0 }
+        lappend lines {*}$ml
     }
     set lw {}
     foreach lv {trough peak} {
@@ -1245,7 +1362,7 @@ proc check_energy {cell corner} {
                 set a [dict get $m leakage $lv $b $k]; set x [dict get $r leakage $lv $b $k]
                 lassign [ce_cmp $a $x $rel $fl] pass lim
                 incr n
-                set line [format "leakage PCLK %s D=%s %s: main %.5g nW, re-simulated %.5g nW (limit %.3g nW)" $lv $b $k [expr {$a/1e-9}] [expr {$x/1e-9}] [expr {$lim/1e-9}]]
+                set line [format "leakage %s %s D=%s %s: main %.5g nW, re-simulated %.5g nW (limit %.3g nW)" $clk $lv $b $k [expr {$a/1e-9}] [expr {$x/1e-9}] [expr {$lim/1e-9}]]
                 if {!$pass} { set ok 0; set line "MISS $line" }
                 if {$k eq "total"} { lappend lines $line; lappend lw $x } elseif {!$pass} { lappend lines $line }
             }
@@ -1263,7 +1380,7 @@ proc check_energy {cell corner} {
     set u [lib::units $L]
     set es [dict get $u cap]; set ls [lscale]
     set c [lib::group $L cell $cell]
-    set clk [cell_get $cell clock]; set dat [cell_get $cell data]; set out [cell_get $cell out]
+    set dat [cell_get $cell data]; set out [cell_get $cell out]
     set vdd [Tcorner $corner vdd]
     set seen 0; set total 0
     # leakage per state
@@ -1281,7 +1398,7 @@ proc check_energy {cell corner} {
         if {!$pass} { set ok 0; set line "MISS $line" }
         lappend lines $line
     }
-    foreach lv {trough peak} { foreach b {0 1} { if {![dict exists $lk $lv $b]} { error "the Liberty has no leakage_power for PCLK $lv, $dat=$b" } } }
+    foreach lv {trough peak} { foreach b {0 1} { if {![dict exists $lk $lv $b]} { error "the Liberty has no leakage_power for $clk $lv, $dat=$b" } } }
     incr total
     set cl [expr {[lib::num [lib::attr $c cell_leakage_power]] * $ls}]
     set rl [expr {([dict get $r leakage trough 0 total] + [dict get $r leakage trough 1 total] + [dict get $r leakage peak 0 total] + [dict get $r leakage peak 1 total]) / 4.0}]
@@ -1290,8 +1407,10 @@ proc check_energy {cell corner} {
     set line [format "Liberty cell_leakage_power: %.5g nW, re-simulated mean of the four states %.5g nW (limit %.3g nW)" [expr {$cl/1e-9}] [expr {$rl/1e-9}] [expr {$lim/1e-9}]]
     if {!$pass} { set ok 0; set line "MISS $line" }
     lappend lines $line
-    # internal power of the clock pin, per held D
+    # internal power of the clock pin, per held D (less the clock's switching
+    # energy per transition, clock_switching, from the main dict's cpin)
     set load [dict get $m load]
+    set csw [clock_switching $cell $m]
     set clkint [dict create]
     foreach g [lib::groups [lib::group $c pin $clk] internal_power] {
         set st [ce_when [lib::attr $g when] [list $dat $out]]
@@ -1303,11 +1422,11 @@ proc check_energy {cell corner} {
             set vals [lindex [dict get $tab values] 0]
             dict set clkint $b $tt [list [dict get $tab i1] $vals]
             foreach s [dict get $tab i1] v $vals {
-                set f [energy_freq_at $r $s]; set T [expr {1.0/$f}]
+                lassign [ce_at $cell $r $s] en T f at
                 set lr [expr {([dict get $r leakage trough $b total] + [dict get $r leakage peak $b total]) / 2.0}]
-                set want [expr {[dict get $r energy $f idle$b $half] - $lr * $T / 2.0}]
+                set want [expr {[dict get $en idle$b $half] - $lr * $T / 2.0 - $csw}]
                 lassign [ce_cmp $v $want $rel $fe] pass lim
-                set line [format "Liberty %s internal_power when \"%s\" %s at %g Hz: %.5g fJ, re-simulated %.5g fJ (limit %.3g fJ)" $clk [lib::attr $g when] $tt $f [expr {$v/1e-15}] [expr {$want/1e-15}] [expr {$lim/1e-15}]]
+                set line [format "Liberty %s internal_power when \"%s\" %s at %g Hz%s: %.5g fJ, re-simulated %.5g fJ (limit %.3g fJ)" $clk [lib::attr $g when] $tt $f $at [expr {$v/1e-15}] [expr {$want/1e-15}] [expr {$lim/1e-15}]]
                 if {!$pass} { set ok 0; set line "MISS $line" }
                 lappend lines $line
             }
@@ -1325,11 +1444,11 @@ proc check_energy {cell corner} {
             set vals [lindex [dict get $tab values] 0]
             dict set qint $tt [list [dict get $tab i1] $vals]
             foreach s [dict get $tab i1] v $vals {
-                set f [energy_freq_at $r $s]
-                set base [expr {([dict get $r energy $f idle0 total] + [dict get $r energy $f idle1 total]) / 2.0}]
-                set want [expr {[dict get $r energy $f toggle $e] - $base - $load * $vdd * $vdd / 2.0}]
+                lassign [ce_at $cell $r $s] en T f at
+                set base [expr {([dict get $en idle0 total] + [dict get $en idle1 total]) / 2.0}]
+                set want [expr {[dict get $en toggle $e] - $base - $load * $vdd * $vdd / 2.0}]
                 lassign [ce_cmp $v $want $rel $fe] pass lim
-                set line [format "Liberty %s internal_power (related %s) %s at %g Hz: %.5g fJ, re-simulated %.5g fJ (limit %.3g fJ)" $out $clk $tt $f [expr {$v/1e-15}] [expr {$want/1e-15}] [expr {$lim/1e-15}]]
+                set line [format "Liberty %s internal_power (related %s) %s at %g Hz%s: %.5g fJ, re-simulated %.5g fJ (limit %.3g fJ)" $out $clk $tt $f $at [expr {$v/1e-15}] [expr {$want/1e-15}] [expr {$lim/1e-15}]]
                 if {!$pass} { set ok 0; set line "MISS $line" }
                 lappend lines $line
             }
@@ -1347,27 +1466,27 @@ proc check_energy {cell corner} {
     # 3. the Liberty reproduces the measured energies
     set lkd [dict get $lk]
     foreach s [lindex [dict get $clkint 0 rise_power] 0] {
-        set f [energy_freq_at $m $s]; set T [expr {1.0/$f}]
+        lassign [ce_at $cell $m $s] en T f at
         set in {}
         foreach b {0 1} {
             set ri [lib::interp1 {*}[dict get $clkint $b rise_power] $s]
             set fa [lib::interp1 {*}[dict get $clkint $b fall_power] $s]
             set lb [expr {([dict get $lk trough $b] + [dict get $lk peak $b]) / 2.0}]
-            set lib_idle [expr {$ri + $fa + $lb * $T}]
+            set lib_idle [expr {$ri + $fa + 2.0 * $csw + $lb * $T}]
             lappend in [expr {$ri + $fa}]
-            set meas [dict get $m energy $f idle$b total]
+            set meas [dict get $en idle$b total]
             lassign [ce_cmp $lib_idle $meas $rel $fe] pass lim
-            set line [format "Liberty idle energy (%s=%s) at %g Hz: internal %.5g fJ + leakage x T %.5g fJ = %.5g fJ, measured %.5g fJ (limit %.3g fJ)" $dat $b $f [expr {($ri+$fa)/1e-15}] [expr {$lb*$T/1e-15}] [expr {$lib_idle/1e-15}] [expr {$meas/1e-15}] [expr {$lim/1e-15}]]
+            set line [format "Liberty idle energy (%s=%s) at %g Hz%s: internal %.5g fJ + clock switching %.5g fJ + leakage x T %.5g fJ = %.5g fJ, measured %.5g fJ (limit %.3g fJ)" $dat $b $f $at [expr {($ri+$fa)/1e-15}] [expr {2.0*$csw/1e-15}] [expr {$lb*$T/1e-15}] [expr {$lib_idle/1e-15}] [expr {$meas/1e-15}] [expr {$lim/1e-15}]]
             if {!$pass} { set ok 0; set line "MISS $line" }
             lappend lines $line
         }
         set qr [lib::interp1 {*}[dict get $qint rise_power] $s]
         set qf [lib::interp1 {*}[dict get $qint fall_power] $s]
-        set lib_act [expr {([lindex $in 0] + [lindex $in 1]) / 2.0 + ($qr + $qf) / 2.0 + $load * $vdd * $vdd / 2.0 + $cl * $T}]
-        set meas [dict get $m energy $f toggle total]
+        set lib_act [expr {([lindex $in 0] + [lindex $in 1]) / 2.0 + 2.0 * $csw + ($qr + $qf) / 2.0 + $load * $vdd * $vdd / 2.0 + $cl * $T}]
+        set meas [dict get $en toggle total]
         lassign [ce_cmp $lib_act $meas $rel $fe] pass lim
-        set line [format "Liberty active energy at %g Hz: clock internal %.5g + output internal %.5g + load C V^2/2 %.5g + cell leakage x T %.5g = %.5g fJ, measured %.5g fJ (limit %.3g fJ)" $f \
-            [expr {([lindex $in 0] + [lindex $in 1]) / 2.0 / 1e-15}] [expr {($qr + $qf) / 2.0 / 1e-15}] [expr {$load * $vdd * $vdd / 2.0 / 1e-15}] [expr {$cl * $T / 1e-15}] [expr {$lib_act/1e-15}] [expr {$meas/1e-15}] [expr {$lim/1e-15}]]
+        set line [format "Liberty active energy at %g Hz%s: clock internal %.5g + clock switching %.5g + output internal %.5g + load C V^2/2 %.5g + cell leakage x T %.5g = %.5g fJ, measured %.5g fJ (limit %.3g fJ)" $f $at \
+            [expr {([lindex $in 0] + [lindex $in 1]) / 2.0 / 1e-15}] [expr {2.0 * $csw / 1e-15}] [expr {($qr + $qf) / 2.0 / 1e-15}] [expr {$load * $vdd * $vdd / 2.0 / 1e-15}] [expr {$cl * $T / 1e-15}] [expr {$lib_act/1e-15}] [expr {$meas/1e-15}] [expr {$lim/1e-15}]]
         if {!$pass} { set ok 0; set line "MISS $line" }
         lappend lines $line
     }
@@ -1377,6 +1496,127 @@ proc check_energy {cell corner} {
 proc ce_cmp {a b rel floor} {
     set lim [expr {max($rel * abs($a), $floor)}]
     return [list [expr {abs($a - $b) <= $lim}] $lim]
+}
+# the energies of an energy dict E at the Liberty's clock transition S:
+# {segments T f words}: a sine-clocked flop's at the frequency of the sine
+# of that transition; a square-clocked flop's the crossover run of that
+# transition (energy_at), f its frequency, WORDS naming the transition
+proc ce_at {cell e s} {
+    if {[sp_clocking $cell] eq "sine"} {
+        set f [energy_freq_at $e $s]
+        return [list [dict get $e energy $f] [expr {1.0/$f}] $f ""]
+    }
+    lassign [energy_at $cell $e $s] en T
+    return [list $en $T [dict get $e crossover_f] [format " (%s transition %g s)" [cell_get $cell clock] $s]]
+}
+# a number of dict D at PATH (error when missing or not finite; WHAT names the dict)
+proc ce_num {d what args} {
+    if {![dict exists $d {*}$args]} { error "$what: no [join $args { }]" }
+    set v [dict get $d {*}$args]
+    if {![string is double -strict $v] || [string match -nocase *n* $v]} { error "$what: [join $args { }] '$v' is not a number" }
+    return $v
+}
+# the segment figures of one entry, main A against re-simulation B (dicts
+# seg -> key -> J), the keys of energy_keys and XK besides: {ok n lines},
+# LINES the misses, labelled WHAT
+proc ce_segs {what a b xk rel floor} {
+    set ok 1; set n 0; set lines {}
+    foreach seg {idle0 idle1 toggle} {
+        foreach k [concat [energy_keys $seg] $xk] {
+            set x [ce_num $a "main, $what" $seg $k]; set y [ce_num $b "re-simulation, $what" $seg $k]
+            lassign [ce_cmp $x $y $rel $floor] pass lim
+            incr n
+            if {!$pass} {
+                set ok 0
+                lappend lines [format "MISS %s %s %s: main %.5g fJ, re-simulated %.5g fJ (off %.3g fJ, limit %.3g fJ)" $what $seg $k [expr {$x/1e-15}] [expr {$y/1e-15}] [expr {abs($x-$y)/1e-15}] [expr {$lim/1e-15}]]
+            }
+        }
+    }
+    return [list $ok $n $lines]
+}
+# times of one entry (the keys KEYS of A and B, s): {ok n lines}
+proc ce_times {what a b keys rel} {
+    set ok 1; set n 0; set lines {}
+    foreach k $keys {
+        set x [ce_num $a "main, $what" $k]; set y [ce_num $b "re-simulation, $what" $k]
+        lassign [ce_cmp $x $y $rel [T limit arc_abs]] pass lim
+        incr n
+        set line [format "%s %s: main %.5g ns, re-simulated %.5g ns (limit %.3g ns)" $what $k [expr {$x/1e-9}] [expr {$y/1e-9}] [expr {$lim/1e-9}]]
+        if {!$pass} { set ok 0; set line "MISS $line" }
+        lappend lines $line
+    }
+    return [list $ok $n $lines]
+}
+# the figures of a square-clocked flop besides the energy table: main M
+# against re-simulation R: {ok n lines}
+proc ce_square {m r rel fe} {
+    set ok 1; set n 0; set lines {}
+    foreach d [list $m $r] w {main re-simulation} {
+        foreach k {ideal ideal_f crossover crossover_f sine sine_f} { if {![dict exists $d $k]} { error "$w: no key '$k' (a square-clocked flop's dict)" } }
+    }
+    foreach k {ideal_f crossover_f sine_f} {
+        if {[ce_num $m main $k] != [ce_num $r re-simulation $k]} { error "$k: [dict get $m $k] Hz in the main session, [dict get $r $k] Hz in the re-simulation" }
+    }
+    # the clock pin's edges at each frequency
+    set pin 0
+    foreach f [dict get $m freqs] {
+        lassign [ce_times "$f Hz pin" [dict get $m energy $f] [dict get $r energy $f] {ramp_rise ramp_fall} $rel] pass k ml
+        incr n $k; incr pin $k
+        if {!$pass} { set ok 0; lappend lines {*}[lsearch -all -inline $ml MISS*] }
+    }
+    lappend lines "the clock pin's 20-80 % rise and fall at every frequency: $pin compared"
+    # the ideal source and the sine clock (at ideal_f and sine_f)
+    foreach key {ideal sine} w {"ideal source" "sine clock"} {
+        set a [dict get $m $key]; set b [dict get $r $key]
+        set fol [list [ce_num $a main follows] [ce_num $b re-simulation follows]]
+        if {$fol ne {1 1}} { set ok 0; lappend lines "MISS $w: Q did not follow D (main, re-simulation: $fol)"; continue }
+        lassign [ce_segs $w $a $b {} $rel $fe] pass k ml
+        incr n $k
+        if {!$pass} { set ok 0; lappend lines {*}$ml }
+        lappend lines [format "%s at %s Hz: clock source, D held 0, main %.4g fJ, re-simulated %.4g fJ; active %.4g fJ, re-simulated %.4g fJ" $w [dict get $m ${key}_f] \
+            [expr {[dict get $a idle0 pclk]/1e-15}] [expr {[dict get $b idle0 pclk]/1e-15}] [expr {[dict get $a toggle total]/1e-15}] [expr {[dict get $b toggle total]/1e-15}]]
+    }
+    # the crossover
+    set km [lsort -real [dict keys [dict get $m crossover]]]; set kr [lsort -real [dict keys [dict get $r crossover]]]
+    if {![llength $km]} { error "main: no crossover transitions" }
+    if {$km ne $kr} { set ok 0; lappend lines "MISS crossover transitions: main {$km}, re-simulation {$kr}" }
+    foreach rp $km {
+        if {![dict exists $r crossover $rp]} continue
+        set a [dict get $m crossover $rp]; set b [dict get $r crossover $rp]
+        set w "crossover $rp s"
+        set fol [list [ce_num $a main follows] [ce_num $b re-simulation follows]]
+        if {$fol ne {1 1}} { set ok 0; lappend lines "MISS $w: Q did not follow D (main, re-simulation: $fol)"; continue }
+        lassign [ce_segs $w $a $b {clock_supply clock_unloaded} $rel $fe] pass k ml
+        incr n $k
+        if {!$pass} { set ok 0; lappend lines {*}$ml }
+        lassign [ce_times "$w pin" $a $b {ramp_rise ramp_fall} $rel] pass k ml
+        incr n $k
+        if {!$pass} { set ok 0 }
+        lappend lines {*}$ml
+        # the series resistor (the driver alone at the least transition: 1
+        # mOhm in the session, none in the re-simulation)
+        set ra [ce_num $a main R]; set rb [ce_num $b re-simulation R]
+        incr n
+        if {$rp == [lindex $km 0]} {
+            if {$ra > 1.0 || $rb > 1.0} { set ok 0; lappend lines "MISS $w: the sharp point is not the driver alone (R main $ra, re-simulation $rb ohm)" }
+        } else {
+            lassign [ce_cmp $ra $rb $rel 0] pass lim
+            if {!$pass} { set ok 0; lappend lines [format "MISS %s R: main %.6g ohm, re-simulated %.6g ohm" $w $ra $rb] }
+        }
+        # the part added over the sharp point
+        foreach seg {idle0 idle1 toggle} {
+            foreach key {total pclk vpwr} {
+                set x [ce_num $a main added $seg $key]; set y [ce_num $b re-simulation added $seg $key]
+                lassign [ce_cmp $x $y $rel [T energy added_abs]] pass lim
+                incr n
+                if {!$pass} { set ok 0; lappend lines [format "MISS %s added %s %s: main %.5g fJ, re-simulated %.5g fJ (off %.3g fJ, limit %.3g fJ)" $w $seg $key [expr {$x/1e-15}] [expr {$y/1e-15}] [expr {abs($x-$y)/1e-15}] [expr {$lim/1e-15}]] }
+            }
+        }
+        lappend lines [format "%s: active %.4g fJ, added over the sharp point %.4g fJ (idle D=0 %.4g fJ); re-simulated %.4g, %.4g (%.4g) fJ" $w \
+            [expr {[dict get $a toggle total]/1e-15}] [expr {[ce_num $a main added toggle total]/1e-15}] [expr {[ce_num $a main added idle0 total]/1e-15}] \
+            [expr {[dict get $b toggle total]/1e-15}] [expr {[ce_num $b re-simulation added toggle total]/1e-15}] [expr {[ce_num $b re-simulation added idle0 total]/1e-15}]]
+    }
+    return [list $ok $n $lines]
 }
 # the state of a Liberty `when` (terms joined by &, each PIN or !PIN) over
 # the pins PINS: dict PIN -> 0|1; every pin must appear once, no other term

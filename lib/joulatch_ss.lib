@@ -1,8 +1,10 @@
 /* joulatch_ss: joulatch cells at corner ss (0.6 V, -40 C, RC max).
    Written by: tclsh flow/writers.tcl liberty ss.  Read from:
+     dffpg_1: LEF SIZE 9.600 x 3.330 from build/dffpg_1/dffpg_1.lef
+     dffpg_1: build/dffpg_1/char_ss.dict of 2026-12-17 19:06 UTC, made by 'tclsh flow/char.tcl dffpg_1 ss' on dffpg_1.pex_ss.spice; power from build/dffpg_1/energy_ss.dict of 2026-12-17 19:47 UTC, made by 'tclsh flow/energy.tcl dffpg_1 ss'
      fill_1: LEF SIZE 0.480 x 3.330 from build/fill_1/fill_1.lef
      pterf_1: LEF SIZE 10.080 x 3.330 from build/pterf_1/pterf_1.lef
-     pterf_1: build/pterf_1/char_ss.dict of 2026-12-17 15:39 UTC, made by 'tclsh flow/char.tcl pterf_1 ss' on pterf_1.pex_ss.spice; power from build/pterf_1/energy_ss.dict of 2026-12-17 15:41 UTC, made by 'tclsh flow/energy.tcl pterf_1 ss'
+     pterf_1: build/pterf_1/char_ss.dict of 2026-12-17 19:11 UTC, made by 'tclsh flow/char.tcl pterf_1 ss' on pterf_1.pex_ss.spice; power from build/pterf_1/energy_ss.dict of 2026-12-17 19:45 UTC, made by 'tclsh flow/energy.tcl pterf_1 ss'
      tap_1: LEF SIZE 0.960 x 3.330 from build/tap_1/tap_1.lef
    Thresholds: delays at 50 %, transitions 20-80 % of supply. */
 library ("joulatch_ss") {
@@ -37,6 +39,22 @@ library ("joulatch_ss") {
   voltage_map ("VGND", 0) ;
   voltage_map ("VPB", 0.6) ;
   voltage_map ("VNB", 0) ;
+  lu_table_template ("delay_4x3") {
+    variable_1 : "input_net_transition" ;
+    variable_2 : "total_output_net_capacitance" ;
+    index_1 ("1, 10, 40, 100") ;
+    index_2 ("0.001, 0.003, 0.009") ;
+  }
+  lu_table_template ("constraint_4x3") {
+    variable_1 : "related_pin_transition" ;
+    variable_2 : "constrained_pin_transition" ;
+    index_1 ("1, 10, 40, 100") ;
+    index_2 ("1, 5, 15") ;
+  }
+  power_lut_template ("power_4") {
+    variable_1 : "input_transition_time" ;
+    index_1 ("1, 10, 40, 100") ;
+  }
   lu_table_template ("delay_3x3") {
     variable_1 : "input_net_transition" ;
     variable_2 : "total_output_net_capacitance" ;
@@ -52,6 +70,178 @@ library ("joulatch_ss") {
   power_lut_template ("power_3") {
     variable_1 : "input_transition_time" ;
     index_1 ("40.96, 102.4, 204.8") ;
+  }
+  cell ("dffpg_1") {
+    area : 31.968 ;
+    leakage_power () {
+      value : 0.00551772 ;
+      when : "!CLK&!D&!Q" ;
+    }
+    leakage_power () {
+      value : 0.00551648 ;
+      when : "!CLK&D&Q" ;
+    }
+    leakage_power () {
+      value : 0.005558025 ;
+      when : "CLK&!D&!Q" ;
+    }
+    leakage_power () {
+      value : 0.005558634 ;
+      when : "CLK&D&Q" ;
+    }
+    cell_leakage_power : 0.005537715 ;
+    ff ("IQ", "IQN") {
+      clocked_on : "CLK" ;
+      next_state : "D" ;
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power" ;
+      voltage_name : "VPWR" ;
+    }
+    pg_pin ("VGND") {
+      pg_type : "primary_ground" ;
+      voltage_name : "VGND" ;
+    }
+    pg_pin ("VPB") {
+      pg_type : "nwell" ;
+      voltage_name : "VPB" ;
+    }
+    pg_pin ("VNB") {
+      pg_type : "pwell" ;
+      voltage_name : "VNB" ;
+    }
+    pin ("D") {
+      direction : "input" ;
+      capacitance : 0.0031023 ;
+      max_transition : 15 ;
+      related_power_pin : "VPWR" ;
+      related_ground_pin : "VGND" ;
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : "setup_rising" ;
+        rise_constraint ("constraint_4x3") {
+          index_1 ("1, 10, 40, 100") ;
+          index_2 ("1, 5, 15") ;
+          values ("27.3438, 30.8594, 37.8906", \
+                  "20.3125, 23.8281, 30.8594", \
+                  "6.25, 9.76562, 16.7969", \
+                  "-28.9063, -25.3906, -18.3594") ;
+        }
+        fall_constraint ("constraint_4x3") {
+          index_1 ("1, 10, 40, 100") ;
+          index_2 ("1, 5, 15") ;
+          values ("27.3438, 27.3438, 34.375", \
+                  "27.3438, 30.8594, 37.8906", \
+                  "44.9219, 48.4375, 55.4687", \
+                  "76.5625, 80.0781, 87.1094") ;
+        }
+      }
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : "hold_rising" ;
+        rise_constraint ("constraint_4x3") {
+          index_1 ("1, 10, 40, 100") ;
+          index_2 ("1, 5, 15") ;
+          values ("-0.976562, -3.90625, -12.6953", \
+                  "1.95312, -0.976562, -6.83594", \
+                  "22.4609, 19.5312, 10.7422", \
+                  "51.7578, 48.8281, 42.9687") ;
+        }
+        fall_constraint ("constraint_4x3") {
+          index_1 ("1, 10, 40, 100") ;
+          index_2 ("1, 5, 15") ;
+          values ("-3.90625, -6.83594, -12.6953", \
+                  "-6.83594, -9.76562, -15.625", \
+                  "-9.76562, -12.6953, -18.5547", \
+                  "-41.9922, -44.9219, -50.7812") ;
+        }
+      }
+    }
+    pin ("CLK") {
+      direction : "input" ;
+      clock : true ;
+      capacitance : 0.00955403 ;
+      max_transition : 100 ;
+      related_power_pin : "VPWR" ;
+      related_ground_pin : "VGND" ;
+      internal_power () {
+        when : "!D&!Q" ;
+        rise_power ("power_4") {
+          index_1 ("1, 10, 40, 100") ;
+          values ("0.001431699, 0.001238762, 0.001203962, 0.001136019") ;
+        }
+        fall_power ("power_4") {
+          index_1 ("1, 10, 40, 100") ;
+          values ("0.001285152, 0.001113646, 0.001002936, 0.001000582") ;
+        }
+      }
+      internal_power () {
+        when : "D&Q" ;
+        rise_power ("power_4") {
+          index_1 ("1, 10, 40, 100") ;
+          values ("0.001538906, 0.001348852, 0.001311826, 0.001241536") ;
+        }
+        fall_power ("power_4") {
+          index_1 ("1, 10, 40, 100") ;
+          values ("0.001179669, 0.001006542, 0.0008951592, 0.0008953658") ;
+        }
+      }
+    }
+    pin ("Q") {
+      direction : "output" ;
+      function : "IQ" ;
+      max_capacitance : 0.009 ;
+      related_power_pin : "VPWR" ;
+      related_ground_pin : "VGND" ;
+      internal_power () {
+        related_pin : "CLK" ;
+        rise_power ("power_4") {
+          index_1 ("1, 10, 40, 100") ;
+          values ("0.00513616, 0.00523918, 0.005311607, 0.00537299") ;
+        }
+        fall_power ("power_4") {
+          index_1 ("1, 10, 40, 100") ;
+          values ("0.00456822, 0.00450962, 0.004484407, 0.00445705") ;
+        }
+      }
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : "rising_edge" ;
+        timing_sense : "non_unate" ;
+        cell_rise ("delay_4x3") {
+          index_1 ("1, 10, 40, 100") ;
+          index_2 ("0.001, 0.003, 0.009") ;
+          values ("41.911, 43.017, 45.762", \
+                  "48.581, 49.686, 52.431", \
+                  "70.478, 71.584, 74.329", \
+                  "114.033, 115.139, 117.884") ;
+        }
+        rise_transition ("delay_4x3") {
+          index_1 ("1, 10, 40, 100") ;
+          index_2 ("0.001, 0.003, 0.009") ;
+          values ("3.049, 4.07, 7.472", \
+                  "3.035, 4.078, 7.466", \
+                  "3.045, 4.071, 7.47", \
+                  "3.041, 4.075, 7.468") ;
+        }
+        cell_fall ("delay_4x3") {
+          index_1 ("1, 10, 40, 100") ;
+          index_2 ("0.001, 0.003, 0.009") ;
+          values ("27.771, 29.797, 34.82", \
+                  "34.274, 36.3, 41.324", \
+                  "55.418, 57.444, 62.467", \
+                  "97.251, 99.276, 104.298") ;
+        }
+        fall_transition ("delay_4x3") {
+          index_1 ("1, 10, 40, 100") ;
+          index_2 ("0.001, 0.003, 0.009") ;
+          values ("4.464, 6.395, 11.701", \
+                  "4.463, 6.394, 11.701", \
+                  "4.462, 6.392, 11.702", \
+                  "4.465, 6.394, 11.7") ;
+        }
+      }
+    }
   }
   cell ("fill_1") {
     area : 1.5984 ;
@@ -81,18 +271,18 @@ library ("joulatch_ss") {
       when : "!PCLK&!D&!Q" ;
     }
     leakage_power () {
-      value : 0.00519558 ;
+      value : 0.00616542 ;
       when : "!PCLK&D&Q" ;
     }
     leakage_power () {
-      value : 0.002986684 ;
+      value : 0.002986644 ;
       when : "PCLK&!D&!Q" ;
     }
     leakage_power () {
-      value : 0.002986546 ;
+      value : 0.002986588 ;
       when : "PCLK&D&Q" ;
     }
-    cell_leakage_power : 0.004091537 ;
+    cell_leakage_power : 0.004333998 ;
     ff ("IQ", "IQN") {
       clocked_on : "PCLK" ;
       next_state : "D" ;
@@ -115,7 +305,7 @@ library ("joulatch_ss") {
     }
     pin ("D") {
       direction : "input" ;
-      capacitance : 0.00586557 ;
+      capacitance : 0.00590383 ;
       max_transition : 15 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
@@ -125,16 +315,16 @@ library ("joulatch_ss") {
         rise_constraint ("constraint_3x3") {
           index_1 ("40.96, 102.4, 204.8") ;
           index_2 ("1, 5, 15") ;
-          values ("-22.6562, -19.8437, -12.8125", \
-                  "-68.9453, -65.4297, -58.3984", \
-                  "-137.891, -137.891, -127.344") ;
+          values ("-23.3594, -20.5469, -13.5156", \
+                  "-70.7031, -67.1875, -60.1563", \
+                  "-141.406, -137.891, -130.859") ;
         }
         fall_constraint ("constraint_3x3") {
           index_1 ("40.96, 102.4, 204.8") ;
           index_2 ("1, 5, 15") ;
-          values ("-12.8125, -11.4062, -6.48437", \
-                  "-58.3984, -56.6406, -53.125", \
-                  "-127.344, -127.344, -120.313") ;
+          values ("-12.1094, -10.7031, -5.07812", \
+                  "-56.6406, -54.8828, -51.3672", \
+                  "-123.828, -123.828, -120.313") ;
         }
       }
       timing () {
@@ -145,21 +335,21 @@ library ("joulatch_ss") {
           index_2 ("1, 5, 15") ;
           values ("48.4375, 45.5078, 39.0625", \
                   "96.1914, 93.2617, 85.9375", \
-                  "209.961, 201.172, 186.523") ;
+                  "303.711, 230.469, 204.102") ;
         }
         fall_constraint ("constraint_3x3") {
           index_1 ("40.96, 102.4, 204.8") ;
           index_2 ("1, 5, 15") ;
-          values ("41.9922, 37.8906, 35.5469", \
-                  "91.7969, 88.8672, 87.4023", \
-                  "195.312, 291.992, 300.781") ;
+          values ("43.75, 39.6484, 37.3047", \
+                  "94.7266, 90.332, 83.0078", \
+                  "195.312, 209.961, 294.922") ;
         }
       }
     }
     pin ("PCLK") {
       direction : "input" ;
       clock : true ;
-      capacitance : 0.00876692 ;
+      capacitance : 0.0097658 ;
       max_transition : 204.8 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
@@ -167,22 +357,22 @@ library ("joulatch_ss") {
         when : "!D&!Q" ;
         rise_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.0006166665, 0.0006636333, 0.000684889") ;
+          values ("0.0006245308, 0.0006715063, 0.000692761") ;
         }
         fall_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("-0.0003315845, -0.000408587, -0.0004554627") ;
+          values ("-0.0003394775, -0.000416469, -0.000463338") ;
         }
       }
       internal_power () {
         when : "D&Q" ;
         rise_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.0005979502, 0.0006419286, 0.0006617678") ;
+          values ("0.0006622184, 0.0007190317, 0.0007424243") ;
         }
         fall_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("-0.0003216014, -0.0003951151, -0.0004400825") ;
+          values ("-0.0003308136, -0.000419386, -0.000471311") ;
         }
       }
     }
@@ -196,11 +386,11 @@ library ("joulatch_ss") {
         related_pin : "PCLK" ;
         rise_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.005094252, 0.004856785, 0.004676232") ;
+          values ("0.00528566, 0.005021188, 0.00480957") ;
         }
         fall_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.005958274, 0.005736704, 0.005548055") ;
+          values ("0.006065419, 0.005833746, 0.00563432") ;
         }
       }
       timing () {
@@ -210,30 +400,30 @@ library ("joulatch_ss") {
         cell_rise ("delay_3x3") {
           index_1 ("40.96, 102.4, 204.8") ;
           index_2 ("0.001, 0.003, 0.009") ;
-          values ("57.3629, 58.9943, 63.7206", \
-                  "106.475, 108.131, 112.865", \
-                  "179.66, 181.483, 186.289") ;
+          values ("59.8989, 61.5367, 66.2673", \
+                  "109.216, 110.864, 115.594", \
+                  "183.557, 185.343, 190.127") ;
         }
         rise_transition ("delay_3x3") {
           index_1 ("40.96, 102.4, 204.8") ;
           index_2 ("0.001, 0.003, 0.009") ;
-          values ("3.2459, 5.4021, 12.1445", \
-                  "3.4348, 5.5086, 12.161", \
-                  "4.17, 6.021, 12.387") ;
+          values ("3.2801, 5.4274, 12.1722", \
+                  "3.3864, 5.4795, 12.1505", \
+                  "4.024, 5.917, 12.339") ;
         }
         cell_fall ("delay_3x3") {
           index_1 ("40.96, 102.4, 204.8") ;
           index_2 ("0.001, 0.003, 0.009") ;
-          values ("94.3693, 97.2555, 103.287", \
-                  "141.662, 144.544, 150.57", \
-                  "211.114, 213.998, 220.028") ;
+          values ("94.3707, 97.2566, 103.288", \
+                  "141.666, 144.547, 150.573", \
+                  "211.118, 214.002, 220.031") ;
         }
         fall_transition ("delay_3x3") {
           index_1 ("40.96, 102.4, 204.8") ;
           index_2 ("0.001, 0.003, 0.009") ;
-          values ("6.431, 8.2423, 12.7714", \
-                  "6.423, 8.233, 12.765", \
-                  "6.439, 8.251, 12.777") ;
+          values ("6.4301, 8.2413, 12.7703", \
+                  "6.422, 8.233, 12.764", \
+                  "6.438, 8.251, 12.776") ;
         }
       }
     }

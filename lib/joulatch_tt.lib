@@ -1,8 +1,10 @@
 /* joulatch_tt: joulatch cells at corner tt (0.5 V, 25 C, RC nom).
    Written by: tclsh flow/writers.tcl liberty tt.  Read from:
+     dffpg_1: LEF SIZE 9.600 x 3.330 from build/dffpg_1/dffpg_1.lef
+     dffpg_1: build/dffpg_1/char_tt.dict of 2026-12-17 18:56 UTC, made by 'tclsh flow/char.tcl dffpg_1 tt' on dffpg_1.pex_tt.spice; power from build/dffpg_1/energy_tt.dict of 2026-12-17 19:47 UTC, made by 'tclsh flow/energy.tcl dffpg_1 tt'
      fill_1: LEF SIZE 0.480 x 3.330 from build/fill_1/fill_1.lef
      pterf_1: LEF SIZE 10.080 x 3.330 from build/pterf_1/pterf_1.lef
-     pterf_1: build/pterf_1/char_tt.dict of 2026-12-17 15:39 UTC, made by 'tclsh flow/char.tcl pterf_1 tt' on pterf_1.pex_tt.spice; power from build/pterf_1/energy_tt.dict of 2026-12-17 15:41 UTC, made by 'tclsh flow/energy.tcl pterf_1 tt'
+     pterf_1: build/pterf_1/char_tt.dict of 2026-12-17 19:01 UTC, made by 'tclsh flow/char.tcl pterf_1 tt' on pterf_1.pex_tt.spice; power from build/pterf_1/energy_tt.dict of 2026-12-17 19:45 UTC, made by 'tclsh flow/energy.tcl pterf_1 tt'
      tap_1: LEF SIZE 0.960 x 3.330 from build/tap_1/tap_1.lef
    Thresholds: delays at 50 %, transitions 20-80 % of supply. */
 library ("joulatch_tt") {
@@ -37,6 +39,22 @@ library ("joulatch_tt") {
   voltage_map ("VGND", 0) ;
   voltage_map ("VPB", 0.5) ;
   voltage_map ("VNB", 0) ;
+  lu_table_template ("delay_4x3") {
+    variable_1 : "input_net_transition" ;
+    variable_2 : "total_output_net_capacitance" ;
+    index_1 ("1, 10, 40, 100") ;
+    index_2 ("0.001, 0.003, 0.009") ;
+  }
+  lu_table_template ("constraint_4x3") {
+    variable_1 : "related_pin_transition" ;
+    variable_2 : "constrained_pin_transition" ;
+    index_1 ("1, 10, 40, 100") ;
+    index_2 ("1, 5, 15") ;
+  }
+  power_lut_template ("power_4") {
+    variable_1 : "input_transition_time" ;
+    index_1 ("1, 10, 40, 100") ;
+  }
   lu_table_template ("delay_3x3") {
     variable_1 : "input_net_transition" ;
     variable_2 : "total_output_net_capacitance" ;
@@ -52,6 +70,178 @@ library ("joulatch_tt") {
   power_lut_template ("power_3") {
     variable_1 : "input_transition_time" ;
     index_1 ("40.96, 102.4, 204.8") ;
+  }
+  cell ("dffpg_1") {
+    area : 31.968 ;
+    leakage_power () {
+      value : 1.57776 ;
+      when : "!CLK&!D&!Q" ;
+    }
+    leakage_power () {
+      value : 1.577762 ;
+      when : "!CLK&D&Q" ;
+    }
+    leakage_power () {
+      value : 2.12196 ;
+      when : "CLK&!D&!Q" ;
+    }
+    leakage_power () {
+      value : 2.12198 ;
+      when : "CLK&D&Q" ;
+    }
+    cell_leakage_power : 1.849866 ;
+    ff ("IQ", "IQN") {
+      clocked_on : "CLK" ;
+      next_state : "D" ;
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power" ;
+      voltage_name : "VPWR" ;
+    }
+    pg_pin ("VGND") {
+      pg_type : "primary_ground" ;
+      voltage_name : "VGND" ;
+    }
+    pg_pin ("VPB") {
+      pg_type : "nwell" ;
+      voltage_name : "VPB" ;
+    }
+    pg_pin ("VNB") {
+      pg_type : "pwell" ;
+      voltage_name : "VNB" ;
+    }
+    pin ("D") {
+      direction : "input" ;
+      capacitance : 0.00321102 ;
+      max_transition : 15 ;
+      related_power_pin : "VPWR" ;
+      related_ground_pin : "VGND" ;
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : "setup_rising" ;
+        rise_constraint ("constraint_4x3") {
+          index_1 ("1, 10, 40, 100") ;
+          index_2 ("1, 5, 15") ;
+          values ("16.7969, 16.7969, 23.8281", \
+                  "13.2813, 13.2813, 20.3125", \
+                  "-0.78125, 2.73437, 9.76562", \
+                  "-28.9063, -25.3906, -18.3594") ;
+        }
+        fall_constraint ("constraint_4x3") {
+          index_1 ("1, 10, 40, 100") ;
+          index_2 ("1, 5, 15") ;
+          values ("9.76562, 9.76562, 16.7969", \
+                  "9.76562, 13.2813, 16.7969", \
+                  "13.2813, 16.7969, 16.7969", \
+                  "6.25, 9.76562, 9.76562") ;
+        }
+      }
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : "hold_rising" ;
+        rise_constraint ("constraint_4x3") {
+          index_1 ("1, 10, 40, 100") ;
+          index_2 ("1, 5, 15") ;
+          values ("-0.976562, -3.90625, -9.76562", \
+                  "1.95312, -0.976562, -9.76562", \
+                  "16.6016, 13.6719, 7.8125", \
+                  "40.0391, 37.1094, 31.25") ;
+        }
+        fall_constraint ("constraint_4x3") {
+          index_1 ("1, 10, 40, 100") ;
+          index_2 ("1, 5, 15") ;
+          values ("-0.976562, -3.90625, -3.90625", \
+                  "-3.90625, -3.90625, -6.83594", \
+                  "-3.90625, -3.90625, -6.83594", \
+                  "4.88281, 1.95312, 1.95312") ;
+        }
+      }
+    }
+    pin ("CLK") {
+      direction : "input" ;
+      clock : true ;
+      capacitance : 0.00886868 ;
+      max_transition : 100 ;
+      related_power_pin : "VPWR" ;
+      related_ground_pin : "VGND" ;
+      internal_power () {
+        when : "!D&!Q" ;
+        rise_power ("power_4") {
+          index_1 ("1, 10, 40, 100") ;
+          values ("0.000880645, 0.000763225, 0.0007609683, 0.000843525") ;
+        }
+        fall_power ("power_4") {
+          index_1 ("1, 10, 40, 100") ;
+          values ("0.0008839817, 0.0007214217, 0.0006662717, 0.0006957217") ;
+        }
+      }
+      internal_power () {
+        when : "D&Q" ;
+        rise_power ("power_4") {
+          index_1 ("1, 10, 40, 100") ;
+          values ("0.0009450462, 0.0008302762, 0.0008300395, 0.0009106928") ;
+        }
+        fall_power ("power_4") {
+          index_1 ("1, 10, 40, 100") ;
+          values ("0.0008181662, 0.0006580462, 0.0006001228, 0.0006312962") ;
+        }
+      }
+    }
+    pin ("Q") {
+      direction : "output" ;
+      function : "IQ" ;
+      max_capacitance : 0.009 ;
+      related_power_pin : "VPWR" ;
+      related_ground_pin : "VGND" ;
+      internal_power () {
+        related_pin : "CLK" ;
+        rise_power ("power_4") {
+          index_1 ("1, 10, 40, 100") ;
+          values ("0.003764333, 0.003849583, 0.003900407, 0.00400077") ;
+        }
+        fall_power ("power_4") {
+          index_1 ("1, 10, 40, 100") ;
+          values ("0.003101129, 0.003041367, 0.003044411, 0.003114044") ;
+        }
+      }
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : "rising_edge" ;
+        timing_sense : "non_unate" ;
+        cell_rise ("delay_4x3") {
+          index_1 ("1, 10, 40, 100") ;
+          index_2 ("0.001, 0.003, 0.009") ;
+          values ("23.724, 24.711, 26.468", \
+                  "29.784, 30.771, 32.531", \
+                  "50.559, 51.545, 53.299", \
+                  "90.344, 91.333, 93.096") ;
+        }
+        rise_transition ("delay_4x3") {
+          index_1 ("1, 10, 40, 100") ;
+          index_2 ("0.001, 0.003, 0.009") ;
+          values ("2.797, 3.188, 3.942", \
+                  "2.796, 3.192, 3.945", \
+                  "2.803, 3.195, 3.929", \
+                  "2.804, 3.2, 3.95") ;
+        }
+        cell_fall ("delay_4x3") {
+          index_1 ("1, 10, 40, 100") ;
+          index_2 ("0.001, 0.003, 0.009") ;
+          values ("18.739, 20.864, 26.717", \
+                  "25.06, 27.186, 33.037", \
+                  "44.892, 47.017, 52.865", \
+                  "82.87, 85.007, 90.845") ;
+        }
+        fall_transition ("delay_4x3") {
+          index_1 ("1, 10, 40, 100") ;
+          index_2 ("0.001, 0.003, 0.009") ;
+          values ("3.87, 6.18, 13.185", \
+                  "3.87, 6.185, 13.187", \
+                  "3.878, 6.186, 13.187", \
+                  "3.979, 6.25, 13.205") ;
+        }
+      }
+    }
   }
   cell ("fill_1") {
     area : 1.5984 ;
@@ -81,7 +271,7 @@ library ("joulatch_tt") {
       when : "!PCLK&!D&!Q" ;
     }
     leakage_power () {
-      value : 1.090914 ;
+      value : 1.09143 ;
       when : "!PCLK&D&Q" ;
     }
     leakage_power () {
@@ -92,7 +282,7 @@ library ("joulatch_tt") {
       value : 1.20723 ;
       when : "PCLK&D&Q" ;
     }
-    cell_leakage_power : 1.149077 ;
+    cell_leakage_power : 1.149206 ;
     ff ("IQ", "IQN") {
       clocked_on : "PCLK" ;
       next_state : "D" ;
@@ -115,7 +305,7 @@ library ("joulatch_tt") {
     }
     pin ("D") {
       direction : "input" ;
-      capacitance : 0.0057599 ;
+      capacitance : 0.00579884 ;
       max_transition : 15 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
@@ -126,14 +316,14 @@ library ("joulatch_tt") {
           index_1 ("40.96, 102.4, 204.8") ;
           index_2 ("1, 5, 15") ;
           values ("-5.07812, -2.26562, 4.0625", \
-                  "-21.4844, -17.9688, -12.6953", \
-                  "-53.5156, -53.5156, -46.4844") ;
+                  "-21.4844, -19.7266, -12.6953", \
+                  "-57.0312, -53.5156, -46.4844") ;
         }
         fall_constraint ("constraint_3x3") {
           index_1 ("40.96, 102.4, 204.8") ;
           index_2 ("1, 5, 15") ;
-          values ("-0.859375, -0.15625, 1.95313", \
-                  "-16.2109, -16.2109, -16.2109", \
+          values ("-0.859375, 0.546875, 2.65625", \
+                  "-16.2109, -16.2109, -14.4531", \
                   "-50, -50, -50") ;
         }
       }
@@ -143,23 +333,23 @@ library ("joulatch_tt") {
         rise_constraint ("constraint_3x3") {
           index_1 ("40.96, 102.4, 204.8") ;
           index_2 ("1, 5, 15") ;
-          values ("26.1719, 23.8281, 17.9688", \
+          values ("26.7578, 24.4141, 18.5547", \
                   "62.5, 59.5703, 53.7109", \
-                  "133.789, 130.859, 125") ;
+                  "125, 125, 119.141") ;
         }
         fall_constraint ("constraint_3x3") {
           index_1 ("40.96, 102.4, 204.8") ;
           index_2 ("1, 5, 15") ;
-          values ("30.2734, 28.5156, 25.5859", \
-                  "65.4297, 62.5, 59.5703", \
-                  "142.578, 148.438, 160.156") ;
+          values ("30.2734, 28.5156, 26.1719", \
+                  "65.4297, 62.5, 61.0352", \
+                  "139.648, 145.508, 157.227") ;
         }
       }
     }
     pin ("PCLK") {
       direction : "input" ;
       clock : true ;
-      capacitance : 0.00919696 ;
+      capacitance : 0.00993336 ;
       max_transition : 204.8 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
@@ -167,22 +357,22 @@ library ("joulatch_tt") {
         when : "!D&!Q" ;
         rise_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.0005722477, 0.0005574442, 0.0005399185") ;
+          values ("0.000576449, 0.0005616453, 0.0005441185") ;
         }
         fall_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("-0.0003954863, -0.0004309137, -0.0004551408") ;
+          values ("-0.0003996683, -0.0004351077, -0.0004593355") ;
         }
       }
       internal_power () {
         when : "D&Q" ;
         rise_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.0005492218, 0.000533977, 0.000516264") ;
+          values ("0.000606405, 0.0005879165, 0.000567435") ;
         }
         fall_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("-0.0003798622, -0.000413359, -0.000436465") ;
+          values ("-0.000400315, -0.0004379555, -0.000463004") ;
         }
       }
     }
@@ -196,11 +386,11 @@ library ("joulatch_tt") {
         related_pin : "PCLK" ;
         rise_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.002982085, 0.002899819, 0.003024985") ;
+          values ("0.003046795, 0.002936356, 0.003045983") ;
         }
         fall_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.003369945, 0.003153709, 0.003034857") ;
+          values ("0.003393823, 0.00317433, 0.003055143") ;
         }
       }
       timing () {
@@ -210,30 +400,30 @@ library ("joulatch_tt") {
         cell_rise ("delay_3x3") {
           index_1 ("40.96, 102.4, 204.8") ;
           index_2 ("0.001, 0.003, 0.009") ;
-          values ("40.9, 42.0182, 43.9922", \
-                  "77.8232, 79.8574, 83.1628", \
-                  "128.639, 132.053, 137.395") ;
+          values ("41.1811, 42.2909, 44.2537", \
+                  "78.1526, 80.1731, 83.4598", \
+                  "128.998, 132.395, 137.722") ;
         }
         rise_transition ("delay_3x3") {
           index_1 ("40.96, 102.4, 204.8") ;
           index_2 ("0.001, 0.003, 0.009") ;
-          values ("2.9152, 3.3308, 4.3962", \
-                  "5.766, 6.2174, 6.923", \
-                  "10.118, 10.793, 10.809") ;
+          values ("2.8866, 3.3043, 4.3759", \
+                  "5.7184, 6.1712, 6.8863", \
+                  "10.067, 10.744, 10.769") ;
         }
         cell_fall ("delay_3x3") {
           index_1 ("40.96, 102.4, 204.8") ;
           index_2 ("0.001, 0.003, 0.009") ;
-          values ("48.3, 50.4512, 56.0231", \
-                  "83.252, 85.401, 90.964", \
+          values ("48.3014, 50.4526, 56.0246", \
+                  "83.252, 85.402, 90.964", \
                   "132.875, 135.072, 140.652") ;
         }
         fall_transition ("delay_3x3") {
           index_1 ("40.96, 102.4, 204.8") ;
           index_2 ("0.001, 0.003, 0.009") ;
-          values ("3.8582, 5.877, 12.1004", \
-                  "3.91, 5.915, 12.114", \
-                  "4.125, 6.057, 12.158") ;
+          values ("3.8584, 5.8771, 12.1006", \
+                  "3.911, 5.915, 12.113", \
+                  "4.125, 6.057, 12.159") ;
         }
       }
     }

@@ -113,6 +113,36 @@ namespace eval ::joulatch {
     dict set table pclk f_max                  5e6
     dict set table pclk f_nominal              5e6
 
+    # --- square-clock flops (dffpg; project's choices within use case 1) ---
+    # The bench's square clock is a trapezoid from 0 to VDD whose 50 %
+    # crossings fall where the sine's do (rising a quarter period after t = 0,
+    # falling three quarters after), so every bench places D the same way for
+    # both clockings.  slews: the 20-80 % clock transitions of the char index
+    # below the specification's slowest ramp (limit dffpg_ramp_max, which
+    # char_index appends); all index points run at T pclk f_min, the one
+    # frequency at which the slowest ramp fits a half period.  The simulation
+    # gate and the vmin search run the square clock at the least of these
+    # transitions (the sharp clock).
+    dict set table square slews          {1e-9 10e-9 40e-9}
+    # the energy benches' clock driver: an inverter chain on a supply of its
+    # own, from an ideal square input of ramp in_slew; stage k's W is
+    # taper^k times the first's (W wn, wp; L l; kit devices of the device
+    # rows).  Alone on dffpg_1's extracted clock pin it gives 20-80 % edges
+    # of 1.8 ns rising and 1.6 ns falling at tt, 2.3 and 2.4 ns at ss
+    # (energy runs of 2026-12-17; half these widths gave 2.3 / 2.0 ns at tt):
+    # the sharp point of the crossover, keyed by the least of the slews
+    dict set table square driver         {stages 3 n nfet_lvt wn 1.68 p pfet_lvt wp 0.84 l 0.35 taper 3 in_slew 1e-9}
+    # crossover: energy per cycle at T pclk f_min against the clock's 20-80 %
+    # ramp at the pin (the driver through a series resistor R = ramp /
+    # (ln 4 x the clock pin's characterised capacitance)); the sharp point
+    # is the driver alone.  The crossover runs at every clock transition of
+    # the char index (the slews above and limit dffpg_ramp_max, the largest;
+    # the Liberty's power tables of a square-clocked flop are read from these
+    # runs) and at the ramps listed here besides; each costs one transient
+    # of the pattern in the energy session and one bench in its
+    # re-simulation, so none is listed
+    dict set table square ramps          {}
+
     # --- minimum working supply (project's choices) ---
     # tclsh flow/sim.tcl vmin CELL ?CORNER?: the supply grid runs from the
     # corner's VDD down in steps of `step` (V) to the last point at or above
@@ -173,7 +203,8 @@ namespace eval ::joulatch {
 
     # --- energy per cycle and leakage (project's choices within use case 1) ---
     # flow/energy.tcl, one ngspice session per corner, at every sweep
-    # frequency (T sim f_sweep_extra and the char index): a pattern of
+    # frequency (T sim f_sweep_extra and the frequencies of the sine index:
+    # T pclk f_max, f_nominal, f_min, T char f_extra): a pattern of
     # `cycles` (D held 0, D toggling every cycle starting with 1, D held 1),
     # D edges at the PCLK trough (T char d_lead before the 50 % crossing);
     # the first `settle` cycles of each segment are not measured, nor the
@@ -184,8 +215,10 @@ namespace eval ::joulatch {
     # Q edge.
     # load: the capacitor on Q.  driver: the bench inverter that drives D from
     # a supply of its own (kit devices of the `device` rows, W and L in um).
-    # leakage: PCLK held at its trough or peak, D held; the mean power over
-    # `window` s after `settle` s.  abs: the floor of the comparisons of
+    # leakage: PCLK held at its trough or peak (a square clock: low or high,
+    # by an ideal DC level), D held; the mean power over `window` s after
+    # `settle` s.  A square-clocked flop's clock comes from the driver of the
+    # square block (T square driver) and is crossed over T square ramps there.  abs: the floor of the comparisons of
     # energies (J) and leakage powers (W) with the re-simulation and of the
     # committed Liberty power figures with the regenerated ones.
     dict set table energy cycles       {idle0 6 toggle 12 idle1 6}
@@ -197,6 +230,13 @@ namespace eval ::joulatch {
     dict set table energy leak_window  5e-6
     dict set table energy abs          0.02e-15
     dict set table energy leak_abs     1e-15
+    # the floor of the comparison of a square-clocked flop's crossover part
+    # added over the sharp point (J) with the re-simulation's: a difference
+    # of two energies of one segment, each of which the two benches give
+    # within about 0.6 % of the other (the session steps at T spice
+    # steps_per_period, the re-simulation at resim_steps_per_period): up to
+    # 0.037 fJ apart on totals near 6 fJ (dffpg_1 extracted, ss, 2026-12-17)
+    dict set table energy added_abs    0.05e-15
     dict set table energy resim_steps_per_period 1000
     # ngspice options of the energy benches (both): the default time-step
     # control leaves the driver's energy of a toggling cycle 21 % under the
@@ -215,7 +255,7 @@ namespace eval ::joulatch {
     dict set table liberty cap_abs             0.01e-15
     dict set table liberty verilog_corner      tt
 
-    # --- the block (two pterf_1 in a shift chain) ---
+    # --- the block (shift chains of flops, each on a clock of its own) ---
     dict set table block name                  pterf_chain
     dict set table block period                200e-9
     dict set table block input_delay_frac      0.25
@@ -223,9 +263,19 @@ namespace eval ::joulatch {
     dict set table block derate_early          0.95
     dict set table block derate_late           1.05
     dict set table block core_margin           {1.92 3.33}
-    # the chain's flops, one row each (D_in -> first ... last -> Q_out, one
-    # unbuffered forked clock net); tap pitches per row (taps at both row ends)
-    dict set table block chain                 {pterf_1 pterf_1}
+    # the chains, one entry each (a new chain is an entry here): clock, data
+    # and out are the chain's block ports (data -> first flop ... last flop
+    # -> out; the clock port is one unbuffered forked net to every flop of
+    # the chain); flops: instance name and cell of each flop in chain order,
+    # all flop rows of one clocking.  The SDC gives each clock the block
+    # period and the transition of its cells' clocking: sine, the sine's
+    # 20-80 % transition at the period (pclk sine_slew_per_period); square,
+    # the least of the square slews (the sharp square clock).  Every flop
+    # has a row of its own; tap pitches per row (taps at both row ends)
+    dict set table block chains {
+        {clock PCLK data D_in out Q_out flops {ff0 pterf_1 ff1 pterf_1}}
+        {clock CLK  data D_pg out Q_pg  flops {pg0 dffpg_1 pg1 dffpg_1}}
+    }
     dict set table block tap_intervals         2
     # global placement target density; routing layers (bottom top); block pins (horizontal, vertical layer)
     dict set table block place_density         0.6
@@ -233,13 +283,51 @@ namespace eval ::joulatch {
     dict set table block pin_layers            {met1 met2}
     # VPWR/VGND: met1 rails joined by a met2 stripe pair over each tap column
     dict set table block pdn_stripe            {layer met2 width 0.48 spacing 0.48}
-    # SDC: D_in transition and Q_out load (project's choices)
+    # SDC: every chain's data-in transition and data-out load (project's choices)
     dict set table block input_slew            5e-9
     dict set table block output_load           2e-15
 
     # --- cells: one row each; a new cell needs its folder cells/NAME and a row
     # kind: flop | tap | fill.  ports in .subckt order.
-    dict set table cell pterf_1 {kind flop ports {D PCLK Q VPWR VGND VPB VNB} clock PCLK edge rising data D out Q}
+    # flop rows: clock (the clock pin), clocking (sine: the power-clock of
+    # the pclk block; square: the square clock of the square block), edge,
+    # data, out, title (the datasheet's one-line description)
+    # damage: the data of the damaged copies of tests/t_damage.tcl (each
+    # kind runs on every cell whose row names its key, so a new cell's
+    # cases come from its row alone); all found in the copy's own layout:
+    #   spacing {LAYER ..}  li1 | met1: a box one grid step nearer than the
+    #                       kit's spacing rule to the cell's own shapes of
+    #                       that layer (Magic DRC and the KLayout deck fail;
+    #                       at the rule both pass)
+    #   contact NET         a node with a label NET (a pin or a plain label)
+    #                       and exactly one contact: the cut is erased, both
+    #                       layers stay (LVS fails)
+    #   inputs {A B}        two input pins of the asymmetric cell whose port
+    #                       labels change places in the layout (LVS fails);
+    #                       also the two ports swapped on the .subckt line
+    #                       (LVS fails on port order alone)
+    #   inner NET           an inner node; the draw script puts a plain label
+    #                       NET (not a port) on one of the node's wires, its
+    #                       rectangle across the wire's whole width where
+    #                       erasing that layer inside it splits the node into
+    #                       two parts that each reach a device (LVS fails)
+    #   wdev DEV            a device of the schematic netlist with one finger
+    #                       and no parallel twin, whose W the draw script
+    #                       reads from that netlist: drawn with W just past
+    #                       (LVS fails on the property term) and just inside
+    #                       (passes) the tolerance; its model names the
+    #                       device whose W and L are scaled in the extracted
+    #                       netlist (LVS alone fails past, passes inside)
+    #   lefpin PIN          a signal pin whose LEF shape is moved off its
+    #                       track crossing (check-lef and pin access fail)
+    #   delay TABLE         the out pin's clock-arc table (cell_rise ..) halved
+    #                       in the committed Liberty (check-lib fails)
+    dict set table cell pterf_1 {kind flop ports {D PCLK Q VPWR VGND VPB VNB} clock PCLK clocking sine edge rising data D out Q
+        title {pterf, an energy-recovering dynamic buffer driving a cross-coupled NOR set/reset latch}
+        damage {spacing {li1 met1} contact D inputs {D PCLK} inner xt wdev XO1N lefpin PCLK delay cell_rise}}
+    dict set table cell dffpg_1 {kind flop ports {D CLK Q VPWR VGND VPB VNB} clock CLK clocking square edge rising data D out Q
+        title {dffpg, the pass-gate master-slave flop with an internal clock inverter}
+        damage {spacing {li1 met1} contact D inputs {D CLK} inner m1 wdev XO1N lefpin CLK delay cell_rise}}
     dict set table cell tap_1   {kind tap  ports {VPWR VGND}}
     dict set table cell fill_1  {kind fill ports {VPWR VGND VPB VNB}}
 }

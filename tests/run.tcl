@@ -93,6 +93,10 @@ set t_start [clock seconds]
 launch
 vwait ::done
 
+# the comparison of the flops (make compare; its claims are printed, not gated)
+set cmp [file join [Troot] build compare.rpt]
+puts "\n==== comparison of the flops ([file join build compare.rpt])"
+puts [expr {[file exists $cmp] ? [slurp $cmp] : "missing: make compare did not run (gate_compare fails)"}]
 puts "\n==== unmet list (UNMET.md)"
 puts [slurp $unmet]
 if {[llength $missed]} { puts "listed misses that failed as listed: [join $missed {, }]" }

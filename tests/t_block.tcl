@@ -20,27 +20,29 @@ test block_flow_passes {
     assert {[regexp {re-check of the routed DEF: 0 violations} $out]} $out
 }
 
-# the Tcl-written netlist: every cell of the table, the chain, one forked clock net
+# the Tcl-written netlist: every cell of the table, each chain in order, one
+# forked clock net per chain
 test block_netlist_chain {
     set v [slurp [file join [bblock $::base] $::B.v]]
     foreach c [cells] { assert {[regexp "\n  $c \\S+ \\(" $v]} "cell $c not instanced" }
-    set chain [T block chain]
-    set n [llength $chain]
-    set clk [cell_get [lindex $chain 0] clock]
-    set clkpins 0
-    for {set i 0} {$i < $n} {incr i} {
-        set c [lindex $chain $i]
-        assert {[regexp "\n  $c ff$i \\((\[^;\]*)\\);" $v -> conns]} "ff$i missing"
-        set din  [expr {$i == 0 ? "D_in" : "n$i"}]
-        set dout [expr {$i == $n-1 ? "Q_out" : "n[expr {$i+1}]"}]
-        assert {[string match "*.[cell_get $c data]($din)*" $conns]} "ff$i data: $conns"
-        assert {[string match "*.[cell_get $c out]($dout)*" $conns]} "ff$i out: $conns"
-        assert {[string match "*.$clk\($clk)*" $conns]} "ff$i clock: $conns"
-        incr clkpins
+    foreach ch [T block chains] {
+        set clk [dict get $ch clock]
+        set net [dict get $ch data]
+        set flops [dict get $ch flops]
+        foreach {inst c} $flops {
+            assert {[regexp "\n  $c $inst \\((\[^;\]*)\\);" $v -> conns]} "$inst ($c) missing"
+            assert {[regexp "\\.[cell_get $c data]\\((\\w+)\\)" $conns -> din]} "$inst data: $conns"
+            assert {[regexp "\\.[cell_get $c out]\\((\\w+)\\)" $conns -> dout]} "$inst out: $conns"
+            assert {$din eq $net} "$inst data on $din, the chain's previous net is $net"
+            assert {[string match "*.[cell_get $c clock]($clk)*" $conns]} "$inst clock: $conns"
+            set net $dout
+        }
+        assert {$net eq [dict get $ch out]} "the chain's last flop drives $net, not [dict get $ch out]"
+        # the clock net reaches only the chain's flops' clock pins (no buffer)
+        assert {[regexp -all "\\($clk\\)" $v] == [llength $flops]/2} "clock net $clk fan-out"
+        assert {[regexp "\n  input $clk;" $v]} "clock port $clk"
     }
-    # the clock net reaches only the flops' clock pins (no buffer)
-    assert {[regexp -all "\\($clk\\)" $v] == $n} "clock net fan-out"
-    # the routed netlist keeps the chain and every cell
+    # the routed netlist keeps every cell
     set r [slurp [file join [bblock $::base] $::B.routed.v]]
     foreach c [cells] { assert {[regexp "\n\\s*$c \\S+ \\(" $r]} "cell $c not in the routed netlist" }
 }
@@ -95,10 +97,46 @@ test block_tap_pitch_just_past_fails {
     assert {[string match "*largest tap pitch $lim*" $out]} $out
 }
 
-test block_missing_lef_fails {
-    set d [block_copy $::base block_no_lef]
-    file delete [file join $d build pterf_1 pterf_1.lef]
-    bfail $d block
+# each cell's LEF missing in turn
+foreach c [cells] {
+    test block_missing_lef_${c}_fails [string map [list %C $c] {
+        set d [block_copy $::base block_no_lef_%C]
+        foreach cc [cells] { assert {[file exists [file join $d build $cc $cc.lef]]} "the base copy has no $cc.lef" }
+        file delete [file join $d build %C %C.lef]
+        set out [bfail $d block]
+        assert {[string match "*%C.lef*" $out]} $out
+    }]
+}
+
+# the chains' data: each malformed entry fails with its reason, before OpenROAD
+foreach {op msg} {
+    mixed      {*on the square clock*}
+    port_twice {*port * is named twice*}
+    inst_twice {*instance * is named twice*}
+    not_flop   {*is not a flop of the cell table*}
+    odd        {*are not instance-cell pairs*}
+    none       {*names no chain*}
+    drop       {*of the table is not instanced*}
+} {
+    test block_chains_${op}_fails [string map [list %O $op %M $msg] {
+        set d [block_copy $::base block_chains_%O]
+        bdamage $d block_chains.tcl %O
+        set out [bfail $d block]
+        assert {[string match {%M} $out]} $out
+        assert {![string match "*pnr: OpenROAD ran*" $out]} $out
+    }]
+}
+# a new chain is row data: a third chain added to a copy's template is
+# placed, routed, merged and passes LVS with no flow edit
+test block_third_chain_passes {
+    set d [block_copy $::base block_chains_third]
+    bdamage $d block_chains.tcl third
+    set out [bpass $d block]
+    assert {[string match "*plan: 3 chains*PCLK2 sine: pterf_1)*" $out]} $out
+    set v [slurp [file join [bblock $d] $::B.v]]
+    assert {[regexp {\n  pterf_1 fx0 \(\.D\(D_x\), \.PCLK\(PCLK2\), \.Q\(Q_x\)\);} $v]} $v
+    assert {[string match "*create_clock -name PCLK2 *" [slurp [file join [bblock $d] $::B.sdc]]]}
+    bpass $d lvs $::B
 }
 
 test block_wrong_name_fails {

@@ -1,10 +1,14 @@
 # Tests of the acceptance session (flow/energy.tcl: energy per cycle,
-# leakage, D-Q sweep), its independent re-simulation (flow/energy.tcl
-# -resim) and the gate that compares them with each other and with the
-# Liberty's power entries (check-energy in flow/writers.tcl).  Inputs: the
-# real tree's build/pterf_1/energy_CORNER.dict, .rpt, eresim_CORNER.dict and
-# run_energy_CORNER/energy_CORNER.log (made by `make`) and lib/*.lib.
-# Damage: tests/cases/energy_damage.tcl on copies under build/tests/.
+# leakage, D-Q sweep; for a square-clocked flop also the crossover under
+# slow clock ramps, the sine clock and the ideal source's figure), its
+# independent re-simulation (flow/energy.tcl -resim) and the gate that
+# compares them with each other and with the Liberty's power entries
+# (check-energy in flow/writers.tcl).  Inputs: the real tree's
+# build/CELL/energy_CORNER.dict, .rpt, eresim_CORNER.dict and
+# run_energy_CORNER/energy_CORNER.log (made by `make`) of pterf_1 and of the
+# template's first square-clocked flop, and lib/*.lib.  Damage:
+# tests/cases/energy_damage.tcl and energy_damage_square.tcl on copies
+# under build/tests/.
 set argv0 harness
 source [file join [Troot] flow energy.tcl]
 
@@ -412,6 +416,245 @@ test eresim_truncated_waveform_fails {
     assert {[catch {rs_columns $d/w.txt 7}]}
     spit $d/w.txt [join [lrange $lines 0 3] \n]
     assert {[catch {rs_columns $d/w.txt 7}]}
+}
+
+# --- a square-clocked flop: the session, its re-simulation and check-energy ---------
+# The first flop row of the template whose clocking is square; its real
+# tree's build/CELL/energy_CORNER.dict, .rpt, eresim_CORNER.dict and
+# run_energy_CORNER/energy_CORNER.log (made by `make`) and lib/*.lib.
+# Damage: tests/cases/energy_damage_square.tcl (and energy_damage.tcl) on
+# copies under build/tests/.
+set ::sq_cell [lindex [lmap c [cells] { if {[cell_get $c kind] eq "flop" && [sp_clocking $c] eq "square"} { set c } else continue }] 0]
+# a case of this part: BODY runs with ::ec_cell the square-clocked flop
+# (the helpers above read it), CORNER mapped to each corner when given
+proc sq_test {name body} {
+    test $name [list apply {{body} {
+        if {$::sq_cell eq ""} { error "the template has no square-clocked flop row" }
+        set ::ec_cell $::sq_cell
+        try { uplevel #0 $body } finally { set ::ec_cell pterf_1 }
+    }} $body]
+}
+proc sqdamage {args} { exec tclsh [file join [Troot] tests cases energy_damage_square.tcl] {*}$args 2>@1 }
+set ::fmin [format %.6g [T pclk f_min]]
+set ::fmin_re [string map {+ \\+ . \\.} $::fmin]
+# the crossover transitions of the real dict, ascending
+proc sq_ramps {c} { return [lsort -real [dict keys [dict get [ec_real $c] crossover]]] }
+proc re_of {x} { return [string map {+ \\+ . \\.} $x] }
+
+foreach corner [T corners] {
+    sq_test energy_report_sq_$corner [string map [list CORNER $corner] {
+        set t [slurp [file join [Troot] build $::ec_cell energy_CORNER.rpt]]
+        assert {[regexp {GATE energy: PASS} $t]} "energy_CORNER.rpt:\n[string range $t end-2000 end]"
+        set e [ec_real CORNER]
+        assert {[dict get $e netlist md5] eq [sp_md5 [sp_pex $::ec_cell CORNER]]} "energy dict made on another netlist"
+        assert {[dict get $e clocking] eq "square"}
+        # every clock transition of the char index is a crossover point (the Liberty reads them)
+        set d [slurp [file join [Troot] build $::ec_cell char_CORNER.dict]]
+        foreach s [dict get $d index_slew] { assert {[lsearch -real [sq_ramps CORNER] $s] >= 0} "index transition $s has no crossover point" }
+        # the figures, printed for CI (scores, not limits)
+        set l {}
+        dict for {rp x} [dict get $e crossover] {
+            lappend l [format "%g ns (pin %.3g/%.3g ns): idle D=0 %+.4f, active %+.4f (clock %+.4f, VPWR %+.4f)" [expr {$rp/1e-9}] \
+                [expr {[dict get $x ramp_rise]/1e-9}] [expr {[dict get $x ramp_fall]/1e-9}] [expr {[dict get $x added idle0 total]/1e-15}] \
+                [expr {[dict get $x added toggle total]/1e-15}] [expr {[dict get $x added toggle pclk]/1e-15}] [expr {[dict get $x added toggle vpwr]/1e-15}]]
+        }
+        puts "crossover $::ec_cell CORNER at [dict get $e crossover_f] Hz, fJ per cycle added over the driver alone: [join $l {; }]; from build/$::ec_cell/energy_CORNER.dict (tclsh flow/energy.tcl $::ec_cell CORNER)"
+        set s [dict get $e sine]; set q [dict get $e energy [dict get $e sine_f]]; set i [dict get $e ideal]
+        puts [format "energy %s CORNER %g MHz (fJ per cycle): driver's square: idle D=0 %.3f, active %.3f (clock %.3f, VPWR %.3f); sine clock: idle D=0 %.3f, active %.3f (clock %.3f, VPWR %.3f); ideal source's integral %.3f (idle D=0)" \
+            $::ec_cell [expr {[dict get $e sine_f]/1e6}] [expr {[dict get $q idle0 total]/1e-15}] [expr {[dict get $q toggle total]/1e-15}] \
+            [expr {[dict get $q toggle pclk]/1e-15}] [expr {[dict get $q toggle vpwr]/1e-15}] [expr {[dict get $s idle0 total]/1e-15}] \
+            [expr {[dict get $s toggle total]/1e-15}] [expr {[dict get $s toggle pclk]/1e-15}] [expr {[dict get $s toggle vpwr]/1e-15}] [expr {[dict get $i idle0 pclk]/1e-15}]]
+        set l {}
+        foreach lv {trough peak} nm {low high} { foreach b {0 1} { lappend l "clock $nm D=$b [format %.4g [expr {[dict get $e leakage $lv $b total]/1e-9}]]" } }
+        puts "leakage $::ec_cell CORNER (nW): [join $l {, }]"
+    }]
+    sq_test echeck_real_sq_$corner [string map [list CORNER $corner] {
+        set out [must_pass_as check-energy writers.tcl check-energy $::ec_cell CORNER]
+        assert {[regexp "power entries of $::ec_cell in lib/\\S+: (\\d+), with a re-simulated point: (\\d+)" $out -> n k] && $n == $k && $n == 11} $out
+        assert {[regexp {figures compared with the re-simulation: (\d+)} $out -> n] && $n > 300} $out
+        # each crossover transition, the ideal source and the sine clock compared
+        foreach rp [sq_ramps CORNER] { assert {[regexp "crossover [re_of $rp] s: active" $out]} "crossover $rp:\n$out" }
+        assert {[regexp {ideal source at \S+ Hz: clock source} $out] && [regexp {sine clock at \S+ Hz: clock source} $out]} $out
+        set d [slurp [file join [Troot] build $::ec_cell char_CORNER.dict]]
+        assert {[llength [regexp -all -inline {Liberty active energy at} $out]] == [llength [dict get $d index_slew]]} $out
+        assert {[dict get [ec_rreal CORNER] netlist md5] eq [dict get $d netlist md5]}
+    }]
+}
+
+# --- planted cases on the square-clocked flop: each caught at its corner, the other corner passes
+foreach corner [T corners] {
+    foreach {op re} {
+        ideal-for-driver    {FMIN Hz (idle0|idle1|toggle) (pclk|pclk_delivered|pclk_returned|total):}
+        sine-for-square     {sine clock (idle0|idle1|toggle) }
+        pin-edges-swapped   { pin ramp_(rise|fall):}
+        halves-swapped      {crossover \S+ s idle[01] (rise|fall)_half:}
+        added-over-slowest  {crossover \S+ s added (idle0|idle1|toggle) (total|pclk|vpwr):}
+    } {
+        sq_test echeck_sq_${op}_$corner [string map [list CORNER $corner OP $op RE [string map [list FMIN $::fmin_re] $re]] {
+            set d [ec_tree sq]
+            sqdamage OP [ec_dict $d CORNER]
+            all_miss [ec_fail $d CORNER] {RE}
+            foreach o [ec_other CORNER] { ec_pass $d $o }
+        }]
+    }
+    # a factor of 2 either way on one figure of each new entry: the slowest
+    # crossover's active energy (also read by the Liberty's reproduce check),
+    # the sine clock's active energy, the ideal source's integral, the
+    # series resistor
+    sq_test echeck_sq_factor2_$corner [string map [list CORNER $corner] {
+        set slow [lindex [sq_ramps CORNER] end]
+        foreach {path re} [list \
+            [list crossover $slow toggle total] "(crossover [re_of $slow] s toggle total|Liberty active energy at \\S+ Hz \\(\\S+ transition [re_of [format %g $slow]] s\\))" \
+            {sine toggle total} {sine clock toggle total} \
+            {ideal idle0 pclk} {ideal source idle0 pclk} \
+            [list crossover $slow R] "crossover [re_of $slow] s R:"] {
+            foreach x {2 0.5} {
+                set d [ec_tree sqf2]
+                sqdamage scale [ec_dict $d CORNER] $x {*}$path
+                all_miss [ec_fail $d CORNER] $re
+                foreach o [ec_other CORNER] { ec_pass $d $o }
+            }
+        }
+    }]
+}
+
+# --- limits on the square-clocked flop's new entries: just past fails, just inside passes, each side
+foreach corner [T corners] {
+    # the relative term, on a part that the Liberty's reproduce check does
+    # not read: the slowest crossover's active VPWR part, the ideal
+    # source's and the sine clock's, the driver's supply at the nominal
+    # frequency; and the pin's measured rise (a time)
+    sq_test echeck_sq_limit_rel_$corner [string map [list CORNER $corner] {
+        set slow [lindex [sq_ramps CORNER] end]
+        set mid [lindex [sq_ramps CORNER] 1]
+        foreach {path re floor} [list \
+            [list crossover $slow toggle vpwr] "crossover [re_of $slow] s toggle vpwr:" [T energy abs] \
+            {ideal toggle vpwr} {ideal source toggle vpwr:} [T energy abs] \
+            {sine toggle vpwr} {sine clock toggle vpwr:} [T energy abs] \
+            [list energy $::fnom toggle clock_supply] "$::fnom_re Hz toggle clock_supply:" [T energy abs] \
+            [list crossover $mid ramp_rise] "crossover [re_of $mid] s pin ramp_rise:" [T limit arc_abs] \
+            [list crossover $mid R] "crossover [re_of $mid] s R:" 0] {
+            set b [dict get [ec_rreal CORNER] {*}$path]
+            set lim [expr {[T limit arc_rel] * abs($b)}]
+            assert {$lim > 2 * $floor} "the floor governs at $path"
+            set dl [expr {1e-3 * $lim}]
+            foreach side {1 -1} {
+                foreach {delta must} [list $dl fail [expr {-$dl}] pass] {
+                    set d [ec_tree sqlim]
+                    sqdamage set [ec_dict $d CORNER] [ec_edge $b $side $floor $delta] {*}$path
+                    if {$must eq "fail"} { all_miss [ec_fail $d CORNER] $re } else { ec_pass $d CORNER }
+                }
+            }
+        }
+    }]
+    # the floor term (T energy added_abs): the part added over the sharp
+    # point whose relative term lies under the floor (the least |VPWR part
+    # added| of an idle segment)
+    sq_test echeck_sq_limit_floor_$corner [string map [list CORNER $corner] {
+        set r [ec_rreal CORNER]
+        set best ""
+        foreach rp [lrange [sq_ramps CORNER] 1 end] {
+            foreach seg {idle0 idle1} {
+                set v [dict get $r crossover $rp added $seg vpwr]
+                if {$best eq "" || abs($v) < abs([lindex $best 2])} { set best [list $rp $seg $v] }
+            }
+        }
+        lassign $best rp seg b
+        set fl [T energy added_abs]
+        assert {[T limit arc_rel] * (abs($b) + $fl) < $fl} "the relative term governs here ($rp $seg $b)"
+        set dl [expr {1e-3 * $fl}]
+        foreach side {1 -1} {
+            foreach {delta must} [list $dl fail [expr {-$dl}] pass] {
+                set d [ec_tree sqflo]
+                sqdamage set [ec_dict $d CORNER] [expr {$b + $side * ($fl + $delta)}] crossover $rp added $seg vpwr
+                if {$must eq "fail"} { all_miss [ec_fail $d CORNER] "crossover [re_of $rp] s added $seg vpwr:" } else { ec_pass $d CORNER }
+            }
+        }
+    }]
+}
+
+# --- the square-clocked flop's inputs removed or garbled: the gate fails ---------------
+sq_test echeck_sq_inputs_removed_or_garbled {
+    set slow [lindex [sq_ramps tt] end]
+    foreach {what script} {
+        {no crossover in the re-simulation} { sqdamage drop [ec_rdict $d tt] crossover }
+        {a crossover transition missing in the re-simulation} { sqdamage drop [ec_rdict $d tt] crossover $slow }
+        {a crossover transition missing in the main dict} { sqdamage drop [ec_dict $d tt] crossover $slow }
+        {no sine clock} { sqdamage drop [ec_dict $d tt] sine }
+        {no ideal source} { sqdamage drop [ec_rdict $d tt] ideal }
+        {the ideal source's integral not a number} { sqdamage set [ec_dict $d tt] nan ideal idle0 pclk }
+        {no series resistor} { sqdamage drop [ec_dict $d tt] crossover $slow R }
+        {no pin ramp} { sqdamage drop [ec_rdict $d tt] energy $::fnom ramp_fall }
+        {sine clock at another frequency} { sqdamage set [ec_rdict $d tt] 2e+06 sine_f }
+    } {
+        set d [ec_tree sqin]
+        eval $script
+        if {[catch {ec_fail $d tt} err]} { error "$what: $err" }
+        ec_pass $d ss
+    }
+}
+
+# --- the square session's report on its own log, damaged (no ngspice) ------------------
+sq_test energy_replay_sq {
+    foreach c [T corners] {
+        lassign [en_replay $::ec_cell $c [sp_pex $::ec_cell $c] [en_log $c]] ok rpt d
+        assert {$ok} [join $rpt \n]
+        set e [ec_real $c]
+        foreach f [dict get $e freqs] { assert {[same [dict get $d energy $f toggle total] [dict get $e energy $f toggle total]]} }
+        dict for {rp x} [dict get $e crossover] { assert {[same [dict get $d crossover $rp added toggle total] [dict get $x added toggle total]]} }
+        assert {[same [dict get $d sine toggle total] [dict get $e sine toggle total]] && [same [dict get $d ideal idle0 pclk] [dict get $e ideal idle0 pclk]]}
+    }
+    # Q of a crossover case, of the ideal source's and of the sine clock's
+    # case that misses a toggling cycle fails the verdict
+    set k [lindex [dict get [en_pattern] rise] 0]
+    foreach dmg [list [list q_flip x1 $k] [list q_flip sine ${k}i] [list q_flip ideal ${k}i]] {
+        lassign [en_replay $::ec_cell tt [sp_pex $::ec_cell tt] [en_log tt] $dmg] ok rpt
+        assert {!$ok} "$dmg passed"
+    }
+    # a calibration's crossing or a pin ramp not measured: the report cannot be made
+    foreach dmg {
+        {apply {{res} { dict set res cal1 tcr FAILED; return $res }}}
+        {apply {{res} { dict unset res x1 ramp_rise; return $res }}}
+        {apply {{res} { dict unset res ideal toggle_pdi; return $res }}}
+    } {
+        assert {[catch {en_replay $::ec_cell tt [sp_pex $::ec_cell tt] [en_log tt] $dmg} err]} "passed with $dmg"
+    }
+}
+
+# --- procs of the square session on hand-made inputs --------------------------------------
+test energy_sq_freqs_same_for_both_clockings {
+    set a [en_freqs [dict create cell pterf_1 index_slew [lmap f [list [T pclk f_max] [T pclk f_nominal] [T pclk f_min] {*}[T char f_extra]] {sp_sine_slew $f}]]]
+    set b [en_freqs [dict create cell $::sq_cell index_slew {1e-9 1e-8 4e-8 1e-7}]]
+    assert {$a eq $b} "$a | $b"
+    assert {[format %.6g [T pclk f_min]] in $b && [format %.6g [T pclk f_max]] in $b}
+}
+test energy_sq_series_resistor {
+    # R = ramp / (ln 4 C): 10 ns over ln 4 x 4 fF; the least transition is the driver alone
+    set d [dict create cell $::sq_cell index_slew {1e-9 1e-8 4e-8 1e-7} pins [dict create [cell_get $::sq_cell clock] {cap 4e-15}]]
+    assert {abs([en_sq_r $d 1e-8] - 1e-8 / (log(4) * 4e-15)) < 1e-5 * [en_sq_r $d 1e-8]}
+    assert {[en_sq_r $d 1e-9] == 1e-3}
+    assert {[lindex [en_sq_ramps $d] 0] == [least [T square slews]]}
+    # a least transition that is not the sharp clock's is refused
+    assert {[catch {en_sq_ramps [dict replace $d index_slew {2e-9 1e-8}]}]}
+    # the re-simulation's resistors, computed on their own
+    assert {[er_sq_rs $::sq_cell $d {1e-09 1e-08}] eq [list 0 [expr {1e-8 / (2.0 * log(2.0) * 4e-15)}]]}
+}
+test energy_sq_wave_and_marks {
+    # the re-simulation's trapezoid: 50 % at the crossings, the rails a half ramp away
+    set T 1e-6; set r 2e-9; set tr 2.4e-7; set tf 7.6e-7
+    set w [er_sq_wave 0.5 $T $r $tr $tf]
+    foreach {t want} [list $tr 0.25 $tf 0.25 [expr {$tr + $r/2}] 0.5 [expr {$tr - $r/2}] 0 [expr {$tf + $r/2}] 0 [expr {$tr + $T}] 0.25 0.5e-6 0.5 0 0] {
+        set v [expr [string map [list time $t] $w]]
+        assert {abs($v - $want) < 1e-9} "at $t: $v, want $want"
+    }
+    # complemented
+    set v [expr [string map [list time 0.5e-6] [er_sq_wave 0.5 $T $r $tr $tf 1]]]
+    assert {abs($v) < 1e-9}
+    # the marker's corners: rise from tr - r/2, fall from tf - r/2, a crossing before t = 0 taken a period later
+    assert {[regexp {pulse\(0 1 (\S+) (\S+) (\S+) (\S+) (\S+)\)} [er_sq_marks M $T $r $tr $tf] -> td a b pw per]}
+    assert {abs($td - ($tr - $r/2)) < 1e-15 && abs($pw - ($tf - $tr - $r)) < 1e-15 && $per == $T}
+    regexp {pulse\(0 1 (\S+) } [er_sq_marks M $T $r -1e-8 4e-7] -> td
+    assert {abs($td - (1e-6 - 1e-8 - 1e-9)) < 1e-15} $td
 }
 
 # --- procs on hand-made inputs -------------------------------------------------------------

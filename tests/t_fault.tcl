@@ -261,17 +261,17 @@ proc nominal_slew_index {d} {
 # replayed by bisect_replay.  Returns {rise {pass fail} fall {pass fail}} (s).
 proc setup_nominal {cell corner netlist dir} {
     sp_check_netlist $netlist $cell
-    set idx [char_index]
+    set idx [char_index $cell]
     set f [T pclk f_nominal]
     set ds [lindex [dict get $idx dslews] 0]
     set lmid [mid_of [dict get $idx loads]]
     set steps [T char bisect_steps]
     set deck [sp_header $corner $netlist "setup score $cell $corner"]
-    append deck "VP PCLK 0 sin([sp_sin_args $corner $f])\nVD D 0 pwl(0 0 1e-9 0)\n"
+    append deck [sp_clk_src $cell $corner $f] "VD D 0 pwl(0 0 1e-9 0)\n"
     append deck "[inst_line $cell]\nCL Q 0 $lmid\n.control\n"
     set info [dict create]
     foreach edge {rise fall} {
-        lassign [bis_block setup_$edge setup $edge $corner $f $ds $steps] c i
+        lassign [bis_block setup_$edge $cell setup $edge $corner $f [sp_clk_slew $cell $f] $ds $steps] c i
         append deck "alter cl = $lmid\n$c"
         dict set info $edge $i
     }

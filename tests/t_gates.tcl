@@ -45,6 +45,8 @@ foreach c [cells] {
         test gate_vmincheck_$c [list expect_pass build/$c/vmincheck_[lindex [T corners] 0].rpt [Troot]]
     }
 }
+# the comparison of the flops (flow/compare.tcl): every input read
+test gate_compare [list expect_pass build/compare.rpt [Troot]]
 foreach step {block drc kdrc lvs sta} {
     test gate_${step}_[T block name] [list expect_pass build/[T block name]/$step.rpt [Troot]]
 }

@@ -8,7 +8,7 @@
 # Magic here, netlist written as text), the device-free cell of
 # tests/cases/lvs_empty, and the library's own build outputs
 # build/pterf_1, build/tap_1, build/fill_1 (a missing one is a failure:
-# build them first with the flow).
+# build them first with the flow).  The library's cells damaged: tests/t_damage.tcl.
 source [file join [Troot] tests cases lvs_damage.tcl]
 
 set ::tol [T limit lvs_tolerance]
@@ -286,65 +286,11 @@ foreach c {tap_1 fill_1} {
         must_pass [gate_of [cell_copy lvs_${c}_match $c]] $c
     }} $c]
 }
-# one single-finger device of pterf_1, W and L, each side
-wl_cases pterf_1 *nfet*
-test lvs_pterf_1_ports_swapped_layout {
-    set d [cell_copy lvs_pterf_1_ports_swapped_layout pterf_1]
-    lvs_swap_ports [lay $d pterf_1] pterf_1 D PCLK
-    ports_swapped_fails $d pterf_1
-}
-test lvs_pterf_1_ports_swapped_both {
-    # both sides agree with each other but not with the template's order
-    set d [cell_copy lvs_pterf_1_ports_swapped_both pterf_1]
-    lvs_swap_ports [lay $d pterf_1] pterf_1 D PCLK
-    lvs_swap_ports [sch $d pterf_1] pterf_1 D PCLK
-    ports_swapped_fails $d pterf_1
-}
-
-# ------------------------------------- pterf_1 layout damaged and re-extracted
-# A copy of tech, flow and cells with build/pterf_1/pterf_1.spice (the
-# schematic netlist, which the draw script also reads) is made; a damage
-# script from tests/cases edits the copy's draw script; flow/layout.tcl and
-# flow/extract.tcl (corner tt besides the LVS netlist) run in the copy;
-# then the copy's LVS gate must fail on its netgen terms.
-proc pterf_pipe {name args} {
-    set d [scratch_tree $name {tech flow cells}]
-    set src [file join [Troot] build pterf_1 pterf_1.spice]
-    if {![file exists $src]} { error "missing input $src (run tclsh flow/netlist.tcl pterf_1 first)" }
-    file mkdir [file join $d build pterf_1]
-    file copy $src [file join $d build pterf_1]
-    if {[llength $args]} {
-        exec tclsh [file join [Troot] tests cases [lindex $args 0]] $d {*}[lrange $args 1 end] 2>@1
-    }
-    # layout and extraction in the copy; their own verdicts are not what
-    # is tested here, but their outputs must exist
-    gate_run [file join $d flow layout.tcl] pterf_1
-    gate_run [file join $d flow extract.tcl] pterf_1 tt
-    if {![file exists [lay $d pterf_1]]} { error "the copy's layout/extraction wrote no [lay $d pterf_1]" }
-    return $d
-}
-test lvs_pterf_1_pipeline_clean {
-    # the same steps with no damage: LVS passes
-    set out [must_pass [gate_of [pterf_pipe lvs_pterf_1_pipeline_clean]] pterf_1]
-    term_ok $out match
-}
-foreach {case script} {contact_removed lvs_pterf_cut_contact.tcl d_pclk_swapped lvs_pterf_swap_d_pclk.tcl xt_cut lvs_pterf_cut_xt.tcl} {
-    test lvs_pterf_1_layout_$case [list apply {{case script} {
-        set d [pterf_pipe lvs_pterf_1_layout_$case $script]
-        set out [must_fail [gate_of $d] pterf_1]
-        term_ok $out netlists
-        term_ok $out ports
-        term_miss $out match
-        term_miss $out json
-    }} $case $script]
-}
-# XO1N drawn with W just past / just inside the tolerance, each side
-foreach {tag factor verdict} $::tol_sides {
-    test lvs_pterf_1_layout_w_$tag [list apply {{tag factor verdict} {
-        set d [pterf_pipe lvs_pterf_1_layout_w_$tag lvs_pterf_scale_w.tcl $factor]
-        tol_verdict $d pterf_1 $verdict
-    }} $tag $factor $verdict]
-}
+# The library's cells damaged (W or L past and inside the tolerance, ports
+# swapped on the .subckt line, and the layout damages: a contact removed,
+# inputs swapped, an inner node cut, W drawn past the tolerance) are the
+# cases of tests/t_damage.tcl, run on every cell whose template row names
+# the data each needs.
 
 # ------------------------------------------------ a two-level netlist
 # the inverter's netlists with a top cell 'chain' of two instances

@@ -243,20 +243,24 @@ proc pins_move_obs {name pin delta} {
     return [list $path $old $nw $bg]
 }
 
-test pins_pterf_1_reachable {
-    set acc [pins_access [pins_lefpath] $::pins_cell]
-    lassign [pins_verdict $acc] n bad
-    foreach p [pins_signals] { assert {[dict exists $acc $p]} "signal pin $p not in the LEF" }
-    assert {![llength $bad]} [join $bad "; "]
-    puts "  reachable crossings per pin (L1M1_PR): $n"
-}
-# the layout draws two reachable crossings per signal pin, in both via
-# orientations the tech LEF gives
-test pins_pterf_1_two_crossings {
-    foreach via {L1M1_PR L1M1_PR_R} {
-        lassign [pins_verdict [pins_access [pins_lefpath] $::pins_cell $via]] n bad
-        dict for {p k} $n { assert {$k >= 2} "$via: pin $p has $k reachable crossing(s)" }
-    }
+# every cell with signal pins: each pin reachable, and the layout draws two
+# reachable crossings per signal pin, in both via orientations the tech LEF gives
+foreach c [cells] {
+    if {![llength [lmap p [cell_get $c ports] { if {$p in [T supply nets]} continue; set p }]]} continue
+    test pins_${c}_reachable [list apply {{c} {
+        set lef [file join [Troot] build $c $c.lef]
+        set acc [pins_access $lef $c]
+        lassign [pins_verdict $acc] n bad
+        foreach p [cell_get $c ports] { if {$p ni [T supply nets]} { assert {[dict exists $acc $p]} "signal pin $p not in the LEF" } }
+        assert {![llength $bad]} [join $bad "; "]
+        puts "  reachable crossings per pin (L1M1_PR): $n"
+    }} $c]
+    test pins_${c}_two_crossings [list apply {{c} {
+        foreach via {L1M1_PR L1M1_PR_R} {
+            lassign [pins_verdict [pins_access [file join [Troot] build $c $c.lef] $c $via]] n bad
+            dict for {p k} $n { assert {$k >= 2} "$via: pin $p has $k reachable crossing(s)" }
+        }
+    }} $c]
 }
 # damaged: the nearest met1 OBS 0.02 past the spacing of the PCLK crossings
 # (gap = spacing - 0.02) leaves PCLK without access
@@ -273,25 +277,58 @@ test pins_obs_at_spacing_passes {
     lassign [pins_verdict [pins_access $path $::pins_cell]] n bad
     assert {![llength $bad] && [dict get $n PCLK] >= 1} "moved $old -> $new: $bad"
 }
-# damaged: a pin's li1 with no track crossing (PCLK's RECTs replaced by one
-# pin-size box half an x pitch right of its first crossing) fails
-test pins_li1_off_track_fails {
-    set t [slurp [pins_lefpath]]
-    if {![regexp {PIN PCLK\n.*?END PCLK\n} $t blk]} { error "no PIN PCLK" }
-    set c [lindex [dict get [pins_access [pins_lefpath] $::pins_cell] PCLK] 0]
+# The LEF pin moved off its shape, generic over the cells (template row key
+# damage lefpin, tech/template.tcl): in a copy of build/CELL/CELL.lef the
+# pin's RECTs are replaced by one pin-size li1 box half an x pitch right of
+# its first track crossing.  The pin then holds no crossing: the access
+# check fails for that pin alone while the cell's other signal pins pass;
+# and check-lef, run on a copy of the tree (tech, flow) that holds the
+# damaged LEF as CELL's committed one and the build's as the regenerated
+# one, fails for CELL while the tap, compared in the same run, passes (the
+# same copy with the build's LEF committed passes first).
+proc pins_moved {cell pin} {
+    set lef [file join [Troot] build $cell $cell.lef]
+    set t [slurp $lef]
+    if {![regexp "PIN $pin\n.*?END $pin\n" $t blk]} { error "no PIN $pin in $lef" }
+    set before [pins_access $lef $cell]
+    lassign [pins_verdict $before] n0 bad0
+    assert {![llength $bad0]} "the build's LEF fails before the damage: $bad0"
+    set c [lindex [dict get $before $pin] 0]
+    if {$c eq ""} { error "$pin holds no track crossing in $lef" }
     lassign $c x y
     set h [expr {[T pin size] / 2.0}]
     set xm [expr {$x + [T tracks x pitch] / 2.0}]
     set rects [regexp -all -inline {RECT \S+ \S+ \S+ \S+ ;} $blk]
     set nb [string map [list [lindex $rects 0] [format {RECT %.3f %.3f %.3f %.3f ;} [expr {$xm - $h}] [expr {$y - $h}] [expr {$xm + $h}] [expr {$y + $h}]]] $blk]
     foreach r [lrange $rects 1 end] { set nb [string map [list "        $r\n" ""] $nb] }
-    set d [scratch pins_off_track]
-    set path [file join $d $::pins_cell.lef]
+    assert {[llength [regexp -all -inline {\mRECT\M} $nb]] == 1} "PIN $pin keeps [llength [regexp -all -inline {\mRECT\M} $nb]] RECTs: $nb"
+    set d [scratch_tree pins_moved_${cell}_$pin]
+    set tap [T tap cell]
+    foreach c [list $cell $tap] {
+        file mkdir [file join $d build $c] [file join $d cells $c]
+        file copy [file join [Troot] build $c $c.lef] [file join $d build $c $c.lef]
+        file copy [file join [Troot] build $c $c.lef] [file join $d cells $c $c.lef]
+    }
+    set gate [file join $d flow writers.tcl]
+    must_pass_as check-lef $gate check-lef $cell $tap
+    set path [file join $d cells $cell $cell.lef]
     spit $path [string map [list $blk $nb] $t]
-    set acc [pins_access $path $::pins_cell]
-    assert {[llength [dict get $acc PCLK]] == 0} "PCLK off track still holds: [dict get $acc PCLK]"
+    puts "  PIN $pin: [llength $rects] RECT(s) replaced by [format {%.3f %.3f %.3f %.3f} [expr {$xm - $h}] [expr {$y - $h}] [expr {$xm + $h}] [expr {$y + $h}]]"
+    # access: the moved pin alone has no crossing, the others keep theirs
+    set acc [pins_access $path $cell]
+    assert {[llength [dict get $acc $pin]] == 0} "$pin off track still holds: [dict get $acc $pin]"
     lassign [pins_verdict $acc] n bad
-    assert {[dict get $n PCLK] == 0 && [llength [lsearch -all -inline $bad PCLK:*]] == 1} $bad
+    assert {[dict get $n $pin] == 0 && [llength $bad] == 1 && [string match "$pin:*" [lindex $bad 0]]} $bad
+    dict for {p k} $n { if {$p ne $pin} { assert {$k == [dict get $n0 $p]} "pin $p: $k reachable crossings, [dict get $n0 $p] before" } }
+    # check-lef: this cell fails, the tap passes
+    set out [must_fail_as check-lef $gate check-lef $cell $tap]
+    assert {[regexp -line "^\\s*$cell: MISS" $out] && [regexp -line "^\\s*$tap: cells/$tap/$tap.lef equals" $out]} $out
+}
+foreach c [cells] {
+    if {[dict exists [T cell $c] damage lefpin]} {
+        set p [dict get [T cell $c] damage lefpin]
+        test pins_lef_moved_${c}_$p [list pins_moved $c $p]
+    }
 }
 # garbled inputs: a truncated LEF, a LEF without the macro, a missing LEF
 test pins_truncated_lef_fails {

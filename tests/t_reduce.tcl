@@ -87,7 +87,7 @@ test reduce_char_index_ascending {
             $i eval [list dict set ::joulatch::table char f_extra $fx]
             $i eval [list dict set ::joulatch::table char loads $loads]
             $i eval [list dict set ::joulatch::table char dslews $ds]
-            set idx [$i eval char_index]
+            set idx [$i eval char_index pterf_1]
             set sl [dict get $idx slews]
             assert {$sl eq [lsort -real $sl]} "slews not ascending: $sl"
             assert {[near_eq [$i eval [list sp_slew_freq [lindex $sl 0]]] 2e7 1e-9]} "first slew is not that of the greatest frequency: $sl"
@@ -103,6 +103,28 @@ test reduce_char_index_ascending {
         $i eval [list dict set ::joulatch::table char dslews $c]
     }
 }
+# char.tcl:char_index of a square-clocked flop - its clock transitions
+# ascending whatever the order of T square slews, the specification's
+# slowest ramp (limit dffpg_ramp_max) the greatest, every point at T pclk
+# f_min; char_run's max_freq is the greatest of those frequencies
+test reduce_char_index_square_ascending {
+    set i [kid char.tcl]
+    set sq [lindex [lmap c [$i eval cells] { if {[$i eval [list cell_get $c kind]] ne "flop" || [$i eval [list cell_get $c clocking]] ne "square"} continue; set c }] 0]
+    assert {$sq ne ""} "no square-clocked flop in the template"
+    set keep [$i eval {T square slews}]
+    try {
+        foreach sl {{40e-9 1e-9 10e-9} {10e-9 40e-9 1e-9}} {
+            $i eval [list dict set ::joulatch::table square slews $sl]
+            set got [dict get [$i eval [list char_index $sq]] slews]
+            assert {$got eq [lsort -real $got]} "slews not ascending: $got"
+            assert {[near_eq [lindex $got end] [$i eval {T limit dffpg_ramp_max}] 1e-9]} "the greatest is not the slowest ramp: $got"
+            assert {[near_eq [lindex $got 0] 1e-9 1e-9]} "the least is not the sharp clock: $got"
+            foreach s $got { assert {[near_eq [$i eval [list char_freq $sq $s]] [$i eval {T pclk f_min}] 1e-9]} "$s at [$i eval [list char_freq $sq $s]] Hz" }
+        }
+    } finally {
+        $i eval [list dict set ::joulatch::table square slews $keep]
+    }
+}
 # char.tcl:bis_block (hold) - the failing end of the hold bracket is the
 # greater of the template's bracket end and the earliest edge the D pulse
 # allows (-hold_lead T + 1.5 ramps): each of the two the greater in turn
@@ -114,7 +136,7 @@ test reduce_char_hold_fail_end_greater {
     foreach ds {1e-9 60e-9} {
         set r [$i eval [list sp_ramp $ds]]
         set a [expr {$bf*$T}]; set b [expr {-$lead + 1.5*$r}]
-        set info [lindex [$i eval [list bis_block h hold rise tt $f $ds 8]] 1]
+        set info [lindex [$i eval [list bis_block h pterf_1 hold rise tt $f [$i eval [list sp_sine_slew $f]] $ds 8]] 1]
         set want [expr {$a > $b ? $a : $b}]
         assert {[near_eq [dict get $info fail0] $want]} "ds $ds: fail0 [dict get $info fail0], bracket end $a, pulse limit $b"
     }
@@ -409,21 +431,35 @@ proc sta_tree {} {
     set ::sta_tree $d
     return $d
 }
-# the output lines: clock, per corner and check the paths {pin slack} and
-# the worst line, done; OVR: dict of changes {corner kind} -> {paths worst}
+# the output lines: a clock line per chain of the template's `block
+# chains` (but those named in noclock), per corner and check the paths {pin slack} and the worst line,
+# done; OVR: dict of changes {corner kind} -> {paths worst}, where the
+# endpoints PATHS does not name (the other chains') follow its first path
+# at slack 1.0000, so its first and last paths stay first and last
 proc sta_text {args} {
-    array set o {period 200.0000 extra {} done 1 drop {}}
+    array set o {period 200.0000 extra {} done 1 drop {} noclock {}}
     array set o $args
-    set clk [cell_get [lindex [T block chain] 0] clock]
-    set ends {Q_out}
-    for {set k 0} {$k < [llength [T block chain]]} {incr k} { lappend ends ff$k/[cell_get [lindex [T block chain] $k] data] }
-    set t "JOULATCH clock $clk period $o(period)\n"
+    set ends {}
+    set t ""
+    foreach ch [T block chains] {
+        if {[dict get $ch clock] ni $o(noclock)} {
+            append t "JOULATCH clock [dict get $ch clock] period $o(period)\n"
+        }
+        lappend ends [dict get $ch out]
+        foreach {inst c} [dict get $ch flops] { lappend ends $inst/[cell_get $c data] }
+    }
     foreach c [T corners] {
         foreach kind {setup hold} {
             set paths {}
             foreach e $ends { if {"$c $kind $e" ni $o(drop)} { lappend paths [list $e 1.0000] } }
             set worst 1.0000
-            if {[info exists o($c,$kind)]} { lassign $o($c,$kind) paths worst }
+            if {[info exists o($c,$kind)]} {
+                lassign $o($c,$kind) paths worst
+                set named [lmap p $paths {lindex $p 0}]
+                set rest {}
+                foreach e $ends { if {$e ni $named} { lappend rest [list $e 1.0000] } }
+                set paths [linsert $paths 1 {*}$rest]
+            }
             foreach p $paths { append t "JOULATCH path $c $kind [lindex $p 0] [lindex $p 1]\n" }
             append t "JOULATCH worst $c $kind $worst\n"
         }
@@ -487,6 +523,19 @@ test reduce_sta_clock_period_edges {
     sta_fail [sta_text period 199.9990]
     sta_pass [sta_text period 200.0001]
     sta_pass [sta_text period 199.9999]
+}
+# every chain's clock once, no other clock: each chain's clock line missing
+# in turn, reported twice, and a clock of no chain
+test reduce_sta_clock_lines {
+    foreach ch [T block chains] {
+        set clk [dict get $ch clock]
+        set out [sta_fail [sta_text noclock [list $clk]]]
+        assert {[regexp "clock: $clk reported 0 times" $out]} $out
+        set out [sta_fail [sta_text extra "JOULATCH clock $clk period 200.0000\n"]]
+        assert {[regexp "clock: $clk reported 2 times" $out]} $out
+    }
+    set out [sta_fail [sta_text extra "JOULATCH clock nokit period 200.0000\n"]]
+    assert {[regexp "clock: nokit is no chain's clock" $out]} $out
 }
 test reduce_sta_one_drv_violation {
     sta_pass [sta_text extra "max slew\nPin Limit Slew Slack\nff0/D 5.00 4.00 1.00 (MET)\n"]

@@ -111,7 +111,7 @@ proc rs_drop_points {d c script} {
 }
 proc rs_cpoint {} {
     lassign [T char resim_constraint_point] si di
-    set idx [char_index]
+    set idx [char_index $::rs_cell]
     return [list [lindex [dict get $idx slews] $si] [lindex [dict get $idx dslews] $di]]
 }
 

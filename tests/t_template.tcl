@@ -80,3 +80,22 @@ test readme_commands {
     set ci [slurp [file join [Troot] .ci run]]
     assert {[string match {*README.md*} $ci]}
 }
+
+# A square-clocked flop's Liberty clock index reaches the specification's
+# slowest ramp (dffpg crossover "under slow clock ramps up to 100 ns"), and
+# every flop row names a clocking the benches know
+source [file join [Troot] flow char.tcl]
+test template_square_index_reaches_slowest_ramp {
+    set want [dict get $::spec_limits {limit dffpg_ramp_max}]
+    set n 0
+    foreach c [cells] {
+        if {[cell_get $c kind] ne "flop"} continue
+        assert {[cell_get $c clocking] in {sine square}} "$c: clocking [cell_get $c clocking]"
+        if {[cell_get $c clocking] ne "square"} continue
+        incr n
+        set sl [dict get [char_index $c] slews]
+        assert {[same [lindex $sl end] $want]} "$c: greatest clock transition [lindex $sl end], the specification's slowest ramp $want"
+        foreach s $sl { assert {[sp_ramp $s] < 0.5 / [char_freq $c $s]} "$c: ramp of $s does not fit half a period" }
+    }
+    assert {$n > 0} "no square-clocked flop in the template"
+}

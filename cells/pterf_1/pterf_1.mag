@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797495642
+timestamp 1797533061
 << checkpaint >>
 rect -1260 1964 3276 1974
 rect -1298 -920 3314 1964
@@ -479,6 +479,7 @@ rect 1889 -17 1951 17
 rect 1985 -17 2016 17
 rect 0 -48 2016 -17
 << labels >>
+rlabel metal1 962 310 1008 356 0 xt
 rlabel locali 223 390 257 424 0 D
 port 1 nsew signal input
 rlabel locali 607 538 641 572 0 PCLK

@@ -192,6 +192,16 @@ proc pterf::run {} {
     draw::via $q15 $yLH h
     draw::m1 $b05 $yLH $q15 $yLH
     draw::via $b2 $yLH h
+    # a plain label xt (not a port; it only names the net) on the xt lane
+    # midway between the XNT/XPT drain via (b2) and the NOR gate via (q1.5),
+    # across the lane's whole width: erasing met1 inside it leaves XPF's
+    # gate and the XNT/XPT drains on one side, the XL1NA/XL1PA gates on the
+    # other (the inner-node cut of tests/t_damage.tcl, template row field
+    # damage inner)
+    set xc [draw::g [expr {($b2 + $q15) / 2.0}]]
+    box values [draw::um [expr {$xc - $m1h}]] [draw::um [expr {$yLH - $m1h}]] \
+        [draw::um [expr {$xc + $m1h}]] [draw::um [expr {$yLH + $m1h}]]
+    label xt c metal1
     # xf (q4.5): li1 up to the xf lane (LB)
     draw::pc $q45 $yL1 v v
     draw::li $q45 $yL1 $q45 $yLB

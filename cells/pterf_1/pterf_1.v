@@ -1,8 +1,8 @@
 // pterf_1: behavioural model of the joulatch flop: a rising edge of PCLK
 // captures D; Q follows after the clock-to-Q delay.
 // Written by: tclsh flow/writers.tcl verilog pterf_1, from build/lib/joulatch_tt.lib
-// (corner tt).  Table point used: PCLK transition 40.960 ns (a sine at
-// 5e6 Hz, transition 0.2048 T), interpolated linearly along
+// (corner tt).  Table point used: PCLK transition 40.960 ns
+// (a sine at 5 MHz, transition 0.2048 T), interpolated linearly along
 // index_1; delays at the least load of index_2 (0.001 pF); setup and hold are
 // the greatest over both D edges and every D transition of the table.
 `timescale 1ns/1ps
@@ -25,7 +25,7 @@ module pterf_1 (D, PCLK, Q
     always @(posedge PCLK) IQ <= D;
     buf (Q, IQ);
     specify
-        (PCLK => Q) = (40.900, 48.300);
+        (PCLK => Q) = (41.181, 48.301);
         $setuphold(posedge PCLK, D, 4.062, 30.273);
     endspecify
 endmodule

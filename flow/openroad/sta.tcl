@@ -3,7 +3,7 @@
 # JOULATCH_LIBS (corner=lib path, ':'-separated), JOULATCH_NETLIST,
 # JOULATCH_SDC and JOULATCH_SPEF (corner=spef path, ':'-separated, may be
 # empty).  Prints, for flow/sta.tcl to read:
-#   JOULATCH clock NAME period P transition T       (ns, as constrained)
+#   JOULATCH clock NAME period P                     (ns, one per clock of the SDC)
 #   JOULATCH path CORNER setup|hold ENDPOINT SLACK   (ns, one per endpoint)
 #   JOULATCH worst CORNER setup|hold SLACK
 #   JOULATCH sta done
@@ -29,9 +29,7 @@ if {$::env(JOULATCH_SPEF) ne ""} {
 
 foreach clk [all_clocks] {
     set name [get_property $clk full_name]
-    set tr [get_property $clk period]
-    set src [lindex [get_property $clk sources] 0]
-    puts "JOULATCH clock $name period $tr"
+    puts "JOULATCH clock $name period [get_property $clk period]"
 }
 report_clock_properties
 

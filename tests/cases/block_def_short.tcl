@@ -1,12 +1,13 @@
 # DELIBERATE TEST DAMAGE (not part of the product): plants a short in a copy
 # of the routed block's DEF.  Usage: tclsh block_def_short.tcl COPY
-# Copies the first two-point wire segment of the clock net (met1, else met2)
-# into the routing of another signal net, so the two nets overlap.
+# Copies the first two-point wire segment of the first chain's clock net
+# (met1, else met2) into the routing of another signal net, so the two nets
+# overlap.
 source [file join [lindex $argv 0] tech template.tcl]
 set B [T block name]
 set def [file join [lindex $argv 0] build $B $B.def]
 set f [open $def]; set t [read $f]; close $f
-set clk [dict get [T cell [lindex [T block chain] 0]] clock]
+set clk [dict get [lindex [T block chains] 0] clock]
 if {![regexp -indices {\nNETS \d+ ;.*?\nEND NETS} $t nets]} { error "no NETS in $def" }
 if {![regexp -indices -start [lindex $nets 0] "\n    - $clk \[^;\]*;" $t span]} { error "no net $clk in $def" }
 set cnet [string range $t {*}$span]

@@ -3,11 +3,28 @@
 # inputs of tests/cases (char_example_*.dict, energy_example_*.dict,
 # lib_example_*.lef, .spice) in
 # place of the build's, so the writers and gates run on known numbers.
+# The examples are pterf_1's (and the row cells'); a cell without an example
+# LEF (a later flop) gets the build's own LEF, netlist and dicts, so the
+# copy's writers still see every cell of the template.
 proc example_tree {name {corners {}}} {
     set d [scratch_tree e2_$name]
     foreach c [cells] {
         file mkdir [file join $d cells $c] [file join $d build $c]
-        file copy [file join [Troot] tests cases lib_example_$c.lef] [file join $d build $c $c.lef]
+        set ex [file join [Troot] tests cases lib_example_$c.lef]
+        if {![file exists $ex]} {
+            set files [list $c.lef]
+            if {[cell_get $c kind] eq "flop"} {
+                lappend files $c.spice
+                foreach k [T corners] { lappend files char_$k.dict energy_$k.dict }
+            }
+            foreach f $files {
+                set src [file join [Troot] build $c $f]
+                if {![file exists $src]} { error "example tree: $c has no example inputs and the build has no $src (run make first)" }
+                file copy $src [file join $d build $c $f]
+            }
+            continue
+        }
+        file copy $ex [file join $d build $c $c.lef]
         if {[cell_get $c kind] eq "flop"} {
             file copy [file join [Troot] tests cases lib_example_$c.spice] [file join $d build $c $c.spice]
             foreach k [T corners] {

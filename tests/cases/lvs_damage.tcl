@@ -40,6 +40,25 @@ proc lvs_scale_one {path key factor {modelglob *}} {
     error "lvs_scale_one: no single device matching $modelglob with $key= in $path"
 }
 
+# Scale the W or L (KEY w|l) of the device named DEV (its element line
+# starts with DEV) in a COPY of a netlist by FACTOR (tests/t_damage.tcl
+# scales it in a copy's schematic netlist, which the copy's draw script
+# reads, and puts the netlist back before LVS).
+proc lvs_scale_dev {path dev key factor} {
+    set f [open $path]; set text [read $f]; close $f
+    set lines [split $text \n]
+    set hit [lsearch -all -regexp $lines "^[string map {. \\.} $dev]\\s"]
+    if {[llength $hit] != 1} { error "lvs_scale_dev: [llength $hit] element lines of $dev in $path (need 1)" }
+    set i [lindex $hit 0]
+    set l [lindex $lines $i]
+    if {![regexp -nocase "\\m${key}=(\[-+0-9.eE\]+)" $l -> v]} { error "lvs_scale_dev: $dev has no $key= in $path" }
+    set nv [format %.6g [expr {$v * $factor}]]
+    regsub -nocase "\\m${key}=\[-+0-9.eE\]+" $l "[string toupper $key]=$nv" l
+    lset lines $i $l
+    set f [open $path w]; puts -nonewline $f [join $lines \n]; close $f
+    return "scaled $key of $dev from $v to $nv (x$factor) in [file tail $path]"
+}
+
 # Swap two port names A and B in the '.subckt CELL' line of a netlist
 # copy (the body is left as it is).
 proc lvs_swap_ports {path cell a b} {

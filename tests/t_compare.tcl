@@ -1,0 +1,82 @@
+# The comparison of the flops (flow/compare.tcl): it runs on a copy of the
+# tree holding the build's inputs of every flop (energy dicts, vmin report,
+# LEF, schematic and extracted netlists); the copy's inputs removed or
+# garbled make it fail; the greatest of a flop's two D-Q delays is what its
+# quarter-period claim prints, whichever edge is the slower.
+source [file join [Troot] flow spice.tcl]
+
+proc cmp_flops {} { return [lmap c [cells] { if {[cell_get $c kind] ne "flop"} continue; set c }] }
+# a copy with tech, flow, cells and the inputs compare.tcl reads
+proc cmp_tree {name} {
+    set d [scratch_tree $name {tech flow cells}]
+    set v [lindex [T corners] 0]
+    foreach c [cmp_flops] {
+        file mkdir [file join $d build $c]
+        set files [list $c.lef $c.spice vmin_$v.rpt]
+        foreach k [T corners] { lappend files energy_$k.dict $c.pex_$k.spice }
+        foreach f $files {
+            set src [file join [Troot] build $c $f]
+            if {![file exists $src]} { error "missing input $src (run make first)" }
+            file copy $src [file join $d build $c $f]
+        }
+    }
+    return $d
+}
+proc cmp_run {d} { return [gate_run [file join $d flow compare.tcl]] }
+
+test compare_real_inputs_pass {
+    set d [cmp_tree cmp_real]
+    lassign [cmp_run $d] rc out
+    assert {$rc == 0 && [regexp {GATE compare: PASS} $out]} $out
+    foreach c [cmp_flops] { assert {[regexp "\n  $c: \\S+ V with D a quarter period" $out]} "no least supply line of $c" }
+    assert {[regexp {minimum supply no worse than conventional: } $out]} "no minimum supply claim"
+    assert {[regexp {near-zero idle energy: } $out]} "no idle energy claim"
+}
+
+# each input of each flop removed, or garbled, fails the step
+foreach c [lmap c [cells] { if {[cell_get $c kind] ne "flop"} continue; set c }] {
+    foreach f [list energy_[lindex [T corners] end].dict vmin_[lindex [T corners] 0].rpt $c.lef $c.spice] {
+        foreach how {removed garbled} {
+            test compare_${c}_${f}_$how [list apply {{c f how} {
+                set d [cmp_tree cmp_${c}_$how]
+                set p [file join $d build $c $f]
+                if {$how eq "removed"} { file delete $p } else {
+                    set t [slurp $p]
+                    spit $p [string range $t 0 [expr {[string length $t] / 3}]]
+                }
+                lassign [cmp_run $d] rc out
+                assert {$rc != 0 && [regexp {GATE compare: FAIL} $out]} "$f $how: $out"
+            }} $c $f $how]
+        }
+    }
+}
+# a stale energy dict (made on another extracted netlist) fails
+test compare_stale_energy_fails {
+    set d [cmp_tree cmp_stale]
+    set c [lindex [cmp_flops] 0]
+    set p [file join $d build $c $c.pex_[lindex [T corners] 0].spice]
+    set f [open $p a]; puts $f "* changed"; close $f
+    lassign [cmp_run $d] rc out
+    assert {$rc != 0 && [regexp {stale} $out]} $out
+}
+
+# the quarter-period claim prints the greater of the rising and falling
+# D-Q delay over the period: planted unequal, in both orders
+test compare_dq_greatest_both_orders {
+    set k [lindex [T corners] 0]
+    set c [lindex [lmap x [cmp_flops] { if {[sp_clocking $x] ne "sine"} continue; set x }] 0]
+    set f [T pclk f_nominal]
+    foreach {dr df} {20e-9 30e-9 30e-9 20e-9} {
+        set d [cmp_tree cmp_dq]
+        set p [file join $d build $c energy_$k.dict]
+        set e [slurp $p]
+        set key [lsearch -inline -real [dict keys [dict get $e dq]] $f]
+        assert {$key ne ""} "no D-Q at $f"
+        dict set e dq $key [list $dr $df]
+        spit_dict $p $e
+        lassign [cmp_run $d] rc out
+        assert {$rc == 0} $out
+        set want [format %.3f [expr {max($dr,$df) * $f}]]
+        assert {[regexp "$k, delay near a quarter of the period: $c D-Q/T = \[^\n\]*$want at [format %g [expr {$f/1e6}]] MHz" $out]} "rise $dr fall $df: want $want in:\n$out"
+    }
+}

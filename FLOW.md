@@ -14,6 +14,14 @@
   on a miss, and fails (never passes) when it cannot run. Scripts that run inside a tool
   (Magic, netgen, openroad, klayout) live in `flow/magic/`, `flow/netgen/`, `flow/openroad/`,
   `flow/klayout/`.
+- Flops and their clock: a flop row's `clocking` is `sine` (pterf: the power-clock, a sine biased
+  at half the supply) or `square` (dffpg: a trapezoid from 0 to VDD). Every bench names its clock
+  node PCLK whatever the pin (`sp_node`), and both clocks cross 50 % rising at `sp_ref` (a quarter
+  period into each cycle), so D is placed the same way for both. `flow/spice.tcl` writes the
+  clock source of a case (`sp_clk_src`, `sp_clk_alter`); `flow/char.tcl` gives the char index
+  (`char_index CELL`: a sine's transitions follow the frequency, a square's are T square slews
+  and the specification's slowest ramp, all at T pclk f_min, `char_freq`) and the
+  re-simulation's own clock (`rs_clk_line`). A new clocking adds its case to these procs.
 - Scripts locate everything from their own path (`Troot`), so a test can copy the tree
   (`tech flow cells lib` and the needed `build/CELL`) to a scratch folder, apply a patch from
   `tests/cases/`, and run the copy's step there.
@@ -33,9 +41,10 @@
 | eresim, echeck | flow/energy.tcl -resim, flow/writers.tcl check-energy | energy_CORNER.dict, lib/ | eresim_CORNER.dict, echeck_CORNER.rpt |
 | vmin | flow/sim.tcl vmin | C.pex_tt.spice, char_tt.dict, C.v | vmin_tt.rpt (first corner only; D at the datasheet setup and at the PCLK trough) |
 | vmin-check | flow/sim.tcl vmin-check | vmin_tt.rpt, C.pex_tt.spice | vmincheck_tt.rpt (a bench of its own at each figure and one step below) |
+| compare | flow/compare.tcl | every flop's energy_CORNER.dict, vmin_tt.rpt, LEF, netlist | build/compare.rpt (the flops side by side; the paper's claims recomputed, not gated) |
 | writers | flow/writers.tcl | char_*.dict, energy_*.dict, vmin_tt.rpt | build/lib/joulatch_CORNER.lib, C.v, datasheet.md, dq.svg, energy.svg (gnuplot) |
 | xor | flow/xor.tcl | C.gds, kit hd GDS | xor.rpt |
-| block | flow/block.tcl | cells' LEF, .mag, netlists, Liberty | build/pterf_chain/ (netlist, SDC, DEF, SPEF, merged GDS, LVS netlists) |
+| block | flow/block.tcl | cells' LEF, .mag, netlists | build/pterf_chain/ (the chains of T block chains, each on a clock of its own: netlist, SDC, DEF, SPEF, merged GDS, LVS netlists) |
 | sta | flow/sta.tcl | routed block, SDC, Liberty per corner | build/pterf_chain/sta.log |
 
 Committed views (`cells/C/C.mag`, `C.lef`, `C.v`, `datasheet.md`, `lib/*.lib`) are copies of the
