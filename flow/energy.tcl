@@ -1050,52 +1050,7 @@ proc er_case {cell corner netlist dir f} {
     # the source's power is v * i(vmp) (the er_energy sign: i into + of a source)
     set icell [lmap x $ic {expr {-$x}}]
     set vv [lmap x $ts {expr {$vdd}}]
-    set ph [T energy window_phase]
-    set out [dict create]
-    dict for {seg ab} [dict get $pat segs] {
-        lassign $ab k0 k1
-        set off [expr {$seg eq "toggle" ? $ph : 0.0}]
-        set a [expr {($k0 - $off)*$T}]; set b [expr {($k1 - $off)*$T}]
-        set nk [expr {$k1 - $k0}]
-        lassign [er_energy $ts $vc $icell $a $b] pcn pcp pcm
-        lassign [er_energy $ts $vv $iv $a $b] pv
-        lassign [er_energy $ts $vv $id $a $b] pd
-        # the load: power into the capacitor, v(q) * i(VQL), positive part
-        lassign [er_energy $ts $vq [lmap x $il {expr {-$x}}] $a $b] - plp
-        dict set out $seg [dict create total [expr {($pcn + $pv)/$nk}] pclk [expr {$pcn/$nk}] \
-            pclk_delivered [expr {$pcp/$nk}] pclk_returned [expr {-$pcm/$nk}] vpwr [expr {$pv/$nk}] \
-            driver [expr {$pd/$nk}] load [expr {$plp/$nk}]]
-        if {$seg ne "toggle"} {
-            set r 0.0; set fl 0.0
-            for {set k $k0} {$k < $k1} {incr k} {
-                foreach {h t0 t1} [list r [expr {$k*$T}] [expr {($k+0.5)*$T}] fl [expr {($k+0.5)*$T}] [expr {($k+1)*$T}]] {
-                    set e [expr {[lindex [er_energy $ts $vc $icell $t0 $t1] 0] + [lindex [er_energy $ts $vv $iv $t0 $t1] 0]}]
-                    set $h [expr {[set $h] + $e}]
-                }
-            }
-            dict set out $seg rise_half [expr {$r/$nk}]
-            dict set out $seg fall_half [expr {$fl/$nk}]
-        } else {
-            set r {}; set fl {}
-            for {set k $k0} {$k < $k1} {incr k} {
-                set e [expr {[lindex [er_energy $ts $vc $icell [expr {($k-$ph)*$T}] [expr {($k+1-$ph)*$T}]] 0] + [lindex [er_energy $ts $vv $iv [expr {($k-$ph)*$T}] [expr {($k+1-$ph)*$T}]] 0]}]
-                if {[lindex $bits $k]} { lappend r $e } else { lappend fl $e }
-            }
-            dict set out toggle rise [expr {[en_sum $r]/[llength $r]}]
-            dict set out toggle fall [expr {[en_sum $fl]/[llength $fl]}]
-        }
-    }
-    # Q follows D: at the middle of each measured cycle's last quarter
-    set qb {}; set want {}
-    dict for {seg ab} [dict get $pat segs] {
-        lassign $ab k0 k1
-        for {set k $k0} {$k < $k1} {incr k} {
-            lappend qb [q_bit [rs_at $ts $vq [expr {($k + $phx + [T sim sample_phase])*$T}]] $vdd]
-            lappend want [lindex $bits $k]
-        }
-    }
-    dict set out follows [expr {$qb eq $want}]
-    return $out
+    return [er_figs $ts [list [list $vc $icell 1]] $vv $iv $id $vq $il $pat $T {} $phx]
 }
 proc er_leak {cell corner netlist dir} {
     set vdd [Tcorner $corner vdd]
@@ -1264,14 +1219,15 @@ proc er_sq_part {ts terms a b} {
     }
     return $s
 }
-# the figures of one instance, as er_case's: CLOCK the clock part's terms,
+# the figures of one instance of either clocking: CLOCK the clock part's terms,
 # VV VDD at every point, IV IDR its VPWR's and its D driver's currents, VQ
-# IL its Q and load ammeter, EXTRA {key terms} figures of more clock parts
-proc er_sq_figs {ts clock vv iv idr vq il pat T extra} {
+# IL its Q and load ammeter, EXTRA {key terms} figures of more clock parts,
+# PHX the clock's 50 % rising crossing in periods into each cycle (Q is
+# read T sim sample_phase periods after it)
+proc er_figs {ts clock vv iv idr vq il pat T extra {phx 0.25}} {
     set vdd [lindex $vv 0]
     set ph [T energy window_phase]
     set bits [dict get $pat bits]
-    set phx 0.25
     set ilc [lmap x $il {expr {-$x}}]
     set out [dict create]
     dict for {seg ab} [dict get $pat segs] {
@@ -1376,7 +1332,7 @@ proc er_sq_case {cell corner netlist dir name f drv ideal} {
     if {$drv ne ""} {
         lassign $cols vc ik ik0 iv id vq il
         set cols [lrange $cols 7 end]
-        set e [er_sq_figs $ts [list [list $vv $ik 1] [list $vv $ik0 -1]] $vv $iv $id $vq $il $pat $T \
+        set e [er_figs $ts [list [list $vv $ik 1] [list $vv $ik0 -1]] $vv $iv $id $vq $il $pat $T \
             [list clock_supply [list [list $vv $ik 1]] clock_unloaded [list [list $vv $ik0 1]]]]
         # the pin's edges in the first measured cycle
         set k0 [lindex [dict get $pat segs idle1] 0]
@@ -1396,7 +1352,7 @@ proc er_sq_case {cell corner netlist dir name f drv ideal} {
     if {$ideal ne ""} {
         lassign $cols vc im iv id vq il
         # VMI runs from the source to the cell: the source's power is v * i(vmi)
-        dict set out xi [er_sq_figs $ts [list [list $vc [lmap x $im {expr {-$x}}] 1]] $vv $iv $id $vq $il $pat $T {}]
+        dict set out xi [er_figs $ts [list [list $vc [lmap x $im {expr {-$x}}] 1]] $vv $iv $id $vq $il $pat $T {}]
     }
     return $out
 }

@@ -698,16 +698,25 @@ proc datasheet_energy_square {cell} {
         set sn [dict get $e sine]
         append md "On the sine clock of a sine-clocked flop at [format %g [expr {[dict get $e sine_f]/1e6}]] MHz (an ideal source, returned charge counted): idle $dat=0\n"
         append md "[{*}$fj [dict get $sn idle0 total]] fJ (clock [{*}$fj [dict get $sn idle0 pclk]], VPWR [{*}$fj [dict get $sn idle0 vpwr]]), active [{*}$fj [dict get $sn toggle total]] fJ (clock [{*}$fj [dict get $sn toggle pclk]], VPWR [{*}$fj [dict get $sn toggle vpwr]]).\n"
-        append md "\nLeakage, $clk held by an ideal level and $dat held (Q = $dat), nW: "
-        set l {}
-        foreach lv {trough peak} { foreach b {0 1} { lappend l "$clk [expr {$lv eq {trough} ? {low} : {high}}], $dat=$b: [format %.4g [expr {[dict get $e leakage $lv $b total]/1e-9}]]" } }
-        append md "[join $l {; }]; the greatest [format %.4g [expr {[dict get $e leak_worst]/1e-9}]] nW \[$run\].\n\n"
+        append md [datasheet_leakage $cell $e $run]
     }
     append md "Runs:\n\n"
     foreach r $runs { append md "- $r\n" }
     append md "\nThe Liberty's $clk internal_power is read from the crossover runs at the index's transitions, less 1/2 C V^2 of\n"
     append md "the pin per transition, which a timing tool adds as switching power.\n"
     return [list $md $plot]
+}
+# the leakage line of an energy dict E (run label RUN): the clock held at
+# its trough and peak (a square clock: low and high, by an ideal level), D held
+proc datasheet_leakage {cell e run} {
+    set clk [cell_get $cell clock]; set dat [cell_get $cell data]
+    set sq [expr {[sp_clocking $cell] eq "square"}]
+    set l {}
+    foreach lv {trough peak} {
+        set at [expr {$sq ? ($lv eq "trough" ? "$clk low" : "$clk high") : "$clk at its $lv"}]
+        foreach b {0 1} { lappend l "$at, $dat=$b: [format %.4g [expr {[dict get $e leakage $lv $b total]/1e-9}]]" }
+    }
+    return "\nLeakage, $clk held[expr {$sq ? { by an ideal level} : {}}] and $dat held (Q = $dat), nW: [join $l {; }]; the greatest [format %.4g [expr {[dict get $e leak_worst]/1e-9}]] nW \[$run\].\n\n"
 }
 proc datasheet_energy {cell} {
     if {[sp_clocking $cell] eq "square"} {
@@ -741,10 +750,7 @@ proc datasheet_energy {cell} {
             set dq [expr {[dict exists $e dq $f] ? [lib::greatest [dict get $e dq $f]] : ""}]
             lappend plot [list $corner $f $dq [dict get $en idle0 total] [dict get $en idle1 total] [dict get $t total]]
         }
-        append md "\nLeakage, PCLK held and D held (Q = D), nW: "
-        set l {}
-        foreach lv {trough peak} { foreach b {0 1} { lappend l "PCLK at its $lv, D=$b: [format %.4g [expr {[dict get $e leakage $lv $b total]/1e-9}]]" } }
-        append md "[join $l {; }]; the greatest [format %.4g [expr {[dict get $e leak_worst]/1e-9}]] nW \[$run\].\n\n"
+        append md [datasheet_leakage $cell $e $run]
     }
     append md "Runs:\n\n"
     foreach r $runs { append md "- $r\n" }

@@ -1,10 +1,10 @@
 /* joulatch_ss: joulatch cells at corner ss (0.6 V, -40 C, RC max).
    Written by: tclsh flow/writers.tcl liberty ss.  Read from:
      dffpg_1: LEF SIZE 9.600 x 3.330 from build/dffpg_1/dffpg_1.lef
-     dffpg_1: build/dffpg_1/char_ss.dict of 2026-12-17 19:06 UTC, made by 'tclsh flow/char.tcl dffpg_1 ss' on dffpg_1.pex_ss.spice; power from build/dffpg_1/energy_ss.dict of 2026-12-17 19:47 UTC, made by 'tclsh flow/energy.tcl dffpg_1 ss'
+     dffpg_1: build/dffpg_1/char_ss.dict of 2026-12-17 20:07 UTC, made by 'tclsh flow/char.tcl dffpg_1 ss' on dffpg_1.pex_ss.spice; power from build/dffpg_1/energy_ss.dict of 2026-12-17 20:11 UTC, made by 'tclsh flow/energy.tcl dffpg_1 ss'
      fill_1: LEF SIZE 0.480 x 3.330 from build/fill_1/fill_1.lef
      pterf_1: LEF SIZE 10.080 x 3.330 from build/pterf_1/pterf_1.lef
-     pterf_1: build/pterf_1/char_ss.dict of 2026-12-17 19:11 UTC, made by 'tclsh flow/char.tcl pterf_1 ss' on pterf_1.pex_ss.spice; power from build/pterf_1/energy_ss.dict of 2026-12-17 19:45 UTC, made by 'tclsh flow/energy.tcl pterf_1 ss'
+     pterf_1: build/pterf_1/char_ss.dict of 2026-12-17 20:05 UTC, made by 'tclsh flow/char.tcl pterf_1 ss' on pterf_1.pex_ss.spice; power from build/pterf_1/energy_ss.dict of 2026-12-17 20:07 UTC, made by 'tclsh flow/energy.tcl pterf_1 ss'
      tap_1: LEF SIZE 0.960 x 3.330 from build/tap_1/tap_1.lef
    Thresholds: delays at 50 %, transitions 20-80 % of supply. */
 library ("joulatch_ss") {
@@ -78,7 +78,7 @@ library ("joulatch_ss") {
       when : "!CLK&!D&!Q" ;
     }
     leakage_power () {
-      value : 0.00551648 ;
+      value : 0.00551656 ;
       when : "!CLK&D&Q" ;
     }
     leakage_power () {
@@ -89,7 +89,7 @@ library ("joulatch_ss") {
       value : 0.005558634 ;
       when : "CLK&D&Q" ;
     }
-    cell_leakage_power : 0.005537715 ;
+    cell_leakage_power : 0.005537735 ;
     ff ("IQ", "IQN") {
       clocked_on : "CLK" ;
       next_state : "D" ;
@@ -168,22 +168,22 @@ library ("joulatch_ss") {
         when : "!D&!Q" ;
         rise_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.001431699, 0.001238762, 0.001203962, 0.001136019") ;
+          values ("0.001431889, 0.001238989, 0.001203962, 0.001136022") ;
         }
         fall_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.001285152, 0.001113646, 0.001002936, 0.001000582") ;
+          values ("0.001284056, 0.001113692, 0.001002936, 0.001000679") ;
         }
       }
       internal_power () {
         when : "D&Q" ;
         rise_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.001538906, 0.001348852, 0.001311826, 0.001241536") ;
+          values ("0.001538199, 0.001348409, 0.001311826, 0.001241536") ;
         }
         fall_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.001179669, 0.001006542, 0.0008951592, 0.0008953658") ;
+          values ("0.001180246, 0.001006189, 0.0008951591, 0.0008953625") ;
         }
       }
     }
@@ -197,11 +197,11 @@ library ("joulatch_ss") {
         related_pin : "CLK" ;
         rise_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.00513616, 0.00523918, 0.005311607, 0.00537299") ;
+          values ("0.005135317, 0.005236787, 0.005311147, 0.00537822") ;
         }
         fall_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.00456822, 0.00450962, 0.004484407, 0.00445705") ;
+          values ("0.004570217, 0.004514807, 0.004482507, 0.00445582") ;
         }
       }
       timing () {
@@ -279,10 +279,10 @@ library ("joulatch_ss") {
       when : "PCLK&!D&!Q" ;
     }
     leakage_power () {
-      value : 0.002986588 ;
+      value : 0.002986582 ;
       when : "PCLK&D&Q" ;
     }
-    cell_leakage_power : 0.004333998 ;
+    cell_leakage_power : 0.004333996 ;
     ff ("IQ", "IQN") {
       clocked_on : "PCLK" ;
       next_state : "D" ;
@@ -357,7 +357,7 @@ library ("joulatch_ss") {
         when : "!D&!Q" ;
         rise_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.0006245308, 0.0006715063, 0.000692761") ;
+          values ("0.0006245305, 0.0006715063, 0.000692761") ;
         }
         fall_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
@@ -368,11 +368,11 @@ library ("joulatch_ss") {
         when : "D&Q" ;
         rise_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.0006622184, 0.0007190317, 0.0007424243") ;
+          values ("0.0006622194, 0.0007190317, 0.0007424247") ;
         }
         fall_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("-0.0003308136, -0.000419386, -0.000471311") ;
+          values ("-0.0003308126, -0.000419386, -0.0004713103") ;
         }
       }
     }
@@ -386,11 +386,11 @@ library ("joulatch_ss") {
         related_pin : "PCLK" ;
         rise_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.00528566, 0.005021188, 0.00480957") ;
+          values ("0.005285662, 0.005021188, 0.004808604") ;
         }
         fall_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.006065419, 0.005833746, 0.00563432") ;
+          values ("0.00606542, 0.005833746, 0.005635978") ;
         }
       }
       timing () {

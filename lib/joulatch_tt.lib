@@ -1,10 +1,10 @@
 /* joulatch_tt: joulatch cells at corner tt (0.5 V, 25 C, RC nom).
    Written by: tclsh flow/writers.tcl liberty tt.  Read from:
      dffpg_1: LEF SIZE 9.600 x 3.330 from build/dffpg_1/dffpg_1.lef
-     dffpg_1: build/dffpg_1/char_tt.dict of 2026-12-17 18:56 UTC, made by 'tclsh flow/char.tcl dffpg_1 tt' on dffpg_1.pex_tt.spice; power from build/dffpg_1/energy_tt.dict of 2026-12-17 19:47 UTC, made by 'tclsh flow/energy.tcl dffpg_1 tt'
+     dffpg_1: build/dffpg_1/char_tt.dict of 2026-12-17 20:07 UTC, made by 'tclsh flow/char.tcl dffpg_1 tt' on dffpg_1.pex_tt.spice; power from build/dffpg_1/energy_tt.dict of 2026-12-17 20:11 UTC, made by 'tclsh flow/energy.tcl dffpg_1 tt'
      fill_1: LEF SIZE 0.480 x 3.330 from build/fill_1/fill_1.lef
      pterf_1: LEF SIZE 10.080 x 3.330 from build/pterf_1/pterf_1.lef
-     pterf_1: build/pterf_1/char_tt.dict of 2026-12-17 19:01 UTC, made by 'tclsh flow/char.tcl pterf_1 tt' on pterf_1.pex_tt.spice; power from build/pterf_1/energy_tt.dict of 2026-12-17 19:45 UTC, made by 'tclsh flow/energy.tcl pterf_1 tt'
+     pterf_1: build/pterf_1/char_tt.dict of 2026-12-17 20:05 UTC, made by 'tclsh flow/char.tcl pterf_1 tt' on pterf_1.pex_tt.spice; power from build/pterf_1/energy_tt.dict of 2026-12-17 20:07 UTC, made by 'tclsh flow/energy.tcl pterf_1 tt'
      tap_1: LEF SIZE 0.960 x 3.330 from build/tap_1/tap_1.lef
    Thresholds: delays at 50 %, transitions 20-80 % of supply. */
 library ("joulatch_tt") {
@@ -168,22 +168,22 @@ library ("joulatch_tt") {
         when : "!D&!Q" ;
         rise_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.000880645, 0.000763225, 0.0007609683, 0.000843525") ;
+          values ("0.000880895, 0.000763225, 0.0007609717, 0.000843525") ;
         }
         fall_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.0008839817, 0.0007214217, 0.0006662717, 0.0006957217") ;
+          values ("0.0008841783, 0.0007214217, 0.0006662417, 0.0006957217") ;
         }
       }
       internal_power () {
         when : "D&Q" ;
         rise_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.0009450462, 0.0008302762, 0.0008300395, 0.0009106928") ;
+          values ("0.0009453628, 0.0008304595, 0.0008300495, 0.0009106328") ;
         }
         fall_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.0008181662, 0.0006580462, 0.0006001228, 0.0006312962") ;
+          values ("0.0008179428, 0.0006597795, 0.0006001262, 0.0006312662") ;
         }
       }
     }
@@ -197,11 +197,11 @@ library ("joulatch_tt") {
         related_pin : "CLK" ;
         rise_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.003764333, 0.003849583, 0.003900407, 0.00400077") ;
+          values ("0.003764923, 0.003846513, 0.003900687, 0.00399542") ;
         }
         fall_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.003101129, 0.003041367, 0.003044411, 0.003114044") ;
+          values ("0.003100849, 0.003040025, 0.003043687, 0.003115352") ;
         }
       }
       timing () {
@@ -386,11 +386,11 @@ library ("joulatch_tt") {
         related_pin : "PCLK" ;
         rise_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.003046795, 0.002936356, 0.003045983") ;
+          values ("0.003046796, 0.002936004, 0.003047526") ;
         }
         fall_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.003393823, 0.00317433, 0.003055143") ;
+          values ("0.003393824, 0.00317243, 0.003056276") ;
         }
       }
       timing () {

@@ -28,7 +28,7 @@ test compare_real_inputs_pass {
     set d [cmp_tree cmp_real]
     lassign [cmp_run $d] rc out
     assert {$rc == 0 && [regexp {GATE compare: PASS} $out]} $out
-    foreach c [cmp_flops] { assert {[regexp "\n  $c: \\S+ V with D a quarter period" $out]} "no least supply line of $c" }
+    foreach c [cmp_flops] { assert {[regexp "\n\\s+$c: \\S+ V with D a quarter period" $out]} "no least supply line of $c" }
     assert {[regexp {minimum supply no worse than conventional: } $out]} "no minimum supply claim"
     assert {[regexp {near-zero idle energy: } $out]} "no idle energy claim"
 }
@@ -70,8 +70,9 @@ test compare_dq_greatest_both_orders {
         set d [cmp_tree cmp_dq]
         set p [file join $d build $c energy_$k.dict]
         set e [slurp $p]
-        set key [lsearch -inline -real [dict keys [dict get $e dq]] $f]
-        assert {$key ne ""} "no D-Q at $f"
+        set key ""
+        foreach x [dict keys [dict get $e dq]] { if {abs($x - $f) <= 1e-6*$f} { set key $x } }
+        assert {$key ne ""} "no D-Q at $f in [dict keys [dict get $e dq]]"
         dict set e dq $key [list $dr $df]
         spit_dict $p $e
         lassign [cmp_run $d] rc out

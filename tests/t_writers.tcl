@@ -264,7 +264,7 @@ test checkarc_bad_inputs_fail {
 test checksta_clean_passes {
     set d [example_committed sta_clean]
     set out [wpass $d check-sta]
-    assert {[regexp -all {read by OpenSTA, cells fill_1 pterf_1 tap_1, no warnings} $out] == 4} $out
+    assert {[regexp -all "read by OpenSTA, cells [join [cells] { }], no warnings" $out] == 4} $out
 }
 test checksta_warning_fails {
     set d [example_committed sta_warn]

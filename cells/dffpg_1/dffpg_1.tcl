@@ -271,9 +271,7 @@ proc dffpg::run {} {
     draw::wells $width
 
     # --- pins (port order of the template's cell row)
-    set ports [dict get [T cell $dffpg::cell] ports]
-    set idx [dict create]
-    set i 1; foreach pn $ports { dict set idx $pn $i; incr i }
+    set idx [draw::port_idx $dffpg::cell]
     # D: x tracks 0 and 1 on track 4, li1 to the XI1 gate contact
     set xD0 [draw::track_x 0]; set xD1 [draw::track_x 1]
     if {$xI1 < $xD1 - 1e-6} { error "dffpg_1.tcl: XI1 gate $xI1 left of the D pin's second crossing $xD1" }

@@ -227,9 +227,7 @@ proc pterf::run {} {
     draw::wells $width
 
     # --- pins (port order of the template's cell row)
-    set ports [dict get [T cell $pterf::cell] ports]
-    set idx [dict create]
-    set i 1; foreach pn $ports { dict set idx $pn $i; incr i }
+    set idx [draw::port_idx $pterf::cell]
     # each signal pin's li1 holds two track crossings (a router's via may
     # land on either); the label sits on the first
     draw::pin D $xD $yD [dict get $idx D] input

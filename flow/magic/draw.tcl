@@ -362,6 +362,13 @@ proc draw::track_k {x} {
 }
 # signal pin: li1 box of the template's pin size centred on a track crossing,
 # labelled and made a port with index IDX
+# port index of each port of CELL's template row (1 for the first, in .subckt order)
+proc draw::port_idx {cell} {
+    set idx [dict create]
+    set i 1
+    foreach pn [dict get [T cell $cell] ports] { dict set idx $pn $i; incr i }
+    return $idx
+}
 proc draw::pin {name x y idx {dir input}} {
     set h [expr {[T pin size]/2.0}]
     box values [um [expr {$x-$h}]] [um [expr {$y-$h}]] [um [expr {$x+$h}]] [um [expr {$y+$h}]]

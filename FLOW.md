@@ -37,7 +37,7 @@
 | sim | flow/sim.tcl | C.pex_CORNER.spice, C.v | sim_CORNER.rpt |
 | char | flow/char.tcl | C.pex_CORNER.spice | char_CORNER.dict |
 | resim, arc | flow/char.tcl -resim, flow/writers.tcl check-arc | C.pex_CORNER.spice, lib/ | resim_CORNER.dict, arc_CORNER.rpt |
-| energy | flow/energy.tcl | C.pex_CORNER.spice, char_CORNER.dict | energy_CORNER.dict, energy_CORNER.rpt (D-Q sweep, energy per cycle, leakage) |
+| energy | flow/energy.tcl | C.pex_CORNER.spice, char_CORNER.dict | energy_CORNER.dict, energy_CORNER.rpt (D-Q sweep, energy per cycle, leakage; a square-clocked flop: its clock from the bench's CMOS driver, the crossover against the clock's ramp, the ideal-source figure and the same flop on the sine clock) |
 | eresim, echeck | flow/energy.tcl -resim, flow/writers.tcl check-energy | energy_CORNER.dict, lib/ | eresim_CORNER.dict, echeck_CORNER.rpt |
 | vmin | flow/sim.tcl vmin | C.pex_tt.spice, char_tt.dict, C.v | vmin_tt.rpt (first corner only; D at the datasheet setup and at the PCLK trough) |
 | vmin-check | flow/sim.tcl vmin-check | vmin_tt.rpt, C.pex_tt.spice | vmincheck_tt.rpt (a bench of its own at each figure and one step below) |

@@ -42,9 +42,30 @@ with each tool's version flag on 2026-12-17); sky130A from `$PDK_ROOT`.
 ## Where things stand
 
 The unmet list (`UNMET.md`) names every cell, row, fault and figure of the specification not yet
-built or met. Built: pterf_1, tap_1 and fill_1 through every sign-off step, Liberty for tt and ss
-(timing, and power: leakage per state and internal energy per PCLK transition), pterf_1's
-acceptance session (energy per cycle with returned charge counted, leakage, D-Q delay against
-frequency, each checked against an independent re-simulation), its minimum working supply at tt,
-and the routed two-flop block `pterf_chain`. Each cell's datasheet (`cells/NAME/datasheet.md`) names
-the runs its figures come from.
+built or met. Built: pterf_1 (on the sine power-clock), dffpg_1 (the pass-gate master-slave flop on a
+square clock), tap_1 and fill_1 through every sign-off step; Liberty for tt and ss (timing, and
+power: leakage per state and internal energy per clock transition; dffpg_1's clock index reaches the
+specification's 100 ns ramp); each flop's acceptance session (energy per cycle with returned charge
+counted, leakage, D-Q delay against frequency; for dffpg_1 its clock from a bench CMOS driver, the
+crossover against the clock's ramp up to 100 ns, the ideal-source figure and the same flop on the
+sine), each checked against an independent re-simulation; the minimum working supply at tt; the
+damaged copies of the specification's fixed list, run on both flops; and the routed block
+`pterf_chain`, which holds a pterf_1 chain on an unbuffered forked PCLK and a dffpg_1 chain on a
+square CLK. Each cell's datasheet (`cells/NAME/datasheet.md`) names the runs its figures come from.
+
+The comparison of the flops (use case 1) is `build/compare.rpt`, made by `make compare`
+(`tclsh flow/compare.tcl`) and printed by the test runner. From `make -j8` on 2026-12-17, on the tree
+of the commit that adds this table (extracted netlists), at 5 MHz, fJ per clock cycle:
+
+| | pterf_1 tt 0.5 V | dffpg_1 tt 0.5 V | pterf_1 ss 0.6 V | dffpg_1 ss 0.6 V |
+|---|---|---|---|---|
+| D-Q delay, D at the setup, rise / fall (ns) | 38.9 / 52.1 | 41.8 / 32.5 | 43.6 / 92.6 | 71.3 / 58.4 |
+| idle, D held 0 / 1 | 0.407 / 0.436 | 4.377 / 4.377 | 0.286 / 0.332 | 6.194 / 6.197 |
+| active | 4.267 | 8.347 | 6.885 | 11.96 |
+| active, clock part / VPWR part | 0.906 / 3.360 | 2.492 / 5.855 | 2.264 / 4.621 | 3.873 / 8.090 |
+| greatest leakage (nW) | 1.207 | 2.122 | 0.0062 | 0.0056 |
+| least working supply at tt, D a quarter period early / at the setup (V) | 0.42 / 0.49 | 0.43 / 0.47 | not searched | not searched |
+| area (um2), devices | 33.57, 16 | 31.97, 22 | | |
+
+pterf_1's clock part is the sine source's net energy with returned charge counted; dffpg_1's is the
+bench driver's supply less an identical unloaded chain.

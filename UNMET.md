@@ -28,3 +28,5 @@ when a listed miss passes).
 | next | hvt variants for sleep leakage | next release |
 | miss | resim_cap_least_for_greatest_D_tt | the planted case writes the least of the characterisation's D capacitance samples where the greatest belongs; at tt the two samples differ by 2.3 %, under the specification's 5 % arc limit, so check-arc against the independent re-simulation cannot tell them apart (tests/t_resim.tcl, run of 2026-12-17) |
 | miss | resim_cap_least_for_greatest_D_ss | as above at ss: the D capacitance samples differ by 4.2 %, under the 5 % limit |
+| miss | pins_dffpg_1_two_crossings | dffpg_1's CLK pin holds three track crossings a router's L1M1_PR via reaches but only one for the rotated L1M1_PR_R; the layout keeps the clock-inverter column on an x track for the 20-site width, and a second rotated-via crossing needs another arrangement of the CLK li1 (tests/t_pins.tcl, run of 2026-12-17) |
+| miss | resim_rise_fall_swapped_ss | the planted case swaps the hold's rise and fall constraint tables of pterf_1; at ss the two differ at the re-simulated point by 1.76 ns (39.06 and 37.31 ns), under the specification's 5 % arc limit there (1.95 ns), so check-arc cannot tell them apart once swapped; before pterf_1 was re-extracted with its xt label the case was caught (tests/t_resim.tcl, run of 2026-12-17) |

@@ -71,8 +71,8 @@ the greatest over both D edges and every D transition. Each figure names its run
 
 Runs:
 
-- [r1] tt: `tclsh flow/char.tcl dffpg_1 tt` run 2026-12-17T18:56:57Z on dffpg_1.pex_tt.spice (md5 34d47e75ad9c3b7386889f0000dfc27c), wrote build/dffpg_1/char_tt.dict; commit 17a5270, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
-- [r2] ss: `tclsh flow/char.tcl dffpg_1 ss` run 2026-12-17T19:06:06Z on dffpg_1.pex_ss.spice (md5 a3d9e061445376b97f863125d0ccb324), wrote build/dffpg_1/char_ss.dict; commit 17a5270, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
+- [r1] tt: `tclsh flow/char.tcl dffpg_1 tt` run 2026-12-17T20:07:29Z on dffpg_1.pex_tt.spice (md5 835714fb0f5708eddb002311230bd930), wrote build/dffpg_1/char_tt.dict; commit 939dac4, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
+- [r2] ss: `tclsh flow/char.tcl dffpg_1 ss` run 2026-12-17T20:07:07Z on dffpg_1.pex_ss.spice (md5 9c9ba535bb68e8a40ceccdadf9ef6f3d), wrote build/dffpg_1/char_ss.dict; commit 939dac4, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
 
 ## Energy per cycle
 
@@ -86,12 +86,12 @@ pin; VPWR: VPWR and the n-well, from one source. The D driver and the Q load are
 
 | f (MHz) | idle D=0 | idle D=1 | active | active clock | active VPWR | CLK rise / fall (ns) | driver (active) | Q load (active) | Q follows D |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 5.832 | 5.830 | 9.889 | 2.479 | 7.410 | 1.80 / 1.60 | 0.768 | 0.339 | yes |
-| 1.5 | 5.215 | 5.214 | 9.234 | 2.479 | 6.755 | 1.81 / 1.60 | 0.687 | 0.337 | yes |
-| 2 | 4.909 | 4.909 | 8.915 | 2.481 | 6.434 | 1.81 / 1.60 | 0.646 | 0.337 | yes |
-| 3 | 4.607 | 4.607 | 8.593 | 2.482 | 6.111 | 1.81 / 1.60 | 0.606 | 0.336 | yes |
-| 5 | 4.376 | 4.377 | 8.347 | 2.493 | 5.854 | 1.80 / 1.60 | 0.575 | 0.337 | yes |
-| 7 (outside the range) | 4.280 | 4.280 | 8.245 | 2.497 | 5.748 | 1.80 / 1.60 | 0.561 | 0.337 | yes |
+| 1 | 5.832 | 5.830 | 9.889 | 2.479 | 7.410 | 1.80 / 1.60 | 0.769 | 0.339 | yes |
+| 1.5 | 5.216 | 5.215 | 9.234 | 2.479 | 6.756 | 1.81 / 1.60 | 0.687 | 0.337 | yes |
+| 2 | 4.909 | 4.909 | 8.913 | 2.481 | 6.432 | 1.81 / 1.60 | 0.647 | 0.337 | yes |
+| 3 | 4.606 | 4.607 | 8.593 | 2.482 | 6.111 | 1.81 / 1.60 | 0.606 | 0.336 | yes |
+| 5 | 4.377 | 4.377 | 8.347 | 2.492 | 5.855 | 1.80 / 1.60 | 0.575 | 0.337 | yes |
+| 7 (outside the range) | 4.280 | 4.280 | 8.245 | 2.497 | 5.748 | 1.80 / 1.60 | 0.560 | 0.337 | yes |
 | 10 (outside the range) | 4.218 | 4.218 | 8.187 | 2.527 | 5.660 | 1.80 / 1.60 | 0.550 | 0.337 | yes |
 | 15 (outside the range) | 4.162 | 4.162 | 8.110 | 2.533 | 5.577 | 1.79 / 1.60 | 0.552 | 0.335 | yes |
 | 20 (outside the range) | 4.131 | 4.132 | 6.141 | 2.390 | 3.752 | 1.79 / 1.60 | 0.549 | 0.000 | no |
@@ -103,13 +103,13 @@ added: over that sharp point, total (clock / VPWR); the flop's own crossover sho
 | target (ns) | measured rise / fall (ns) | idle D=0 | idle D=1 | active | added idle D=0 | added active |
 |---|---|---|---|---|---|---|
 | 1 | 1.80 / 1.60 | 5.832 | 5.830 | 9.889 | 0.000 (0.000 / 0.000) | 0.000 (0.000 / 0.000) |
-| 10 | 9.27 / 9.71 | 5.552 | 5.555 | 9.624 | -0.280 (-0.260 / -0.020) | -0.265 (-0.257 / -0.008) |
-| 40 | 36.66 / 38.81 | 5.494 | 5.497 | 9.593 | -0.337 (-0.313 / -0.024) | -0.296 (-0.311 / 0.016) |
-| 100 | 92.26 / 95.89 | 5.606 | 5.609 | 9.790 | -0.225 (-0.330 / 0.105) | -0.099 (-0.330 / 0.232) |
+| 10 | 9.27 / 9.71 | 5.552 | 5.557 | 9.623 | -0.280 (-0.260 / -0.020) | -0.266 (-0.257 / -0.009) |
+| 40 | 36.66 / 38.81 | 5.494 | 5.497 | 9.593 | -0.338 (-0.314 / -0.024) | -0.296 (-0.312 / 0.015) |
+| 100 | 92.26 / 95.89 | 5.606 | 5.609 | 9.788 | -0.226 (-0.331 / 0.105) | -0.101 (-0.331 / 0.229) |
 
 Ideal source (named as such, not what a clock driver spends): CLK from an ideal square of 10 ns at 1 MHz, its integral
 with returned charge counted: idle D=0 0.075 fJ (delivered 1.134, returned 1.058),
-against the driver's clock part at its own sharp edge 2.481 fJ and C V^2 = 2.217 fJ of the pin.
+against the driver's clock part at its own sharp edge 2.482 fJ and C V^2 = 2.217 fJ of the pin.
 
 On the sine clock of a sine-clocked flop at 1 MHz (an ideal source, returned charge counted): idle D=0
 3.646 fJ (clock 0.017, VPWR 3.629), active 7.901 fJ (clock 0.014, VPWR 7.886).
@@ -120,12 +120,12 @@ Leakage, CLK held by an ideal level and D held (Q = D), nW: CLK low, D=0: 1.578;
 
 | f (MHz) | idle D=0 | idle D=1 | active | active clock | active VPWR | CLK rise / fall (ns) | driver (active) | Q load (active) | Q follows D |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 6.162 | 6.164 | 11.915 | 3.857 | 8.058 | 2.31 / 2.43 | 0.729 | 0.486 | yes |
-| 1.5 | 6.173 | 6.177 | 11.933 | 3.861 | 8.073 | 2.31 / 2.43 | 0.729 | 0.487 | yes |
-| 2 | 6.180 | 6.180 | 11.943 | 3.864 | 8.080 | 2.31 / 2.43 | 0.728 | 0.486 | yes |
-| 3 | 6.188 | 6.189 | 11.958 | 3.870 | 8.088 | 2.31 / 2.43 | 0.732 | 0.486 | yes |
-| 5 | 6.194 | 6.195 | 11.963 | 3.873 | 8.090 | 2.30 / 2.42 | 0.735 | 0.486 | yes |
-| 7 (outside the range) | 6.222 | 6.222 | 11.993 | 3.906 | 8.086 | 2.31 / 2.42 | 0.735 | 0.486 | yes |
+| 1 | 6.161 | 6.163 | 11.915 | 3.857 | 8.058 | 2.31 / 2.43 | 0.729 | 0.486 | yes |
+| 1.5 | 6.173 | 6.176 | 11.935 | 3.859 | 8.076 | 2.31 / 2.43 | 0.727 | 0.486 | yes |
+| 2 | 6.179 | 6.181 | 11.944 | 3.864 | 8.080 | 2.31 / 2.43 | 0.727 | 0.486 | yes |
+| 3 | 6.187 | 6.189 | 11.958 | 3.870 | 8.088 | 2.31 / 2.43 | 0.732 | 0.486 | yes |
+| 5 | 6.194 | 6.197 | 11.963 | 3.873 | 8.090 | 2.30 / 2.42 | 0.736 | 0.486 | yes |
+| 7 (outside the range) | 6.222 | 6.221 | 11.992 | 3.907 | 8.086 | 2.31 / 2.42 | 0.735 | 0.486 | yes |
 | 10 (outside the range) | 6.225 | 6.226 | 9.126 | 3.856 | 5.271 | 2.30 / 2.42 | 0.736 | 0.000 | no |
 | 15 (outside the range) | 6.221 | 7.244 | 7.845 | 3.848 | 3.996 | 2.30 / 2.42 | 0.735 | 0.000 | no |
 | 20 (outside the range) | 6.123 | 8.048 | 7.314 | 3.812 | 3.502 | 2.30 / 2.42 | 0.740 | 0.000 | no |
@@ -136,31 +136,31 @@ added: over that sharp point, total (clock / VPWR); the flop's own crossover sho
 
 | target (ns) | measured rise / fall (ns) | idle D=0 | idle D=1 | active | added idle D=0 | added active |
 |---|---|---|---|---|---|---|
-| 1 | 2.31 / 2.43 | 6.162 | 6.164 | 11.915 | 0.000 (0.000 / 0.000) | 0.000 (0.000 / 0.000) |
-| 10 | 9.48 / 9.28 | 5.797 | 5.800 | 11.573 | -0.364 (-0.359 / -0.006) | -0.342 (-0.356 / 0.015) |
-| 40 | 37.19 / 37.03 | 5.652 | 5.652 | 11.450 | -0.510 (-0.461 / -0.049) | -0.465 (-0.459 / -0.005) |
-| 100 | 92.84 / 93.95 | 5.582 | 5.582 | 11.397 | -0.580 (-0.507 / -0.073) | -0.518 (-0.507 / -0.012) |
+| 1 | 2.31 / 2.43 | 6.161 | 6.163 | 11.915 | 0.000 (0.000 / 0.000) | 0.000 (0.000 / 0.000) |
+| 10 | 9.48 / 9.28 | 5.798 | 5.800 | 11.574 | -0.363 (-0.358 / -0.005) | -0.341 (-0.356 / 0.016) |
+| 40 | 37.19 / 37.03 | 5.652 | 5.652 | 11.449 | -0.509 (-0.460 / -0.049) | -0.466 (-0.459 / -0.007) |
+| 100 | 92.84 / 93.95 | 5.582 | 5.582 | 11.399 | -0.579 (-0.506 / -0.073) | -0.516 (-0.507 / -0.010) |
 
 Ideal source (named as such, not what a clock driver spends): CLK from an ideal square of 10 ns at 1 MHz, its integral
-with returned charge counted: idle D=0 0.114 fJ (delivered 1.777, returned 1.663),
-against the driver's clock part at its own sharp edge 3.859 fJ and C V^2 = 3.439 fJ of the pin.
+with returned charge counted: idle D=0 0.112 fJ (delivered 1.774, returned 1.662),
+against the driver's clock part at its own sharp edge 3.858 fJ and C V^2 = 3.439 fJ of the pin.
 
 On the sine clock of a sine-clocked flop at 1 MHz (an ideal source, returned charge counted): idle D=0
-2.264 fJ (clock 0.061, VPWR 2.203), active 8.076 fJ (clock 0.057, VPWR 8.018).
+2.264 fJ (clock 0.061, VPWR 2.203), active 8.075 fJ (clock 0.057, VPWR 8.018).
 
-Leakage, CLK held by an ideal level and D held (Q = D), nW: CLK low, D=0: 0.005518; CLK low, D=1: 0.005516; CLK high, D=0: 0.005558; CLK high, D=1: 0.005559; the greatest 0.005559 nW [e2].
+Leakage, CLK held by an ideal level and D held (Q = D), nW: CLK low, D=0: 0.005518; CLK low, D=1: 0.005517; CLK high, D=0: 0.005558; CLK high, D=1: 0.005559; the greatest 0.005559 nW [e2].
 
 Runs:
 
-- [e1] tt: `tclsh flow/energy.tcl dffpg_1 tt` run 2026-12-17T19:47:26Z on dffpg_1.pex_tt.spice (md5 34d47e75ad9c3b7386889f0000dfc27c), wrote build/dffpg_1/energy_tt.dict; commit 17a5270, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
-- [e2] ss: `tclsh flow/energy.tcl dffpg_1 ss` run 2026-12-17T19:47:38Z on dffpg_1.pex_ss.spice (md5 a3d9e061445376b97f863125d0ccb324), wrote build/dffpg_1/energy_ss.dict; commit 17a5270, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
+- [e1] tt: `tclsh flow/energy.tcl dffpg_1 tt` run 2026-12-17T20:11:09Z on dffpg_1.pex_tt.spice (md5 835714fb0f5708eddb002311230bd930), wrote build/dffpg_1/energy_tt.dict; commit 939dac4, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
+- [e2] ss: `tclsh flow/energy.tcl dffpg_1 ss` run 2026-12-17T20:11:12Z on dffpg_1.pex_ss.spice (md5 9c9ba535bb68e8a40ceccdadf9ef6f3d), wrote build/dffpg_1/energy_ss.dict; commit 939dac4, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
 
 The Liberty's CLK internal_power is read from the crossover runs at the index's transitions, less 1/2 C V^2 of
 the pin per transition, which a timing tool adds as switching power.
 
 ## Minimum working supply
 
-From build/dffpg_1/vmin_tt.rpt of 2026-12-17 19:48 UTC (`tclsh flow/sim.tcl vmin dffpg_1 tt`; 0.01 V steps):
+From build/dffpg_1/vmin_tt.rpt of 2026-12-17 20:12 UTC (`tclsh flow/sim.tcl vmin dffpg_1 tt`; 0.01 V steps):
 
 - `least working supply: 0.46 V at 1 MHz (0.45 V run below it: fails)`
 - `least working supply: 0.47 V at 5 MHz (0.46 V run below it: fails)`
@@ -180,12 +180,12 @@ energy per cycle against frequency, both corners), written by gnuplot from build
 
 ## Simulation reports
 
-- tt: build/dffpg_1/sim_tt.rpt of 2026-12-17 19:47 UTC (tclsh flow/sim.tcl dffpg_1 tt):
+- tt: build/dffpg_1/sim_tt.rpt of 2026-12-17 20:11 UTC (tclsh flow/sim.tcl dffpg_1 tt):
     - `late: equal; Q took 0 and 1 and both edges: yes`
     - `early: equal; Q took 0 and 1 and both edges: yes`
     - `not run here: the D-Q sweep over frequency, energy per cycle and leakage (tclsh flow/energy.tcl dffpg_1 tt)`
     - `GATE sim: PASS`
-- tt: build/dffpg_1/energy_tt.rpt of 2026-12-17 19:47 UTC (tclsh flow/energy.tcl dffpg_1 tt):
+- tt: build/dffpg_1/energy_tt.rpt of 2026-12-17 20:11 UTC (tclsh flow/energy.tcl dffpg_1 tt):
     - `highest sweep frequency that captured: 20000000.0 Hz`
     - `greatest leakage of the four held states: 2.122 nW`
     - `GATE energy: PASS`
@@ -202,12 +202,12 @@ energy per cycle against frequency, both corners), written by gnuplot from build
   | 1.5e+07 | 1.68e-08 | 9.766e-09 | yes | 4.181e-08 | 3.255e-08 | 0.627 | no |
   | 2e+07 | 1.68e-08 | 9.766e-09 | yes | 4.184e-08 | 3.256e-08 | 0.837 | no |
 
-- ss: build/dffpg_1/sim_ss.rpt of 2026-12-17 19:47 UTC (tclsh flow/sim.tcl dffpg_1 ss):
+- ss: build/dffpg_1/sim_ss.rpt of 2026-12-17 20:11 UTC (tclsh flow/sim.tcl dffpg_1 ss):
     - `late: equal; Q took 0 and 1 and both edges: yes`
     - `early: equal; Q took 0 and 1 and both edges: yes`
     - `not run here: the D-Q sweep over frequency, energy per cycle and leakage (tclsh flow/energy.tcl dffpg_1 ss)`
     - `GATE sim: PASS`
-- ss: build/dffpg_1/energy_ss.rpt of 2026-12-17 19:47 UTC (tclsh flow/energy.tcl dffpg_1 ss):
+- ss: build/dffpg_1/energy_ss.rpt of 2026-12-17 20:11 UTC (tclsh flow/energy.tcl dffpg_1 ss):
     - `highest sweep frequency that captured: 10000000.0 Hz`
     - `greatest leakage of the four held states: 0.005559 nW`
     - `GATE energy: PASS`
@@ -223,4 +223,4 @@ energy per cycle against frequency, both corners), written by gnuplot from build
   | 1e+07 | 2.734e-08 | 2.734e-08 | yes | 7.133e-08 | 5.843e-08 | 0.713 | no |
 
 
-Written by: tclsh flow/writers.tcl datasheet dffpg_1 (commit 17a5270, with uncommitted changes in flow/ cells/ tech/).
+Written by: tclsh flow/writers.tcl datasheet dffpg_1 (commit 939dac4, with uncommitted changes in flow/ cells/ tech/).

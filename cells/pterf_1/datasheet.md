@@ -66,8 +66,8 @@ the greatest over both D edges and every D transition. Each figure names its run
 
 Runs:
 
-- [r1] tt: `tclsh flow/char.tcl pterf_1 tt` run 2026-12-17T19:01:37Z on pterf_1.pex_tt.spice (md5 67fb3e03ef2e844920cf17e7f857b181), wrote build/pterf_1/char_tt.dict; commit 17a5270, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
-- [r2] ss: `tclsh flow/char.tcl pterf_1 ss` run 2026-12-17T19:11:54Z on pterf_1.pex_ss.spice (md5 efad39b33f181fd61e30f26a55e380ab), wrote build/pterf_1/char_ss.dict; commit 17a5270, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
+- [r1] tt: `tclsh flow/char.tcl pterf_1 tt` run 2026-12-17T20:05:27Z on pterf_1.pex_tt.spice (md5 9c70ca59df917f14bb7e1f2f7cf63beb), wrote build/pterf_1/char_tt.dict; commit 939dac4, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
+- [r2] ss: `tclsh flow/char.tcl pterf_1 ss` run 2026-12-17T20:05:23Z on pterf_1.pex_ss.spice (md5 b6920fdcc3cd452ae390fe7c54001a93), wrote build/pterf_1/char_ss.dict; commit 939dac4, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
 
 ## Energy per cycle
 
@@ -82,9 +82,9 @@ load are not part of the cell's energy and are listed on their own.
 
 | f (MHz) | idle D=0 | idle D=1 | active | active PCLK | active VPWR | PCLK delivered | PCLK returned | returned | idle PCLK returned | driver (active) | Q load (active) | Q follows D |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 1.234 | 1.254 | 4.919 | 0.685 | 4.234 | 1.407 | 0.722 | 51% | 72% | 1.080 | 0.330 | yes |
+| 1 | 1.234 | 1.254 | 4.921 | 0.685 | 4.235 | 1.407 | 0.722 | 51% | 72% | 1.079 | 0.330 | yes |
 | 1.5 | 0.876 | 0.898 | 4.544 | 0.708 | 3.836 | 1.436 | 0.728 | 51% | 75% | 0.998 | 0.333 | yes |
-| 2 | 0.701 | 0.725 | 4.393 | 0.740 | 3.654 | 1.466 | 0.726 | 50% | 76% | 0.957 | 0.333 | yes |
+| 2 | 0.701 | 0.725 | 4.392 | 0.740 | 3.652 | 1.466 | 0.726 | 50% | 76% | 0.958 | 0.333 | yes |
 | 3 | 0.532 | 0.558 | 4.283 | 0.801 | 3.482 | 1.519 | 0.718 | 47% | 77% | 0.917 | 0.336 | yes |
 | 5 | 0.407 | 0.436 | 4.267 | 0.906 | 3.360 | 1.604 | 0.698 | 44% | 76% | 0.879 | 0.337 | yes |
 | 7 (outside the range) | 0.360 | 0.392 | 4.309 | 0.993 | 3.315 | 1.667 | 0.674 | 40% | 75% | 0.871 | 0.338 | yes |
@@ -98,7 +98,7 @@ Leakage, PCLK held and D held (Q = D), nW: PCLK at its trough, D=0: 1.091; PCLK 
 
 | f (MHz) | idle D=0 | idle D=1 | active | active PCLK | active VPWR | PCLK delivered | PCLK returned | returned | idle PCLK returned | driver (active) | Q load (active) | Q follows D |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 0.234 | 0.276 | 6.377 | 1.818 | 4.559 | 2.637 | 0.819 | 31% | 77% | 1.219 | 0.477 | yes |
+| 1 | 0.234 | 0.276 | 6.377 | 1.817 | 4.560 | 2.637 | 0.819 | 31% | 77% | 1.219 | 0.477 | yes |
 | 1.5 | 0.247 | 0.291 | 6.512 | 1.926 | 4.587 | 2.709 | 0.783 | 29% | 75% | 1.218 | 0.482 | yes |
 | 2 | 0.257 | 0.302 | 6.607 | 2.005 | 4.602 | 2.760 | 0.755 | 27% | 74% | 1.218 | 0.482 | yes |
 | 3 | 0.270 | 0.316 | 6.729 | 2.118 | 4.610 | 2.830 | 0.711 | 25% | 72% | 1.224 | 0.482 | yes |
@@ -112,15 +112,15 @@ Leakage, PCLK held and D held (Q = D), nW: PCLK at its trough, D=0: 0.005197; PC
 
 Runs:
 
-- [e1] tt: `tclsh flow/energy.tcl pterf_1 tt` run 2026-12-17T19:45:37Z on pterf_1.pex_tt.spice (md5 67fb3e03ef2e844920cf17e7f857b181), wrote build/pterf_1/energy_tt.dict; commit 17a5270, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
-- [e2] ss: `tclsh flow/energy.tcl pterf_1 ss` run 2026-12-17T19:45:41Z on pterf_1.pex_ss.spice (md5 efad39b33f181fd61e30f26a55e380ab), wrote build/pterf_1/energy_ss.dict; commit 17a5270, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
+- [e1] tt: `tclsh flow/energy.tcl pterf_1 tt` run 2026-12-17T20:07:31Z on pterf_1.pex_tt.spice (md5 9c70ca59df917f14bb7e1f2f7cf63beb), wrote build/pterf_1/energy_tt.dict; commit 939dac4, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
+- [e2] ss: `tclsh flow/energy.tcl pterf_1 ss` run 2026-12-17T20:07:23Z on pterf_1.pex_ss.spice (md5 b6920fdcc3cd452ae390fe7c54001a93), wrote build/pterf_1/energy_ss.dict; commit 939dac4, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
 
 The paper's idle-energy claim ("A 225 MHz Resonant Clocked ASIC Chip", section 5: near-zero idle energy) is
 printed, not gated, in each corner's report (build/pterf_1/energy_CORNER.rpt): idle over active energy per cycle.
 
 ## Minimum working supply
 
-From build/pterf_1/vmin_tt.rpt of 2026-12-17 19:48 UTC (`tclsh flow/sim.tcl vmin pterf_1 tt`; 0.01 V steps):
+From build/pterf_1/vmin_tt.rpt of 2026-12-17 20:12 UTC (`tclsh flow/sim.tcl vmin pterf_1 tt`; 0.01 V steps):
 
 - `least working supply: 0.49 V at 1 MHz (0.48 V run below it: fails)`
 - `least working supply: 0.48 V at 5 MHz (0.47 V run below it: fails)`
@@ -140,12 +140,12 @@ energy per cycle against frequency, both corners), written by gnuplot from build
 
 ## Simulation reports
 
-- tt: build/pterf_1/sim_tt.rpt of 2026-12-17 19:47 UTC (tclsh flow/sim.tcl pterf_1 tt):
+- tt: build/pterf_1/sim_tt.rpt of 2026-12-17 20:11 UTC (tclsh flow/sim.tcl pterf_1 tt):
     - `late: equal; Q took 0 and 1 and both edges: yes`
     - `early: equal; Q took 0 and 1 and both edges: yes`
     - `not run here: the D-Q sweep over frequency, energy per cycle and leakage (tclsh flow/energy.tcl pterf_1 tt)`
     - `GATE sim: PASS`
-- tt: build/pterf_1/energy_tt.rpt of 2026-12-17 19:45 UTC (tclsh flow/energy.tcl pterf_1 tt):
+- tt: build/pterf_1/energy_tt.rpt of 2026-12-17 20:07 UTC (tclsh flow/energy.tcl pterf_1 tt):
     - `highest sweep frequency that captured: 20000000.0 Hz`
     - `paper's claim (A 225 MHz Resonant Clocked ASIC Chip, section 3.2), recomputed, not gated: D-Q delay near a quarter of the period; here D-Q/T (the greater of rise and fall, D at the setup) = 0.106 at 1e+06 Hz, 0.139 at 1.5e+06 Hz, 0.150 at 2e+06 Hz, 0.195 at 3e+06 Hz, 0.260 at 5e+06 Hz`
     - `paper's claim (A 225 MHz Resonant Clocked ASIC Chip, section 5), recomputed, not gated: near-zero idle energy; here idle energy / active energy per cycle = 0.251 (D held 0), 0.255 (D held 1) at 1e+06 Hz, 0.193 (D held 0), 0.198 (D held 1) at 1.5e+06 Hz, 0.160 (D held 0), 0.165 (D held 1) at 2e+06 Hz, 0.124 (D held 0), 0.130 (D held 1) at 3e+06 Hz, 0.095 (D held 0), 0.102 (D held 1) at 5e+06 Hz`
@@ -164,12 +164,12 @@ energy per cycle against frequency, both corners), written by gnuplot from build
   | 1.5e+07 | 1.667e-08 | 1.667e-08 | yes | 3.937e-08 | 4.854e-08 | 0.728 | no |
   | 2e+07 | 1.25e-08 | 1.25e-08 | yes | 3.594e-08 | 4.238e-08 | 0.848 | no |
 
-- ss: build/pterf_1/sim_ss.rpt of 2026-12-17 19:47 UTC (tclsh flow/sim.tcl pterf_1 ss):
+- ss: build/pterf_1/sim_ss.rpt of 2026-12-17 20:11 UTC (tclsh flow/sim.tcl pterf_1 ss):
     - `late: equal; Q took 0 and 1 and both edges: yes`
     - `early: equal; Q took 0 and 1 and both edges: yes`
     - `not run here: the D-Q sweep over frequency, energy per cycle and leakage (tclsh flow/energy.tcl pterf_1 ss)`
     - `GATE sim: PASS`
-- ss: build/pterf_1/energy_ss.rpt of 2026-12-17 19:45 UTC (tclsh flow/energy.tcl pterf_1 ss):
+- ss: build/pterf_1/energy_ss.rpt of 2026-12-17 20:07 UTC (tclsh flow/energy.tcl pterf_1 ss):
     - `highest sweep frequency that captured: 7000000.0 Hz`
     - `paper's claim (A 225 MHz Resonant Clocked ASIC Chip, section 3.2), recomputed, not gated: D-Q delay near a quarter of the period; here D-Q/T (the greater of rise and fall, D at the setup) = 0.109 at 1e+06 Hz, 0.156 at 1.5e+06 Hz, 0.203 at 2e+06 Hz, 0.293 at 3e+06 Hz, 0.463 at 5e+06 Hz`
     - `paper's claim (A 225 MHz Resonant Clocked ASIC Chip, section 5), recomputed, not gated: near-zero idle energy; here idle energy / active energy per cycle = 0.037 (D held 0), 0.043 (D held 1) at 1e+06 Hz, 0.038 (D held 0), 0.045 (D held 1) at 1.5e+06 Hz, 0.039 (D held 0), 0.046 (D held 1) at 2e+06 Hz, 0.040 (D held 0), 0.047 (D held 1) at 3e+06 Hz, 0.042 (D held 0), 0.048 (D held 1) at 5e+06 Hz`
@@ -186,4 +186,4 @@ energy per cycle against frequency, both corners), written by gnuplot from build
   | 7e+06 | 3.571e-08 | 3.571e-08 | yes | 9.083e-08 | 1.238e-07 | 0.866 | no |
 
 
-Written by: tclsh flow/writers.tcl datasheet pterf_1 (commit 17a5270, with uncommitted changes in flow/ cells/ tech/).
+Written by: tclsh flow/writers.tcl datasheet pterf_1 (commit 939dac4, with uncommitted changes in flow/ cells/ tech/).
