@@ -105,7 +105,8 @@ $(foreach c,$(CELLS),$(eval $(B)/$(c)/datasheet.md: $(LIBS) $(B)/$(c)/$(c).spice
 lib: $(LIBS) $(foreach c,$(CELLS),$(B)/$(c)/$(c).v $(B)/$(c)/datasheet.md)
 
 # the comparison of the flops (use case 1): a report, its claims not gated
-COMPARE_IN := $(foreach c,$(SEQ),$(foreach k,$(CORNERS),$(B)/$(c)/energy_$(k).dict) $(B)/$(c)/vmin_$(VMIN_CORNER).rpt $(B)/$(c)/$(c).lef $(B)/$(c)/$(c).spice)
+# (it reads each flop's LEF, which the layout rule writes with the GDS)
+COMPARE_IN := $(foreach c,$(SEQ),$(foreach k,$(CORNERS),$(B)/$(c)/energy_$(k).dict) $(B)/$(c)/vmin_$(VMIN_CORNER).rpt $(B)/$(c)/$(c).gds $(B)/$(c)/$(c).spice)
 $(B)/compare.rpt: $(COMPARE_IN) flow/compare.tcl flow/sim.tcl flow/writers.tcl $(TECH)
 	$(call gate,flow/compare.tcl,$@)
 compare: $(B)/compare.rpt
