@@ -16,7 +16,10 @@
 # quarter of the period, near-zero idle energy, minimum supply no worse than
 # conventional (a sine-clocked flop against each square-clocked one).  The
 # claims are printed, never gated.  The step's verdict is whether every
-# input was read: a missing or garbled input fails it.
+# input was read and every figure of the table is there: it fails on a
+# missing or garbled input, on a figure that is not a finite number, and on
+# a flop without a D-Q delay at a shared frequency inside T pclk f_min ..
+# f_max (each MISS is printed).
 set here [file dirname [file normalize [info script]]]
 source [file join $here sim.tcl]
 
@@ -51,10 +54,19 @@ proc cmp_vmin {cell corner} {
     return $out
 }
 proc fj {x} { return [format %.4g [expr {$x / 1e-15}]] }
+# the figures of one table row that are not finite numbers ({} when all are)
+proc cmp_not_numbers {what args} {
+    set bad {}
+    foreach x $args {
+        if {![string is double -strict $x] || [string match -nocase *n* $x]} { lappend bad "MISS $what: '$x' is not a number" }
+    }
+    return $bad
+}
 
 proc compare_run {} {
     set flops [cmp_flops]
     set rpt [list "comparison of the flops [join $flops {, }] (tclsh flow/compare.tcl); every figure from the runs named below, on the extracted netlists"]
+    set miss {}
     set vc [lindex [T corners] 0]
     # area and devices
     lappend rpt "" "area and devices:"
@@ -84,8 +96,19 @@ proc compare_run {} {
                 set e [dict get $en $k $c]
                 set s [dict get $e energy $f]
                 set dq "- - -"
-                if {[dict exists $e dq $f]} {
+                set nums [list [dict get $s idle0 total] [dict get $s idle1 total] [dict get $s toggle total] \
+                    [dict get $s toggle pclk] [dict get $s toggle vpwr] [dict get $s idle0 pclk] [dict get $s idle1 pclk] \
+                    [dict get $s idle0 vpwr] [dict get $s idle1 vpwr]]
+                set hasdq [dict exists $e dq $f]
+                if {$hasdq} {
                     lassign [dict get $e dq $f] dr df
+                    lappend nums $dr $df
+                } elseif {[in_frange $f]} {
+                    lappend miss "MISS $c $k [vmin_mhz $f]: no D-Q delay inside T pclk f_min .. f_max"
+                }
+                set bad [cmp_not_numbers "$c $k [vmin_mhz $f]" {*}$nums]
+                if {[llength $bad]} { lappend miss {*}$bad; continue }
+                if {$hasdq} {
                     set dq [list [format %.4g [expr {$dr/1e-9}]] [format %.4g [expr {$df/1e-9}]] [format %.3f [expr {max($dr,$df)*$f}]]]
                 }
                 lappend rpt [format "  %-9s %-8s %-9s %-9s %-7s %-9s %-9s %-9s %-9s %-9s %-9s %-9s" [format %g [expr {$f/1e6}]] $c {*}$dq \
@@ -110,7 +133,8 @@ proc compare_run {} {
     foreach c $flops {
         lappend rpt "  $c: [dict get $vm $c trough] V with D a quarter period before the clock's rising crossing; [dict get $vm $c setup] V with D at the datasheet setup"
     }
-    # the claims
+    # the claims (from a table that is whole)
+    if {[llength $miss]} { return [list 0 [concat $rpt [list ""] $miss]] }
     set sines [lmap c $flops { if {[sp_clocking $c] ne "sine"} continue; set c }]
     set squares [lmap c $flops { if {[sp_clocking $c] ne "square"} continue; set c }]
     lappend rpt "" "the paper's claims, recomputed here and not gated (A 225 MHz Resonant Clocked ASIC Chip, sections 3.2 and 5):"
@@ -143,10 +167,14 @@ proc compare_run {} {
             lappend rpt "  $vc, minimum supply no worse than conventional: $c [format %.3g $a] V against $q [format %.3g $b] V (D a quarter period before the clock): [expr {$a <= $b + 1e-9 ? {no worse} : {worse}}] by [format %+.3g [expr {$a - $b}]] V; with D at each datasheet setup $c [dict get $vm $c setup] V, $q [dict get $vm $q setup] V"
         }
     }
-    return $rpt
+    if {[llength $miss]} { lappend rpt "" {*}$miss }
+    return [list [expr {![llength $miss]}] $rpt]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     # the Makefile keeps this output as build/compare.rpt
-    gate compare { gate_end compare 1 [compare_run] }
+    gate compare {
+        lassign [compare_run] ok rpt
+        gate_end compare $ok $rpt
+    }
 }

@@ -1017,6 +1017,17 @@ proc er_energy {ts vs is a b} {
     }
     return [list [expr {$pos + $neg}] $pos $neg]
 }
+# run DECK (the netlist part of a re-simulation bench) as NAME in DIR with a
+# transient of STEP to STOP whose vectors VECS are written by wrdata to
+# DIR/WNAME.txt; returns its columns (time first)
+proc er_wave {dir name wname deck step stop vecs} {
+    set wave [file join $dir $wname.txt]
+    file delete -force $wave
+    append deck ".control\nset wr_singlescale\n[sp_tran $step $stop]\n"
+    append deck "wrdata $wave [join $vecs { }]\necho \"@@CASE w\"\necho \"@@END\"\n.endc\n.end\n"
+    rs_run $dir $name $deck
+    return [rs_columns $wave [expr {[llength $vecs] + 1}]]
+}
 proc er_options {} { return ".options [T energy spice_options]\n" }
 proc er_case {cell corner netlist dir f} {
     set vdd [Tcorner $corner vdd]
@@ -1040,12 +1051,7 @@ proc er_case {cell corner netlist dir f} {
     append deck [en_driver R DIN DE VDRV]
     append deck [rs_inst $cell XR [en_map $cell]]
     append deck "VQL QE QEL 0\nCLE QEL 0 [T energy load]\n"
-    set wave [file join $dir ewave_$f.txt]
-    file delete -force $wave
-    append deck ".control\nset wr_singlescale\n[sp_tran [expr {$T/[T energy resim_steps_per_period]}] [expr {$n*$T}]]\n"
-    append deck "wrdata $wave v(pclke) i(vmp) i(vpwe) i(vdrv) v(qe) i(vql)\necho \"@@CASE w\"\necho \"@@END\"\n.endc\n.end\n"
-    rs_run $dir eresim_$f $deck
-    lassign [rs_columns $wave 7] ts vc ic iv id vq il
+    lassign [er_wave $dir eresim_$f ewave_$f $deck [expr {$T/[T energy resim_steps_per_period]}] [expr {$n*$T}] {v(pclke) i(vmp) i(vpwe) i(vdrv) v(qe) i(vql)}] ts vc ic iv id vq il
     # VMP runs from the source to the cell: the current into the cell is i(vmp),
     # the source's power is v * i(vmp) (the er_energy sign: i into + of a source)
     set icell [lmap x $ic {expr {-$x}}]
@@ -1079,12 +1085,8 @@ proc er_leak {cell corner netlist dir} {
         append deck "BPC PB 0 V = time < $t1 ? [expr {$vo + $va}] : (time < $t2 ? $vo + $va * cos($w * (time - $t1)) : [expr {$vo - $va}])\n"
         append deck "VMP PB PCLKE 0\nVPWE VPWRE 0 $vdd\nVDRV VDRV 0 $vdd\nVDIN DIN 0 $in\n"
         append deck [en_driver R DIN DE VDRV][rs_inst $cell XR [en_map $cell]]
-        set wave [file join $dir eleak_trough_$bit.txt]
-        file delete -force $wave
-        append deck "CLE QE 0 [T energy load]\n.control\nset wr_singlescale\n[sp_tran [expr {[T energy leak_window]/200.0}] $b]\n"
-        append deck "wrdata $wave v(pclke) i(vmp) i(vpwe) v(qe)\necho \"@@CASE w\"\necho \"@@END\"\n.endc\n.end\n"
-        rs_run $dir eleak_trough_$bit $deck
-        lassign [rs_columns $wave 5] ts vc ic iv vq
+        append deck "CLE QE 0 [T energy load]\n"
+        lassign [er_wave $dir eleak_trough_$bit eleak_trough_$bit $deck [expr {[T energy leak_window]/200.0}] $b {v(pclke) i(vmp) i(vpwe) v(qe)}] ts vc ic iv vq
         set pc [expr {[lindex [er_energy $ts $vc [lmap x $ic {expr {-$x}}] $a $b] 0] / ($b - $a)}]
         set pv [expr {[lindex [er_energy $ts [lmap x $ts {expr {$vdd}}] $iv $a $b] 0] / ($b - $a)}]
         dict set out trough $bit [dict create pclk $pc vpwr $pv total [expr {$pc + $pv}] q [q_bit [rs_at $ts $vq [lindex $ts end-1]] $vdd]]
@@ -1194,12 +1196,7 @@ proc er_sq_delays {cell corner netlist dir rs} {
         lappend vecs v(p$i)
         incr i
     }
-    set wave [file join $dir edelay.txt]
-    file delete -force $wave
-    append deck ".control\nset wr_singlescale\n[sp_tran [expr {$T/[T energy resim_steps_per_period]}] [expr {2.25*$T}]]\n"
-    append deck "wrdata $wave [join $vecs { }]\necho \"@@CASE w\"\necho \"@@END\"\n.endc\n.end\n"
-    rs_run $dir edelay $deck
-    set cols [rs_columns $wave [expr {[llength $rs] + 1}]]
+    set cols [er_wave $dir edelay edelay $deck [expr {$T/[T energy resim_steps_per_period]}] [expr {2.25*$T}] $vecs]
     set ts [lindex $cols 0]
     set out {}
     foreach v [lrange $cols 1 end] {
@@ -1320,12 +1317,7 @@ proc er_sq_case {cell corner netlist dir name f drv ideal} {
         append deck [rs_inst $cell XS [en_map $cell DI PCLKI QI VPWRI]] "VQLI QI QIL 0\nCLI QIL 0 [T energy load]\n"
         lappend vecs v(pclki) i(vmi) i(vpwi) i(vdri) v(qi) i(vqli)
     }
-    set wave [file join $dir ewave_$name.txt]
-    file delete -force $wave
-    append deck ".control\nset wr_singlescale\n[sp_tran [expr {$T/[T energy resim_steps_per_period]}] [expr {$n*$T}]]\n"
-    append deck "wrdata $wave [join $vecs { }]\necho \"@@CASE w\"\necho \"@@END\"\n.endc\n.end\n"
-    rs_run $dir eresim_$name $deck
-    set cols [rs_columns $wave [expr {[llength $vecs] + 1}]]
+    set cols [er_wave $dir eresim_$name ewave_$name $deck [expr {$T/[T energy resim_steps_per_period]}] [expr {$n*$T}] $vecs]
     set ts [lindex $cols 0]; set cols [lrange $cols 1 end]
     set vv [lmap x $ts {expr {$vdd}}]
     set out [dict create]
@@ -1381,12 +1373,7 @@ proc er_sq_leak {cell corner netlist dir} {
             incr j
         }
     }
-    set wave [file join $dir eleak.txt]
-    file delete -force $wave
-    append deck ".control\nset wr_singlescale\n[sp_tran [expr {[T energy leak_window]/200.0}] $b]\n"
-    append deck "wrdata $wave [join $vecs { }]\necho \"@@CASE w\"\necho \"@@END\"\n.endc\n.end\n"
-    rs_run $dir eleak $deck
-    set cols [rs_columns $wave [expr {[llength $vecs] + 1}]]
+    set cols [er_wave $dir eleak eleak $deck [expr {[T energy leak_window]/200.0}] $b $vecs]
     set ts [lindex $cols 0]
     set vv [lmap x $ts {expr {$vdd}}]
     set out [dict create]

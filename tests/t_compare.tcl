@@ -81,3 +81,37 @@ test compare_dq_greatest_both_orders {
         assert {[regexp "$k, delay near a quarter of the period: $c D-Q/T = \[^\n\]*$want at [format %g [expr {$f/1e6}]] MHz" $out]} "rise $dr fall $df: want $want in:\n$out"
     }
 }
+
+# each term of the verdict, one item of one flop at a time: a D-Q delay
+# missing at a shared frequency inside T pclk f_min .. f_max fails, the same
+# outside it passes; a D-Q delay that is not a number fails
+proc cmp_edit {name c k script} {
+    set d [cmp_tree $name]
+    set p [file join $d build $c energy_$k.dict]
+    set e [slurp $p]
+    set e [apply [list {e} $script] $e]
+    spit_dict $p $e
+    return [cmp_run $d]
+}
+proc cmp_key {e key f} {
+    foreach x [dict keys [dict get $e $key]] { if {abs($x - $f) <= 1e-6*$f} { return $x } }
+    error "no $key entry at $f"
+}
+foreach c [lmap c [cells] { if {[cell_get $c kind] ne "flop"} continue; set c }] {
+    set k [lindex [T corners] end]
+    test compare_${c}_dq_missing_inside_range_fails [string map [list C $c K $k] {
+        lassign [cmp_edit cmp_dqin C K {dict unset e dq [cmp_key $e dq [T pclk f_max]]}] rc out
+        assert {$rc != 0 && [regexp {MISS C K \S+ MHz: no D-Q delay inside} $out] && [regexp {GATE compare: FAIL} $out]} $out
+    }]
+    test compare_${c}_dq_missing_outside_range_passes [string map [list C $c K $k] {
+        set fo [lindex [lsort -real [dict keys [dict get [slurp [file join [Troot] build C energy_K.dict]] dq]]] end]
+        assert {$fo > [T pclk f_max]} "no D-Q delay above T pclk f_max at K"
+        lassign [cmp_edit cmp_dqout C K [list dict unset e dq $fo]] rc out
+        assert {$rc == 0 && [regexp {GATE compare: PASS} $out]} $out
+    }]
+    # (energy_read refuses a garbled energy figure itself; the D-Q delays are this step's to check)
+    test compare_${c}_dq_not_a_number_fails [string map [list C $c K $k] {
+        lassign [cmp_edit cmp_nan C K {dict set e dq [cmp_key $e dq [T pclk f_min]] [list nan [lindex [dict get $e dq [cmp_key $e dq [T pclk f_min]]] 1]]; set e}] rc out
+        assert {$rc != 0 && [regexp {MISS C K \S+ MHz: 'nan' is not a number} $out]} $out
+    }]
+}
