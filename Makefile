@@ -17,11 +17,12 @@ CELLS   := $(shell $(TCL) flow/query.tcl cells)
 CORNERS := $(shell $(TCL) flow/query.tcl corners)
 BLOCK   := $(shell $(TCL) flow/query.tcl block)
 TAP     := $(shell $(TCL) flow/query.tcl tap)
+REF     := $(shell $(TCL) flow/reference.tcl name)
 TECH    := tech/template.tcl flow/common.tcl
 export OMP_NUM_THREADS := 1
 
 .PHONY: all lib block compare test views sweep clean $(CELLS)
-all: $(CELLS) lib block compare
+all: $(CELLS) lib block compare reference
 
 # a recipe that fails or is stopped leaves no target behind that it changed
 # (the producer steps also stage their outputs: stage_dir in flow/common.tcl)
@@ -106,10 +107,20 @@ lib: $(LIBS) $(foreach c,$(CELLS),$(B)/$(c)/$(c).v $(B)/$(c)/datasheet.md)
 
 # the comparison of the flops (use case 1): a report, its claims not gated
 # (it reads each flop's LEF, which the layout rule writes with the GDS)
-COMPARE_IN := $(foreach c,$(SEQ),$(foreach k,$(CORNERS),$(B)/$(c)/energy_$(k).dict) $(B)/$(c)/vmin_$(VMIN_CORNER).rpt $(B)/$(c)/$(c).gds $(B)/$(c)/$(c).spice)
+COMPARE_IN := $(foreach c,$(SEQ),$(foreach k,$(CORNERS),$(B)/$(c)/energy_$(k).dict $(B)/$(c)/char_$(k).dict) $(B)/$(c)/vmin_$(VMIN_CORNER).rpt $(B)/$(c)/$(c).gds $(B)/$(c)/$(c).spice) $(B)/reference/$(REF).dict
 $(B)/compare.rpt: $(COMPARE_IN) flow/compare.tcl flow/sim.tcl flow/writers.tcl $(TECH)
 	$(call gate,flow/compare.tcl,$@)
 compare: $(B)/compare.rpt
+
+# the kit's flop as a reference row of the comparison, never in the library
+# (flow/reference.tcl: its extraction from a copy of the kit's GDS and the
+# flops' benches; it reads the kit's GDS and SPICE from $PDK_ROOT)
+.PHONY: reference
+$(B)/reference/$(REF).dict: $(shell $(TCL) flow/reference.tcl inputs) flow/reference.tcl flow/extract.tcl flow/magic/extract.tcl flow/magic/session.tcl flow/energy.tcl flow/sim.tcl flow/char.tcl flow/spice.tcl flow/writers.tcl flow/liberty.tcl $(TECH)
+	$(TCL) flow/reference.tcl
+$(B)/reference/$(REF).rpt: $(B)/reference/$(REF).dict
+	@test -f $@ || { echo "$@ was not written (flow/reference.tcl writes it with the dict)"; exit 1; }; touch $@
+reference: $(B)/reference/$(REF).dict $(B)/reference/$(REF).rpt
 
 BLOCK_RPTS := $(foreach s,drc kdrc lvs sta,$(B)/$(BLOCK)/$(s).rpt)
 block: $(B)/$(BLOCK)/block.rpt $(BLOCK_RPTS)

@@ -423,7 +423,7 @@ proc stage_check {bd plan} {
     }
     dict for {y xs} $rows {
         lassign [tap_row $xs $x0 $x1 $tw $pitch $dbu] ends maxgap rok
-        say "row y=[expr {$y/double($dbu)}]: taps at both ends: [expr {$ends ? {yes} : {no}}], largest tap pitch [fmt $maxgap] (the specification's limit [T tap pitch])"
+        say "row y=[expr {$y/double($dbu)}]: taps at both ends: [expr {$ends ? {yes} : {no}}], largest tap pitch [fmt $maxgap] (the template's stated pitch, per the specification, tap cells at a stated pitch: [T tap pitch])"
         if {!$rok} { set ok 0 }
     }
     return $ok
@@ -527,9 +527,12 @@ proc stage_extract {bd plan} {
     if {[regexp -line {^EXTRACT-ERROR: .*$} $txt m]} { error "extract: $m (see $log)" }
     if {![regexp -line {^EXTRACT-DONE } $txt]} { error "extract: Magic did not finish (see $log)" }
     set t [slurp $spice]
-    if {![regexp -line "^\\.subckt $B (.*)$" $t -> ports]} { error "extract: no .subckt $B in $spice" }
-    if {[string trim $ports] ne [block_ports $plan]} {
-        error "extract: ports {[string trim $ports]} are not the netlist's {[block_ports $plan]}"
+    # Magic wraps a long .subckt line onto "+" continuation lines
+    regsub -all {\n\+} $t { } tj
+    if {![regexp -line "^\\.subckt $B (.*)$" $tj -> ports]} { error "extract: no .subckt $B in $spice" }
+    set ports [regexp -all -inline {\S+} $ports]
+    if {$ports ne [block_ports $plan]} {
+        error "extract: ports {$ports} are not the netlist's {[block_ports $plan]}"
     }
     regexp "\n\\.subckt $B \[^\n\]*\n(.*?)\n\\.ends" $t -> top
     say "extract: Magic wrote $B.lvs.spice in [expr {([clock milliseconds]-$t0)/1000.0}] s, [regexp -all -line {^X} $top] instances in its top cell"

@@ -78,6 +78,19 @@ proc case_ok {expect qpre qs qpush vdd frac} {
     if {$expect} { return [expr {$qs > $hi && $qpre < $lo && $qpush > $mid}] }
     return [expr {$qs < $lo && $qpre > $hi && $qpush < $mid}]
 }
+# a bisection block's {least-passing greatest-failing} from the parsed
+# results RES of its case NAME (its "@@B" lines) and bis_block's INFO
+proc bis_read {res name info vdd steps} {
+    if {![dict exists $res $name]} { error "no results for $name" }
+    set trace {}
+    foreach w [dict get $res $name @lines] {
+        if {[lindex $w 0] ne "B"} continue
+        set w [lrange $w 1 end]
+        foreach x $w { if {![string is double -strict $x]} { error "$name: unparsed bisection line '$w'" } }
+        lappend trace $w
+    }
+    return [bisect_replay [dict get $info pass0] [dict get $info fail0] $steps $trace [dict get $info expect] $vdd [T char settle_frac]]
+}
 proc bisect_replay {pass0 fail0 steps trace expect vdd frac} {
     if {[llength $trace] != $steps + 2} {
         error "bisection trace has [llength $trace] lines, expected [expr {$steps+2}]"
@@ -302,17 +315,7 @@ proc char_run {cell corner netlist dir} {
                 set row {}; set rowf {}
                 foreach ds $dslews {
                     set n "${kind}_${edge}_${s}_$ds"
-                    if {![dict exists $res $n]} { error "no results for $n" }
-                    set trace {}
-                    foreach w [dict get $res $n @lines] {
-                        if {[lindex $w 0] ne "B"} continue
-                        set w [lrange $w 1 end]
-                        foreach x $w { if {![string is double -strict $x]} { error "$n: unparsed bisection line '$w'" } }
-                        lappend trace $w
-                    }
-                    set info [dict get $bis $n]
-                    lassign [bisect_replay [dict get $info pass0] [dict get $info fail0] $steps \
-                        $trace [dict get $info expect] $vdd [T char settle_frac]] p f
+                    lassign [bis_read $res $n [dict get $bis $n] $vdd $steps] p f
                     lappend row $p; lappend rowf $f
                 }
                 lappend t $row; lappend tf $rowf

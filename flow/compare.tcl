@@ -10,11 +10,16 @@
 #       least working supply with D at the datasheet setup and with D a
 #       quarter period before the clock's rising crossing)
 #   build/C/C.lef (area), build/C/C.spice (device count)
+#   build/C/char_CORNER.dict    (clock-to-Q at the datasheet's stated clock)
+#   build/reference/REF.dict    (flow/reference.tcl: the kit's flop of T
+#       reference, never part of the library, run by the same benches at
+#       its own supply and at the joulatch flops' tt supply)
 # and prints one table per corner at every frequency that all flops' energy
 # sessions ran, then the paper's claims ("A 225 MHz Resonant Clocked ASIC
 # Chip", sections 3.2 and 5) recomputed from the table: D-Q delay near a
 # quarter of the period, near-zero idle energy, minimum supply no worse than
-# conventional (a sine-clocked flop against each square-clocked one).  The
+# conventional (each energy-recovering flop, a sine-clocked row without
+# `alt`, against each other flop and the reference).  The
 # claims are printed, never gated.  The step's verdict is whether every
 # input was read and every figure of the table is there: it fails on a
 # missing or garbled input, on a figure that is not a finite number, and on
@@ -53,7 +58,90 @@ proc cmp_vmin {cell corner} {
     }
     return $out
 }
+# clock-to-Q of CELL at CORNER from its char dict: {rise fall} (s) at the
+# datasheet's stated clock (nominal_slew: a sine's at T pclk f_nominal, a
+# square's sharp edge) and the middle char load
+proc cmp_ctq {cell corner} {
+    set p [file join [Troot] build $cell char_$corner.dict]
+    if {![file exists $p]} { error "missing $p (tclsh flow/char.tcl $cell $corner)" }
+    set d [slurp $p]
+    if {[catch {dict size $d}]} { error "$p is not a Tcl dict" }
+    if {![dict exists $d netlist md5] || [dict get $d netlist md5] ne [sp_md5 [sp_pex $cell $corner]]} {
+        error "$p was made on another netlist than [sp_pex $cell $corner] (stale)"
+    }
+    set arc [list [cell_get $cell clock] [cell_get $cell out] rising_edge]
+    set li [expr {[llength [dict get $d index_load]] / 2}]
+    set out {}
+    foreach t {cell_rise cell_fall} {
+        if {![dict exists $d arcs $arc $t]} { error "$p: no arcs {$arc} $t" }
+        lappend out [dict_at $d [dict get $d arcs $arc $t] [nominal_slew $cell] $li]
+    }
+    return $out
+}
+# the highest sweep frequency at which an energy dict's D-Q sweep captured
+proc cmp_fmax {e} {
+    set pairs [lmap f [dict get $e freqs] {list $f [dict exists $e dq $f]}]
+    set h [highest_capture $pairs]
+    if {$h eq ""} { error "no sweep frequency captured" }
+    return $h
+}
 proc fj {x} { return [format %.4g [expr {$x / 1e-15}]] }
+# the reference flop (T reference, flow/reference.tcl): its dict, checked
+proc cmp_reference {} {
+    set cell [dict get [T reference row] cell]
+    set p [file join [Troot] build reference $cell.dict]
+    if {![file exists $p]} { error "missing $p (tclsh flow/reference.tcl)" }
+    set d [slurp $p]
+    if {[catch {dict size $d}]} { error "$p is not a Tcl dict" }
+    foreach k {cell area_um2 devices at run netlist} { if {![dict exists $d $k]} { error "$p: no key '$k'" } }
+    if {[dict get $d cell] ne $cell} { error "$p is for [dict get $d cell], not $cell" }
+    foreach c [list [T reference corner] [T reference low_corner]] {
+        foreach k {vdd temp ctq setup energy dq freqs} { if {![dict exists $d at $c $k]} { error "$p: no 'at $c $k'" } }
+    }
+    return [list $p $d]
+}
+# the reference's lines and its figures that are not numbers
+proc cmp_reference_lines {} {
+    lassign [cmp_reference] p d
+    set cell [dict get $d cell]
+    set kc [T reference corner]; set lc [T reference low_corner]
+    set rpt {}; set miss {}
+    set k [dict get $d at $kc]
+    lappend rpt "" "reference, never part of the library: $cell (the kit's cell, extracted by the project's Magic flow from a copy of the kit's GDS), run by the same benches; from $p (`[dict get $d run command]` of [dict get $d run date]):"
+    lappend rpt [format "  area %.4g um2, %d devices" [dict get $d area_um2] [dict get $d devices]]
+    set c [dict get $k ctq]
+    lappend rpt [format "  at its own supply (%s V, %s C, RC %s): clock-to-Q rise / fall %.4g / %.4g ps at %g MHz (clock and D transitions %g ps), setup rise / fall %.4g / %.4g ps" \
+        [dict get $k vdd] [dict get $k temp] [dict get $k rc] [expr {[dict get $c rise]/1e-12}] [expr {[dict get $c fall]/1e-12}] [expr {[dict get $c f]/1e6}] [expr {[dict get $c slew]/1e-12}] \
+        [expr {[dict get $k setup rise]/1e-12}] [expr {[dict get $k setup fall]/1e-12}]]
+    lappend miss {*}[cmp_not_numbers "$cell $kc clock-to-Q" [dict get $c rise] [dict get $c fall]]
+    lappend rpt [format "    %-9s %-11s %-11s %-9s %-9s %-9s %-9s %-9s" f_MHz DQ_rise_ps DQ_fall_ps idle_D0 idle_D1 active act_clock act_VPWR]
+    foreach f [dict get $k freqs] {
+        set s [dict get $k energy $f]
+        set dq [expr {[dict exists $k dq $f] ? [dict get $k dq $f] : {- -}}]
+        set nums [list [dict get $s idle0 total] [dict get $s idle1 total] [dict get $s toggle total] [dict get $s toggle pclk] [dict get $s toggle vpwr]]
+        if {[dict exists $k dq $f]} { lappend nums {*}$dq } else { lappend miss "MISS $cell $kc [vmin_mhz $f]: no D-Q delay" }
+        set bad [cmp_not_numbers "$cell $kc [vmin_mhz $f]" {*}$nums]
+        if {[llength $bad]} { lappend miss {*}$bad; continue }
+        lappend rpt [format "    %-9s %-11.4g %-11.4g %-9s %-9s %-9s %-9s %-9s" [format %g [expr {$f/1e6}]] [expr {[lindex $dq 0]/1e-12}] [expr {[lindex $dq 1]/1e-12}] \
+            [fj [dict get $s idle0 total]] [fj [dict get $s idle1 total]] [fj [dict get $s toggle total]] [fj [dict get $s toggle pclk]] [fj [dict get $s toggle vpwr]]]
+    }
+    lappend rpt "    (energies in fJ per cycle, the clock from the bench's CMOS driver, its part the driver's supply less the same chain unloaded)"
+    if {[dict exists $k ideal]} {
+        dict for {f e} [dict get $k ideal] {
+            lappend rpt "  on an ideal square clock source at [vmin_mhz $f] (the source's integral, returned charge counted): idle [fj [dict get $e idle0 total]] / [fj [dict get $e idle1 total]] fJ, active [fj [dict get $e toggle total]] fJ"
+        }
+    }
+    if {[dict exists $k leak_worst]} { lappend rpt [format "  greatest leakage of the held states %.4g nW" [expr {[dict get $k leak_worst]/1e-9}]] }
+    if {[dict exists $k vmin least]} { lappend rpt "  least working supply at [vmin_mhz [dict get $k vmin f]] (D a quarter period before the clock's rising edge): [dict get $k vmin least] V ([dict get $k vmin below] V fails)" }
+    set l [dict get $d at $lc]
+    if {![dict exists $l f_capture]} { error "$p: no 'at $lc f_capture'" }
+    set f [dict get $l f_capture]
+    set s [dict get $l energy $f]
+    lappend rpt [format "  at the joulatch flops' %s supply (%s V, %s C): highest capturing frequency of its grid %g kHz; there clock-to-Q rise / fall %.4g / %.4g ns, D-Q %.4g / %.4g ns, idle %s / %s fJ, active %s fJ" \
+        $lc [dict get $l vdd] [dict get $l temp] [expr {$f/1e3}] [expr {[dict get $l ctq rise]/1e-9}] [expr {[dict get $l ctq fall]/1e-9}] \
+        [expr {[lindex [dict get $l dq $f] 0]/1e-9}] [expr {[lindex [dict get $l dq $f] 1]/1e-9}] [fj [dict get $s idle0 total]] [fj [dict get $s idle1 total]] [fj [dict get $s toggle total]]]
+    return [list $rpt $miss $d]
+}
 # the figures of one table row that are not finite numbers ({} when all are)
 proc cmp_not_numbers {what args} {
     set bad {}
@@ -82,6 +170,18 @@ proc compare_run {} {
     }
     set vm [dict create]
     foreach c $flops { dict set vm $c [cmp_vmin $c $vc] }
+    # clock-to-Q and the highest working frequency per corner
+    lappend rpt "" "clock-to-Q (char dicts, the datasheet's stated clock and the middle char load [format %g [expr {[mid_of [T char loads]]/1e-15}]] fF) and the highest sweep frequency that captured (energy sessions, D at the setup):"
+    lappend rpt [format "  %-10s %-7s %-12s %-12s %s" cell corner ctq_rise_ns ctq_fall_ns f_max_MHz]
+    foreach k [T corners] {
+        foreach c $flops {
+            set cq [cmp_ctq $c $k]
+            set hf [cmp_fmax [dict get $en $k $c]]
+            set bad [cmp_not_numbers "$c $k clock-to-Q" {*}$cq]
+            if {[llength $bad]} { lappend miss {*}$bad; continue }
+            lappend rpt [format "  %-10s %-7s %-12.4g %-12.4g %g" $c $k [expr {[lindex $cq 0]/1e-9}] [expr {[lindex $cq 1]/1e-9}] [expr {$hf/1e6}]]
+        }
+    }
     foreach k [T corners] {
         # frequencies every flop ran
         set fs [dict get $en $k [lindex $flops 0] freqs]
@@ -133,10 +233,16 @@ proc compare_run {} {
     foreach c $flops {
         lappend rpt "  $c: [dict get $vm $c trough] V with D a quarter period before the clock's rising crossing; [dict get $vm $c setup] V with D at the datasheet setup"
     }
+    lassign [cmp_reference_lines] rl rm ref
+    lappend rpt {*}$rl
+    lappend miss {*}$rm
     # the claims (from a table that is whole)
     if {[llength $miss]} { return [list 0 [concat $rpt [list ""] $miss]] }
-    set sines [lmap c $flops { if {[sp_clocking $c] ne "sine"} continue; set c }]
-    set squares [lmap c $flops { if {[sp_clocking $c] ne "square"} continue; set c }]
+    # the energy-recovering flops, whose sine clock pin is their power-clock
+    # (a sine row without `alt`; dffdk_1's sine only drives gates), against
+    # the conventional ones: every other flop
+    set sines [lmap c $flops { if {[sp_clocking $c] ne "sine" || [dict exists [T cell $c] alt]} continue; set c }]
+    set squares [lmap c $flops { if {$c in $sines} continue; set c }]
     lappend rpt "" "the paper's claims, recomputed here and not gated (A 225 MHz Resonant Clocked ASIC Chip, sections 3.2 and 5):"
     foreach k [T corners] {
         set fs [lmap f [dict get $en $k [lindex $flops 0] freqs] { if {![in_frange $f]} continue; set f }]
@@ -160,6 +266,10 @@ proc compare_run {} {
                 lappend rpt "  $k, near-zero idle energy: [join $l {; }]"
             }
         }
+    }
+    set kv [dict get $ref at [T reference corner] vmin]
+    foreach c $sines {
+        lappend rpt "  $vc, minimum supply no worse than conventional, against the kit's flop (the reference): $c [format %.3g [dict get $vm $c trough]] V at [vmin_mhz [T pclk f_min]] and [vmin_mhz [T pclk f_nominal]], [dict get $ref cell] [dict get $kv least] V at [vmin_mhz [dict get $kv f]] (both with D a quarter period before the clock)"
     }
     foreach c $sines {
         foreach q $squares {

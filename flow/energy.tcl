@@ -24,7 +24,7 @@
 #    interpolated over PCLK slew (outside the characterised range: T char
 #    d_lead periods early); captures and D-Q delay (D 50 % to Q 50 %).
 #  - XE, the energy instance: PCLK from its own sine source (VPE, in series
-#    with VPH, a second sine that is zero but in the trough-leakage cases),
+#    with VPH, a second sine that is zero but in the leakage cases),
 #    VPWR and VPB from one source of their own (VPWE; a tap ties the n-well to
 #    VPWR), D from a bench inverter (T energy driver) on a supply of its own
 #    (VDRV) whose input is an ideal PWL, Q loaded by T energy load through a
@@ -39,11 +39,11 @@
 #    cycle, whose closing trough holds the next D edge; toggling: from T
 #    energy window_phase periods before the trough, so that each window holds
 #    its own D edge), per cycle.
-#  - Leakage, on XE: PCLK held at its peak (VPE's delay past the end of the
-#    run, phase +90), or taken from the peak down to its trough over half a
-#    period of T pclk f_min and held there (VPH's delayed sine cancels VPE's
-#    from the trough on); D held by the driver; the mean of pc and pv over
-#    T energy leak_window after T energy leak_settle.
+#  - Leakage, on XE: PCLK from its trough at t = 0 up to its peak over half a
+#    period of T pclk f_min (a rising edge that captures D) and held there, or
+#    on down to its trough and held there (VPH's delayed sine cancels VPE's
+#    from the held level on); D held by the driver; the mean of pc and pv
+#    over T energy leak_window after T energy leak_settle.
 # A square-clocked flop (clocking square; the bench's clock node is PCLK
 # whatever the pin's name, sp_node).  The same frequencies, D pattern, load,
 # D driver and integration as above; two instances:
@@ -90,7 +90,9 @@
 # f_max captures (X1; XI for a square-clocked flop), Q of each energy
 # instance follows D from the settle on over the energy pattern at those
 # frequencies (and in every crossover, ideal-source and sine case), Q equals
-# D in each leakage case, and every measure was read.  The energy and leakage figures themselves are printed scores, not
+# D in each leakage case, every measure was read, and, for a row that
+# names them, its precharged nodes hold at T pclk f_min (`hold`) and its own
+# clocking gives the lower energy than its `alt` shape (en_alt, en_hold).  The energy and leakage figures themselves are printed scores, not
 # limits; for a sine-clocked flop the paper's claims ("A 225 MHz Resonant
 # Clocked ASIC Chip", sections 3.2 and 5) are recomputed and printed, never
 # gated.
@@ -188,18 +190,45 @@ proc en_din {corner f p} {
         }
     }
     set in0 [expr {[lindex $bits 0] ? 0 : $vdd}]
-    return [sp_pwl $in0 $edges $ds]
+    return [en_ramp_points [sp_pwl $in0 $edges $ds]]
+}
+# a PWL list with every ramp cut into T energy ramp_points equal pieces:
+# ngspice puts a time point on every corner of a PWL source, so the
+# driver's short-circuit current is sampled through its input's edge
+# whatever the print step (at T spice steps_per_period the toggling
+# driver's energy at 5 MHz came out 5.5 % under a 0.1 ns step's; with the
+# ramps cut in 8, 2 %; dffdk_1 tt, 2026-12-17)
+proc en_ramp_points {pwl} {
+    set n [T energy ramp_points]
+    if {![string is integer -strict $n] || $n < 1} { error "T energy ramp_points '$n' is not a count" }
+    set out {}
+    set prev {}
+    foreach {t v} $pwl {
+        if {[llength $prev]} {
+            lassign $prev t0 v0
+            if {$v != $v0} {
+                for {set k 1} {$k < $n} {incr k} {
+                    lappend out [expr {$t0 + ($t - $t0)*$k/double($n)}] [expr {$v0 + ($v - $v0)*$k/double($n)}]
+                }
+            }
+        }
+        lappend out $t $v
+        set prev [list $t $v]
+    }
+    return $out
 }
 
 # --- the session deck of a sine-clocked flop ------------------------------------
 # control text of one energy case at frequency f: the pattern's D through
 # the driver, X1 held (its PCLK parked at its trough)
-proc en_case {name corner f} {
+proc en_case {name corner f {cell ""}} {
     lassign [sp_pclk_levels $corner] vo va
     set T [expr {1.0/$f}]
     set p [en_pattern]
     set n [dict get $p n]
+    set alt [expr {$cell ne "" && [en_alt $cell] ne "" && [format %.6g $f] in [en_alt_freqs]}]
     set c "alter @vp\[sin\] = [sp_vec [list $vo $va $f 1 0 -90]]\n"
+    if {$alt} { append c [en_alt_cin $corner $f] }
     append c "alter @vpe\[sin\] = [sp_vec [sp_sin_args $corner $f]]\n"
     append c "alter @vph\[sin\] = [sp_vec [list 0 0 $f 0 0 90]]\n"
     append c "alter @vdin\[pwl\] = [sp_vec [en_din $corner $f $p]]\n"
@@ -211,7 +240,110 @@ proc en_case {name corner f} {
     for {set k 0} {$k < $n} {incr k} {
         append c "meas tran q$k find v(qe) at=[expr {[sp_ref $corner $f $k] + [T sim sample_phase]*$T}]\n"
     }
+    if {$cell ne ""} { append c [en_hold_meas $cell $corner $f $p $T] }
+    if {$alt} {
+        append c [en_alt_lets] [en_meas $p $T a {pt pc pcp pcn pv pd plp pk pk0}]
+        for {set k 0} {$k < $n} {incr k} {
+            append c "meas tran q${k}a find v(qa) at=[expr {[sp_ref $corner $f $k] + [T sim sample_phase]*$T}]\n"
+        }
+        # clock-to-Q of XA in the first measured rising and falling cycle:
+        # the pin's 50 % rising crossing to Q's 50 % crossing
+        set d50 [dict get [sp_levels $corner] d50]
+        foreach e {rise fall} {
+            set k [lindex [dict get $p $e] 0]
+            set td [expr {[sp_ref $corner $f $k] - [T char d_lead]*$T}]
+            append c "meas tran cka_$e when v(pclka)=$d50 rise=1 td=$td\nmeas tran qa_$e when v(qa)=$d50 $e=1 td=$td\n"
+        }
+        append c [en_alt_park $corner]
+    }
     append c "destroy all\n"
+    return $c
+}
+# --- the other clock shape of a sine-clocked row (its `alt`) ----------------------
+# A row that names `alt square` is measured in its session on the bench's
+# square clock too: XA, a third instance, clocked by the bench's clock driver
+# (T square driver, the chain of the square session, en_chain, written to
+# the pin without a resistor; the same chain unloaded beside it), D through
+# a driver of its own from the pattern's DIN, runs the energy pattern in the
+# energy cases at T pclk f_min and f_nominal (en_alt_freqs: the two ends of
+# the flops' range, each a sweep frequency) beside XE on the sine, and is
+# parked (its chain's input held, the pin low) in every other case.  Its clock-to-Q (the pin's 50 % rising crossing to Q's 50 %)
+# is read in the first measured rising and falling toggling cycle.  The chain's input
+# crosses 50 % where sp_ref places the clock's rising crossing and half a
+# period later; its delay (a few ns, calibrated away in the square session)
+# is not taken off here, so the pin's edges come that much late, against a
+# D edge T char d_lead periods earlier.  Its figures: en_read's keys with
+# the clock part the driver's supply less the unloaded chain's (as the
+# square session's XE); the session's verdict adds that the row's own
+# clocking gives the lower energy per cycle in every segment at each of
+# these frequencies.
+proc en_alt_freqs {} {
+    return [lsort -real -unique [list [format %.6g [T pclk f_min]] [format %.6g [T pclk f_nominal]]]]
+}
+proc en_alt {cell} {
+    if {![dict exists [T cell $cell] alt]} { return "" }
+    set a [cell_get $cell alt]
+    if {$a ne "square" || [sp_clocking $cell] ne "sine"} {
+        error "cell $cell: alt '$a' on a [sp_clocking $cell]-clocked row (only `alt square` on a sine-clocked row is built)"
+    }
+    return $a
+}
+proc en_alt_lines {cell corner} {
+    set vdd [Tcorner $corner vdd]
+    set v1 [en_sq_in_low $corner]
+    set s "* XA: the row's alt clock shape: the bench's clock driver (chain CKA on VCKA, the same chain unloaded on VCKA0) from the ideal input VCINA; VPWR/VPB (VPWA), D driver (VDRA) from DIN, load ammeter (VQLA)\n"
+    append s "VCINA CKINA 0 pulse($v1 $v1 0 1e-9 1e-9 1e-9 1)\nVCKA VCKA 0 $vdd\nVCKA0 VCKA0 0 $vdd\n"
+    append s [en_chain CKA CKINA PCLKA VCKA] [en_chain CKAU CKINA CKAUO VCKA0]
+    append s "VPWA VPWRA 0 $vdd\nVDRA VDRA 0 $vdd\n" [en_driver DRA DIN DA VDRA]
+    append s [rs_inst $cell XA [en_map $cell DA PCLKA QA VPWRA]] "VQLA QA QAL 0\nCLA QAL 0 [T energy load]\n"
+    return $s
+}
+# the chain input of XA at frequency F (see above), and its park
+proc en_alt_cin {corner f} {
+    set vdd [Tcorner $corner vdd]
+    set r [sp_ramp [dict get [en_sq_driver] in_slew]]
+    set T [expr {1.0/$f}]
+    set v1 [en_sq_in_low $corner]; set v2 [expr {$v1 == 0 ? $vdd : 0}]
+    return "alter @vcina\[pulse\] = [sp_vec [list $v1 $v2 [expr {[sp_ref $corner $f 0] - $r/2}] $r $r [expr {0.5*$T - $r}] $T]]\n"
+}
+proc en_alt_park {corner} {
+    set v [en_sq_in_low $corner]
+    return "alter @vcina\[pulse\] = [sp_vec [list $v $v 0 1e-9 1e-9 1e-9 1]]\n"
+}
+proc en_alt_lets {} {
+    set c "let pka = -v(vcka)*i(vcka)\nlet pk0a = -v(vcka0)*i(vcka0)\nlet pca = pka - pk0a\n"
+    append c "let pcpa = pka*(pka gt 0) - pk0a*(pk0a gt 0)\nlet pcna = pka*(pka lt 0) - pk0a*(pk0a lt 0)\n"
+    append c "let pva = -v(vpwra)*i(vpwa)\nlet pta = pca + pva\nlet pda = -v(vdra)*i(vdra)\nlet pla = v(qa)*i(vqla)\nlet plpa = pla*(pla gt 0)\n"
+    return $c
+}
+
+# --- precharged nodes that a keeper holds (a row's `hold`) -----------------------
+# hold {NODE SEGMENT ...}: an inner node of the cell that stays precharged
+# while D is held (SEGMENT idle0: D held 0; idle1: D held 1) and that its
+# keeper alone holds while the clock is high.  The sine session measures on
+# XE, over that segment's measured cycles at every frequency, the node at
+# the end of each high half-period (the clock's 50 % falling crossing: what
+# is left after the keeper held it through the half-period) and its least
+# voltage anywhere in the segment (the dip when the other node evaluates;
+# printed, not judged).  The verdict asks, at T pclk f_min (the longest
+# half-period), that the least of the end values stay above (1 - T char
+# settle_frac) x VDD.
+proc en_hold {cell} {
+    if {![dict exists [T cell $cell] hold]} { return {} }
+    set h [cell_get $cell hold]
+    if {[llength $h] % 2 || ![llength $h]} { error "cell $cell: hold '$h' is not NODE SEGMENT pairs" }
+    foreach {nd seg} $h { if {$seg ni {idle0 idle1}} { error "cell $cell: hold $nd in segment '$seg' (idle0 or idle1)" } }
+    return $h
+}
+proc en_hold_meas {cell corner f p T} {
+    set c ""
+    foreach {nd seg} [en_hold $cell] {
+        set v "v(xe.[string tolower $nd])"
+        set ks [dict get $p $seg]
+        set a [expr {[lindex $ks 0]*$T}]; set b [expr {([lindex $ks end]+1)*$T}]
+        append c "meas tran hmin_[string tolower $nd] min $v from=$a to=$b\n"
+        foreach k $ks { append c "meas tran hend_[string tolower $nd]_$k find $v at=[expr {[sp_ref $corner $f $k] + 0.5*$T}]\n" }
+    }
     return $c
 }
 # the power vectors of the energy instance
@@ -227,15 +359,18 @@ proc en_leak_case {name corner level bit} {
     set in [expr {$bit ? 0 : $vdd}]
     set c "alter @vp\[sin\] = [sp_vec [list $vo $va $f 1 0 -90]]\n"
     append c "alter @vdin\[pwl\] = [sp_vec [list 0 $in 1e-9 $in]]\n"
+    # from the trough at t = 0 up to the peak over half a period (a rising
+    # edge, which a flop that captures on it needs; a DC start at the peak
+    # leaves a latch that holds either state, as dffdk_1's held discharged
+    # node does, where the operating point puts it), then held at the peak
+    # (VPH cancels VPE's motion from T/2 on), or on down to the trough and
+    # held there (VPH from T on)
+    append c "alter @vpe\[sin\] = [sp_vec [list $vo $va $f 0 0 -90]]\n"
     if {$level eq "peak"} {
-        # held at the peak from t = 0 (the sine's delay lies past the run)
-        set t0 0.0
-        append c "alter @vpe\[sin\] = [sp_vec [list $vo $va $f 1 0 90]]\n"
-        append c "alter @vph\[sin\] = [sp_vec [list 0 0 $f 0 0 90]]\n"
+        set t0 [expr {0.5*$T}]
+        append c "alter @vph\[sin\] = [sp_vec [list $va $va $f $t0 0 -90]]\n"
     } else {
-        # at the peak for one period, down to the trough over half a period, held there
-        set td1 $T; set t0 [expr {$td1 + 0.5*$T}]
-        append c "alter @vpe\[sin\] = [sp_vec [list $vo $va $f $td1 0 90]]\n"
+        set t0 $T
         append c "alter @vph\[sin\] = [sp_vec [list [expr {-$va}] $va $f $t0 0 90]]\n"
     }
     set a [expr {$t0 + $settle}]; set b [expr {$a + $win}]
@@ -249,18 +384,20 @@ proc en_leak_case {name corner level bit} {
 }
 # control text of a D-Q sweep case on X1 (the energy instance parked);
 # returns {text info}.  The clock: a sine's at fs, or the square clock at
-# sp_clk_slew's default transition; D edges at the char dict's setup at that
-# transition (interpolated; outside the characterised range T char d_lead
-# periods early).  A square-clocked flop's sweep runs on XI inside the
-# energy case at fs (en_sq_case): no text here, and INFO holds D's PWL (pw)
-proc en_sweep_case {name corner d fs} {
+# sp_clk_slew's default transition (or at SLEW when given: the reference
+# flop of flow/reference.tcl has a sharp clock of its own); D edges at the
+# char dict's setup at that transition (interpolated; outside the
+# characterised range T char d_lead periods early).  A square-clocked flop's
+# sweep runs on XI inside the energy case at fs (en_sq_case): no text here,
+# and INFO holds D's PWL (pw) and the clock's transition (slew)
+proc en_sweep_case {name corner d fs {slew ""}} {
     if {![dict exists $d cell]} { error "char dict without 'cell'" }
     set cell [dict get $d cell]
     set lv [sp_levels $corner]
     set vdd [dict get $lv vdd]; set d50 [dict get $lv d50]
     lassign [sp_pclk_levels $corner] vo va
     set Ts [expr {1.0/$fs}]
-    set sl [sp_clk_slew $cell $fs]
+    set sl [sp_clk_slew $cell $fs $slew]
     set xs [dict get $d index_slew]
     if {$sl >= [lindex $xs 0]*(1-1e-6) && $sl <= [lindex $xs end]*(1+1e-6)} {
         set su [dict_at $d [dict get $d setup rise] $sl]
@@ -275,7 +412,7 @@ proc en_sweep_case {name corner d fs} {
     set ph [T sim sample_phase]
     if {[sp_clocking $cell] eq "square"} {
         # the sweep rides on XI in the square session's energy cases (en_sq_case)
-        return [list "" [dict create f $fs su $su sd $sd t1 $t1 t2 $t2 pw $pw]]
+        return [list "" [dict create f $fs su $su sd $sd t1 $t1 t2 $t2 pw $pw slew $sl]]
     }
     set c "alter @vpe\[sin\] = [sp_vec [list $vo $va $fs 1 0 -90]]\n"
     append c "alter @vph\[sin\] = [sp_vec [list 0 0 $fs 0 0 90]]\n"
@@ -300,7 +437,9 @@ proc en_deck {cell corner netlist d} {
     append deck "VPWE VPWRE 0 $vdd\nVDRV VDRV 0 $vdd\nVDIN DIN 0 pwl(0 $vdd 1e-9 $vdd)\n"
     append deck [en_driver DRV DIN DE VDRV]
     append deck [rs_inst $cell XE [en_map $cell]]
-    append deck "VQL QE QEL 0\nCLE QEL 0 [T energy load]\n.control\n"
+    append deck "VQL QE QEL 0\nCLE QEL 0 [T energy load]\n"
+    if {[en_alt $cell] ne ""} { append deck [en_alt_lines $cell $corner] }
+    append deck ".control\n"
     return $deck
 }
 
@@ -333,9 +472,10 @@ proc en_chain {name in out sup} {
 proc en_sq_in_low {corner} {
     return [expr {[dict get [en_sq_driver] stages] % 2 ? [Tcorner $corner vdd] : 0}]
 }
-# the lines that set XI's sources for MODE at frequency F: sweep (the D-Q
-# sweep: an ideal square at the sharp transition, D the ideal PWL PW
-# through RDX, Q loaded by LOAD), {square SLEW} (an ideal square of that
+# the lines that set XI's sources for MODE at frequency F: {sweep CELL
+# ?SLEW?} (the D-Q sweep: an ideal square at CELL's sharp transition, or at
+# SLEW when given and not "", D the ideal PWL PW through RDX, Q loaded by
+# LOAD), {square SLEW} (an ideal square of that
 # transition), sine (the sine of a sine-clocked flop's PCLK), {level
 # LOW|HIGH} (leakage: held low after one high pulse, or high after one
 # rising edge, of a sharp square at T pclk f_min), park (clock 0); in all
@@ -348,7 +488,7 @@ proc en_sq_xi {corner f mode {pw {}} {load {}}} {
     if {[lindex $mode 0] eq "sweep"} {
         set c "alter rdx = 1e-3\nalter rdi = 1e12\nalter cli = $load\n"
         append c "alter @vd\[pwl\] = [sp_vec $pw]\n"
-        append c "alter @vis\[pulse\] = [sp_vec [sp_square_args $corner $f [sp_clk_slew [lindex $mode 1] $f]]]\n$sin0"
+        append c "alter @vis\[pulse\] = [sp_vec [sp_square_args $corner $f [sp_clk_slew [lindex $mode 1] $f [lindex $mode 2]]]]\n$sin0"
         return $c
     }
     set c "alter rdx = 1e12\nalter rdi = 1e-3\nalter cli = [T energy load]\nalter @vd\[pwl\] = [sp_vec {0 0 1e-9 0}]\n"
@@ -465,23 +605,30 @@ proc en_sq_lets_i {} {
 # clocked by the driver through RCK = R with calibration K's delays taken
 # off (K "" parks XE), its energy case printed as case NAME; XI's job XI
 # ({sweep NAME INFO} for the D-Q sweep case NAME with en_sweep_case's INFO,
-# {energy NAME MODE} for an energy case NAME on en_sq_xi's MODE, or park);
-# D of the energy instances the pattern through their drivers
-proc en_sq_case {name cell corner f k R xi d} {
+# its clock at INFO's transition; {energy NAME MODE} for an energy case
+# NAME on en_sq_xi's MODE, or park); D of the energy instances the pattern
+# through their drivers; the tran's print step T / STEPS (T spice
+# steps_per_period unless given: flow/reference.tcl's 1.8 V runs)
+proc en_sq_case {name cell corner f k R xi d {steps ""}} {
     set T [expr {1.0/$f}]
     set p [en_pattern]
     set n [dict get $p n]
     set ph [T sim sample_phase]
+    if {$steps eq ""} { set steps [T spice steps_per_period] }
     set c ""
     if {$k eq ""} { append c [en_sq_park_xe $corner] } else { append c [en_sq_cin $corner $f $k] "alter rck = $R\n" }
     switch -- [lindex $xi 0] {
-        sweep { append c [en_sq_xi $corner $f [list sweep $cell] [dict get [lindex $xi 2] pw] [mid_of [dict get $d index_load]]] }
+        sweep {
+            set info [lindex $xi 2]
+            set sl [expr {[dict exists $info slew] ? [dict get $info slew] : ""}]
+            append c [en_sq_xi $corner $f [list sweep $cell $sl] [dict get $info pw] [mid_of [dict get $d index_load]]]
+        }
         energy { append c [en_sq_xi $corner $f [lindex $xi 2]] }
         park { append c [en_sq_xi $corner $f park] }
         default { error "en_sq_case: XI job '$xi'" }
     }
     append c "alter @vdin\[pwl\] = [sp_vec [en_din $corner $f $p]]\n"
-    append c "[sp_tran [expr {$T/[T spice steps_per_period]}] [expr {$n*$T}]]\n"
+    append c "[sp_tran [expr {$T/$steps}] [expr {$n*$T}]]\n"
     if {$k ne ""} {
         append c "echo \"@@CASE $name\"\n" [en_sq_lets_e]
         append c [en_meas $p $T "" {pt pc pcp pcn pv pd plp pk pk0}]
@@ -695,7 +842,7 @@ proc energy_run {cell corner netlist} {
     if {$sq} {
         append deck [en_sq_cases $cell $corner $d $freqs]
     } else {
-        foreach fs $freqs { append deck [en_case "e$fs" $corner $fs] }
+        foreach fs $freqs { append deck [en_case "e$fs" $corner $fs $cell] }
         foreach level {trough peak} {
             foreach bit {0 1} {
                 append deck [en_leak_case "leak_${level}_$bit" $corner $level $bit]
@@ -809,6 +956,12 @@ proc energy_report {cell corner netlist d sw res secs ok rpt} {
         }
     }
     lappend rpt "paper's claim (A 225 MHz Resonant Clocked ASIC Chip, section 5), recomputed, not gated: near-zero idle energy; here idle energy / active energy per cycle = [join $claim2 {, }]"
+    lassign [en_hold_report $cell $corner $res $freqs $ok $rpt] ok rpt hold
+    if {[llength $hold]} { dict set extra hold $hold }
+    if {[en_alt $cell] ne ""} {
+        lassign [en_alt_report $cell $corner $res $en $ok $rpt] ok rpt alt
+        dict set extra alt $alt
+    }
     }
 
     # leakage
@@ -846,6 +999,71 @@ proc energy_report {cell corner netlist d sw res secs ok rpt} {
         run [dict create command "tclsh flow/energy.tcl $cell $corner" \
             date [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%SZ -gmt 1] ngspice_seconds $secs]]
     dict for {k v} $extra { dict set out $k $v }
+    return [list $ok $rpt $out]
+}
+# the keeper-hold lines of a row's `hold` nodes: {ok rpt hold}, HOLD node ->
+# frequency -> {end V min V}: the least of the node's values at the end of
+# each high half-period of its idle segment, and its least anywhere there
+proc en_hold_report {cell corner res freqs ok rpt} {
+    set h [en_hold $cell]
+    if {![llength $h]} { return [list $ok $rpt {}] }
+    set vdd [Tcorner $corner vdd]
+    set lim [expr {(1.0 - [T char settle_frac]) * $vdd}]
+    set fmin [format %.6g [T pclk f_min]]
+    set p [en_pattern]
+    set hold {}
+    lappend rpt "precharged nodes held by their keepers (XE, over the measured cycles of the segment in which D holds the node precharged: end = the least of its values at the clock's 50 % falling crossing, the end of each high half-period; min = its least anywhere, printed, not judged; limit on end at $fmin Hz, the longest half-period: above (1 - [T char settle_frac]) x VDD = [format %.4g $lim] V):"
+    foreach {nd seg} $h {
+        set l {}
+        foreach fs $freqs {
+            set ends [lmap k [dict get $p $seg] {sp_get $res "e$fs" hend_[string tolower $nd]_$k}]
+            set e [least $ends]
+            set m [sp_get $res "e$fs" hmin_[string tolower $nd]]
+            dict set hold $nd $fs [dict create end $e min $m]
+            lappend l "[format %.4f $e] / [format %.4f $m] V at $fs Hz"
+        }
+        set v [dict get $hold $nd $fmin end]
+        set good [expr {$v > $lim}]
+        if {!$good} { set ok 0 }
+        lappend rpt "  $nd ($seg), end / min: [join $l {, }]; at $fmin Hz end [format %.4f $v] V [expr {$good ? {holds} : {does not hold: FAIL}}]"
+    }
+    return [list $ok $rpt $hold]
+}
+# the alt clock shape's lines (en_alt): {ok rpt alt}; ALT: clocking, freqs
+# (the sweep frequencies it ran at), and per frequency: energy (en_read's
+# figures of XA, with clock_supply and clock_unloaded), ctq {rise fall} (s),
+# lower (segment -> 1 when the row's own clocking's total is the lower)
+proc en_alt_report {cell corner res en ok rpt} {
+    set a [en_alt $cell]
+    set own [sp_clocking $cell]
+    set pbits [join [dict get [en_pattern] bits] {}]
+    set fs [en_alt_freqs]
+    foreach f $fs { if {![dict exists $en $f]} { error "alt clock: $f Hz is not a sweep frequency" } }
+    lappend rpt "the same flop on the $a clock (XA: the bench's clock driver [T square driver], its clock part the driver's supply less the same chain unloaded) beside XE on its own $own clock, the same pattern (fJ per cycle; the row's clocking must give the lower total in every segment at each frequency; clock-to-Q on XA from the pin's 50 % rising crossing, ns):"
+    lappend rpt [format "  %-9s %-7s %-10s %-10s %-10s %-10s %-10s %-10s %-8s %-12s %s" f_Hz pattern ${own}_total ${own}_clock ${own}_VPWR ${a}_total ${a}_clock ${a}_VPWR lower ${a}_CtoQ_r/f Q_follows_D]
+    set out [dict create clocking $a freqs $fs]
+    foreach f $fs {
+        set ea [en_read $res "e$f" $corner a {clock_supply pk clock_unloaded pk0}]
+        set er [dict get $en $f]
+        set cq {}
+        foreach e {rise fall} { lappend cq [expr {[sp_get $res "e$f" qa_$e] - [sp_get $res "e$f" cka_$e]}] }
+        dict set out $f energy $ea
+        dict set out $f ctq $cq
+        foreach seg {idle0 toggle idle1} {
+            set x [dict get $er $seg]; set y [dict get $ea $seg]
+            set lw [expr {[dict get $x total] < [dict get $y total]}]
+            dict set out $f lower $seg $lw
+            if {!$lw} { set ok 0 }
+            lappend rpt [format "  %-9s %-7s %-10s %-10s %-10s %-10s %-10s %-10s %-8s %-12s %s" [en_if {$seg eq "idle0"} $f] $seg [en_fj [dict get $x total]] [en_fj [dict get $x pclk]] [en_fj [dict get $x vpwr]] \
+                [en_fj [dict get $y total]] [en_fj [dict get $y pclk]] [en_fj [dict get $y vpwr]] [expr {$lw ? $own : "$a: FAIL"}] \
+                [en_if {$seg eq "idle0"} [format "%.3f/%.3f" [expr {[lindex $cq 0]/1e-9}] [expr {[lindex $cq 1]/1e-9}]]] \
+                [expr {$seg eq "toggle" ? ([dict get $ea follows] ? "yes" : "NO") : ""}]]
+        }
+        if {![dict get $ea follows]} {
+            set ok 0
+            lappend rpt "  $f Hz, $a clock: Q of XA did not follow D: Q [dict get $ea qbits], D $pbits: FAIL"
+        }
+    }
     return [list $ok $rpt $out]
 }
 # the energy part of the square session's report: {ok rpt energy extra},
@@ -980,10 +1198,10 @@ proc en_sq_report {cell corner d res freqs ok rpt} {
 # by wrdata and every figure computed here in Tcl: the charge through each
 # source by trapezoids, interval by interval, times the source's voltage at
 # the interval's middle; PCLK's delivered and returned parts from the sign of
-# each interval's product.  Leakage: PCLK at its peak by a DC source (an
-# operating point, its currents read), at its trough by a behavioural source
-# that holds the peak, falls as a cosine over half a period of f_min and
-# holds the trough (a transient, its mean over the same window).
+# each interval's product.  Leakage: PCLK a behavioural source that rises
+# as a cosine from the trough and holds the peak from half a period of f_min
+# on, or goes on down and holds the trough from a period on (a transient,
+# its mean over the same window as the session's).
 proc er_pattern {} {
     set c [T energy cycles]
     set s [T energy settle]
@@ -1051,45 +1269,59 @@ proc er_case {cell corner netlist dir f} {
     append deck [en_driver R DIN DE VDRV]
     append deck [rs_inst $cell XR [en_map $cell]]
     append deck "VQL QE QEL 0\nCLE QEL 0 [T energy load]\n"
-    lassign [er_wave $dir eresim_$f ewave_$f $deck [expr {$T/[T energy resim_steps_per_period]}] [expr {$n*$T}] {v(pclke) i(vmp) i(vpwe) i(vdrv) v(qe) i(vql)}] ts vc ic iv id vq il
+    set hold [en_hold $cell]
+    set hv [lmap {nd seg} $hold {string cat "v(xr." [string tolower $nd] ")"}]
+    set cols [er_wave $dir eresim_$f ewave_$f $deck [expr {$T/[T energy resim_steps_per_period]}] [expr {$n*$T}] [concat {v(pclke) i(vmp) i(vpwe) i(vdrv) v(qe) i(vql)} $hv]]
+    lassign $cols ts vc ic iv id vq il
     # VMP runs from the source to the cell: the current into the cell is i(vmp),
     # the source's power is v * i(vmp) (the er_energy sign: i into + of a source)
     set icell [lmap x $ic {expr {-$x}}]
     set vv [lmap x $ts {expr {$vdd}}]
-    return [er_figs $ts [list [list $vc $icell 1]] $vv $iv $id $vq $il $pat $T {} $phx]
+    set out [er_figs $ts [list [list $vc $icell 1]] $vv $iv $id $vq $il $pat $T {} $phx]
+    # the keeper-held nodes: the least sample over their segment's cycles,
+    # and the least of their values at the end of each high half-period
+    # (the cosine's 50 % falling crossing, half a period after the rising)
+    set j 7
+    foreach {nd seg} $hold {
+        lassign [dict get $pat segs $seg] k0 k1
+        set vs [lindex $cols $j]; incr j
+        set m ""
+        foreach t $ts v $vs {
+            if {$t >= $k0*$T && $t <= $k1*$T && ($m eq "" || $v < $m)} { set m $v }
+        }
+        if {$m eq ""} { error "eresim: no sample of $nd between cycles $k0 and $k1" }
+        set ends {}
+        for {set k $k0} {$k < $k1} {incr k} { lappend ends [rs_at $ts $vs [expr {($k + $phx + 0.5)*$T}]] }
+        dict set out hold $nd [dict create end [least $ends] min $m]
+    }
+    return $out
 }
 proc er_leak {cell corner netlist dir} {
     set vdd [Tcorner $corner vdd]
     lassign [sp_pclk_levels $corner] vo va
     set f [T pclk f_min]; set T [expr {1.0/$f}]
+    set w [expr {2*acos(-1)*$f}]
     set out [dict create]
     foreach bit {0 1} {
         set in [expr {$bit ? 0 : $vdd}]
-        # peak: an operating point with PCLK a DC source at the peak
-        set deck [sp_header $corner $netlist "eresim $cell $corner leakage peak D=$bit"][er_options]
-        append deck "VPC PCLKE 0 [expr {$vo + $va}]\nVPWE VPWRE 0 $vdd\nVDRV VDRV 0 $vdd\nVDIN DIN 0 $in\n"
-        append deck [en_driver R DIN DE VDRV][rs_inst $cell XR [en_map $cell]]
-        append deck "CLE QE 0 [T energy load]\n.control\nop\nlet ic = i(vpc)\nlet iv = i(vpwe)\nlet vq = v(qe)\necho \"@@CASE op\"\necho \"@@L \$&ic \$&iv \$&vq\"\necho \"@@END\"\n.endc\n.end\n"
-        set res [sp_parse [rs_run $dir eleak_peak_$bit $deck]]
-        set l [lsearch -inline -index 0 [dict get $res op @lines] L]
-        if {[llength $l] != 4} { error "leakage peak D=$bit: unparsed line '$l'" }
-        lassign $l - ic iv vq
-        foreach x [list $ic $iv $vq] { if {![string is double -strict $x]} { error "leakage peak D=$bit: unparsed line '$l'" } }
-        set pc [expr {-($vo + $va)*$ic}]; set pv [expr {-$vdd*$iv}]
-        dict set out peak $bit [dict create pclk $pc vpwr $pv total [expr {$pc + $pv}] q [q_bit $vq $vdd]]
-        # trough: the behavioural PCLK, a transient
-        set t1 $T; set t2 [expr {$t1 + 0.5*$T}]
-        set a [expr {$t2 + [T energy leak_settle]}]; set b [expr {$a + [T energy leak_window]}]
-        set w [expr {2*acos(-1)*$f}]
-        set deck [sp_header $corner $netlist "eresim $cell $corner leakage trough D=$bit"][er_options]
-        append deck "BPC PB 0 V = time < $t1 ? [expr {$vo + $va}] : (time < $t2 ? $vo + $va * cos($w * (time - $t1)) : [expr {$vo - $va}])\n"
-        append deck "VMP PB PCLKE 0\nVPWE VPWRE 0 $vdd\nVDRV VDRV 0 $vdd\nVDIN DIN 0 $in\n"
-        append deck [en_driver R DIN DE VDRV][rs_inst $cell XR [en_map $cell]]
-        append deck "CLE QE 0 [T energy load]\n"
-        lassign [er_wave $dir eleak_trough_$bit eleak_trough_$bit $deck [expr {[T energy leak_window]/200.0}] $b {v(pclke) i(vmp) i(vpwe) v(qe)}] ts vc ic iv vq
-        set pc [expr {[lindex [er_energy $ts $vc [lmap x $ic {expr {-$x}}] $a $b] 0] / ($b - $a)}]
-        set pv [expr {[lindex [er_energy $ts [lmap x $ts {expr {$vdd}}] $iv $a $b] 0] / ($b - $a)}]
-        dict set out trough $bit [dict create pclk $pc vpwr $pv total [expr {$pc + $pv}] q [q_bit [rs_at $ts $vq [lindex $ts end-1]] $vdd]]
+        foreach level {peak trough} {
+            # a behavioural PCLK: a cosine up from the trough, held at the
+            # peak from T/2 on (peak), or through the peak down to the
+            # trough and held there from T on (trough); a transient, its mean
+            # over the window after the settle
+            set t1 [expr {$level eq "peak" ? 0.5*$T : $T}]
+            set hold [expr {$level eq "peak" ? $vo + $va : $vo - $va}]
+            set a [expr {$t1 + [T energy leak_settle]}]; set b [expr {$a + [T energy leak_window]}]
+            set deck [sp_header $corner $netlist "eresim $cell $corner leakage $level D=$bit"][er_options]
+            append deck "BPC PB 0 V = time < $t1 ? $vo - $va * cos($w * time) : $hold\n"
+            append deck "VMP PB PCLKE 0\nVPWE VPWRE 0 $vdd\nVDRV VDRV 0 $vdd\nVDIN DIN 0 $in\n"
+            append deck [en_driver R DIN DE VDRV][rs_inst $cell XR [en_map $cell]]
+            append deck "CLE QE 0 [T energy load]\n"
+            lassign [er_wave $dir eleak_${level}_$bit eleak_${level}_$bit $deck [expr {[T energy leak_window]/200.0}] $b {v(pclke) i(vmp) i(vpwe) v(qe)}] ts vc ic iv vq
+            set pc [expr {[lindex [er_energy $ts $vc [lmap x $ic {expr {-$x}}] $a $b] 0] / ($b - $a)}]
+            set pv [expr {[lindex [er_energy $ts [lmap x $ts {expr {$vdd}}] $iv $a $b] 0] / ($b - $a)}]
+            dict set out $level $bit [dict create pclk $pc vpwr $pv total [expr {$pc + $pv}] q [q_bit [rs_at $ts $vq [lindex $ts end-1]] $vdd]]
+        }
     }
     return $out
 }
@@ -1101,7 +1333,16 @@ proc eresim_run {cell corner netlist freqs} {
     set en [dict create]
     foreach f $freqs { dict set en $f [er_case $cell $corner $netlist $dir $f] }
     set lk [er_leak $cell $corner $netlist $dir]
-    return [dict create cell $cell corner $corner load [T energy load] freqs $freqs energy $en leakage $lk \
+    set more {}
+    if {[en_alt $cell] ne ""} {
+        # the alt square clock: the square re-simulation's driver bench at
+        # the session's alt frequencies, no resistor, the input's crossings
+        # not advanced (as the session's XA)
+        foreach f [en_alt_freqs] {
+            dict set more alt $f [dict get [er_sq_case $cell $corner $netlist $dir alt$f $f {0 0 0} "" 1] xe]
+        }
+    }
+    return [dict create cell $cell corner $corner load [T energy load] freqs $freqs energy $en leakage $lk {*}$more \
         netlist [dict create file [file tail $netlist] md5 [sp_md5 $netlist]] \
         command "tclsh flow/energy.tcl $cell $corner -resim" \
         date [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%SZ -gmt 1] \
@@ -1278,7 +1519,7 @@ proc er_figs {ts clock vv iv idr vq il pat T extra {phx 0.25}} {
 # clocked by the chain (through R, none when 0) with its input's crossings
 # advanced by the delays; XI, when IDEAL is {square SLEW} or sine, on a
 # behavioural source of its own.  Returns dict xe {...} xi {...}
-proc er_sq_case {cell corner netlist dir name f drv ideal} {
+proc er_sq_case {cell corner netlist dir name f drv ideal {ctq 0}} {
     set vdd [Tcorner $corner vdd]
     set T [expr {1.0/$f}]
     set pat [er_pattern]
@@ -1339,6 +1580,22 @@ proc er_sq_case {cell corner netlist dir name f drv ideal} {
         dict set e ramp_fall [expr {$f20 - $f80}]
         dict set e offset_rise [expr {$r50 - ($k0 + 0.25)*$T}]
         dict set e offset_fall [expr {$f50 - ($k0 + 0.75)*$T}]
+        if {$ctq} {
+            # clock-to-Q in the first rising and falling toggling cycle: the
+            # pin's 50 % rising crossing to Q's, both after that cycle's D edge
+            lassign [dict get $pat segs toggle] t0 t1
+            set cq {}
+            foreach edge {rise fall} want {1 0} {
+                set k ""
+                for {set j $t0} {$j < $t1} {incr j} {
+                    if {[lindex $bits $j] == $want && [lindex $bits $j-1] != $want} { set k $j; break }
+                }
+                if {$k eq ""} { error "eresim $name: no toggling cycle whose Q should $edge" }
+                set td [expr {($k + 0.25 - [T char d_lead])*$T}]
+                lappend cq [expr {[crossing $ts $vq [dict get $lv d50] $edge $td] - [crossing $ts $vc [dict get $lv d50] rise $td]}]
+            }
+            dict set e ctq $cq
+        }
         dict set out xe $e
     }
     if {$ideal ne ""} {

@@ -74,18 +74,34 @@ proc spice_value {s} {
     return [expr {$num * $m}]
 }
 
-proc extract_main {cell corners} {
+# extract_main CELL CORNERS ?GDS? ?FOLDER?: the netlists of CELL (its row's
+# ports, in order) from build/CELL/CELL.mag, or, when GDS is given, from a
+# copy of that GDS library (flow/reference.tcl: the kit's, for the reference
+# flop; Magic orders the ports by a SPICE file of the row's .subckt line
+# written beside the copy), in build/FOLDER (FOLDER defaults to CELL).
+# Returns {ok lines stage files bbox}: bbox the cell's boundary as Magic
+# read it from the GDS (um; "" for a .mag).
+proc extract_main {cell corners {gds ""} {folder ""}} {
     if {![dict exists $::joulatch::table cell $cell]} { error "no template row 'cell $cell'" }
-    set out [bdir $cell]
-    set mag [file join $out $cell.mag]
-    if {![file exists $mag]} { error "missing $mag (run flow/layout.tcl $cell first)" }
-    set mt [string trimright [slurp $mag]]
-    if {![string match "magic*" $mt] || ![string match "*<< end >>" $mt]} { error "$mag is not a whole .mag file (no 'magic' header or '<< end >>')" }
+    if {$folder eq ""} { set folder $cell }
+    set out [bdir $folder]
+    if {$gds eq ""} {
+        set src [file join $out $cell.mag]
+        if {![file exists $src]} { error "missing $src (run flow/layout.tcl $cell first)" }
+        set mt [string trimright [slurp $src]]
+        if {![string match "magic*" $mt] || ![string match "*<< end >>" $mt]} { error "$src is not a whole .mag file (no 'magic' header or '<< end >>')" }
+    } else {
+        set src $gds
+        if {![file isfile $src]} { error "missing GDS $src" }
+        set f [open $src rb]; set head [read $f 4]; close $f
+        # a GDS stream opens with its HEADER record: length 6, type 0, data type 2
+        if {[binary scan $head H8 hx] != 1 || $hx ne "00060002"} { error "$src is not a GDS stream (no HEADER record at its start)" }
+    }
     set ports [cell_get $cell ports]
-    set lines {}; set ok 1
+    set lines {}; set ok 1; set bbox ""
     # Magic writes the netlists into the stage folder; the main part moves
-    # them into build/CELL when the gate passes
-    set stage [stage_dir $cell extract]
+    # them into build/FOLDER when the gate passes
+    set stage [stage_dir $folder extract]
     set jobs [list [list lvs [lindex [T corners] 0] [file join $stage $cell.lvs.spice]]]
     foreach k $corners { lappend jobs [list pex $k [file join $stage $cell.pex_$k.spice]] }
     set lvsdev ""
@@ -94,14 +110,26 @@ proc extract_main {cell corners} {
         set work [file join $out ext [expr {$mode eq "lvs" ? "lvs" : $corner}]]
         file delete -force $work
         file mkdir $work
-        file copy $mag [file join $work $cell.mag]
+        set wgds ""; set wports ""
+        if {$gds eq ""} {
+            file copy $src [file join $work $cell.mag]
+        } else {
+            set wgds [file join $work [file tail $src]]
+            file copy $src $wgds
+            set wports [file join $work $cell.ports.spice]
+            spit $wports ".subckt $cell $ports\n.ends\n"
+        }
         set style [Tcorner $corner magic]
         set log [file join $out extract_[file tail $work].log]
         set txt [run_magic $log [file join [Troot] flow magic extract.tcl] \
             cell $cell work $work mode $mode style $style spice $spice \
-            resist [expr {$lvsdev eq "" || $lvsdev > 0}]]
+            resist [expr {$lvsdev eq "" || $lvsdev > 0}] gds $wgds ports $wports]
         if {[regexp -line {^EXTRACT-ERROR: .*$} $txt m]} { error "$m (see $log)" }
         if {![regexp -line {^EXTRACT-DONE } $txt]} { error "Magic did not finish $mode $corner (see $log)" }
+        if {$gds ne ""} {
+            if {![regexp -line {^EXTRACT-BBOX (\S+) (\S+) (\S+) (\S+)$} $txt -> x1 y1 x2 y2]} { error "Magic printed no boundary of $cell (see $log)" }
+            set bbox [list $x1 $y1 $x2 $y2]
+        }
         if {![file exists $spice]} { error "missing $spice" }
         set d [spice_read $spice $cell]
         set name [file tail $spice]
@@ -121,7 +149,7 @@ proc extract_main {cell corners} {
     # the files to move, the LVS netlist (the Makefile's target) last
     set files [lmap j [lrange $jobs 1 end] {file tail [lindex $j 2]}]
     lappend files $cell.lvs.spice
-    return [list $ok $lines $stage $files]
+    return [list $ok $lines $stage $files $bbox]
 }
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {

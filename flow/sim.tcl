@@ -18,6 +18,9 @@
 #           hold allows);
 # (The D-Q sweep over frequency, with the energy per cycle, is the
 # acceptance session of flow/energy.tcl.)
+# Both cases open with one warm-up cycle (bit 0 held through one more
+# crossing, its Q not compared), so no compared capture is the run's first
+# clock edge.
 # Q is sampled T sim sample_phase periods after each crossing; a bit is 1
 # above (1 - settle_frac) VDD, 0 below settle_frac VDD, else X.  The bits
 # of late and early are compared with what the Verilog model
@@ -231,6 +234,14 @@ proc sim_corner {cell corner netlist model} {
         }
         if {!$has} { error "T sim bits lacks the transition [join $need ->]" }
     }
+    # one clock cycle of warm-up first: bit 0 is held through an extra
+    # crossing whose Q is not compared, so that no compared capture is the
+    # run's first clock edge (a flop's inner nodes start from the operating
+    # point at t = 0, not from a clock cycle: dffdk_1's foot node starts
+    # charged, and its first evaluation is slower than the characterised
+    # hold allows; tt run of 2026-12-17)
+    set bits [concat [lindex $bits 0] $bits]
+    set n [llength $bits]
     # D edges of the two sequences
     set late {}; set early {}
     foreach e [bit_edges $bits] {
@@ -271,6 +282,8 @@ proc sim_corner {cell corner netlist model} {
         set sb {}
         for {set k 0} {$k < $n} {incr k} { lappend sb [q_bit [sp_get $res $nm q$k] $vdd] }
         set icb [dict get $ib $nm]
+        # the warm-up cycle's Q is not compared (see above)
+        set bits [lrange $bits 1 end]; set sb [lrange $sb 1 end]; set icb [lrange $icb 1 end]
         set eq [expr {$sb eq $icb}]
         set caps [both_edges $sb]
         lappend rpt "$nm: D bits    [join $bits {}]"
@@ -525,8 +538,10 @@ proc vmin_both {ans} {
 
 # one run of the capture test with D placement PL at frequency F and supply
 # V in the open session ::vmin::sess (D lead times, Icarus bits and the rest
-# in ::vmin::ctx); appends its row to ::vmin::rows(PL,F); returns 1 (passes)
-# or 0
+# in ::vmin::ctx; its optional keys: slew, the square clock's transition,
+# sp_clk_slew's default when absent; steps, the tran's print steps per
+# period, T spice steps_per_period when absent); appends its row to
+# ::vmin::rows(PL,F); returns 1 (passes) or 0
 namespace eval ::vmin {}
 proc vmin_point {pl f v} {
     upvar #0 ::vmin::ctx ctx
@@ -540,7 +555,7 @@ proc vmin_point {pl f v} {
     dict for {net x} [sp_supplies $corner] {
         if {$x != 0} { append cmds "alter vsup_[string tolower $net] = $v\n" }
     }
-    append cmds [sp_clk_alter [dict get $ctx cell] $corner $f "" vp $v]
+    append cmds [sp_clk_alter [dict get $ctx cell] $corner $f [expr {[dict exists $ctx slew] ? [dict get $ctx slew] : ""}] vp $v]
     # the crossings of 50 % of V: sp_ref's at the corner's VDD, the PCLK
     # levels being fractions of the supply
     set edges {}
@@ -550,7 +565,8 @@ proc vmin_point {pl f v} {
     }
     set v0 [expr {[lindex $bits 0] ? $v : 0}]
     append cmds "alter @vd\[pwl\] = [sp_vec [sp_pwl $v0 $edges [dict get $ctx dslew]]]\n"
-    append cmds "[sp_tran [expr {$T/[T spice steps_per_period]}] [expr {[sp_ref $corner $f [expr {$n-1}]] + $ph*$T}]]\n"
+    set steps [expr {[dict exists $ctx steps] ? [dict get $ctx steps] : [T spice steps_per_period]}]
+    append cmds "[sp_tran [expr {$T/$steps}] [expr {[sp_ref $corner $f [expr {$n-1}]] + $ph*$T}]]\n"
     set nm "${pl}_f[format %g $f]_v$v"
     append cmds "echo \"@@CASE $nm\"\n"
     for {set k 0} {$k < $n} {incr k} {

@@ -206,6 +206,11 @@ proc sp_vec {l} {
 # of ngspice other than a failed .meas.  Returns the log text.
 proc sp_run {dir name deck} {
     need_tool ngspice
+    # stdout line-buffered: ngspice's notes go to stderr unbuffered, and
+    # with stdout block-buffered into the same log a note could land in
+    # the middle of a .meas line (seen in an energy session of dffdk_1,
+    # 2026-12-17: "hend_st_4 Note: Starting dynamic gmin stepping")
+    need_tool stdbuf
     file mkdir $dir
     spit [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
     set sp [file join $dir $name.sp]
@@ -214,7 +219,7 @@ proc sp_run {dir name deck} {
     set ::env(OMP_NUM_THREADS) 1
     set old [pwd]
     cd $dir
-    set rc [catch {exec ngspice -b $name.sp >& $log} msg]
+    set rc [catch {exec stdbuf -oL ngspice -b $name.sp >& $log} msg]
     cd $old
     set txt [expr {[file exists $log] ? [slurp $log] : ""}]
     set tail [join [lrange [split $txt \n] end-20 end] \n]

@@ -290,6 +290,20 @@ proc pg_pins {cell} {
     }
     return $out
 }
+# the name of a table template NODE (a group whose name list is left
+# empty here) in the dict TVAR of the templates written so far: NAME when it
+# is free or holds the same template, else NAME_2, NAME_3 ... (cells whose
+# indices have the same size but other values, e.g. a sine-clocked flop
+# characterised at other frequencies)
+proc lib_template {tvar name node} {
+    upvar 1 $tvar templates
+    for {set k 1} {1} {incr k} {
+        set n [expr {$k == 1 ? $name : "${name}_$k"}]
+        set t [lreplace $node 2 2 [list $n]]
+        if {![dict exists $templates $n]} { dict set templates $n $t; return $n }
+        if {[dict get $templates $n] eq $t} { return $n }
+    }
+}
 proc liberty {corner} {
     set ts [tscale]; set cs [cscale]
     set vdd [Tcorner $corner vdd]
@@ -317,14 +331,10 @@ proc liberty {corner} {
         set id [lmap x [dict get $d index_dslew] {expr {$x / $ts}}]
         set dt "delay_[llength $i1]x[llength $i2]"
         set ct "constraint_[llength $i1]x[llength $id]"
-        foreach {n v1 v2 x1 x2} [list $dt input_net_transition total_output_net_capacitance $i1 $i2 \
-                                      $ct related_pin_transition constrained_pin_transition $i1 $id] {
-            set t [list g lu_table_template [list $n] [list [list a variable_1 $v1] [list a variable_2 $v2] \
-                    [list c index_1 [list "\x01[lib::qlist $x1]"]] [list c index_2 [list "\x01[lib::qlist $x2]"]]]]
-            if {[dict exists $templates $n] && [dict get $templates $n] ne $t} {
-                error "liberty: two cells need template $n with different indices"
-            }
-            dict set templates $n $t
+        foreach {nv v1 v2 x1 x2} [list dt input_net_transition total_output_net_capacitance $i1 $i2 \
+                                      ct related_pin_transition constrained_pin_transition $i1 $id] {
+            set $nv [lib_template templates [set $nv] [list g lu_table_template {} [list [list a variable_1 $v1] [list a variable_2 $v2] \
+                    [list c index_1 [list "\x01[lib::qlist $x1]"]] [list c index_2 [list "\x01[lib::qlist $x2]"]]]]]
         }
         set clk [cell_get $cell clock]; set dat [cell_get $cell data]; set out [cell_get $cell out]
         set edge [cell_get $cell edge]
@@ -339,11 +349,8 @@ proc liberty {corner} {
             lappend kids [list g leakage_power {} [list [list a value [lib::fmt [expr {$v / $ls}]]] [list a when $w]]]
         }
         lappend kids [list a cell_leakage_power [lib::fmt [expr {[dict get $pw cell_leak] / $ls}]]]
-        set pt "power_[llength $i1]"
-        set t [list g power_lut_template [list $pt] [list {a variable_1 input_transition_time} \
-            [list c index_1 [list "\x01[lib::qlist $i1]"]]]]
-        if {[dict exists $templates $pt] && [dict get $templates $pt] ne $t} { error "liberty: two cells need template $pt with different indices" }
-        dict set templates $pt $t
+        set pt [lib_template templates "power_[llength $i1]" [list g power_lut_template {} [list {a variable_1 input_transition_time} \
+            [list c index_1 [list "\x01[lib::qlist $i1]"]]]]]
         set ptab {{type vals} {
             upvar 1 pt pt i1 i1 es es
             return [lib::table_node $type $pt $i1 {} [list [lmap x $vals {expr {$x / $es}}]]]
@@ -525,6 +532,7 @@ proc datasheet {cell} {
         append md "(Liberty: `ff (IQ, IQN)`, `clocked_on $clk`, `next_state $dat`, `$out = IQ`). "
         if {[sp_clocking $cell] eq "sine"} {
             append md "$clk is meant to be a sine\nbiased at half the supply, from [format %g [expr {[T pclk f_min]/1e6}]] to [format %g [expr {[T pclk f_max]/1e6}]] MHz (the project's operating range).\n\n"
+            if {[dict exists [T cell $cell] alt]} { append md [datasheet_alt $cell] }
         } else {
             if {[info commands char_index] eq ""} { source [file join [Troot] flow char.tcl] }
             set sl [dict get [char_index $cell] slews]
@@ -543,7 +551,7 @@ proc datasheet {cell} {
             set r [dict get {VPWR "supply" VGND "ground" VPB "n-well bias" VNB "p-substrate bias"} $p]
             append md "| $p | inout | $r |\n"
         } elseif {$k eq "flop" && $p eq [cell_get $cell out]} { append md "| $p | output | data out |\n"
-        } elseif {$k eq "flop" && $p eq [cell_get $cell clock]} { append md "| $p | input | [expr {[sp_clocking $cell] eq {sine} ? {power-clock} : {clock}}] |\n"
+        } elseif {$k eq "flop" && $p eq [cell_get $cell clock]} { append md "| $p | input | [expr {[sp_clocking $cell] eq {sine} ? ([dict exists [T cell $cell] alt] ? {clock, a sine (drives gates only)} : {power-clock}) : {clock}}] |\n"
         } else { append md "| $p | input | data in |\n" }
     }
     append md "\n## Size\n\n[format %.3f $w] x [format %.3f $h] um ([format %.4g [expr {$w*$h}]] um^2, [format %.3g [expr {$w / [T site width]}]] sites of [T site width] um),\n"
@@ -557,6 +565,11 @@ proc datasheet {cell} {
         foreach d $devs {
             lassign $d n m dw dl nf mm term
             append md "| $n | $m | $dw | $dl | $nf | $mm | [join $term { }] |\n"
+        }
+        set circ [datasheet_circuit $cell]
+        if {[llength $circ]} {
+            append md "\n## Circuit\n\nAs the schematic's text states it (cells/$cell/$cell.sch):\n\n"
+            foreach t $circ { foreach l [split [string trim $t] \n] { append md "> $l\n" } }
         }
     } elseif {[file exists $net]} {
         set devs [netlist_devices $net $cell]
@@ -757,6 +770,59 @@ proc datasheet_energy {cell} {
     append md "\nThe paper's idle-energy claim (\"A 225 MHz Resonant Clocked ASIC Chip\", section 5: near-zero idle energy) is\n"
     append md "printed, not gated, in each corner's report (build/$cell/energy_CORNER.rpt): idle over active energy per cycle.\n"
     return "$md[datasheet_vmin $cell][datasheet_plots $cell $plot]"
+}
+# the clock shape of a row with an `alt` (flow/energy.tcl en_alt) and its
+# keeper-held nodes (en_hold): what each corner's session measured, and the
+# circuit as the schematic's text block states it
+proc datasheet_alt {cell} {
+    set a [cell_get $cell alt]; set own [sp_clocking $cell]
+    set md "**Clock shape.** Its Liberty is characterised on the $own, the shape that gave the lower energy per\n"
+    append md "cycle in its acceptance sessions: at [format %g [expr {[T pclk f_min]/1e6}]] and [format %g [expr {[T pclk f_nominal]/1e6}]] MHz the same pattern ran on the $own\n"
+    append md "(ideal source, returned charge counted) and on the bench's $a clock (the driver [T square driver],\n"
+    append md "its clock part the driver's supply less the same chain unloaded); fJ per cycle, and the clock-to-Q on the $a clock\n"
+    append md "(the pin's 50 % rising crossing to Q's 50 %, ns):\n\n"
+    append md "| corner | f (MHz) | idle D=0 $own / $a | active $own / $a | idle D=1 $own / $a | lower in every segment | $a clock-to-Q rise / fall |\n|---|---|---|---|---|---|---|\n"
+    foreach corner [T corners] {
+        set e [energy_read $cell $corner]
+        if {![dict exists $e alt freqs]} { error "[energy_path $cell $corner]: no alt figures" }
+        foreach f [dict get $e alt freqs] {
+            set cells {}
+            set all 1
+            foreach seg {idle0 toggle idle1} {
+                set x [dict get $e energy $f $seg total]; set y [dict get $e alt $f energy $seg total]
+                lappend cells "[format %.3f [expr {$x/1e-15}]] / [format %.3f [expr {$y/1e-15}]]"
+                if {![dict get $e alt $f lower $seg]} { set all 0 }
+            }
+            lassign [dict get $e alt $f ctq] cr cf
+            append md "| $corner | [format %g [expr {$f/1e6}]] | [join $cells { | }] | [expr {$all ? $own : "not $own"}] | [format %.2f [expr {$cr/1e-9}]] / [format %.2f [expr {$cf/1e-9}]] |\n"
+        }
+    }
+    append md "\nFrom build/$cell/energy_CORNER.dict (`tclsh flow/energy.tcl $cell CORNER`), checked against the\nre-simulation by check-energy. The D-Q delay on the $a clock is not measured (the setup is characterised on the $own only).\n\n"
+    if {[dict exists [T cell $cell] hold]} {
+        append md "**Keepers.** The precharged nodes held by their keepers alone while the clock is high: the least of\n"
+        append md "their values at the end of the high half-periods of the idle cycles at [format %g [expr {[T pclk f_min]/1e6}]] MHz (the longest half-period;\n"
+        append md "the session's limit: above (1 - [T char settle_frac]) x VDD), and their least anywhere in those cycles:"
+        foreach corner [T corners] {
+            set e [energy_read $cell $corner]
+            set f [format %.6g [T pclk f_min]]
+            set l {}
+            foreach {nd seg} [cell_get $cell hold] {
+                if {![dict exists $e hold $nd $f end]} { error "[energy_path $cell $corner]: no hold $nd $f" }
+                lappend l "$nd [format %.4f [dict get $e hold $nd $f end]] V (least anywhere [format %.4f [dict get $e hold $nd $f min]] V)"
+            }
+            append md " $corner ([Tcorner $corner vdd] V): [join $l {, }];"
+        }
+        set md "[string trimright $md {;}].\n\n"
+    }
+    return $md
+}
+# the schematic's text blocks (its T {...} lines), as the circuit's description
+proc datasheet_circuit {cell} {
+    set sch [file join [Troot] cells $cell $cell.sch]
+    set txt [slurp $sch]
+    set out {}
+    foreach {m t} [regexp -all -inline -line {^T \{((?:[^{}]|\n)*?)\} -?[0-9]} $txt] { lappend out $t }
+    return $out
 }
 # the datasheet's minimum working supply (first corner)
 proc datasheet_vmin {cell} {
@@ -1361,6 +1427,10 @@ proc check_energy {cell corner} {
         if {!$pass} { set ok 0 }
         lappend lines {*}$ml
     }
+    lassign [ce_alt_hold $cell $m $r $rel $fe] pass k ml
+    incr n $k
+    if {!$pass} { set ok 0 }
+    lappend lines {*}$ml
     set lw {}
     foreach lv {trough peak} {
         foreach b {0 1} {
@@ -1535,6 +1605,62 @@ proc ce_segs {what a b xk rel floor} {
             if {!$pass} {
                 set ok 0
                 lappend lines [format "MISS %s %s %s: main %.5g fJ, re-simulated %.5g fJ (off %.3g fJ, limit %.3g fJ)" $what $seg $k [expr {$x/1e-15}] [expr {$y/1e-15}] [expr {abs($x-$y)/1e-15}] [expr {$lim/1e-15}]]
+            }
+        }
+    }
+    return [list $ok $n $lines]
+}
+# a sine-clocked row's alt clock shape and keeper-held nodes (the row's
+# `alt` and `hold`; flow/energy.tcl en_alt, en_hold), main M against
+# re-simulation R: the alt figures segment by segment, the lower shape of
+# each segment by the re-simulation's own figures against the session's
+# verdict, and each held node's least voltage at T pclk f_min (relative limit
+# REL, no floor): {ok n lines}
+proc ce_alt_hold {cell m r rel fe} {
+    set ok 1; set n 0; set lines {}
+    set row [T cell $cell]
+    set fmin [format %.6g [T pclk f_min]]
+    if {[dict exists $row alt]} {
+        foreach d [list $m $r] w {main re-simulation} { if {![dict exists $d alt]} { error "$w: no figures of the alt clock ([dict get $row alt])" } }
+        set a [dict get $row alt]
+        set own [cell_get $cell clocking]
+        if {![dict exists $m alt freqs] || ![llength [dict get $m alt freqs]]} { error "main: no frequencies of the alt clock" }
+        foreach f [dict get $m alt freqs] {
+            if {![dict exists $r alt $f]} { error "re-simulation: no alt clock figures at $f Hz" }
+            lassign [ce_segs "$a clock at $f Hz" [dict get $m alt $f energy] [dict get $r alt $f] {clock_supply clock_unloaded} $rel $fe] pass k ml
+            incr n $k
+            if {!$pass} { set ok 0; lappend lines {*}$ml }
+            lappend lines [format "%s clock at %s Hz: %d figures compared; e.g. active %.4g fJ, re-simulated %.4g fJ" $a $f $k \
+                [expr {[dict get $m alt $f energy toggle total]/1e-15}] [expr {[dict get $r alt $f toggle total]/1e-15}]]
+            foreach d [list $m $r] w {main re-simulation} k [list [list alt $f ctq] [list alt $f ctq]] {
+                if {![dict exists $d {*}$k] || [llength [dict get $d {*}$k]] != 2} { error "$w: no clock-to-Q {rise fall} of the alt clock at $f Hz" }
+            }
+            set mc [dict get $m alt $f ctq]; set rc [dict get $r alt $f ctq]
+            lassign [ce_times "$a clock at $f Hz, clock-to-Q" [dict create rise [lindex $mc 0] fall [lindex $mc 1]] [dict create rise [lindex $rc 0] fall [lindex $rc 1]] {rise fall} $rel] pass k ml
+            incr n $k
+            if {!$pass} { set ok 0 }
+            lappend lines {*}$ml
+            foreach seg {idle0 toggle idle1} {
+                set x [ce_num $r re-simulation energy $f $seg total]; set y [ce_num $r re-simulation alt $f $seg total]
+                set rl [expr {$x < $y}]
+                set ml [dict get $m alt $f lower $seg]
+                incr n
+                set line [format "lower shape, %s at %s Hz: main %s, re-simulated %s (%s %.4g fJ, %s %.4g fJ)" $seg $f \
+                    [expr {$ml ? $own : $a}] [expr {$rl ? $own : $a}] $own [expr {$x/1e-15}] $a [expr {$y/1e-15}]]
+                if {$rl != $ml} { set ok 0; set line "MISS $line" }
+                lappend lines $line
+            }
+        }
+    }
+    if {[dict exists $row hold]} {
+        foreach {nd seg} [dict get $row hold] {
+            foreach key {end min} what {{at the end of the high half-periods} anywhere} {
+                set x [ce_num $m main hold $nd $fmin $key]; set y [ce_num $r re-simulation energy $fmin hold $nd $key]
+                lassign [ce_cmp $x $y $rel 0] pass lim
+                incr n
+                set line [format "least %s %s over %s at %s Hz: main %.5g V, re-simulated %.5g V (limit %.3g V)" $nd $what $seg $fmin $x $y $lim]
+                if {!$pass} { set ok 0; set line "MISS $line" }
+                lappend lines $line
             }
         }
     }

@@ -1,10 +1,12 @@
 /* joulatch_ss: joulatch cells at corner ss (0.6 V, -40 C, RC max).
    Written by: tclsh flow/writers.tcl liberty ss.  Read from:
+     dffdk_1: LEF SIZE 14.880 x 3.330 from build/dffdk_1/dffdk_1.lef
+     dffdk_1: build/dffdk_1/char_ss.dict of 2026-12-18 00:38 UTC, made by 'tclsh flow/char.tcl dffdk_1 ss' on dffdk_1.pex_ss.spice; power from build/dffdk_1/energy_ss.dict of 2026-12-18 00:59 UTC, made by 'tclsh flow/energy.tcl dffdk_1 ss'
      dffpg_1: LEF SIZE 9.600 x 3.330 from build/dffpg_1/dffpg_1.lef
-     dffpg_1: build/dffpg_1/char_ss.dict of 2026-12-17 20:07 UTC, made by 'tclsh flow/char.tcl dffpg_1 ss' on dffpg_1.pex_ss.spice; power from build/dffpg_1/energy_ss.dict of 2026-12-17 20:11 UTC, made by 'tclsh flow/energy.tcl dffpg_1 ss'
+     dffpg_1: build/dffpg_1/char_ss.dict of 2026-12-18 00:37 UTC, made by 'tclsh flow/char.tcl dffpg_1 ss' on dffpg_1.pex_ss.spice; power from build/dffpg_1/energy_ss.dict of 2026-12-18 00:56 UTC, made by 'tclsh flow/energy.tcl dffpg_1 ss'
      fill_1: LEF SIZE 0.480 x 3.330 from build/fill_1/fill_1.lef
      pterf_1: LEF SIZE 10.080 x 3.330 from build/pterf_1/pterf_1.lef
-     pterf_1: build/pterf_1/char_ss.dict of 2026-12-17 20:05 UTC, made by 'tclsh flow/char.tcl pterf_1 ss' on pterf_1.pex_ss.spice; power from build/pterf_1/energy_ss.dict of 2026-12-17 20:07 UTC, made by 'tclsh flow/energy.tcl pterf_1 ss'
+     pterf_1: build/pterf_1/char_ss.dict of 2026-12-18 00:36 UTC, made by 'tclsh flow/char.tcl pterf_1 ss' on pterf_1.pex_ss.spice; power from build/pterf_1/energy_ss.dict of 2026-12-18 00:55 UTC, made by 'tclsh flow/energy.tcl pterf_1 ss'
      tap_1: LEF SIZE 0.960 x 3.330 from build/tap_1/tap_1.lef
    Thresholds: delays at 50 %, transitions 20-80 % of supply. */
 library ("joulatch_ss") {
@@ -39,22 +41,6 @@ library ("joulatch_ss") {
   voltage_map ("VGND", 0) ;
   voltage_map ("VPB", 0.6) ;
   voltage_map ("VNB", 0) ;
-  lu_table_template ("delay_4x3") {
-    variable_1 : "input_net_transition" ;
-    variable_2 : "total_output_net_capacitance" ;
-    index_1 ("1, 10, 40, 100") ;
-    index_2 ("0.001, 0.003, 0.009") ;
-  }
-  lu_table_template ("constraint_4x3") {
-    variable_1 : "related_pin_transition" ;
-    variable_2 : "constrained_pin_transition" ;
-    index_1 ("1, 10, 40, 100") ;
-    index_2 ("1, 5, 15") ;
-  }
-  power_lut_template ("power_4") {
-    variable_1 : "input_transition_time" ;
-    index_1 ("1, 10, 40, 100") ;
-  }
   lu_table_template ("delay_3x3") {
     variable_1 : "input_net_transition" ;
     variable_2 : "total_output_net_capacitance" ;
@@ -71,6 +57,186 @@ library ("joulatch_ss") {
     variable_1 : "input_transition_time" ;
     index_1 ("40.96, 102.4, 204.8") ;
   }
+  lu_table_template ("delay_4x3") {
+    variable_1 : "input_net_transition" ;
+    variable_2 : "total_output_net_capacitance" ;
+    index_1 ("1, 10, 40, 100") ;
+    index_2 ("0.001, 0.003, 0.009") ;
+  }
+  lu_table_template ("constraint_4x3") {
+    variable_1 : "related_pin_transition" ;
+    variable_2 : "constrained_pin_transition" ;
+    index_1 ("1, 10, 40, 100") ;
+    index_2 ("1, 5, 15") ;
+  }
+  power_lut_template ("power_4") {
+    variable_1 : "input_transition_time" ;
+    index_1 ("1, 10, 40, 100") ;
+  }
+  cell ("dffdk_1") {
+    area : 49.5504 ;
+    leakage_power () {
+      value : 0.01541568 ;
+      when : "!CLK&!D&!Q" ;
+    }
+    leakage_power () {
+      value : 0.01612846 ;
+      when : "!CLK&D&Q" ;
+    }
+    leakage_power () {
+      value : 0.006871686 ;
+      when : "CLK&!D&!Q" ;
+    }
+    leakage_power () {
+      value : 0.007372058 ;
+      when : "CLK&D&Q" ;
+    }
+    cell_leakage_power : 0.01144697 ;
+    ff ("IQ", "IQN") {
+      clocked_on : "CLK" ;
+      next_state : "D" ;
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power" ;
+      voltage_name : "VPWR" ;
+    }
+    pg_pin ("VGND") {
+      pg_type : "primary_ground" ;
+      voltage_name : "VGND" ;
+    }
+    pg_pin ("VPB") {
+      pg_type : "nwell" ;
+      voltage_name : "VPB" ;
+    }
+    pg_pin ("VNB") {
+      pg_type : "pwell" ;
+      voltage_name : "VNB" ;
+    }
+    pin ("D") {
+      direction : "input" ;
+      capacitance : 0.00517222 ;
+      max_transition : 15 ;
+      related_power_pin : "VPWR" ;
+      related_ground_pin : "VGND" ;
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : "setup_rising" ;
+        rise_constraint ("constraint_3x3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          index_2 ("1, 5, 15") ;
+          values ("21.6406, 26.5625, 35", \
+                  "-70.7031, -68.9453, -61.9141", \
+                  "-127.344, -127.344, -120.313") ;
+        }
+        fall_constraint ("constraint_3x3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          index_2 ("1, 5, 15") ;
+          values ("23.75, 23.0469, 20.9375", \
+                  "-68.9453, -68.9453, -63.6719", \
+                  "-127.344, -130.859, -130.859") ;
+        }
+      }
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : "hold_rising" ;
+        rise_constraint ("constraint_3x3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          index_2 ("1, 5, 15") ;
+          values ("68.3594, 64.2578, 57.2266", \
+                  "113.77, 110.84, 103.516", \
+                  "183.594, 180.664, 174.805") ;
+        }
+        fall_constraint ("constraint_3x3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          index_2 ("1, 5, 15") ;
+          values ("70.1172, 73.0469, 80.0781", \
+                  "116.699, 119.629, 126.953", \
+                  "186.523, 189.453, 198.242") ;
+        }
+      }
+    }
+    pin ("CLK") {
+      direction : "input" ;
+      clock : true ;
+      capacitance : 0.00927277 ;
+      max_transition : 204.8 ;
+      related_power_pin : "VPWR" ;
+      related_ground_pin : "VGND" ;
+      internal_power () {
+        when : "!D&!Q" ;
+        rise_power ("power_3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          values ("0.002138909, 0.003436244, 0.004331828") ;
+        }
+        fall_power ("power_3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          values ("0.004831819, 0.003957164, 0.003038741") ;
+        }
+      }
+      internal_power () {
+        when : "D&Q" ;
+        rise_power ("power_3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          values ("0.002109952, 0.003232222, 0.004265575") ;
+        }
+        fall_power ("power_3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          values ("0.004862742, 0.004238122, 0.003179028") ;
+        }
+      }
+    }
+    pin ("Q") {
+      direction : "output" ;
+      function : "IQ" ;
+      max_capacitance : 0.009 ;
+      related_power_pin : "VPWR" ;
+      related_ground_pin : "VGND" ;
+      internal_power () {
+        related_pin : "CLK" ;
+        rise_power ("power_3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          values ("0.003473257, 0.003239747, 0.003252643") ;
+        }
+        fall_power ("power_3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          values ("0.003793237, 0.004142087, 0.004082963") ;
+        }
+      }
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : "rising_edge" ;
+        timing_sense : "non_unate" ;
+        cell_rise ("delay_3x3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          index_2 ("0.001, 0.003, 0.009") ;
+          values ("106.8, 108.434, 113.201", \
+                  "145.931, 147.56, 152.325", \
+                  "218.097, 219.723, 224.482") ;
+        }
+        rise_transition ("delay_3x3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          index_2 ("0.001, 0.003, 0.009") ;
+          values ("3.3917, 5.5707, 12.3275", \
+                  "3.366, 5.5526, 12.3204", \
+                  "3.395, 5.566, 12.323") ;
+        }
+        cell_fall ("delay_3x3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          index_2 ("0.001, 0.003, 0.009") ;
+          values ("124.217, 126.198, 130.819", \
+                  "164.1, 166.078, 170.701", \
+                  "235.99, 237.971, 242.594") ;
+        }
+        fall_transition ("delay_3x3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          index_2 ("0.001, 0.003, 0.009") ;
+          values ("4.3487, 5.898, 10.2911", \
+                  "4.346, 5.894, 10.292", \
+                  "4.36, 5.91, 10.296") ;
+        }
+      }
+    }
+  }
   cell ("dffpg_1") {
     area : 31.968 ;
     leakage_power () {
@@ -78,7 +244,7 @@ library ("joulatch_ss") {
       when : "!CLK&!D&!Q" ;
     }
     leakage_power () {
-      value : 0.00551656 ;
+      value : 0.00551648 ;
       when : "!CLK&D&Q" ;
     }
     leakage_power () {
@@ -89,7 +255,7 @@ library ("joulatch_ss") {
       value : 0.005558634 ;
       when : "CLK&D&Q" ;
     }
-    cell_leakage_power : 0.005537735 ;
+    cell_leakage_power : 0.005537715 ;
     ff ("IQ", "IQN") {
       clocked_on : "CLK" ;
       next_state : "D" ;
@@ -168,22 +334,22 @@ library ("joulatch_ss") {
         when : "!D&!Q" ;
         rise_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.001431889, 0.001238989, 0.001203962, 0.001136022") ;
+          values ("0.001431699, 0.001238762, 0.001203962, 0.001136019") ;
         }
         fall_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.001284056, 0.001113692, 0.001002936, 0.001000679") ;
+          values ("0.001285152, 0.001113646, 0.001002936, 0.001000582") ;
         }
       }
       internal_power () {
         when : "D&Q" ;
         rise_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.001538199, 0.001348409, 0.001311826, 0.001241536") ;
+          values ("0.001537652, 0.001348216, 0.001311829, 0.001241536") ;
         }
         fall_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.001180246, 0.001006189, 0.0008951591, 0.0008953625") ;
+          values ("0.001179706, 0.001006059, 0.0008950992, 0.0008953658") ;
         }
       }
     }
@@ -197,11 +363,11 @@ library ("joulatch_ss") {
         related_pin : "CLK" ;
         rise_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.005135317, 0.005236787, 0.005311147, 0.00537822") ;
+          values ("0.00513324, 0.005231087, 0.00530396, 0.00536703") ;
         }
         fall_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.004570217, 0.004514807, 0.004482507, 0.00445582") ;
+          values ("0.0045714, 0.004513747, 0.00448308, 0.00445723") ;
         }
       }
       timing () {
@@ -267,22 +433,22 @@ library ("joulatch_ss") {
   cell ("pterf_1") {
     area : 33.5664 ;
     leakage_power () {
-      value : 0.00519734 ;
+      value : 0.00519836 ;
       when : "!PCLK&!D&!Q" ;
     }
     leakage_power () {
-      value : 0.00616542 ;
+      value : 0.00616526 ;
       when : "!PCLK&D&Q" ;
     }
     leakage_power () {
-      value : 0.002986644 ;
+      value : 0.002979664 ;
       when : "PCLK&!D&!Q" ;
     }
     leakage_power () {
-      value : 0.002986582 ;
+      value : 0.003018192 ;
       when : "PCLK&D&Q" ;
     }
-    cell_leakage_power : 0.004333996 ;
+    cell_leakage_power : 0.004340369 ;
     ff ("IQ", "IQN") {
       clocked_on : "PCLK" ;
       next_state : "D" ;
@@ -357,22 +523,22 @@ library ("joulatch_ss") {
         when : "!D&!Q" ;
         rise_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.0006245305, 0.0006715063, 0.000692761") ;
+          values ("0.0006245311, 0.0006715071, 0.0006927625") ;
         }
         fall_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("-0.0003394775, -0.000416469, -0.000463338") ;
+          values ("-0.0003394772, -0.0004164683, -0.0004633365") ;
         }
       }
       internal_power () {
         when : "D&Q" ;
         rise_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.0006622194, 0.0007190317, 0.0007424247") ;
+          values ("0.0006622208, 0.0007190277, 0.0007424168") ;
         }
         fall_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("-0.0003308126, -0.000419386, -0.0004713103") ;
+          values ("-0.0003308202, -0.0004193919, -0.0004713182") ;
         }
       }
     }
@@ -386,11 +552,11 @@ library ("joulatch_ss") {
         related_pin : "PCLK" ;
         rise_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.005285662, 0.005021188, 0.004808604") ;
+          values ("0.00528246, 0.005019374, 0.004806974") ;
         }
         fall_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.00606542, 0.005833746, 0.005635978") ;
+          values ("0.006066261, 0.00583426, 0.005636852") ;
         }
       }
       timing () {

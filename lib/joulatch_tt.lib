@@ -1,10 +1,12 @@
 /* joulatch_tt: joulatch cells at corner tt (0.5 V, 25 C, RC nom).
    Written by: tclsh flow/writers.tcl liberty tt.  Read from:
+     dffdk_1: LEF SIZE 14.880 x 3.330 from build/dffdk_1/dffdk_1.lef
+     dffdk_1: build/dffdk_1/char_tt.dict of 2026-12-18 00:39 UTC, made by 'tclsh flow/char.tcl dffdk_1 tt' on dffdk_1.pex_tt.spice; power from build/dffdk_1/energy_tt.dict of 2026-12-18 00:59 UTC, made by 'tclsh flow/energy.tcl dffdk_1 tt'
      dffpg_1: LEF SIZE 9.600 x 3.330 from build/dffpg_1/dffpg_1.lef
-     dffpg_1: build/dffpg_1/char_tt.dict of 2026-12-17 20:07 UTC, made by 'tclsh flow/char.tcl dffpg_1 tt' on dffpg_1.pex_tt.spice; power from build/dffpg_1/energy_tt.dict of 2026-12-17 20:11 UTC, made by 'tclsh flow/energy.tcl dffpg_1 tt'
+     dffpg_1: build/dffpg_1/char_tt.dict of 2026-12-18 00:37 UTC, made by 'tclsh flow/char.tcl dffpg_1 tt' on dffpg_1.pex_tt.spice; power from build/dffpg_1/energy_tt.dict of 2026-12-18 00:56 UTC, made by 'tclsh flow/energy.tcl dffpg_1 tt'
      fill_1: LEF SIZE 0.480 x 3.330 from build/fill_1/fill_1.lef
      pterf_1: LEF SIZE 10.080 x 3.330 from build/pterf_1/pterf_1.lef
-     pterf_1: build/pterf_1/char_tt.dict of 2026-12-17 20:05 UTC, made by 'tclsh flow/char.tcl pterf_1 tt' on pterf_1.pex_tt.spice; power from build/pterf_1/energy_tt.dict of 2026-12-17 20:07 UTC, made by 'tclsh flow/energy.tcl pterf_1 tt'
+     pterf_1: build/pterf_1/char_tt.dict of 2026-12-18 00:36 UTC, made by 'tclsh flow/char.tcl pterf_1 tt' on pterf_1.pex_tt.spice; power from build/pterf_1/energy_tt.dict of 2026-12-18 00:55 UTC, made by 'tclsh flow/energy.tcl pterf_1 tt'
      tap_1: LEF SIZE 0.960 x 3.330 from build/tap_1/tap_1.lef
    Thresholds: delays at 50 %, transitions 20-80 % of supply. */
 library ("joulatch_tt") {
@@ -39,6 +41,22 @@ library ("joulatch_tt") {
   voltage_map ("VGND", 0) ;
   voltage_map ("VPB", 0.5) ;
   voltage_map ("VNB", 0) ;
+  lu_table_template ("delay_3x3") {
+    variable_1 : "input_net_transition" ;
+    variable_2 : "total_output_net_capacitance" ;
+    index_1 ("40.96, 102.4, 204.8") ;
+    index_2 ("0.001, 0.003, 0.009") ;
+  }
+  lu_table_template ("constraint_3x3") {
+    variable_1 : "related_pin_transition" ;
+    variable_2 : "constrained_pin_transition" ;
+    index_1 ("40.96, 102.4, 204.8") ;
+    index_2 ("1, 5, 15") ;
+  }
+  power_lut_template ("power_3") {
+    variable_1 : "input_transition_time" ;
+    index_1 ("40.96, 102.4, 204.8") ;
+  }
   lu_table_template ("delay_4x3") {
     variable_1 : "input_net_transition" ;
     variable_2 : "total_output_net_capacitance" ;
@@ -55,21 +73,169 @@ library ("joulatch_tt") {
     variable_1 : "input_transition_time" ;
     index_1 ("1, 10, 40, 100") ;
   }
-  lu_table_template ("delay_3x3") {
-    variable_1 : "input_net_transition" ;
-    variable_2 : "total_output_net_capacitance" ;
-    index_1 ("40.96, 102.4, 204.8") ;
-    index_2 ("0.001, 0.003, 0.009") ;
-  }
-  lu_table_template ("constraint_3x3") {
-    variable_1 : "related_pin_transition" ;
-    variable_2 : "constrained_pin_transition" ;
-    index_1 ("40.96, 102.4, 204.8") ;
-    index_2 ("1, 5, 15") ;
-  }
-  power_lut_template ("power_3") {
-    variable_1 : "input_transition_time" ;
-    index_1 ("40.96, 102.4, 204.8") ;
+  cell ("dffdk_1") {
+    area : 49.5504 ;
+    leakage_power () {
+      value : 2.1305 ;
+      when : "!CLK&!D&!Q" ;
+    }
+    leakage_power () {
+      value : 2.1313 ;
+      when : "!CLK&D&Q" ;
+    }
+    leakage_power () {
+      value : 1.7529 ;
+      when : "CLK&!D&!Q" ;
+    }
+    leakage_power () {
+      value : 1.752949 ;
+      when : "CLK&D&Q" ;
+    }
+    cell_leakage_power : 1.941912 ;
+    ff ("IQ", "IQN") {
+      clocked_on : "CLK" ;
+      next_state : "D" ;
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power" ;
+      voltage_name : "VPWR" ;
+    }
+    pg_pin ("VGND") {
+      pg_type : "primary_ground" ;
+      voltage_name : "VGND" ;
+    }
+    pg_pin ("VPB") {
+      pg_type : "nwell" ;
+      voltage_name : "VPB" ;
+    }
+    pg_pin ("VNB") {
+      pg_type : "pwell" ;
+      voltage_name : "VNB" ;
+    }
+    pin ("D") {
+      direction : "input" ;
+      capacitance : 0.00464888 ;
+      max_transition : 15 ;
+      related_power_pin : "VPWR" ;
+      related_ground_pin : "VGND" ;
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : "setup_rising" ;
+        rise_constraint ("constraint_3x3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          index_2 ("1, 5, 15") ;
+          values ("-23.3594, -20.5469, -14.2187", \
+                  "-61.9141, -60.1563, -54.8828", \
+                  "-109.766, -106.25, -102.734") ;
+        }
+        fall_constraint ("constraint_3x3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          index_2 ("1, 5, 15") ;
+          values ("-11.4062, -12.8125, -15.625", \
+                  "-61.9141, -63.6719, -65.4297", \
+                  "-109.766, -109.766, -116.797") ;
+        }
+      }
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : "hold_rising" ;
+        rise_constraint ("constraint_3x3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          index_2 ("1, 5, 15") ;
+          values ("56.6406, 53.125, 46.6797", \
+                  "94.7266, 93.2617, 85.9375", \
+                  "148.438, 148.438, 142.578") ;
+        }
+        fall_constraint ("constraint_3x3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          index_2 ("1, 5, 15") ;
+          values ("58.9844, 61.9141, 68.9453", \
+                  "97.6562, 100.586, 107.91", \
+                  "151.367, 154.297, 160.156") ;
+        }
+      }
+    }
+    pin ("CLK") {
+      direction : "input" ;
+      clock : true ;
+      capacitance : 0.0086572 ;
+      max_transition : 204.8 ;
+      related_power_pin : "VPWR" ;
+      related_ground_pin : "VGND" ;
+      internal_power () {
+        when : "!D&!Q" ;
+        rise_power ("power_3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          values ("0.0008431366, 0.002736305, 0.0028733") ;
+        }
+        fall_power ("power_3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          values ("0.00361571, 0.002190595, 0.00238462") ;
+        }
+      }
+      internal_power () {
+        when : "D&Q" ;
+        rise_power ("power_3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          values ("0.0007986985, 0.002662379, 0.002794768") ;
+        }
+        fall_power ("power_3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          values ("0.003639658, 0.002296699, 0.002494148") ;
+        }
+      }
+    }
+    pin ("Q") {
+      direction : "output" ;
+      function : "IQ" ;
+      max_capacitance : 0.009 ;
+      related_power_pin : "VPWR" ;
+      related_ground_pin : "VGND" ;
+      internal_power () {
+        related_pin : "CLK" ;
+        rise_power ("power_3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          values ("0.002493469, 0.002514255, 0.002594767") ;
+        }
+        fall_power ("power_3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          values ("0.002735189, 0.002603409, 0.002449407") ;
+        }
+      }
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : "rising_edge" ;
+        timing_sense : "non_unate" ;
+        cell_rise ("delay_3x3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          index_2 ("0.001, 0.003, 0.009") ;
+          values ("79.8951, 80.7811, 82.5015", \
+                  "119.916, 120.803, 122.523", \
+                  "177.171, 178.073, 179.812") ;
+        }
+        rise_transition ("delay_3x3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          index_2 ("0.001, 0.003, 0.009") ;
+          values ("2.1843, 2.6796, 3.9422", \
+                  "2.2045, 2.7004, 3.9517", \
+                  "2.306, 2.785, 4.036") ;
+        }
+        cell_fall ("delay_3x3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          index_2 ("0.001, 0.003, 0.009") ;
+          values ("84.0561, 85.9871, 91.3725", \
+                  "124.298, 126.228, 131.613", \
+                  "181.57, 183.495, 188.875") ;
+        }
+        fall_transition ("delay_3x3") {
+          index_1 ("40.96, 102.4, 204.8") ;
+          index_2 ("0.001, 0.003, 0.009") ;
+          values ("3.3165, 5.3923, 11.818", \
+                  "3.318, 5.394, 11.82", \
+                  "3.33, 5.394, 11.819") ;
+        }
+      }
+    }
   }
   cell ("dffpg_1") {
     area : 31.968 ;
@@ -168,22 +334,22 @@ library ("joulatch_tt") {
         when : "!D&!Q" ;
         rise_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.000880895, 0.000763225, 0.0007609717, 0.000843525") ;
+          values ("0.000880785, 0.000763225, 0.0007609717, 0.000843525") ;
         }
         fall_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.0008841783, 0.0007214217, 0.0006662417, 0.0006957217") ;
+          values ("0.0008840617, 0.0007214217, 0.0006662717, 0.0006957217") ;
         }
       }
       internal_power () {
         when : "D&Q" ;
         rise_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.0009453628, 0.0008304595, 0.0008300495, 0.0009106328") ;
+          values ("0.0009453528, 0.0008310128, 0.0008301028, 0.0009106795") ;
         }
         fall_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.0008179428, 0.0006597795, 0.0006001262, 0.0006312662") ;
+          values ("0.0008179462, 0.0006596428, 0.0006001462, 0.0006312795") ;
         }
       }
     }
@@ -197,11 +363,11 @@ library ("joulatch_tt") {
         related_pin : "CLK" ;
         rise_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.003764923, 0.003846513, 0.003900687, 0.00399542") ;
+          values ("0.00375734, 0.003839697, 0.003892817, 0.003988887") ;
         }
         fall_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.003100849, 0.003040025, 0.003043687, 0.003115352") ;
+          values ("0.003101704, 0.003032155, 0.003034647, 0.003111255") ;
         }
       }
       timing () {
@@ -368,11 +534,11 @@ library ("joulatch_tt") {
         when : "D&Q" ;
         rise_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.000606405, 0.0005879165, 0.000567435") ;
+          values ("0.000606405, 0.0005879205, 0.000567435") ;
         }
         fall_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("-0.000400315, -0.0004379555, -0.000463004") ;
+          values ("-0.000400316, -0.0004379555, -0.000463004") ;
         }
       }
     }
@@ -386,11 +552,11 @@ library ("joulatch_tt") {
         related_pin : "PCLK" ;
         rise_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.003046796, 0.002936004, 0.003047526") ;
+          values ("0.003040272, 0.00293182, 0.003045361") ;
         }
         fall_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.003393824, 0.00317243, 0.003056276") ;
+          values ("0.00339391, 0.003176124, 0.003057965") ;
         }
       }
       timing () {

@@ -49,8 +49,14 @@ namespace eval ::joulatch {
     dict set table well implant_y   1.70
 
     # --- taps: separate cells at a stated pitch (centre to centre) ---
+    # 16.32 = 34 sites: the widest cell (dffdk_1, 31 sites) fits between two
+    # taps of 2 sites with a site to spare (at 33 sites, an exact fit,
+    # OpenROAD's detailed placement left both dffdk_1 unplaced, DPL-0036,
+    # block run of 2026-12-17); no diffusion is then farther than about 8.5
+    # um from a tap contact, inside the latch-up reach Magic's DRC checks
+    # (about 15 um)
     dict set table tap cell         tap_1
-    dict set table tap pitch        14.40
+    dict set table tap pitch        16.32
     dict set table tap edge_margin  0.19
 
     # --- devices (spec: lvt with L >= 0.35 for speed; std where leakage matters)
@@ -242,6 +248,9 @@ namespace eval ::joulatch {
     # control leaves the driver's energy of a toggling cycle 21 % under the
     # value a 0.1 ns step gives (1 MHz, tt, 2026-12-17); these leave it 2 %
     dict set table energy spice_options {reltol=1e-4 trtol=1}
+    # the pieces each ramp of the energy session's D driver input is cut
+    # into (flow/energy.tcl en_ramp_points: a time point at each cut)
+    dict set table energy ramp_points 8
 
     # --- Liberty and Verilog writers (project's choices) ---
     # units written to Liberty; measurement thresholds (% of supply) the
@@ -258,7 +267,11 @@ namespace eval ::joulatch {
     # --- the block (shift chains of flops, each on a clock of its own) ---
     dict set table block name                  pterf_chain
     dict set table block period                200e-9
-    dict set table block input_delay_frac      0.25
+    # each chain's data-in arrives half a period after its clock's rising
+    # crossing, as from an upstream flop of the chain's kind: at a quarter,
+    # the first dffdk_1's hold (about 60 ns at tt, 75 ns at ss on the 5 MHz
+    # sine) failed in OpenSTA by 12 and 23 ns (sta run of 2026-12-17)
+    dict set table block input_delay_frac      0.5
     dict set table block output_delay_frac     0.25
     dict set table block derate_early          0.95
     dict set table block derate_late           1.05
@@ -275,6 +288,7 @@ namespace eval ::joulatch {
     dict set table block chains {
         {clock PCLK data D_in out Q_out flops {ff0 pterf_1 ff1 pterf_1}}
         {clock CLK  data D_pg out Q_pg  flops {pg0 dffpg_1 pg1 dffpg_1}}
+        {clock CLK_dk data D_dk out Q_dk flops {dk0 dffdk_1 dk1 dffdk_1}}
     }
     dict set table block tap_intervals         2
     # global placement target density; routing layers (bottom top); block pins (horizontal, vertical layer)
@@ -286,6 +300,71 @@ namespace eval ::joulatch {
     # SDC: every chain's data-in transition and data-out load (project's choices)
     dict set table block input_slew            5e-9
     dict set table block output_load           2e-15
+
+    # --- the kit's flop as a reference, never part of the library ---
+    # flow/reference.tcl (make reference, build/reference/): the kit cell
+    # extracted by the project's Magic flow from a copy of the kit's GDS
+    # placed under build/reference, and run by the flops' benches; its
+    # figures are reference rows of the comparison.  It is no `cell` row and
+    # its corner is not in `corners`, so no Liberty, LEF, Verilog, block,
+    # gate or test that iterates those sees it; no kit cell is copied into
+    # cells/.
+    # row: the kit cell and the bench keys of a flop row (ports in the kit's
+    # .subckt order, which flow/reference.tcl checks against the kit's SPICE
+    # library; kind `reference`, which no library step takes for a flop)
+    dict set table reference row {cell sky130_fd_sc_hd__dfxtp_1 kind reference
+        ports {CLK D VGND VNB VPB VPWR Q} clock CLK clocking square edge rising data D out Q
+        title {the kit's positive-edge D flop, a reference only}}
+    # corner: the tt corner's models, temperature, RC corner and Magic style
+    # at the kit's supply (a corner row outside `corners`)
+    dict set table corner kit [dict merge [dict remove [dict get $table corner tt] lib] {vdd 1.8}]
+    dict set table reference corner kit
+    # slew: the reference's sharp edges at its corner, the 20-80 %
+    # transition of the clock's ideal square and of D's ramp in every bench
+    # of the reference there (clock-to-Q, setup bisection, D-Q sweep, ideal
+    # source, vmin search): near the edges the bench's clock driver (T
+    # square driver) gives the kit's clock pin at 1.8 V (23 ps rising, 28 ps
+    # falling).  The joulatch flops' sharp clock and D transition (the least
+    # of T square slews and of T char dslews) are three times the kit flop's
+    # clock-to-Q at 1.8 V and add to every timing: at 100 MHz its
+    # clock-to-Q rises from 306 to 479 ps with that clock, its setup from
+    # 71 to 229 ps (D rising) and from 120 to 513 ps (falling) with that D
+    # (reference runs of 2026-12-17).  At the low corner the reference runs
+    # the joulatch flops' transitions.
+    dict set table reference slew             25e-12
+    # the sub-volt corner at which the reference also runs (the joulatch flops' own)
+    dict set table reference low_corner tt
+    # f: the frequency run besides the joulatch sweep ones (energy, the
+    # ideal source); the clock-to-Q, the setup bisection (D-Q delay at the
+    # setup) and the clock pin's charge run there too: the char benches'
+    # print steps (T spice steps_per_period, steps_per_period_arcs) are 20
+    # and 5 ps there, and 2 and 0.5 ns at T pclk f_min, coarser than the
+    # kit flop's 0.3 ns clock-to-Q at 1.8 V
+    dict set table reference f                100e6
+    # the print steps per period of the energy session's cases (en_sq_case)
+    # and of the vmin search's runs at the reference corner: ngspice cuts
+    # its step at every corner of the clock input's and D's sources and on
+    # the edges that follow by its own error control, so at 1.8 V the 24
+    # cycles cost their edges, not the print step.  50 gives the energies
+    # and D-Q delays of 5000 (1 MHz) and of 2000 (100 MHz) steps within
+    # 0.6 % and 1.5 ps, at two thirds of the time of T spice
+    # steps_per_period, and the same least working supply (reference runs
+    # of 2026-12-17)
+    dict set table reference steps_per_period 50
+    # the setup bisection's step count: T char setup_bracket at f (0.9
+    # periods, 9 ns) closes to 9 ns / 2^12 = 2.2 ps, near the specification's
+    # 2 ps arc floor (T char bisect_steps would leave 35 ps)
+    dict set table reference bisect_steps     12
+    # the minimum working supply's frequency (the vmin search of flow/sim.tcl
+    # on T vmin step and floor, from the corner's VDD)
+    dict set table reference vmin_f           [dict get $table pclk f_min]
+    # the low corner's frequency grid (Hz, ascending): the highest that
+    # captures is where the D-Q delay and the energy at that corner are
+    # run; its least point must capture and its greatest must not, or the
+    # answer is undecided and the step fails (the kit flop's clock-to-Q is
+    # about 4 us at 0.5 V: 70 kHz captures, 100 kHz does not, reference run
+    # of 2026-12-17)
+    dict set table reference low_freqs        {20e3 50e3 70e3 100e3 200e3}
 
     # --- cells: one row each; a new cell needs its folder cells/NAME and a row
     # kind: flop | tap | fill.  ports in .subckt order.
@@ -322,12 +401,24 @@ namespace eval ::joulatch {
     #                       track crossing (check-lef and pin access fail)
     #   delay TABLE         the out pin's clock-arc table (cell_rise ..) halved
     #                       in the committed Liberty (check-lib fails)
+    # alt: the other clock shape a sine-clocked flop is measured on in its
+    # acceptance session (square: the bench's clock driver, at T pclk f_min);
+    # its row's clocking must give the lower energy per cycle there (issue 7:
+    # the Liberty on the lower-energy shape).  hold {NODE SEGMENT ..}: a
+    # precharged inner node and the idle segment (idle0: D held 0, idle1:
+    # D held 1) in which its keeper alone holds it high through the clock's
+    # high half; at T pclk f_min it must stay above (1 - T char settle_frac)
+    # x VDD (flow/energy.tcl en_alt, en_hold)
     dict set table cell pterf_1 {kind flop ports {D PCLK Q VPWR VGND VPB VNB} clock PCLK clocking sine edge rising data D out Q
         title {pterf, an energy-recovering dynamic buffer driving a cross-coupled NOR set/reset latch}
         damage {spacing {li1 met1} contact D inputs {D PCLK} inner xt wdev XO1N lefpin PCLK delay cell_rise}}
     dict set table cell dffpg_1 {kind flop ports {D CLK Q VPWR VGND VPB VNB} clock CLK clocking square edge rising data D out Q
         title {dffpg, the pass-gate master-slave flop with an internal clock inverter}
         damage {spacing {li1 met1} contact D inputs {D CLK} inner m1 wdev XO1N lefpin CLK delay cell_rise}}
+    dict set table cell dffdk_1 {kind flop ports {D CLK Q VPWR VGND VPB VNB} clock CLK clocking sine edge rising data D out Q
+        title {dffdk, a precharged sense stage with a weak keeper into the NOR latch of pterf}
+        alt square hold {st idle0 sf idle1}
+        damage {spacing {li1 met1} contact D inputs {D CLK} inner st wdev XO1N lefpin CLK delay cell_rise}}
     dict set table cell tap_1   {kind tap  ports {VPWR VGND}}
     dict set table cell fill_1  {kind fill ports {VPWR VGND VPB VNB}}
 }

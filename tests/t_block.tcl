@@ -132,7 +132,7 @@ test block_third_chain_passes {
     set d [block_copy $::base block_chains_third]
     bdamage $d block_chains.tcl third
     set out [bpass $d block]
-    assert {[string match "*plan: 3 chains*PCLK2 sine: pterf_1)*" $out]} $out
+    assert {[string match "*plan: [expr {[llength [T block chains]] + 1}] chains*PCLK2 sine: pterf_1)*" $out]} $out
     set v [slurp [file join [bblock $d] $::B.v]]
     assert {[regexp {\n  pterf_1 fx0 \(\.D\(D_x\), \.PCLK\(PCLK2\), \.Q\(Q_x\)\);} $v]} $v
     assert {[string match "*create_clock -name PCLK2 *" [slurp [file join [bblock $d] $::B.sdc]]]}

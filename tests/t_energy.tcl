@@ -741,3 +741,20 @@ test energy_power_figures_hand_made {
     # no figures at a frequency the session did not run: an error
     assert {[catch {power_figures pterf_1 $e [list [expr {[T pclk sine_slew_per_period] / 2e6}]]}]}
 }
+# en_ramp_points: every ramp of a PWL cut into T energy ramp_points pieces
+# on the straight line between its corners, flat stretches left whole
+test energy_ramp_points {
+    set n [T energy ramp_points]
+    set pwl {0 0.5 1e-6 0.5 1.002e-6 0 2e-6 0}
+    set out [en_ramp_points $pwl]
+    assert {[llength $out] == 2*(4 + $n - 1)} "[llength $out] values: $out"
+    assert {[lrange $out 0 3] eq {0 0.5 1e-6 0.5}} $out
+    assert {[lrange $out end-3 end] eq {1.002e-6 0 2e-6 0}} $out
+    set tp -1
+    foreach {t v} $out {
+        assert {$t > $tp} "times not rising: $out"
+        if {$t > 1e-6 && $t < 1.002e-6} { assert {abs($v - (0.5 - 0.5*($t - 1e-6)/2e-9)) < 1e-9} "off the ramp at $t: $v" }
+        set tp $t
+    }
+    assert {[en_ramp_points {0 0 1e-6 0}] eq {0 0 1e-6 0}}
+}

@@ -70,14 +70,7 @@ proc dffpg::run {} {
 
     # --- vertical plan.  NMOS bottom / PMOS top edge: the generated LVTN
     # (gate grown by lvtn_grow) stays half an LVTN space inside the row edge
-    set yN [draw::g [expr {$half + [draw::r lvtn_grow]}]]
-    set yP [draw::g [expr {$H - $half - [draw::r lvtn_grow]}]]
-    set wN 0; set wP 0
-    dict for {d v} $dev {
-        set w [draw::wf $dev $d]
-        if {[string match *nfet* [dict get $v model]]} { set wN [expr {max($wN,$w)}] } \
-        else { set wP [expr {max($wP,$w)}] }
-    }
+    lassign [draw::rows $dev] yN yP wN wP
     # the devices whose neighbours hold gate contacts at yNc / yPc
     set wNt 0; set wPt 0
     foreach d {XM1N XM4N XS1N XS4N XM2N XS2N XM3N XS3N} { set wNt [expr {max($wNt, [draw::wf $dev $d])}] }

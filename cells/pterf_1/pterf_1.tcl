@@ -52,14 +52,7 @@ proc pterf::run {} {
     set pl [draw::r poly_licon]; set pld [draw::r poly_licon_d]
     # --- vertical plan.  NMOS bottom / PMOS top edge: the generated LVTN
     # (gate grown by lvtn_grow) stays half an LVTN space inside the row edge
-    set yN [draw::g [expr {$half + [draw::r lvtn_grow]}]]
-    set yP [draw::g [expr {$H - $half - [draw::r lvtn_grow]}]]
-    set wN 0; set wP 0
-    dict for {d v} $dev {
-        set w [draw::wf $dev $d]
-        if {[string match *nfet* [dict get $v model]]} { set wN [expr {max($wN,$w)}] } \
-        else { set wP [expr {max($wP,$w)}] }
-    }
+    lassign [draw::rows $dev] yN yP wN wP
     set nTop [expr {$yN + $wN}]
     set pBot [expr {$yP - $wP}]
     if {$nTop + [draw::r nwell_ndiff] > [T well nwell_y] + 1e-6} {

@@ -39,13 +39,17 @@ namespace eval draw {
         nwell_ndiff  0.34  \
         lvtn_grow    0.18  \
         lvtn_s       0.38  \
+        lvtn_fet     0.36  \
+        lvtn_sd      0.415 \
         sdm_diff     0.125 \
         sdm_s        0.38  ]
     # licon.1 licon.11 licon.5a licon.5c licon.2 licon.8 licon.8a li.5 li.1
     # li.3 ct.1 ct.2 ct.4 ct.4 m1.1 m1.2 poly.1a poly.2 poly.8 poly.4 difftap.3
     # licon.14 licon.9 nwell.5 diff/tap.9 (lvtn grow and lvtn.2 as Magic's
     # GDS output makes LVTN) nsdm/psdm enclosure of diffusion and nsdm.2/psdm.2
-    # (implants of abutting cells must not come closer than sdm_s)
+    # (implants of abutting cells must not come closer than sdm_s); lvtn.3a
+    # (an lvt gate to a standard-Vt gate, lvtn_fet) and lvtn.3b (the same
+    # across source/drain, lvtn_sd), as Magic's deck states them
 }
 
 proc draw::r {key} { variable rule; return [dict get $rule $key] }
@@ -108,6 +112,21 @@ proc draw::read_devices {file cell} {
 proc draw::wf {devs name} {
     set d [dict get $devs $name]
     return [g [expr {[dict get $d w] / double([dict get $d nf])}]]
+}
+# the rows' vertical plan of a cell: {yN yP wN wP}, the NMOS bottom and
+# PMOS top edge (the generated LVTN, a gate grown by lvtn_grow, stays half
+# an LVTN space inside the row edge) and the widest NMOS and PMOS finger
+proc draw::rows {devs} {
+    set half [expr {[draw::r lvtn_s]/2.0}]
+    set yN [draw::g [expr {$half + [draw::r lvtn_grow]}]]
+    set yP [draw::g [expr {[T row height] - $half - [draw::r lvtn_grow]}]]
+    set wN 0; set wP 0
+    dict for {d v} $devs {
+        set w [draw::wf $devs $d]
+        if {[string match *nfet* [dict get $v model]]} { set wN [expr {max($wN,$w)}] } \
+        else { set wP [expr {max($wP,$w)}] }
+    }
+    return [list $yN $yP $wN $wP]
 }
 proc draw::dl {devs name} { return [dict get $devs $name l] }
 

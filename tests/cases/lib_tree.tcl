@@ -10,6 +10,9 @@ proc example_tree {name {corners {}}} {
     set d [scratch_tree e2_$name]
     foreach c [cells] {
         file mkdir [file join $d cells $c] [file join $d build $c]
+        # the schematic (the datasheet states its text as the circuit)
+        set sch [file join [Troot] cells $c $c.sch]
+        if {[file exists $sch]} { file copy $sch [file join $d cells $c $c.sch] }
         set ex [file join [Troot] tests cases lib_example_$c.lef]
         if {![file exists $ex]} {
             set files [list $c.lef]

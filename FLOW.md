@@ -22,6 +22,12 @@
   (`char_index CELL`: a sine's transitions follow the frequency, a square's are T square slews
   and the specification's slowest ramp, all at T pclk f_min, `char_freq`) and the
   re-simulation's own clock (`rs_clk_line`). A new clocking adds its case to these procs.
+- A sine-clocked row may name `alt square` and `hold {NODE SEGMENT ..}` (dffdk_1): its acceptance
+  session then also runs the energy pattern on a third instance clocked by the square session's
+  driver at `T pclk f_min` and `f_nominal` (with its clock-to-Q), and its verdict asks that the row's
+  own clocking give the lower energy in every segment there and that each named
+  precharged node stay above (1 - `T char settle_frac`) VDD at `f_min` while D holds it precharged
+  (`en_alt`, `en_hold` in `flow/energy.tcl`; re-simulated and compared by check-energy, `ce_alt_hold`).
 - Scripts locate everything from their own path (`Troot`), so a test can copy the tree
   (`tech flow cells lib` and the needed `build/CELL`) to a scratch folder, apply a patch from
   `tests/cases/`, and run the copy's step there.
@@ -42,6 +48,7 @@
 | vmin | flow/sim.tcl vmin | C.pex_tt.spice, char_tt.dict, C.v | vmin_tt.rpt (first corner only; D at the datasheet setup and at the PCLK trough) |
 | vmin-check | flow/sim.tcl vmin-check | vmin_tt.rpt, C.pex_tt.spice | vmincheck_tt.rpt (a bench of its own at each figure and one step below) |
 | compare | flow/compare.tcl | every flop's energy_CORNER.dict, vmin_tt.rpt, LEF, netlist | build/compare.rpt (the flops side by side; the paper's claims recomputed, not gated) |
+| reference | flow/reference.tcl (`rerun`: its 1.8 V arcs alone, no dict) | the kit's GDS and SPICE library ($PDK_ROOT), the template's `reference` block | build/reference/REF.dict, REF.rpt, REF the kit's sky130_fd_sc_hd__dfxtp_1, never in the library: extracted from a copy of the kit's GDS under build/reference (extract_main), run by the flops' benches (char, energy, vmin procs) at 1.8 V tt 25 C and at tt 0.5 V; a reference row for the comparison |
 | writers | flow/writers.tcl | char_*.dict, energy_*.dict, vmin_tt.rpt | build/lib/joulatch_CORNER.lib, C.v, datasheet.md, dq.svg, energy.svg (gnuplot) |
 | xor | flow/xor.tcl | C.gds, kit hd GDS | xor.rpt |
 | block | flow/block.tcl | cells' LEF, .mag, netlists | build/pterf_chain/ (the chains of T block chains, each on a clock of its own: netlist, SDC, DEF, SPEF, merged GDS, LVS netlists) |

@@ -9,17 +9,15 @@ when a listed miss passes).
 
 | kind | item | reason |
 |---|---|---|
-| cell | dffdk | not built yet (use case 1: precharged sense stage with weak keeper into the NOR latch) |
 | cell | dand2, dor2, dao21, footed and unfooted, weak and strong keeper (12 cells) | not built yet (use case 2) |
 | cell | inv_1, buf_2, buf_4, nor2_1, conb_1 | not built yet (use case 2) |
 | cell | fill_2, decap_4 | not built yet (use case 2) |
-| row | sky130_fd_sc_hd__dfxtp_1 at 1.8 V listed beside the flops as a reference | not built yet (use case 1) |
-| figure | minimum working supply at ss, and of dffdk | the search (`tclsh flow/sim.tcl vmin CELL tt`, in `make`) runs at tt only, for pterf_1 and dffpg_1; ss is not searched, and dffdk is not built (use case 1) |
+| figure | minimum working supply at ss | the search (`tclsh flow/sim.tcl vmin CELL tt`, in `make`) runs at tt only, for pterf_1, dffpg_1 and dffdk_1; ss is not searched (use case 1) |
 | row | domino acceptance at both corners: evaluation against the keeper, hold for a stated number of idle cycles, stated glitch on an off input | needs the domino cells (use case 2) |
 | fault | keeper width widened 4x: evaluation must fail | needs the domino cells (use case 2) |
 | fault | dao21 A1 and B1 swapped in the layout: LVS and the function test must fail | needs dao21 (use case 2) |
 | row | 8-bit LFSR signature analyser with a match register, pterf copy on an unbuffered forked Pclk net and dffpg copy on a square clock, routed; Icarus signature equals ngspice on the extracted block for 64 cycles at tt | not built yet (use case 3) |
-| row | a routed block that uses every cell of the library | the block uses pterf_1, dffpg_1, tap_1 and fill_1, every cell built so far; the cells not built yet are not in it |
+| row | a routed block that uses every cell of the library | the block uses pterf_1, dffpg_1, dffdk_1, tap_1 and fill_1, every cell built so far; the cells not built yet are not in it |
 | row | clock-net feasibility: R and C of the routed Pclk net, RC low-pass equations (peak swing, phase skew, P_sin/P_conv = pi*omega*RC) checked against ngspice; reproduces the factor of 17 from 120 ohm, 37.5 pF and 670 kHz | not built yet (use case 4) |
 | row | the 0.4 to 0.9 V supply sweep from a make target | `make sweep` runs `tclsh flow/sim.tcl sweep` (tt models, extracted netlist) and writes build/pterf_1/sweep.rpt; not run in CI, and ss is not swept |
 | figure | pterf_1 driving pterf_1 at the lowest working frequency | at 1 MHz the characterised hold (tt 131-148 ns, ss up to 292 ns) exceeds pterf_1's own clock-to-Q (tt 132 ns, ss 181 ns), so a shift chain of pterf_1 clocked at 1 MHz misses hold; the routed block is timed at 5 MHz (200 ns), where OpenSTA shows positive hold slack (char and sta runs of 2026-12-17) |

@@ -51,6 +51,58 @@ From the schematic netlist build/dffpg_1/dffpg_1.spice (xschem, flow/netlist.tcl
 | XO1P | sky130_fd_pr__pfet_01v8_lvt | 0.84 | 0.35 | 1 | 1 | Q s2 VPWR VPB |
 | XO1N | sky130_fd_pr__nfet_01v8_lvt | 0.84 | 0.4 | 1 | 1 | Q s2 VGND VNB |
 
+## Circuit
+
+As the schematic's text states it (cells/dffpg_1/dffpg_1.sch):
+
+> dffpg_1: pass-gate master-slave D flip-flop, square clock, captures D on the rising CLK edge (joulatch use case 1).
+> Ports D CLK Q VPWR VGND VPB VNB. NMOS bodies on VNB, PMOS bodies on VPB. 22 devices.
+> XI1P/XI1N input inverter D to db.  XCP/XCN clock inverter CLK to ckb.
+> Master, transparent while CLK is low: gate XM1N (ckb) / XM1P (CLK) db to m1; XM2P/XM2N m1 to m2; feedback XM3P/XM3N m2 to m3; gate XM4N (CLK) / XM4P (ckb) m3 to m1.  m1 stores.
+> Slave, transparent while CLK is high: gate XS1N (CLK) / XS1P (ckb) m2 to s1; XS2P/XS2N s1 to s2; feedback XS3P/XS3N s2 to s3; gate XS4N (ckb) / XS4P (CLK) s3 to s1.
+> Output XO1P/XO1N s2 to Q.  After the rising edge: db = m1 = not D, m2 = s1 = D, s2 = not D, Q = D.
+> 
+> Devices (W/L um, nf 1): every device lvt.  PMOS pfet_01v8_lvt L 0.35, NMOS nfet_01v8_lvt L 0.40.
+>   XI1P 0.84  XI1N 0.84   XCP 0.42  XCN 0.84   XO1P 0.84  XO1N 0.84   all other devices 0.42.
+> Why L 0.40 for every NMOS: nfet_01v8_lvt W 1 at Vgs = Vds = VDD passes 0.282 / 0.306 / 0.318 / 0.333 uA at L 0.35 / 0.40 / 0.50 / 0.60 (tt 0.5 V 25 C)
+>   and 0.430 / 0.483 / 0.524 / 0.588 uA (ss 0.6 V -40 C); pfet_01v8_lvt W 1 L 0.35: 3.23 uA (tt), 1.00 uA (ss); ngspice op runs of 2026-12-17.
+>   These sizes with every NMOS at L 0.35 / 0.40 / 0.50 (20 MHz, 1 ns clock, bench below): Q within 10 % of its rail 32.9 / 30.8 / 31.3 ns after the CLK crossing at ss,
+>   29.7 / 28.0 / 27.7 ns at tt; CLK pin charge / VDD on the falling edge 3.33 / 3.55 / 3.99 fF (ss), 3.86 / 4.10 / 4.57 fF (tt).  L 0.40 is the quickest at ss;
+>   it also puts a gate centre 0.34 um from the next contact column, so li1 on a gate contact and on a contact column keep the li1 space.
+> Why lvt in the feedback inverters XM3 and XS3 (standard Vt was tried there): nfet_01v8 / pfet_01v8 W 0.42 L 0.15 in XM3P/XM3N/XS3P/XS3N, all else as above:
+>   ss 20 MHz captured 0x1x0x0x11x0 for 011001011100 (x: Q not within 10 % of a rail at the sample), tt 20 MHz passed; tt leakage with the clock static
+>   3.0 to 5.2 nA against 3.3 to 6.3 nA all-lvt.  pfet_01v8 L 0.15 passes 2.9 nA per um at ss against 1.0 uA for pfet_01v8_lvt, so m3 and s3 lag m2 and s2
+>   and the feedback gate dumps the stale charge on m1 and s1 at each clock edge.  The tt leakage gain (worst state 6.3 to 5.2 nA) does not pay for that: every device is lvt.
+> The leakage at tt is mostly the off lvt PMOS (1.08 nA per um at L 0.35, W 1, Vsd 0.5 V, against 0.9 pA per um for the off lvt NMOS).
+> 
+> Sizing runs, 2026-12-17, ngspice-45, one thread, on build/dffpg_1/dffpg_1.spice from tclsh flow/netlist.tcl dffpg_1, with
+>   .lib PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt (0.5 V, 25 C) or ss (0.6 V, -40 C); scratch bench, not kept in the project:
+>   XDUT d clk q vpwr vgnd vpwr vgnd dffpg_1, CQ q 0 9f, VPWR = VDD, D an ideal PWL source (1 ns 20-80 % edges at t = k T),
+>   CLK an ideal PULSE 0 to VDD with 50 % rising crossings at T/4 + k T and falling at 3T/4 + k T, so D changes T/4 before each rising crossing;
+>   D bits 0 1 1 0 0 1 0 1 1 1 0 0 (the first held from t = 0); tran with maximum step min(T/1000, 0.2 ns) over 12 periods.
+>   A bit is captured when Q is within 10 % of VDD of its rail 0.7 T after its rising crossing.
+>   tQ90: latest time from the rising CLK crossing to Q within 10 % of its rail.  Dm2: latest time from a D edge to m2 within 10 % of its rail.
+>   CLK C: charge from the CLK source on a falling edge / VDD.
+>   corner  f MHz  ramp 20-80 %   capture  worst Q off rail   tQ90 ns   Dm2 ns   CLK C fF
+>   tt      1      1 ns           12/12    0.0 %              28.0      8.7      4.10
+>   tt      5      1 ns           12/12    0.0 %              28.0      8.7      4.10
+>   tt      10     1 ns           12/12    0.0 %              28.0      8.7      4.10
+>   tt      20     1 ns           12/12    0.3 %              28.0      8.7      4.10
+>   tt      1      10 ns          12/12    0.0 %              34.0      8.7      4.10
+>   tt      1      40 ns          12/12    0.0 %              53.2      8.7      4.10
+>   tt      1      100 ns         12/12    0.0 %              87.3      8.7      4.10
+>   ss      1      1 ns           12/12    0.0 %              30.6      11.7     3.63
+>   ss      5      1 ns           12/12    0.0 %              30.6      11.7     3.63
+>   ss      10     1 ns           12/12    0.0 %              30.6      11.7     3.62
+>   ss      20     1 ns           12/12    0.9 %              30.8      11.7     3.55
+>   ss      1      10 ns          12/12    0.0 %              37.2      11.7     3.64
+>   ss      1      40 ns          12/12    0.0 %              58.9      11.7     3.64
+>   ss      1      100 ns         12/12    0.0 %              99.0      11.7     3.64
+> Hold, same corners, 9 fF on Q: three 1 ns clock pulses at 1 MHz set Q, the clock then stays low (after the third falling edge) or high
+>   (after the third rising edge), D flips to the other value at 3 us, tran to 13 us.  All 8 cases (tt, ss; clock low, high; Q 0, 1) pass:
+>   Q stays within 0.03 % of VDD of its value from 3 to 13 us; at 13 us m1, m2, s1, s2 are within 0.002 V of their rails.
+>   Supply current over 12 to 13 us: tt 3.3 / 5.2 nA (clock low, Q 1 / 0), 4.4 / 6.3 nA (clock high, Q 1 / 0); ss 0.010 nA.
+
 ## Figures per corner
 
 Point: CLK transition 1 ns (a square clock's sharp edge, the least transition of the index), least table load; setup and hold
@@ -71,8 +123,8 @@ the greatest over both D edges and every D transition. Each figure names its run
 
 Runs:
 
-- [r1] tt: `tclsh flow/char.tcl dffpg_1 tt` run 2026-12-17T20:07:29Z on dffpg_1.pex_tt.spice (md5 835714fb0f5708eddb002311230bd930), wrote build/dffpg_1/char_tt.dict; commit 939dac4, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
-- [r2] ss: `tclsh flow/char.tcl dffpg_1 ss` run 2026-12-17T20:07:07Z on dffpg_1.pex_ss.spice (md5 9c9ba535bb68e8a40ceccdadf9ef6f3d), wrote build/dffpg_1/char_ss.dict; commit 939dac4, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
+- [r1] tt: `tclsh flow/char.tcl dffpg_1 tt` run 2026-12-18T00:37:31Z on dffpg_1.pex_tt.spice (md5 32d61b9123a7659a0ce90924505546bc), wrote build/dffpg_1/char_tt.dict; commit cca6e3f, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
+- [r2] ss: `tclsh flow/char.tcl dffpg_1 ss` run 2026-12-18T00:37:35Z on dffpg_1.pex_ss.spice (md5 a3d9e061445376b97f863125d0ccb324), wrote build/dffpg_1/char_ss.dict; commit cca6e3f, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
 
 ## Energy per cycle
 
@@ -86,15 +138,15 @@ pin; VPWR: VPWR and the n-well, from one source. The D driver and the Q load are
 
 | f (MHz) | idle D=0 | idle D=1 | active | active clock | active VPWR | CLK rise / fall (ns) | driver (active) | Q load (active) | Q follows D |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 5.832 | 5.830 | 9.889 | 2.479 | 7.410 | 1.80 / 1.60 | 0.769 | 0.339 | yes |
-| 1.5 | 5.216 | 5.215 | 9.234 | 2.479 | 6.756 | 1.81 / 1.60 | 0.687 | 0.337 | yes |
-| 2 | 4.909 | 4.909 | 8.913 | 2.481 | 6.432 | 1.81 / 1.60 | 0.647 | 0.337 | yes |
-| 3 | 4.606 | 4.607 | 8.593 | 2.482 | 6.111 | 1.81 / 1.60 | 0.606 | 0.336 | yes |
-| 5 | 4.377 | 4.377 | 8.347 | 2.492 | 5.855 | 1.80 / 1.60 | 0.575 | 0.337 | yes |
-| 7 (outside the range) | 4.280 | 4.280 | 8.245 | 2.497 | 5.748 | 1.80 / 1.60 | 0.560 | 0.337 | yes |
-| 10 (outside the range) | 4.218 | 4.218 | 8.187 | 2.527 | 5.660 | 1.80 / 1.60 | 0.550 | 0.337 | yes |
-| 15 (outside the range) | 4.162 | 4.162 | 8.110 | 2.533 | 5.577 | 1.79 / 1.60 | 0.552 | 0.335 | yes |
-| 20 (outside the range) | 4.131 | 4.132 | 6.141 | 2.390 | 3.752 | 1.79 / 1.60 | 0.549 | 0.000 | no |
+| 1 | 5.832 | 5.830 | 9.886 | 2.479 | 7.407 | 1.80 / 1.60 | 0.777 | 0.339 | yes |
+| 1.5 | 5.216 | 5.214 | 9.234 | 2.480 | 6.754 | 1.81 / 1.60 | 0.696 | 0.338 | yes |
+| 2 | 4.909 | 4.909 | 8.913 | 2.482 | 6.431 | 1.81 / 1.60 | 0.655 | 0.336 | yes |
+| 3 | 4.606 | 4.607 | 8.590 | 2.482 | 6.108 | 1.81 / 1.60 | 0.615 | 0.336 | yes |
+| 5 | 4.377 | 4.377 | 8.344 | 2.493 | 5.851 | 1.80 / 1.60 | 0.583 | 0.336 | yes |
+| 7 (outside the range) | 4.280 | 4.280 | 8.241 | 2.497 | 5.744 | 1.80 / 1.60 | 0.570 | 0.337 | yes |
+| 10 (outside the range) | 4.218 | 4.218 | 8.183 | 2.527 | 5.656 | 1.80 / 1.60 | 0.560 | 0.337 | yes |
+| 15 (outside the range) | 4.162 | 4.162 | 8.108 | 2.533 | 5.575 | 1.79 / 1.60 | 0.557 | 0.335 | yes |
+| 20 (outside the range) | 4.131 | 4.132 | 6.142 | 2.390 | 3.752 | 1.79 / 1.60 | 0.552 | 0.000 | no |
 
 Crossover at 1 MHz against CLK's 20-80 % transition at the pin (the driver through a series resistor
 R = target / (ln 4 x 8.87 fF, the characterised CLK capacitance); the least target is the driver alone;
@@ -102,17 +154,17 @@ added: over that sharp point, total (clock / VPWR); the flop's own crossover sho
 
 | target (ns) | measured rise / fall (ns) | idle D=0 | idle D=1 | active | added idle D=0 | added active |
 |---|---|---|---|---|---|---|
-| 1 | 1.80 / 1.60 | 5.832 | 5.830 | 9.889 | 0.000 (0.000 / 0.000) | 0.000 (0.000 / 0.000) |
-| 10 | 9.27 / 9.71 | 5.552 | 5.557 | 9.623 | -0.280 (-0.260 / -0.020) | -0.266 (-0.257 / -0.009) |
-| 40 | 36.66 / 38.81 | 5.494 | 5.497 | 9.593 | -0.338 (-0.314 / -0.024) | -0.296 (-0.312 / 0.015) |
-| 100 | 92.26 / 95.89 | 5.606 | 5.609 | 9.788 | -0.226 (-0.331 / 0.105) | -0.101 (-0.331 / 0.229) |
+| 1 | 1.80 / 1.60 | 5.832 | 5.830 | 9.886 | 0.000 (0.000 / 0.000) | 0.000 (0.000 / 0.000) |
+| 10 | 9.27 / 9.71 | 5.552 | 5.558 | 9.616 | -0.280 (-0.260 / -0.020) | -0.270 (-0.257 / -0.013) |
+| 40 | 36.66 / 38.81 | 5.494 | 5.497 | 9.584 | -0.338 (-0.313 / -0.025) | -0.301 (-0.311 / 0.010) |
+| 100 | 92.26 / 95.89 | 5.606 | 5.609 | 9.783 | -0.226 (-0.330 / 0.104) | -0.103 (-0.330 / 0.227) |
 
 Ideal source (named as such, not what a clock driver spends): CLK from an ideal square of 10 ns at 1 MHz, its integral
 with returned charge counted: idle D=0 0.075 fJ (delivered 1.134, returned 1.058),
-against the driver's clock part at its own sharp edge 2.482 fJ and C V^2 = 2.217 fJ of the pin.
+against the driver's clock part at its own sharp edge 2.481 fJ and C V^2 = 2.217 fJ of the pin.
 
 On the sine clock of a sine-clocked flop at 1 MHz (an ideal source, returned charge counted): idle D=0
-3.646 fJ (clock 0.017, VPWR 3.629), active 7.901 fJ (clock 0.014, VPWR 7.886).
+3.646 fJ (clock 0.017, VPWR 3.629), active 7.892 fJ (clock 0.014, VPWR 7.878).
 
 Leakage, CLK held by an ideal level and D held (Q = D), nW: CLK low, D=0: 1.578; CLK low, D=1: 1.578; CLK high, D=0: 2.122; CLK high, D=1: 2.122; the greatest 2.122 nW [e1].
 
@@ -120,15 +172,15 @@ Leakage, CLK held by an ideal level and D held (Q = D), nW: CLK low, D=0: 1.578;
 
 | f (MHz) | idle D=0 | idle D=1 | active | active clock | active VPWR | CLK rise / fall (ns) | driver (active) | Q load (active) | Q follows D |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 6.161 | 6.163 | 11.915 | 3.857 | 8.058 | 2.31 / 2.43 | 0.729 | 0.486 | yes |
-| 1.5 | 6.173 | 6.176 | 11.935 | 3.859 | 8.076 | 2.31 / 2.43 | 0.727 | 0.486 | yes |
-| 2 | 6.179 | 6.181 | 11.944 | 3.864 | 8.080 | 2.31 / 2.43 | 0.727 | 0.486 | yes |
-| 3 | 6.187 | 6.189 | 11.958 | 3.870 | 8.088 | 2.31 / 2.43 | 0.732 | 0.486 | yes |
-| 5 | 6.194 | 6.197 | 11.963 | 3.873 | 8.090 | 2.30 / 2.42 | 0.736 | 0.486 | yes |
-| 7 (outside the range) | 6.222 | 6.221 | 11.992 | 3.907 | 8.086 | 2.31 / 2.42 | 0.735 | 0.486 | yes |
-| 10 (outside the range) | 6.225 | 6.226 | 9.126 | 3.856 | 5.271 | 2.30 / 2.42 | 0.736 | 0.000 | no |
-| 15 (outside the range) | 6.221 | 7.244 | 7.845 | 3.848 | 3.996 | 2.30 / 2.42 | 0.735 | 0.000 | no |
-| 20 (outside the range) | 6.123 | 8.048 | 7.314 | 3.812 | 3.502 | 2.30 / 2.42 | 0.740 | 0.000 | no |
+| 1 | 6.162 | 6.162 | 11.914 | 3.858 | 8.057 | 2.31 / 2.43 | 0.733 | 0.486 | yes |
+| 1.5 | 6.173 | 6.177 | 11.934 | 3.859 | 8.074 | 2.31 / 2.43 | 0.733 | 0.486 | yes |
+| 2 | 6.180 | 6.180 | 11.947 | 3.863 | 8.084 | 2.31 / 2.43 | 0.730 | 0.486 | yes |
+| 3 | 6.188 | 6.189 | 11.957 | 3.870 | 8.088 | 2.31 / 2.43 | 0.737 | 0.486 | yes |
+| 5 | 6.194 | 6.196 | 11.963 | 3.873 | 8.090 | 2.30 / 2.42 | 0.741 | 0.486 | yes |
+| 7 (outside the range) | 6.222 | 6.223 | 11.991 | 3.906 | 8.084 | 2.31 / 2.42 | 0.742 | 0.486 | yes |
+| 10 (outside the range) | 6.225 | 6.226 | 9.119 | 3.855 | 5.264 | 2.30 / 2.42 | 0.743 | 0.000 | no |
+| 15 (outside the range) | 6.221 | 7.245 | 7.845 | 3.848 | 3.996 | 2.30 / 2.42 | 0.739 | 0.000 | no |
+| 20 (outside the range) | 6.123 | 8.048 | 7.313 | 3.812 | 3.502 | 2.30 / 2.42 | 0.742 | 0.000 | no |
 
 Crossover at 1 MHz against CLK's 20-80 % transition at the pin (the driver through a series resistor
 R = target / (ln 4 x 9.55 fF, the characterised CLK capacitance); the least target is the driver alone;
@@ -136,31 +188,31 @@ added: over that sharp point, total (clock / VPWR); the flop's own crossover sho
 
 | target (ns) | measured rise / fall (ns) | idle D=0 | idle D=1 | active | added idle D=0 | added active |
 |---|---|---|---|---|---|---|
-| 1 | 2.31 / 2.43 | 6.161 | 6.163 | 11.915 | 0.000 (0.000 / 0.000) | 0.000 (0.000 / 0.000) |
-| 10 | 9.48 / 9.28 | 5.798 | 5.800 | 11.574 | -0.363 (-0.358 / -0.005) | -0.341 (-0.356 / 0.016) |
-| 40 | 37.19 / 37.03 | 5.652 | 5.652 | 11.449 | -0.509 (-0.460 / -0.049) | -0.466 (-0.459 / -0.007) |
-| 100 | 92.84 / 93.95 | 5.582 | 5.582 | 11.399 | -0.579 (-0.506 / -0.073) | -0.516 (-0.507 / -0.010) |
+| 1 | 2.31 / 2.43 | 6.162 | 6.162 | 11.914 | 0.000 (0.000 / 0.000) | 0.000 (0.000 / 0.000) |
+| 10 | 9.48 / 9.28 | 5.797 | 5.799 | 11.571 | -0.364 (-0.359 / -0.006) | -0.344 (-0.356 / 0.013) |
+| 40 | 37.19 / 37.03 | 5.652 | 5.652 | 11.445 | -0.510 (-0.461 / -0.049) | -0.469 (-0.460 / -0.009) |
+| 100 | 92.84 / 93.95 | 5.582 | 5.582 | 11.394 | -0.580 (-0.507 / -0.073) | -0.521 (-0.507 / -0.014) |
 
 Ideal source (named as such, not what a clock driver spends): CLK from an ideal square of 10 ns at 1 MHz, its integral
-with returned charge counted: idle D=0 0.112 fJ (delivered 1.774, returned 1.662),
-against the driver's clock part at its own sharp edge 3.858 fJ and C V^2 = 3.439 fJ of the pin.
+with returned charge counted: idle D=0 0.114 fJ (delivered 1.777, returned 1.663),
+against the driver's clock part at its own sharp edge 3.859 fJ and C V^2 = 3.439 fJ of the pin.
 
 On the sine clock of a sine-clocked flop at 1 MHz (an ideal source, returned charge counted): idle D=0
-2.264 fJ (clock 0.061, VPWR 2.203), active 8.075 fJ (clock 0.057, VPWR 8.018).
+2.264 fJ (clock 0.061, VPWR 2.203), active 8.070 fJ (clock 0.057, VPWR 8.012).
 
-Leakage, CLK held by an ideal level and D held (Q = D), nW: CLK low, D=0: 0.005518; CLK low, D=1: 0.005517; CLK high, D=0: 0.005558; CLK high, D=1: 0.005559; the greatest 0.005559 nW [e2].
+Leakage, CLK held by an ideal level and D held (Q = D), nW: CLK low, D=0: 0.005518; CLK low, D=1: 0.005516; CLK high, D=0: 0.005558; CLK high, D=1: 0.005559; the greatest 0.005559 nW [e2].
 
 Runs:
 
-- [e1] tt: `tclsh flow/energy.tcl dffpg_1 tt` run 2026-12-17T20:11:09Z on dffpg_1.pex_tt.spice (md5 835714fb0f5708eddb002311230bd930), wrote build/dffpg_1/energy_tt.dict; commit 939dac4, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
-- [e2] ss: `tclsh flow/energy.tcl dffpg_1 ss` run 2026-12-17T20:11:12Z on dffpg_1.pex_ss.spice (md5 9c9ba535bb68e8a40ceccdadf9ef6f3d), wrote build/dffpg_1/energy_ss.dict; commit 939dac4, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
+- [e1] tt: `tclsh flow/energy.tcl dffpg_1 tt` run 2026-12-18T00:56:44Z on dffpg_1.pex_tt.spice (md5 32d61b9123a7659a0ce90924505546bc), wrote build/dffpg_1/energy_tt.dict; commit cca6e3f, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
+- [e2] ss: `tclsh flow/energy.tcl dffpg_1 ss` run 2026-12-18T00:56:53Z on dffpg_1.pex_ss.spice (md5 a3d9e061445376b97f863125d0ccb324), wrote build/dffpg_1/energy_ss.dict; commit cca6e3f, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
 
 The Liberty's CLK internal_power is read from the crossover runs at the index's transitions, less 1/2 C V^2 of
 the pin per transition, which a timing tool adds as switching power.
 
 ## Minimum working supply
 
-From build/dffpg_1/vmin_tt.rpt of 2026-12-17 20:12 UTC (`tclsh flow/sim.tcl vmin dffpg_1 tt`; 0.01 V steps):
+From build/dffpg_1/vmin_tt.rpt of 2026-12-18 01:00 UTC (`tclsh flow/sim.tcl vmin dffpg_1 tt`; 0.01 V steps):
 
 - `least working supply: 0.46 V at 1 MHz (0.45 V run below it: fails)`
 - `least working supply: 0.47 V at 5 MHz (0.46 V run below it: fails)`
@@ -180,12 +232,12 @@ energy per cycle against frequency, both corners), written by gnuplot from build
 
 ## Simulation reports
 
-- tt: build/dffpg_1/sim_tt.rpt of 2026-12-17 20:11 UTC (tclsh flow/sim.tcl dffpg_1 tt):
+- tt: build/dffpg_1/sim_tt.rpt of 2026-12-18 00:59 UTC (tclsh flow/sim.tcl dffpg_1 tt):
     - `late: equal; Q took 0 and 1 and both edges: yes`
     - `early: equal; Q took 0 and 1 and both edges: yes`
     - `not run here: the D-Q sweep over frequency, energy per cycle and leakage (tclsh flow/energy.tcl dffpg_1 tt)`
     - `GATE sim: PASS`
-- tt: build/dffpg_1/energy_tt.rpt of 2026-12-17 20:11 UTC (tclsh flow/energy.tcl dffpg_1 tt):
+- tt: build/dffpg_1/energy_tt.rpt of 2026-12-18 00:56 UTC (tclsh flow/energy.tcl dffpg_1 tt):
     - `highest sweep frequency that captured: 20000000.0 Hz`
     - `greatest leakage of the four held states: 2.122 nW`
     - `GATE energy: PASS`
@@ -202,12 +254,12 @@ energy per cycle against frequency, both corners), written by gnuplot from build
   | 1.5e+07 | 1.68e-08 | 9.766e-09 | yes | 4.181e-08 | 3.255e-08 | 0.627 | no |
   | 2e+07 | 1.68e-08 | 9.766e-09 | yes | 4.184e-08 | 3.256e-08 | 0.837 | no |
 
-- ss: build/dffpg_1/sim_ss.rpt of 2026-12-17 20:11 UTC (tclsh flow/sim.tcl dffpg_1 ss):
+- ss: build/dffpg_1/sim_ss.rpt of 2026-12-18 00:59 UTC (tclsh flow/sim.tcl dffpg_1 ss):
     - `late: equal; Q took 0 and 1 and both edges: yes`
     - `early: equal; Q took 0 and 1 and both edges: yes`
     - `not run here: the D-Q sweep over frequency, energy per cycle and leakage (tclsh flow/energy.tcl dffpg_1 ss)`
     - `GATE sim: PASS`
-- ss: build/dffpg_1/energy_ss.rpt of 2026-12-17 20:11 UTC (tclsh flow/energy.tcl dffpg_1 ss):
+- ss: build/dffpg_1/energy_ss.rpt of 2026-12-18 00:56 UTC (tclsh flow/energy.tcl dffpg_1 ss):
     - `highest sweep frequency that captured: 10000000.0 Hz`
     - `greatest leakage of the four held states: 0.005559 nW`
     - `GATE energy: PASS`
@@ -223,4 +275,4 @@ energy per cycle against frequency, both corners), written by gnuplot from build
   | 1e+07 | 2.734e-08 | 2.734e-08 | yes | 7.133e-08 | 5.843e-08 | 0.713 | no |
 
 
-Written by: tclsh flow/writers.tcl datasheet dffpg_1 (commit 939dac4, with uncommitted changes in flow/ cells/ tech/).
+Written by: tclsh flow/writers.tcl datasheet dffpg_1 (commit cca6e3f, with uncommitted changes in flow/ cells/ tech/).
