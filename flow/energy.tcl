@@ -226,9 +226,7 @@ proc en_case {name corner f {cell ""}} {
     set T [expr {1.0/$f}]
     set p [en_pattern]
     set n [dict get $p n]
-    set alt [expr {$cell ne "" && [en_alt $cell] ne "" && [format %.6g $f] in [en_alt_freqs]}]
     set c "alter @vp\[sin\] = [sp_vec [list $vo $va $f 1 0 -90]]\n"
-    if {$alt} { append c [en_alt_cin $corner $f] }
     append c "alter @vpe\[sin\] = [sp_vec [sp_sin_args $corner $f]]\n"
     append c "alter @vph\[sin\] = [sp_vec [list 0 0 $f 0 0 90]]\n"
     append c "alter @vdin\[pwl\] = [sp_vec [en_din $corner $f $p]]\n"
@@ -241,33 +239,59 @@ proc en_case {name corner f {cell ""}} {
         append c "meas tran q$k find v(qe) at=[expr {[sp_ref $corner $f $k] + [T sim sample_phase]*$T}]\n"
     }
     if {$cell ne ""} { append c [en_hold_meas $cell $corner $f $p $T] }
-    if {$alt} {
-        append c [en_alt_lets] [en_meas $p $T a {pt pc pcp pcn pv pd plp pk pk0}]
-        for {set k 0} {$k < $n} {incr k} {
-            append c "meas tran q${k}a find v(qa) at=[expr {[sp_ref $corner $f $k] + [T sim sample_phase]*$T}]\n"
-        }
-        # clock-to-Q of XA in the first measured rising and falling cycle:
-        # the pin's 50 % rising crossing to Q's 50 % crossing
-        set d50 [dict get [sp_levels $corner] d50]
-        foreach e {rise fall} {
-            set k [lindex [dict get $p $e] 0]
-            set td [expr {[sp_ref $corner $f $k] - [T char d_lead]*$T}]
-            append c "meas tran cka_$e when v(pclka)=$d50 rise=1 td=$td\nmeas tran qa_$e when v(qa)=$d50 $e=1 td=$td\n"
-        }
-        append c [en_alt_park $corner]
-    }
     append c "destroy all\n"
     return $c
 }
+# the alt run's deck (see below): XA alone, the pattern at each of
+# en_alt_freqs as case altF
+proc en_alt_deck {cell corner netlist} {
+    set vdd [Tcorner $corner vdd]
+    set deck [sp_header $corner $netlist "energy $cell $corner, the [en_alt $cell] clock"]
+    append deck ".options [T energy spice_options]\nVDIN DIN 0 pwl(0 $vdd 1e-9 $vdd)\n"
+    append deck [en_alt_lines $cell $corner] ".control\n"
+    set p [en_pattern]
+    set n [dict get $p n]
+    set d50 [dict get [sp_levels $corner] d50]
+    foreach f [en_alt_freqs] {
+        set T [expr {1.0/$f}]
+        append deck [en_alt_cin $corner $f]
+        append deck "alter @vdin\[pwl\] = [sp_vec [en_din $corner $f $p]]\n"
+        append deck "[sp_tran [expr {$T/[T spice steps_per_period]}] [expr {$n*$T}]]\n"
+        append deck "echo \"@@CASE alt$f\"\n" [en_alt_lets] [en_meas $p $T a {pt pc pcp pcn pv pd plp pk pk0}]
+        for {set k 0} {$k < $n} {incr k} {
+            append deck "meas tran q${k}a find v(qa) at=[expr {[sp_ref $corner $f $k] + [T sim sample_phase]*$T}]\n"
+        }
+        # clock-to-Q of XA in the first measured rising and falling cycle:
+        # the pin's 50 % rising crossing to Q's 50 % crossing
+        foreach e {rise fall} {
+            set k [lindex [dict get $p $e] 0]
+            set td [expr {[sp_ref $corner $f $k] - [T char d_lead]*$T}]
+            append deck "meas tran cka_$e when v(pclka)=$d50 rise=1 td=$td\nmeas tran qa_$e when v(qa)=$d50 $e=1 td=$td\n"
+        }
+        append deck "destroy all\n"
+    }
+    append deck "echo \"@@END\"\n.endc\n.end\n"
+    return $deck
+}
+# the parsed results of RES with those of RES2 added case by case
+proc en_res_merge {res res2} {
+    dict for {c ms} $res2 {
+        if {[dict exists $res $c]} { error "case $c in both runs" }
+        dict set res $c $ms
+    }
+    return $res
+}
 # --- the other clock shape of a sine-clocked row (its `alt`) ----------------------
-# A row that names `alt square` is measured in its session on the bench's
-# square clock too: XA, a third instance, clocked by the bench's clock driver
-# (T square driver, the chain of the square session, en_chain, written to
-# the pin without a resistor; the same chain unloaded beside it), D through
-# a driver of its own from the pattern's DIN, runs the energy pattern in the
-# energy cases at T pclk f_min and f_nominal (en_alt_freqs: the two ends of
-# the flops' range, each a sweep frequency) beside XE on the sine, and is
-# parked (its chain's input held, the pin low) in every other case.  Its clock-to-Q (the pin's 50 % rising crossing to Q's 50 %)
+# A row that names `alt square` is measured on the bench's square clock
+# too, in a run of its own beside the session (build/CELL/run_energy_CORNER/
+# alt_CORNER.sp: one instance only, so that the session's other cases do not
+# carry it): XA, clocked by the bench's clock driver (T square driver, the
+# chain of the square session, en_chain, written to the pin without a
+# resistor; the same chain unloaded beside it), D through a driver of its
+# own from the pattern's DIN (the session's en_din), runs the energy pattern
+# at T pclk f_min and f_nominal (en_alt_freqs: the two ends of the flops'
+# range, each a sweep frequency), cases altF, beside XE's cases eF on the
+# sine in the session.  Its clock-to-Q (the pin's 50 % rising crossing to Q's 50 %)
 # is read in the first measured rising and falling toggling cycle.  The chain's input
 # crosses 50 % where sp_ref places the clock's rising crossing and half a
 # period later; its delay (a few ns, calibrated away in the square session)
@@ -298,17 +322,13 @@ proc en_alt_lines {cell corner} {
     append s [rs_inst $cell XA [en_map $cell DA PCLKA QA VPWRA]] "VQLA QA QAL 0\nCLA QAL 0 [T energy load]\n"
     return $s
 }
-# the chain input of XA at frequency F (see above), and its park
+# the chain input of XA at frequency F (see above)
 proc en_alt_cin {corner f} {
     set vdd [Tcorner $corner vdd]
     set r [sp_ramp [dict get [en_sq_driver] in_slew]]
     set T [expr {1.0/$f}]
     set v1 [en_sq_in_low $corner]; set v2 [expr {$v1 == 0 ? $vdd : 0}]
     return "alter @vcina\[pulse\] = [sp_vec [list $v1 $v2 [expr {[sp_ref $corner $f 0] - $r/2}] $r $r [expr {0.5*$T - $r}] $T]]\n"
-}
-proc en_alt_park {corner} {
-    set v [en_sq_in_low $corner]
-    return "alter @vcina\[pulse\] = [sp_vec [list $v $v 0 1e-9 1e-9 1e-9 1]]\n"
 }
 proc en_alt_lets {} {
     set c "let pka = -v(vcka)*i(vcka)\nlet pk0a = -v(vcka0)*i(vcka0)\nlet pca = pka - pk0a\n"
@@ -437,9 +457,7 @@ proc en_deck {cell corner netlist d} {
     append deck "VPWE VPWRE 0 $vdd\nVDRV VDRV 0 $vdd\nVDIN DIN 0 pwl(0 $vdd 1e-9 $vdd)\n"
     append deck [en_driver DRV DIN DE VDRV]
     append deck [rs_inst $cell XE [en_map $cell]]
-    append deck "VQL QE QEL 0\nCLE QEL 0 [T energy load]\n"
-    if {[en_alt $cell] ne ""} { append deck [en_alt_lines $cell $corner] }
-    append deck ".control\n"
+    append deck "VQL QE QEL 0\nCLE QEL 0 [T energy load]\n.control\n"
     return $deck
 }
 
@@ -852,6 +870,9 @@ proc energy_run {cell corner netlist} {
     append deck "echo \"@@END\"\n.endc\n.end\n"
     set t0 [clock milliseconds]
     set res [sp_parse [sp_run [file join $bd run_energy_$corner] energy_$corner $deck]]
+    if {!$sq && [en_alt $cell] ne ""} {
+        set res [en_res_merge $res [sp_parse [sp_run [file join $bd run_energy_$corner] alt_$corner [en_alt_deck $cell $corner $netlist]]]]
+    }
     set secs [expr {([clock milliseconds]-$t0)/1000.0}]
     return [energy_report $cell $corner $netlist $d $sw $res $secs $ok $rpt]
 }
@@ -867,6 +888,10 @@ proc en_sweep_info {corner d} {
 proc en_replay {cell corner netlist logpath {damage ""}} {
     set d [slurp [file join [Troot] build $cell char_$corner.dict]]
     set res [sp_parse [slurp $logpath]]
+    if {[sp_clocking $cell] eq "sine" && [en_alt $cell] ne ""} {
+        # the alt run's log beside the session's
+        set res [en_res_merge $res [sp_parse [slurp [file join [file dirname $logpath] alt_$corner.log]]]]
+    }
     if {$damage ne ""} { set res [{*}$damage $res] }
     return [energy_report $cell $corner $netlist $d [en_sweep_info $corner $d] $res 0 1 {}]
 }
@@ -991,7 +1016,7 @@ proc energy_report {cell corner netlist d sw res secs ok rpt} {
     }
     set lw [en_leak_worst $lk]
     lappend rpt "  greatest leakage of the four held states: [format %.4g [expr {$lw/1e-9}]] nW"
-    lappend rpt "ngspice: $secs s, one session: [file join $bd run_energy_$corner energy_$corner.sp]"
+    lappend rpt "ngspice: $secs s, one session: [file join $bd run_energy_$corner energy_$corner.sp][expr {[sp_clocking $cell] eq {sine} && [en_alt $cell] ne {} ? "; the [en_alt $cell] clock's run beside it: [file join $bd run_energy_$corner alt_$corner.sp]" : {}}]"
     lappend rpt "corner $corner: [expr {$ok ? {PASS} : {FAIL}}]"
     set out [dict create cell $cell corner $corner vdd $vdd temp [Tcorner $corner temp] rc [Tcorner $corner rc] \
         load $ld pattern [T energy cycles] freqs $freqs energy $en dq $dq leakage $lk leak_worst $lw ok $ok \
@@ -1043,10 +1068,10 @@ proc en_alt_report {cell corner res en ok rpt} {
     lappend rpt [format "  %-9s %-7s %-10s %-10s %-10s %-10s %-10s %-10s %-8s %-12s %s" f_Hz pattern ${own}_total ${own}_clock ${own}_VPWR ${a}_total ${a}_clock ${a}_VPWR lower ${a}_CtoQ_r/f Q_follows_D]
     set out [dict create clocking $a freqs $fs]
     foreach f $fs {
-        set ea [en_read $res "e$f" $corner a {clock_supply pk clock_unloaded pk0}]
+        set ea [en_read $res "alt$f" $corner a {clock_supply pk clock_unloaded pk0}]
         set er [dict get $en $f]
         set cq {}
-        foreach e {rise fall} { lappend cq [expr {[sp_get $res "e$f" qa_$e] - [sp_get $res "e$f" cka_$e]}] }
+        foreach e {rise fall} { lappend cq [expr {[sp_get $res "alt$f" qa_$e] - [sp_get $res "alt$f" cka_$e]}] }
         dict set out $f energy $ea
         dict set out $f ctq $cq
         foreach seg {idle0 toggle idle1} {

@@ -1,12 +1,12 @@
 /* joulatch_ss: joulatch cells at corner ss (0.6 V, -40 C, RC max).
    Written by: tclsh flow/writers.tcl liberty ss.  Read from:
      dffdk_1: LEF SIZE 14.880 x 3.330 from build/dffdk_1/dffdk_1.lef
-     dffdk_1: build/dffdk_1/char_ss.dict of 2026-12-18 00:38 UTC, made by 'tclsh flow/char.tcl dffdk_1 ss' on dffdk_1.pex_ss.spice; power from build/dffdk_1/energy_ss.dict of 2026-12-18 00:59 UTC, made by 'tclsh flow/energy.tcl dffdk_1 ss'
+     dffdk_1: build/dffdk_1/char_ss.dict of 2026-12-18 01:49 UTC, made by 'tclsh flow/char.tcl dffdk_1 ss' on dffdk_1.pex_ss.spice; power from build/dffdk_1/energy_ss.dict of 2026-12-18 01:52 UTC, made by 'tclsh flow/energy.tcl dffdk_1 ss'
      dffpg_1: LEF SIZE 9.600 x 3.330 from build/dffpg_1/dffpg_1.lef
-     dffpg_1: build/dffpg_1/char_ss.dict of 2026-12-18 00:37 UTC, made by 'tclsh flow/char.tcl dffpg_1 ss' on dffpg_1.pex_ss.spice; power from build/dffpg_1/energy_ss.dict of 2026-12-18 00:56 UTC, made by 'tclsh flow/energy.tcl dffpg_1 ss'
+     dffpg_1: build/dffpg_1/char_ss.dict of 2026-12-18 01:47 UTC, made by 'tclsh flow/char.tcl dffpg_1 ss' on dffpg_1.pex_ss.spice; power from build/dffpg_1/energy_ss.dict of 2026-12-18 01:52 UTC, made by 'tclsh flow/energy.tcl dffpg_1 ss'
      fill_1: LEF SIZE 0.480 x 3.330 from build/fill_1/fill_1.lef
      pterf_1: LEF SIZE 10.080 x 3.330 from build/pterf_1/pterf_1.lef
-     pterf_1: build/pterf_1/char_ss.dict of 2026-12-18 00:36 UTC, made by 'tclsh flow/char.tcl pterf_1 ss' on pterf_1.pex_ss.spice; power from build/pterf_1/energy_ss.dict of 2026-12-18 00:55 UTC, made by 'tclsh flow/energy.tcl pterf_1 ss'
+     pterf_1: build/pterf_1/char_ss.dict of 2026-12-18 01:46 UTC, made by 'tclsh flow/char.tcl pterf_1 ss' on pterf_1.pex_ss.spice; power from build/pterf_1/energy_ss.dict of 2026-12-18 01:50 UTC, made by 'tclsh flow/energy.tcl pterf_1 ss'
      tap_1: LEF SIZE 0.960 x 3.330 from build/tap_1/tap_1.lef
    Thresholds: delays at 50 %, transitions 20-80 % of supply. */
 library ("joulatch_ss") {
@@ -76,22 +76,22 @@ library ("joulatch_ss") {
   cell ("dffdk_1") {
     area : 49.5504 ;
     leakage_power () {
-      value : 0.01541568 ;
+      value : 0.01541614 ;
       when : "!CLK&!D&!Q" ;
     }
     leakage_power () {
-      value : 0.01612846 ;
+      value : 0.01612894 ;
       when : "!CLK&D&Q" ;
     }
     leakage_power () {
-      value : 0.006871686 ;
+      value : 0.006871964 ;
       when : "CLK&!D&!Q" ;
     }
     leakage_power () {
-      value : 0.007372058 ;
+      value : 0.0073476 ;
       when : "CLK&D&Q" ;
     }
-    cell_leakage_power : 0.01144697 ;
+    cell_leakage_power : 0.01144116 ;
     ff ("IQ", "IQN") {
       clocked_on : "CLK" ;
       next_state : "D" ;
@@ -166,22 +166,22 @@ library ("joulatch_ss") {
         when : "!D&!Q" ;
         rise_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.002138909, 0.003436244, 0.004331828") ;
+          values ("0.002138932, 0.003436314, 0.004331848") ;
         }
         fall_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.004831819, 0.003957164, 0.003038741") ;
+          values ("0.004831746, 0.003956964, 0.003037985") ;
         }
       }
       internal_power () {
         when : "D&Q" ;
         rise_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.002109952, 0.003232222, 0.004265575") ;
+          values ("0.00210996, 0.003232145, 0.004265561") ;
         }
         fall_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.004862742, 0.004238122, 0.003179028") ;
+          values ("0.00486266, 0.004238355, 0.003178911") ;
         }
       }
     }
@@ -195,11 +195,11 @@ library ("joulatch_ss") {
         related_pin : "CLK" ;
         rise_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.003473257, 0.003239747, 0.003252643") ;
+          values ("0.003473363, 0.003238207, 0.003253753") ;
         }
         fall_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.003793237, 0.004142087, 0.004082963") ;
+          values ("0.003794303, 0.004141267, 0.004082053") ;
         }
       }
       timing () {
@@ -244,7 +244,7 @@ library ("joulatch_ss") {
       when : "!CLK&!D&!Q" ;
     }
     leakage_power () {
-      value : 0.00551648 ;
+      value : 0.00551654 ;
       when : "!CLK&D&Q" ;
     }
     leakage_power () {
@@ -255,7 +255,7 @@ library ("joulatch_ss") {
       value : 0.005558634 ;
       when : "CLK&D&Q" ;
     }
-    cell_leakage_power : 0.005537715 ;
+    cell_leakage_power : 0.00553773 ;
     ff ("IQ", "IQN") {
       clocked_on : "CLK" ;
       next_state : "D" ;
@@ -334,22 +334,22 @@ library ("joulatch_ss") {
         when : "!D&!Q" ;
         rise_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.001431699, 0.001238762, 0.001203962, 0.001136019") ;
+          values ("0.001432119, 0.001238806, 0.001203959, 0.001136019") ;
         }
         fall_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.001285152, 0.001113646, 0.001002936, 0.001000582") ;
+          values ("0.001284609, 0.001113959, 0.001003009, 0.001000662") ;
         }
       }
       internal_power () {
         when : "D&Q" ;
         rise_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.001537652, 0.001348216, 0.001311829, 0.001241536") ;
+          values ("0.001538389, 0.001348216, 0.001311829, 0.001241536") ;
         }
         fall_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.001179706, 0.001006059, 0.0008950992, 0.0008953658") ;
+          values ("0.001179552, 0.001006059, 0.0008950991, 0.0008953658") ;
         }
       }
     }
@@ -363,11 +363,11 @@ library ("joulatch_ss") {
         related_pin : "CLK" ;
         rise_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.00513324, 0.005231087, 0.00530396, 0.00536703") ;
+          values ("0.005133023, 0.00523092, 0.005303927, 0.005366997") ;
         }
         fall_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.0045714, 0.004513747, 0.00448308, 0.00445723") ;
+          values ("0.004571183, 0.00451356, 0.004483047, 0.004457197") ;
         }
       }
       timing () {

@@ -1,12 +1,12 @@
 /* joulatch_tt: joulatch cells at corner tt (0.5 V, 25 C, RC nom).
    Written by: tclsh flow/writers.tcl liberty tt.  Read from:
      dffdk_1: LEF SIZE 14.880 x 3.330 from build/dffdk_1/dffdk_1.lef
-     dffdk_1: build/dffdk_1/char_tt.dict of 2026-12-18 00:39 UTC, made by 'tclsh flow/char.tcl dffdk_1 tt' on dffdk_1.pex_tt.spice; power from build/dffdk_1/energy_tt.dict of 2026-12-18 00:59 UTC, made by 'tclsh flow/energy.tcl dffdk_1 tt'
+     dffdk_1: build/dffdk_1/char_tt.dict of 2026-12-18 01:51 UTC, made by 'tclsh flow/char.tcl dffdk_1 tt' on dffdk_1.pex_tt.spice; power from build/dffdk_1/energy_tt.dict of 2026-12-18 01:54 UTC, made by 'tclsh flow/energy.tcl dffdk_1 tt'
      dffpg_1: LEF SIZE 9.600 x 3.330 from build/dffpg_1/dffpg_1.lef
-     dffpg_1: build/dffpg_1/char_tt.dict of 2026-12-18 00:37 UTC, made by 'tclsh flow/char.tcl dffpg_1 tt' on dffpg_1.pex_tt.spice; power from build/dffpg_1/energy_tt.dict of 2026-12-18 00:56 UTC, made by 'tclsh flow/energy.tcl dffpg_1 tt'
+     dffpg_1: build/dffpg_1/char_tt.dict of 2026-12-18 01:47 UTC, made by 'tclsh flow/char.tcl dffpg_1 tt' on dffpg_1.pex_tt.spice; power from build/dffpg_1/energy_tt.dict of 2026-12-18 01:51 UTC, made by 'tclsh flow/energy.tcl dffpg_1 tt'
      fill_1: LEF SIZE 0.480 x 3.330 from build/fill_1/fill_1.lef
      pterf_1: LEF SIZE 10.080 x 3.330 from build/pterf_1/pterf_1.lef
-     pterf_1: build/pterf_1/char_tt.dict of 2026-12-18 00:36 UTC, made by 'tclsh flow/char.tcl pterf_1 tt' on pterf_1.pex_tt.spice; power from build/pterf_1/energy_tt.dict of 2026-12-18 00:55 UTC, made by 'tclsh flow/energy.tcl pterf_1 tt'
+     pterf_1: build/pterf_1/char_tt.dict of 2026-12-18 01:46 UTC, made by 'tclsh flow/char.tcl pterf_1 tt' on pterf_1.pex_tt.spice; power from build/pterf_1/energy_tt.dict of 2026-12-18 01:49 UTC, made by 'tclsh flow/energy.tcl pterf_1 tt'
      tap_1: LEF SIZE 0.960 x 3.330 from build/tap_1/tap_1.lef
    Thresholds: delays at 50 %, transitions 20-80 % of supply. */
 library ("joulatch_tt") {
@@ -80,18 +80,18 @@ library ("joulatch_tt") {
       when : "!CLK&!D&!Q" ;
     }
     leakage_power () {
-      value : 2.1313 ;
+      value : 2.13128 ;
       when : "!CLK&D&Q" ;
     }
     leakage_power () {
-      value : 1.7529 ;
+      value : 1.752902 ;
       when : "CLK&!D&!Q" ;
     }
     leakage_power () {
-      value : 1.752949 ;
+      value : 1.752929 ;
       when : "CLK&D&Q" ;
     }
-    cell_leakage_power : 1.941912 ;
+    cell_leakage_power : 1.941903 ;
     ff ("IQ", "IQN") {
       clocked_on : "CLK" ;
       next_state : "D" ;
@@ -166,22 +166,22 @@ library ("joulatch_tt") {
         when : "!D&!Q" ;
         rise_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.0008431366, 0.002736305, 0.0028733") ;
+          values ("0.0008431365, 0.002736305, 0.002873169") ;
         }
         fall_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.00361571, 0.002190595, 0.00238462") ;
+          values ("0.003615647, 0.002190698, 0.002384789") ;
         }
       }
       internal_power () {
         when : "D&Q" ;
         rise_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.0007986985, 0.002662379, 0.002794768") ;
+          values ("0.0007987105, 0.002662364, 0.002794758") ;
         }
         fall_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.003639658, 0.002296699, 0.002494148") ;
+          values ("0.0036396, 0.002296784, 0.002494278") ;
         }
       }
     }
@@ -195,11 +195,11 @@ library ("joulatch_tt") {
         related_pin : "CLK" ;
         rise_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.002493469, 0.002514255, 0.002594767") ;
+          values ("0.002493347, 0.002515309, 0.002588867") ;
         }
         fall_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.002735189, 0.002603409, 0.002449407") ;
+          values ("0.002735037, 0.002609973, 0.002447547") ;
         }
       }
       timing () {
@@ -334,22 +334,22 @@ library ("joulatch_tt") {
         when : "!D&!Q" ;
         rise_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.000880785, 0.000763225, 0.0007609717, 0.000843525") ;
+          values ("0.0008806417, 0.000763225, 0.0007609717, 0.000843525") ;
         }
         fall_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.0008840617, 0.0007214217, 0.0006662717, 0.0006957217") ;
+          values ("0.0008840217, 0.0007214217, 0.0006662717, 0.0006957217") ;
         }
       }
       internal_power () {
         when : "D&Q" ;
         rise_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.0009453528, 0.0008310128, 0.0008301028, 0.0009106795") ;
+          values ("0.0009452628, 0.0008303262, 0.0008300262, 0.0009106828") ;
         }
         fall_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.0008179462, 0.0006596428, 0.0006001462, 0.0006312795") ;
+          values ("0.0008177628, 0.0006599095, 0.0006001595, 0.0006313062") ;
         }
       }
     }
@@ -363,11 +363,11 @@ library ("joulatch_tt") {
         related_pin : "CLK" ;
         rise_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.00375734, 0.003839697, 0.003892817, 0.003988887") ;
+          values ("0.003757557, 0.003839913, 0.00389225, 0.00399013") ;
         }
         fall_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.003101704, 0.003032155, 0.003034647, 0.003111255") ;
+          values ("0.003102207, 0.003033291, 0.003034742, 0.003110334") ;
         }
       }
       timing () {
@@ -552,11 +552,11 @@ library ("joulatch_tt") {
         related_pin : "PCLK" ;
         rise_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.003040272, 0.00293182, 0.003045361") ;
+          values ("0.003040271, 0.002931819, 0.003045365") ;
         }
         fall_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.00339391, 0.003176124, 0.003057965") ;
+          values ("0.003393909, 0.003176137, 0.003057965") ;
         }
       }
       timing () {

@@ -178,7 +178,12 @@ namespace eval ::joulatch {
     dict set table spice steps_per_period_arcs 2000
     dict set table sim bits                    {0 1 1 0 0 1 0 1 1 1 0 0}
     dict set table sim sample_phase            0.75
-    dict set table sim f_sweep_extra           {1.5e6 3e6 7e6 10e6 15e6 20e6}
+    # (three points above the flops' range for the highest capturing
+    # frequency; inside it the index frequencies only: each sweep frequency
+    # costs every flop one energy case and one re-simulation bench, and with
+    # 1.5, 3 and 15 MHz besides, CI on 2 cores took 48 minutes, run of
+    # 2026-12-18)
+    dict set table sim f_sweep_extra           {7e6 10e6 20e6}
     dict set table char loads                  {1e-15 3e-15 9e-15}
     # D transitions reach pterf_1's own Q transition at the largest load (about
     # 13 ns at ss, char run of 2026-12-17), so that a pterf_1 driving a pterf_1

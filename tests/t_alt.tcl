@@ -3,7 +3,8 @@
 # en_hold; check-energy's ce_alt_hold in flow/writers.tcl; the datasheet's
 # datasheet_alt).  The cell is the template's first flop row with `alt`
 # (and with `hold`); inputs: its build/CELL/energy_CORNER.rpt, .dict, the
-# session's log run_energy_CORNER/energy_CORNER.log, eresim_CORNER.dict
+# session's log run_energy_CORNER/energy_CORNER.log and the alt run's
+# alt_CORNER.log beside it, eresim_CORNER.dict
 # and datasheet.md (made by `make`).  The verdicts are replayed from the
 # log with one measure moved (en_replay's damage), the check on copies of
 # the dicts under build/tests/.
@@ -88,7 +89,7 @@ test alt_lower_each_segment_each_side {
             set own [dict get $e energy $f $seg total]
             foreach {fac must} {0.999 0 1.001 1} {
                 set v [expr {$own * $fac * [at_nk $seg]}]
-                lassign [at_replay $::ac $c [list at_set "e$f" ${seg}_pta $v]] ok rpt d
+                lassign [at_replay $::ac $c [list at_set "alt$f" ${seg}_pta $v]] ok rpt d
                 assert {$ok == $must} "$f $seg x$fac: verdict $ok\n[join [lsearch -all -inline $rpt *FAIL*] \n]"
                 assert {[dict get $d alt $f lower $seg] == $must}
                 # the other segments and frequencies keep their verdict
@@ -110,10 +111,10 @@ test alt_lower_both_orders {
     assert {$own != $oth}
     # XA given XE's total: equal is not lower (fails); XA given a total under XE's: fails
     set nk [at_nk toggle]
-    lassign [at_replay $::ac $c [list at_set "e$f" toggle_pta [expr {$own*$nk}]]] ok
+    lassign [at_replay $::ac $c [list at_set "alt$f" toggle_pta [expr {$own*$nk}]]] ok
     assert {!$ok} "equal totals passed"
     set dmg [list apply {{f own oth nk res} {
-        set res [at_set "e$f" toggle_pta [expr {$own*$nk}] $res]
+        set res [at_set "alt$f" toggle_pta [expr {$own*$nk}] $res]
         return [at_set "e$f" toggle_pt [expr {$oth*$nk}] $res]
     }} $f $own $oth $nk]
     lassign [at_replay $::ac $c $dmg] ok rpt d
@@ -123,7 +124,7 @@ test alt_q_does_not_follow {
     set c [lindex [T corners] 0]
     set f [lindex [at_freqs $::ac $c] end]
     set k [lindex [dict get [en_pattern] rise] 0]
-    lassign [at_replay $::ac $c [list at_set "e$f" q${k}a 0.0]] ok rpt
+    lassign [at_replay $::ac $c [list at_set "alt$f" q${k}a 0.0]] ok rpt
     assert {!$ok}
     assert {[string match "*Q of XA did not follow D*" [join $rpt \n]]}
 }
@@ -131,7 +132,7 @@ test alt_missing_measure_fails {
     set c [lindex [T corners] 0]
     set f [lindex [at_freqs $::ac $c] 0]
     foreach m {toggle_pka idle1_pta cka_rise qa_fall} {
-        set dmg [list apply {{n m res} { dict unset res $n $m; return $res }} "e$f" $m]
+        set dmg [list apply {{n m res} { dict unset res $n $m; return $res }} "alt$f" $m]
         assert {[catch {at_replay $::ac $c $dmg} err]} "passed without $m"
     }
 }

@@ -23,10 +23,11 @@
   and the specification's slowest ramp, all at T pclk f_min, `char_freq`) and the
   re-simulation's own clock (`rs_clk_line`). A new clocking adds its case to these procs.
 - A sine-clocked row may name `alt square` and `hold {NODE SEGMENT ..}` (dffdk_1): its acceptance
-  session then also runs the energy pattern on a third instance clocked by the square session's
-  driver at `T pclk f_min` and `f_nominal` (with its clock-to-Q), and its verdict asks that the row's
-  own clocking give the lower energy in every segment there and that each named
-  precharged node stay above (1 - `T char settle_frac`) VDD at `f_min` while D holds it precharged
+  session then also runs the energy pattern, in a run of its own beside it (`alt_CORNER.sp`), on an
+  instance clocked by the square session's driver at `T pclk f_min` and `f_nominal` (with its
+  clock-to-Q), and its verdict asks that the row's own clocking give the lower energy in every
+  segment there and that each named precharged node, at the end of each high half-period, stay
+  above (1 - `T char settle_frac`) VDD at `f_min` while D holds it precharged
   (`en_alt`, `en_hold` in `flow/energy.tcl`; re-simulated and compared by check-energy, `ce_alt_hold`).
 - Scripts locate everything from their own path (`Troot`), so a test can copy the tree
   (`tech flow cells lib` and the needed `build/CELL`) to a scratch folder, apply a patch from

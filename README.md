@@ -61,7 +61,7 @@ come from.
 
 The comparison of the flops (use case 1) is `build/compare.rpt`, made by `make compare`
 (`tclsh flow/compare.tcl`) and printed by the test runner. From `make -j8 all` of 2026-12-18
-(energy sessions and the reference's run, 00:54-01:02 UTC) on the tree of the commit that adds this
+(energy sessions and the reference's run, 01:45-01:54 UTC) on the tree of the commit that adds this
 table (extracted netlists), at 5 MHz (the reference at 100 MHz), fJ per clock cycle:
 
 | | pterf_1 tt 0.5 V | dffpg_1 tt 0.5 V | dffdk_1 tt 0.5 V | pterf_1 ss 0.6 V | dffpg_1 ss 0.6 V | dffdk_1 ss 0.6 V | dfxtp_1 (kit) tt 1.8 V |
@@ -70,9 +70,9 @@ table (extracted netlists), at 5 MHz (the reference at 100 MHz), fJ per clock cy
 | D-Q / T (greater edge) | 0.260 | 0.209 | 0.416 | 0.463 | 0.356 | 0.819 | 0.044 |
 | clock-to-Q, rise / fall (ns) | 42.3 / 50.5 | 24.7 / 20.9 | 80.8 / 86.0 | 61.5 / 97.3 | 43.0 / 29.8 | 108.4 / 126.2 | 0.306 / 0.295 |
 | highest sweep frequency that captured (MHz) | 20 | 20 | 5 | 7 | 10 | 5 | (100 and below) |
-| idle, D held 0 / 1 | 0.407 / 0.436 | 4.377 / 4.377 | 4.847 / 4.827 | 0.286 / 0.332 | 6.194 / 6.196 | 6.973 / 6.975 | 39.69 / 39.68 |
+| idle, D held 0 / 1 | 0.407 / 0.436 | 4.376 / 4.378 | 4.847 / 4.827 | 0.286 / 0.332 | 6.196 / 6.198 | 6.973 / 6.975 | 39.69 / 39.68 |
 | active | 4.263 | 8.344 | 8.076 | 6.883 | 11.96 | 11.51 | 82.50 |
-| active, clock part / VPWR part | 0.906 / 3.357 | 2.493 / 5.851 | 0.110 / 7.967 | 2.264 / 4.619 | 3.873 / 8.090 | 0.286 / 11.22 | 4.954 / 77.55 |
+| active, clock part / VPWR part | 0.906 / 3.357 | 2.493 / 5.851 | 0.110 / 7.966 | 2.264 / 4.619 | 3.873 / 8.090 | 0.286 / 11.22 | 4.954 / 77.55 |
 | greatest leakage (nW) | 1.207 | 2.122 | 2.131 | 0.0062 | 0.0056 | 0.0161 | 0.0623 |
 | least working supply at tt, D a quarter period early (V) | 0.42 | 0.43 | 0.49 | not searched | not searched | not searched | 0.64 (at 1.8 V's benches, 1 MHz) |
 | area (um2), devices | 33.57, 16 | 31.97, 22 | 49.55, 27 | | | | 20.02, 24 |

@@ -13,10 +13,10 @@ its clock part the driver's supply less the same chain unloaded); fJ per cycle, 
 
 | corner | f (MHz) | idle D=0 sine / square | active sine / square | idle D=1 sine / square | lower in every segment | square clock-to-Q rise / fall |
 |---|---|---|---|---|---|---|
-| tt | 1 | 7.200 / 9.424 | 10.362 / 12.616 | 7.231 / 9.482 | sine | 51.86 / 58.22 |
-| tt | 5 | 4.847 / 7.737 | 8.076 / 10.984 | 4.827 / 7.782 | sine | 50.11 / 56.50 |
-| ss | 1 | 7.382 / 11.430 | 11.987 / 16.053 | 7.456 / 11.520 | sine | 71.65 / 90.05 |
-| ss | 5 | 6.973 / 11.295 | 11.507 / 15.939 | 6.975 / 11.380 | sine | 70.51 / 88.96 |
+| tt | 1 | 7.200 / 9.424 | 10.359 / 12.613 | 7.231 / 9.482 | sine | 51.85 / 58.22 |
+| tt | 5 | 4.847 / 7.736 | 8.076 / 10.985 | 4.827 / 7.782 | sine | 50.11 / 56.50 |
+| ss | 1 | 7.381 / 11.431 | 11.986 / 16.050 | 7.456 / 11.520 | sine | 71.65 / 90.05 |
+| ss | 5 | 6.973 / 11.293 | 11.508 / 15.940 | 6.975 / 11.383 | sine | 70.51 / 88.96 |
 
 From build/dffdk_1/energy_CORNER.dict (`tclsh flow/energy.tcl dffdk_1 CORNER`), checked against the
 re-simulation by check-energy. The D-Q delay on the square clock is not measured (the setup is characterised on the sine only).
@@ -113,8 +113,8 @@ the greatest over both D edges and every D transition. Each figure names its run
 
 Runs:
 
-- [r1] tt: `tclsh flow/char.tcl dffdk_1 tt` run 2026-12-18T00:39:03Z on dffdk_1.pex_tt.spice (md5 fa9d255b3dac90105dfba21e974d5631), wrote build/dffdk_1/char_tt.dict; commit cca6e3f, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
-- [r2] ss: `tclsh flow/char.tcl dffdk_1 ss` run 2026-12-18T00:38:51Z on dffdk_1.pex_ss.spice (md5 93e3edae9a01078a45b9544c7b5f8a69), wrote build/dffdk_1/char_ss.dict; commit cca6e3f, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
+- [r1] tt: `tclsh flow/char.tcl dffdk_1 tt` run 2026-12-18T01:51:09Z on dffdk_1.pex_tt.spice (md5 fa9d255b3dac90105dfba21e974d5631), wrote build/dffdk_1/char_tt.dict; commit d2c25a2, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
+- [r2] ss: `tclsh flow/char.tcl dffdk_1 ss` run 2026-12-18T01:49:20Z on dffdk_1.pex_ss.spice (md5 653fa725a756cf37c663f1f274030fd1), wrote build/dffdk_1/char_ss.dict; commit d2c25a2, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
 
 ## Energy per cycle
 
@@ -129,14 +129,11 @@ load are not part of the cell's energy and are listed on their own.
 
 | f (MHz) | idle D=0 | idle D=1 | active | active PCLK | active VPWR | PCLK delivered | PCLK returned | returned | idle PCLK returned | driver (active) | Q load (active) | Q follows D |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 7.200 | 7.231 | 10.362 | 0.075 | 10.287 | 1.178 | 1.103 | 94% | 94% | 0.934 | 0.345 | yes |
-| 1.5 | 6.327 | 6.359 | 9.498 | 0.091 | 9.407 | 1.185 | 1.094 | 92% | 92% | 0.854 | 0.345 | yes |
-| 2 | 5.898 | 5.930 | 9.098 | 0.102 | 8.996 | 1.188 | 1.085 | 91% | 92% | 0.815 | 0.346 | yes |
-| 3 | 5.477 | 5.509 | 8.703 | 0.116 | 8.587 | 1.148 | 1.032 | 90% | 90% | 0.775 | 0.343 | yes |
-| 5 | 4.847 | 4.827 | 8.076 | 0.110 | 7.967 | 1.091 | 0.982 | 90% | 90% | 0.743 | 0.345 | yes |
+| 1 | 7.200 | 7.231 | 10.359 | 0.075 | 10.284 | 1.178 | 1.103 | 94% | 94% | 0.934 | 0.345 | yes |
+| 2 | 5.898 | 5.930 | 9.102 | 0.102 | 8.999 | 1.188 | 1.085 | 91% | 92% | 0.814 | 0.345 | yes |
+| 5 | 4.847 | 4.827 | 8.076 | 0.110 | 7.966 | 1.091 | 0.982 | 90% | 90% | 0.743 | 0.345 | yes |
 | 7 (outside the range) | 4.088 | 4.070 | 7.281 | 0.091 | 7.190 | 1.067 | 0.976 | 92% | 92% | 0.737 | 0.344 | yes |
-| 10 (outside the range) | 2.650 | 2.624 | 3.077 | 0.080 | 2.996 | 1.048 | 0.968 | 92% | 92% | 0.736 | 0.000 | no |
-| 15 (outside the range) | 1.485 | 1.501 | 1.889 | 0.072 | 1.817 | 1.034 | 0.962 | 93% | 93% | 0.733 | 0.000 | no |
+| 10 (outside the range) | 2.650 | 2.624 | 3.077 | 0.080 | 2.996 | 1.048 | 0.968 | 92% | 92% | 0.737 | 0.000 | no |
 | 20 (outside the range) | 1.125 | 1.144 | 1.516 | 0.068 | 1.448 | 1.024 | 0.957 | 93% | 94% | 0.731 | 0.000 | no |
 
 Leakage, CLK held and D held (Q = D), nW: CLK at its trough, D=0: 2.131; CLK at its trough, D=1: 2.131; CLK at its peak, D=0: 1.753; CLK at its peak, D=1: 1.753; the greatest 2.131 nW [e1].
@@ -145,29 +142,26 @@ Leakage, CLK held and D held (Q = D), nW: CLK at its trough, D=0: 2.131; CLK at 
 
 | f (MHz) | idle D=0 | idle D=1 | active | active PCLK | active VPWR | PCLK delivered | PCLK returned | returned | idle PCLK returned | driver (active) | Q load (active) | Q follows D |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 7.382 | 7.456 | 11.987 | 0.269 | 11.718 | 1.875 | 1.605 | 86% | 86% | 1.081 | 0.481 | yes |
-| 1.5 | 7.392 | 7.468 | 12.010 | 0.288 | 11.722 | 1.880 | 1.593 | 85% | 85% | 1.083 | 0.485 | yes |
-| 2 | 7.399 | 7.477 | 12.029 | 0.300 | 11.729 | 1.879 | 1.579 | 84% | 84% | 1.086 | 0.486 | yes |
-| 3 | 7.406 | 7.484 | 12.040 | 0.315 | 11.725 | 1.837 | 1.523 | 83% | 83% | 1.092 | 0.486 | yes |
-| 5 | 6.973 | 6.975 | 11.507 | 0.286 | 11.221 | 1.723 | 1.437 | 83% | 83% | 1.098 | 0.486 | yes |
+| 1 | 7.381 | 7.456 | 11.986 | 0.269 | 11.717 | 1.874 | 1.605 | 86% | 86% | 1.081 | 0.482 | yes |
+| 2 | 7.399 | 7.477 | 12.028 | 0.300 | 11.728 | 1.879 | 1.579 | 84% | 84% | 1.086 | 0.486 | yes |
+| 5 | 6.973 | 6.975 | 11.508 | 0.286 | 11.222 | 1.723 | 1.437 | 83% | 83% | 1.098 | 0.485 | yes |
 | 7 (outside the range) | 4.914 | 4.660 | 4.911 | 0.231 | 4.680 | 1.671 | 1.440 | 86% | 86% | 1.103 | 0.000 | no |
 | 10 (outside the range) | 2.496 | 2.476 | 2.914 | 0.172 | 2.742 | 1.633 | 1.461 | 89% | 89% | 1.107 | 0.000 | no |
-| 15 (outside the range) | 1.742 | 1.749 | 2.191 | 0.121 | 2.070 | 1.605 | 1.484 | 92% | 92% | 1.111 | 0.000 | no |
 | 20 (outside the range) | 1.405 | 1.414 | 1.865 | 0.098 | 1.767 | 1.592 | 1.494 | 94% | 93% | 1.112 | 0.000 | no |
 
-Leakage, CLK held and D held (Q = D), nW: CLK at its trough, D=0: 0.01542; CLK at its trough, D=1: 0.01613; CLK at its peak, D=0: 0.006872; CLK at its peak, D=1: 0.007372; the greatest 0.01613 nW [e2].
+Leakage, CLK held and D held (Q = D), nW: CLK at its trough, D=0: 0.01542; CLK at its trough, D=1: 0.01613; CLK at its peak, D=0: 0.006872; CLK at its peak, D=1: 0.007348; the greatest 0.01613 nW [e2].
 
 Runs:
 
-- [e1] tt: `tclsh flow/energy.tcl dffdk_1 tt` run 2026-12-18T00:59:18Z on dffdk_1.pex_tt.spice (md5 fa9d255b3dac90105dfba21e974d5631), wrote build/dffdk_1/energy_tt.dict; commit cca6e3f, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
-- [e2] ss: `tclsh flow/energy.tcl dffdk_1 ss` run 2026-12-18T00:59:23Z on dffdk_1.pex_ss.spice (md5 93e3edae9a01078a45b9544c7b5f8a69), wrote build/dffdk_1/energy_ss.dict; commit cca6e3f, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
+- [e1] tt: `tclsh flow/energy.tcl dffdk_1 tt` run 2026-12-18T01:54:31Z on dffdk_1.pex_tt.spice (md5 fa9d255b3dac90105dfba21e974d5631), wrote build/dffdk_1/energy_tt.dict; commit d2c25a2, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
+- [e2] ss: `tclsh flow/energy.tcl dffdk_1 ss` run 2026-12-18T01:52:03Z on dffdk_1.pex_ss.spice (md5 653fa725a756cf37c663f1f274030fd1), wrote build/dffdk_1/energy_ss.dict; commit d2c25a2, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
 
 The paper's idle-energy claim ("A 225 MHz Resonant Clocked ASIC Chip", section 5: near-zero idle energy) is
 printed, not gated, in each corner's report (build/dffdk_1/energy_CORNER.rpt): idle over active energy per cycle.
 
 ## Minimum working supply
 
-From build/dffdk_1/vmin_tt.rpt of 2026-12-18 01:00 UTC (`tclsh flow/sim.tcl vmin dffdk_1 tt`; 0.01 V steps):
+From build/dffdk_1/vmin_tt.rpt of 2026-12-18 01:56 UTC (`tclsh flow/sim.tcl vmin dffdk_1 tt`; 0.01 V steps):
 
 - `least working supply: 0.41 V at 1 MHz (0.4 V run below it: fails)`
 - `least working supply: 0.49 V at 5 MHz (0.48 V run below it: fails)`
@@ -187,45 +181,41 @@ energy per cycle against frequency, both corners), written by gnuplot from build
 
 ## Simulation reports
 
-- tt: build/dffdk_1/sim_tt.rpt of 2026-12-18 00:59 UTC (tclsh flow/sim.tcl dffdk_1 tt):
+- tt: build/dffdk_1/sim_tt.rpt of 2026-12-18 01:54 UTC (tclsh flow/sim.tcl dffdk_1 tt):
     - `late: equal; Q took 0 and 1 and both edges: yes`
     - `early: equal; Q took 0 and 1 and both edges: yes`
     - `not run here: the D-Q sweep over frequency, energy per cycle and leakage (tclsh flow/energy.tcl dffdk_1 tt)`
     - `GATE sim: PASS`
-- tt: build/dffdk_1/energy_tt.rpt of 2026-12-18 00:59 UTC (tclsh flow/energy.tcl dffdk_1 tt):
+- tt: build/dffdk_1/energy_tt.rpt of 2026-12-18 01:54 UTC (tclsh flow/energy.tcl dffdk_1 tt):
     - `highest sweep frequency that captured: 5000000.0 Hz`
-    - `paper's claim (A 225 MHz Resonant Clocked ASIC Chip, section 3.2), recomputed, not gated: D-Q delay near a quarter of the period; here D-Q/T (the greater of rise and fall, D at the setup) = 0.091 at 1e+06 Hz, 0.122 at 1.5e+06 Hz, 0.154 at 2e+06 Hz, 0.240 at 3e+06 Hz, 0.416 at 5e+06 Hz`
-    - `paper's claim (A 225 MHz Resonant Clocked ASIC Chip, section 5), recomputed, not gated: near-zero idle energy; here idle energy / active energy per cycle = 0.695 (D held 0), 0.698 (D held 1) at 1e+06 Hz, 0.666 (D held 0), 0.669 (D held 1) at 1.5e+06 Hz, 0.648 (D held 0), 0.652 (D held 1) at 2e+06 Hz, 0.629 (D held 0), 0.633 (D held 1) at 3e+06 Hz, 0.600 (D held 0), 0.598 (D held 1) at 5e+06 Hz`
+    - `paper's claim (A 225 MHz Resonant Clocked ASIC Chip, section 3.2), recomputed, not gated: D-Q delay near a quarter of the period; here D-Q/T (the greater of rise and fall, D at the setup) = 0.091 at 1e+06 Hz, 0.154 at 2e+06 Hz, 0.416 at 5e+06 Hz`
+    - `paper's claim (A 225 MHz Resonant Clocked ASIC Chip, section 5), recomputed, not gated: near-zero idle energy; here idle energy / active energy per cycle = 0.695 (D held 0), 0.698 (D held 1) at 1e+06 Hz, 0.648 (D held 0), 0.652 (D held 1) at 2e+06 Hz, 0.600 (D held 0), 0.598 (D held 1) at 5e+06 Hz`
     - `greatest leakage of the four held states: 2.131 nW`
     - `GATE energy: PASS`
 
   | f_Hz | setup_r_s | setup_f_s | captures | DQ_rise_s | DQ_fall_s | DQ/T | in_range |
   |---|---|---|---|---|---|---|---|
   | 1e+06 | -1.098e-07 | -1.098e-07 | yes | 8.579e-08 | 9.066e-08 | 0.091 | yes |
-  | 1.5e+06 | -7.786e-08 | -7.786e-08 | yes | 7.548e-08 | 8.156e-08 | 0.122 | yes |
   | 2e+06 | -6.191e-08 | -6.191e-08 | yes | 7.046e-08 | 7.682e-08 | 0.154 | yes |
-  | 3e+06 | -4.049e-08 | -3.385e-08 | yes | 6.655e-08 | 8.01e-08 | 0.240 | yes |
   | 5e+06 | -2.336e-08 | -1.141e-08 | yes | 6.553e-08 | 8.322e-08 | 0.416 | yes |
 
-- ss: build/dffdk_1/sim_ss.rpt of 2026-12-18 00:59 UTC (tclsh flow/sim.tcl dffdk_1 ss):
+- ss: build/dffdk_1/sim_ss.rpt of 2026-12-18 01:54 UTC (tclsh flow/sim.tcl dffdk_1 ss):
     - `late: equal; Q took 0 and 1 and both edges: yes`
     - `early: equal; Q took 0 and 1 and both edges: yes`
     - `not run here: the D-Q sweep over frequency, energy per cycle and leakage (tclsh flow/energy.tcl dffdk_1 ss)`
     - `GATE sim: PASS`
-- ss: build/dffdk_1/energy_ss.rpt of 2026-12-18 00:59 UTC (tclsh flow/energy.tcl dffdk_1 ss):
+- ss: build/dffdk_1/energy_ss.rpt of 2026-12-18 01:52 UTC (tclsh flow/energy.tcl dffdk_1 ss):
     - `highest sweep frequency that captured: 5000000.0 Hz`
-    - `paper's claim (A 225 MHz Resonant Clocked ASIC Chip, section 3.2), recomputed, not gated: D-Q delay near a quarter of the period; here D-Q/T (the greater of rise and fall, D at the setup) = 0.132 at 1e+06 Hz, 0.180 at 1.5e+06 Hz, 0.228 at 2e+06 Hz, 0.411 at 3e+06 Hz, 0.819 at 5e+06 Hz`
-    - `paper's claim (A 225 MHz Resonant Clocked ASIC Chip, section 5), recomputed, not gated: near-zero idle energy; here idle energy / active energy per cycle = 0.616 (D held 0), 0.622 (D held 1) at 1e+06 Hz, 0.616 (D held 0), 0.622 (D held 1) at 1.5e+06 Hz, 0.615 (D held 0), 0.622 (D held 1) at 2e+06 Hz, 0.615 (D held 0), 0.622 (D held 1) at 3e+06 Hz, 0.606 (D held 0), 0.606 (D held 1) at 5e+06 Hz`
+    - `paper's claim (A 225 MHz Resonant Clocked ASIC Chip, section 3.2), recomputed, not gated: D-Q delay near a quarter of the period; here D-Q/T (the greater of rise and fall, D at the setup) = 0.132 at 1e+06 Hz, 0.228 at 2e+06 Hz, 0.819 at 5e+06 Hz`
+    - `paper's claim (A 225 MHz Resonant Clocked ASIC Chip, section 5), recomputed, not gated: near-zero idle energy; here idle energy / active energy per cycle = 0.616 (D held 0), 0.622 (D held 1) at 1e+06 Hz, 0.615 (D held 0), 0.622 (D held 1) at 2e+06 Hz, 0.606 (D held 0), 0.606 (D held 1) at 5e+06 Hz`
     - `greatest leakage of the four held states: 0.01613 nW`
     - `GATE energy: PASS`
 
   | f_Hz | setup_r_s | setup_f_s | captures | DQ_rise_s | DQ_fall_s | DQ/T | in_range |
   |---|---|---|---|---|---|---|---|
   | 1e+06 | -1.273e-07 | -1.273e-07 | yes | 1.085e-07 | 1.318e-07 | 0.132 | yes |
-  | 1.5e+06 | -8.958e-08 | -8.841e-08 | yes | 9.646e-08 | 1.197e-07 | 0.180 | yes |
   | 2e+06 | -7.07e-08 | -6.895e-08 | yes | 9.071e-08 | 1.139e-07 | 0.228 | yes |
-  | 3e+06 | -1.94e-08 | -1.745e-08 | yes | 1.107e-07 | 1.369e-07 | 0.411 | yes |
   | 5e+06 | 2.164e-08 | 2.375e-08 | yes | 1.429e-07 | 1.637e-07 | 0.819 | yes |
 
 
-Written by: tclsh flow/writers.tcl datasheet dffdk_1 (commit cca6e3f, with uncommitted changes in flow/ cells/ tech/).
+Written by: tclsh flow/writers.tcl datasheet dffdk_1 (commit d2c25a2, with uncommitted changes in flow/ cells/ tech/).

@@ -28,4 +28,4 @@ From build/fill_1/fill_1.spice: 0 devices.
 - ss: build/fill_1/sim_ss.rpt not present: `tclsh flow/sim.tcl fill_1 ss` was not run for this datasheet.
 - ss: build/fill_1/energy_ss.rpt not present: `tclsh flow/energy.tcl fill_1 ss` was not run for this datasheet.
 
-Written by: tclsh flow/writers.tcl datasheet fill_1 (commit cca6e3f, with uncommitted changes in flow/ cells/ tech/).
+Written by: tclsh flow/writers.tcl datasheet fill_1 (commit d2c25a2, with uncommitted changes in flow/ cells/ tech/).

@@ -26,4 +26,4 @@ From build/tap_1/tap_1.spice: 0 devices.
 - ss: build/tap_1/sim_ss.rpt not present: `tclsh flow/sim.tcl tap_1 ss` was not run for this datasheet.
 - ss: build/tap_1/energy_ss.rpt not present: `tclsh flow/energy.tcl tap_1 ss` was not run for this datasheet.
 
-Written by: tclsh flow/writers.tcl datasheet tap_1 (commit cca6e3f, with uncommitted changes in flow/ cells/ tech/).
+Written by: tclsh flow/writers.tcl datasheet tap_1 (commit d2c25a2, with uncommitted changes in flow/ cells/ tech/).
