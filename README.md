@@ -60,7 +60,7 @@ chain on a sine CLK_dk. Each cell's datasheet (`cells/NAME/datasheet.md`) names 
 come from.
 
 The comparison of the flops (use case 1) is `build/compare.rpt`, made by `make compare`
-(`tclsh flow/compare.tcl`) and printed by the test runner. From `make -j8 all` of 2026-12-18
+(`tclsh flow/compare.tcl`) and printed by the test runner. From `make -k -j6 all` (on cores 2-7) of 2026-12-18
 (energy sessions and the reference's run, 01:45-01:54 UTC) on the tree of the commit that adds this
 table (extracted netlists), at 5 MHz (the reference at 100 MHz), fJ per clock cycle:
 
