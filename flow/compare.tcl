@@ -277,11 +277,229 @@ proc compare_run {} {
             lappend rpt "  $vc, minimum supply no worse than conventional: $c [format %.3g $a] V against $q [format %.3g $b] V (D a quarter period before the clock): [expr {$a <= $b + 1e-9 ? {no worse} : {worse}}] by [format %+.3g [expr {$a - $b}]] V; with D at each datasheet setup $c [dict get $vm $c setup] V, $q [dict get $vm $q setup] V"
         }
     }
+    lappend rpt "" "README tables: the README's comparison section holds these tables as they stand (tests/t_compare.tcl compares every entry):" \
+        {*}[cmp_readme_tables $flops $en $vm $ref]
     if {[llength $miss]} { lappend rpt "" {*}$miss }
     return [list [expr {![llength $miss]}] $rpt]
 }
 
+# --- the README's tables ----------------------------------------------------
+# The README's comparison section is these markdown tables, made from the
+# figures above (no other source): every flop at T pclk f_nominal at every
+# corner and the reference at T reference f and its own supply; then the
+# reference at the joulatch flops' supply and on an ideal square source.
+# Delays and energies with 4 significant digits, D-Q / T with 3 decimals.
+proc cmp_g {x {scale 1}} { return [format %.4g [expr {$x/$scale}]] }
+proc cmp_pair {a b {scale 1}} { return "[cmp_g $a $scale] / [cmp_g $b $scale]" }
+# the key of frequency F among the keys of dict D (stored as formatted text)
+proc cmp_fkey {d f what} {
+    foreach k [dict keys $d] { if {abs($k - $f) <= 1e-9*$f} { return $k } }
+    error "$what: no entry at [vmin_mhz $f]"
+}
+proc cmp_md_row {label cells} { return "| $label | [join $cells { | }] |" }
+proc cmp_readme_tables {flops en vm ref} {
+    set vc [lindex [T corners] 0]
+    set fn [T pclk f_nominal]
+    set rc [dict get $ref cell]
+    set kc [T reference corner]; set lc [T reference low_corner]
+    set k [dict get $ref at $kc]
+    set fr [T reference f]
+    set rows {}
+    set head {}
+    set cols {}
+    foreach cr [T corners] {
+        foreach c $flops {
+            lappend head "$c $cr [Tcorner $cr vdd] V"
+            set e [dict get $en $cr $c]
+            set fk [cmp_fkey [dict get $e energy] $fn "$c $cr energy"]
+            set s [dict get $e energy $fk]
+            set dq [dict get $e dq [cmp_fkey [dict get $e dq] $fn "$c $cr D-Q"]]
+            set cq [cmp_ctq $c $cr]
+            lassign [lef_size [file join [Troot] build $c $c.lef] $c] w h
+            set col [list [cmp_pair {*}$dq 1e-9] [format %.3f [expr {[greatest $dq]*$fn}]] [cmp_pair {*}$cq 1e-9] \
+                [cmp_g [cmp_fmax $e] 1e6] [cmp_pair [dict get $s idle0 total] [dict get $s idle1 total] 1e-15] \
+                [cmp_g [dict get $s toggle total] 1e-15] [cmp_pair [dict get $s toggle pclk] [dict get $s toggle vpwr] 1e-15] \
+                [cmp_g [dict get $e leak_worst] 1e-9] \
+                [expr {$cr eq $vc ? [format %.3g [dict get $vm $c trough]] : "not searched"}] \
+                [expr {$cr eq $vc ? "[format %.4g [expr {$w*$h}]], [llength [netlist_devices [file join [Troot] build $c $c.spice] $c]]" : ""}]]
+            lappend cols $col
+        }
+    }
+    # the reference at its own supply and T reference f
+    lappend head "$rc (kit) [Tcorner $kc spice] [dict get $k vdd] V"
+    set fk [cmp_fkey [dict get $k energy] $fr "$rc $kc energy"]
+    set s [dict get $k energy $fk]
+    set dq [dict get $k dq [cmp_fkey [dict get $k dq] $fr "$rc $kc D-Q"]]
+    set pairs [lmap f [dict get $k freqs] {list $f [dict exists $k dq $f]}]
+    set kv [dict get $k vmin]
+    lappend cols [list [cmp_pair {*}$dq 1e-9] [format %.3f [expr {[greatest $dq]*$fr}]] \
+        [cmp_pair [dict get $k ctq rise] [dict get $k ctq fall] 1e-9] [cmp_g [highest_capture $pairs] 1e6] \
+        [cmp_pair [dict get $s idle0 total] [dict get $s idle1 total] 1e-15] [cmp_g [dict get $s toggle total] 1e-15] \
+        [cmp_pair [dict get $s toggle pclk] [dict get $s toggle vpwr] 1e-15] [cmp_g [dict get $k leak_worst] 1e-9] \
+        "[format %.3g [dict get $kv least]] (its own benches, [vmin_mhz [dict get $kv f]])" \
+        "[format %.4g [dict get $ref area_um2]], [dict get $ref devices]"]
+    set labels [list "D-Q delay, D at the setup, rise / fall (ns)" "D-Q / T (greater edge)" "clock-to-Q, rise / fall (ns)" \
+        "highest sweep frequency that captured (MHz)" "idle, D held 0 / 1" "active" "active, clock part / VPWR part" \
+        "greatest leakage (nW)" "least working supply at $vc, D a quarter period early (V)" "area (um2), devices"]
+    lappend rows [cmp_md_row "" $head] [cmp_md_row "---" [lrepeat [llength $head] ---]]
+    set i 0
+    foreach lab $labels {
+        lappend rows [cmp_md_row $lab [lmap col $cols { lindex $col $i }]]
+        incr i
+    }
+    # the reference at the joulatch flops' supply, at the highest frequency
+    # of its grid that captured, and on an ideal square source at T reference f
+    set l [dict get $ref at $lc]
+    set fc [dict get $l f_capture]
+    set sl [dict get $l energy $fc]
+    set h2 [list "$rc (kit) [Tcorner $lc spice] [dict get $l vdd] V at [format %g [expr {$fc/1e3}]] kHz, the highest of its grid that captured"]
+    set c1 [list [cmp_pair {*}[dict get $l dq $fc] 1e-9] [cmp_pair [dict get $l ctq rise] [dict get $l ctq fall] 1e-9] \
+        [cmp_pair [dict get $sl idle0 total] [dict get $sl idle1 total] 1e-15] [cmp_g [dict get $sl toggle total] 1e-15]]
+    set cols2 [list $c1]
+    if {[dict exists $k ideal]} {
+        set ik [cmp_fkey [dict get $k ideal] $fr "$rc $kc ideal source"]
+        set ie [dict get $k ideal $ik]
+        lappend h2 "$rc (kit) [Tcorner $kc spice] [dict get $k vdd] V, ideal square clock source at [vmin_mhz $fr]"
+        lappend cols2 [list "not run" "not run" [cmp_pair [dict get $ie idle0 total] [dict get $ie idle1 total] 1e-15] [cmp_g [dict get $ie toggle total] 1e-15]]
+    }
+    lappend rows "" [cmp_md_row "" $h2] [cmp_md_row "---" [lrepeat [llength $h2] ---]]
+    set i 0
+    foreach lab {"D-Q delay, D at the setup, rise / fall (ns)" "clock-to-Q, rise / fall (ns)" "idle, D held 0 / 1" "active"} {
+        lappend rows [cmp_md_row $lab [lmap col $cols2 { lindex $col $i }]]
+        incr i
+    }
+    return $rows
+}
+
+# --- the README's comparison against the report (tclsh flow/compare.tcl readme) ---
+# The README's comparison section: from its line that starts "The
+# comparison of the flops" to the next "## " heading or the end.  Every
+# markdown table there must equal, in order, a table of the report's README
+# section (the lines after "README tables:" up to the next line that is
+# neither a table line nor blank): the same header, the same row labels in
+# the same order, and in each entry the same words and as many numbers,
+# each README number within half a unit of its last printed digit of the
+# report's.  A line of the section outside a table must state no figure: a
+# number followed by a unit of a figure (fJ, pJ, ps, ns, us, nW, uW, kHz, V,
+# mV, um2, %) is an unchecked figure.
+proc readme_section {text} {
+    set lines [split $text \n]
+    set i [lsearch -regexp $lines {^The comparison of the flops}]
+    if {$i < 0} { error "no line starting 'The comparison of the flops'" }
+    set out {}
+    foreach l [lrange $lines $i end] {
+        if {[string match "## *" $l]} break
+        lappend out $l
+    }
+    return $out
+}
+# the report's README section
+proc report_readme_section {text} {
+    set lines [split $text \n]
+    set i [lsearch -regexp $lines {^\s*README tables:}]
+    if {$i < 0} { error "no 'README tables:' section" }
+    set out {}
+    foreach l [lrange $lines $i+1 end] {
+        set t [string trim $l]
+        if {$t ne "" && [string index $t 0] ne "|"} break
+        lappend out $t
+    }
+    return $out
+}
+# the markdown tables of LINES: a list of tables, each a list of rows, each
+# a list of trimmed entries (the separator row |---| dropped); a table line
+# without its closing | or a table without its separator row is an error
+proc md_tables {lines} {
+    set tabs {}; set cur {}; set n 0
+    foreach l [concat $lines [list ""]] {
+        incr n
+        set t [string trim $l]
+        if {[string index $t 0] ne "|"} {
+            if {[llength $cur]} {
+                if {[llength $cur] < 2 || ![regexp {^[-: ]+$} [join [lindex $cur 1] ""]]} { error "a table without its separator row: [lindex $cur 0]" }
+                lappend tabs [lreplace $cur 1 1]
+                set cur {}
+            }
+            continue
+        }
+        if {[string index $t end] ne "|" || [string length $t] < 2} { error "line $n: a table row without its closing '|': $t" }
+        lappend cur [lmap e [split [string range $t 1 end-1] |] { string trim $e }]
+    }
+    return $tabs
+}
+# the numbers of an entry, and its words with each number as #
+proc md_numbers {e} { return [regexp -all -inline {[0-9]+(?:\.[0-9]+)?} $e] }
+proc md_words {e} { return [regsub -all {\s+} [regsub -all {[0-9]+(?:\.[0-9]+)?} $e #] " "] }
+# does README entry R state report entry X within R's printed rounding
+proc md_entry_agrees {r x} {
+    if {[md_words $r] ne [md_words $x]} { return 0 }
+    set rn [md_numbers $r]; set xn [md_numbers $x]
+    if {[llength $rn] != [llength $xn]} { return 0 }
+    foreach a $rn b $xn {
+        set dec [expr {[string first . $a] < 0 ? 0 : [string length $a] - [string first . $a] - 1}]
+        if {abs($a - $b) > 0.5*pow(10, -$dec)*(1 + 1e-9) + 1e-12} { return 0 }
+    }
+    return 1
+}
+# the README's figures against the report's: a list of disagreements, each
+# naming the entry (table, row label, column header) and both texts
+proc readme_diffs {readme_lines report_lines} {
+    set rt [md_tables $readme_lines]
+    set xt [md_tables $report_lines]
+    set out {}
+    if {![llength $xt]} { error "the report's README section holds no table" }
+    if {[llength $rt] != [llength $xt]} { lappend out "the README's comparison section holds [llength $rt] tables, the report [llength $xt]" }
+    set ti 0
+    foreach r $rt x $xt {
+        incr ti
+        if {$r eq "" || $x eq ""} break
+        set rh [lindex $r 0]; set xh [lindex $x 0]
+        if {$rh ne $xh} { lappend out "table $ti: header '[join $rh { | }]', the report's '[join $xh { | }]'"; continue }
+        set rl [lmap row [lrange $r 1 end] { lindex $row 0 }]
+        set xl [lmap row [lrange $x 1 end] { lindex $row 0 }]
+        if {$rl ne $xl} { lappend out "table $ti: rows '[join $rl {', '}]', the report's '[join $xl {', '}]'"; continue }
+        foreach rrow [lrange $r 1 end] xrow [lrange $x 1 end] {
+            if {[llength $rrow] != [llength $xh]} { lappend out "table $ti, row '[lindex $rrow 0]': [llength $rrow] entries, the header [llength $xh]"; continue }
+            foreach a [lrange $rrow 1 end] b [lrange $xrow 1 end] h [lrange $xh 1 end] {
+                if {![md_entry_agrees $a $b]} { lappend out "table $ti, row '[lindex $rrow 0]', column '$h': README '$a', report '$b'" }
+            }
+        }
+    }
+    # figures outside the tables
+    foreach l $readme_lines {
+        if {[string index [string trim $l] 0] eq "|"} continue
+        foreach m [regexp -all -inline {[0-9]+(?:\.[0-9]+)?(?:\s*[-/+]\s*[0-9]+(?:\.[0-9]+)?)*\s*(?:fJ|pJ|ps|ns|us|nW|uW|kHz|mV|V|um2|%)(?![A-Za-z0-9])} $l] {
+            lappend out "a figure outside the tables, not compared with the report: '$m' in: [string trim $l]"
+        }
+    }
+    return $out
+}
+proc readme_check {readme report} {
+    foreach p [list $readme $report] { if {![file exists $p]} { error "missing $p" } }
+    set rep [slurp $report]
+    if {![regexp {GATE compare: PASS} $rep]} { error "$report is not a passing comparison (no 'GATE compare: PASS')" }
+    set rl [readme_section [slurp $readme]]
+    set xl [report_readme_section $rep]
+    set diffs [readme_diffs $rl $xl]
+    set n 0
+    foreach t [md_tables $rl] { foreach row [lrange $t 1 end] { incr n [expr {[llength $row] - 1}] } }
+    set rpt [list "README: $readme (its comparison section, [llength $rl] lines, [llength [md_tables $rl]] tables, $n entries)" \
+        "report: $report (its README tables, [llength [md_tables $xl]] tables)"]
+    foreach d $diffs { lappend rpt "DIFFERS: $d" }
+    lappend rpt "[llength $diffs] disagreements"
+    return [list [expr {![llength $diffs]}] $rpt]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[lindex $argv 0] eq "readme"} {
+        gate readme {
+            if {[llength $argv] > 3} { error "usage: tclsh flow/compare.tcl readme ?README? ?REPORT?" }
+            set rd [expr {[llength $argv] > 1 ? [lindex $argv 1] : [file join [Troot] README.md]}]
+            set rp [expr {[llength $argv] > 2 ? [lindex $argv 2] : [file join [Troot] build compare.rpt]}]
+            lassign [readme_check $rd $rp] ok rpt
+            gate_end readme $ok $rpt
+        }
+    }
     # the Makefile keeps this output as build/compare.rpt
     gate compare {
         lassign [compare_run] ok rpt

@@ -887,12 +887,13 @@ proc vc_bit {q v} {
 }
 # the deck of one run: CELL on NETLIST at CORNER's models and temperature,
 # supply V, PCLK at F, D edges LEAD s before each crossing, D transition DS
-# (20-80 %), Q load LOAD; t, PCLK, D and Q to WAVE.  Returns {deck times
-# tstop tstep}: times the D change of bit k (k >= 1).
-proc vc_deck {cell corner netlist f v lead ds load wave} {
+# (20-80 %), Q load LOAD; t, PCLK, D and Q to WAVE; BITS the D bits (T sim
+# bits when empty).  Returns {deck times tstop tstep}: times the D change of
+# bit k (k >= 1).
+proc vc_deck {cell corner netlist f v lead ds load wave {bits ""}} {
     set lib [file join [pdk_tech] combined sky130.lib.spice]
     if {![file exists $lib]} { error "missing model library: $lib" }
-    set bits [T sim bits]
+    if {![llength $bits]} { set bits [T sim bits] }
     set n [llength $bits]
     set T [expr {1.0/$f}]
     set vdd [Tcorner $corner vdd]
@@ -920,17 +921,18 @@ proc vc_deck {cell corner netlist f v lead ds load wave} {
     append deck ".control\nset wr_singlescale\ntran $tstep $tstop\nwrdata $wave v(pclk) v(d) v(q)\necho \"@@CASE w\"\necho \"@@END\"\n.endc\n.end\n"
     return [list $deck $times $tstop $tstep]
 }
-# one run in DIR named NAME; ICB the model's Q bits.  Returns a dict: q (the
-# bits read), captures (0/1), equal, edges {Q rising and falling crossings
-# of V/2 between the first and the last sample}.  An error when the PCLK
-# or D crossings in the waveform are not where the deck put them.
-proc vc_run {cell corner netlist dir name f v lead ds load icb} {
+# one run in DIR named NAME; ICB the model's Q bits; BITS the D bits (T sim
+# bits when empty).  Returns a dict: q (the bits read), captures (0/1),
+# equal, edges {Q rising and falling crossings of V/2 between the first and
+# the last sample}.  An error when the PCLK or D crossings in the waveform
+# are not where the deck put them.
+proc vc_run {cell corner netlist dir name f v lead ds load icb {bits ""}} {
+    if {![llength $bits]} { set bits [T sim bits] }
     set wave [file join $dir $name.txt]
     file delete -force $wave
-    lassign [vc_deck $cell $corner $netlist $f $v $lead $ds $load $wave] deck times tstop tstep
+    lassign [vc_deck $cell $corner $netlist $f $v $lead $ds $load $wave $bits] deck times tstop tstep
     rs_run $dir $name $deck
     lassign [rs_columns $wave 4] ts pc dw qw
-    set bits [T sim bits]
     set n [llength $bits]
     set T [expr {1.0/$f}]
     set half [expr {[T liberty delay_pct]/100.0*$v}]

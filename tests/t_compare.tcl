@@ -190,3 +190,186 @@ foreach c [lmap c [cells] { if {[cell_get $c kind] ne "flop"} continue; set c }]
         assert {$rc != 0 && [regexp {MISS C K \S+ MHz: 'nan' is not a number} $out]} $out
     }]
 }
+
+# --- the README's comparison section against the report (issue 19) ---------
+# tclsh flow/compare.tcl readme: every table of the README's comparison
+# section against the report's README tables (build/compare.rpt), entry by
+# entry within the README's printed rounding; a figure outside the tables
+# is an unchecked figure and fails.
+proc rd_run {readme {report ""}} {
+    if {$report eq ""} { set report [file join [Troot] build compare.rpt] }
+    return [gate_run compare.tcl readme $readme $report]
+}
+proc rd_lines {} {
+    return [list [readme_section [slurp [file join [Troot] README.md]]] \
+        [report_readme_section [slurp [file join [Troot] build compare.rpt]]]]
+}
+test readme_table_equals_report {
+    lassign [rd_run [file join [Troot] README.md]] rc out
+    assert {$rc == 0 && [regexp {GATE readme: PASS} $out] && [regexp {\n\s*0 disagreements} $out]} $out
+    # every entry of the report's tables is in the README's
+    lassign [rd_lines] rl xl
+    assert {[llength [md_tables $rl]] == [llength [md_tables $xl]] && [llength [md_tables $xl]] >= 1}
+    puts [lindex [split $out \n] 0]
+}
+# case c-2 (tests/fixtures/c-2/readme_halved.patch, a deliberate test bug):
+# the README's pterf_1 tt active energy halved.  The patch was made against
+# the README of its index line (a blob of this repository's history), whose
+# table the build has since corrected in other entries of the hunk's lines,
+# so it is carried over entry by entry: each table row it changes is found
+# in that README's tables (its header names the column), and the same row
+# and column of today's README, which must state the patch's old figure,
+# gets the patch's new entry.  The check must then fail on that entry
+# alone, with the report's figure.
+proc rd_port_patch {patch readme_text} {
+    set txt [slurp $patch]
+    if {![regexp -line {^index ([0-9a-f]+)\.\.} $txt -> blob]} { error "$patch: no index line" }
+    if {[catch {exec git -C [Troot] cat-file -p $blob} base]} { error "$patch: the README it was made against (blob $blob) is not in this repository: $base" }
+    set btabs [md_tables [readme_section $base]]
+    set minus {}; set plus {}
+    foreach l [split $txt \n] {
+        if {[regexp {^-(\|.*)$} $l -> r]} { lappend minus $r }
+        if {[regexp {^\+(\|.*)$} $l -> r]} { lappend plus $r }
+    }
+    if {![llength $minus] || [llength $minus] != [llength $plus]} { error "$patch: [llength $minus] table rows removed, [llength $plus] added" }
+    set lines [split $readme_text \n]
+    set sec [readme_section $readme_text]
+    set off [lsearch -exact $lines [lindex $sec 0]]
+    set changes {}
+    foreach m $minus p $plus {
+        lassign [md_tables [list "| x |" "|---|" $m]] mt; set me [lindex $mt 1]
+        lassign [md_tables [list "| x |" "|---|" $p]] pt; set pe [lindex $pt 1]
+        if {[lindex $me 0] ne [lindex $pe 0] || [llength $me] != [llength $pe]} { error "$patch: row '$m' becomes '$p'" }
+        # the base README's table holding the removed row: its header
+        set head ""
+        foreach t $btabs { foreach row [lrange $t 1 end] { if {$row eq $me} { set head [lindex $t 0] } } }
+        if {$head eq ""} { error "$patch: the row '$m' is in no table of blob $blob's README" }
+        for {set c 1} {$c < [llength $me]} {incr c} {
+            if {[lindex $me $c] eq [lindex $pe $c]} continue
+            lappend changes [list [lindex $me 0] [lindex $head $c] [lindex $me $c] [lindex $pe $c]]
+        }
+    }
+    # each change on today's README: its row under the column of that header
+    foreach ch $changes {
+        lassign $ch lab col old new
+        set done 0; set hcols {}
+        for {set i 0} {$i < [llength $sec]} {incr i} {
+            set t [string trim [lindex $sec $i]]
+            if {[string index $t 0] ne "|"} { set hcols {}; continue }
+            set ents [lmap e [split [string range $t 1 end-1] |] { string trim $e }]
+            if {![llength $hcols]} { set hcols $ents; continue }
+            if {[lindex $ents 0] ne $lab} continue
+            set c [lsearch -exact $hcols $col]
+            if {$c < 0} continue
+            if {![md_entry_agrees [lindex $ents $c] $old]} { error "today's README states '[lindex $ents $c]' in row '$lab', column '$col', the patch's old entry '$old'" }
+            lset lines [expr {$off + $i}] "| [join [lreplace $ents $c $c $new] { | }] |"
+            set done 1
+        }
+        if {!$done} { error "no row '$lab' under a column '$col' in today's README" }
+    }
+    return [list [join $lines \n] $changes]
+}
+test readme_c2_halved_fails {
+    set d [scratch readme_c2]
+    set patch [file join [Troot] tests fixtures c-2 readme_halved.patch]
+    file copy [file join [Troot] README.md] [file join $d README.md]
+    # as written, the patch applies to today's README or not: said either way
+    set lit [expr {[catch {exec patch -s -p1 --fuzz=0 --dry-run -d $d -i $patch} e] ? "does not apply ([lindex [split $e \n] 0])" : "applies"}]
+    lassign [rd_port_patch $patch [slurp [file join $d README.md]]] txt changes
+    assert {[llength $changes] == 1} "the patch changes [llength $changes] entries: $changes"
+    puts "the patch as written $lit to today's README; carried over by row and column: [join [lmap ch $changes { format "row '%s', column '%s': '%s' -> '%s'" {*}$ch }] {; }]"
+    spit [file join $d README.md] $txt
+    lassign [rd_run [file join $d README.md]] rc out
+    assert {$rc != 0 && [regexp {GATE readme: FAIL} $out]} $out
+    set diffs [regexp -all -inline -line {DIFFERS: .*$} $out]
+    assert {[llength $diffs] == 1} "[llength $diffs] disagreements: $out"
+    assert {[regexp {row 'active', column 'pterf_1 tt 0.5 V': README '2.131', report '4.263'} [lindex $diffs 0]]} [lindex $diffs 0]
+    puts [lindex $diffs 0]
+}
+# every number of every entry of the README's tables, halved (or, where
+# halving leaves its printed text, raised by one unit of its last digit),
+# one at a time: the check names that entry and nothing else
+test readme_each_number_halved_fails {
+    lassign [rd_lines] rl xl
+    set n 0
+    for {set i 0} {$i < [llength $rl]} {incr i} {
+        set line [lindex $rl $i]
+        # table rows only: not a separator row, not a header (the line above a separator)
+        if {[string index [string trim $line] 0] ne "|" || [regexp {^[|\s:-]+$} $line]} continue
+        if {[regexp {^[|\s:-]+$} [lindex $rl $i+1]]} continue
+        set ents [split [string range [string trim $line] 1 end-1] |]
+        for {set j 1} {$j < [llength $ents]} {incr j} {
+            set e [lindex $ents $j]
+            set nums [regexp -all -indices -inline {[0-9]+(?:\.[0-9]+)?} $e]
+            foreach ix $nums {
+                set a [string range $e {*}$ix]
+                set dec [expr {[string first . $a] < 0 ? 0 : [string length $a] - [string first . $a] - 1}]
+                set b [format %.${dec}f [expr {$a/2.0}]]
+                if {$b == $a} { set b [format %.${dec}f [expr {$a + pow(10, -$dec)}]] }
+                set e2 [string replace $e {*}$ix $b]
+                set l2 "|[join [lreplace $ents $j $j $e2] |]|"
+                set diffs [readme_diffs [lreplace $rl $i $i $l2] $xl]
+                assert {[llength $diffs] == 1 && [string match "*README '[string trim $e2]'*" [lindex $diffs 0]]} "$a -> $b in '[string trim $e]': $diffs"
+                incr n
+            }
+        }
+    }
+    assert {$n >= 50} "only $n numbers in the README's tables"
+    puts "$n numbers, each halved alone: each named"
+}
+# the first table's first two flop columns swapped in the header only; a
+# row dropped; a table dropped; a figure in the prose
+test readme_layout_damage_fails {
+    lassign [rd_lines] rl xl
+    set i [lsearch -regexp $rl {^\|}]
+    set ents [split [lindex $rl $i] |]
+    set sw [lreplace $ents 2 3 [lindex $ents 3] [lindex $ents 2]]
+    set d [readme_diffs [lreplace $rl $i $i [join $sw |]] $xl]
+    assert {[llength $d] == 1 && [string match "*header*" [lindex $d 0]]} $d
+    set d [readme_diffs [lreplace $rl $i+3 $i+3] $xl]
+    assert {[llength $d] == 1 && [string match "*rows*" [lindex $d 0]]} $d
+    set d [readme_diffs [lmap l $rl { if {[string index $l 0] eq "|"} { set l "" } else { set l } }] $xl]
+    assert {[llength $d] >= 1 && [string match "*tables*" [lindex $d 0]]} $d
+    foreach prose {"The kit flop captures up to 70 kHz of its grid." "its energies lie 27-29 % under the ground" "with D-Q 5.97 / 7.11 us there"} {
+        set d [readme_diffs [linsert $rl end $prose] $xl]
+        assert {[llength $d] == 1 && [string match "*outside the tables*" [lindex $d 0]]} "$prose: $d"
+    }
+}
+# an entry within half a unit of the README's last digit agrees, just past
+# it does not, on each side; the words must agree too
+test readme_entry_rounding_limits {
+    foreach {r x ok} {4.26 4.2649 1 4.26 4.2651 0 4.26 4.2551 1 4.26 4.2549 0 20 20.4 1 20 20.6 0
+                      {38.9 / 52.1} {38.94 / 52.05} 1 {38.9 / 52.1} {38.94 / 52.16} 0
+                      {0.42} {0.42} 1 {not searched} {not searched} 1 {not searched} {0.42} 0
+                      {20.02, 24} {20.02, 24} 1 {20.02, 24} {20.02 / 24} 0 {5} {5 / 6} 0} {
+        assert {[md_entry_agrees $r $x] == $ok} "README '$r', report '$x': want $ok"
+    }
+}
+# the check's inputs removed or garbled
+test readme_inputs_missing_or_garbled_fail {
+    set d [scratch readme_inputs]
+    set rep [slurp [file join [Troot] build compare.rpt]]
+    set rd [slurp [file join [Troot] README.md]]
+    # README missing, report missing
+    lassign [rd_run [file join $d none.md]] rc out
+    assert {$rc != 0 && [regexp {missing} $out] && [regexp {GATE readme: FAIL} $out]} $out
+    lassign [rd_run [file join [Troot] README.md] [file join $d none.rpt]] rc out
+    assert {$rc != 0 && [regexp {missing} $out]} $out
+    # the report without its README section; a failing comparison
+    spit [file join $d nosec.rpt] [regsub {README tables:} $rep {tables:}]
+    lassign [rd_run [file join [Troot] README.md] [file join $d nosec.rpt]] rc out
+    assert {$rc != 0 && [regexp {no 'README tables:' section} $out]} $out
+    spit [file join $d failed.rpt] [string map {"GATE compare: PASS" "GATE compare: FAIL"} $rep]
+    lassign [rd_run [file join [Troot] README.md] [file join $d failed.rpt]] rc out
+    assert {$rc != 0 && [regexp {not a passing comparison} $out]} $out
+    # the README without its comparison section; a table row cut
+    spit [file join $d nosec.md] [string map {"The comparison of the flops" "The flops"} $rd]
+    lassign [rd_run [file join $d nosec.md]] rc out
+    assert {$rc != 0 && [regexp {no line starting} $out]} $out
+    set i [string first "\n| active |" $rd]
+    assert {$i > 0} "no active row in the README"
+    set j [string first "\n" $rd [expr {$i + 1}]]
+    spit [file join $d cut.md] [string replace $rd [expr {$j - 1}] [expr {$j - 1}] ""]
+    lassign [rd_run [file join $d cut.md]] rc out
+    assert {$rc != 0 && [regexp {closing} $out]} $out
+}

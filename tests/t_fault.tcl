@@ -2,26 +2,40 @@
 # specification, use case 1): "the pterf pull-down narrowed below the
 # cross-coupled PMOS. Capture must fail at ss."
 #
-# The fault is the patch tests/cases/fault_pulldown_narrow.patch (XNT and
-# XNF of cells/pterf_1/pterf_1.sch from W=0.9 L=0.5 to W=0.42 L=0.5, W/L 0.84
-# against the cross-coupled PMOS's 0.42/0.35, W/L 1.2; its first lines say
-# why), applied with patch --fuzz=0 to a copy of tech, flow, cells and lib
-# under build/tests/fault_pulldown_narrow, never to the tree.  The copy runs
-# its own steps: netlist, layout, extraction (all corners), Magic DRC
-# (between taps and in the array, tap_1.gds copied from the healthy build)
-# and LVS, each of which must pass (the copy is a consistent, narrowed
-# design, not a broken one).  Then the healthy build's char_ss.dict, its
-# md5 stamp changed to the narrowed pex_ss netlist's (the sim gate refuses a
-# dict made on another netlist; its setup and hold figures stay the healthy
-# cell's), and the healthy pterf_1.v go into the copy, and the copy's sim
-# gate runs at ss: it must FAIL, and on capture (ngspice Q differs from
-# Icarus or Q does not take both values), not on an error or a stale dict.
-# Before that, as a control, the same copy's sim gate runs on the healthy
-# pex_ss netlist (-netlist) with the healthy dict unstamped, and must PASS.
+# Two narrowed copies, each a patch of tests/cases applied with patch
+# --fuzz=0 to a copy of tech, flow, cells and lib under build/tests/NAME,
+# never to the tree (each patch's first lines say why):
+#   fault_pulldown_narrow.patch       XNT and XNF of cells/pterf_1/pterf_1.sch
+#       from W=0.9 L=0.5 to W=0.42 L=0.5: the width narrowed to the least the
+#       kit's nfet_01v8_lvt models cover, W/L 0.84 against the cross-coupled
+#       PMOS's 0.42/0.35, W/L 1.2;
+#   fault_pulldown_narrow_long.patch  the same devices to W=0.42 L=2.5:
+#       W/L 0.168, about a seventh of the PMOS's (a longer L widens the
+#       cell; at L=3 two copies between taps break Magic's latch-up rules).
+# Each copy runs its own steps: netlist, layout, extraction (all corners),
+# Magic DRC (between taps and in the array, tap_1.gds copied from the
+# healthy build) and LVS, each of which must pass (the copy is a
+# consistent, narrowed design, not a broken one).
 #
-# The score (not a gate): setup rise and fall at ss at T pclk f_nominal,
-# the first D transition of T char dslews and the middle load, by the
-# characterisation's own bisection (bis_block, bisect_replay of
+# The capture test is case c-1 (tests/fixtures/c-1: the bench of issue 18
+# and its 24 D bits): at ss (models, temperature, supply and RC corner of
+# the template's row), at T pclk f_min and f_nominal, one ngspice run each
+# (flow/sim.tcl vc_run, the vmin-check bench): PCLK a full-swing sine
+# biased at half the supply with its trough at t = 0; D from an ideal
+# source, each edge 1 ns long (0-100 %) and centred T char d_lead periods
+# before the PCLK 50 % rising crossing, which is the PCLK trough; Q loaded
+# with 5 fF and read T sim sample_phase periods after each crossing, at the
+# next trough; a bit counts when Q is within T char settle_frac of VDD of
+# the bit's rail.  One case per copy and frequency: the healthy extracted
+# ss netlist must capture every bit (the control) and the narrowed copy's
+# must read at least one bit wrong.  On this bench (runs of 2026-12-18) the
+# W-only copy captures every bit at both frequencies and the L=2.5 copy
+# every bit at 1 MHz: those three cases are listed misses of UNMET.md; the
+# L=2.5 copy reads bits wrong at 5 MHz.
+#
+# The score (not a gate) on the W-only copy: setup rise and fall at ss at
+# T pclk f_nominal, the first D transition of T char dslews and the middle
+# load, by the characterisation's own bisection (bis_block, bisect_replay of
 # flow/char.tcl), one ngspice session on the healthy pex_ss netlist and one
 # on the narrowed copy's; printed with their move as a fraction of the
 # period.  The healthy run must reproduce the healthy dict's setup within
@@ -29,19 +43,24 @@
 #
 # The other cases: the fault case's input removed or garbled (the patch
 # missing, truncated, or no longer matching the schematic), each of which
-# must stop the copy with an error; the patch on a plain copy of cells
-# (it changes the two W lines only); the narrowed-device check on the
+# must stop the copy with an error; each patch on a plain copy of cells
+# (it changes its W and L lines only); the narrowed-device check on the
 # healthy build's netlists and on hand-made ones (one pull-down narrowed,
 # no cross-coupled pair, an unread line, a cut netlist), each of which must
-# fail; the reader of the sim gate's output on hand-made text.
+# fail; the c-1 bits file missing or garbled, which must fail.
 set argv0 harness
 # bis_block, bisect_replay, char_index, mid_of, inst_line and the sp_*
-# procs of flow/spice.tcl; char.tcl's main part does not run when sourced
-source [file join [Troot] flow char.tcl]
+# procs of flow/spice.tcl (through flow/char.tcl), and vc_run, both_edges
+# and vmin_mhz of flow/sim.tcl; their main parts do not run when sourced
+source [file join [Troot] flow sim.tcl]
 
 set ::fault_cell pterf_1
 set ::fault_corner ss
-set ::fault_patch [file join [Troot] tests cases fault_pulldown_narrow.patch]
+# the narrowed copies: name -> patch of tests/cases
+set ::fault_patches [dict create \
+    fault_pulldown_narrow      [file join [Troot] tests cases fault_pulldown_narrow.patch] \
+    fault_pulldown_narrow_long [file join [Troot] tests cases fault_pulldown_narrow_long.patch]]
+set ::fault_patch [dict get $::fault_patches fault_pulldown_narrow]
 
 # --- inputs from the healthy build ------------------------------------------
 # the healthy build's files the case reads; a missing one is an error
@@ -66,7 +85,6 @@ proc fault_copy {name patch {damage ""}} {
     set c $::fault_cell; set k $::fault_corner
     set d [scratch_tree $name {tech flow cells lib}]
     file mkdir [file join $d build $c] [file join $d build [T tap cell]] [file join $d healthy]
-    foreach f [list char_$k.dict $c.v] { file copy [fault_healthy [list $c $f]] [file join $d build $c $f] }
     file copy [fault_healthy [list [T tap cell] [T tap cell].gds]] [file join $d build [T tap cell]]
     foreach f [list char_$k.dict $c.pex_$k.spice $c.spice $c.lvs.spice] {
         file copy [fault_healthy [list $c $f]] [file join $d healthy $f]
@@ -85,12 +103,13 @@ proc fault_copy {name patch {damage ""}} {
     }
     return $d
 }
-# the narrowed copy, made once per run of this file
-proc narrow_copy {} {
-    if {![info exists ::narrow_dir]} {
-        set ::narrow_dir [fault_copy fault_pulldown_narrow $::fault_patch]
+# the narrowed copy NAME (a key of ::fault_patches), made once per run of
+# this file
+proc narrow_copy {{name fault_pulldown_narrow}} {
+    if {![info exists ::narrow_dir($name)]} {
+        set ::narrow_dir($name) [fault_copy $name [dict get $::fault_patches $name]]
     }
-    return $::narrow_dir
+    return $::narrow_dir($name)
 }
 
 # --- netlist readers -------------------------------------------------------
@@ -224,25 +243,6 @@ proc sch_diff {a b cell} {
     }]
 }
 
-# --- the sim gate's output --------------------------------------------------
-# why a sim gate run failed: a dict error (an error line), stale (the dict
-# was made on another netlist), capture (the sequences that differ from
-# Icarus or miss a Q value or edge), lines (the ngspice/Icarus Q lines)
-proc sim_verdict {out} {
-    set v [dict create error {} stale 0 capture {} lines {} setup {}]
-    foreach l [split $out \n] {
-        set l [string trim $l]
-        if {[regexp {^error: (.*)$} $l -> e]} { dict lappend v error $e }
-        if {[string match "char dict made on a netlist with md5 *" $l]} { dict set v stale 1 }
-        if {[regexp {^(late|early): (equal|DIFFERENT); Q took 0 and 1 and both edges: (yes|NO)$} $l -> nm eq both]} {
-            if {$eq eq "DIFFERENT" || $both eq "NO"} { dict lappend v capture $nm }
-        }
-        if {[regexp {^(late|early): (D bits|ngspice Q|Icarus Q) } $l]} { dict lappend v lines $l }
-        if {[regexp {^setup rise (\S+) fall (\S+);} $l -> sr sf]} { dict set v setup [list $sr $sf] }
-    }
-    return $v
-}
-
 # the index of the PCLK slew of f_nominal in a char dict
 proc nominal_slew_index {d} {
     set s [sp_sine_slew [T pclk f_nominal]]
@@ -291,58 +291,96 @@ proc setup_nominal {cell corner netlist dir} {
     return $out
 }
 
-# --- the planted fault ------------------------------------------------------
-test fault_pulldown_narrow_ss_capture_fails {
+# --- case c-1: capture with D at the PCLK trough ---------------------------
+set ::c1_dir [file join [Troot] tests fixtures c-1]
+# the D bits of c-1: one 0 or 1 a line; anything else, fewer than two
+# bits or no rising and falling D edge is an error
+proc c1_bits {{path ""}} {
+    if {$path eq ""} { set path [file join $::c1_dir bits.txt] }
+    if {![file exists $path]} { error "missing c-1 bits: $path" }
+    set bits {}
+    set n 0
+    foreach l [split [string trim [slurp $path]] \n] {
+        incr n
+        set l [string trim $l]
+        if {$l ni {0 1}} { error "$path line $n: '$l' is not a bit" }
+        lappend bits $l
+    }
+    if {[llength $bits] < 2 || ![both_edges $bits]} { error "$path: [join $bits {}] lacks a rising or a falling D edge" }
+    return $bits
+}
+# c-1's bench on NETLIST at the fault corner and frequency F, in DIR: D
+# edges 1 ns long (0-100 %, so 0.6 ns 20-80 %) centred T char d_lead
+# periods before each PCLK 50 % rising crossing (the trough), 5 fF on Q,
+# the corner's VDD.  Q read at each sample must equal the bit D held at
+# the crossing before it.  Returns the vc_run dict (q, equal, ...)
+proc c1_run {netlist dir name f bits} {
     set c $::fault_cell; set k $::fault_corner
-    set d [narrow_copy]
+    file mkdir $dir
+    return [vc_run $c $k $netlist $dir $name $f [Tcorner $k vdd] [expr {[T char d_lead]/$f}] 0.6e-9 5e-15 $bits $bits]
+}
+proc c1_freqs {} { return [lsort -real -unique [list [T pclk f_min] [T pclk f_nominal]]] }
+# the healthy control at frequency F, run once per file
+proc c1_healthy {f} {
+    if {![info exists ::c1_healthy($f)]} {
+        set c $::fault_cell; set k $::fault_corner
+        set bits [c1_bits]
+        set r [c1_run [fault_healthy [list $c $c.pex_$k.spice]] [file join [Troot] build tests fault_c1_healthy] healthy_[format %g $f] $f $bits]
+        set ::c1_healthy($f) $r
+    }
+    return $::c1_healthy($f)
+}
+
+# --- the planted fault ------------------------------------------------------
+# the copy NAME's narrowed devices were drawn and extracted (checked once
+# per copy); at the fault corner and frequency F, c-1 on the healthy
+# netlist captures every bit and on the copy's reads at least one wrong
+proc fault_narrowed_drawn {name} {
+    if {[info exists ::narrow_drawn($name)]} return
+    set c $::fault_cell; set k $::fault_corner
+    set d [narrow_copy $name]
     set hd [file join $d healthy]
     set nd [file join $d build $c]
     # the schematic netlist: XNT and XNF only differ from the healthy one
     set diff [sch_diff [file join $hd $c.spice] [file join $nd $c.spice] $c]
     assert {$diff eq {XNF XNT}} "devices changed by the patch: $diff"
-    # the narrowed devices were drawn and extracted: both extracted netlists
-    # and the schematic's have them; the healthy pex_ss does not
+    # both narrowed below the cross-coupled PMOS in the schematic's and
+    # both extracted netlists; narrower than the healthy pex_ss's
     foreach p [list [file join $nd $c.spice] [file join $nd $c.lvs.spice] [file join $nd $c.pex_$k.spice]] {
         puts "narrowed copy: [narrowed_check $p $c]"
     }
     set h [pulldown_roles [file join $hd $c.pex_$k.spice] $c]
     set n [pulldown_roles [file join $nd $c.pex_$k.spice] $c]
     foreach role {XNT XNF} {
-        lassign [dict get $h $role] hw hl
-        lassign [dict get $n $role] nw nl
+        lassign [dict get $h $role] hw hl hq
+        lassign [dict get $n $role] nw nl nq
         puts [format "extracted %s at %s: healthy W %.3g L %.3g, narrowed W %.3g L %.3g" $role $k $hw $hl $nw $nl]
-        assert {$nw < $hw && $nl == $hl} "$role: healthy $hw/$hl, narrowed $nw/$nl"
+        assert {$nq < $hq} "$role: healthy W/L $hq, narrowed $nq"
     }
-    # control: the copy's sim gate with the healthy dict on the healthy
-    # extracted netlist (the one the dict was made on) passes
+    set ::narrow_drawn($name) 1
+}
+proc fault_capture_case {name f} {
+    set c $::fault_cell; set k $::fault_corner
+    fault_narrowed_drawn $name
+    set d [narrow_copy $name]
+    set bits [c1_bits]
     set t0 [clock milliseconds]
-    lassign [gate_run [file join $d flow sim.tcl] $c $k -netlist [file join $hd $c.pex_%c.spice]] rc out
-    set v [sim_verdict $out]
-    assert {$rc == 0 && [regexp "GATE sim: PASS" $out]} "the control run on the healthy netlist did not pass: [string range $out end-2000 end]"
-    puts "control: sim gate at $k on the healthy netlist: PASS, [expr {([clock milliseconds] - $t0)/1000.0}] s; [join [lrange [dict get $v lines] 0 2] {; }]"
-    # the healthy dict, its md5 stamp on the narrowed netlist; setups unchanged
-    set dp [file join $nd char_$k.dict]
-    restamp_dict $dp [file join $nd $c.pex_$k.spice]
-    set dd [slurp $dp]
-    set si [nominal_slew_index $dd]
-    set want [lmap e {rise fall} { lindex [dict get $dd setup $e] $si 0 }]
-    set t0 [clock milliseconds]
-    lassign [gate_run [file join $d flow sim.tcl] $c $k] rc out
-    set secs [expr {([clock milliseconds] - $t0)/1000.0}]
-    set v [sim_verdict $out]
-    foreach l [dict get $v lines] { puts "$k $l" }
-    puts "sim gate at $k on the narrowed copy: exit $rc, $secs s; D edges at setup rise/fall [join [dict get $v setup] /] s"
-    if {$rc == 0} {
-        error "capture did not fail at $k: the narrowed copy passed the sim gate with D at the healthy setup (rise/fall [join $want /] s): [join [dict get $v lines] {; }]"
+    set hr [c1_healthy $f]
+    set r [c1_run [file join $d build $c $c.pex_$k.spice] [file join $d c1] narrowed_[format %g $f] $f $bits]
+    set wrong 0
+    foreach q [dict get $r q] b $bits { if {$q ne $b} { incr wrong } }
+    puts [format "c-1 at %s, %s: D bits %s; healthy Q %s; narrowed Q %s (%d of %d wrong); %.1f s" $k [vmin_mhz $f] \
+        [join $bits {}] [join [dict get $hr q] {}] [join [dict get $r q] {}] $wrong [llength $bits] [expr {([clock milliseconds] - $t0)/1000.0}]]
+    assert {[dict get $hr equal]} "the control failed: the healthy $c at $k, [vmin_mhz $f] read [join [dict get $hr q] {}] for [join $bits {}]"
+    if {!$wrong} {
+        error "capture did not fail at $k, [vmin_mhz $f] with D at the PCLK trough: the narrowed copy $name captured every bit of c-1"
     }
-    assert {[regexp "GATE sim: FAIL" $out]} [string range $out end-1500 end]
-    assert {![llength [dict get $v error]]} "the sim gate failed on an error, not on capture: [dict get $v error]"
-    assert {![dict get $v stale]} "the sim gate refused the dict (md5), not a capture failure"
-    assert {[string match "*char dict: *made on this netlist*" $out]} [string range $out 0 1500]
-    assert {[llength [dict get $v setup]] == 2 && [same [lindex [dict get $v setup] 0] [lindex $want 0]] && [same [lindex [dict get $v setup] 1] [lindex $want 1]]} \
-        "D was not at the healthy setup: [dict get $v setup], healthy $want"
-    assert {[llength [dict get $v capture]]} "the sim gate failed, but not on the Q sequences: [string range $out end-2500 end]"
-    puts "capture failed at $k in: [join [dict get $v capture] {, }]"
+}
+# one case per narrowed copy and frequency of c-1
+foreach name [dict keys $::fault_patches] {
+    foreach f [c1_freqs] {
+        test ${name}_ss_capture_fails_[format %g [expr {$f/1e6}]]MHz [list fault_capture_case $name $f]
+    }
 }
 
 test fault_pulldown_narrow_setup_score {
@@ -403,18 +441,43 @@ test fault_patch_stale_schematic_errors {
     assert {$r} "the patch applied to a changed schematic"
     assert {[string match "*FAILED*" $e]} $e
 }
-test fault_patch_clean_tree_applies {
-    # the patch applies to a plain copy of cells (the hunks match today's
-    # schematic) and changes the two W lines only
-    set d [scratch fault_patch_clean]
-    file copy [file join [Troot] cells] [file join $d cells]
-    fault_apply $d $::fault_patch
-    set a [split [slurp [file join [Troot] cells pterf_1 pterf_1.sch]] \n]
-    set b [split [slurp [file join $d cells pterf_1 pterf_1.sch]] \n]
-    assert {[llength $a] == [llength $b]}
-    set changed {}
-    foreach x $a y $b { if {$x ne $y} { lappend changed "$x -> $y" } }
-    assert {$changed eq {{W=0.9 -> W=0.42} {W=0.9 -> W=0.42}}} $changed
+# each patch applies to a plain copy of cells (its hunks match today's
+# schematic) and changes the W and L lines of XNT and XNF only
+foreach {name want} {fault_pulldown_narrow {{W=0.9 -> W=0.42} {W=0.9 -> W=0.42}}
+                     fault_pulldown_narrow_long {{L=0.5 -> L=2.5} {W=0.9 -> W=0.42} {L=0.5 -> L=2.5} {W=0.9 -> W=0.42}}} {
+    test ${name}_patch_clean_tree_applies [list apply {{name want} {
+        set d [scratch ${name}_clean]
+        file copy [file join [Troot] cells] [file join $d cells]
+        fault_apply $d [dict get $::fault_patches $name]
+        set a [split [slurp [file join [Troot] cells pterf_1 pterf_1.sch]] \n]
+        set b [split [slurp [file join $d cells pterf_1 pterf_1.sch]] \n]
+        assert {[llength $a] == [llength $b]}
+        set changed {}
+        set names {}
+        set i 0
+        foreach x $a y $b {
+            if {$x ne $y} {
+                lappend changed "$x -> $y"
+                # the device whose block holds the line
+                for {set j $i} {$j >= 0} {incr j -1} { if {[regexp {\{name=(\S+)$} [lindex $a $j] -> nm]} { lappend names $nm; break } }
+            }
+            incr i
+        }
+        assert {$changed eq $want} $changed
+        assert {[lsort -unique $names] eq {XNF XNT}} $names
+    }} $name $want]
+}
+# c-1's bits file missing, with a line that is not a bit, or without a
+# falling D edge: an error, never a run
+test fault_c1_bits_missing_or_garbled_fail {
+    set d [scratch fault_c1_bits]
+    assert {[catch {c1_bits [file join $d none.txt]} e] && [string match "*missing*" $e]} $e
+    set src [slurp [file join $::c1_dir bits.txt]]
+    spit [file join $d x.txt] [string map {"\n1\n" "\nx\n"} $src]
+    assert {[catch {c1_bits [file join $d x.txt]} e] && [string match "*not a bit*" $e]} $e
+    spit [file join $d rise.txt] "0\n0\n1\n1\n"
+    assert {[catch {c1_bits [file join $d rise.txt]} e] && [string match "*edge*" $e]} $e
+    assert {[llength [c1_bits]] == 24} "c-1 holds [llength [c1_bits]] bits"
 }
 
 # --- the narrowed-device check on the healthy and hand-made netlists -------
@@ -464,23 +527,6 @@ test fault_narrowed_check_garbled_fails {
     assert {[string match "*not cross-coupled*" $e]} $e
 }
 
-# --- the sim gate's verdict reader on hand-made outputs --------------------
-test fault_sim_verdict_reasons {
-    set q "  late: D bits    0110\n  late: ngspice Q 0010\n  late: Icarus Q  0110\n"
-    set cap "  setup rise -2e-08 fall -1e-08; hold rise 4e-08 fall 4e-08 (s; from the dict)\n$q  late: DIFFERENT; Q took 0 and 1 and both edges: yes\n  early: equal; Q took 0 and 1 and both edges: yes\n  corner ss: FAIL\nGATE sim: FAIL\n"
-    set v [sim_verdict $cap]
-    assert {[dict get $v capture] eq {late} && ![dict get $v stale] && ![llength [dict get $v error]]} $v
-    assert {[dict get $v setup] eq {-2e-08 -1e-08}} $v
-    assert {[llength [dict get $v lines]] == 3} $v
-    # Q stuck: equal bits are impossible, but both-edges NO alone counts
-    set v [sim_verdict "  early: equal; Q took 0 and 1 and both edges: NO\n"]
-    assert {[dict get $v capture] eq {early}} $v
-    # a stale dict and an error are not capture failures
-    set v [sim_verdict "  char dict made on a netlist with md5 abc, not this one: FAIL\n  late: equal; Q took 0 and 1 and both edges: yes\n"]
-    assert {[dict get $v stale] && ![llength [dict get $v capture]]} $v
-    set v [sim_verdict "  error: missing netlist: x\n  corner ss: FAIL\n"]
-    assert {[llength [dict get $v error]] && ![llength [dict get $v capture]]} $v
-}
 test fault_setup_nominal_missing_netlist {
     set d [scratch fault_setup_missing]
     assert {[catch {setup_nominal pterf_1 ss [file join $d none.spice] $d} e]} "a missing netlist gave a setup"

@@ -59,31 +59,57 @@ holds a pterf_1 chain on an unbuffered forked PCLK, a dffpg_1 chain on a square 
 chain on a sine CLK_dk. Each cell's datasheet (`cells/NAME/datasheet.md`) names the runs its figures
 come from.
 
-The comparison of the flops (use case 1) is `build/compare.rpt`, made by `make compare`
-(`tclsh flow/compare.tcl`) and printed by the test runner. From `make -k -j6 all` (on cores 2-7) of 2026-12-18
-(energy sessions and the reference's run, 01:45-01:54 UTC) on the tree of the commit that adds this
-table (extracted netlists), at 5 MHz (the reference at 100 MHz), fJ per clock cycle:
+The specification's planted fault (use case 1: the pterf pull-down narrowed below the cross-coupled
+PMOS; capture must fail at ss) is run by `tests/t_fault.tcl` on two narrowed copies of pterf_1, each
+drawn, extracted, DRC- and LVS-checked by the flow's own steps, with the bench of case c-1 at ss
+(`tests/fixtures/c-1`: D from an ideal source at each PCLK trough, 24 bits, Q read at the next
+trough, 1 and 5 MHz) on the extracted ss netlist; the healthy cell captures every bit there
+(`tclsh tests/run.tcl fault`, 2026-12-18):
+- XNT and XNF narrowed in width alone, from 0.9/0.5 to 0.42/0.5 (0.42 um is the least width the
+  kit's nfet_01v8_lvt models cover; W/L 0.84 against the PMOS's 1.2): capture does not fail at ss.
+  Every bit is captured at 1 and at 5 MHz; what moves is the setup of a rising D at 5 MHz, by
+  +2.8 ns (`fault_pulldown_narrow_setup_score`).
+- Narrowed further, to 0.42/2.5 (W/L 0.168): capture fails at ss at 5 MHz, the library's nominal
+  frequency (15 of 24 bits wrong), and not at 1 MHz (every bit captured). At L = 3 um the copy
+  also reads bits wrong at 1 MHz, but the cell is then 14.88 um wide and two copies between taps
+  break Magic's latch-up rules LU.2 and LU.3, so it is no longer a cell the library could place.
 
-| | pterf_1 tt 0.5 V | dffpg_1 tt 0.5 V | dffdk_1 tt 0.5 V | pterf_1 ss 0.6 V | dffpg_1 ss 0.6 V | dffdk_1 ss 0.6 V | dfxtp_1 (kit) tt 1.8 V |
-|---|---|---|---|---|---|---|---|
-| D-Q delay, D at the setup, rise / fall (ns) | 38.9 / 52.1 | 41.8 / 32.5 | 65.5 / 83.2 | 43.6 / 92.6 | 71.3 / 58.4 | 142.9 / 163.7 | 0.409 / 0.438 |
-| D-Q / T (greater edge) | 0.260 | 0.209 | 0.416 | 0.463 | 0.356 | 0.819 | 0.044 |
-| clock-to-Q, rise / fall (ns) | 42.3 / 50.5 | 24.7 / 20.9 | 80.8 / 86.0 | 61.5 / 97.3 | 43.0 / 29.8 | 108.4 / 126.2 | 0.306 / 0.295 |
-| highest sweep frequency that captured (MHz) | 20 | 20 | 5 | 7 | 10 | 5 | (100 and below) |
-| idle, D held 0 / 1 | 0.407 / 0.436 | 4.376 / 4.378 | 4.847 / 4.827 | 0.286 / 0.332 | 6.196 / 6.198 | 6.973 / 6.975 | 39.69 / 39.68 |
-| active | 4.263 | 8.344 | 8.076 | 6.883 | 11.96 | 11.51 | 82.50 |
-| active, clock part / VPWR part | 0.906 / 3.357 | 2.493 / 5.851 | 0.110 / 7.966 | 2.264 / 4.619 | 3.873 / 8.090 | 0.286 / 11.22 | 4.954 / 77.55 |
-| greatest leakage (nW) | 1.207 | 2.122 | 2.131 | 0.0062 | 0.0056 | 0.0161 | 0.0623 |
-| least working supply at tt, D a quarter period early (V) | 0.42 | 0.43 | 0.49 | not searched | not searched | not searched | 0.64 (at 1.8 V's benches, 1 MHz) |
-| area (um2), devices | 33.57, 16 | 31.97, 22 | 49.55, 27 | | | | 20.02, 24 |
+So the planted fault is caught at 5 MHz only; the three capturing cases are listed misses in
+`UNMET.md`.
+
+The comparison of the flops (use case 1) is `build/compare.rpt`, made by `make compare`
+(`tclsh flow/compare.tcl`) and printed by the test runner. The tables below are the report's README
+tables as they stand, from `make -j8 all` of 2026-12-18 on the tree of the commit that adds them
+(extracted netlists): each flop at 5 MHz, the kit's flop at 100 MHz, energies in fJ per clock cycle.
+`tclsh flow/compare.tcl readme` (run by `tests/t_compare.tcl`) compares every entry with the
+report, within the rounding each entry prints, so an entry the build no longer gives fails the
+tests.
+
+|  | dffdk_1 tt 0.5 V | dffpg_1 tt 0.5 V | pterf_1 tt 0.5 V | dffdk_1 ss 0.6 V | dffpg_1 ss 0.6 V | pterf_1 ss 0.6 V | sky130_fd_sc_hd__dfxtp_1 (kit) tt 1.8 V |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| D-Q delay, D at the setup, rise / fall (ns) | 65.53 / 83.22 | 41.75 / 32.48 | 38.91 / 52.06 | 142.9 / 163.7 | 71.27 / 58.37 | 43.55 / 92.62 | 0.409 / 0.4382 |
+| D-Q / T (greater edge) | 0.416 | 0.209 | 0.260 | 0.819 | 0.356 | 0.463 | 0.044 |
+| clock-to-Q, rise / fall (ns) | 80.78 / 85.99 | 24.71 / 20.86 | 42.29 / 50.45 | 108.4 / 126.2 | 43.02 / 29.8 | 61.54 / 97.26 | 0.3062 / 0.2948 |
+| highest sweep frequency that captured (MHz) | 5 | 20 | 20 | 5 | 10 | 7 | 100 |
+| idle, D held 0 / 1 | 4.847 / 4.827 | 4.376 / 4.377 | 0.4066 / 0.4359 | 6.973 / 6.975 | 6.196 / 6.196 | 0.2859 / 0.3323 | 39.69 / 39.68 |
+| active | 8.076 | 8.344 | 4.263 | 11.51 | 11.96 | 6.883 | 82.57 |
+| active, clock part / VPWR part | 0.1098 / 7.966 | 2.493 / 5.851 | 0.9063 / 3.357 | 0.2859 / 11.22 | 3.873 / 8.09 | 2.264 / 4.619 | 4.954 / 77.61 |
+| greatest leakage (nW) | 2.131 | 2.122 | 1.207 | 0.01613 | 0.005559 | 0.006165 | 0.06229 |
+| least working supply at tt, D a quarter period early (V) | 0.49 | 0.43 | 0.42 | not searched | not searched | not searched | 0.64 (its own benches, 1 MHz) |
+| area (um2), devices | 49.55, 27 | 31.97, 22 | 33.57, 16 |  |  |  | 20.02, 24 |
 
 pterf_1's and dffdk_1's clock part is the sine source's net energy with returned charge counted;
-dffpg_1's and the kit flop's is the bench driver's supply less an identical unloaded chain. The kit
-flop at tt 0.5 V captures up to 70 kHz of its grid (20, 50, 70, 100, 200 kHz), with D-Q 5.97 / 7.11 us
-and 5.85 fJ active there. Its energies on an ideal square source at 100 MHz (35.5 idle, 78.3 active)
-lie 27-29 % under the figures issue 7 gives as known ground (49.8, 107); the cause was not found
-(finer steps, other clock edges and the kit's own pre-layout netlist were tried; see
-`build/reference/sky130_fd_sc_hd__dfxtp_1.rpt`). The kit's own Liberty
-(`sky130_fd_sc_hd__tt_025C_1v80.lib`, read on 2026-12-17) gives its CLK pin 22.7 + 17.8 fJ of internal
-energy per clock cycle at a 10 ps transition, against about 34.7 fJ here (the driver-clocked idle
-energy less the driver's part).
+dffpg_1's and the kit flop's is the bench driver's supply less an identical unloaded chain. The
+kit's flop at the joulatch flops' supply, at the highest frequency of its grid that captured, and on
+an ideal square clock source:
+
+|  | sky130_fd_sc_hd__dfxtp_1 (kit) tt 0.5 V at 70 kHz, the highest of its grid that captured | sky130_fd_sc_hd__dfxtp_1 (kit) tt 1.8 V, ideal square clock source at 100 MHz |
+| --- | --- | --- |
+| D-Q delay, D at the setup, rise / fall (ns) | 5971 / 7109 | not run |
+| clock-to-Q, rise / fall (ns) | 4377 / 3958 | not run |
+| idle, D held 0 / 1 | 2.941 / 2.944 | 35.5 / 35.42 |
+| active | 5.848 | 78.34 |
+
+The kit flop's energies on the ideal square source lie under the figures issue 7 gives as known
+ground; the cause was not found (finer steps, other clock edges and the kit's own pre-layout netlist
+were tried; see `build/reference/sky130_fd_sc_hd__dfxtp_1.rpt`).
