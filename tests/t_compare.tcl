@@ -139,6 +139,15 @@ test compare_dq_greatest_both_orders {
         assert {$rc == 0} $out
         set want [format %.3f [expr {max($dr,$df) * $f}]]
         assert {[regexp "$k, delay near a quarter of the period: $c D-Q/T = \[^\n\]*$want at [format %g [expr {$f/1e6}]] MHz" $out]} "rise $dr fall $df: want $want in:\n$out"
+        # the README table's entry of this flop and corner: the same greater edge
+        set t [lindex [md_tables [report_readme_section $out]] 0]
+        set col [lsearch -exact [lindex $t 0] "$c $k [Tcorner $k vdd] V"]
+        set row [lsearch -index 0 -exact $t "D-Q / T (greater edge)"]
+        assert {$col > 0 && $row > 0 && [lindex $t $row $col] eq $want} "rise $dr fall $df: README table entry '[lindex $t $row $col]', want $want"
+        # and its D-Q entry: rise first, fall second
+        set row [lsearch -index 0 -exact $t "D-Q delay, D at the setup, rise / fall (ns)"]
+        set want [format "%.4g / %.4g" [expr {$dr/1e-9}] [expr {$df/1e-9}]]
+        assert {$row > 0 && [lindex $t $row $col] eq $want} "rise $dr fall $df: README table D-Q entry '[lindex $t $row $col]', want $want"
     }
 }
 
