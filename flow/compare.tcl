@@ -379,7 +379,13 @@ proc cmp_readme_tables {flops en vm ref} {
 # neither a table line nor blank): the same header, the same row labels in
 # the same order, and in each entry the same words and as many numbers,
 # each README number within half a unit of its last printed digit of the
-# report's.  A line of the section outside a table must state no figure: a
+# report's, or within the specification's limit for a committed figure
+# against the regenerated one (T limit liberty_rel, 1 %, as for the
+# committed Liberty): two builds of one tree differ by up to 0.2 % in these
+# figures, because Magic writes an extracted netlist's parasitic
+# capacitors in another order from run to run (and, for the kit's cell,
+# some on other nets), so the printed rounding alone would fail a correct
+# table on a rebuild.  A line of the section outside a table must state no figure: a
 # number followed by a unit of a figure (fJ, pJ, ps, ns, us, nW, uW, kHz, V,
 # mV, um2, %) is an unchecked figure.
 proc readme_section {text} {
@@ -430,14 +436,17 @@ proc md_tables {lines} {
 # the numbers of an entry, and its words with each number as #
 proc md_numbers {e} { return [regexp -all -inline {[0-9]+(?:\.[0-9]+)?} $e] }
 proc md_words {e} { return [regsub -all {\s+} [regsub -all {[0-9]+(?:\.[0-9]+)?} $e #] " "] }
-# does README entry R state report entry X within R's printed rounding
+# does README entry R state report entry X: the same words, as many
+# numbers, each within the greater of R's printed rounding (half a unit of
+# its last digit) and T limit liberty_rel of X's
 proc md_entry_agrees {r x} {
     if {[md_words $r] ne [md_words $x]} { return 0 }
     set rn [md_numbers $r]; set xn [md_numbers $x]
     if {[llength $rn] != [llength $xn]} { return 0 }
     foreach a $rn b $xn {
         set dec [expr {[string first . $a] < 0 ? 0 : [string length $a] - [string first . $a] - 1}]
-        if {abs($a - $b) > 0.5*pow(10, -$dec)*(1 + 1e-9) + 1e-12} { return 0 }
+        set tol [expr {max(0.5*pow(10, -$dec), [T limit liberty_rel]*abs($b))}]
+        if {abs($a - $b) > $tol*(1 + 1e-9) + 1e-12} { return 0 }
     }
     return 1
 }

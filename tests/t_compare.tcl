@@ -213,6 +213,13 @@ proc rd_lines {} {
     return [list [readme_section [slurp [file join [Troot] README.md]]] \
         [report_readme_section [slurp [file join [Troot] build compare.rpt]]]]
 }
+# the DIFFERS lines of a check's output OUT that the output BASE (today's
+# README's) lacks
+proc rd_new_diffs {base out} {
+    set b [regexp -all -inline -line {DIFFERS: .*$} $base]
+    return [lmap l [regexp -all -inline -line {DIFFERS: .*$} $out] { if {$l in $b} continue; set l }]
+}
+proc rd_new {base diffs} { return [lmap l $diffs { if {$l in $base} continue; set l }] }
 test readme_table_equals_report {
     lassign [rd_run [file join [Troot] README.md]] rc out
     assert {$rc == 0 && [regexp {GATE readme: PASS} $out] && [regexp {\n\s*0 disagreements} $out]} $out
@@ -290,8 +297,9 @@ test readme_c2_halved_fails {
     spit [file join $d README.md] $txt
     lassign [rd_run [file join $d README.md]] rc out
     assert {$rc != 0 && [regexp {GATE readme: FAIL} $out]} $out
-    set diffs [regexp -all -inline -line {DIFFERS: .*$} $out]
-    assert {[llength $diffs] == 1} "[llength $diffs] disagreements: $out"
+    lassign [rd_run [file join [Troot] README.md]] rc0 out0
+    set diffs [rd_new_diffs $out0 $out]
+    assert {[llength $diffs] == 1} "[llength $diffs] disagreements that today's README does not have: $out"
     assert {[regexp {row 'active', column 'pterf_1 tt 0.5 V': README '2.131', report '4.263'} [lindex $diffs 0]]} [lindex $diffs 0]
     puts [lindex $diffs 0]
 }
@@ -300,6 +308,7 @@ test readme_c2_halved_fails {
 # one at a time: the check names that entry and nothing else
 test readme_each_number_halved_fails {
     lassign [rd_lines] rl xl
+    set base [readme_diffs $rl $xl]
     set n 0
     for {set i 0} {$i < [llength $rl]} {incr i} {
         set line [lindex $rl $i]
@@ -317,7 +326,7 @@ test readme_each_number_halved_fails {
                 if {$b == $a} { set b [format %.${dec}f [expr {$a + pow(10, -$dec)}]] }
                 set e2 [string replace $e {*}$ix $b]
                 set l2 "|[join [lreplace $ents $j $j $e2] |]|"
-                set diffs [readme_diffs [lreplace $rl $i $i $l2] $xl]
+                set diffs [rd_new $base [readme_diffs [lreplace $rl $i $i $l2] $xl]]
                 assert {[llength $diffs] == 1 && [string match "*README '[string trim $e2]'*" [lindex $diffs 0]]} "$a -> $b in '[string trim $e]': $diffs"
                 incr n
             }
@@ -330,25 +339,32 @@ test readme_each_number_halved_fails {
 # row dropped; a table dropped; a figure in the prose
 test readme_layout_damage_fails {
     lassign [rd_lines] rl xl
+    set base [readme_diffs $rl $xl]
     set i [lsearch -regexp $rl {^\|}]
     set ents [split [lindex $rl $i] |]
     set sw [lreplace $ents 2 3 [lindex $ents 3] [lindex $ents 2]]
-    set d [readme_diffs [lreplace $rl $i $i [join $sw |]] $xl]
+    set d [rd_new $base [readme_diffs [lreplace $rl $i $i [join $sw |]] $xl]]
     assert {[llength $d] == 1 && [string match "*header*" [lindex $d 0]]} $d
-    set d [readme_diffs [lreplace $rl $i+3 $i+3] $xl]
+    set d [rd_new $base [readme_diffs [lreplace $rl $i+3 $i+3] $xl]]
     assert {[llength $d] == 1 && [string match "*rows*" [lindex $d 0]]} $d
     set d [readme_diffs [lmap l $rl { if {[string index $l 0] eq "|"} { set l "" } else { set l } }] $xl]
     assert {[llength $d] >= 1 && [string match "*tables*" [lindex $d 0]]} $d
     foreach prose {"The kit flop captures up to 70 kHz of its grid." "its energies lie 27-29 % under the ground" "with D-Q 5.97 / 7.11 us there"} {
-        set d [readme_diffs [linsert $rl end $prose] $xl]
+        set d [rd_new $base [readme_diffs [linsert $rl end $prose] $xl]]
         assert {[llength $d] == 1 && [string match "*outside the tables*" [lindex $d 0]]} "$prose: $d"
     }
 }
-# an entry within half a unit of the README's last digit agrees, just past
-# it does not, on each side; the words must agree too
+# an entry agrees within the greater of half a unit of the README's last
+# digit and T limit liberty_rel (1 %) of the report's figure; just past
+# either, on each side, it does not; the words must agree too
 test readme_entry_rounding_limits {
-    foreach {r x ok} {4.26 4.2649 1 4.26 4.2651 0 4.26 4.2551 1 4.26 4.2549 0 20 20.4 1 20 20.6 0
-                      {38.9 / 52.1} {38.94 / 52.05} 1 {38.9 / 52.1} {38.94 / 52.16} 0
+    assert {[T limit liberty_rel] == 0.01} "the cases below are for a 1 % limit"
+    # rounding the greater: 4.3 against 4.25 .. 4.35 (1 % of 4.3 is 0.043)
+    # 1 % the greater: 78.34 against 77.56 .. 79.13 (1 % of 78.34 is 0.78)
+    foreach {r x ok} {4.3 4.3499 1 4.3 4.3501 0 4.3 4.2501 1 4.3 4.2499 0 20 20.49 1 20 20.51 0
+                      78.34 79.125 1 78.34 79.14 0 78.34 77.575 1 78.34 77.55 0
+                      2.131 4.263 0 4.263 2.131 0
+                      {38.9 / 52.1} {38.94 / 52.4} 1 {38.9 / 52.1} {38.94 / 52.7} 0 {38.9 / 52.1} {52.1 / 38.9} 0
                       {0.42} {0.42} 1 {not searched} {not searched} 1 {not searched} {0.42} 0
                       {20.02, 24} {20.02, 24} 1 {20.02, 24} {20.02 / 24} 0 {5} {5 / 6} 0} {
         assert {[md_entry_agrees $r $x] == $ok} "README '$r', report '$x': want $ok"

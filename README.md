@@ -82,8 +82,12 @@ The comparison of the flops (use case 1) is `build/compare.rpt`, made by `make c
 tables as they stand, from `make -j8 all` of 2026-12-18 on the tree of the commit that adds them
 (extracted netlists): each flop at 5 MHz, the kit's flop at 100 MHz, energies in fJ per clock cycle.
 `tclsh flow/compare.tcl readme` (run by `tests/t_compare.tcl`) compares every entry with the
-report, within the rounding each entry prints, so an entry the build no longer gives fails the
-tests.
+report, so an entry the build no longer gives fails the tests. An entry agrees within the greater of
+the rounding it prints and the specification's limit for a committed Liberty figure against the
+regenerated one (`limit liberty_rel`): two builds of one tree differ in the last printed digits of
+these entries, because Magic writes an extracted netlist's parasitic capacitors in another order
+from run to run (and, for the kit's cell, some of them on other nets), so the rounding alone would
+fail a correct table on a rebuild (clean-clone builds of 2026-12-18; see `flow/compare.tcl`).
 
 |  | dffdk_1 tt 0.5 V | dffpg_1 tt 0.5 V | pterf_1 tt 0.5 V | dffdk_1 ss 0.6 V | dffpg_1 ss 0.6 V | pterf_1 ss 0.6 V | sky130_fd_sc_hd__dfxtp_1 (kit) tt 1.8 V |
 | --- | --- | --- | --- | --- | --- | --- | --- |
