@@ -21,6 +21,7 @@ when a listed miss passes).
 | row | clock-net feasibility: R and C of the routed Pclk net, RC low-pass equations (peak swing, phase skew, P_sin/P_conv = pi*omega*RC) checked against ngspice; reproduces the factor of 17 from 120 ohm, 37.5 pF and 670 kHz | not built yet (use case 4) |
 | row | the 0.4 to 0.9 V supply sweep from a make target | `make sweep` runs `tclsh flow/sim.tcl sweep` (tt models, extracted netlist) and writes build/pterf_1/sweep.rpt; not run in CI, and ss is not swept |
 | figure | pterf_1 driving pterf_1 at the lowest working frequency | at 1 MHz the characterised hold (tt 131-148 ns, ss up to 292 ns) exceeds pterf_1's own clock-to-Q (tt 132 ns, ss 181 ns), so a shift chain of pterf_1 clocked at 1 MHz misses hold; the routed block is timed at 5 MHz (200 ns), where OpenSTA shows positive hold slack (char and sta runs of 2026-12-17) |
+| figure | CI within the specification's 60 minutes on a 2-core machine (and the 45 minutes asked for there) | `.ci/run` on a clean clone with an empty HOME, `taskset -c 0,1`, commit 0e884ec, 2026-12-18, on this machine (Xeon @ 2.00GHz): 7068 s (build 6094 s, tests 966 s), 728 passed, 0 failed; the same commit on cores 2-7 took 1925 s (build 1541 s). The previous landing recorded 2459 s on 2 cores and a 688 s build on 6 cores for nearly the same flow, so this machine runs it about 2.2 times slower; most of the build is ngspice (characterisation, energy sessions and their re-simulations), which was not cut here |
 | next | a two-phase half-sine latch pair | next release |
 | next | an ideal-inductor LC test bench driving the block's Pclk | next release |
 | next | hvt variants for sleep leakage | next release |
