@@ -216,9 +216,10 @@ proc rd_lines {} {
 # the DIFFERS lines of a check's output OUT that the output BASE (today's
 # README's) lacks
 proc rd_new_diffs {base out} {
-    set b [regexp -all -inline -line {DIFFERS: .*$} $base]
-    return [lmap l [regexp -all -inline -line {DIFFERS: .*$} $out] { if {$l in $b} continue; set l }]
+    set re {DIFFERS: .*$}
+    return [rd_new [regexp -all -inline -line $re $base] [regexp -all -inline -line $re $out]]
 }
+# the items of DIFFS that BASE lacks
 proc rd_new {base diffs} { return [lmap l $diffs { if {$l in $base} continue; set l }] }
 test readme_table_equals_report {
     lassign [rd_run [file join [Troot] README.md]] rc out
