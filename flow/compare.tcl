@@ -114,18 +114,18 @@ proc cmp_reference_lines {} {
         [dict get $k vdd] [dict get $k temp] [dict get $k rc] [expr {[dict get $c rise]/1e-12}] [expr {[dict get $c fall]/1e-12}] [expr {[dict get $c f]/1e6}] [expr {[dict get $c slew]/1e-12}] \
         [expr {[dict get $k setup rise]/1e-12}] [expr {[dict get $k setup fall]/1e-12}]]
     lappend miss {*}[cmp_not_numbers "$cell $kc clock-to-Q" [dict get $c rise] [dict get $c fall]]
-    lappend rpt [format "    %-9s %-11s %-11s %-9s %-9s %-9s %-9s %-9s" f_MHz DQ_rise_ps DQ_fall_ps idle_D0 idle_D1 active act_clock act_VPWR]
+    lappend rpt [format "    %-9s %-11s %-11s %-9s %-9s %-9s %-9s %-9s %-9s" f_MHz DQ_rise_ps DQ_fall_ps idle_D0 idle_D1 active act_Qload act_clock act_VPWR]
     foreach f [dict get $k freqs] {
         set s [dict get $k energy $f]
         set dq [expr {[dict exists $k dq $f] ? [dict get $k dq $f] : {- -}}]
-        set nums [list [dict get $s idle0 total] [dict get $s idle1 total] [dict get $s toggle total] [dict get $s toggle pclk] [dict get $s toggle vpwr]]
+        set nums [list [dict get $s idle0 total] [dict get $s idle1 total] [dict get $s toggle total] [dict get $s toggle load] [dict get $s toggle pclk] [dict get $s toggle vpwr]]
         if {[dict exists $k dq $f]} { lappend nums {*}$dq } else { lappend miss "MISS $cell $kc [vmin_mhz $f]: no D-Q delay" }
         set bad [cmp_not_numbers "$cell $kc [vmin_mhz $f]" {*}$nums]
         if {[llength $bad]} { lappend miss {*}$bad; continue }
-        lappend rpt [format "    %-9s %-11.4g %-11.4g %-9s %-9s %-9s %-9s %-9s" [format %g [expr {$f/1e6}]] [expr {[lindex $dq 0]/1e-12}] [expr {[lindex $dq 1]/1e-12}] \
-            [fj [dict get $s idle0 total]] [fj [dict get $s idle1 total]] [fj [dict get $s toggle total]] [fj [dict get $s toggle pclk]] [fj [dict get $s toggle vpwr]]]
+        lappend rpt [format "    %-9s %-11.4g %-11.4g %-9s %-9s %-9s %-9s %-9s %-9s" [format %g [expr {$f/1e6}]] [expr {[lindex $dq 0]/1e-12}] [expr {[lindex $dq 1]/1e-12}] \
+            [fj [dict get $s idle0 total]] [fj [dict get $s idle1 total]] [fj [dict get $s toggle total]] [fj [dict get $s toggle load]] [fj [dict get $s toggle pclk]] [fj [dict get $s toggle vpwr]]]
     }
-    lappend rpt "    (energies in fJ per cycle, the clock from the bench's CMOS driver, its part the driver's supply less the same chain unloaded)"
+    lappend rpt "    (energies in fJ per cycle, the clock from the bench's CMOS driver, its part the driver's supply less the same chain unloaded; each includes charging the [format %g [expr {[T energy load]/1e-15}]] fF Q load from VPWR, act_Qload that part of active)"
     if {[dict exists $k ideal]} {
         dict for {f e} [dict get $k ideal] {
             lappend rpt "  on an ideal square clock source at [vmin_mhz $f] (the source's integral, returned charge counted): idle [fj [dict get $e idle0 total]] / [fj [dict get $e idle1 total]] fJ, active [fj [dict get $e toggle total]] fJ"
@@ -189,14 +189,14 @@ proc compare_run {} {
             set fs [lmap f $fs { if {$f ni [dict get $en $k $c freqs]} continue; set f }]
         }
         if {![llength $fs]} { error "corner $k: the flops' energy sessions share no frequency" }
-        lappend rpt "" "corner $k ([Tcorner $k vdd] V, [Tcorner $k temp] C, RC [Tcorner $k rc]); energies in fJ per clock cycle, leakage in nW:"
-        lappend rpt [format "  %-9s %-8s %-9s %-9s %-7s %-9s %-9s %-9s %-9s %-9s %-9s %-9s" f_MHz cell DQ_rise_ns DQ_fall_ns DQ/T idle_D0 idle_D1 active act_clock act_VPWR idle_clock idle_VPWR]
+        lappend rpt "" "corner $k ([Tcorner $k vdd] V, [Tcorner $k temp] C, RC [Tcorner $k rc]); energies in fJ per clock cycle, leakage in nW; each energy includes charging the [format %g [expr {[T energy load]/1e-15}]] fF Q load from VPWR, act_Qload that part of active (VPWR x the charge into the load):"
+        lappend rpt [format "  %-9s %-8s %-9s %-9s %-7s %-9s %-9s %-9s %-9s %-9s %-9s %-9s %-9s" f_MHz cell DQ_rise_ns DQ_fall_ns DQ/T idle_D0 idle_D1 active act_Qload act_clock act_VPWR idle_clock idle_VPWR]
         foreach f $fs {
             foreach c $flops {
                 set e [dict get $en $k $c]
                 set s [dict get $e energy $f]
                 set dq "- - -"
-                set nums [list [dict get $s idle0 total] [dict get $s idle1 total] [dict get $s toggle total] \
+                set nums [list [dict get $s idle0 total] [dict get $s idle1 total] [dict get $s toggle total] [dict get $s toggle load] \
                     [dict get $s toggle pclk] [dict get $s toggle vpwr] [dict get $s idle0 pclk] [dict get $s idle1 pclk] \
                     [dict get $s idle0 vpwr] [dict get $s idle1 vpwr]]
                 set hasdq [dict exists $e dq $f]
@@ -211,8 +211,8 @@ proc compare_run {} {
                 if {$hasdq} {
                     set dq [list [format %.4g [expr {$dr/1e-9}]] [format %.4g [expr {$df/1e-9}]] [format %.3f [expr {max($dr,$df)*$f}]]]
                 }
-                lappend rpt [format "  %-9s %-8s %-9s %-9s %-7s %-9s %-9s %-9s %-9s %-9s %-9s %-9s" [format %g [expr {$f/1e6}]] $c {*}$dq \
-                    [fj [dict get $s idle0 total]] [fj [dict get $s idle1 total]] [fj [dict get $s toggle total]] \
+                lappend rpt [format "  %-9s %-8s %-9s %-9s %-7s %-9s %-9s %-9s %-9s %-9s %-9s %-9s %-9s" [format %g [expr {$f/1e6}]] $c {*}$dq \
+                    [fj [dict get $s idle0 total]] [fj [dict get $s idle1 total]] [fj [dict get $s toggle total]] [fj [dict get $s toggle load]] \
                     [fj [dict get $s toggle pclk]] [fj [dict get $s toggle vpwr]] \
                     [fj [expr {0.5*([dict get $s idle0 pclk] + [dict get $s idle1 pclk])}]] \
                     [fj [expr {0.5*([dict get $s idle0 vpwr] + [dict get $s idle1 vpwr])}]]]
@@ -296,6 +296,11 @@ proc cmp_fkey {d f what} {
     foreach k [dict keys $d] { if {abs($k - $f) <= 1e-9*$f} { return $k } }
     error "$what: no entry at [vmin_mhz $f]"
 }
+# the row of the Q load's part of active: every energy of the tables
+# includes charging T energy load on Q from VPWR (flow/energy.tcl, load)
+proc cmp_load_label {} {
+    return "of active: charging the [format %g [expr {[T energy load]/1e-15}]] fF Q load (VPWR x its charge)"
+}
 proc cmp_md_row {label cells} { return "| $label | [join $cells { | }] |" }
 proc cmp_readme_tables {flops en vm ref} {
     set vc [lindex [T corners] 0]
@@ -318,7 +323,8 @@ proc cmp_readme_tables {flops en vm ref} {
             lassign [lef_size [file join [Troot] build $c $c.lef] $c] w h
             set col [list [cmp_pair {*}$dq 1e-9] [format %.3f [expr {[greatest $dq]*$fn}]] [cmp_pair {*}$cq 1e-9] \
                 [cmp_g [cmp_fmax $e] 1e6] [cmp_pair [dict get $s idle0 total] [dict get $s idle1 total] 1e-15] \
-                [cmp_g [dict get $s toggle total] 1e-15] [cmp_pair [dict get $s toggle pclk] [dict get $s toggle vpwr] 1e-15] \
+                [cmp_g [dict get $s toggle total] 1e-15] [cmp_g [dict get $s toggle load] 1e-15] \
+                [cmp_pair [dict get $s toggle pclk] [dict get $s toggle vpwr] 1e-15] \
                 [cmp_g [dict get $e leak_worst] 1e-9] \
                 [expr {$cr eq $vc ? [format %.3g [dict get $vm $c trough]] : "not searched"}] \
                 [expr {$cr eq $vc ? "[format %.4g [expr {$w*$h}]], [llength [netlist_devices [file join [Troot] build $c $c.spice] $c]]" : ""}]]
@@ -335,11 +341,12 @@ proc cmp_readme_tables {flops en vm ref} {
     lappend cols [list [cmp_pair {*}$dq 1e-9] [format %.3f [expr {[greatest $dq]*$fr}]] \
         [cmp_pair [dict get $k ctq rise] [dict get $k ctq fall] 1e-9] [cmp_g [highest_capture $pairs] 1e6] \
         [cmp_pair [dict get $s idle0 total] [dict get $s idle1 total] 1e-15] [cmp_g [dict get $s toggle total] 1e-15] \
+        [cmp_g [dict get $s toggle load] 1e-15] \
         [cmp_pair [dict get $s toggle pclk] [dict get $s toggle vpwr] 1e-15] [cmp_g [dict get $k leak_worst] 1e-9] \
         "[format %.3g [dict get $kv least]] (its own benches, [vmin_mhz [dict get $kv f]])" \
         "[format %.4g [dict get $ref area_um2]], [dict get $ref devices]"]
     set labels [list "D-Q delay, D at the setup, rise / fall (ns)" "D-Q / T (greater edge)" "clock-to-Q, rise / fall (ns)" \
-        "highest sweep frequency that captured (MHz)" "idle, D held 0 / 1" "active" "active, clock part / VPWR part" \
+        "highest sweep frequency that captured (MHz)" "idle, D held 0 / 1" "active" [cmp_load_label] "active, clock part / VPWR part" \
         "greatest leakage (nW)" "least working supply at $vc, D a quarter period early (V)" "area (um2), devices"]
     lappend rows [cmp_md_row "" $head] [cmp_md_row "---" [lrepeat [llength $head] ---]]
     set i 0
@@ -354,17 +361,19 @@ proc cmp_readme_tables {flops en vm ref} {
     set sl [dict get $l energy $fc]
     set h2 [list "$rc (kit) [Tcorner $lc spice] [dict get $l vdd] V at [format %g [expr {$fc/1e3}]] kHz, the highest of its grid that captured"]
     set c1 [list [cmp_pair {*}[dict get $l dq $fc] 1e-9] [cmp_pair [dict get $l ctq rise] [dict get $l ctq fall] 1e-9] \
-        [cmp_pair [dict get $sl idle0 total] [dict get $sl idle1 total] 1e-15] [cmp_g [dict get $sl toggle total] 1e-15]]
+        [cmp_pair [dict get $sl idle0 total] [dict get $sl idle1 total] 1e-15] [cmp_g [dict get $sl toggle total] 1e-15] \
+        [cmp_g [dict get $sl toggle load] 1e-15]]
     set cols2 [list $c1]
     if {[dict exists $k ideal]} {
         set ik [cmp_fkey [dict get $k ideal] $fr "$rc $kc ideal source"]
         set ie [dict get $k ideal $ik]
         lappend h2 "$rc (kit) [Tcorner $kc spice] [dict get $k vdd] V, ideal square clock source at [vmin_mhz $fr]"
-        lappend cols2 [list "not run" "not run" [cmp_pair [dict get $ie idle0 total] [dict get $ie idle1 total] 1e-15] [cmp_g [dict get $ie toggle total] 1e-15]]
+        lappend cols2 [list "not run" "not run" [cmp_pair [dict get $ie idle0 total] [dict get $ie idle1 total] 1e-15] [cmp_g [dict get $ie toggle total] 1e-15] \
+            [cmp_g [dict get $ie toggle load] 1e-15]]
     }
     lappend rows "" [cmp_md_row "" $h2] [cmp_md_row "---" [lrepeat [llength $h2] ---]]
     set i 0
-    foreach lab {"D-Q delay, D at the setup, rise / fall (ns)" "clock-to-Q, rise / fall (ns)" "idle, D held 0 / 1" "active"} {
+    foreach lab [list "D-Q delay, D at the setup, rise / fall (ns)" "clock-to-Q, rise / fall (ns)" "idle, D held 0 / 1" "active" [cmp_load_label]] {
         lappend rows [cmp_md_row $lab [lmap col $cols2 { lindex $col $i }]]
         incr i
     }

@@ -32,8 +32,15 @@
 #    (D held 0, D toggling every cycle, D held 1), D edges at the PCLK trough.
 #    Power of a source: p = -v * i (ngspice's i runs into the + terminal);
 #    PCLK: pc on VPE/VPH, delivered = integral of its positive part, returned
-#    = of its negative part; VPWR: pv on VPWE; driver: on VDRV; load: the
-#    positive part of v(q) * i(VQL).  Energies are .meas integrals over
+#    = of its negative part; VPWR: pv on VPWE; driver: on VDRV; load:
+#    v(VPWR) times the positive part of i(VQL) while v(Q) lies between 0 and
+#    v(VPWR), i.e. VPWR times the charge that flows into the Q load while
+#    the cell charges it from rail to rail (what Q gains beyond the rails
+#    comes by coupling, not from VPWR): what VPWR spends charging the load,
+#    C V^2 per rising Q (half stored in the load, half spent in the cell's
+#    output PMOS).  That part is inside VPWR's figure and the
+#    total, not apart from them: the cell's figures include charging T
+#    energy load on Q, and load tells how much.  Energies are .meas integrals over
 #    whole PCLK periods (idle: trough to trough, also split into the rising
 #    and the falling half, from the settle on but not the segment's last
 #    cycle, whose closing trough holds the next D edge; toggling: from T
@@ -333,7 +340,7 @@ proc en_alt_cin {corner f} {
 proc en_alt_lets {} {
     set c "let pka = -v(vcka)*i(vcka)\nlet pk0a = -v(vcka0)*i(vcka0)\nlet pca = pka - pk0a\n"
     append c "let pcpa = pka*(pka gt 0) - pk0a*(pk0a gt 0)\nlet pcna = pka*(pka lt 0) - pk0a*(pk0a lt 0)\n"
-    append c "let pva = -v(vpwra)*i(vpwa)\nlet pta = pca + pva\nlet pda = -v(vdra)*i(vdra)\nlet pla = v(qa)*i(vqla)\nlet plpa = pla*(pla gt 0)\n"
+    append c "let pva = -v(vpwra)*i(vpwa)\nlet pta = pca + pva\nlet pda = -v(vdra)*i(vdra)\nlet plpa = v(vpwra)*i(vqla)*(i(vqla) gt 0)*(v(qa) ge 0)*(v(qa) le v(vpwra))\n"
     return $c
 }
 
@@ -368,7 +375,7 @@ proc en_hold_meas {cell corner f p T} {
 }
 # the power vectors of the energy instance
 proc en_lets {} {
-    return "let pc = -v(pclke)*i(vph)\nlet pcp = pc*(pc gt 0)\nlet pcn = pc*(pc lt 0)\nlet pv = -v(vpwre)*i(vpwe)\nlet pt = pc + pv\nlet pd = -v(vdrv)*i(vdrv)\nlet pl = v(qe)*i(vql)\nlet plp = pl*(pl gt 0)\n"
+    return "let pc = -v(pclke)*i(vph)\nlet pcp = pc*(pc gt 0)\nlet pcn = pc*(pc lt 0)\nlet pv = -v(vpwre)*i(vpwe)\nlet pt = pc + pv\nlet pd = -v(vdrv)*i(vdrv)\nlet plp = v(vpwre)*i(vql)*(i(vql) gt 0)*(v(qe) ge 0)*(v(qe) le v(vpwre))\n"
 }
 # control text of a leakage case: PCLK at LEVEL (trough|peak), D at BIT
 proc en_leak_case {name corner level bit} {
@@ -611,12 +618,12 @@ proc en_sq_cal {name corner k R} {
 proc en_sq_lets_e {} {
     set c "let pk = -v(vck)*i(vck)\nlet pk0 = -v(vck0)*i(vck0)\nlet pc = pk - pk0\n"
     append c "let pcp = pk*(pk gt 0) - pk0*(pk0 gt 0)\nlet pcn = pk*(pk lt 0) - pk0*(pk0 lt 0)\n"
-    append c "let pv = -v(vpwre)*i(vpwe)\nlet pt = pc + pv\nlet pd = -v(vdrv)*i(vdrv)\nlet pl = v(qe)*i(vql)\nlet plp = pl*(pl gt 0)\n"
+    append c "let pv = -v(vpwre)*i(vpwe)\nlet pt = pc + pv\nlet pd = -v(vdrv)*i(vdrv)\nlet plp = v(vpwre)*i(vql)*(i(vql) gt 0)*(v(qe) ge 0)*(v(qe) le v(vpwre))\n"
     return $c
 }
 proc en_sq_lets_i {} {
     set c "let pci = -v(pclki)*i(vin)\nlet pcpi = pci*(pci gt 0)\nlet pcni = pci*(pci lt 0)\nlet pvi = -v(vpwri)*i(vpwi)\n"
-    append c "let pti = pci + pvi\nlet pdi = -v(vdri)*i(vdri)\nlet pli = v(qi)*i(vqli)\nlet plpi = pli*(pli gt 0)\n"
+    append c "let pti = pci + pvi\nlet pdi = -v(vdri)*i(vdri)\nlet plpi = v(vpwri)*i(vqli)*(i(vqli) gt 0)*(v(qi) ge 0)*(v(qi) le v(vpwri))\n"
     return $c
 }
 # control text of one transient of the square session at frequency F: XE
@@ -955,7 +962,7 @@ proc energy_report {cell corner netlist d sw res secs ok rpt} {
     if {$sq} {
         lassign [en_sq_report $cell $corner $d $res $freqs $ok $rpt] ok rpt en extra
     } else {
-    lappend rpt "energy per cycle on XE (pattern [T energy cycles], first [T energy settle] cycles of each segment not measured; D through the bench inverter [T energy driver] on its own supply; Q load [format %g [expr {$ld/1e-15}]] fF; fJ per cycle):"
+    lappend rpt "energy per cycle on XE (pattern [T energy cycles], first [T energy settle] cycles of each segment not measured; D through the bench inverter [T energy driver] on its own supply; Q load [format %g [expr {$ld/1e-15}]] fF, charged from VPWR: total and VPWR include it, Q_load = VPWR x the charge into it while it charges; fJ per cycle):"
     lappend rpt [format "  %-10s %-7s %-8s %-8s %-8s %-9s %-9s %-6s %-8s %-8s %s" f_Hz pattern total PCLK VPWR PCLK_del PCLK_ret ret% driver Q_load Q_follows_D]
     set claim2 {}
     foreach fs $freqs {
@@ -1119,7 +1126,7 @@ proc en_sq_report {cell corner d res freqs ok rpt} {
         incr k
     }
     # energy at each frequency: XE (the driver alone)
-    lappend rpt "energy per cycle on XE (pattern [T energy cycles], first [T energy settle] cycles of each segment not measured; D through the bench inverter [T energy driver] on its own supply; Q load [format %g [expr {$ld/1e-15}]] fF; $clk from the driver alone; clock = the driver's supply less the same chain unloaded (clk_supply, unloaded: those two); fJ per cycle; pin: its 20-80 % rise and fall in ns):"
+    lappend rpt "energy per cycle on XE (pattern [T energy cycles], first [T energy settle] cycles of each segment not measured; D through the bench inverter [T energy driver] on its own supply; Q load [format %g [expr {$ld/1e-15}]] fF, charged from VPWR: total and VPWR include it, Q_load = VPWR x the charge into it while it charges; $clk from the driver alone; clock = the driver's supply less the same chain unloaded (clk_supply, unloaded: those two); fJ per cycle; pin: its 20-80 % rise and fall in ns):"
     lappend rpt [format "  %-10s %-7s %-8s %-8s %-8s %-10s %-9s %-8s %-8s %-11s %s" f_Hz pattern total clock VPWR clk_supply unloaded driver Q_load pin_r/f_ns Q_follows_D]
     set en {}
     foreach fs $freqs {
@@ -1272,7 +1279,10 @@ proc er_wave {dir name wname deck step stop vecs} {
     return [rs_columns $wave [expr {[llength $vecs] + 1}]]
 }
 proc er_options {} { return ".options [T energy spice_options]\n" }
-proc er_case {cell corner netlist dir f} {
+# LOAD: the Q load (T energy load when not given; the test of the load's
+# part runs it at 0, tests/t_energy.tcl)
+proc er_case {cell corner netlist dir f {load ""}} {
+    if {$load eq ""} { set load [T energy load] }
     set vdd [Tcorner $corner vdd]
     lassign [sp_pclk_levels $corner] vo va
     set T [expr {1.0/$f}]
@@ -1293,7 +1303,7 @@ proc er_case {cell corner netlist dir f} {
     append deck "VMP PB PCLKE 0\nVPWE VPWRE 0 $vdd\nVDRV VDRV 0 $vdd\nVDIN DIN 0 pwl([join [lmap v $pts {format %.9g $v}] { }])\n"
     append deck [en_driver R DIN DE VDRV]
     append deck [rs_inst $cell XR [en_map $cell]]
-    append deck "VQL QE QEL 0\nCLE QEL 0 [T energy load]\n"
+    append deck "VQL QE QEL 0\nCLE QEL 0 $load\n"
     set hold [en_hold $cell]
     set hv [lmap {nd seg} $hold {string cat "v(xr." [string tolower $nd] ")"}]
     set cols [er_wave $dir eresim_$f ewave_$f $deck [expr {$T/[T energy resim_steps_per_period]}] [expr {$n*$T}] [concat {v(pclke) i(vmp) i(vpwe) i(vdrv) v(qe) i(vql)} $hv]]
@@ -1484,7 +1494,8 @@ proc er_sq_part {ts terms a b} {
 }
 # the figures of one instance of either clocking: CLOCK the clock part's terms,
 # VV VDD at every point, IV IDR its VPWR's and its D driver's currents, VQ
-# IL its Q and load ammeter, EXTRA {key terms} figures of more clock parts,
+# IL its Q and load ammeter (the load figure: VV times the positive part of
+# IL while VQ lies between 0 and VV, integrated here), EXTRA {key terms} figures of more clock parts,
 # PHX the clock's 50 % rising crossing in periods into each cycle (Q is
 # read T sim sample_phase periods after it)
 proc er_figs {ts clock vv iv idr vq il pat T extra {phx 0.25}} {
@@ -1492,6 +1503,9 @@ proc er_figs {ts clock vv iv idr vq il pat T extra {phx 0.25}} {
     set ph [T energy window_phase]
     set bits [dict get $pat bits]
     set ilc [lmap x $il {expr {-$x}}]
+    # the load figure: the charge into the load while Q lies between the
+    # rails (a PMOS from VPWR charges it only there), times VPWR
+    set ilr [lmap x $ilc q $vq {expr {$q >= 0 && $q <= $vdd ? $x : 0.0}}]
     set out [dict create]
     dict for {seg ab} [dict get $pat segs] {
         lassign $ab k0 k1
@@ -1501,7 +1515,7 @@ proc er_figs {ts clock vv iv idr vq il pat T extra {phx 0.25}} {
         lassign [er_sq_part $ts $clock $a $b] pcn pcp pcm
         lassign [er_energy $ts $vv $iv $a $b] pv
         lassign [er_energy $ts $vv $idr $a $b] pd
-        lassign [er_energy $ts $vq $ilc $a $b] - plp
+        lassign [er_energy $ts $vv $ilr $a $b] - plp
         dict set out $seg [dict create total [expr {($pcn + $pv)/$nk}] pclk [expr {$pcn/$nk}] \
             pclk_delivered [expr {$pcp/$nk}] pclk_returned [expr {-$pcm/$nk}] vpwr [expr {$pv/$nk}] \
             driver [expr {$pd/$nk}] load [expr {$plp/$nk}]]
@@ -1543,8 +1557,10 @@ proc er_figs {ts clock vv iv idr vq il pat T extra {phx 0.25}} {
 # one bench at frequency F: XE, when DRV is {R delay_rise delay_fall},
 # clocked by the chain (through R, none when 0) with its input's crossings
 # advanced by the delays; XI, when IDEAL is {square SLEW} or sine, on a
-# behavioural source of its own.  Returns dict xe {...} xi {...}
-proc er_sq_case {cell corner netlist dir name f drv ideal {ctq 0}} {
+# behavioural source of its own; LOAD: XR's Q load (T energy load when not
+# given).  Returns dict xe {...} xi {...}
+proc er_sq_case {cell corner netlist dir name f drv ideal {ctq 0} {load ""}} {
+    if {$load eq ""} { set load [T energy load] }
     set vdd [Tcorner $corner vdd]
     set T [expr {1.0/$f}]
     set pat [er_pattern]
@@ -1568,7 +1584,7 @@ proc er_sq_case {cell corner netlist dir name f drv ideal {ctq 0}} {
         append deck [er_sq_chain E CKIN CKO VCK] [er_sq_chain U CKIN CKU VCK0]
         if {$R > 0} { append deck "RCK CKO PCLKE $R\n" } else { append deck "VCKW CKO PCLKE 0\n" }
         append deck "VPWE VPWRE 0 $vdd\nVDRV VDRV 0 $vdd\n" [en_driver R DIN DE VDRV]
-        append deck [rs_inst $cell XR [en_map $cell]] "VQL QE QEL 0\nCLE QEL 0 [T energy load]\n"
+        append deck [rs_inst $cell XR [en_map $cell]] "VQL QE QEL 0\nCLE QEL 0 $load\n"
         lappend vecs v(pclke) i(vck) i(vck0) i(vpwe) i(vdrv) v(qe) i(vql)
     }
     if {$ideal ne ""} {

@@ -667,6 +667,18 @@ proc datasheet {cell} {
 # the energy section of a square-clocked flop: the energy per cycle on the
 # bench's clock driver, the crossover against the clock's ramp, the ideal
 # source's figure and the same flop on the sine clock; returns {md plot-rows}
+# the energy section's words on the Q load and the D driver (DAT: the data
+# pin's name): the load is charged from VPWR through the cell, so the cell's
+# figures hold it; the Q load column tells that part (flow/energy.tcl: v(VPWR)
+# times the charge into the load while it charges)
+proc datasheet_load_words {dat} {
+    set c [format %g [expr {[T energy load]/1e-15}]]
+    return "The cell's figures include charging the $c fF Q load: it is charged from VPWR through the cell's
+output stage, so total and VPWR hold C V^2 per rising Q (half stored in the load, half spent in the
+output PMOS), about C V^2 / 2 per cycle when $dat toggles every cycle. Q load (active) gives that part:
+VPWR x the charge into the load while it charges. The $dat driver's supply is not part of the cell's
+energy and is listed on its own (driver)."
+}
 proc datasheet_energy_square {cell} {
     set clk [cell_get $cell clock]; set dat [cell_get $cell data]
     set fj {apply {{x} {format %.3f [expr {$x/1e-15}]}}}
@@ -675,7 +687,7 @@ proc datasheet_energy_square {cell} {
     append md "supply, Q loaded with [format %g [expr {[T energy load]/1e-15}]] fF). idle: $dat held at 0 or 1; active: $dat toggling every cycle. $clk comes from\n"
     append md "the bench's CMOS clock driver (T square driver: an inverter chain on a supply of its own); clock: that\n"
     append md "supply's energy less an identical chain's driving nothing, the part a clock tree must deliver to this\n"
-    append md "pin; VPWR: VPWR and the n-well, from one source. The $dat driver and the Q load are listed on their own.\n\n"
+    append md "pin; VPWR: VPWR and the n-well, from one source. [datasheet_load_words $dat]\n\n"
     set runs {}; set plot {}
     foreach corner [T corners] {
         set e [energy_read $cell $corner]
@@ -741,8 +753,7 @@ proc datasheet_energy {cell} {
     append md "PCLK counts against what it delivered (the pattern [T energy cycles] of the template, D through a bench\n"
     append md "inverter on its own supply, Q loaded with [format %g [expr {[T energy load]/1e-15}]] fF). idle: D held at 0 or 1; active: D toggling every\n"
     append md "cycle. PCLK: net; delivered / returned: the integrals of the positive and negative part of PCLK's\n"
-    append md "power, with the returned fraction; VPWR: VPWR and the n-well, from one source. The driver and the Q\n"
-    append md "load are not part of the cell's energy and are listed on their own.\n\n"
+    append md "power, with the returned fraction; VPWR: VPWR and the n-well, from one source. [datasheet_load_words D]\n\n"
     set runs {}
     set plot {}
     foreach corner [T corners] {

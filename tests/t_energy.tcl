@@ -758,3 +758,63 @@ test energy_ramp_points {
     }
     assert {[en_ramp_points {0 0 1e-6 0}] eq {0 0 1e-6 0}}
 }
+
+# --- the Q load's part of the cell's figures ----------------------------------
+# The energy benches charge the Q load (T energy load) from VPWR through the
+# cell's output stage, so the cell's VPWR figure and its total hold what the
+# load costs; the load figure (flow/energy.tcl: v(VPWR) times the charge into
+# the load while it charges) states that part.  Each case runs the
+# re-simulation's own bench (er_case, er_sq_case for a square-clocked flop)
+# again at T pclk f_nominal with no load on Q and compares it with the
+# re-simulation dict of the build (the same bench with the load):
+#  - active VPWR falls by the load figure, within 10 % of it;
+#  - the load figure lies within 10 % of C V^2 / 2 per cycle (one rising Q
+#    every other cycle when D toggles every cycle: C V^2 per rise);
+#  - idle VPWR moves by less than 10 % of the load figure (Q does not move).
+# Cases: every flop of the template at its first corner, and the first
+# sine-clocked flop at every other corner.  A factor of 2 in the load figure
+# (e.g. the energy stored in the load, C V^2 / 2 per rise, which the figure
+# was before) fails the first two checks.
+proc el_noload {cell corner f} {
+    set nl [file join [Troot] build $cell $cell.pex_$corner.spice]
+    if {![file exists $nl]} { error "build output missing: $nl (run make first)" }
+    set dir [file join [Troot] build tests energy_noload_${cell}_$corner]
+    file delete -force $dir
+    if {[sp_clocking $cell] eq "sine"} { return [er_case $cell $corner $nl $dir $f 0] }
+    set d [slurp [file join [Troot] build $cell char_$corner.dict]]
+    set dl [er_sq_delays $cell $corner $nl $dir [er_sq_rs $cell $d [list [lindex [lsort -real [T square slews]] 0]]]]
+    return [dict get [er_sq_case $cell $corner $nl $dir e0 $f [list 0 {*}[lindex $dl 0]] "" 0 0] xe]
+}
+proc el_check {cell corner} {
+    set r [slurp [file join [Troot] build $cell eresim_$corner.dict]]
+    set f [cmp_key [dict get $r energy] [T pclk f_nominal]]
+    set w [dict get $r energy $f]
+    set o [el_noload $cell $corner $f]
+    set vdd [Tcorner $corner vdd]
+    set ld [dict get $w toggle load]
+    set drop [expr {[dict get $w toggle vpwr] - [dict get $o toggle vpwr]}]
+    set cv [expr {[T energy load] * $vdd * $vdd / 2.0}]
+    set msg [format "%s %s at %g MHz: active VPWR %.4g fJ with the load, %.4g fJ without (drop %.4g fJ); load figure %.4g fJ; C V^2/2 %.4g fJ; idle VPWR %.4g / %.4g fJ with, %.4g / %.4g fJ without" \
+        $cell $corner [expr {$f/1e6}] [expr {[dict get $w toggle vpwr]/1e-15}] [expr {[dict get $o toggle vpwr]/1e-15}] [expr {$drop/1e-15}] \
+        [expr {$ld/1e-15}] [expr {$cv/1e-15}] [expr {[dict get $w idle0 vpwr]/1e-15}] [expr {[dict get $w idle1 vpwr]/1e-15}] \
+        [expr {[dict get $o idle0 vpwr]/1e-15}] [expr {[dict get $o idle1 vpwr]/1e-15}]]
+    puts $msg
+    assert {[dict get $o follows]} "no-load bench: Q does not follow D ($msg)"
+    assert {abs($drop - $ld) <= 0.1 * $ld} "active VPWR does not fall by the load figure: $msg"
+    assert {abs($ld - $cv) <= 0.1 * $cv} "the load figure is not C V^2 / 2 per cycle: $msg"
+    foreach s {idle0 idle1} {
+        assert {abs([dict get $w $s vpwr] - [dict get $o $s vpwr]) < 0.1 * $ld} "$s VPWR moves with the load: $msg"
+    }
+}
+proc cmp_key {d f} {
+    foreach k [dict keys $d] { if {abs($k - $f) <= 1e-9*$f} { return $k } }
+    error "no entry at $f Hz among [dict keys $d]"
+}
+set ::el_flops [lmap c [cells] { if {[cell_get $c kind] ne "flop"} continue; set c }]
+foreach ::el_c $::el_flops {
+    test energy_load_part_${::el_c}_[lindex [T corners] 0] { el_check $::el_c [lindex [T corners] 0] }
+}
+foreach ::el_k [lrange [T corners] 1 end] {
+    set ::el_s [lindex [lmap c $::el_flops { if {[sp_clocking $c] ne "sine"} continue; set c }] 0]
+    test energy_load_part_${::el_s}_$::el_k { el_check $::el_s $::el_k }
+}

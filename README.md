@@ -81,6 +81,14 @@ The comparison of the flops (use case 1) is `build/compare.rpt`, made by `make c
 (`tclsh flow/compare.tcl`) and printed by the test runner. The tables below are the report's README
 tables as they stand, from `make -j8 all` of 2026-12-18 on the tree of the commit that adds them
 (extracted netlists): each flop at 5 MHz, the kit's flop at 100 MHz, energies in fJ per clock cycle.
+Every energy includes charging the Q load of the energy bench (the template's `energy load`) from
+VPWR through the cell's output stage: C V^2 per rising Q, half stored in the load and half spent in
+the output PMOS. The row "of active: charging the ... Q load" gives that part of active: VPWR times
+the charge into the load while Q lies between the rails, measured in the same session and
+re-simulated apart. Active less that row is the cell's active energy without its load. The cases
+`energy_load_part_*` of `tests/t_energy.tcl` run the re-simulation's bench again with no load on Q
+(each flop at tt, pterf_1 also at ss): active VPWR must fall by the load row within 10 %, and the row
+must lie within 10 % of C V^2 / 2 per cycle.
 `tclsh flow/compare.tcl readme` (run by `tests/t_compare.tcl`) compares every entry with the
 report, so an entry the build no longer gives fails the tests. An entry agrees within the greater of
 the rounding it prints and the specification's limit for a committed Liberty figure against the
