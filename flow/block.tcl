@@ -142,7 +142,7 @@ proc tech_lef {} {
     return [file join [pdk_ref] [T pdk ref] techlef [T pdk ref]__nom.tlef]
 }
 
-# --- readings of the check stage (tested on hand-made inputs in
+# --- readings of the check stage (tested on inputs written in
 # tests/t_reduce.tcl) --------------------------------------------------------
 # the detailed router's count of its last iteration: the last 'Number of
 # violations = N' of its log; "" when there is none

@@ -235,7 +235,7 @@ proc near {a b} { return [expr {abs($a - $b) < 0.0005}] }
 # at or below implant_y IY and psdm's bottom (least y) at or above it, a
 # tap the other way round; a tap's implants MARGIN inside every edge of
 # the W x H cell.  Returns the FAIL lines (none when it passes).  Tested in
-# tests/t_reduce.tcl on hand-made boxes.
+# tests/t_reduce.tcl on boxes written in the test.
 proc implant_misses {lname kind bb iy margin W H} {
     lassign $bb x1 y1 x2 y2
     set out {}

@@ -224,8 +224,8 @@ proc setup_tolerance {setup model} {
     return $res
 }
 
-# ---- readings of netgen's output and the setup (tested on hand-made
-# inputs in tests/t_reduce.tcl) -----------------------------------------
+# ---- readings of netgen's output and the setup (tested on inputs
+# written in tests/t_reduce.tcl) -----------------------------------------
 # the text after the last 'Final result:' of netgen's output, trimmed (the
 # top cell's, netgen compares it last); "" when there is none
 proc final_result {txt} {

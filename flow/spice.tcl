@@ -289,7 +289,7 @@ proc sp_get_opt {res case m} {
     return $v
 }
 
-# --- reducers (tested on hand-made inputs in tests/t_char.tcl) ---
+# --- reducers (tested on inputs written in tests/t_char.tcl) ---
 proc greatest {l} {
     if {![llength $l]} { error "greatest of nothing" }
     set m [lindex $l 0]

@@ -5,7 +5,7 @@
 set argv0 harness
 source [file join [Troot] flow char.tcl]
 
-# a hand-made bisection trace: the run passes when s is on the passing side
+# a bisection trace stated in the test: the run passes when s is on the passing side
 # of `limit` (pass0 side); Q values chosen to pass or fail case_ok
 proc fake_trace {pass0 fail0 steps limit expect vdd} {
     set good [expr {$expect ? [list 0 $vdd $vdd] : [list $vdd 0 0]}]

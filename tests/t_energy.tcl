@@ -621,7 +621,7 @@ sq_test energy_replay_sq {
     }
 }
 
-# --- procs of the square session on hand-made inputs --------------------------------------
+# --- procs of the square session on inputs written in the test --------------------------------------
 test energy_sq_freqs_same_for_both_clockings {
     set a [en_freqs [dict create cell pterf_1 index_slew [lmap f [list [T pclk f_max] [T pclk f_nominal] [T pclk f_min] {*}[T char f_extra]] {sp_sine_slew $f}]]]
     set b [en_freqs [dict create cell $::sq_cell index_slew {1e-9 1e-8 4e-8 1e-7}]]
@@ -657,7 +657,7 @@ test energy_sq_wave_and_marks {
     assert {abs($td - (1e-6 - 1e-8 - 1e-9)) < 1e-15} $td
 }
 
-# --- procs on hand-made inputs -------------------------------------------------------------
+# --- procs on inputs written in the test -------------------------------------------------------------
 test energy_leak_worst_both_orders {
     set a [dict create trough {0 {total 1e-9} 1 {total 1e-9}} peak {0 {total 2e-9} 1 {total 1.5e-9}}]
     set b [dict create trough {0 {total 2e-9} 1 {total 1.5e-9}} peak {0 {total 1e-9} 1 {total 1e-9}}]

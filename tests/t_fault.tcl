@@ -45,7 +45,7 @@
 # missing, truncated, or no longer matching the schematic), each of which
 # must stop the copy with an error; each patch on a plain copy of cells
 # (it changes its W and L lines only); the narrowed-device check on the
-# healthy build's netlists and on hand-made ones (one pull-down narrowed,
+# healthy build's netlists and on copies the test edits (one pull-down narrowed,
 # no cross-coupled pair, an unread line, a cut netlist), each of which must
 # fail; the c-1 bits file missing or garbled, which must fail.
 set argv0 harness
@@ -480,7 +480,7 @@ test fault_c1_bits_missing_or_garbled_fail {
     assert {[llength [c1_bits]] == 24} "c-1 holds [llength [c1_bits]] bits"
 }
 
-# --- the narrowed-device check on the healthy and hand-made netlists -------
+# --- the narrowed-device check on the healthy netlists and the test's edited copies -------
 test fault_narrowed_check_healthy_fails {
     # the healthy build's netlists: pull-downs W/L 1.8 above the PMOS's 1.2
     foreach f {pterf_1.spice pterf_1.lvs.spice pterf_1.pex_ss.spice} {

@@ -9,7 +9,7 @@
 #     included) by the met1 spacing of the tech LEF's SPACINGTABLE, measured
 #     as the larger of the x and y gaps (a square corner: stricter than the
 #     Euclidean corner distance a router uses).
-# The pad size and the spacing are read from the tech LEF, never typed.
+# The pad size and the spacing are read from the tech LEF, never written in the test.
 # The cell's LEF is build/pterf_1/pterf_1.lef (made by flow/layout.tcl).
 
 set ::pins_cell pterf_1

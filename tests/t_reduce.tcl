@@ -1,5 +1,5 @@
 # Each worst, least or greatest value of the flow that is judged, reported or
-# written, on unequal hand-made inputs in both orders (a swap of min and
+# written, on unequal inputs written in the test, in both orders (a swap of min and
 # max, or of first and last, must make a case fail), and the checks over
 # several items with one item just past its limit while the rest pass.
 # Each case names the place of the flow (file:proc) it covers; the

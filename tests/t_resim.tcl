@@ -6,7 +6,7 @@
 # and lib/*.lib.  Damage: tests/cases/resim_damage.tcl (tables or timing
 # types swapped), tests/cases/lib_damage.tcl (one value or attribute) and
 # tests/cases/resim_bracket_captures.patch, on copies under build/tests/.
-# The rs_* unit cases run on hand-made inputs.
+# The rs_* unit cases run on inputs written in the test.
 source [file join [Troot] flow char.tcl]
 source [file join [Troot] flow liberty.tcl]
 
@@ -367,7 +367,7 @@ test resim_bracket_captures {
     assert {![file exists [file join $d build pterf_1 resim_$c.dict]]}
 }
 
-# --- units of the re-simulation, on hand-made inputs -----------------------------------
+# --- units of the re-simulation, on inputs written in the test -----------------------------------
 test resim_boundary_both_orders {
     set rows {{-3 0} {-2 0} {-1 1} {0 0} {1 1} {2 1} {3 1}}
     foreach r [list $rows [lreverse $rows]] {

@@ -150,7 +150,7 @@ test sim_no_args {
     assert {$rc != 0 && [regexp {GATE sim: FAIL} $out]} $out
 }
 
-# --- procs on hand-made inputs ---------------------------------------------
+# --- procs on inputs written in the test ---------------------------------------------
 test sim_q_bit_limits {
     # vdd 0.5, settle 0.1 of it: just inside and just past each rail limit
     set fr [T char settle_frac]

@@ -7,7 +7,7 @@ set ::base [file join [Troot] build tests sta_base]
 
 # same A B: tests/harness.tcl
 
-# the template's block section against the values typed in tests/cases
+# the template's block section against the values written in tests/cases
 test sta_template_values {
     set bad {}
     foreach {key want} $::block_template {
@@ -19,7 +19,7 @@ test sta_template_values {
     # the chains entry by entry, key by key
     set have [T block chains]
     if {[llength $have] != [llength $::block_chains]} {
-        lappend bad "block chains: [llength $have] entries, typed [llength $::block_chains]"
+        lappend bad "block chains: [llength $have] entries, tests/cases holds [llength $::block_chains]"
     } else {
         foreach h $have w $::block_chains {
             if {[lsort [dict keys $h]] ne [lsort [dict keys $w]]} { lappend bad "chain keys {[dict keys $h]} != {[dict keys $w]}" }
@@ -36,7 +36,7 @@ test sta_template_values {
     assert {abs($f - [T pclk sine_slew_per_period]) < 1e-4} "sine 20-80 % = $f of the period"
     foreach ch [T block chains] {
         set clk [dict get $ch clock]
-        if {![dict exists $::block_clocking $clk]} { lappend bad "clock $clk: nothing typed"; continue }
+        if {![dict exists $::block_clocking $clk]} { lappend bad "clock $clk: nothing in tests/cases"; continue }
         set w [dict get $::block_clocking $clk]
         foreach {inst c} [dict get $ch flops] {
             if {[cell_get $c clocking] ne [dict get $w clocking]} { lappend bad "$inst ($c): clocking [cell_get $c clocking] != [dict get $w clocking]" }
@@ -60,7 +60,7 @@ test sta_base_block {
     bpass $d block
 }
 
-# the SDC the flow wrote, command by command, against the typed values
+# the SDC the flow wrote, command by command, against the values written in tests/cases
 test sta_sdc_values {
     set s [slurp [file join [bblock $::base] $::B.sdc]]
     set cmds {}
@@ -85,7 +85,7 @@ test sta_sdc_values {
     }
     lappend want [list "set_timing_derate -early %P" [dict get $::block_sdc derate_early]] \
         [list "set_timing_derate -late %P" [dict get $::block_sdc derate_late]]
-    assert {[llength $cmds] == [llength $want]} "SDC has [llength $cmds] commands, typed [llength $want]: $cmds"
+    assert {[llength $cmds] == [llength $want]} "SDC has [llength $cmds] commands, tests/cases gives [llength $want]: $cmds"
     foreach w $want cmd $cmds {
         lassign $w shape num
         if {[string first %P $shape] < 0} {

@@ -1,4 +1,4 @@
-# The template against the specification's values typed in tests/cases.
+# The template against the specification's values written in tests/cases.
 source [file join [Troot] tests cases spec_limits.tcl]
 
 # same A B: tests/harness.tcl

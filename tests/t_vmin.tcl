@@ -2,7 +2,7 @@
 # (build/CELL/vmin_CORNER.rpt).  The two searches (D at the datasheet setup,
 # D at the PCLK trough) run once, in make; here the report is read and both
 # figures printed, the grid, the search's reduction, the D times of the
-# trough placement and the report's parser are checked on hand-made inputs,
+# trough placement and the report's parser are checked on inputs written in the test,
 # and the failing cases run on
 # copies (tech, flow and the build's pterf_1 netlist, char dict and Verilog
 # model of the first corner) under build/tests/, failing before ngspice, with
@@ -209,7 +209,7 @@ test vmin_corner_supply_fails {
     }
 }
 
-# --- the grid and the search on hand-made inputs -------------------------------
+# --- the grid and the search on inputs written in the test -------------------------------
 test vmin_grid_by_count {
     # the template's grid: from the first corner's VDD down by T vmin step to
     # the last point at or above T vmin floor
@@ -259,7 +259,7 @@ test vmin_answer_both_orders {
     }
 }
 test vmin_search_every_answer {
-    # a hand-made flop that captures from TH up, for every TH of the
+    # a stand-in flop stated in the test (a run that captures from TH up), for every TH of the
     # template's grid: the template's count of steps finds each one, with the
     # point below run and failing, in at most 2 + bisect_steps runs
     set g [vmin_grid [T vmin floor] [Tcorner [vmin_corner0] vdd] [T vmin step]]
@@ -328,7 +328,7 @@ test vmin_both_both_orders {
     }
 }
 test vmin_parse_both_orders {
-    # a hand-made report with the setup search first and with the trough
+    # a report written in the test, with the setup search first and with the trough
     # search first: the same figures; a report lacking one search's line or
     # holding it twice does not parse
     set fs [vmin_freqs]
@@ -565,7 +565,7 @@ test vmincheck_bad_arguments {
 test vmincheck_bench_procs {
     # the bench's PCLK crossings (computed from its cosine) at every supply
     # of the grid are the vmin step's (sp_ref, at the corner's VDD; the PCLK
-    # levels are fractions of the supply); the D PWL of hand-made bits
+    # levels are fractions of the supply); the D PWL of bits written in the test
     set c [vmin_corner0]
     foreach f [vmin_freqs] {
         foreach v [list [lindex [vc_grid] 0] [Tcorner $c vdd]] {

@@ -3,7 +3,7 @@
 # precharged sense stage with weak keepers into the NOR latch of pterf_1, as
 # the project's schematic states it (cells/dffdk_1/dffdk_1.sch); device W, L
 # and nf are read from its LVS netlist (build/dffdk_1/dffdk_1.spice), never
-# typed here.  Sizes this script was drawn for: the stack XST/XSF, the data
+# written here.  Sizes this script was drawn for: the stack XST/XSF, the data
 # pair XNT/XNF and each of the foot XFT's two fingers 0.84 wide, the NOR's
 # series PMOS (XL1PA/PB, XL2PA/PB) 0.84, XO1N 0.9, the rest 0.42; the
 # topology check below asks nf = 2 of XFT, XL1NA and XL2NA, 1 of the others.

@@ -2,7 +2,7 @@
 # template, with the empty cell dffpg_1 loaded).  The circuit is the
 # pass-gate master-slave flop of the project's schematic
 # (cells/dffpg_1/dffpg_1.sch); device W, L and nf are read from its LVS
-# netlist (build/dffpg_1/dffpg_1.spice), never typed here.
+# netlist (build/dffpg_1/dffpg_1.spice), never written here.
 #
 # Floorplan (left to right; NMOS below, PMOS above, gates vertical; every
 # column holds one N and one P slot at the same x).  Two diffusion islands

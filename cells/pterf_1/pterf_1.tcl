@@ -2,7 +2,7 @@
 # template, with the empty cell pterf_1 loaded).  The circuit is the pterf of
 # "A 225 MHz Resonant Clocked ASIC Chip", section 3.2, as the project's
 # schematic states it; device W, L and nf are read from the schematic's LVS
-# netlist (build/pterf_1/pterf_1.spice), never typed here.
+# netlist (build/pterf_1/pterf_1.spice), never written here.
 #
 # Floorplan (left to right; NMOS below, PMOS above, gates vertical; P
 # gates sit on the N gate centres and share their poly where both exist):

@@ -1,4 +1,4 @@
-# The block's SDC and derate values, typed here as numbers (not read from
+# The block's SDC and derate values, written here as numbers (not read from
 # the template) so that a changed template or SDC writer fails
 # tests/t_sta.tcl.  The period, delay fractions and derates are the
 # project's choices for the block; each clock's transition is that of its
@@ -6,7 +6,7 @@
 # full-swing sine's 20-80 % transition at the period, CLK (dffpg_1, square) the least of the square
 # slews (the sharp square clock), which may not pass the specification's
 # slowest ramp limit dffpg_ramp_max.  The limits the block's gates apply
-# and the RC corner each corner's SPEF is extracted with are typed too.
+# and the RC corner each corner's SPEF is extracted with are written here too.
 set block_template {
     {block name}                 pterf_chain
     {block period}               200e-9

@@ -1,5 +1,5 @@
-# Test helper (not a damage script) for tests that hand-write a
-# re-simulation dict for check-arc (flow/writers.tcl): check-arc needs a point
+# Test helper (not a damage script) for tests that write a
+# re-simulation dict themselves for check-arc (flow/writers.tcl): check-arc needs a point
 # for every entry type of the cell's Liberty, so a test that means to judge
 # one point fills in the others with points equal to the Liberty's own values
 # (at the first entry of each index), which pass by construction.  Reads the

@@ -1,4 +1,4 @@
-# The joulatch specification's values, typed here from the specification's
+# The joulatch specification's values, written here from the specification's
 # text (message of 2026-12-17) so that a changed template fails
 # tests/t_template.tcl.  Not read from the template on purpose.
 set spec_limits {
@@ -27,7 +27,7 @@ set spec_limits {
     {supply sweep}            {0.4 0.9 0.1}
 }
 # corners: name, supply, and the extraction RC corner each pairs with
-# (the RC pairing and temperatures are the project's choice, typed here
+# (the RC pairing and temperatures are the project's choice, written here
 # so a change to them is seen)
 set spec_corners {
     tt {vdd 0.5 rc nom temp 25}

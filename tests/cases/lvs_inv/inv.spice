@@ -1,5 +1,5 @@
 ** Project-written test input for the LVS gate's own tests: the circuit
-** that inv.tcl draws, typed in the form xschem exports (not derived from
+** that inv.tcl draws, written in the form xschem exports (not derived from
 ** the layout).  Not a library cell.
 .subckt inv A Y VPWR VGND VPB VNB
 *.PININFO A:I Y:O VPWR:B VGND:B VPB:B VNB:B
