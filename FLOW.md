@@ -29,6 +29,13 @@
   segment there and that each named precharged node, at the end of each high half-period, stay
   above (1 - `T char settle_frac`) VDD at `f_min` while D holds it precharged
   (`en_alt`, `en_hold` in `flow/energy.tcl`; re-simulated and compared by check-energy, `ce_alt_hold`).
+- Words: `tests/t_words.tcl` reads every file `git ls-files` lists (text files; one holding a NUL
+  byte is named, not read) and fails naming FILE:LINE for wording that credits the work to anyone
+  but what was run or read, also when it is broken over a line end. Its patterns are in that file,
+  each written with one letter in brackets so that the file does not match itself. Describe inputs
+  by what they are and where they come from: "inputs written in the test", "a bisection trace
+  stated in the test", "values written here from the specification". A file of tests/fixtures/
+  taken from elsewhere is not edited: its line is listed in UNMET.md as a `words` row instead.
 - Scripts locate everything from their own path (`Troot`), so a test can copy the tree
   (`tech flow cells lib` and the needed `build/CELL`) to a scratch folder, apply a patch from
   `tests/cases/`, and run the copy's step there.

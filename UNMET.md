@@ -5,7 +5,9 @@ test case that fails (a listed miss, with its reason). CI prints this file; it i
 only when all are met, and no release is cut while it holds a row. Kinds: `cell`, `row` (a use
 case or deliverable), `fault` (a planted fault), `figure` (a measurement), `next` (the next
 release), `miss` (a test case that fails; the runner counts it as a miss, not a failure, and fails
-when a listed miss passes).
+when a listed miss passes), `words` (a line, named FILE:LINE, of a file under tests/fixtures/ taken
+from elsewhere that holds wording tests/t_words.tcl fails on; such a file is not edited, so the
+check passes that line only while its row is here, and fails a row whose line no longer holds it).
 
 | kind | item | reason |
 |---|---|---|
