@@ -20,7 +20,7 @@
 
 # the patterns (Tcl AREs, matched without regard to case)
 set ::words_patterns {
-    {\mh[a]nd[- ]?(?:made|writ|wrote|typ|pick|tun|craft|cod|draw|drew|edit|check|label|built|build|comput|calcul|count|enter|cop[iy]|plac|rout|select|chos|assembl|annotat|deriv|measur|adjust|fix|sort|tweak|sketch|mark|trac|inspect|verif|fill|tall)\w*}
+    {\mh[a]nd(?:-|\s+)?(?:made|writ|wrote|typ|pick|tun|craft|cod|draw|drew|edit|check|label|built|build|comput|calcul|count|enter|cop[iy]|plac|rout|select|chos|assembl|annotat|deriv|measur|adjust|fix|sort|tweak|sketch|mark|trac|inspect|verif|fill|tall)\w*}
     {\mby\s+h[a]nds?\M}
     {\mm[a]nual(?:ly\M|[- ]+(?:label|edit|entr|check|inspect|step|review|count|cop[iy]|tun|plac|rout|select|fix|adjust|annotat|sort|trac|verif|intervention|effort|work|test|measur|calcul|comput)\w*)}
     {\mey[e]ball\w*}
@@ -194,7 +194,7 @@ test words_tree_clean {
 # --- the patterns on lines written in the test ---------------------------
 test words_each_form_hits {
     foreach s {
-        "inputs h|and-made for the test" "h|andmade inputs" "h|and made inputs" "checked by h|and"
+        "inputs h|and-made for the test" "h|andmade inputs" "h|and made inputs" "h|and  made inputs" "checked by h|and"
         "a h|and-written trace" "h|andwritten" "the h|and-ty|ped netlist" "tests that h|and-write a dict"
         "h|and-picked points" "h|and-tuned sizes" "h|and-labelled records" "h|and-drawn boxes"
         "h|and-edited copy" "h|and-computed figure" "m|anually checked" "m|anual labelling"
