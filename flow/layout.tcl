@@ -9,14 +9,19 @@
 #   - the GDS (read by the GDS reader below) has the cell's boundary
 #     (235/4) equal to 0 0 W H, W a multiple of the site width, H the row
 #     height, and areaid.standardc (81/4) covering the whole boundary;
-#   - nsdm (93/44) and psdm (94/20) on the template's implant_y: for a flop
-#     or fill nsdm at or below it and psdm at or above it; a tap is the
-#     other way round (n-tap in the nwell, p-tap below), and its implants
-#     stay [T tap edge_margin] inside every edge of the cell (rows abut
-#     side by side and mirror about the rails);
+#   - nsdm (93/44) and psdm (94/20): none in a fill cell; in every other
+#     cell their boundary lies at the template's implant_y across the cell
+#     (proc implant_misses): for a cell with devices nsdm's top edge and
+#     psdm's bottom edge at implant_y, a tap the other way round (n-tap in
+#     the nwell, p-tap below), each covering implant_y from
+#     [T well implant_inset] to W - implant_inset; every implant stays
+#     implant_inset inside every edge of the cell (rows abut side by side
+#     and mirror about the rails);
 #   - nwell (64/20) from nwell_y to H + overhang and [T well side] past each
 #     side;
-#   - the saved .mag keeps MASKHINTS_STDCELL equal to FIXED_BBOX;
+#   - the saved .mag keeps MASKHINTS_STDCELL equal to FIXED_BBOX, and its
+#     MASKHINTS_NSDM / MASKHINTS_PSDM rectangles pass the implant check
+#     above (none in a fill cell);
 #   - each port of the template row is a port of the .mag with the index of
 #     its place in the row; signal pins are li1 labels centred on a track
 #     crossing, VPWR/VGND on metal1, VPB on nwell, VNB on pwell;
@@ -228,31 +233,69 @@ proc mag_read {path} {
 }
 
 # ---- the gate -------------------------------------------------------------------
-proc near {a b} { return [expr {abs($a - $b) < 0.0005}] }
-# the misses of one implant layer LNAME (nsdm|psdm) of a cell of KIND, from
-# the bounding box {x1 y1 x2 y2} of all its shapes (pts_bbox: the least x
-# and y, the greatest x and y): for a flop or fill nsdm's top (greatest y)
-# at or below implant_y IY and psdm's bottom (least y) at or above it, a
-# tap the other way round; a tap's implants MARGIN inside every edge of
-# the W x H cell.  Returns the FAIL lines (none when it passes).  Tested in
-# tests/t_reduce.tcl on hand-made boxes.
-proc implant_misses {lname kind bb iy margin W H} {
-    lassign $bb x1 y1 x2 y2
-    set out {}
-    set below [expr {($lname eq "nsdm") != ($kind eq "tap")}]
-    if {$below && $y2 > $iy + 0.0005} { lappend out "FAIL: $lname reaches above implant_y" }
-    if {!$below && $y1 < $iy - 0.0005} { lappend out "FAIL: $lname reaches below implant_y" }
-    if {$kind eq "tap" && ($x1 < $margin - 0.0005 || $x2 > $W - $margin + 0.0005)} {
-        lappend out "FAIL: tap $lname closer than $margin um to a side"
+# the gate's tolerance on a measured length (um): float noise, a tenth of
+# Magic's 0.005 um grid
+proc tol {} { return 0.0005 }
+proc near {a b} { return [expr {abs($a - $b) < [tol]}] }
+# The misses of one implant layer LNAME (nsdm|psdm) of a cell of KIND, from
+# RECTS, its shapes as rectangles {x1 y1 x2 y2} (um).  The layer lies below
+# implant_y IY (nsdm of a cell with devices, psdm of a tap) or above it (the
+# other one).  Its edge facing IY must lie at IY: the bounding box's top
+# (below) or bottom (above) within [tol] of IY, and the rectangles must
+# cover the whole of a strip [tol] thick that lies [tol] from IY on the
+# layer's side, from INSET to W - INSET (so the edge runs at IY across the
+# cell between the insets).  Every shape stays INSET inside every edge of
+# the W x H cell.  Returns the FAIL lines (none when it passes); when
+# MEASVAR is given, sets it in the caller to a line of what was measured.
+# A rectangle that is not four numbers with x1 < x2 and y1 < y2 is an
+# error.  Tested in tests/t_reduce.tcl on rectangles written in the test.
+proc implant_misses {lname kind rects iy inset W H {measVar ""}} {
+    if {$measVar ne ""} { upvar 1 $measVar meas }
+    set meas "$lname: no shapes"
+    if {$lname ni {nsdm psdm}} { error "implant_misses: layer '$lname' is neither nsdm nor psdm" }
+    foreach v [list $iy $inset $W $H] {
+        if {![string is double -strict $v]} { error "implant_misses: '$v' is not a number" }
     }
-    if {$kind eq "tap" && ($y1 < $margin - 0.0005 || $y2 > $H - $margin + 0.0005)} {
-        lappend out "FAIL: tap $lname closer than $margin um to the top or bottom edge"
+    if {![llength $rects]} { return [list "FAIL: $lname: no shapes"] }
+    foreach r $rects {
+        if {[llength $r] != 4} { error "implant_misses: $lname rectangle '$r' is not 4 numbers" }
+        foreach v $r { if {![string is double -strict $v]} { error "implant_misses: $lname rectangle '$r' is not 4 numbers" } }
+        lassign $r a b c d
+        if {!($a < $c && $b < $d)} { error "implant_misses: $lname rectangle '$r' is empty or reversed" }
+    }
+    lassign [pts_bbox [concat {*}$rects]] x1 y1 x2 y2
+    set t [tol]
+    set below [expr {($lname eq "nsdm") != ($kind eq "tap")}]
+    set out {}
+    if {$below} {
+        set which top; set edge $y2
+        set sy1 [expr {$iy - 2 * $t}]; set sy2 [expr {$iy - $t}]
+    } else {
+        set which bottom; set edge $y1
+        set sy1 [expr {$iy + $t}]; set sy2 [expr {$iy + 2 * $t}]
+    }
+    set sx1 $inset; set sx2 [expr {$W - $inset}]
+    set want [expr {$sx2 - $sx1}]
+    set got [expr {$want > 0 ? [rects_cover $rects $sx1 $sy1 $sx2 $sy2] / $t : 0.0}]
+    set meas [format "%s: %d shapes, x %.4f..%.4f, y %.4f..%.4f; %s edge at y %.4f (implant_y %s); covers %.4f of the %.4f um along implant_y between the insets (%s um)" \
+        $lname [llength $rects] $x1 $x2 $y1 $y2 $which $edge $iy $got $want $inset]
+    if {![near $edge $iy]} {
+        lappend out [format "FAIL: %s %s edge at y %.4f, not at implant_y %s" $lname $which $edge $iy]
+    }
+    if {$want <= 0 || $want - $got > $t} {
+        lappend out [format "FAIL: %s covers %.4f of the %.4f um along implant_y between the insets" $lname $got $want]
+    }
+    if {$x1 < $inset - $t || $x2 > $W - $inset + $t} {
+        lappend out "FAIL: $lname closer than the implant inset $inset um to a side"
+    }
+    if {$y1 < $inset - $t || $y2 > $H - $inset + $t} {
+        lappend out "FAIL: $lname closer than the implant inset $inset um to the top or bottom edge"
     }
     return $out
 }
 proc on_grid {v off pitch} {
     set k [expr {($v - $off) / $pitch}]
-    return [expr {abs($k - round($k)) * $pitch < 0.0005}]
+    return [expr {abs($k - round($k)) * $pitch < [tol]}]
 }
 
 proc layout_main {cell} {
@@ -295,7 +338,7 @@ proc layout_main {cell} {
     if {!([near $bx1 0] && [near $by1 0])} { lappend lines "FAIL: boundary does not start at 0,0"; set ok 0 }
     if {![near [expr {$by2 - $by1}] $H]} { lappend lines "FAIL: height is not the row height $H"; set ok 0 }
     set ns [expr {$W / $sw}]
-    if {abs($ns - round($ns)) * $sw > 0.0005 || round($ns) < 1} {
+    if {abs($ns - round($ns)) * $sw > [tol] || round($ns) < 1} {
         lappend lines [format "FAIL: width %.3f is not a multiple of the site width %s" $W $sw]; set ok 0
     } else { lappend lines "sites: [expr {round($ns)}] x $sw um" }
     # areaid.standardc 81/4 over the whole boundary
@@ -311,18 +354,25 @@ proc layout_main {cell} {
     lappend lines [format "areaid.standardc (81/4): %d shapes, covering %.4f of %.4f um2 of the boundary" [llength $rects] $cov $full]
     if {![llength $rects] || abs($cov - $full) > 1e-6} { lappend lines "FAIL: 81/4 does not cover the whole cell boundary"; set ok 0 }
 
-    # implants
+    # implants: a fill cell has none; every other kind has both, their
+    # boundary at implant_y (implant_misses)
     set iy [T well implant_y]
-    set margin [T tap edge_margin]
+    set inset [T well implant_inset]
+    set implants [expr {$kind ne "fill"}]
     foreach {lname ld} {nsdm 93/44 psdm 94/20} {
         if {![dict exists $by $ld]} {
-            if {$kind eq "fill"} { lappend lines "$lname ($ld): none"; continue }
+            if {!$implants} { lappend lines "$lname ($ld): none (a $kind cell has none)"; continue }
             lappend lines "FAIL: $lname ($ld): none in a $kind cell"; set ok 0; continue
         }
-        set bb [pts_bbox [concat {*}[dict get $by $ld]]]
-        lassign $bb x1 y1 x2 y2
-        lappend lines [format "%s (%s): x %.3f..%.3f, y %.3f..%.3f (implant_y %s)" $lname $ld $x1 $x2 $y1 $y2 $iy]
-        foreach m [implant_misses $lname $kind $bb $iy $margin $W $H] { lappend lines $m; set ok 0 }
+        if {!$implants} { lappend lines "FAIL: $lname ($ld): [llength [dict get $by $ld]] shapes in a $kind cell, which has none"; set ok 0; continue }
+        set rects {}
+        foreach p [dict get $by $ld] {
+            if {![pts_is_rect $p]} { error "$lname ($ld) polygon is not a rectangle (not read by this check): $p" }
+            lappend rects [pts_bbox $p]
+        }
+        set m [implant_misses $lname $kind $rects $iy $inset $W $H meas]
+        lappend lines "GDS $meas"
+        foreach f $m { lappend lines $f; set ok 0 }
     }
     # nwell
     if {![dict exists $by 64/20]} { lappend lines "FAIL: no nwell (64/20)"; set ok 0 } else {
@@ -345,6 +395,26 @@ proc layout_main {cell} {
     }
     if {$ok && [dict get $props FIXED_BBOX] ne [dict get $props MASKHINTS_STDCELL]} {
         lappend lines "FAIL: saved MASKHINTS_STDCELL differs from FIXED_BBOX"; set ok 0
+    }
+    # the saved implant rectangles: what Magic writes into the GDS when it
+    # loads this .mag again (as the block's `def read` does), checked as
+    # the GDS's are
+    set sc [dict get $mag scale]
+    foreach {lname key} {nsdm MASKHINTS_NSDM psdm MASKHINTS_PSDM} {
+        set v [expr {[dict exists $props $key] ? [dict get $props $key] : ""}]
+        if {!$implants} {
+            if {$v ne ""} { lappend lines "FAIL: saved .mag has $key '$v' in a $kind cell"; set ok 0 } \
+            else { lappend lines "saved .mag $key: none" }
+            continue
+        }
+        set good [expr {[llength $v] > 0 && [llength $v] % 4 == 0}]
+        foreach x $v { if {![string is integer -strict $x]} { set good 0 } }
+        if {!$good} { lappend lines "FAIL: saved .mag has no rectangles in $key ('$v')"; set ok 0; continue }
+        set rects {}
+        foreach {a b c d} $v { lappend rects [lmap x [list $a $b $c $d] {expr {$x * $sc}}] }
+        set m [implant_misses $lname $kind $rects $iy $inset $W $H meas]
+        lappend lines "saved .mag $key $meas"
+        foreach f $m { lappend lines $f; set ok 0 }
     }
     set ports [dict get $row ports]
     set supplies [T supply nets]

@@ -41,12 +41,20 @@ namespace eval ::joulatch {
     dict set table rail top         VPWR
 
     # --- wells and implants (y from the cell bottom) ---
-    # nwell from nwell_y up to the top edge plus overhang; nsdm stays at or
-    # below implant_y, psdm at or above it.
-    dict set table well nwell_y     1.70
-    dict set table well overhang    0.19
-    dict set table well side        0.19
-    dict set table well implant_y   1.70
+    # nwell from nwell_y up to the top edge plus overhang.  implant_y: the
+    # implant boundary of every cell that has implants (every kind but
+    # fill) lies at this height across the cell, from implant_inset to
+    # W - implant_inset: nsdm below it and psdm above it, a tap the other
+    # way round (n-tap in the nwell, p-tap below).  implant_inset: every
+    # implant stays this far inside every edge of its cell (half the kit's
+    # nsdm/psdm spacing, 0.38 um: abutting cells and rows mirrored about
+    # the rails keep it).  flow/magic/layout.tcl draws both implants as
+    # these rectangles for each cell; flow/layout.tcl checks them.
+    dict set table well nwell_y       1.70
+    dict set table well overhang      0.19
+    dict set table well side          0.19
+    dict set table well implant_y     1.70
+    dict set table well implant_inset 0.19
 
     # --- taps: separate cells at a stated pitch (centre to centre) ---
     # 16.32 = 34 sites: the widest cell (dffdk_1, 31 sites) fits between two
@@ -57,7 +65,6 @@ namespace eval ::joulatch {
     # (about 15 um)
     dict set table tap cell         tap_1
     dict set table tap pitch        16.32
-    dict set table tap edge_margin  0.19
 
     # --- devices (spec: lvt with L >= 0.35 for speed; std where leakage matters)
     dict set table device nfet_lvt  {model sky130_fd_pr__nfet_01v8_lvt magic nfetlvt lmin 0.35}

@@ -282,9 +282,10 @@ proc dffdk::run {} {
 
     # --- horizontal plan
     # end column to cell edge: the generated implant (diffusion grown by
-    # sdm_diff) stays half an implant space inside the edge (which also
-    # covers the diffusion and LVTN half-spaces)
-    set mEdge [expr {max([draw::r diff_s]/2.0, [draw::r sdm_s]/2.0 + [draw::r sdm_diff]) + $ce}]
+    # sdm_diff) stays the template's implant inset inside the edge, within
+    # the implant rectangles the layout wrapper draws (which also covers
+    # the diffusion and LVTN half-spaces)
+    set mEdge [expr {max([draw::r diff_s]/2.0, [T well implant_inset] + [draw::r sdm_diff]) + $ce}]
     set mEdge [expr {max($mEdge, $half + [draw::r lvtn_grow] - $lic2 - [draw::r licon_gate])}]
     set brk [expr {[draw::r diff_s] + 2*$ce}]
     set sw [T site width]

@@ -82,9 +82,10 @@ proc pterf::run {} {
 
     # --- horizontal plan
     # end column to cell edge: the generated implant (diffusion grown by
-    # sdm_diff) stays half an implant space inside the edge (which also
-    # covers the diffusion and LVTN half-spaces)
-    set mEdge [expr {max([draw::r diff_s]/2.0, [draw::r sdm_s]/2.0 + [draw::r sdm_diff]) \
+    # sdm_diff) stays the template's implant inset inside the edge, within
+    # the implant rectangles the layout wrapper draws (which also covers
+    # the diffusion and LVTN half-spaces)
+    set mEdge [expr {max([draw::r diff_s]/2.0, [T well implant_inset] + [draw::r sdm_diff]) \
                      + $lic2 + [draw::r diff_licon]}]
     set mEdge [expr {max($mEdge, $half + [draw::r lvtn_grow] - $lic2 - [draw::r licon_gate])}]
     set x0 [draw::g $mEdge]

@@ -5,10 +5,12 @@
 #
 # It ties VPB (nwell) to VPWR through an n-tap (nsubdiff, licon, li1 and an
 # mcon to the met1 rail) and VNB (substrate) to VGND through a p-tap the same
-# way.  The tap implants are kept [T tap edge_margin] from every cell edge (Magic makes nsdm/psdm by growing the tap diffusion by 0.125 um,
-# the kit's implant enclosure of tap).  Two sites: one site (0.48 um) leaves
-# 0.10 um of implant between the margins, below the kit's 0.38 um implant
-# width.  Kit rule figures used here: licon 0.17 um square, tap enclosure of
+# way.  The implants Magic grows from the tap diffusion (by 0.125 um, the
+# kit's implant enclosure of tap) stay [T well implant_inset] inside every
+# cell edge; the layout wrapper adds the implant rectangles of a tap (psdm
+# below [T well implant_y], nsdm above it) over them.  Two sites: one site
+# (0.48 um) leaves 0.10 um of implant between the insets, below the kit's
+# 0.38 um implant width.  Kit rule figures used here: licon 0.17 um square, tap enclosure of
 # licon 0.12 um on the ends, li1 enclosure of licon 0.08 um on the ends,
 # implant enclosure of tap 0.125 um.
 
@@ -28,15 +30,15 @@ tap_paint locali 0 [expr {$H - $lw}] $W [expr {$H + $lw}]
 # nwell: from nwell_y to H + overhang, [T well side] past each side
 tap_paint nwell [expr {-[T well side]}] [T well nwell_y] [expr {$W + [T well side]}] [expr {$H + [T well overhang]}]
 
-# tap diffusion: x so that diffusion + 0.125 implant stays edge_margin inside
-set dx1 [expr {[T tap edge_margin] + 0.125}]
+# tap diffusion: x so that diffusion + 0.125 implant stays the inset inside
+set dx1 [expr {[T well implant_inset] + 0.125}]
 set dx2 [expr {$W - $dx1}]
 set c   0.085                ;# half a licon / mcon
-# p-tap near the bottom rail, its implant edge_margin above the cell's
+# p-tap near the bottom rail, its implant the inset above the cell's
 # bottom edge too (rows mirror about the rails: the mirrored tap's implant
-# is then twice edge_margin away): licon centre = margin + implant
+# is then twice the inset away): licon centre = inset + implant
 # enclosure 0.125 + tap enclosure 0.12 + half a licon 0.085
-set py  [expr {[T tap edge_margin] + 0.125 + 0.12 + $c}]
+set py  [expr {[T well implant_inset] + 0.125 + 0.12 + $c}]
 tap_paint psubdiff $dx1 [expr {$py - $c - 0.12}] $dx2 [expr {$py + $c + 0.12}]
 tap_paint psubdiffcont [expr {$xc - $c}] [expr {$py - $c}] [expr {$xc + $c}] [expr {$py + $c}]
 tap_paint locali [expr {$xc - $c}] [expr {-$lw}] [expr {$xc + $c}] [expr {$py + $c + 0.08}]

@@ -29,16 +29,27 @@
 #   they do not become ports.
 # * It sets the Tcl variable `cell_width` (um).
 # * It does not save, write GDS/LEF, or set FIXED_BBOX / MASKHINTS / port
-#   attributes: this wrapper does that after the script returns.
+#   attributes: this wrapper does that after the script returns.  It paints
+#   no implant (Magic makes nsdm/psdm from the diffusion); the diffusion's
+#   own implant (diffusion grown by 0.125 um) stays [T well implant_inset]
+#   inside every cell edge and on its side of [T well implant_y].
 #
 # After the script this wrapper: sets FIXED_BBOX and MASKHINTS_STDCELL (the
-# cell boundary, which makes areaid.standardc 81/4 in the GDS); makes the
+# cell boundary, which makes areaid.standardc 81/4 in the GDS); sets the
+# implant rectangles from the template row's kind (below, "implants"):
+# MASKHINTS_NSDM and MASKHINTS_PSDM, which Magic's GDS output (the kit's
+# sky130A tech, `mask-hints NSDM` / `mask-hints PSDM`) ORs into nsdm 93/44
+# and psdm 94/20, so that the implant boundary of the cell lies at
+# [T well implant_y] from [T well implant_inset] to W - implant_inset; makes the
 # port labels ports (those that are not yet) and gives them indices in the order of [T cell C ports], class and
 # use (VPWR power, VGND ground, VPB power, VNB ground; data/clock inputs,
 # out output); sets LEFclass / LEFsite / LEFsymmetry; saves C.mag; writes
 # C.gds and C.lef (`lef write`), all in JOULATCH_OUT; and, because Magic
-# 8.3.629 saves MASKHINTS_STDCELL empty, writes the boundary into that line
-# of the saved .mag so a reload keeps 81/4.  Every step that fails stops
+# 8.3.629 saves MASKHINTS_* lines empty, writes the boundary into the
+# MASKHINTS_STDCELL line and the implant rectangles into the MASKHINTS_NSDM
+# and MASKHINTS_PSDM lines of the saved .mag (in the .mag's own units), so a
+# reload (the block's `def read` over the cells' .mag) keeps 81/4 and the
+# implants.  Every step that fails stops
 # Magic with a message starting "LAYOUT-ERROR"; the caller then fails.
 # ------------------------------------------------------------------------------
 
@@ -85,6 +96,28 @@ load $cell
 set bb "0um 0um ${W}um ${H}um"
 property FIXED_BBOX $bb
 property MASKHINTS_STDCELL $bb
+
+# ---- implants ---------------------------------------------------------------------
+# kind fill: no diffusion, no implant.  kind tap: psdm from the inset up to
+# implant_y (p-tap), nsdm from implant_y up to H - inset (n-tap, in the
+# nwell).  Every other kind (devices): nsdm below implant_y, psdm above it.
+# Each rectangle spans x from the inset to W - inset.
+set kind [dict get [T cell $cell] kind]
+set in [T well implant_inset]
+set iy [T well implant_y]
+set lo [list $in $in [expr {$W - $in}] $iy]
+set hi [list $in $iy [expr {$W - $in}] [expr {$H - $in}]]
+switch -- $kind {
+    fill    { set hints {} }
+    tap     { set hints [list NSDM $hi PSDM $lo] }
+    default { set hints [list NSDM $lo PSDM $hi] }
+}
+dict for {layer r} $hints {
+    lassign $r x1 y1 x2 y2
+    if {!($x2 > $x1 && $y2 > $y1)} { layout_die "implant $layer rectangle $r is empty (width $W, inset $in, implant_y $iy)" }
+    property MASKHINTS_$layer [join [lmap v $r {format %.3fum $v}]]
+    puts "LAYOUT-IMPLANT $layer $r"
+}
 
 # ---- ports ------------------------------------------------------------------------
 set row [T cell $cell]
@@ -138,16 +171,36 @@ if {[catch {save $cell} msg]} { layout_die "save: $msg" }
 if {[catch {gds write $cell} msg]} { layout_die "gds write: $msg" }
 if {[catch {lef write $cell} msg]} { layout_die "lef write: $msg" }
 
-# repair the MASKHINTS_STDCELL line of the saved .mag (saved empty by Magic
-# 8.3.629): the same numbers as the saved FIXED_BBOX line
+# repair the MASKHINTS_* lines of the saved .mag (saved empty by Magic
+# 8.3.629): MASKHINTS_STDCELL the same numbers as the saved FIXED_BBOX line;
+# MASKHINTS_NSDM / _PSDM the implant rectangles in the .mag's units (the
+# saved FIXED_BBOX's height over the row height)
 set f [open $cell.mag]; set txt [read $f]; close $f
 if {![regexp -line {^string FIXED_BBOX (-?\d+ -?\d+ -?\d+ -?\d+)\s*$} $txt -> fb]} {
     layout_die "saved $cell.mag has no FIXED_BBOX line"
 }
-if {[regexp -line {^string MASKHINTS_STDCELL.*$} $txt line]} {
-    set txt [string map [list $line "string MASKHINTS_STDCELL $fb"] $txt]
-} else {
-    regsub -line {^string FIXED_BBOX .*$} $txt "&\nstring MASKHINTS_STDCELL $fb" txt
+set per_um [expr {([lindex $fb 3] - [lindex $fb 1]) / double($H)}]
+set fix [list STDCELL $fb]
+dict for {layer r} $hints {
+    set v {}
+    foreach x $r {
+        set u [expr {$x * $per_um}]
+        if {abs($u - round($u)) > 1e-6} { layout_die "implant $layer: $x um is not on the .mag's grid ($per_um units per um)" }
+        lappend v [expr {round($u)}]
+    }
+    dict set fix $layer $v
+}
+foreach layer {NSDM PSDM} {
+    if {![dict exists $fix $layer] && [regexp -line "^string MASKHINTS_$layer" $txt]} {
+        layout_die "saved $cell.mag has a MASKHINTS_$layer line, but a $kind cell has no $layer"
+    }
+}
+dict for {layer v} $fix {
+    if {[regexp -line "^string MASKHINTS_$layer\\M.*\$" $txt line]} {
+        set txt [string map [list $line "string MASKHINTS_$layer $v"] $txt]
+    } else {
+        regsub -line {^string FIXED_BBOX .*$} $txt "&\nstring MASKHINTS_$layer $v" txt
+    }
 }
 set f [open $cell.mag w]; puts -nonewline $f $txt; close $f
 
