@@ -14,7 +14,8 @@ test layout_tap_1_fill_1_pass {
     assert {[string match "*SIZE 0.480 BY 3.330*" [slurp [file join $d build fill_1 fill_1.lef]]]}
 }
 
-# the saved .mag keeps 81/4 when Magic reloads it (MASKHINTS_STDCELL repaired)
+# the saved .mag keeps 81/4 and the implants when Magic reloads it
+# (MASKHINTS_STDCELL, _NSDM and _PSDM repaired)
 test layout_reload_keeps_stdcell {
     set d [tree_copy layout_reload]
     copy_pass $d layout.tcl tap_1
@@ -30,6 +31,19 @@ test layout_reload_keeps_stdcell {
     set n 0
     foreach s $shapes { if {[lindex $s 0] == 81 && [lindex $s 1] == 4} { incr n } }
     assert {$n > 0} "81/4 lost after reloading the .mag"
+    # and the implant rectangles (MASKHINTS_NSDM / _PSDM repaired): the GDS
+    # written from the reloaded .mag has each boundary at implant_y
+    set um [dict get [gds_read [file join $w reload.gds]] um]
+    foreach {ln l dt} {nsdm 93 44 psdm 94 20} {
+        set rects {}
+        foreach s $shapes {
+            if {[lindex $s 0] == $l && [lindex $s 1] == $dt} {
+                lappend rects [lmap v [pts_bbox [lindex $s 2]] {expr {$v * $um}}]
+            }
+        }
+        set m [implant_misses $ln tap $rects [T well implant_y] [T well implant_inset] [expr {2 * [T site width]}] [T row height]]
+        assert {[llength $rects] > 0 && $m eq ""} "$ln after reloading the .mag: [llength $rects] shapes, $m"
+    }
 }
 
 # the copy's Magic-side script damaged by a patch (tests/cases/PATCH): the
@@ -83,42 +97,118 @@ test layout_nwell_exact_passes {
     copy_pass $d layout.tcl fill_1
 }
 
-# tap nsdm: bottom at implant_y passes, 0.005 um below fails
+# every implant boundary at implant_y: the built cells pass and print the
+# edges they measured (nsdm and psdm of a cell with devices and of a tap;
+# none in the fill)
+test layout_implants_at_implant_y_pass {
+    set d [tree_copy layout_implants]
+    copy_pass $d netlist.tcl pterf_1
+    set iy [format %.4f [T well implant_y]]
+    foreach {c kind} {pterf_1 flop tap_1 tap} {
+        set out [copy_pass $d layout.tcl $c]
+        foreach {ln which} [expr {$kind eq "tap" ? {nsdm bottom psdm top} : {nsdm top psdm bottom}}] {
+            foreach src {GDS {saved .mag MASKHINTS_*}} {
+                assert {[string match "*$src $ln: * $which edge at y $iy *" $out]} "$c $ln $src: $out"
+            }
+        }
+    }
+    set out [copy_pass $d layout.tcl fill_1]
+    assert {[string match "*nsdm (93/44): none*psdm (94/20): none*" $out]} $out
+}
+# the wrapper's rectangles meeting 0.005 um above or below implant_y: both
+# layers of a tap and of a cell with devices fail
+foreach {tname cell dy} {tap_up tap_1 0.005 tap_down tap_1 -0.005 flop_up pterf_1 0.005 flop_down pterf_1 -0.005} {
+    test layout_implant_y_${tname}_fails [list apply {{tname cell dy} {
+        set d [tree_copy layout_iy_$tname]
+        if {$cell ne "tap_1"} { copy_pass $d netlist.tcl $cell }
+        case_run drc_layout_implant_shift.tcl $d iy $dy
+        set out [copy_fail $d layout.tcl $cell]
+        foreach ln {nsdm psdm} {
+            assert {[string match "*FAIL: $ln * edge at y *, not at implant_y*" $out]} "$ln: $out"
+        }
+    }} $tname $cell $dy]
+}
+# the wrapper's rectangles 0.005 um closer to the edges than implant_inset
+foreach cell {tap_1 pterf_1} {
+    test layout_implant_inset_${cell}_fails [list apply {{cell} {
+        set d [tree_copy layout_inset_$cell]
+        if {$cell ne "tap_1"} { copy_pass $d netlist.tcl $cell }
+        case_run drc_layout_implant_shift.tcl $d inset -0.005
+        set out [copy_fail $d layout.tcl $cell]
+        foreach ln {nsdm psdm} {
+            assert {[string match "*FAIL: $ln closer than the implant inset * to a side*" $out]} "$ln: $out"
+        }
+    }} $cell]
+}
+# rectangles of another kind: a tap given those of a cell with devices, a
+# cell with devices given a tap's, the fill given any
+test layout_implant_tap_as_flop_fails {
+    set d [tree_copy layout_kind_tap]
+    case_run drc_layout_implant_shift.tcl $d kind flop
+    set out [copy_fail $d layout.tcl tap_1]
+    assert {[string match "*FAIL: nsdm bottom edge at y *, not at implant_y*" $out]} $out
+}
+test layout_implant_flop_as_tap_fails {
+    set d [tree_copy layout_kind_flop]
+    copy_pass $d netlist.tcl pterf_1
+    case_run drc_layout_implant_shift.tcl $d kind tap
+    set out [copy_fail $d layout.tcl pterf_1]
+    assert {[string match "*FAIL: nsdm top edge at y *, not at implant_y*" $out]} $out
+}
+test layout_implant_fill_fails {
+    set d [tree_copy layout_kind_fill]
+    case_run drc_layout_implant_shift.tcl $d kind flop
+    set out [copy_fail $d layout.tcl fill_1]
+    assert {[string match "*FAIL: nsdm (93/44): * shapes in a fill cell*" $out]} $out
+}
+# the saved .mag's implant line left empty (as Magic 8.3.629 saves it):
+# the GDS written before the save is right, the gate fails on the .mag
+foreach ln {NSDM PSDM} {
+    test layout_implant_mag_${ln}_empty_fails [list apply {{ln} {
+        set d [tree_copy layout_norepair_$ln]
+        case_run drc_layout_implant_shift.tcl $d norepair $ln
+        set out [copy_fail $d layout.tcl tap_1]
+        assert {[string match "*FAIL: saved .mag has no rectangles in MASKHINTS_$ln*" $out]} $out
+    }} $ln]
+}
+
+# tap nsdm (the n-tap's own implant, grown 0.33 um below the tap's centre):
+# at implant_y passes, 0.005 um below it fails
 test layout_tap_nsdm_at_implant_y_passes {
     set d [tree_copy layout_nsdm_in]
     case_run drc_layout_tap_shift.tcl $d ny [expr {[T well implant_y] + 0.33}]
     set out [copy_pass $d layout.tcl tap_1]
-    assert {[string match "*nsdm (93/44): x 0.190..0.770, y 1.700..*" $out]} $out
+    assert {[string match "*GDS nsdm: * x 0.1900..0.7700, y 1.7000..*" $out]} $out
 }
 test layout_tap_nsdm_below_implant_y_fails {
     set d [tree_copy layout_nsdm_out]
     case_run drc_layout_tap_shift.tcl $d ny [expr {[T well implant_y] + 0.325}]
     set out [copy_fail $d layout.tcl tap_1]
-    assert {[string match "*FAIL: nsdm reaches below implant_y*" $out]} $out
+    assert {[string match "*FAIL: nsdm bottom edge at y 1.6950, not at implant_y*" $out]} $out
 }
-# tap nsdm: edge_margin below the top edge passes (the original), 0.005 um
-# closer fails
+# tap nsdm: implant_inset below the top edge passes (the original), 0.005
+# um closer fails
 test layout_tap_nsdm_near_top_fails {
     set d [tree_copy layout_nsdm_top]
-    case_run drc_layout_tap_shift.tcl $d ny [expr {[T row height] - [T tap edge_margin] - 0.33 + 0.005}]
+    case_run drc_layout_tap_shift.tcl $d ny [expr {[T row height] - [T well implant_inset] - 0.33 + 0.005}]
     set out [copy_fail $d layout.tcl tap_1]
-    assert {[string match "*FAIL: tap nsdm closer than * to the top or bottom edge*" $out]} $out
+    assert {[string match "*FAIL: nsdm closer than the implant inset * to the top or bottom edge*" $out]} $out
 }
 test layout_tap_nsdm_at_top_margin_passes {
     set d [tree_copy layout_nsdm_top_ok]
-    case_run drc_layout_tap_shift.tcl $d ny [expr {[T row height] - [T tap edge_margin] - 0.33}]
+    case_run drc_layout_tap_shift.tcl $d ny [expr {[T row height] - [T well implant_inset] - 0.33}]
     copy_pass $d layout.tcl tap_1
 }
-# tap implants: edge_margin from the sides passes (original), 0.005 um less fails
+# tap implants: implant_inset from the sides passes (original), 0.005 um less fails
 test layout_tap_implant_margin_fails {
     set d [tree_copy layout_margin]
-    case_run drc_layout_tap_shift.tcl $d dx [expr {[T tap edge_margin] + 0.125 - 0.005}]
+    case_run drc_layout_tap_shift.tcl $d dx [expr {[T well implant_inset] + 0.125 - 0.005}]
     set out [copy_fail $d layout.tcl tap_1]
-    assert {[string match "*FAIL: tap * closer than*" $out]} $out
+    assert {[string match "*FAIL: * closer than the implant inset * to a side*" $out]} $out
 }
 test layout_tap_implant_margin_exact_passes {
     set d [tree_copy layout_margin_ok]
-    case_run drc_layout_tap_shift.tcl $d dx [expr {[T tap edge_margin] + 0.125}]
+    case_run drc_layout_tap_shift.tcl $d dx [expr {[T well implant_inset] + 0.125}]
     copy_pass $d layout.tcl tap_1
 }
 

@@ -218,56 +218,93 @@ test reduce_pts_bbox_both_orders {
     assert {[$i eval [list pts_bbox [concat $b $a]]] eq {-1 1 4 7}}
     assert {[$i eval [list pts_bbox {3 1 0 5}]] eq {0 1 3 5}}
 }
-# layout.tcl:implant_misses - one implant shape of two just past its limit
-# (0.001 um, the gate's rounding is 0.0005) while the other passes, the
-# failing one first and last; each side of implant_y per layer and kind,
-# and each of a tap's four margins
-test reduce_implant_one_shape_past {
+# layout.tcl:implant_misses - the implant boundary at implant_y.  For each
+# layer and kind (a cell with devices: nsdm below, psdm above; a tap the
+# other way round): the rectangle of the template (inset to W - inset, up
+# to or from implant_y) passes; its edge 0.005 um above or below implant_y
+# fails, and 0.0004 um off (within the gate's 0.0005) passes; the shape cut
+# in two passes, and with one of the two moved 0.005 um either way (first
+# and last) fails while the other still reaches implant_y (the coverage
+# term); a gap of 0.01 um along implant_y fails; each of the four insets
+# 0.005 um short fails.
+proc imp_want {kind ln} {
+    set iy [T well implant_y]; set in [T well implant_inset]; set H [T row height]
+    set W [expr {$kind eq "tap" ? 0.96 : 4.80}]
+    set below [expr {($ln eq "nsdm") != ($kind eq "tap")}]
+    set r [expr {$below ? [list $in $in [expr {$W - $in}] $iy] : [list $in $iy [expr {$W - $in}] [expr {$H - $in}]]}]
+    return [list $W $H $iy $in $below $r]
+}
+# rectangle R with its edge facing implant_y (the top when BELOW, else the
+# bottom) moved by D um
+proc imp_move {r below d} {
+    set k [expr {$below ? 3 : 1}]
+    return [lreplace $r $k $k [expr {[lindex $r $k] + $d}]]
+}
+test reduce_implant_edge_at_implant_y {
     set i [kid layout.tcl]
-    set iy [T well implant_y]; set m [T tap edge_margin]; set H [T row height]; set W 0.96
-    proc bb2 {i r1 r2} {
-        return [$i eval [list pts_bbox [concat \
-            [list [lindex $r1 0] [lindex $r1 1] [lindex $r1 2] [lindex $r1 3]] \
-            [list [lindex $r2 0] [lindex $r2 1] [lindex $r2 2] [lindex $r2 3]]]]]
-    }
-    set lo [expr {$iy - 0.5}]; set hi [expr {$iy + 0.5}]
-    # {layer kind good-rect bad-rect expected-miss}: flop nsdm top, flop psdm
-    # bottom, tap psdm top, tap nsdm bottom
-    foreach {ln kind good bad want} [list \
-        nsdm flop [list 0.2 0.3 0.5 $iy] [list 0.6 0.3 0.8 [expr {$iy + 0.001}]] "nsdm reaches above" \
-        psdm flop [list 0.2 $iy 0.5 3.0] [list 0.6 [expr {$iy - 0.001}] 0.8 3.0] "psdm reaches below" \
-        psdm tap  [list 0.2 0.3 0.5 $iy] [list 0.6 0.3 0.7 [expr {$iy + 0.001}]] "psdm reaches above" \
-        nsdm tap  [list 0.2 $iy 0.5 3.0] [list 0.6 [expr {$iy - 0.001}] 0.7 3.0] "nsdm reaches below"] {
-        assert {[$i eval [list implant_misses $ln $kind [bb2 $i $good $good] $iy $m $W $H]] eq ""} "$ln $kind: the good shape alone must pass"
-        foreach order {0 1} {
-            set bb [expr {$order ? [bb2 $i $bad $good] : [bb2 $i $good $bad]}]
-            set got [$i eval [list implant_misses $ln $kind $bb $iy $m $W $H]]
-            assert {[llength $got] == 1 && [string match "*$want*" [lindex $got 0]]} "$ln $kind order $order: $got"
+    foreach {ln kind} {nsdm flop psdm flop psdm tap nsdm tap} {
+        lassign [imp_want $kind $ln] W H iy in below r
+        set call [list implant_misses $ln $kind]
+        set tail [list $iy $in $W $H]
+        assert {[$i eval [concat $call [list [list $r]] $tail]] eq ""} "$ln $kind: the template's rectangle must pass"
+        # what it measured
+        $i eval [concat $call [list [list $r]] $tail meas]
+        set meas [$i eval set meas]
+        assert {[string match "*edge at y [format %.4f $iy] (implant_y $iy)*" $meas]} "$ln $kind: $meas"
+        foreach d {0.005 -0.005} {
+            set got [$i eval [concat $call [list [list [imp_move $r $below $d]]] $tail]]
+            assert {[string match "*FAIL: $ln * edge at y *, not at implant_y*" [join $got]]} "$ln $kind moved $d: $got"
         }
-        # just inside (0.0004 past, within the gate's rounding) passes
-        set ok [lreplace $bad [expr {$want eq "nsdm reaches above" || $want eq "psdm reaches above" ? 3 : 1}] \
-                    [expr {$want eq "nsdm reaches above" || $want eq "psdm reaches above" ? 3 : 1}] \
-                    [expr {[string match "*above" $want] ? $iy + 0.0004 : $iy - 0.0004}]]
-        assert {[$i eval [list implant_misses $ln $kind [bb2 $i $good $ok] $iy $m $W $H]] eq ""} "$ln $kind just inside"
-    }
-    # a tap's margins: the good shape well inside; the bad one just past one
-    # edge (left, right, bottom, top) while its other edges pass
-    set good [list 0.3 [expr {$iy + 0.2}] 0.6 [expr {$H - 0.4}]]
-    foreach {edge bad want} [list \
-        left   [list [expr {$m - 0.001}] 2.0 0.5 2.5] "to a side" \
-        right  [list 0.4 2.0 [expr {$W - $m + 0.001}] 2.5] "to a side" \
-        bottom [list 0.3 [expr {$m - 0.001}] 0.6 0.5] "to the top or bottom" \
-        top    [list 0.3 2.0 0.6 [expr {$H - $m + 0.001}]] "to the top or bottom"] {
-        # psdm of a tap lies below implant_y: the bottom case uses it, the rest nsdm
-        set ln [expr {$edge eq "bottom" ? "psdm" : "nsdm"}]
-        set g [expr {$ln eq "psdm" ? [list 0.3 0.3 0.6 $iy] : $good}]
-        assert {[$i eval [list implant_misses $ln tap [bb2 $i $g $g] $iy $m $W $H]] eq ""} "tap $ln good"
-        foreach order {0 1} {
-            set bb [expr {$order ? [bb2 $i $bad $g] : [bb2 $i $g $bad]}]
-            set got [$i eval [list implant_misses $ln tap $bb $iy $m $W $H]]
-            assert {[llength $got] == 1 && [string match "*$want*" [lindex $got 0]]} "tap $edge order $order: $got"
+        foreach d {0.0004 -0.0004} {
+            assert {[$i eval [concat $call [list [list [imp_move $r $below $d]]] $tail]] eq ""} "$ln $kind moved $d (within the gate's rounding) must pass"
+        }
+        # two shapes cut at x = 0.5 (the rectangle's halves)
+        lassign $r x1 y1 x2 y2
+        set a [list $x1 $y1 0.5 $y2]; set b [list 0.5 $y1 $x2 $y2]
+        assert {[$i eval [concat $call [list [list $a $b]] $tail]] eq ""} "$ln $kind: two halves must pass"
+        foreach d {0.005 -0.005} {
+            set bad [imp_move $b $below $d]
+            foreach rects [list [list $a $bad] [list $bad $a]] {
+                set got [$i eval [concat $call [list $rects] $tail]]
+                assert {[llength $got] >= 1} "$ln $kind: one half moved $d must fail"
+                # moved away from the layer's side: the edge stays at implant_y
+                # (the other half) and the coverage along it misses
+                set away [expr {$below ? $d < 0 : $d > 0}]
+                if {$away} {
+                    assert {[llength $got] == 1 && [string match "*FAIL: $ln covers * of the * um along implant_y*" [lindex $got 0]]} "$ln $kind half moved $d: $got"
+                } else {
+                    assert {[string match "*FAIL: $ln * edge at y *, not at implant_y*" [join $got]]} "$ln $kind half moved $d: $got"
+                }
+            }
+        }
+        # a gap of 0.01 um along implant_y
+        set g [list [list $x1 $y1 0.5 $y2] [list 0.51 $y1 $x2 $y2]]
+        set got [$i eval [concat $call [list $g] $tail]]
+        assert {[llength $got] == 1 && [string match "FAIL: $ln covers * of the * um along implant_y*" [lindex $got 0]]} "$ln $kind gap: $got"
+        # the insets: each edge 0.005 um short of it (the other edges as they are)
+        foreach {k d want} {0 -0.005 "to a side" 2 0.005 "to a side" 1 -0.005 "to the top or bottom" 3 0.005 "to the top or bottom"} {
+            # the edge at implant_y is not an inset edge
+            if {($below && $k == 3) || (!$below && $k == 1)} continue
+            set bad [lreplace $r $k $k [expr {[lindex $r $k] + $d}]]
+            set got [$i eval [concat $call [list [list $bad]] $tail]]
+            assert {[llength $got] == 1 && [string match "*FAIL: $ln closer than the implant inset $in um $want*" [lindex $got 0]]} "$ln $kind inset edge $k: $got"
+            set ok [lreplace $r $k $k [expr {[lindex $r $k] + ($d > 0 ? 0.0004 : -0.0004)}]]
+            assert {[$i eval [concat $call [list [list $ok]] $tail]] eq ""} "$ln $kind inset edge $k 0.0004 short must pass"
         }
     }
+}
+# layout.tcl:implant_misses - no shapes fails; a rectangle that is not four
+# numbers in order, or a non-number for implant_y, is an error (the gate
+# then fails)
+test reduce_implant_garbled_input_fails {
+    set i [kid layout.tcl]
+    lassign [imp_want flop nsdm] W H iy in below r
+    assert {[$i eval [list implant_misses nsdm flop {} $iy $in $W $H]] eq [list "FAIL: nsdm: no shapes"]}
+    foreach bad [list [lrange $r 0 2] [lreplace $r 0 0 x] [list [lindex $r 2] [lindex $r 1] [lindex $r 0] [lindex $r 3]]] {
+        assert {[catch {$i eval [list implant_misses nsdm flop [list $r $bad] $iy $in $W $H]}]} "rectangle '$bad' must be an error"
+    }
+    assert {[catch {$i eval [list implant_misses nsdm flop [list $r] nokit $in $W $H]}]} "implant_y 'nokit' must be an error"
+    assert {[catch {$i eval [list implant_misses ndiff flop [list $r] $iy $in $W $H]}]} "layer ndiff must be an error"
 }
 
 # ============================== flow/lvs.tcl ================================

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797551015
+timestamp 1797589847
 << checkpaint >>
 rect -1260 1964 4236 1974
 rect -1298 -920 4274 1964
@@ -787,5 +787,7 @@ string FIXED_BBOX 0 0 2976 666
 string LEFclass CORE
 string LEFsite joulatch_site
 string LEFsymmetry X Y
+string MASKHINTS_NSDM 38 38 2938 340
+string MASKHINTS_PSDM 38 340 2938 628
 string MASKHINTS_STDCELL 0 0 2976 666
 << end >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797533061
+timestamp 1797589846
 << checkpaint >>
 rect -1260 1964 3180 1974
 rect -1298 -920 3218 1964
@@ -551,5 +551,7 @@ string FIXED_BBOX 0 0 1920 666
 string LEFclass CORE
 string LEFsite joulatch_site
 string LEFsymmetry X Y
+string MASKHINTS_NSDM 38 38 1882 340
+string MASKHINTS_PSDM 38 340 1882 628
 string MASKHINTS_STDCELL 0 0 1920 666
 << end >>

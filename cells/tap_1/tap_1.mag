@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797495642
+timestamp 1797589836
 << checkpaint >>
 rect -1260 1964 1452 1974
 rect -1298 -920 1490 1964
@@ -57,5 +57,7 @@ string FIXED_BBOX 0 0 192 666
 string LEFclass CORE WELLTAP
 string LEFsite joulatch_site
 string LEFsymmetry X Y
+string MASKHINTS_NSDM 38 340 154 628
+string MASKHINTS_PSDM 38 38 154 340
 string MASKHINTS_STDCELL 0 0 192 666
 << end >>
