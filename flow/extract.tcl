@@ -152,8 +152,144 @@ proc extract_main {cell corners {gds ""} {folder ""}} {
     return [list $ok $lines $stage $files $bbox]
 }
 
+# --- the DC test's placement (a cell row's `dc` entry) --------------------
+# tclsh flow/extract.tcl dc CELL CORNER: the placement of the row's dc
+# entry (T cell CELL dc: place, drive, probes; see tech/template.tcl) built
+# by flow/magic/place.tcl from the placed cells' build/C/C.mag (copies in
+# build/CELL/ext/dc_CORNER), its labels replaced by the drive ports (VPWR,
+# VGND) and the probe ports, in that order, each on its placed cell's label
+# (same layer and rectangle); extracted by flow/magic/extract.tcl (pex, C
+# only, the corner's Magic style) into build/CELL/CELL.dc_CORNER.spice, a
+# .subckt CELL_dc of those ports.  Checks the .subckt's ports and .ends.
+# Stages its output (stage_dir) and moves it into build/CELL on a PASS.
+
+# dc_entry CELL -> dict place drive probes, checked
+proc dc_entry {cell} {
+    if {![dict exists [T cell $cell] dc]} { error "template row 'cell $cell' has no dc entry" }
+    set e [cell_get $cell dc]
+    foreach k {place drive probes} { if {![dict exists $e $k]} { error "cell $cell: dc entry has no '$k'" } }
+    set n [llength [dict get $e place]]
+    if {!$n} { error "cell $cell: dc place is empty" }
+    if {$cell ni [dict get $e place]} { error "cell $cell: dc place {[dict get $e place]} does not hold $cell" }
+    foreach c [dict get $e place] { if {![dict exists $::joulatch::table cell $c]} { error "cell $cell: dc place names $c, no template cell" } }
+    if {[lsort [dict keys [dict get $e drive]]] ne {VGND VPWR}} { error "cell $cell: dc drive must name VPWR and VGND" }
+    if {![dict size [dict get $e probes]]} { error "cell $cell: dc has no probes" }
+    set names [dict keys [dict get $e drive]]
+    dict for {p v} [dict get $e probes] {
+        if {[llength $v] != 3} { error "cell $cell: dc probe $p is not {I LABEL RAIL}" }
+        if {[lindex $v 2] ni {VPWR VGND}} { error "cell $cell: dc probe $p: rail '[lindex $v 2]' is neither VPWR nor VGND" }
+        if {![regexp {^[a-z][a-z0-9_]*$} $p]} { error "cell $cell: dc probe name '$p' (lower-case letters, digits, _)" }
+        lappend names $p
+    }
+    foreach {p v} [concat [dict get $e drive] [dict get $e probes]] {
+        set i [lindex $v 0]
+        if {![string is integer -strict $i] || $i < 0 || $i >= $n} { error "cell $cell: dc $p: placed cell index '$i' is not 0..[expr {$n - 1}]" }
+    }
+    return $e
+}
+# the ports of the placement's .subckt, in order: drive, then probes
+proc dc_ports {cell} {
+    set e [dc_entry $cell]
+    return [concat [dict keys [dict get $e drive]] [dict keys [dict get $e probes]]]
+}
+# the placed cells of CELL's dc entry (each once)
+proc dc_cells {cell} { return [lsort -unique [dict get [dc_entry $cell] place]] }
+# the placement netlist of CELL at CORNER
+proc dc_netlist {cell corner} { return [file join [Troot] build $cell $cell.dc_$corner.spice] }
+# a saved .mag: {width labels}; width from FIXED_BBOX (um), labels
+# {text layer x1 y1 x2 y2} (um) of its rlabel lines
+proc mag_width_labels {path} {
+    set txt [slurp $path]
+    if {![regexp -line {^magscale (\d+) (\d+)} $txt -> a b]} { set a 1; set b 1 }
+    set u [expr {0.01 * $a / double($b)}]
+    if {![regexp -line {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)\s*$} $txt -> x1 - x2]} { error "$path: no FIXED_BBOX" }
+    set labels {}
+    set sect ""
+    foreach l [split $txt \n] {
+        if {[regexp {^<< (\S+) >>} $l -> sect]} continue
+        if {$sect ne "labels"} continue
+        if {[regexp {^rlabel (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) \S+ (\S+)$} $l -> lay a1 b1 a2 b2 text]} {
+            lappend labels [list $text $lay [expr {$a1 * $u}] [expr {$b1 * $u}] [expr {$a2 * $u}] [expr {$b2 * $u}]]
+        } elseif {[regexp {^[rf]label } $l]} {
+            error "$path: label line not read: $l"
+        }
+    }
+    return [list [expr {($x2 - $x1) * $u}] $labels]
+}
+# extract_dc CELL CORNER -> {ok lines stage files}
+proc extract_dc {cell corner} {
+    set e [dc_entry $cell]
+    if {$corner ni [T corners]} { error "no corner '$corner' in the template" }
+    set out [bdir $cell]
+    set work [file join $out ext dc_$corner]
+    file delete -force $work
+    file mkdir $work
+    set geo [dict create]
+    foreach c [dc_cells $cell] {
+        set m [file join [Troot] build $c $c.mag]
+        if {![file exists $m]} { error "missing $m (run flow/layout.tcl $c first)" }
+        set mt [string trimright [slurp $m]]
+        if {![string match "magic*" $mt] || ![string match "*<< end >>" $mt]} { error "$m is not a whole .mag file (no 'magic' header or '<< end >>')" }
+        file copy $m [file join $work $c.mag]
+        dict set geo $c [mag_width_labels $m]
+    }
+    set places {}; set xs {}; set x 0.0
+    foreach c [dict get $e place] {
+        lappend places [list $c [format %.3f $x]]
+        lappend xs $x
+        set x [expr {$x + [lindex [dict get $geo $c] 0]}]
+    }
+    set labels {}
+    foreach {p v} [concat [dict get $e drive] [dict get $e probes]] {
+        lassign $v i lab
+        set c [lindex [dict get $e place] $i]
+        set hit [lsearch -all -inline -index 0 -exact [lindex [dict get $geo $c] 1] $lab]
+        if {[llength $hit] != 1} { error "dc $p: [llength $hit] labels '$lab' in build/$c/$c.mag (need exactly one)" }
+        lassign [lindex $hit 0] - lay x1 y1 x2 y2
+        set dx [lindex $xs $i]
+        lappend labels [list $p $lay {*}[lmap v [list [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2] {format %.3f $v}]]
+    }
+    set name ${cell}_dc
+    set lines [list "placement: [join [dict get $e place] { | }] (origins x = [join [lmap v $xs {format %.3f $v}] { }] um)"]
+    set log [file join $out extract_dc_$corner.log]
+    set txt [run_magic [file join $out place_dc_$corner.log] [file join [Troot] flow magic place.tcl] \
+        work $work name $name places $places labels $labels]
+    if {[regexp -line {^PLACE-ERROR: .*$} $txt m]} { error "$m (see [file join $out place_dc_$corner.log])" }
+    if {![regexp -line "^PLACE-DONE $name\$" $txt]} { error "Magic did not finish the placement (see [file join $out place_dc_$corner.log])" }
+    set stage [stage_dir $cell dc_$corner]
+    set spice [file join $stage [file tail [dc_netlist $cell $corner]]]
+    set style [Tcorner $corner magic]
+    set txt [run_magic $log [file join [Troot] flow magic extract.tcl] \
+        cell $name work $work mode pex style $style spice $spice resist 0 gds "" ports ""]
+    if {[regexp -line {^EXTRACT-ERROR: .*$} $txt m]} { error "$m (see $log)" }
+    if {![regexp -line {^EXTRACT-DONE } $txt]} { error "Magic did not finish the placement's extraction (see $log)" }
+    if {![file exists $spice]} { error "missing $spice" }
+    set d [spice_read $spice $name]
+    set ports [dc_ports $cell]
+    set ok 1
+    lappend lines [format "%s (pex, style %s, C only): ports {%s}, %d devices, %d R (%d of 0 ohm), %d C (sum %.4g fF)" \
+        [file tail $spice] $style [dict get $d ports] [dict get $d devices] [dict get $d r] [dict get $d r0] [dict get $d c] [expr {[dict get $d ctotal] * 1e15}]]
+    if {[dict get $d ports] ne $ports} { lappend lines "FAIL: ports are not the dc entry's {$ports}"; set ok 0 }
+    return [list $ok $lines $stage [list [file tail $spice]]]
+}
+
+if {[file normalize [info script]] eq [file normalize $::argv0] && [lindex $argv 0] eq "dc"} {
+    if {[llength $argv] != 3} { puts "usage: tclsh flow/extract.tcl dc CELL CORNER"; exit 2 }
+    gate extract {
+        lassign $argv - cell corner
+        lassign [extract_dc $cell $corner] ok lines stage files
+        if {$ok} {
+            stage_commit $stage $files
+            lappend lines "moved [join $files {, }] into build/$cell"
+        } else {
+            lappend lines "netlist left in $stage, not moved into build/$cell"
+        }
+        gate_end extract $ok $lines
+    }
+}
+
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
-    if {[llength $argv] < 1} { puts "usage: tclsh flow/extract.tcl CELL ?CORNER ...?"; exit 2 }
+    if {[llength $argv] < 1} { puts "usage: tclsh flow/extract.tcl CELL ?CORNER ...? | dc CELL CORNER"; exit 2 }
     gate extract {
         set corners [lrange $argv 1 end]
         if {![llength $corners]} { set corners [T corners] }

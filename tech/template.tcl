@@ -257,6 +257,23 @@ namespace eval ::joulatch {
     # into (flow/energy.tcl en_ramp_points: a time point at each cut)
     dict set table energy ramp_points 8
 
+    # --- the DC test of the cells with no logic (project's choices) ---
+    # tclsh flow/extract.tcl dc CELL CORNER: Magic extracts the placement
+    # of the cell row's `dc` entry with the corner's extract style, every
+    # label of the placed cells replaced by the entry's drive and probe
+    # ports (two ports on one node are joined by a zero-ohm resistor), C
+    # only: Magic 8.3.629 crashes in `extresist all` on these placements as
+    # on tap_1 alone (run of 2026-12-18), so the netlist holds no well or
+    # rail resistance.  tclsh flow/sim.tcl CELL CORNER: ngspice `op` on that
+    # netlist with the corner's models and temperature, VPWR at the
+    # corner's VDD and VGND at 0 V applied at the drive ports only, each
+    # probe pulled toward the other rail through `pull` ohm; PASS when every
+    # probe's |V(probe) - V(its rail)| is at most `tol` x VDD.  A probe
+    # fails when its path to its rail holds more than pull x tol / (1 - tol)
+    # (about 1.01 kohm here) or is open.
+    dict set table dc pull             100e3
+    dict set table dc tol              0.01
+
     # --- Liberty and Verilog writers (project's choices) ---
     # units written to Liberty; measurement thresholds (% of supply) the
     # characterisation uses and the Liberty header states; absolute tolerance
@@ -424,8 +441,25 @@ namespace eval ::joulatch {
         title {dffdk, a precharged sense stage with a weak keeper into the NOR latch of pterf}
         alt square hold {st idle0 sf idle1}
         damage {spacing {li1 met1} contact D inputs {D CLK} inner st wdev XO1N lefpin CLK delay cell_rise}}
-    dict set table cell tap_1   {kind tap  ports {VPWR VGND}}
-    dict set table cell fill_1  {kind fill ports {VPWR VGND VPB VNB}}
+    # dc: the DC test of a cell with no logic (the specification's "stated
+    # DC or transient test" of such cells; its limit is `dc` above): the
+    # placement `place` (cells abutted left to right from x = 0, each at its
+    # own width), drive {VPWR {I LABEL} VGND {I LABEL}}: the rails are
+    # driven at the label LABEL of the I-th placed cell (from 0), probes
+    # {NAME {I LABEL RAIL} ..}: a port at the label LABEL of the I-th placed
+    # cell that must sit at RAIL (VPWR or VGND).  tap_1 between two fills:
+    # the fills' wells reach VPWR and VGND only through the tap's ties.
+    # fill_1 with a tap on its left and a fill on its right, the rails
+    # driven at the tap: the far fill's rails and wells reach them only
+    # across fill_1.  Magic extracts the p-substrate (pwell and unpainted
+    # ground) as one node, so a VNB probe reaches VGND through any p-tap
+    # of the placement.
+    dict set table cell tap_1   {kind tap  ports {VPWR VGND}
+        dc {place {fill_1 tap_1 fill_1} drive {VPWR {1 VPWR} VGND {1 VGND}}
+            probes {nwell_left {0 VPB VPWR} nwell_right {2 VPB VPWR} sub_left {0 VNB VGND} sub_right {2 VNB VGND}}}}
+    dict set table cell fill_1  {kind fill ports {VPWR VGND VPB VNB}
+        dc {place {tap_1 fill_1 fill_1} drive {VPWR {0 VPWR} VGND {0 VGND}}
+            probes {vpwr_far {2 VPWR VPWR} vgnd_far {2 VGND VGND} nwell_far {2 VPB VPWR} sub_far {2 VNB VGND}}}}
 }
 
 proc T {args} {
