@@ -3,6 +3,7 @@
 #   make test       build, then run the tests (tclsh tests/run.tcl)
 #   make views      copy the regenerated LEF, Verilog, datasheets and Liberty to the tracked views
 #   make CELL       one cell through every step;  make drc-CELL, lvs-CELL, ... one step
+#                   (sim-CELL: the DC test of a cell with no logic)
 #   make sweep      the 0.4-0.9 V supply sweep (not run in CI)
 #   make energy-CELL  the acceptance session and its re-simulation check;
 #   make vmin-CELL    the minimum working supply (first corner)
@@ -80,6 +81,18 @@ energy-$(1): $(B)/$(1)/energy_$(2).rpt $(B)/$(1)/echeck_$(2).rpt
 $(1): $(B)/$(1)/sim_$(2).rpt $(B)/$(1)/arc_$(2).rpt $(B)/$(1)/energy_$(2).rpt $(B)/$(1)/echeck_$(2).rpt
 endef
 $(foreach c,$(SEQ),$(foreach k,$(CORNERS),$(eval $(call SEQ_RULES,$(c),$(k)))))
+# cells with no logic (a row with a dc entry): the DC test per corner, on
+# the extracted placement of the row's dc entry (flow/extract.tcl dc)
+DC := $(shell $(TCL) flow/query.tcl dc)
+define DC_RULES
+$(B)/$(1)/$(1).dc_$(2).spice: $(foreach p,$(shell $(TCL) flow/query.tcl dc-place $(1)),$(B)/$(p)/$(p).gds) flow/extract.tcl flow/magic/extract.tcl flow/magic/place.tcl flow/magic/session.tcl $(TECH)
+	$(TCL) flow/extract.tcl dc $(1) $(2)
+$(B)/$(1)/sim_$(2).rpt: $(B)/$(1)/$(1).dc_$(2).spice flow/sim.tcl flow/extract.tcl flow/spice.tcl flow/char.tcl flow/writers.tcl flow/liberty.tcl $(TECH)
+	$(call gate,flow/sim.tcl $(1) $(2),$(B)/$(1)/sim_$(2).rpt)
+$(1): $(B)/$(1)/sim_$(2).rpt
+sim-$(1): $(B)/$(1)/sim_$(2).rpt
+endef
+$(foreach c,$(DC),$(foreach k,$(CORNERS),$(eval $(call DC_RULES,$(c),$(k)))))
 # minimum working supply of each flop, at the first corner only (a printed figure)
 VMIN_CORNER := $(firstword $(CORNERS))
 define VMIN_RULES
@@ -102,7 +115,7 @@ LIBS := $(foreach k,$(CORNERS),$(B)/lib/joulatch_$(k).lib)
 $(B)/lib/joulatch_%.lib: $(foreach c,$(SEQ),$(B)/$(c)/char_%.dict $(B)/$(c)/energy_%.dict) $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) flow/writers.tcl flow/liberty.tcl $(TECH)
 	$(TCL) flow/writers.tcl liberty $*
 $(foreach c,$(CELLS),$(eval $(B)/$(c)/$(c).v: $(LIBS) flow/writers.tcl flow/liberty.tcl $(TECH) ; $(TCL) flow/writers.tcl verilog $(c)))
-$(foreach c,$(CELLS),$(eval $(B)/$(c)/datasheet.md: $(LIBS) $(B)/$(c)/$(c).spice $(B)/$(c)/$(c).gds flow/writers.tcl $(foreach k,$(CORNERS),$(if $(filter $(c),$(SEQ)),$(B)/$(c)/sim_$(k).rpt $(B)/$(c)/energy_$(k).rpt $(B)/$(c)/energy_$(k).dict)) $(if $(filter $(c),$(SEQ)),$(B)/$(c)/vmin_$(VMIN_CORNER).rpt) ; $(TCL) flow/writers.tcl datasheet $(c)))
+$(foreach c,$(CELLS),$(eval $(B)/$(c)/datasheet.md: $(LIBS) $(B)/$(c)/$(c).spice $(B)/$(c)/$(c).gds flow/writers.tcl $(foreach k,$(CORNERS),$(if $(filter $(c),$(SEQ)),$(B)/$(c)/sim_$(k).rpt $(B)/$(c)/energy_$(k).rpt $(B)/$(c)/energy_$(k).dict) $(if $(filter $(c),$(DC)),$(B)/$(c)/sim_$(k).rpt)) $(if $(filter $(c),$(SEQ)),$(B)/$(c)/vmin_$(VMIN_CORNER).rpt) ; $(TCL) flow/writers.tcl datasheet $(c)))
 lib: $(LIBS) $(foreach c,$(CELLS),$(B)/$(c)/$(c).v $(B)/$(c)/datasheet.md)
 
 # the comparison of the flops (use case 1): a report, its claims not gated

@@ -1,5 +1,7 @@
 # Answers the Makefile's questions from the template, and copies views.
-#   tclsh flow/query.tcl corners | block | cells ?KIND? | views
+#   tclsh flow/query.tcl corners | block | cells ?KIND? | dc | dc-place CELL | views
+#   dc: the cells whose row has a dc entry (the DC test of flow/sim.tcl);
+#   dc-place CELL: the cells placed in CELL's DC test (each once)
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 switch -- [lindex $argv 0] {
@@ -13,6 +15,16 @@ switch -- [lindex $argv 0] {
             if {$kind eq "" || [cell_get $c kind] eq $kind} { lappend out $c }
         }
         puts $out
+    }
+    dc {
+        set out {}
+        foreach c [cells] { if {[dict exists [T cell $c] dc]} { lappend out $c } }
+        puts $out
+    }
+    dc-place {
+        set c [lindex $argv 1]
+        if {![dict exists [T cell $c] dc]} { error "cell '$c' has no dc entry" }
+        puts [lsort -unique [dict get [T cell $c] dc place]]
     }
     views {
         # the tracked views are copies of the build's; the gates compare them
@@ -33,5 +45,5 @@ switch -- [lindex $argv 0] {
         }
         puts "views copied"
     }
-    default { error "usage: query.tcl corners|block|tap|cells ?KIND?|views" }
+    default { error "usage: query.tcl corners|block|tap|cells ?KIND?|dc|dc-place CELL|views" }
 }

@@ -298,6 +298,90 @@ proc sim_corner {cell corner netlist model} {
     return [list $ok $rpt]
 }
 
+# --- the DC test of a cell with no logic ----------------------------------
+# tclsh flow/sim.tcl CELL ?CORNER? for a cell whose template row has a dc
+# entry (tap_1, fill_1): one ngspice `op` per corner on the placement's
+# extracted netlist build/CELL/CELL.dc_CORNER.spice (tclsh flow/extract.tcl
+# dc CELL CORNER) with the corner's model section and temperature; VPWR
+# at the corner's VDD and VGND at 0 V, applied at the drive ports only;
+# each probe port pulled toward the other rail (VPWR probes toward 0 V,
+# VGND probes toward VDD) through T dc pull.  A probe passes when
+# |V(probe) - V(its rail)| <= T dc tol x VDD.  Writes build/CELL/sim_CORNER.rpt.
+source [file join [file dirname [file normalize [info script]]] extract.tcl]
+
+# check the placement netlist: one .subckt CELL_dc whose ports are the dc
+# entry's, in order, and an .ends; returns the path
+proc dc_check_netlist {path cell} {
+    if {![file exists $path]} { error "missing netlist: $path (run tclsh flow/extract.tcl dc $cell CORNER)" }
+    set d [spice_read $path ${cell}_dc]
+    set want [dc_ports $cell]
+    if {[dict get $d ports] ne $want} { error "$path: .subckt ${cell}_dc ports are {[dict get $d ports]}, the dc entry's are {$want}" }
+    return $d
+}
+# the deck of the DC test
+proc dc_deck {cell corner netlist} {
+    set e [dc_entry $cell]
+    set vdd [Tcorner $corner vdd]
+    set lib [file join [pdk_tech] combined sky130.lib.spice]
+    if {![file exists $lib]} { error "missing model library: $lib" }
+    set s "* dc $cell $corner\n.lib $lib [Tcorner $corner spice]\n.include $netlist\n.temp [Tcorner $corner temp]\n"
+    append s "Xdc [join [dc_ports $cell] { }] ${cell}_dc\n"
+    append s "Vdc_VPWR VPWR 0 $vdd\nVdc_VGND VGND 0 0\nVdc_hi dc_hi 0 $vdd\n"
+    dict for {p v} [dict get $e probes] {
+        set to [expr {[lindex $v 2] eq "VPWR" ? 0 : "dc_hi"}]
+        append s "Rpull_$p $p $to [T dc pull]\n"
+    }
+    append s ".control\nop\necho \"@@CASE op\"\n"
+    foreach n [concat VPWR VGND [dict keys [dict get $e probes]]] {
+        append s "let dcv_[string tolower $n] = v([string tolower $n])\nprint dcv_[string tolower $n]\n"
+    }
+    append s "echo \"@@END\"\n.endc\n.end\n"
+    return $s
+}
+# the verdict of one corner from the op results: {ok lines}; RES the
+# parsed log (sp_parse) holding case op and dcv_NODE per node
+proc dc_judge {cell corner res} {
+    set e [dc_entry $cell]
+    set vdd [Tcorner $corner vdd]
+    set lim [expr {[T dc tol] * $vdd}]
+    set pull [T dc pull]
+    set ok 1
+    set rail(VPWR) [sp_get $res op dcv_vpwr]
+    set rail(VGND) [sp_get $res op dcv_vgnd]
+    set lines [list [format "rails: V(VPWR) %.6g V (driven at %g V), V(VGND) %.6g V (driven at 0 V)" $rail(VPWR) $vdd $rail(VGND)]]
+    lappend lines [format "limit: |V(probe) - V(rail)| <= %g x VDD = %.4g V (T dc tol); pull %g ohm toward the other rail (T dc pull)" [T dc tol] $lim $pull]
+    set place [dict get $e place]
+    dict for {p v} [dict get $e probes] {
+        lassign $v i lab r
+        set vp [sp_get $res op dcv_$p]
+        set dev [expr {abs($vp - $rail($r))}]
+        # the path resistance the deviation stands for (the pull and the
+        # path divide VDD); an open path: the deviation reaches VDD
+        set span [expr {$vdd - $dev}]
+        set rpath [expr {$span > 1e-9 * $vdd ? [format "%.4g ohm" [expr {$pull * $dev / $span}]] : "open"}]
+        set pok [expr {$dev <= $lim}]
+        if {!$pok} { set ok 0 }
+        lappend lines [format "probe %s (%s #%d %s, rail %s): V %.6g V, deviation %.4g V (limit %.4g V; path %s): %s" \
+            $p [lindex $place $i] $i $lab $r $vp $dev $lim $rpath [expr {$pok ? "PASS" : "FAIL"}]]
+    }
+    return [list $ok $lines]
+}
+proc dc_corner {cell corner netlist} {
+    set d [dc_check_netlist $netlist $cell]
+    set e [dc_entry $cell]
+    set rpt [list "netlist: $netlist (md5 [sp_md5 $netlist]; [dict get $d r] R, [dict get $d c] C)"]
+    lappend rpt "placement: [join [dict get $e place] { | }] (tclsh flow/extract.tcl dc $cell $corner, Magic style [Tcorner $corner magic], C only)"
+    set drv {}
+    dict for {p v} [dict get $e drive] { lappend drv "$p at [lindex [dict get $e place] [lindex $v 0]] #[lindex $v 0] [lindex $v 1]" }
+    lappend rpt "drive: [join $drv {; }]; models [Tcorner $corner spice], [Tcorner $corner temp] C"
+    set dir [file join [Troot] build $cell run_dc_$corner]
+    set res [sp_parse [sp_run $dir dc_$corner [dc_deck $cell $corner $netlist]]]
+    lassign [dc_judge $cell $corner $res] ok lines
+    lappend rpt {*}$lines "ngspice: $dir/dc_$corner.sp"
+    lappend rpt "corner $corner: [expr {$ok ? {PASS} : {FAIL}}]"
+    return [list $ok $rpt]
+}
+
 # --- the supply sweep (make sweep; not a CI gate) ------------------------
 # least supply that captured at every frequency: pairs {V ok}
 proc least_working {pairs} {
@@ -1142,7 +1226,28 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             }
             set args [lrange $args 2 end]
         }
-        if {[cell_get $cell kind] ne "flop"} { error "$cell is not a flop" }
+        if {[dict exists [T cell $cell] dc]} {
+            # a cell with no logic: the DC test of its row's dc entry
+            if {$pat ne "" || $model ne ""} { error "$cell: the DC test takes no -netlist or -model" }
+            set bd [bdir $cell]
+            set all 1
+            set lines {}
+            foreach corner $corners {
+                set nl [dc_netlist $cell $corner]
+                if {[catch {dc_corner $cell $corner $nl} r]} {
+                    set ok 0
+                    set rpt [list "netlist: $nl" "error: $r" "corner $corner: FAIL"]
+                } else {
+                    lassign $r ok rpt
+                }
+                spit [file join $bd sim_$corner.rpt] "dc $cell $corner\n[join $rpt \n]\nGATE sim: [expr {$ok ? {PASS} : {FAIL}}]\n"
+                lappend lines "== $corner ([file join $bd sim_$corner.rpt])"
+                foreach l $rpt { lappend lines "  $l" }
+                if {!$ok} { set all 0 }
+            }
+            gate_end sim $all $lines
+        }
+        if {[cell_get $cell kind] ne "flop"} { error "$cell is not a flop and its row has no dc entry" }
         if {$model eq ""} { set model [file join [Troot] build $cell $cell.v] }
         set bd [bdir $cell]
         set all 1

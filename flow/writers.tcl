@@ -629,9 +629,19 @@ proc datasheet {cell} {
     }
     if {$k eq "flop"} { append md [datasheet_energy $cell] }
     append md "\n## Simulation reports\n\n"
+    if {[dict exists [T cell $cell] dc]} {
+        append md "The DC test of a cell with no logic (tclsh flow/sim.tcl $cell CORNER, on the extracted placement of\n"
+        append md "tclsh flow/extract.tcl dc $cell CORNER; its limit T dc tol and pull T dc pull in tech/template.tcl).\n"
+        append md "The placement's netlist holds no well or rail resistance (C only), so the test measures the extracted connectivity.\n\n"
+    }
     foreach corner [T corners] {
-        foreach {rname cmd pat} [list sim "tclsh flow/sim.tcl $cell $corner" {equal;|not run here|GATE} \
-                                      energy "tclsh flow/energy.tcl $cell $corner" {highest|paper's claim|greatest leakage|GATE}] {
+        if {[dict exists [T cell $cell] dc]} {
+            set reps [list sim "tclsh flow/sim.tcl $cell $corner" {^placement|^drive|^limit|^probe|^corner|GATE}]
+        } else {
+            set reps [list sim "tclsh flow/sim.tcl $cell $corner" {equal;|not run here|GATE} \
+                           energy "tclsh flow/energy.tcl $cell $corner" {highest|paper's claim|greatest leakage|GATE}]
+        }
+        foreach {rname cmd pat} $reps {
             set rpt [file join [Troot] build $cell ${rname}_$corner.rpt]
             if {![file exists $rpt]} {
                 append md "- $corner: build/$cell/${rname}_$corner.rpt not present: `$cmd` was not run for this datasheet.\n"

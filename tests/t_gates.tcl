@@ -30,6 +30,13 @@ foreach c [cells] {
     foreach step {drc kdrc lvs xor} {
         test gate_${step}_$c [list expect_pass build/$c/$step.rpt [Troot]]
     }
+    if {[dict exists [T cell $c] dc]} {
+        # the DC test of a cell with no logic (flow/sim.tcl on the extracted
+        # placement of its row's dc entry)
+        foreach k [T corners] {
+            test gate_sim_${c}_$k [list expect_pass build/$c/sim_$k.rpt [Troot]]
+        }
+    }
     if {[cell_get $c kind] eq "flop"} {
         foreach k [T corners] {
             test gate_sim_${c}_$k [list expect_pass build/$c/sim_$k.rpt [Troot]]

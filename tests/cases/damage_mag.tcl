@@ -9,7 +9,7 @@
 #   JOULATCH_CELL  cell name
 #   JOULATCH_TECH  the kit's Magic tech file (its types and contact sections
 #                  name the contact types and their two layers)
-#   JOULATCH_OP    none | contact | cut | swap
+#   JOULATCH_OP    none | contact | contact_at | cut | swap
 #   JOULATCH_ARGS  the operation's arguments (a Tcl list)
 # Operations (each found from the cell's labels, never from its draw script):
 #   none          load and save the cell unchanged (the clean control)
@@ -20,6 +20,11 @@
 #                 contact is erased and its two layers painted back on its
 #                 area, so both layers stay and only the cut between them is
 #                 gone
+#   contact_at NET  the one contact tile (a type of the tech's contact
+#                 section) under the centre of the one label NET, on a node
+#                 that may hold other contacts (tap_1's n-tap: its licon
+#                 and the mcon to the rail): that tile is erased and its two
+#                 layers painted back on its area, as for `contact`
 #   cut NET       the one label NET that is not a port: its layer is erased
 #                 inside the label's rectangle (the draw script places the
 #                 rectangle across the whole width of one of NET's wires),
@@ -160,6 +165,30 @@ switch -- $op {
         erase $ct
         foreach r [dict get $contacts $ct] { paint $r }
         set what "node $net: its only contact ($ct at [um $a $sunit] [um $b $sunit] [um $c $sunit] [um $d $sunit]) erased, [join [dict get $contacts $ct] { and }] painted back there"
+    }
+    contact_at {
+        set net [lindex $opargs 0]
+        lassign [label_of $txt $net] - lay x1 y1 x2 y2
+        set contacts [tech_contacts $tech]
+        set cx [expr {($x1 + $x2) / 2.0}]; set cy [expr {($y1 + $y2) / 2.0}]
+        # the contact tiles of the saved .mag that hold the label's centre
+        set found {}
+        set sect ""
+        foreach l [split $txt \n] {
+            if {[regexp {^<< (\S+) >>} $l -> sect]} continue
+            if {[dict exists $contacts $sect] && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $l -> a b c d]
+                && $a <= $cx && $cx <= $c && $b <= $cy && $cy <= $d} {
+                lappend found [list $sect $a $b $c $d]
+            }
+        }
+        if {[llength $found] != 1} {
+            session_die "[llength $found] contact tiles under the centre of label $net ([join $found {, }]), not one"
+        }
+        lassign [lindex $found 0] ct a b c d
+        box values [um $a $unit] [um $b $unit] [um $c $unit] [um $d $unit]
+        erase $ct
+        foreach r [dict get $contacts $ct] { paint $r }
+        set what "label $net: the contact under it ($ct at [um $a $unit] [um $b $unit] [um $c $unit] [um $d $unit]) erased, [join [dict get $contacts $ct] { and }] painted back there"
     }
     cut {
         set net [lindex $opargs 0]
