@@ -636,7 +636,7 @@ proc datasheet {cell} {
     }
     foreach corner [T corners] {
         if {[dict exists [T cell $cell] dc]} {
-            set reps [list sim "tclsh flow/sim.tcl $cell $corner" {^placement|^drive|^limit|^probe|^corner|GATE}]
+            set reps [list sim "tclsh flow/sim.tcl $cell $corner" {^\s*(placement|drive|limit|probe|corner)[: ]|GATE}]
         } else {
             set reps [list sim "tclsh flow/sim.tcl $cell $corner" {equal;|not run here|GATE} \
                            energy "tclsh flow/energy.tcl $cell $corner" {highest|paper's claim|greatest leakage|GATE}]

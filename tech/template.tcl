@@ -261,7 +261,8 @@ namespace eval ::joulatch {
     # tclsh flow/extract.tcl dc CELL CORNER: Magic extracts the placement
     # of the cell row's `dc` entry with the corner's extract style, every
     # label of the placed cells replaced by the entry's drive and probe
-    # ports (two ports on one node are joined by a zero-ohm resistor), C
+    # ports (two ports on one node are joined by a zero-ohm resistor, which
+    # ngspice sets to 1e-12 ohm), C
     # only: Magic 8.3.629 crashes in `extresist all` on these placements as
     # on tap_1 alone (run of 2026-12-18), so the netlist holds no well or
     # rail resistance.  tclsh flow/sim.tcl CELL CORNER: ngspice `op` on that

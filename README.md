@@ -45,7 +45,13 @@ The unmet list (`UNMET.md`) names every cell, row, fault and figure of the speci
 built or met. Built: the three flops of use case 1 — pterf_1 (on the sine power-clock), dffpg_1 (the
 pass-gate master-slave flop on a square clock) and dffdk_1 (a precharged sense stage with weak
 keepers into pterf's NOR latch, on the sine, which gave it the lower energy per cycle than the
-bench's square clock) — and tap_1 and fill_1, through every sign-off step; Liberty for tt and ss
+bench's square clock) — and tap_1 and fill_1, through every sign-off step, their simulation step
+being the specification's stated DC test for cells with no logic: ngspice `op` at tt and ss on the
+Magic-extracted placement of the row's `dc` entry (fill_1 | tap_1 | fill_1 for the tap's well ties,
+tap_1 | fill_1 | fill_1 for the filler's rails and wells), each probe pulled toward the other rail
+and held within the template's `dc tol` of VDD (`tclsh flow/sim.tcl tap_1 tt`, build/CELL/sim_CORNER.rpt).
+That extraction holds no well or rail resistance (C only), so the test checks the extracted
+connections, not a resistance (UNMET.md); Liberty for tt and ss
 (timing, and power: leakage per state and internal energy per clock transition; dffpg_1's clock index
 reaches the specification's 100 ns ramp); each flop's acceptance session (energy per cycle with
 returned charge counted, leakage, D-Q delay against frequency; for dffpg_1 its clock from a bench
