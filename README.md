@@ -109,8 +109,9 @@ fail a correct table on a rebuild (clean-clone builds of 2026-12-18; see `flow/c
 | D-Q / T (greater edge) | 0.416 | 0.209 | 0.260 | 0.819 | 0.356 | 0.463 | 0.044 |
 | clock-to-Q, rise / fall (ns) | 80.78 / 85.99 | 24.71 / 20.86 | 42.29 / 50.45 | 108.4 / 126.2 | 43.02 / 29.8 | 61.54 / 97.26 | 0.3062 / 0.2948 |
 | highest sweep frequency that captured (MHz) | 5 | 20 | 20 | 5 | 10 | 7 | 100 |
-| idle, D held 0 / 1 | 4.847 / 4.827 | 4.376 / 4.377 | 0.4066 / 0.4359 | 6.973 / 6.975 | 6.196 / 6.196 | 0.2859 / 0.3323 | 39.69 / 39.68 |
+| idle, D held 0 / 1 | 4.847 / 4.827 | 4.377 / 4.377 | 0.4066 / 0.4359 | 6.973 / 6.975 | 6.195 / 6.195 | 0.2859 / 0.3323 | 39.69 / 39.68 |
 | active | 8.076 | 8.344 | 4.263 | 11.51 | 11.96 | 6.883 | 82.57 |
+| of active: charging the 5 fF Q load (VPWR x its charge) | 0.6234 | 0.6269 | 0.6257 | 0.9029 | 0.9084 | 0.9026 | 8.201 |
 | active, clock part / VPWR part | 0.1098 / 7.966 | 2.493 / 5.851 | 0.9063 / 3.357 | 0.2859 / 11.22 | 3.873 / 8.09 | 2.264 / 4.619 | 4.954 / 77.61 |
 | greatest leakage (nW) | 2.131 | 2.122 | 1.207 | 0.01613 | 0.005559 | 0.006165 | 0.06229 |
 | least working supply at tt, D a quarter period early (V) | 0.49 | 0.43 | 0.42 | not searched | not searched | not searched | 0.64 (its own benches, 1 MHz) |
@@ -127,6 +128,7 @@ an ideal square clock source:
 | clock-to-Q, rise / fall (ns) | 4377 / 3958 | not run |
 | idle, D held 0 / 1 | 2.941 / 2.944 | 35.5 / 35.42 |
 | active | 5.848 | 78.34 |
+| of active: charging the 5 fF Q load (VPWR x its charge) | 0.6257 | 8.22 |
 
 The kit flop's energies on the ideal square source lie under the figures issue 7 gives as known
 ground; the cause was not found (finer steps, other clock edges and the kit's own pre-layout netlist

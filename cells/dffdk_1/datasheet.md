@@ -113,8 +113,8 @@ the greatest over both D edges and every D transition. Each figure names its run
 
 Runs:
 
-- [r1] tt: `tclsh flow/char.tcl dffdk_1 tt` run 2026-12-18T01:51:09Z on dffdk_1.pex_tt.spice (md5 fa9d255b3dac90105dfba21e974d5631), wrote build/dffdk_1/char_tt.dict; commit d2c25a2, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
-- [r2] ss: `tclsh flow/char.tcl dffdk_1 ss` run 2026-12-18T01:49:20Z on dffdk_1.pex_ss.spice (md5 653fa725a756cf37c663f1f274030fd1), wrote build/dffdk_1/char_ss.dict; commit d2c25a2, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
+- [r1] tt: `tclsh flow/char.tcl dffdk_1 tt` run 2026-12-18T11:06:23Z on dffdk_1.pex_tt.spice (md5 9262ea263ed02be99a1a447c8cbd81b9), wrote build/dffdk_1/char_tt.dict; commit 5ac2379 when this datasheet was written
+- [r2] ss: `tclsh flow/char.tcl dffdk_1 ss` run 2026-12-18T11:06:25Z on dffdk_1.pex_ss.spice (md5 199c93feecfb0def70bfe4bc009e9c95), wrote build/dffdk_1/char_ss.dict; commit 5ac2379 when this datasheet was written
 
 ## Energy per cycle
 
@@ -122,17 +122,20 @@ fJ per PCLK cycle, integrated over whole periods as -v i on each source, so that
 PCLK counts against what it delivered (the pattern idle0 6 toggle 12 idle1 6 of the template, D through a bench
 inverter on its own supply, Q loaded with 5 fF). idle: D held at 0 or 1; active: D toggling every
 cycle. PCLK: net; delivered / returned: the integrals of the positive and negative part of PCLK's
-power, with the returned fraction; VPWR: VPWR and the n-well, from one source. The driver and the Q
-load are not part of the cell's energy and are listed on their own.
+power, with the returned fraction; VPWR: VPWR and the n-well, from one source. The cell's figures include charging the 5 fF Q load: it is charged from VPWR through the cell's
+output stage, so total and VPWR hold C V^2 per rising Q (half stored in the load, half spent in the
+output PMOS), about C V^2 / 2 per cycle when D toggles every cycle. Q load (active) gives that part:
+VPWR x the charge into the load while it charges. The D driver's supply is not part of the cell's
+energy and is listed on its own (driver).
 
 ### tt (0.5 V, 25 C, RC nom) [e1]
 
 | f (MHz) | idle D=0 | idle D=1 | active | active PCLK | active VPWR | PCLK delivered | PCLK returned | returned | idle PCLK returned | driver (active) | Q load (active) | Q follows D |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 7.200 | 7.231 | 10.359 | 0.075 | 10.284 | 1.178 | 1.103 | 94% | 94% | 0.934 | 0.345 | yes |
-| 2 | 5.898 | 5.930 | 9.102 | 0.102 | 8.999 | 1.188 | 1.085 | 91% | 92% | 0.814 | 0.345 | yes |
-| 5 | 4.847 | 4.827 | 8.076 | 0.110 | 7.966 | 1.091 | 0.982 | 90% | 90% | 0.743 | 0.345 | yes |
-| 7 (outside the range) | 4.088 | 4.070 | 7.281 | 0.091 | 7.190 | 1.067 | 0.976 | 92% | 92% | 0.737 | 0.344 | yes |
+| 1 | 7.200 | 7.231 | 10.359 | 0.075 | 10.284 | 1.178 | 1.103 | 94% | 94% | 0.934 | 0.622 | yes |
+| 2 | 5.898 | 5.930 | 9.102 | 0.102 | 8.999 | 1.188 | 1.085 | 91% | 92% | 0.814 | 0.628 | yes |
+| 5 | 4.847 | 4.827 | 8.076 | 0.110 | 7.966 | 1.091 | 0.982 | 90% | 90% | 0.743 | 0.623 | yes |
+| 7 (outside the range) | 4.088 | 4.070 | 7.281 | 0.091 | 7.190 | 1.067 | 0.976 | 92% | 92% | 0.737 | 0.626 | yes |
 | 10 (outside the range) | 2.650 | 2.624 | 3.077 | 0.080 | 2.996 | 1.048 | 0.968 | 92% | 92% | 0.737 | 0.000 | no |
 | 20 (outside the range) | 1.125 | 1.144 | 1.516 | 0.068 | 1.448 | 1.024 | 0.957 | 93% | 94% | 0.731 | 0.000 | no |
 
@@ -142,9 +145,9 @@ Leakage, CLK held and D held (Q = D), nW: CLK at its trough, D=0: 2.131; CLK at 
 
 | f (MHz) | idle D=0 | idle D=1 | active | active PCLK | active VPWR | PCLK delivered | PCLK returned | returned | idle PCLK returned | driver (active) | Q load (active) | Q follows D |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 7.381 | 7.456 | 11.986 | 0.269 | 11.717 | 1.874 | 1.605 | 86% | 86% | 1.081 | 0.482 | yes |
-| 2 | 7.399 | 7.477 | 12.028 | 0.300 | 11.728 | 1.879 | 1.579 | 84% | 84% | 1.086 | 0.486 | yes |
-| 5 | 6.973 | 6.975 | 11.508 | 0.286 | 11.222 | 1.723 | 1.437 | 83% | 83% | 1.098 | 0.485 | yes |
+| 1 | 7.381 | 7.456 | 11.986 | 0.269 | 11.717 | 1.874 | 1.605 | 86% | 86% | 1.081 | 0.899 | yes |
+| 2 | 7.399 | 7.477 | 12.028 | 0.300 | 11.728 | 1.879 | 1.579 | 84% | 84% | 1.086 | 0.905 | yes |
+| 5 | 6.973 | 6.975 | 11.508 | 0.286 | 11.222 | 1.723 | 1.437 | 83% | 83% | 1.098 | 0.903 | yes |
 | 7 (outside the range) | 4.914 | 4.660 | 4.911 | 0.231 | 4.680 | 1.671 | 1.440 | 86% | 86% | 1.103 | 0.000 | no |
 | 10 (outside the range) | 2.496 | 2.476 | 2.914 | 0.172 | 2.742 | 1.633 | 1.461 | 89% | 89% | 1.107 | 0.000 | no |
 | 20 (outside the range) | 1.405 | 1.414 | 1.865 | 0.098 | 1.767 | 1.592 | 1.494 | 94% | 93% | 1.112 | 0.000 | no |
@@ -153,15 +156,15 @@ Leakage, CLK held and D held (Q = D), nW: CLK at its trough, D=0: 0.01542; CLK a
 
 Runs:
 
-- [e1] tt: `tclsh flow/energy.tcl dffdk_1 tt` run 2026-12-18T01:54:31Z on dffdk_1.pex_tt.spice (md5 fa9d255b3dac90105dfba21e974d5631), wrote build/dffdk_1/energy_tt.dict; commit d2c25a2, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
-- [e2] ss: `tclsh flow/energy.tcl dffdk_1 ss` run 2026-12-18T01:52:03Z on dffdk_1.pex_ss.spice (md5 653fa725a756cf37c663f1f274030fd1), wrote build/dffdk_1/energy_ss.dict; commit d2c25a2, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
+- [e1] tt: `tclsh flow/energy.tcl dffdk_1 tt` run 2026-12-18T11:12:10Z on dffdk_1.pex_tt.spice (md5 9262ea263ed02be99a1a447c8cbd81b9), wrote build/dffdk_1/energy_tt.dict; commit 5ac2379 when this datasheet was written
+- [e2] ss: `tclsh flow/energy.tcl dffdk_1 ss` run 2026-12-18T11:12:05Z on dffdk_1.pex_ss.spice (md5 199c93feecfb0def70bfe4bc009e9c95), wrote build/dffdk_1/energy_ss.dict; commit 5ac2379 when this datasheet was written
 
 The paper's idle-energy claim ("A 225 MHz Resonant Clocked ASIC Chip", section 5: near-zero idle energy) is
 printed, not gated, in each corner's report (build/dffdk_1/energy_CORNER.rpt): idle over active energy per cycle.
 
 ## Minimum working supply
 
-From build/dffdk_1/vmin_tt.rpt of 2026-12-18 01:56 UTC (`tclsh flow/sim.tcl vmin dffdk_1 tt`; 0.01 V steps):
+From build/dffdk_1/vmin_tt.rpt of 2026-12-18 11:16 UTC (`tclsh flow/sim.tcl vmin dffdk_1 tt`; 0.01 V steps):
 
 - `least working supply: 0.41 V at 1 MHz (0.4 V run below it: fails)`
 - `least working supply: 0.49 V at 5 MHz (0.48 V run below it: fails)`
@@ -181,12 +184,12 @@ energy per cycle against frequency, both corners), written by gnuplot from build
 
 ## Simulation reports
 
-- tt: build/dffdk_1/sim_tt.rpt of 2026-12-18 01:54 UTC (tclsh flow/sim.tcl dffdk_1 tt):
+- tt: build/dffdk_1/sim_tt.rpt of 2026-12-18 11:12 UTC (tclsh flow/sim.tcl dffdk_1 tt):
     - `late: equal; Q took 0 and 1 and both edges: yes`
     - `early: equal; Q took 0 and 1 and both edges: yes`
     - `not run here: the D-Q sweep over frequency, energy per cycle and leakage (tclsh flow/energy.tcl dffdk_1 tt)`
     - `GATE sim: PASS`
-- tt: build/dffdk_1/energy_tt.rpt of 2026-12-18 01:54 UTC (tclsh flow/energy.tcl dffdk_1 tt):
+- tt: build/dffdk_1/energy_tt.rpt of 2026-12-18 11:12 UTC (tclsh flow/energy.tcl dffdk_1 tt):
     - `highest sweep frequency that captured: 5000000.0 Hz`
     - `paper's claim (A 225 MHz Resonant Clocked ASIC Chip, section 3.2), recomputed, not gated: D-Q delay near a quarter of the period; here D-Q/T (the greater of rise and fall, D at the setup) = 0.091 at 1e+06 Hz, 0.154 at 2e+06 Hz, 0.416 at 5e+06 Hz`
     - `paper's claim (A 225 MHz Resonant Clocked ASIC Chip, section 5), recomputed, not gated: near-zero idle energy; here idle energy / active energy per cycle = 0.695 (D held 0), 0.698 (D held 1) at 1e+06 Hz, 0.648 (D held 0), 0.652 (D held 1) at 2e+06 Hz, 0.600 (D held 0), 0.598 (D held 1) at 5e+06 Hz`
@@ -199,12 +202,12 @@ energy per cycle against frequency, both corners), written by gnuplot from build
   | 2e+06 | -6.191e-08 | -6.191e-08 | yes | 7.046e-08 | 7.682e-08 | 0.154 | yes |
   | 5e+06 | -2.336e-08 | -1.141e-08 | yes | 6.553e-08 | 8.322e-08 | 0.416 | yes |
 
-- ss: build/dffdk_1/sim_ss.rpt of 2026-12-18 01:54 UTC (tclsh flow/sim.tcl dffdk_1 ss):
+- ss: build/dffdk_1/sim_ss.rpt of 2026-12-18 11:12 UTC (tclsh flow/sim.tcl dffdk_1 ss):
     - `late: equal; Q took 0 and 1 and both edges: yes`
     - `early: equal; Q took 0 and 1 and both edges: yes`
     - `not run here: the D-Q sweep over frequency, energy per cycle and leakage (tclsh flow/energy.tcl dffdk_1 ss)`
     - `GATE sim: PASS`
-- ss: build/dffdk_1/energy_ss.rpt of 2026-12-18 01:52 UTC (tclsh flow/energy.tcl dffdk_1 ss):
+- ss: build/dffdk_1/energy_ss.rpt of 2026-12-18 11:12 UTC (tclsh flow/energy.tcl dffdk_1 ss):
     - `highest sweep frequency that captured: 5000000.0 Hz`
     - `paper's claim (A 225 MHz Resonant Clocked ASIC Chip, section 3.2), recomputed, not gated: D-Q delay near a quarter of the period; here D-Q/T (the greater of rise and fall, D at the setup) = 0.132 at 1e+06 Hz, 0.228 at 2e+06 Hz, 0.819 at 5e+06 Hz`
     - `paper's claim (A 225 MHz Resonant Clocked ASIC Chip, section 5), recomputed, not gated: near-zero idle energy; here idle energy / active energy per cycle = 0.616 (D held 0), 0.622 (D held 1) at 1e+06 Hz, 0.615 (D held 0), 0.622 (D held 1) at 2e+06 Hz, 0.606 (D held 0), 0.606 (D held 1) at 5e+06 Hz`
@@ -218,4 +221,4 @@ energy per cycle against frequency, both corners), written by gnuplot from build
   | 5e+06 | 2.164e-08 | 2.375e-08 | yes | 1.429e-07 | 1.637e-07 | 0.819 | yes |
 
 
-Written by: tclsh flow/writers.tcl datasheet dffdk_1 (commit d2c25a2, with uncommitted changes in flow/ cells/ tech/).
+Written by: tclsh flow/writers.tcl datasheet dffdk_1 (commit 5ac2379).
