@@ -61,8 +61,8 @@ test extract_unknown_corner_fails {
 # ports in another order than the template row's fail
 test extract_port_order_fails {
     set d [ext_tree ext_order {fill_1}]
-    copy_edit [file join $d tech template.tcl] {cell fill_1  {kind fill ports {VPWR VGND VPB VNB}}} \
-        {cell fill_1  {kind fill ports {VGND VPWR VPB VNB}}}
+    copy_edit [file join $d tech template.tcl] "cell fill_1  \{kind fill ports \{VPWR VGND VPB VNB\}" \
+        "cell fill_1  \{kind fill ports \{VGND VPWR VPB VNB\}"
     set out [copy_fail $d extract.tcl fill_1]
     assert {[string match "*ports are not the template's*" $out]} $out
 }

@@ -8,9 +8,10 @@
 lassign $argv copy x y
 set tf [file join $copy tech template.tcl]
 set fh [open $tf]; set t [read $fh]; close $fh
-set old {cell fill_1  {kind fill ports {VPWR VGND VPB VNB}}}
+# the row's opening up to its ports (the dc entry follows in the row)
+set old "cell fill_1  \{kind fill ports \{VPWR VGND VPB VNB\}"
 if {[string first $old $t] < 0} { error "fill_1 row not found in $tf" }
-set t [string map [list $old {cell fill_1  {kind fill ports {A VPWR VGND VPB VNB} data A}}] $t]
+set t [string map [list $old "cell fill_1  \{kind fill ports \{A VPWR VGND VPB VNB\} data A"] $t]
 set fh [open $tf w]; puts -nonewline $fh $t; close $fh
 set f [file join $copy cells fill_1 fill_1.tcl]
 set fh [open $f a]

@@ -93,8 +93,8 @@ the output PMOS. The row "of active: charging the ... Q load" gives that part of
 the charge into the load while Q lies between the rails, measured in the same session and
 re-simulated apart. Active less that row is the cell's active energy without its load. The cases
 `energy_load_part_*` of `tests/t_energy.tcl` run the re-simulation's bench again with no load on Q
-(each flop at tt, pterf_1 also at ss): active VPWR must fall by the load row within 10 %, and the row
-must lie within 10 % of C V^2 / 2 per cycle.
+(each flop at tt, pterf_1 also at ss): active VPWR must fall by the load row within a tenth of it,
+and the row must lie within a tenth of C V^2 / 2 per cycle.
 `tclsh flow/compare.tcl readme` (run by `tests/t_compare.tcl`) compares every entry with the
 report, so an entry the build no longer gives fails the tests. An entry agrees within the greater of
 the rounding it prints and the specification's limit for a committed Liberty figure against the
