@@ -124,6 +124,35 @@ foreach {lab bad} {VPB nwell VNB sub} {
     }} $lab $bad]
 }
 
+# --- fill_1's rail cut across in the layout ---------------------------------------
+# fill_1's VPWR or VGND rail slit at its left end (damage_mag.tcl slit): in
+# tap_1 | fill_1 | fill_1 the far fill's rail no longer reaches the tap, so
+# that rail's probe fails and the other probes pass (the wells and the
+# substrate still reach the tap); at both corners.
+foreach {lab bad} {VPWR vpwr_far VGND vgnd_far} {
+    test dc_damage_fill_1_slit_$lab [list apply {{lab bad} {
+        set cell fill_1
+        set d [dc_tree dc_damage_fill_$lab $cell]
+        set w [file join $d build $cell]
+        set txt [run_magic [file join $w damage_mag.log] [file join [Troot] tests cases damage_mag.tcl] \
+            work $w cell $cell tech [file join [pdk_tech] magic [T pdk name].tech] op slit args [list $lab]]
+        assert {[regexp -line {^DAMAGE-DONE .*$} $txt line]} [string range $txt end-1500 end]
+        puts "  $line"
+        foreach k [T corners] {
+            file delete [file join $d build $cell [file tail [dc_netlist $cell $k]]]
+            must_pass_as extract [file join $d flow extract.tcl] dc $cell $k
+        }
+        set out [dc_must_fail $d $cell]
+        foreach k [T corners] { assert {[string match "*corner $k: FAIL*" $out]} $out }
+        dict for {q v} [dict get [dc_entry $cell] probes] {
+            set want [expr {$q eq $bad ? "FAIL" : "PASS"}]
+            set ls [regexp -all -inline -line "^\\s*probe $q \\(.*\$" $out]
+            assert {[llength $ls] == [llength [T corners]]} "probe $q: [llength $ls] lines\n$out"
+            foreach l $ls { assert {[string match "*: $want" $l]} "probe $q: want $want\n$out" }
+        }
+    }} $lab $bad]
+}
+
 # --- missing or garbled inputs ------------------------------------------------
 foreach cell [dc_cells_all] {
     test dc_missing_netlist_$cell [list apply {{cell} {

@@ -9,7 +9,7 @@
 #   JOULATCH_CELL  cell name
 #   JOULATCH_TECH  the kit's Magic tech file (its types and contact sections
 #                  name the contact types and their two layers)
-#   JOULATCH_OP    none | contact | contact_at | cut | swap
+#   JOULATCH_OP    none | contact | contact_at | slit | cut | swap
 #   JOULATCH_ARGS  the operation's arguments (a Tcl list)
 # Operations (each found from the cell's labels, never from its draw script):
 #   none          load and save the cell unchanged (the clean control)
@@ -25,6 +25,13 @@
 #                 that may hold other contacts (tap_1's n-tap: its licon
 #                 and the mcon to the rail): that tile is erased and its two
 #                 layers painted back on its area, as for `contact`
+#   slit NET      the wire under the one label NET (a port may be), cut
+#                 across: in the saved .mag, the rectangle of the label's
+#                 layer that holds the label's centre loses, on that layer,
+#                 a slice from its left edge to halfway to the label, over
+#                 the rectangle's whole height (fill_1's rails: the rail no
+#                 longer reaches the cell's left edge; the label stays on
+#                 paint)
 #   cut NET       the one label NET that is not a port: its layer is erased
 #                 inside the label's rectangle (the draw script places the
 #                 rectangle across the whole width of one of NET's wires),
@@ -189,6 +196,27 @@ switch -- $op {
         erase $ct
         foreach r [dict get $contacts $ct] { paint $r }
         set what "label $net: the contact under it ($ct at [um $a $unit] [um $b $unit] [um $c $unit] [um $d $unit]) erased, [join [dict get $contacts $ct] { and }] painted back there"
+    }
+    slit {
+        set net [lindex $opargs 0]
+        lassign [label_of $txt $net] - lay x1 y1 x2 y2
+        set cx [expr {($x1 + $x2) / 2.0}]; set cy [expr {($y1 + $y2) / 2.0}]
+        set found {}
+        set sect ""
+        foreach l [split $txt \n] {
+            if {[regexp {^<< (\S+) >>} $l -> sect]} continue
+            if {$sect eq $lay && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $l -> a b c d]
+                && $a <= $cx && $cx <= $c && $b <= $cy && $cy <= $d} {
+                lappend found [list $a $b $c $d]
+            }
+        }
+        if {[llength $found] != 1} { session_die "[llength $found] $lay rectangles under the centre of label $net ([join $found {, }]), not one" }
+        lassign [lindex $found 0] a b c d
+        set e [expr {$a + ($x1 - $a) / 2}]
+        if {$e <= $a} { session_die "label $net starts at the left edge of its $lay rectangle ($a): no room for a slit" }
+        box values [um $a $unit] [um $b $unit] [um $e $unit] [um $d $unit]
+        erase $lay
+        set what "label $net: $lay erased in [um $a $unit] [um $b $unit] [um $e $unit] [um $d $unit], across its wire at the wire's left end"
     }
     cut {
         set net [lindex $opargs 0]

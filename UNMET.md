@@ -26,7 +26,6 @@ check passes that line only while its row is here, and fails a row whose line no
 | figure | CI within the specification's 60 minutes on a 2-core machine (and the 45 minutes asked for there) | `.ci/run` on a clean clone with an empty HOME, `taskset -c 0,1`, commit 0e884ec, 2026-12-18, on this machine (Xeon @ 2.00GHz): 7068 s (build 6094 s, tests 966 s), 728 passed, 0 failed; the same commit on cores 2-7 took 1925 s (build 1541 s). The previous landing recorded 2459 s on 2 cores and a 688 s build on 6 cores for nearly the same flow, so this machine runs it about 2.2 times slower; most of the build is ngspice (characterisation, energy sessions and their re-simulations), which was not cut here |
 | figure | well and rail resistance in the DC test of tap_1 and fill_1 | the placements of the DC test (`tclsh flow/extract.tcl dc CELL CORNER`) are extracted with C only: Magic 8.3.629 crashes (segmentation violation) in `extresist all` on fill_1 \| tap_1 \| fill_1 as on tap_1 alone (run of 2026-12-18), so the netlist joins each well and rail port to its rail by a zero-ohm resistor (ngspice sets it to 1e-12 ohm) and the test checks the extracted connections; the well's own resistance (nwell 950 ohm/sq in the kit's Magic tech file) is not in it |
 | figure | the p-substrate probes of the DC test | Magic extracts the p-substrate (pwell and unpainted ground) as one node, so a VNB probe of the placement reaches VGND through any p-tap of the placement (the fill's sub_far probe cannot tell whether fill_1 itself continues the substrate); the tap's p-tap contact erased is caught (tests/t_dc.tcl dc_damage_tap_1_contact_VNB) |
-| figure | a damaged fill_1 layout in the DC test | tests/t_dc.tcl damages fill_1's netlist (a series resistor at each probe, just past and just inside the limit) but no fill_1 layout copy (a rail cut or the nwell removed); only tap_1's contacts are erased in a layout copy |
 | next | a two-phase half-sine latch pair | next release |
 | next | an ideal-inductor LC test bench driving the block's Pclk | next release |
 | next | hvt variants for sleep leakage | next release |
