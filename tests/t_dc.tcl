@@ -4,7 +4,8 @@
 # Every case works on a copy under build/tests/NAME (tech, flow and
 # the build's .mag and placement netlists); the damaged copies come from
 # tests/cases/dc_series.tcl (a resistor in series with one port of the
-# netlist) and tests/cases/damage_mag.tcl (a contact erased in the layout).
+# netlist) and tests/cases/damage_mag.tcl (a contact of tap_1 erased, a rail
+# of fill_1 slit, in the layout).
 set argv0 harness
 source [file join [Troot] flow sim.tcl]
 
