@@ -22,6 +22,12 @@
   (`char_index CELL`: a sine's transitions follow the frequency, a square's are T square slews
   and the specification's slowest ramp, all at T pclk f_min, `char_freq`) and the
   re-simulation's own clock (`rs_clk_line`). A new clocking adds its case to these procs.
+- A row with no logic may name `dc {place {CELLS} drive {NET {INDEX LABEL} ..} probes {NAME {INDEX
+  LABEL RAIL} ..}}` (tap_1, fill_1): `tclsh flow/extract.tcl dc CELL CORNER` has Magic place CELLS
+  side by side (`flow/magic/place.tcl`), label the drive and probe points as ports and extract the
+  placement with the corner's style (C only); `tclsh flow/sim.tcl CELL CORNER` is then its stated
+  DC test, an ngspice `op` with each probe pulled toward the other rail through `T dc pull` and
+  held within `T dc tol` x VDD of its RAIL. A new cell with no logic adds such an entry, not a step.
 - A sine-clocked row may name `alt square` and `hold {NODE SEGMENT ..}` (dffdk_1): its acceptance
   session then also runs the energy pattern, in a run of its own beside it (`alt_CORNER.sp`), on an
   instance clocked by the square session's driver at `T pclk f_min` and `f_nominal` (with its
