@@ -273,34 +273,25 @@ proc extract_dc {cell corner} {
     return [list $ok $lines $stage [list [file tail $spice]]]
 }
 
-if {[file normalize [info script]] eq [file normalize $::argv0] && [lindex $argv 0] eq "dc"} {
-    if {[llength $argv] != 3} { puts "usage: tclsh flow/extract.tcl dc CELL CORNER"; exit 2 }
-    gate extract {
-        lassign $argv - cell corner
-        lassign [extract_dc $cell $corner] ok lines stage files
-        if {$ok} {
-            stage_commit $stage $files
-            lappend lines "moved [join $files {, }] into build/$cell"
-        } else {
-            lappend lines "netlist left in $stage, not moved into build/$cell"
-        }
-        gate_end extract $ok $lines
-    }
-}
-
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
     if {[llength $argv] < 1} { puts "usage: tclsh flow/extract.tcl CELL ?CORNER ...? | dc CELL CORNER"; exit 2 }
     gate extract {
-        set corners [lrange $argv 1 end]
-        if {![llength $corners]} { set corners [T corners] }
-        foreach k $corners { if {$k ni [T corners]} { error "no corner '$k' in the template" } }
-        set cell [lindex $argv 0]
-        lassign [extract_main $cell $corners] ok lines stage files
+        if {[lindex $argv 0] eq "dc"} {
+            if {[llength $argv] != 3} { puts "usage: tclsh flow/extract.tcl dc CELL CORNER"; exit 2 }
+            lassign $argv - cell corner
+            lassign [extract_dc $cell $corner] ok lines stage files
+        } else {
+            set corners [lrange $argv 1 end]
+            if {![llength $corners]} { set corners [T corners] }
+            foreach k $corners { if {$k ni [T corners]} { error "no corner '$k' in the template" } }
+            set cell [lindex $argv 0]
+            lassign [extract_main $cell $corners] ok lines stage files
+        }
         if {$ok} {
             stage_commit $stage $files
             lappend lines "moved [join $files {, }] into build/$cell"
         } else {
-            lappend lines "netlists left in $stage, not moved into build/$cell"
+            lappend lines "[join $files {, }] left in $stage, not moved into build/$cell"
         }
         gate_end extract $ok $lines
     }

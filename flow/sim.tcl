@@ -1156,6 +1156,32 @@ proc vmin_check {cell corner only} {
 }
 
 # --- main ----------------------------------------------------------------
+
+# the simulation gate over CORNERS of CELL: at each corner the netlist
+# [{*}NLCMD CORNER] is run by [{*}RUNCMD CORNER NETLIST], which returns
+# {ok report-lines} (an error fails that corner); each corner's report goes
+# to build/CELL/sim_CORNER.rpt headed "TAG CELL CORNER" with its own GATE
+# line; the verdict: every corner passed
+proc sim_corners {cell corners tag nlcmd runcmd} {
+    set bd [bdir $cell]
+    set all 1
+    set lines {}
+    foreach corner $corners {
+        set nl [{*}$nlcmd $corner]
+        if {[catch {{*}$runcmd $corner $nl} r]} {
+            set ok 0
+            set rpt [list "netlist: $nl" "error: $r" "corner $corner: FAIL"]
+        } else {
+            lassign $r ok rpt
+        }
+        spit [file join $bd sim_$corner.rpt] "$tag $cell $corner\n[join $rpt \n]\nGATE sim: [expr {$ok ? {PASS} : {FAIL}}]\n"
+        lappend lines "== $corner ([file join $bd sim_$corner.rpt])"
+        foreach l $rpt { lappend lines "  $l" }
+        if {!$ok} { set all 0 }
+    }
+    gate_end sim $all $lines
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     gate [expr {[lindex $argv 0] in {sweep vmin vmin-check} ? [lindex $argv 0] : "sim"}] {
         set args $argv
@@ -1229,42 +1255,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         if {[dict exists [T cell $cell] dc]} {
             # a cell with no logic: the DC test of its row's dc entry
             if {$pat ne "" || $model ne ""} { error "$cell: the DC test takes no -netlist or -model" }
-            set bd [bdir $cell]
-            set all 1
-            set lines {}
-            foreach corner $corners {
-                set nl [dc_netlist $cell $corner]
-                if {[catch {dc_corner $cell $corner $nl} r]} {
-                    set ok 0
-                    set rpt [list "netlist: $nl" "error: $r" "corner $corner: FAIL"]
-                } else {
-                    lassign $r ok rpt
-                }
-                spit [file join $bd sim_$corner.rpt] "dc $cell $corner\n[join $rpt \n]\nGATE sim: [expr {$ok ? {PASS} : {FAIL}}]\n"
-                lappend lines "== $corner ([file join $bd sim_$corner.rpt])"
-                foreach l $rpt { lappend lines "  $l" }
-                if {!$ok} { set all 0 }
-            }
-            gate_end sim $all $lines
+            sim_corners $cell $corners dc [list dc_netlist $cell] [list dc_corner $cell]
         }
         if {[cell_get $cell kind] ne "flop"} { error "$cell is not a flop and its row has no dc entry" }
         if {$model eq ""} { set model [file join [Troot] build $cell $cell.v] }
-        set bd [bdir $cell]
-        set all 1
-        set lines {}
-        foreach corner $corners {
-            set nl [expr {$pat eq "" ? [sp_pex $cell $corner] : [string map [list %c $corner] $pat]}]
-            if {[catch {sim_corner $cell $corner $nl $model} r]} {
-                set ok 0
-                set rpt [list "netlist: $nl" "error: $r" "corner $corner: FAIL"]
-            } else {
-                lassign $r ok rpt
-            }
-            spit [file join $bd sim_$corner.rpt] "sim $cell $corner\n[join $rpt \n]\n"
-            lappend lines "== $corner ([file join $bd sim_$corner.rpt])"
-            foreach l $rpt { lappend lines "  $l" }
-            if {!$ok} { set all 0 }
-        }
-        gate_end sim $all $lines
+        set nlcmd [expr {$pat eq "" ? [list sp_pex $cell] : [list apply {{pat c} { string map [list %c $c] $pat }} $pat]}]
+        sim_corners $cell $corners sim $nlcmd [list apply {{cell model corner nl} { sim_corner $cell $corner $nl $model }} $cell $model]
     }
 }

@@ -96,62 +96,42 @@ foreach cell [dc_cells_all] {
     }
 }
 
-# --- the tap's contact under its well label erased in the layout ----------
+# --- layout copies damaged by tests/cases/damage_mag.tcl ------------------------
+# CELL's .mag in a copy damaged by OP on label LAB; the copy's placement is
+# extracted again at each corner (that passes: a netlist is made), and its
+# DC test must fail at every corner on the probes BAD names (a list) alone
+proc dc_layout_damage {cell op lab bad} {
+    set d [dc_tree dc_damage_${cell}_${op}_$lab $cell]
+    set w [file join $d build $cell]
+    set txt [run_magic [file join $w damage_mag.log] [file join [Troot] tests cases damage_mag.tcl] \
+        work $w cell $cell tech [file join [pdk_tech] magic [T pdk name].tech] op $op args [list $lab]]
+    assert {[regexp -line {^DAMAGE-DONE .*$} $txt line]} [string range $txt end-1500 end]
+    puts "  $line"
+    foreach k [T corners] {
+        file delete [file join $d build $cell [file tail [dc_netlist $cell $k]]]
+        must_pass_as extract [file join $d flow extract.tcl] dc $cell $k
+    }
+    set out [dc_must_fail $d $cell]
+    foreach k [T corners] { assert {[string match "*corner $k: FAIL*" $out]} $out }
+    dict for {q v} [dict get [dc_entry $cell] probes] {
+        set want [expr {$q in $bad ? "FAIL" : "PASS"}]
+        set ls [regexp -all -inline -line "^\\s*probe $q \\(.*\$" $out]
+        assert {[llength $ls] == [llength [T corners]]} "probe $q: [llength $ls] lines\n$out"
+        foreach l $ls { assert {[string match "*: $want" $l]} "probe $q: want $want\n$out" }
+    }
+}
 # tap_1's n-tap contact (under its VPB label): the wells of the fills beside
 # it no longer reach VPWR, the substrate still reaches VGND; the p-tap
-# contact (under VNB): the other way round.  The copy's extraction passes
-# (a netlist is made), its DC test fails on those probes alone.
-foreach {lab bad} {VPB nwell VNB sub} {
-    test dc_damage_tap_1_contact_$lab [list apply {{lab bad} {
-        set cell tap_1
-        set d [dc_tree dc_damage_tap_$lab $cell]
-        set w [file join $d build $cell]
-        set txt [run_magic [file join $w damage_mag.log] [file join [Troot] tests cases damage_mag.tcl] \
-            work $w cell $cell tech [file join [pdk_tech] magic [T pdk name].tech] op contact_at args [list $lab]]
-        assert {[regexp -line {^DAMAGE-DONE .*$} $txt line]} [string range $txt end-1500 end]
-        puts "  $line"
-        foreach k [T corners] {
-            file delete [file join $d build $cell [file tail [dc_netlist $cell $k]]]
-            must_pass_as extract [file join $d flow extract.tcl] dc $cell $k
-        }
-        set out [dc_must_fail $d $cell]
-        foreach k [T corners] { assert {[string match "*corner $k: FAIL*" $out]} $out }
-        dict for {q v} [dict get [dc_entry $cell] probes] {
-            set want [expr {[string match ${bad}_* $q] ? "FAIL" : "PASS"}]
-            foreach l [regexp -all -inline -line "^\\s*probe $q \\(.*\$" $out] {
-                assert {[string match "*: $want" $l]} "probe $q: want $want\n$out"
-            }
-        }
-    }} $lab $bad]
+# contact (under VNB): the other way round.
+foreach {lab bad} {VPB {nwell_left nwell_right} VNB {sub_left sub_right}} {
+    test dc_damage_tap_1_contact_$lab [list dc_layout_damage tap_1 contact_at $lab $bad]
 }
-
-# --- fill_1's rail cut across in the layout ---------------------------------------
-# fill_1's VPWR or VGND rail slit at its left end (damage_mag.tcl slit): in
-# tap_1 | fill_1 | fill_1 the far fill's rail no longer reaches the tap, so
-# that rail's probe fails and the other probes pass (the wells and the
-# substrate still reach the tap); at both corners.
+# fill_1's VPWR or VGND rail slit at its left end: in tap_1 | fill_1 |
+# fill_1 the far fill's rail no longer reaches the tap, so that rail's probe
+# fails and the other probes pass (the wells and the substrate still reach
+# the tap).
 foreach {lab bad} {VPWR vpwr_far VGND vgnd_far} {
-    test dc_damage_fill_1_slit_$lab [list apply {{lab bad} {
-        set cell fill_1
-        set d [dc_tree dc_damage_fill_$lab $cell]
-        set w [file join $d build $cell]
-        set txt [run_magic [file join $w damage_mag.log] [file join [Troot] tests cases damage_mag.tcl] \
-            work $w cell $cell tech [file join [pdk_tech] magic [T pdk name].tech] op slit args [list $lab]]
-        assert {[regexp -line {^DAMAGE-DONE .*$} $txt line]} [string range $txt end-1500 end]
-        puts "  $line"
-        foreach k [T corners] {
-            file delete [file join $d build $cell [file tail [dc_netlist $cell $k]]]
-            must_pass_as extract [file join $d flow extract.tcl] dc $cell $k
-        }
-        set out [dc_must_fail $d $cell]
-        foreach k [T corners] { assert {[string match "*corner $k: FAIL*" $out]} $out }
-        dict for {q v} [dict get [dc_entry $cell] probes] {
-            set want [expr {$q eq $bad ? "FAIL" : "PASS"}]
-            set ls [regexp -all -inline -line "^\\s*probe $q \\(.*\$" $out]
-            assert {[llength $ls] == [llength [T corners]]} "probe $q: [llength $ls] lines\n$out"
-            foreach l $ls { assert {[string match "*: $want" $l]} "probe $q: want $want\n$out" }
-        }
-    }} $lab $bad]
+    test dc_damage_fill_1_slit_$lab [list dc_layout_damage fill_1 slit $lab $bad]
 }
 
 # --- missing or garbled inputs ------------------------------------------------

@@ -176,6 +176,11 @@ proc words_copy {name} {
 }
 # the number of lines of a file (its last line's number)
 proc words_nlines {path} { return [llength [split [string trimright [slurp $path] \n] \n]] }
+# append the line TEXT (words_plain: its | taken out) to PATH; returns its line number
+proc words_plant {path text} {
+    set f [open $path a]; puts $f [words_plain $text]; close $f
+    return [words_nlines $path]
+}
 
 set ::words_unmet_none "| kind | item | reason |\n|---|---|---|\n"
 
@@ -249,8 +254,7 @@ test words_copy_clean_passes_planted_fails {
     assert {[llength [dict get $r files]] == [llength [words_files [Troot]]] - [llength [dict get $r binary]]}
     # one line planted at the end of the copy's flow/block.tcl
     set p [file join $d flow block.tcl]
-    set f [open $p a]; puts $f [words_plain "# tested on h|and-made inputs (a line this test plants in a copy)"]; close $f
-    set n [words_nlines $p]
+    set n [words_plant $p "# tested on h|and-made inputs (a line this test plants in a copy)"]
     set r [words_check $d $un]
     assert {[llength [dict get $r bad]] == 1 && [string match "flow/block.tcl:$n: *" [lindex [dict get $r bad] 0]]} [dict get $r bad]
     # a words row in UNMET does not excuse a file of the project
@@ -265,8 +269,7 @@ test words_fixture_taken_listed_or_fails {
     # the folders the README lists: c-1 and c-2 at least
     assert {{tests/fixtures/c-1/} in [words_taken $d] && {tests/fixtures/c-2/} in [words_taken $d]} [words_taken $d]
     set p [file join $d tests fixtures c-1 README.md]
-    set f [open $p a]; puts $f [words_plain "Labelled by a p|erson."]; close $f
-    set n [words_nlines $p]
+    set n [words_plant $p "Labelled by a p|erson."]
     # not listed: fails
     set r [words_check $d $un]
     assert {[llength [dict get $r bad]] == 1 && [string match "tests/fixtures/c-1/README.md:$n: *" [lindex [dict get $r bad] 0]]} [dict get $r bad]
@@ -288,8 +291,7 @@ test words_fixture_taken_listed_or_fails {
     # planted fixture line fails even when listed
     file delete $readme
     exec git -C $d add -A 2>@1
-    set f [open $p a]; puts $f [words_plain "Labelled by a p|erson."]; close $f
-    set n [words_nlines $p]
+    set n [words_plant $p "Labelled by a p|erson."]
     set f [open $un a]; puts $f "| words | tests/fixtures/c-1/README.md:$n | a file taken from elsewhere |"; close $f
     set r [words_check $d $un]
     assert {[llength [dict get $r bad]] == 2} [dict get $r bad]

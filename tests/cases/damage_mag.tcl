@@ -84,6 +84,20 @@ proc label_of {txt text} {
     if {[llength $hit] != 1} { session_die "[llength $hit] labels '$text' in the .mag (need exactly one)" }
     return [lindex $hit 0]
 }
+# the rectangles of a .mag text, on a layer of LAYERS, that hold the point
+# CX CY: {layer x1 y1 x2 y2} each
+proc tiles_under {txt layers cx cy} {
+    set found {}
+    set sect ""
+    foreach l [split $txt \n] {
+        if {[regexp {^<< (\S+) >>} $l -> sect]} continue
+        if {$sect in $layers && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $l -> a b c d]
+            && $a <= $cx && $cx <= $c && $b <= $cy && $cy <= $d} {
+            lappend found [list $sect $a $b $c $d]
+        }
+    }
+    return $found
+}
 proc um {v unit} { return [format %.3fum [expr {$v * $unit}]] }
 
 # the tech file's canonical type names (first name of a types line) by
@@ -179,15 +193,7 @@ switch -- $op {
         set contacts [tech_contacts $tech]
         set cx [expr {($x1 + $x2) / 2.0}]; set cy [expr {($y1 + $y2) / 2.0}]
         # the contact tiles of the saved .mag that hold the label's centre
-        set found {}
-        set sect ""
-        foreach l [split $txt \n] {
-            if {[regexp {^<< (\S+) >>} $l -> sect]} continue
-            if {[dict exists $contacts $sect] && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $l -> a b c d]
-                && $a <= $cx && $cx <= $c && $b <= $cy && $cy <= $d} {
-                lappend found [list $sect $a $b $c $d]
-            }
-        }
+        set found [tiles_under $txt [dict keys $contacts] $cx $cy]
         if {[llength $found] != 1} {
             session_die "[llength $found] contact tiles under the centre of label $net ([join $found {, }]), not one"
         }
@@ -201,17 +207,9 @@ switch -- $op {
         set net [lindex $opargs 0]
         lassign [label_of $txt $net] - lay x1 y1 x2 y2
         set cx [expr {($x1 + $x2) / 2.0}]; set cy [expr {($y1 + $y2) / 2.0}]
-        set found {}
-        set sect ""
-        foreach l [split $txt \n] {
-            if {[regexp {^<< (\S+) >>} $l -> sect]} continue
-            if {$sect eq $lay && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $l -> a b c d]
-                && $a <= $cx && $cx <= $c && $b <= $cy && $cy <= $d} {
-                lappend found [list $a $b $c $d]
-            }
-        }
+        set found [tiles_under $txt [list $lay] $cx $cy]
         if {[llength $found] != 1} { session_die "[llength $found] $lay rectangles under the centre of label $net ([join $found {, }]), not one" }
-        lassign [lindex $found 0] a b c d
+        lassign [lindex $found 0] - a b c d
         set e [expr {$a + ($x1 - $a) / 2}]
         if {$e <= $a} { session_die "label $net starts at the left edge of its $lay rectangle ($a): no room for a slit" }
         box values [um $a $unit] [um $b $unit] [um $e $unit] [um $d $unit]
