@@ -1,4 +1,4 @@
-# Magic-side placement: run by flow/sim.tcl (dc_place, tclsh) through
+# Magic-side placement: run by flow/extract.tcl (extract_dc, tclsh) through
 # run_magic.  Builds one flat cell of abutted library cells, with the labels
 # of the placed cells replaced by the caller's port labels, and saves it as
 # WORK/NAME.mag for flow/magic/extract.tcl.
