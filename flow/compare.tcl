@@ -27,6 +27,7 @@
 # f_max (each MISS is printed).
 set here [file dirname [file normalize [info script]]]
 source [file join $here sim.tcl]
+source [file join $here figures.tcl]
 
 proc cmp_flops {} {
     set out {}
@@ -442,23 +443,11 @@ proc md_tables {lines} {
     }
     return $tabs
 }
-# the numbers of an entry, and its words with each number as #
-proc md_numbers {e} { return [regexp -all -inline {[0-9]+(?:\.[0-9]+)?} $e] }
-proc md_words {e} { return [regsub -all {\s+} [regsub -all {[0-9]+(?:\.[0-9]+)?} $e #] " "] }
 # does README entry R state report entry X: the same words, as many
 # numbers, each within the greater of R's printed rounding (half a unit of
-# its last digit) and T limit liberty_rel of X's
-proc md_entry_agrees {r x} {
-    if {[md_words $r] ne [md_words $x]} { return 0 }
-    set rn [md_numbers $r]; set xn [md_numbers $x]
-    if {[llength $rn] != [llength $xn]} { return 0 }
-    foreach a $rn b $xn {
-        set dec [expr {[string first . $a] < 0 ? 0 : [string length $a] - [string first . $a] - 1}]
-        set tol [expr {max(0.5*pow(10, -$dec), [T limit liberty_rel]*abs($b))}]
-        if {abs($a - $b) > $tol*(1 + 1e-9) + 1e-12} { return 0 }
-    }
-    return 1
-}
+# its last digit) and T limit liberty_rel of X's (flow/figures.tcl; the
+# README's entries print no unit after a figure, so no absolute limit)
+proc md_entry_agrees {r x} { return [expr {![llength [fig::entry_diffs $r $x]]}] }
 # the README's figures against the report's: a list of disagreements, each
 # naming the entry (table, row label, column header) and both texts
 proc readme_diffs {readme_lines report_lines} {

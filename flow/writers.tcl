@@ -7,6 +7,7 @@
 #   tclsh flow/writers.tcl check-lib ?CORNER..?     committed lib/ vs build/lib
 #   tclsh flow/writers.tcl check-verilog ?CELL..?   specify delays vs Liberty
 #   tclsh flow/writers.tcl check-lef ?CELL..?       committed LEF vs build LEF
+#   tclsh flow/writers.tcl check-datasheet ?CELL..? committed datasheet.md vs build, figure by figure
 #   tclsh flow/writers.tcl check-arc CELL CORNER    re-simulated points vs lib/, every entry type
 #   tclsh flow/writers.tcl check-energy CELL CORNER energy figures and power entries vs the re-simulation
 #   tclsh flow/writers.tcl check-sta ?FILE..?       OpenSTA reads the Liberty
@@ -18,6 +19,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here common.tcl]
 source [file join $here liberty.tcl]
 source [file join $here spice.tcl]
+source [file join $here figures.tcl]
 
 # --- names and paths -----------------------------------------------------
 proc libname {corner} { return [Tcorner $corner lib] }
@@ -500,6 +502,17 @@ proc git_head {} {
     catch { if {[exec git -C [Troot] status --porcelain -- flow cells tech] ne ""} { set dirty ", with uncommitted changes in flow/ cells/ tech/" } }
     return "commit $h$dirty"
 }
+# the run records a datasheet prints (check-datasheet tells them apart from
+# figures): a run's date (ISO, or a report's UTC minute), the md5 of the
+# netlist it ran on (each extraction writes its parasitics in another
+# order), and git_head's words
+proc datasheet_run_records {} {
+    return [list {[0-9]{4}-[0-9]{2}-[0-9]{2}T[0-9]{2}:[0-9]{2}:[0-9]{2}Z} \
+                {[0-9]{4}-[0-9]{2}-[0-9]{2} [0-9]{2}:[0-9]{2} UTC} \
+                {md5 [0-9a-f]{32}} \
+                {commit [0-9a-f]{7,40}(?:, with uncommitted changes in flow/ cells/ tech/)?} \
+                {no git commit}]
+}
 # devices of a subcircuit netlist (xschem's): name model W L nf m
 proc netlist_devices {path cell} {
     set t [slurp $path]
@@ -685,9 +698,9 @@ proc datasheet_load_words {dat} {
     set c [format %g [expr {[T energy load]/1e-15}]]
     return "The cell's figures include charging the $c fF Q load: it is charged from VPWR through the cell's
 output stage, so total and VPWR hold C V^2 per rising Q (half stored in the load, half spent in the
-output PMOS), about C V^2 / 2 per cycle when $dat toggles every cycle. Q load (active) gives that part:
+output PMOS), about C V^2 / 2 per cycle when $dat toggles every cycle. Q load, active gives that part:
 VPWR x the charge into the load while it charges. The $dat driver's supply is not part of the cell's
-energy and is listed on its own (driver)."
+energy and is listed on its own (driver, active)."
 }
 proc datasheet_energy_square {cell} {
     set clk [cell_get $cell clock]; set dat [cell_get $cell data]
@@ -705,7 +718,7 @@ proc datasheet_energy_square {cell} {
         set run "e[expr {[llength $runs] + 1}]"
         lappend runs "\[$run\] $corner: `[dict get $e run command]` run [dict get $e run date] on [dict get $e netlist file] (md5 [dict get $e netlist md5]), wrote build/$cell/energy_$corner.dict; [git_head] when this datasheet was written"
         append md "### $corner ([dict get $e vdd] V, [dict get $e temp] C, RC [dict get $e rc]) \[$run\]\n\n"
-        append md "| f (MHz) | idle $dat=0 | idle $dat=1 | active | active clock | active VPWR | $clk rise / fall (ns) | driver (active) | Q load (active) | Q follows $dat |\n"
+        append md "| f (MHz) | idle $dat=0 (fJ) | idle $dat=1 (fJ) | active (fJ) | active clock (fJ) | active VPWR (fJ) | $clk rise / fall (ns) | driver, active (fJ) | Q load, active (fJ) | Q follows $dat |\n"
         append md "|---|---|---|---|---|---|---|---|---|---|\n"
         foreach f [dict get $e freqs] {
             set en [dict get $e energy $f]
@@ -720,7 +733,7 @@ proc datasheet_energy_square {cell} {
         append md "\nCrossover at [format %g [expr {[dict get $e crossover_f]/1e6}]] MHz against $clk's 20-80 % transition at the pin (the driver through a series resistor\n"
         append md "R = target / (ln 4 x [format %.3g [expr {[dict get $e cpin]/1e-15}]] fF, the characterised $clk capacitance); the least target is the driver alone;\n"
         append md "added: over that sharp point, total (clock / VPWR); the flop's own crossover shows in VPWR):\n\n"
-        append md "| target (ns) | measured rise / fall (ns) | idle $dat=0 | idle $dat=1 | active | added idle $dat=0 | added active |\n|---|---|---|---|---|---|---|\n"
+        append md "| target (ns) | measured rise / fall (ns) | idle $dat=0 (fJ) | idle $dat=1 (fJ) | active (fJ) | added idle $dat=0 (fJ) | added active (fJ) |\n|---|---|---|---|---|---|---|\n"
         foreach r [lsort -real [dict keys [dict get $e crossover]]] {
             set x [dict get $e crossover $r]
             set ad [dict get $x added]
@@ -771,7 +784,7 @@ proc datasheet_energy {cell} {
         set run "e[expr {[llength $runs] + 1}]"
         lappend runs "\[$run\] $corner: `[dict get $e run command]` run [dict get $e run date] on [dict get $e netlist file] (md5 [dict get $e netlist md5]), wrote build/$cell/energy_$corner.dict; [git_head] when this datasheet was written"
         append md "### $corner ([dict get $e vdd] V, [dict get $e temp] C, RC [dict get $e rc]) \[$run\]\n\n"
-        append md "| f (MHz) | idle D=0 | idle D=1 | active | active PCLK | active VPWR | PCLK delivered | PCLK returned | returned | idle PCLK returned | driver (active) | Q load (active) | Q follows D |\n"
+        append md "| f (MHz) | idle D=0 (fJ) | idle D=1 (fJ) | active (fJ) | active PCLK (fJ) | active VPWR (fJ) | PCLK delivered (fJ) | PCLK returned (fJ) | returned | idle PCLK returned | driver, active (fJ) | Q load, active (fJ) | Q follows D |\n"
         append md "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
         foreach f [dict get $e freqs] {
             set en [dict get $e energy $f]
@@ -802,7 +815,7 @@ proc datasheet_alt {cell} {
     append md "(ideal source, returned charge counted) and on the bench's $a clock (the driver [T square driver],\n"
     append md "its clock part the driver's supply less the same chain unloaded); fJ per cycle, and the clock-to-Q on the $a clock\n"
     append md "(the pin's 50 % rising crossing to Q's 50 %, ns):\n\n"
-    append md "| corner | f (MHz) | idle D=0 $own / $a | active $own / $a | idle D=1 $own / $a | lower in every segment | $a clock-to-Q rise / fall |\n|---|---|---|---|---|---|---|\n"
+    append md "| corner | f (MHz) | idle D=0 $own / $a (fJ) | active $own / $a (fJ) | idle D=1 $own / $a (fJ) | lower in every segment | $a clock-to-Q rise / fall (ns) |\n|---|---|---|---|---|---|---|\n"
     foreach corner [T corners] {
         set e [energy_read $cell $corner]
         if {![dict exists $e alt freqs]} { error "[energy_path $cell $corner]: no alt figures" }
@@ -1216,6 +1229,87 @@ proc check_lef {cellsl} {
         }
     }
     gate_end check-lef $ok $lines
+}
+
+# --- check-datasheet: committed datasheet against the regenerated one -------
+# cells/C/datasheet.md against build/C/datasheet.md, line by line.  In both,
+# each run record (datasheet_run_records: dates, md5 of a netlist, the
+# commit) is replaced by "<run record>" and counted, not compared; the rest
+# of the line is.  A table row is compared entry by entry under its header;
+# any other line as one entry.  An entry agrees when its words are the same
+# and each figure lies within fig::limit (flow/figures.tcl: its rounding,
+# T limit liberty_rel, and check-lib's absolute limit for a time,
+# capacitance, energy or leakage figure, its unit printed after it or at the
+# end of its column's header).  Every disagreement is a MISS naming the
+# datasheet, the line, the section, the row and column, and both figures.
+proc ds_mask {line nvar} {
+    upvar 1 $nvar n
+    foreach re [datasheet_run_records] { incr n [regsub -all $re $line {<run record>} line] }
+    return $line
+}
+proc ds_cells {line} { return [lmap e [split [string range [string trim $line] 1 end-1] |] { string trim $e }] }
+proc ds_is_row {line} { set t [string trim $line]; return [expr {[string index $t 0] eq "|" && [string length $t] > 1 && [string index $t end] eq "|"}] }
+# disagreements of committed text C with regenerated text R (CNAME: the
+# committed file's name in the messages); returns {misses figures records worst}
+proc ds_diffs {c r cname} {
+    set cl [split [string trimright $c \n] \n]; set rl [split [string trimright $r \n] \n]
+    set misses {}; set nfig 0; set nrec 0; set worst {0 "" "" 0 ""}
+    if {[llength $cl] != [llength $rl]} { lappend misses "$cname: [llength $cl] lines committed, [llength $rl] regenerated" }
+    set sec ""; set sub ""; set head {}; set prev_row 0
+    for {set i 0} {$i < min([llength $cl], [llength $rl])} {incr i} {
+        set nc 0; set nr 0
+        set a [ds_mask [lindex $cl $i] nc]; set b [ds_mask [lindex $rl $i] nr]
+        incr nrec $nr
+        if {[regexp {^## (.*)} $b -> t]} { set sec $t; set sub "" }
+        if {[regexp {^### (.*)} $b -> t]} { set sub $t }
+        set where "$cname line [expr {$i + 1}] ([expr {$sub eq "" ? "section '$sec'" : "section '$sec', '$sub'"}]"
+        set row [ds_is_row $b]
+        if {$row && !$prev_row} { set head [ds_cells $b] }
+        set prev_row $row
+        if {$row && [ds_is_row $a]} {
+            set ae [ds_cells $a]; set be [ds_cells $b]
+            if {[llength $ae] != [llength $be]} { lappend misses "$where, table row '[lindex $be 0]'): [llength $ae] entries committed, [llength $be] regenerated"; continue }
+            foreach x $ae y $be h $head k [lsearch -all $be *] {
+                set w0 [lindex $worst 0]
+                set ds [fig::entry_diffs $x $y [fig::unit_of_header $h] worst]
+                if {[lindex $worst 0] != $w0} { set worst [list {*}[lrange $worst 0 3] "$where, row '[lindex $be 0]', column '$h')"] }
+                incr nfig [llength [fig::numbers $y]]
+                foreach d $ds { lappend misses "$where, row '[lindex $be 0]', column '$h'): [fig::say $d]" }
+            }
+        } else {
+            set w0 [lindex $worst 0]
+            set ds [fig::entry_diffs $a $b "" worst]
+            if {[lindex $worst 0] != $w0} { set worst [list {*}[lrange $worst 0 3] "$where)"] }
+            incr nfig [llength [fig::numbers $b]]
+            foreach d $ds { lappend misses "$where): [fig::say $d]" }
+        }
+    }
+    return [list $misses $nfig $nrec $worst]
+}
+proc check_datasheet {cellsl} {
+    set ok 1; set lines {}
+    foreach cell $cellsl {
+        set cp [file join [Troot] cells $cell datasheet.md]; set bp [file join [Troot] build $cell datasheet.md]
+        set cname cells/$cell/datasheet.md
+        if {[catch {
+            foreach p [list $bp $cp] { if {![file exists $p]} { error "missing $p" } }
+            set r [slurp $bp]; set c [slurp $cp]
+            if {![regexp "^# $cell\n" $r]} { error "$bp does not start with '# $cell' (not a datasheet the writer wrote)" }
+            if {[string trim $c] eq ""} { error "$cname is empty" }
+            lassign [ds_diffs $c $r $cname] misses nfig nrec worst
+            lappend lines "$cell: $cname against build/$cell/datasheet.md: [llength [split [string trimright $r \n] \n]] lines, $nfig figures compared, $nrec run records (dates, md5, commit) told apart and not compared"
+            if {[lindex $worst 4] ne ""} {
+                lassign $worst q x y lim at
+                lappend lines "$cell: closest to its limit: $at: committed $x, regenerated $y ([format %.3g [expr {100*$q}]] % of limit [format %.4g $lim])"
+            } elseif {$nfig} { lappend lines "$cell: every figure equals the regenerated one" }
+            foreach m $misses { lappend lines "$cell: MISS $m" }
+            if {[llength $misses]} { set ok 0 }
+        } err]} {
+            lappend lines "$cell: MISS $err"
+            set ok 0
+        }
+    }
+    gate_end check-datasheet $ok $lines
 }
 
 # --- check-arc: an independent re-simulation against the committed Liberty ----
@@ -1835,6 +1929,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         check-lib     { gate check-lib { check_lib [expr {[llength $rest] ? $rest : [T corners]}] } }
         check-verilog { gate check-verilog { check_verilog [expr {[llength $rest] ? $rest : [cells]}] } }
         check-lef     { gate check-lef { check_lef [expr {[llength $rest] ? $rest : [cells]}] } }
+        check-datasheet { gate check-datasheet { check_datasheet [expr {[llength $rest] ? $rest : [cells]}] } }
         check-energy  {
             if {[llength $rest] != 2} { puts "usage: check-energy CELL CORNER"; puts "GATE check-energy: FAIL"; exit 1 }
             gate check-energy { check_energy {*}$rest }
@@ -1852,6 +1947,6 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
                 check_sta $fs
             }
         }
-        default { puts stderr "usage: tclsh flow/writers.tcl liberty|verilog|datasheet|check-lib|check-verilog|check-lef|check-arc|check-sta ..."; exit 2 }
+        default { puts stderr "usage: tclsh flow/writers.tcl liberty|verilog|datasheet|check-lib|check-verilog|check-lef|check-datasheet|check-arc|check-energy|check-sta ..."; exit 2 }
     }
 }

@@ -1,12 +1,12 @@
 /* joulatch_tt: joulatch cells at corner tt (0.5 V, 25 C, RC nom).
    Written by: tclsh flow/writers.tcl liberty tt.  Read from:
      dffdk_1: LEF SIZE 14.880 x 3.330 from build/dffdk_1/dffdk_1.lef
-     dffdk_1: build/dffdk_1/char_tt.dict of 2026-12-18 11:06 UTC, made by 'tclsh flow/char.tcl dffdk_1 tt' on dffdk_1.pex_tt.spice; power from build/dffdk_1/energy_tt.dict of 2026-12-18 11:12 UTC, made by 'tclsh flow/energy.tcl dffdk_1 tt'
+     dffdk_1: build/dffdk_1/char_tt.dict of 2026-12-18 19:27 UTC, made by 'tclsh flow/char.tcl dffdk_1 tt' on dffdk_1.pex_tt.spice; power from build/dffdk_1/energy_tt.dict of 2026-12-18 20:21 UTC, made by 'tclsh flow/energy.tcl dffdk_1 tt'
      dffpg_1: LEF SIZE 9.600 x 3.330 from build/dffpg_1/dffpg_1.lef
-     dffpg_1: build/dffpg_1/char_tt.dict of 2026-12-18 11:03 UTC, made by 'tclsh flow/char.tcl dffpg_1 tt' on dffpg_1.pex_tt.spice; power from build/dffpg_1/energy_tt.dict of 2026-12-18 11:08 UTC, made by 'tclsh flow/energy.tcl dffpg_1 tt'
+     dffpg_1: build/dffpg_1/char_tt.dict of 2026-12-18 19:26 UTC, made by 'tclsh flow/char.tcl dffpg_1 tt' on dffpg_1.pex_tt.spice; power from build/dffpg_1/energy_tt.dict of 2026-12-18 20:21 UTC, made by 'tclsh flow/energy.tcl dffpg_1 tt'
      fill_1: LEF SIZE 0.480 x 3.330 from build/fill_1/fill_1.lef
      pterf_1: LEF SIZE 10.080 x 3.330 from build/pterf_1/pterf_1.lef
-     pterf_1: build/pterf_1/char_tt.dict of 2026-12-18 11:01 UTC, made by 'tclsh flow/char.tcl pterf_1 tt' on pterf_1.pex_tt.spice; power from build/pterf_1/energy_tt.dict of 2026-12-18 11:03 UTC, made by 'tclsh flow/energy.tcl pterf_1 tt'
+     pterf_1: build/pterf_1/char_tt.dict of 2026-12-18 19:25 UTC, made by 'tclsh flow/char.tcl pterf_1 tt' on pterf_1.pex_tt.spice; power from build/pterf_1/energy_tt.dict of 2026-12-18 20:21 UTC, made by 'tclsh flow/energy.tcl pterf_1 tt'
      tap_1: LEF SIZE 0.960 x 3.330 from build/tap_1/tap_1.lef
    Thresholds: delays at 50 %, transitions 20-80 % of supply. */
 library ("joulatch_tt") {
@@ -199,7 +199,7 @@ library ("joulatch_tt") {
         }
         fall_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.002735037, 0.002609973, 0.002447507") ;
+          values ("0.002735037, 0.002609973, 0.002447547") ;
         }
       }
       timing () {
@@ -334,22 +334,22 @@ library ("joulatch_tt") {
         when : "!D&!Q" ;
         rise_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.000880895, 0.000763225, 0.0007609717, 0.000843525") ;
+          values ("0.0008800383, 0.000763225, 0.0007609717, 0.000843525") ;
         }
         fall_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.0008841783, 0.0007214217, 0.0006662417, 0.0006957217") ;
+          values ("0.000883645, 0.0007214217, 0.0006662683, 0.0006957217") ;
         }
       }
       internal_power () {
         when : "D&Q" ;
         rise_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.0009453862, 0.0008301295, 0.0008300595, 0.0009106828") ;
+          values ("0.0009452628, 0.0008301928, 0.0008300395, 0.0009106795") ;
         }
         fall_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.0008177028, 0.0006590262, 0.0006001395, 0.0006312928") ;
+          values ("0.0008178595, 0.0006588562, 0.0006001828, 0.0006312928") ;
         }
       }
     }
@@ -363,11 +363,11 @@ library ("joulatch_tt") {
         related_pin : "CLK" ;
         rise_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.003757323, 0.003840447, 0.003892327, 0.003988887") ;
+          values ("0.003758007, 0.003840497, 0.003892233, 0.003990147") ;
         }
         fall_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.003101017, 0.003032941, 0.003034759, 0.003111285") ;
+          values ("0.003101417, 0.003033855, 0.003034663, 0.003110367") ;
         }
       }
       timing () {
@@ -552,11 +552,11 @@ library ("joulatch_tt") {
         related_pin : "PCLK" ;
         rise_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.003040271, 0.00293182, 0.003045371") ;
+          values ("0.003040271, 0.00293182, 0.003045369") ;
         }
         fall_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.003393909, 0.003176124, 0.003057965") ;
+          values ("0.003393909, 0.003176138, 0.003058601") ;
         }
       }
       timing () {

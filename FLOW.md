@@ -70,7 +70,17 @@
 | sta | flow/sta.tcl | routed block, SDC, Liberty per corner | build/pterf_chain/sta.log |
 
 Committed views (`cells/C/C.mag`, `C.lef`, `C.v`, `datasheet.md`, `lib/*.lib`) are copies of the
-build's, refreshed by `make views`; the gates compare them with the regenerated ones.
+build's, refreshed by `make views`; tests compare each with the regenerated one: the .mag line by line
+but Magic's save time (`tests/t_gates.tcl` view_mag), LEF after normalising blanks and comments
+(`flow/writers.tcl check-lef`), Liberty group by group and figure by figure (`check-lib`), the Verilog's
+specify figures against the Liberty (`check-verilog`), and each datasheet line by line (`check-datasheet`,
+`tests/t_datasheet.tcl`). A datasheet's run records (dates, the md5 of a netlist, the commit; its writer's
+`datasheet_run_records`) are told apart and counted, not compared; the rest of each line must have the
+same words, and each figure must agree within `fig::limit` of `flow/figures.tcl`: the greater of its
+printed rounding, `limit liberty_rel` of the regenerated figure, and check-lib's absolute limit for its
+kind (time `limit liberty_abs`, capacitance `liberty cap_abs`, energy `energy abs`, leakage
+`energy leak_abs`) where its unit, printed after it or at the end of its column's header, names one. The
+README's comparison tables are held to the same rule against `build/compare.rpt` (`compare.tcl readme`).
 
 pterf_1 device names (schematic instance names, read by the layout script from the netlist):
 XI1P/XI1N input inverter D->db; XNF (xf, gate D) and XNT (xt, gate db) pull-downs to VGND;

@@ -63,7 +63,9 @@ as a reference row (`make reference`: extracted from a copy of the kit's GDS and
 benches at 1.8 V and at 0.5 V; never part of the library); and the routed block `pterf_chain`, which
 holds a pterf_1 chain on an unbuffered forked PCLK, a dffpg_1 chain on a square CLK and a dffdk_1
 chain on a sine CLK_dk. Each cell's datasheet (`cells/NAME/datasheet.md`) names the runs its figures
-come from.
+come from; `tclsh flow/writers.tcl check-datasheet` (run by `tests/t_datasheet.tcl`) compares every
+line and figure of it with the datasheet the build writes, within the limits FLOW.md states for
+committed views, and tells the run records (dates, md5 of netlists, commit) apart without comparing them.
 
 The specification's planted fault (use case 1: the pterf pull-down narrowed below the cross-coupled
 PMOS; capture must fail at ss) is run by `tests/t_fault.tcl` on two narrowed copies of pterf_1, each

@@ -11,7 +11,7 @@ cycle in its acceptance sessions: at 1 and 5 MHz the same pattern ran on the sin
 its clock part the driver's supply less the same chain unloaded); fJ per cycle, and the clock-to-Q on the square clock
 (the pin's 50 % rising crossing to Q's 50 %, ns):
 
-| corner | f (MHz) | idle D=0 sine / square | active sine / square | idle D=1 sine / square | lower in every segment | square clock-to-Q rise / fall |
+| corner | f (MHz) | idle D=0 sine / square (fJ) | active sine / square (fJ) | idle D=1 sine / square (fJ) | lower in every segment | square clock-to-Q rise / fall (ns) |
 |---|---|---|---|---|---|---|
 | tt | 1 | 7.200 / 9.424 | 10.359 / 12.613 | 7.231 / 9.482 | sine | 51.85 / 58.22 |
 | tt | 5 | 4.847 / 7.736 | 8.076 / 10.985 | 4.827 / 7.782 | sine | 50.11 / 56.50 |
@@ -113,8 +113,8 @@ the greatest over both D edges and every D transition. Each figure names its run
 
 Runs:
 
-- [r1] tt: `tclsh flow/char.tcl dffdk_1 tt` run 2026-12-18T11:06:23Z on dffdk_1.pex_tt.spice (md5 9262ea263ed02be99a1a447c8cbd81b9), wrote build/dffdk_1/char_tt.dict; commit 5ac2379 when this datasheet was written
-- [r2] ss: `tclsh flow/char.tcl dffdk_1 ss` run 2026-12-18T11:06:25Z on dffdk_1.pex_ss.spice (md5 199c93feecfb0def70bfe4bc009e9c95), wrote build/dffdk_1/char_ss.dict; commit 5ac2379 when this datasheet was written
+- [r1] tt: `tclsh flow/char.tcl dffdk_1 tt` run 2026-12-18T19:27:54Z on dffdk_1.pex_tt.spice (md5 0209cebcbe5576bc9f1f26b92041301a), wrote build/dffdk_1/char_tt.dict; commit cde21a5, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
+- [r2] ss: `tclsh flow/char.tcl dffdk_1 ss` run 2026-12-18T19:27:40Z on dffdk_1.pex_ss.spice (md5 c87d8f97cf4f9098f4b125ead6995a01), wrote build/dffdk_1/char_ss.dict; commit cde21a5, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
 
 ## Energy per cycle
 
@@ -124,13 +124,13 @@ inverter on its own supply, Q loaded with 5 fF). idle: D held at 0 or 1; active:
 cycle. PCLK: net; delivered / returned: the integrals of the positive and negative part of PCLK's
 power, with the returned fraction; VPWR: VPWR and the n-well, from one source. The cell's figures include charging the 5 fF Q load: it is charged from VPWR through the cell's
 output stage, so total and VPWR hold C V^2 per rising Q (half stored in the load, half spent in the
-output PMOS), about C V^2 / 2 per cycle when D toggles every cycle. Q load (active) gives that part:
+output PMOS), about C V^2 / 2 per cycle when D toggles every cycle. Q load, active gives that part:
 VPWR x the charge into the load while it charges. The D driver's supply is not part of the cell's
-energy and is listed on its own (driver).
+energy and is listed on its own (driver, active).
 
 ### tt (0.5 V, 25 C, RC nom) [e1]
 
-| f (MHz) | idle D=0 | idle D=1 | active | active PCLK | active VPWR | PCLK delivered | PCLK returned | returned | idle PCLK returned | driver (active) | Q load (active) | Q follows D |
+| f (MHz) | idle D=0 (fJ) | idle D=1 (fJ) | active (fJ) | active PCLK (fJ) | active VPWR (fJ) | PCLK delivered (fJ) | PCLK returned (fJ) | returned | idle PCLK returned | driver, active (fJ) | Q load, active (fJ) | Q follows D |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | 1 | 7.200 | 7.231 | 10.359 | 0.075 | 10.284 | 1.178 | 1.103 | 94% | 94% | 0.934 | 0.622 | yes |
 | 2 | 5.898 | 5.930 | 9.102 | 0.102 | 8.999 | 1.188 | 1.085 | 91% | 92% | 0.814 | 0.628 | yes |
@@ -143,7 +143,7 @@ Leakage, CLK held and D held (Q = D), nW: CLK at its trough, D=0: 2.131; CLK at 
 
 ### ss (0.6 V, -40 C, RC max) [e2]
 
-| f (MHz) | idle D=0 | idle D=1 | active | active PCLK | active VPWR | PCLK delivered | PCLK returned | returned | idle PCLK returned | driver (active) | Q load (active) | Q follows D |
+| f (MHz) | idle D=0 (fJ) | idle D=1 (fJ) | active (fJ) | active PCLK (fJ) | active VPWR (fJ) | PCLK delivered (fJ) | PCLK returned (fJ) | returned | idle PCLK returned | driver, active (fJ) | Q load, active (fJ) | Q follows D |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | 1 | 7.381 | 7.456 | 11.986 | 0.269 | 11.717 | 1.874 | 1.605 | 86% | 86% | 1.081 | 0.899 | yes |
 | 2 | 7.399 | 7.477 | 12.028 | 0.300 | 11.728 | 1.879 | 1.579 | 84% | 84% | 1.086 | 0.905 | yes |
@@ -156,15 +156,15 @@ Leakage, CLK held and D held (Q = D), nW: CLK at its trough, D=0: 0.01542; CLK a
 
 Runs:
 
-- [e1] tt: `tclsh flow/energy.tcl dffdk_1 tt` run 2026-12-18T11:12:10Z on dffdk_1.pex_tt.spice (md5 9262ea263ed02be99a1a447c8cbd81b9), wrote build/dffdk_1/energy_tt.dict; commit 5ac2379 when this datasheet was written
-- [e2] ss: `tclsh flow/energy.tcl dffdk_1 ss` run 2026-12-18T11:12:05Z on dffdk_1.pex_ss.spice (md5 199c93feecfb0def70bfe4bc009e9c95), wrote build/dffdk_1/energy_ss.dict; commit 5ac2379 when this datasheet was written
+- [e1] tt: `tclsh flow/energy.tcl dffdk_1 tt` run 2026-12-18T20:21:44Z on dffdk_1.pex_tt.spice (md5 0209cebcbe5576bc9f1f26b92041301a), wrote build/dffdk_1/energy_tt.dict; commit cde21a5, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
+- [e2] ss: `tclsh flow/energy.tcl dffdk_1 ss` run 2026-12-18T20:21:41Z on dffdk_1.pex_ss.spice (md5 c87d8f97cf4f9098f4b125ead6995a01), wrote build/dffdk_1/energy_ss.dict; commit cde21a5, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
 
 The paper's idle-energy claim ("A 225 MHz Resonant Clocked ASIC Chip", section 5: near-zero idle energy) is
 printed, not gated, in each corner's report (build/dffdk_1/energy_CORNER.rpt): idle over active energy per cycle.
 
 ## Minimum working supply
 
-From build/dffdk_1/vmin_tt.rpt of 2026-12-18 11:16 UTC (`tclsh flow/sim.tcl vmin dffdk_1 tt`; 0.01 V steps):
+From build/dffdk_1/vmin_tt.rpt of 2026-12-18 20:27 UTC (`tclsh flow/sim.tcl vmin dffdk_1 tt`; 0.01 V steps):
 
 - `least working supply: 0.41 V at 1 MHz (0.4 V run below it: fails)`
 - `least working supply: 0.49 V at 5 MHz (0.48 V run below it: fails)`
@@ -184,12 +184,12 @@ energy per cycle against frequency, both corners), written by gnuplot from build
 
 ## Simulation reports
 
-- tt: build/dffdk_1/sim_tt.rpt of 2026-12-18 11:12 UTC (tclsh flow/sim.tcl dffdk_1 tt):
+- tt: build/dffdk_1/sim_tt.rpt of 2026-12-18 20:26 UTC (tclsh flow/sim.tcl dffdk_1 tt):
     - `late: equal; Q took 0 and 1 and both edges: yes`
     - `early: equal; Q took 0 and 1 and both edges: yes`
     - `not run here: the D-Q sweep over frequency, energy per cycle and leakage (tclsh flow/energy.tcl dffdk_1 tt)`
     - `GATE sim: PASS`
-- tt: build/dffdk_1/energy_tt.rpt of 2026-12-18 11:12 UTC (tclsh flow/energy.tcl dffdk_1 tt):
+- tt: build/dffdk_1/energy_tt.rpt of 2026-12-18 20:21 UTC (tclsh flow/energy.tcl dffdk_1 tt):
     - `highest sweep frequency that captured: 5000000.0 Hz`
     - `paper's claim (A 225 MHz Resonant Clocked ASIC Chip, section 3.2), recomputed, not gated: D-Q delay near a quarter of the period; here D-Q/T (the greater of rise and fall, D at the setup) = 0.091 at 1e+06 Hz, 0.154 at 2e+06 Hz, 0.416 at 5e+06 Hz`
     - `paper's claim (A 225 MHz Resonant Clocked ASIC Chip, section 5), recomputed, not gated: near-zero idle energy; here idle energy / active energy per cycle = 0.695 (D held 0), 0.698 (D held 1) at 1e+06 Hz, 0.648 (D held 0), 0.652 (D held 1) at 2e+06 Hz, 0.600 (D held 0), 0.598 (D held 1) at 5e+06 Hz`
@@ -202,12 +202,12 @@ energy per cycle against frequency, both corners), written by gnuplot from build
   | 2e+06 | -6.191e-08 | -6.191e-08 | yes | 7.046e-08 | 7.682e-08 | 0.154 | yes |
   | 5e+06 | -2.336e-08 | -1.141e-08 | yes | 6.553e-08 | 8.322e-08 | 0.416 | yes |
 
-- ss: build/dffdk_1/sim_ss.rpt of 2026-12-18 11:12 UTC (tclsh flow/sim.tcl dffdk_1 ss):
+- ss: build/dffdk_1/sim_ss.rpt of 2026-12-18 20:26 UTC (tclsh flow/sim.tcl dffdk_1 ss):
     - `late: equal; Q took 0 and 1 and both edges: yes`
     - `early: equal; Q took 0 and 1 and both edges: yes`
     - `not run here: the D-Q sweep over frequency, energy per cycle and leakage (tclsh flow/energy.tcl dffdk_1 ss)`
     - `GATE sim: PASS`
-- ss: build/dffdk_1/energy_ss.rpt of 2026-12-18 11:12 UTC (tclsh flow/energy.tcl dffdk_1 ss):
+- ss: build/dffdk_1/energy_ss.rpt of 2026-12-18 20:21 UTC (tclsh flow/energy.tcl dffdk_1 ss):
     - `highest sweep frequency that captured: 5000000.0 Hz`
     - `paper's claim (A 225 MHz Resonant Clocked ASIC Chip, section 3.2), recomputed, not gated: D-Q delay near a quarter of the period; here D-Q/T (the greater of rise and fall, D at the setup) = 0.132 at 1e+06 Hz, 0.228 at 2e+06 Hz, 0.819 at 5e+06 Hz`
     - `paper's claim (A 225 MHz Resonant Clocked ASIC Chip, section 5), recomputed, not gated: near-zero idle energy; here idle energy / active energy per cycle = 0.616 (D held 0), 0.622 (D held 1) at 1e+06 Hz, 0.615 (D held 0), 0.622 (D held 1) at 2e+06 Hz, 0.606 (D held 0), 0.606 (D held 1) at 5e+06 Hz`
@@ -221,4 +221,4 @@ energy per cycle against frequency, both corners), written by gnuplot from build
   | 5e+06 | 2.164e-08 | 2.375e-08 | yes | 1.429e-07 | 1.637e-07 | 0.819 | yes |
 
 
-Written by: tclsh flow/writers.tcl datasheet dffdk_1 (commit 5ac2379).
+Written by: tclsh flow/writers.tcl datasheet dffdk_1 (commit cde21a5, with uncommitted changes in flow/ cells/ tech/).
