@@ -1,7 +1,7 @@
 # joulatch: build every cell's views into build/, then the library and the block.
 #   make            build the library (netlists, layouts, gates' reports, Liberty, block)
 #   make test       build, then run the tests (tclsh tests/run.tcl)
-#   make views      copy the regenerated LEF, Verilog, datasheets and Liberty to the tracked views
+#   make views      copy the regenerated .mag, LEF, CDL, Verilog, datasheets and Liberty to the tracked views
 #   make CELL       one cell through every step;  make drc-CELL, lvs-CELL, ... one step
 #                   (sim-CELL: the DC test of a cell with no logic)
 #   make sweep      the 0.4-0.9 V supply sweep (not run in CI)
@@ -33,7 +33,8 @@ all: $(CELLS) lib block compare reference
 gate = mkdir -p $(dir $(2)); $(TCL) $(1) > $(2).tmp 2>&1; mv $(2).tmp $(2); tail -n 1 $(2)
 
 define CELL_RULES
-$(B)/$(1)/$(1).spice: cells/$(1)/$(1).sch flow/netlist.tcl $(TECH)
+# the netlist step writes the LVS netlist and the CDL (both or neither)
+$(B)/$(1)/$(1).spice $(B)/$(1)/$(1).cdl &: cells/$(1)/$(1).sch $(wildcard cells/$(1)/$(1).sym) flow/netlist.tcl $(TECH)
 	$(TCL) flow/netlist.tcl $(1)
 $(B)/$(1)/$(1).gds: cells/$(1)/$(1).tcl flow/layout.tcl $(wildcard flow/magic/*.tcl) $(TECH) | $(B)/$(1)/$(1).spice
 	$(TCL) flow/layout.tcl $(1)
@@ -48,7 +49,7 @@ $(B)/$(1)/lvs.rpt: $(B)/$(1)/$(1).lvs.spice $(B)/$(1)/$(1).spice flow/lvs.tcl
 $(B)/$(1)/xor.rpt: $(B)/$(1)/$(1).gds flow/xor.tcl flow/klayout/xor.py flow/klayout/gdsutil.py $(TECH)
 	$(call gate,flow/xor.tcl $(1),$(B)/$(1)/xor.rpt)
 $(1): $(B)/$(1)/drc.rpt $(B)/$(1)/kdrc.rpt $(B)/$(1)/lvs.rpt $(B)/$(1)/xor.rpt
-netlist-$(1): $(B)/$(1)/$(1).spice
+netlist-$(1): $(B)/$(1)/$(1).spice $(B)/$(1)/$(1).cdl
 layout-$(1): $(B)/$(1)/$(1).gds
 extract-$(1): $(B)/$(1)/$(1).lvs.spice
 drc-$(1): $(B)/$(1)/drc.rpt

@@ -1,5 +1,6 @@
-# netlist step: export a cell's LVS netlist from its xschem schematic.
+# netlist step: export a cell's LVS netlist and its CDL from its xschem schematic.
 #   tclsh flow/netlist.tcl CELL
+#   tclsh flow/netlist.tcl check-cdl ?CELL..?   committed cells/CELL/CELL.cdl vs the build's
 # Runs xschem 3.4 in batch on cells/CELL/CELL.sch with the kit's xschemrc and
 # lvs_netlist set, writes build/CELL/CELL.spice, then reads the netlist back
 # and checks it:
@@ -15,14 +16,31 @@
 #   - a flop has devices, every port reaches a device terminal and every
 #     inner net has two or more terminals; a tap or fill has no devices;
 #   - nothing else (other dot-commands, other elements, unparsed lines).
+# The CDL: xschem run a second time the same way with uppercase_subckt set
+# as well (xschem's LVS menu: "LVS netlist + Top level is a .subckt" and
+# "Upper case .SUBCKT and .ENDS"), written as build/CELL/CELL.cdl; its
+# "** sch_path:" line, where xschem writes the schematic's absolute path, is
+# written relative to the tree (cells/CELL/CELL.sch), so the file holds no
+# path or date that changes from build to build.  It is read back
+# (cdl_check): .SUBCKT and .ENDS in upper case, the .SUBCKT ports the row's
+# in order, a *.PININFO line with the row's ports and directions (row_dirs),
+# the instances of the LVS netlist with the same terminals, model, L, W, nf
+# and m, and no absolute path.  Its device lines are xschem's, X calls of the
+# kit's sky130_fd_pr__ subcircuits as in the LVS netlist (not the M elements
+# of the kit's standard-cell CDL).
 # A missing tool, schematic or netlist, or an xschem error, fails the gate.
 # xschem writes into the stage folder build/CELL/stage_netlist (stage_dir,
-# flow/common.tcl); on a PASS the netlist moves into build/CELL, on a FAIL
-# or an error it stays there and build/CELL keeps the previous run's, if any.
+# flow/common.tcl); on a PASS the CDL and then the netlist move into
+# build/CELL, on a FAIL or an error they stay there and build/CELL keeps the
+# previous run's, if any.
+# check-cdl (a gate, run by the tests): each cell's committed
+# cells/CELL/CELL.cdl equals build/CELL/CELL.cdl line for line (a miss names
+# the first differing line), and build/CELL/CELL.cdl passes cdl_check against
+# build/CELL/CELL.spice, the netlist the LVS reads.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-if {[llength $argv] != 1} { puts "usage: tclsh flow/netlist.tcl CELL"; exit 2 }
-set cell [lindex $argv 0]
+set usage "usage: tclsh flow/netlist.tcl CELL | check-cdl ?CELL..?"
+if {[lindex $argv 0] ne "check-cdl" && [llength $argv] != 1} { puts $usage; exit 2 }
 
 # a kit model defined in the combined library's continuous model file
 proc kit_defines {model} {
@@ -52,14 +70,15 @@ proc read_netlist {path cell} {
         } else { lappend lines $l }
     }
     set subckts {}; set ends 0; set ports {}; set devs {}; set inside 0
-    set pininfo {}; set npininfo 0
+    set pininfo {}; set pindirs {}; set npininfo 0
     foreach l $lines {
         set t [string trim $l]
         if {[regexp {^\*\.PININFO\s+(.*)$} $t -> pi]} {
             incr npininfo
             foreach p [regexp -all -inline {\S+} $pi] {
-                if {![regexp {^([^:]+):[IOB]$} $p -> pn]} { error "unparsed *.PININFO entry '$p'" }
+                if {![regexp {^([^:]+):([IOB])$} $p -> pn pd]} { error "unparsed *.PININFO entry '$p'" }
                 lappend pininfo $pn
+                lappend pindirs $pd
             }
             continue
         }
@@ -97,8 +116,176 @@ proc read_netlist {path cell} {
         error "expected one .subckt and one .ends, found [llength $subckts] .subckt ($subckts) and $ends .ends"
     }
     if {$npininfo != 1} { error "expected one *.PININFO line, found $npininfo" }
-    return [dict create subckt [lindex $subckts 0] ports $ports pininfo $pininfo devices $devs]
+    return [dict create subckt [lindex $subckts 0] ports $ports pininfo $pininfo pindirs $pindirs devices $devs]
 }
+
+# xschem in batch on SCH with the kit's xschemrc and the Tcl settings SET,
+# writing NAME into the folder DIR (its output in LOG); an error on a
+# failed run, an error line in its output, or no file written.  Returns
+# the written path.
+proc xschem_netlist {xs rcfile set dir name sch log} {
+    set txt [run_logged $log $xs -n -s -q -x --rcfile $rcfile \
+        --tcl "$set; set undo_type memory" -o $dir -N $name $sch]
+    foreach l [split $txt \n] {
+        if {[regexp -nocase {error|unable|cannot|not found|fail} $l]} {
+            error "xschem reported: $l"
+        }
+    }
+    set p [file join $dir $name]
+    if {![file exists $p] || [file size $p] == 0} { error "xschem wrote no netlist ($p)" }
+    return $p
+}
+
+# the *.PININFO direction of each port of CELL's row, in the row's order: a
+# supply net (T supply nets) B, the out pin of a row that names one O, any
+# other port I
+proc row_dirs {cell} {
+    set out {}
+    foreach p [cell_get $cell ports] {
+        if {$p in [T supply nets]} {
+            lappend out B
+        } elseif {[dict exists [T cell $cell] out] && $p eq [cell_get $cell out]} {
+            lappend out O
+        } else { lappend out I }
+    }
+    return $out
+}
+
+# the CDL's "** sch_path:" line (xschem writes the schematic's absolute
+# path there) written relative to the tree; a path outside the tree is an
+# error
+proc cdl_relative {path} {
+    set root [file normalize [Troot]]
+    set out {}
+    foreach l [split [slurp $path] \n] {
+        if {[regexp {^\*\* sch_path: (.*)$} $l -> p]} {
+            set p [file normalize $p]
+            if {[string first $root/ $p] != 0} { error "$path: sch_path $p is not under $root" }
+            set l "** sch_path: [string range $p [string length $root/] end]"
+        }
+        lappend out $l
+    }
+    spit $path [join $out \n]
+}
+
+# a CDL read back against CELL's template row and the LVS netlist SPICE
+# (both of CELL): returns {ok lines}, each miss a line starting MISS.  An
+# unparsed line or a missing file is an error.
+proc cdl_check {path spice cell} {
+    set ok 1; set lines {}
+    set t [slurp $path]
+    set i 0
+    foreach l [split $t \n] {
+        incr i
+        if {[regexp {(^|[\s=:])/[^\s/]} $l]} { set ok 0; lappend lines "MISS line $i holds an absolute path: $l" }
+    }
+    if {![regexp -line {^\.SUBCKT\s} $t]} { set ok 0; lappend lines "MISS no .SUBCKT line in upper case" }
+    if {![regexp -line {^\.ENDS(\s|$)} $t]} { set ok 0; lappend lines "MISS no .ENDS line in upper case" }
+    set n [read_netlist $path $cell]
+    set s [read_netlist $spice $cell]
+    set want [cell_get $cell ports]
+    set ports [dict get $n ports]
+    if {[dict get $n subckt] ne $cell} { set ok 0; lappend lines "MISS .SUBCKT name [dict get $n subckt], not $cell" }
+    if {$ports ne $want} {
+        set ok 0; lappend lines "MISS .SUBCKT ports $ports differ from the template row's $want"
+    } else { lappend lines ".SUBCKT $cell $ports (the template row's order)" }
+    set pi {}
+    foreach p [dict get $n pininfo] d [dict get $n pindirs] { lappend pi $p:$d }
+    set wpi {}
+    foreach p $want d [row_dirs $cell] { lappend wpi $p:$d }
+    if {$pi ne $wpi} {
+        set ok 0; lappend lines "MISS *.PININFO $pi differs from the row's $wpi"
+    } else { lappend lines "*.PININFO $pi (the row's ports and directions)" }
+    # the instances of the LVS netlist, each with its terminals, model and parameters
+    set cd [dict create]; set sd [dict create]
+    foreach d [dict get $n devices] { dict set cd [lindex $d 0] [lrange $d 1 end] }
+    foreach d [dict get $s devices] { dict set sd [lindex $d 0] [lrange $d 1 end] }
+    set sp [file tail $spice]
+    set dok 1
+    dict for {name v} $sd {
+        if {![dict exists $cd $name]} { set dok 0; lappend lines "MISS instance $name of $sp is not in the CDL"; continue }
+        lassign $v snets smodel sparams
+        lassign [dict get $cd $name] cnets cmodel cparams
+        if {$cnets ne $snets} { set dok 0; lappend lines "MISS $name terminals: CDL $cnets, $sp $snets" }
+        if {$cmodel ne $smodel} { set dok 0; lappend lines "MISS $name model: CDL $cmodel, $sp $smodel" }
+        foreach k [lsort -unique [concat [dict keys $cparams] [dict keys $sparams]]] {
+            set a [expr {[dict exists $cparams $k] ? [dict get $cparams $k] : "(none)"}]
+            set b [expr {[dict exists $sparams $k] ? [dict get $sparams $k] : "(none)"}]
+            if {[string is double -strict $a] && [string is double -strict $b] ? $a != $b : $a ne $b} {
+                set dok 0; lappend lines "MISS $name [string toupper $k]: CDL $a, $sp $b"
+            }
+        }
+    }
+    dict for {name v} $cd {
+        if {![dict exists $sd $name]} { set dok 0; lappend lines "MISS instance $name of the CDL is not in $sp" }
+    }
+    if {$dok} {
+        lappend lines "[dict size $cd] devices, the instances of $sp with the same terminals, models and parameters"
+    } else { set ok 0 }
+    return [list $ok $lines]
+}
+
+# a file's bytes, untranslated
+proc cdl_bytes {path} {
+    if {![file isfile $path]} { error "missing file: $path" }
+    set f [open $path rb]; set t [read $f]; close $f; return $t
+}
+# check-cdl: each cell's committed CDL against the build's, line for line,
+# and the build's against its LVS netlist (cdl_check)
+proc check_cdl {cellsl} {
+    set ok 1; set lines {}
+    set root [Troot]
+    foreach cell $cellsl {
+        set cp cells/$cell/$cell.cdl; set bp build/$cell/$cell.cdl; set sp build/$cell/$cell.spice
+        set miss {}; set said {}
+        if {[catch {
+            if {[catch {T cell $cell}]} { error "no template row for cell '$cell'" }
+            foreach p [list $cp $bp $sp] {
+                if {![file isfile [file join $root $p]]} { error "missing $p" }
+            }
+            # as bytes: a line end or character that a reader in text mode
+            # would translate counts as a difference
+            set a [split [cdl_bytes [file join $root $cp]] \n]
+            set b [split [cdl_bytes [file join $root $bp]] \n]
+            set differs 0
+            for {set i 0} {$i < max([llength $a], [llength $b])} {incr i} {
+                if {$i >= [llength $a] || $i >= [llength $b] || [lindex $a $i] ne [lindex $b $i]} {
+                    set x [expr {$i < [llength $a] ? "'[string map {\r \\r} [lindex $a $i]]'" : "(end of file)"}]
+                    set y [expr {$i < [llength $b] ? "'[string map {\r \\r} [lindex $b $i]]'" : "(end of file)"}]
+                    lappend miss "$cp differs from $bp at line [expr {$i+1}]: committed $x, regenerated $y"
+                    set differs 1
+                    break
+                }
+            }
+            if {!$differs} { lappend said "$cp equals $bp ([llength $b] lines)" }
+            lassign [cdl_check [file join $root $bp] [file join $root $sp] $cell] bok blines
+            foreach l $blines {
+                if {[string match MISS* $l]} { lappend miss "$bp: [string range $l 5 end]" } else { lappend said "$bp: $l" }
+            }
+            if {$differs} {
+                # the committed copy differs: what its own reading finds
+                if {[catch {cdl_check [file join $root $cp] [file join $root $sp] $cell} r]} {
+                    lappend miss "$cp: $r"
+                } else {
+                    foreach l [lindex $r 1] { if {[string match MISS* $l]} { lappend miss "$cp: [string range $l 5 end]" } }
+                }
+            }
+        } err]} { lappend miss $err }
+        foreach l $said { lappend lines "$cell: $l" }
+        foreach l $miss { lappend lines "$cell: MISS $l" }
+        if {[llength $miss]} { set ok 0 }
+    }
+    gate_end check-cdl $ok $lines
+}
+
+if {[lindex $argv 0] eq "check-cdl"} {
+    gate check-cdl {
+        set cl [lrange $argv 1 end]
+        check_cdl [expr {[llength $cl] ? $cl : [cells]}]
+    }
+    exit 1
+}
+set cell [lindex $argv 0]
 
 gate netlist {
     set root [Troot]
@@ -120,17 +307,12 @@ gate netlist {
     set home [file join $out xschem_home]
     file mkdir [file join $home .xschem]
     set ::env(HOME) $home
-    set log [file join $out netlist.log]
-    set txt [run_logged $log $xs -n -s -q -x --rcfile $rcfile \
-        --tcl {set lvs_netlist 1; set undo_type memory} \
-        -o $stage -N $cell.spice $sch]
+    xschem_netlist $xs $rcfile {set lvs_netlist 1} $stage $cell.spice $sch [file join $out netlist.log]
     puts "  xschem [file tail $xs] on cells/$cell/$cell.sch -> build/$cell/stage_netlist/$cell.spice"
-    foreach l [split $txt \n] {
-        if {[regexp -nocase {error|unable|cannot|not found|fail} $l]} {
-            error "xschem reported: $l"
-        }
-    }
-    if {![file exists $net] || [file size $net] == 0} { error "xschem wrote no netlist ($net)" }
+    # the CDL: the same run with .SUBCKT and .ENDS in upper case
+    set cdl [xschem_netlist $xs $rcfile {set lvs_netlist 1; set uppercase_subckt 1} $stage $cell.cdl $sch [file join $out netlist_cdl.log]]
+    cdl_relative $cdl
+    puts "  xschem [file tail $xs] (uppercase_subckt) on cells/$cell/$cell.sch -> build/$cell/stage_netlist/$cell.cdl"
 
     set n [read_netlist $net $cell]
     set ok 1
@@ -182,11 +364,14 @@ gate netlist {
             if {$t ni $want && $c < 2} { set ok 0; lappend lines "MISS inner net $t has $c terminal" }
         }
     }
+    lassign [cdl_check $cdl $net $cell] cok clines
+    foreach l $clines { lappend lines "CDL $cell.cdl: $l" }
+    if {!$cok} { set ok 0 }
     if {$ok} {
-        stage_commit $stage [list $cell.spice]
-        lappend lines "moved $cell.spice into build/$cell"
+        stage_commit $stage [list $cell.cdl $cell.spice]
+        lappend lines "moved $cell.cdl and $cell.spice into build/$cell"
     } else {
-        lappend lines "netlist left in $stage, not moved into build/$cell"
+        lappend lines "netlist and CDL left in $stage, not moved into build/$cell"
     }
     gate_end netlist $ok $lines
 }

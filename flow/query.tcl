@@ -29,7 +29,7 @@ switch -- [lindex $argv 0] {
     views {
         # the tracked views are copies of the build's; the gates compare them
         foreach c [cells] {
-            foreach f [list $c.mag $c.lef $c.v datasheet.md] {
+            foreach f [list $c.mag $c.lef $c.cdl $c.v datasheet.md] {
                 set src [file join [Troot] build $c $f]
                 if {![file exists $src]} { error "views: $src is missing (run make first)" }
                 set dst [file join [Troot] cells $c $f]

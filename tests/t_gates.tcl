@@ -71,13 +71,13 @@ test gate_reader_rejects_bad_reports {
     expect_pass $d/ok.rpt
 }
 # the reader on a stale report: a copy of the tree (make_tree) holding
-# fill_1's netlist and GDS with times make finds up to date, and an XOR
+# fill_1's netlist, CDL and GDS with times make finds up to date, and an XOR
 # report saying PASS written after them; the report is taken, then refused
 # once its gate script, or the draw script the GDS was made from, is newer
 # than it, or the GDS is missing
 test gate_reader_rejects_stale_reports {
     set rpt build/fill_1/xor.rpt
-    set d [make_tree gate_stale [list fill_1/fill_1.spice fill_1/fill_1.gds]]
+    set d [make_tree gate_stale [list fill_1/fill_1.spice fill_1/fill_1.cdl fill_1/fill_1.gds]]
     spit [file join $d $rpt] "xor ran\nGATE xor: PASS\n"
     file mtime [file join $d $rpt] [expr {[clock seconds] - 60}]
     expect_pass $rpt $d
@@ -105,6 +105,16 @@ proc mag_same {committed built} {
 }
 foreach c [cells] {
     test view_mag_$c [list mag_same [file join [Troot] cells $c $c.mag] [file join [Troot] build $c $c.mag]]
+}
+# The committed CDL views (check-cdl, flow/netlist.tcl): each equals the
+# regenerated one line for line, and that one the LVS netlist it was
+# exported with; the regenerated one up to date for make.  Its damaged and
+# missing copies: tests/t_netlist.tcl checkcdl_*
+foreach c [cells] {
+    test view_cdl_$c [string map [list CELL $c] {
+        must_pass_as check-cdl netlist.tcl check-cdl CELL
+        make_current [Troot] build/CELL/CELL.cdl
+    }]
 }
 test view_mag_damaged_fails {
     set d [scratch view_mag]

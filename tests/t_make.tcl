@@ -29,7 +29,7 @@ proc make_must_fail {d target name why} {
 # runs of make fail, and after each no .mag, GDS or LEF is in build/pterf_1
 # (the failed run's GDS is in the stage folder, which no rule reads)
 test make_layout_fails_twice_leaves_no_gds {
-    set d [make_tree make_layout {pterf_1/pterf_1.spice}]
+    set d [make_tree make_layout {pterf_1/pterf_1.spice pterf_1/pterf_1.cdl}]
     make_current $d build/pterf_1/pterf_1.spice
     apply_patch $d make_layout_nwell.patch
     set b [file join $d build pterf_1]
@@ -45,7 +45,7 @@ test make_layout_fails_twice_leaves_no_gds {
 # that GDS stays as it was (the failed runs wrote none over it), older than
 # the changed draw script, so make does not take it as up to date
 test make_layout_fails_twice_old_gds_not_trusted {
-    set d [make_tree make_layout_old {pterf_1/pterf_1.spice pterf_1/pterf_1.mag pterf_1/pterf_1.lef pterf_1/pterf_1.gds}]
+    set d [make_tree make_layout_old {pterf_1/pterf_1.spice pterf_1/pterf_1.cdl pterf_1/pterf_1.mag pterf_1/pterf_1.lef pterf_1/pterf_1.gds}]
     set g [file join $d build pterf_1 pterf_1.gds]
     make_current $d build/pterf_1/pterf_1.gds
     set before [slurp $g]
@@ -59,6 +59,33 @@ test make_layout_fails_twice_old_gds_not_trusted {
     }
 }
 
+# the netlist rule writes the LVS netlist and the CDL together (one rule
+# with both as its targets): with the CDL removed, make finds the netlist out
+# of date and the step writes both again, the CDL the same as the tree's; a
+# schematic cut half way (as in tests/t_netlist.tcl netlist_truncated_sch)
+# fails both runs of make, and the earlier netlist and CDL stay as they
+# were, older than the schematic, so make does not take them as up to date
+test make_netlist_cdl_with_the_netlist {
+    set d [make_tree make_netlist {pterf_1/pterf_1.spice pterf_1/pterf_1.cdl}]
+    set b [file join $d build pterf_1]
+    foreach f {spice cdl} { make_current $d build/pterf_1/pterf_1.$f }
+    file delete [file join $b pterf_1.cdl]
+    assert {[make_q $d build/pterf_1/pterf_1.spice] == 1} "make finds the netlist up to date without its CDL"
+    lassign [make_run $d netlist-pterf_1] rc out
+    assert {$rc == 0 && [regexp {GATE netlist: PASS} $out]} "make netlist-pterf_1 exited $rc:\n$out"
+    assert {[slurp [file join $b pterf_1.cdl]] eq [slurp [file join [Troot] build pterf_1 pterf_1.cdl]]} "the CDL written again differs from the tree's"
+    foreach f {spice cdl} { make_current $d build/pterf_1/pterf_1.$f }
+    set before [list [slurp [file join $b pterf_1.spice]] [slurp [file join $b pterf_1.cdl]]]
+    set sch [file join $d cells pterf_1 pterf_1.sch]
+    set txt [slurp $sch]
+    spit $sch [string range $txt 0 [expr {[string length $txt]/2}]]
+    foreach run {1 2} {
+        make_must_fail $d netlist-pterf_1 netlist *
+        assert {[list [slurp [file join $b pterf_1.spice]] [slurp [file join $b pterf_1.cdl]]] eq $before} "run $run changed the netlist or the CDL"
+        foreach f {spice cdl} { assert {[make_q $d build/pterf_1/pterf_1.$f] == 1} "run $run: make finds pterf_1.$f up to date" }
+    }
+}
+
 # char fails before ngspice starts: the copy's extracted tt netlist cut
 # before its .ends, and its LVS netlist (the file the extract rule names)
 # newer, as a new extraction leaves them.  make build/pterf_1/sim_tt.rpt
@@ -67,7 +94,7 @@ test make_layout_fails_twice_old_gds_not_trusted {
 # for make (make -q 1), so tests/t_gates.tcl's reader fails it.  The
 # Verilog model is held old (make -o): the copy carries no Liberty chain.
 test make_char_fails_twice_sim_report_not_trusted {
-    set d [make_tree make_char {pterf_1/pterf_1.spice pterf_1/pterf_1.gds pterf_1/pterf_1.pex_tt.spice
+    set d [make_tree make_char {pterf_1/pterf_1.spice pterf_1/pterf_1.cdl pterf_1/pterf_1.gds pterf_1/pterf_1.pex_tt.spice
         pterf_1/pterf_1.lvs.spice pterf_1/char_tt.dict pterf_1/pterf_1.v pterf_1/sim_tt.rpt}]
     set b [file join $d build pterf_1]
     set rpt build/pterf_1/sim_tt.rpt

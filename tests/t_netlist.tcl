@@ -23,10 +23,18 @@ proc netlist_must_fail {dir cell {pattern {}} {env {}}} {
     return $out
 }
 
-# every cell of the template exports and passes; the netlist is where the
-# later steps look for it.  Run in copies: a run in the tree itself would
-# write build/CELL/CELL.spice anew, newer than the reports make made from
-# it, which tests/t_gates.tcl then finds out of date
+# the element lines of a netlist (CDL or LVS netlist), as written
+proc element_lines {path} {
+    return [lsearch -all -inline -regexp [split [slurp $path] \n] {^[Xx]}]
+}
+
+# every cell of the template exports and passes; the netlist and the CDL
+# are where the later steps look for them.  Run in copies: a run in the
+# tree itself would write build/CELL/CELL.spice anew, newer than the reports
+# make made from it, which tests/t_gates.tcl then finds out of date.  The
+# CDL: .SUBCKT and .ENDS in upper case, the row's ports in order, the
+# *.PININFO line, no absolute path, and the element lines of the LVS
+# netlist as they are written there
 foreach c [cells] {
     test netlist_$c [string map [list CELL $c] {
         set d [netlist_copy netlist_pass_CELL]
@@ -35,7 +43,28 @@ foreach c [cells] {
         set sp [file join $d build CELL CELL.spice]
         assert {[file exists $sp]} "(no build/CELL/CELL.spice)"
         assert {[regexp -line "^\\.subckt CELL [join [cell_get CELL ports] { }]\$" [slurp $sp]]} "(ports)"
+        set cdl [file join $d build CELL CELL.cdl]
+        assert {[file exists $cdl]} "(no build/CELL/CELL.cdl)"
+        set t [slurp $cdl]
+        assert {[regexp -line "^\\.SUBCKT CELL [join [cell_get CELL ports] { }]\$" $t]} "(CDL .SUBCKT line)"
+        assert {[regexp -line {^\.ENDS$} $t]} "(CDL .ENDS line)"
+        assert {[regexp -line {^\*\.PININFO } $t]} "(CDL *.PININFO line)"
+        assert {[string first [file normalize $d] $t] < 0 && ![regexp {(^|\s)/\w} $t]} "(an absolute path in the CDL: $t)"
+        assert {[regexp -line {^\*\* sch_path: cells/CELL/CELL\.sch$} $t]} "(CDL sch_path line)"
+        assert {[element_lines $cdl] eq [element_lines $sp]} "(CDL devices differ from the LVS netlist's)"
+        assert {![file exists [file join $d build CELL stage_netlist]]} "(the stage folder stayed)"
     }]
+}
+
+# the CDL holds nothing that changes from build to build: the step run in
+# two copies of the tree at other paths writes the same bytes
+test netlist_cdl_same_in_two_trees {
+    set d1 [netlist_copy netlist_cdl_tree1]
+    set d2 [netlist_copy netlist_cdl_tree_two]
+    foreach d [list $d1 $d2] { must_pass [file join $d flow netlist.tcl] dffdk_1 }
+    set a [slurp [file join $d1 build dffdk_1 dffdk_1.cdl]]
+    assert {$a eq [slurp [file join $d2 build dffdk_1 dffdk_1.cdl]]} "(the two trees' CDLs differ)"
+    assert {[slurp [file join $d1 build dffdk_1 dffdk_1.spice]] ne [slurp [file join $d2 build dffdk_1 dffdk_1.spice]]} "(the LVS netlists name no path: this case tests nothing)"
 }
 
 # pterf_1 has exactly the devices the layout script reads by name
@@ -116,6 +145,13 @@ test netlist_ports_swapped {
     apply_patch $d netlist_ports_swapped.patch
     set out [netlist_must_fail $d pterf_1 {port order differs}]
     assert {[regexp {ports: PCLK D Q} $out]} "(the copy's ports were not swapped)"
+    # the CDL of the failed run: its own check names the same swap, and it
+    # stays in the stage folder; nothing moves into build/pterf_1
+    assert {[regexp {CDL pterf_1.cdl: MISS .SUBCKT ports PCLK D Q} $out]} "(the CDL check did not see the swap)"
+    foreach f {pterf_1.cdl pterf_1.spice} {
+        assert {![file exists [file join $d build pterf_1 $f]]} "(the failed run left build/pterf_1/$f)"
+        assert {[file exists [file join $d build pterf_1 stage_netlist $f]]} "(no $f in the stage folder)"
+    }
 }
 
 # D and PCLK pin instances swapped in the schematic only: must fail
@@ -151,4 +187,146 @@ test netlist_no_xschem {
 test netlist_unknown_cell {
     set d [netlist_copy netlist_unknown_cell]
     netlist_must_fail $d nokit_cell {no template row}
+}
+
+# --- check-cdl: the committed CDL against the build's and the LVS netlist ----------
+# A copy of the tree (tech, flow, cells) with each cell's build/CELL/CELL.cdl
+# and CELL.spice from the tree's build; damage is made in the copy by a few
+# lines of Tcl here
+proc cdl_copy {name} {
+    set d [scratch_tree $name {tech flow cells}]
+    foreach c [cells] {
+        file mkdir [file join $d build $c]
+        foreach f [list $c.cdl $c.spice] { file copy [file join [Troot] build $c $f] [file join $d build $c $f] }
+    }
+    return $d
+}
+proc cdl_gate {d} { return [file join $d flow netlist.tcl] }
+# replace OLD by NEW in the file P (once; an error when OLD is not there)
+proc cdl_edit {p old new} {
+    set t [slurp $p]
+    set i [string first $old $t]
+    if {$i < 0} { error "'$old' not in $p" }
+    spit $p [string replace $t $i [expr {$i + [string length $old] - 1}] $new]
+}
+proc cdl_committed {d c} { return [file join $d cells $c $c.cdl] }
+proc cdl_built {d c} { return [file join $d build $c $c.cdl] }
+
+test checkcdl_clean_passes {
+    set d [cdl_copy cdl_clean]
+    set out [must_pass_as check-cdl [cdl_gate $d] check-cdl]
+    foreach c [cells] {
+        assert {[regexp "$c: cells/$c/$c.cdl equals build/$c/$c.cdl" $out]} "($c: $out)"
+        assert {[regexp "$c: build/$c/$c.cdl: .SUBCKT $c [join [cell_get $c ports] { }] \\(the template row's order\\)" $out]} "($c ports: $out)"
+    }
+}
+# one device's W changed in the committed copy (0.9 -> 0.91, the least
+# change of its text): fails naming the cell and the line; the other cells pass
+test checkcdl_committed_w_changed_fails {
+    set d [cdl_copy cdl_w]
+    set line [lsearch -inline -regexp [split [slurp [cdl_committed $d pterf_1]] \n] {^XO1N .* W=0\.9 }]
+    cdl_edit [cdl_committed $d pterf_1] $line [string map {W=0.9 W=0.91} $line]
+    set out [must_fail_as check-cdl [cdl_gate $d] check-cdl]
+    assert {[regexp {pterf_1: MISS cells/pterf_1/pterf_1.cdl differs from build/pterf_1/pterf_1.cdl at line \d+: committed 'XO1N .*W=0.91} $out]} $out
+    assert {[regexp {pterf_1: MISS cells/pterf_1/pterf_1.cdl: XO1N W: CDL 0.91, pterf_1.spice 0.9} $out]} $out
+    assert {[regexp {tap_1: cells/tap_1/tap_1.cdl equals} $out] && ![regexp {tap_1: MISS} $out]} $out
+}
+# two ports swapped on the committed copy's .SUBCKT line
+test checkcdl_committed_ports_swapped_fails {
+    set d [cdl_copy cdl_ports]
+    cdl_edit [cdl_committed $d pterf_1] ".SUBCKT pterf_1 D PCLK " ".SUBCKT pterf_1 PCLK D "
+    set out [must_fail_as check-cdl [cdl_gate $d] check-cdl pterf_1]
+    assert {[regexp {pterf_1: MISS cells/pterf_1/pterf_1.cdl differs from build/pterf_1/pterf_1.cdl at line 2: committed '.SUBCKT pterf_1 PCLK D } $out]} $out
+    assert {[regexp {MISS cells/pterf_1/pterf_1.cdl: .SUBCKT ports PCLK D Q VPWR VGND VPB VNB differ from the template row's} $out]} $out
+    # the supply ports of a cell with no devices too
+    set d [cdl_copy cdl_ports_tap]
+    cdl_edit [cdl_committed $d tap_1] ".SUBCKT tap_1 VPWR VGND" ".SUBCKT tap_1 VGND VPWR"
+    set out [must_fail_as check-cdl [cdl_gate $d] check-cdl tap_1]
+    assert {[regexp {tap_1: MISS cells/tap_1/tap_1.cdl differs .* at line 2} $out]} $out
+}
+# the committed copy missing, truncated, or garbled
+test checkcdl_committed_missing_truncated_garbled_fails {
+    set d [cdl_copy cdl_missing]
+    file delete [cdl_committed $d fill_1]
+    set out [must_fail_as check-cdl [cdl_gate $d] check-cdl]
+    assert {[regexp {fill_1: MISS missing cells/fill_1/fill_1.cdl} $out]} $out
+    foreach c {dffpg_1 tap_1} {
+        set d [cdl_copy cdl_trunc]
+        set t [slurp [cdl_committed $d $c]]
+        spit [cdl_committed $d $c] [string range $t 0 [expr {[string length $t] / 2}]]
+        set out [must_fail_as check-cdl [cdl_gate $d] check-cdl]
+        assert {[regexp "$c: MISS cells/$c/$c.cdl differs from build/$c/$c.cdl at line" $out]} "($c truncated) $out"
+        # the last line only gone: its .ENDS
+        set d [cdl_copy cdl_trunc_end]
+        spit [cdl_committed $d $c] [string range $t 0 [string last .ENDS $t]-1]
+        set out [must_fail_as check-cdl [cdl_gate $d] check-cdl $c]
+        assert {[regexp "$c: MISS cells/$c/$c.cdl differs .* regenerated '.ENDS'" $out]} "($c without .ENDS) $out"
+    }
+    set d [cdl_copy cdl_garbled]
+    set p [cdl_committed $d dffdk_1]
+    set l [split [slurp $p] \n]
+    spit $p [join [linsert $l 4 "XQQ st # garbled %%"] \n]
+    set out [must_fail_as check-cdl [cdl_gate $d] check-cdl dffdk_1]
+    assert {[regexp {dffdk_1: MISS cells/dffdk_1/dffdk_1.cdl differs from build/dffdk_1/dffdk_1.cdl at line 5: committed 'XQQ st} $out]} $out
+    set d [cdl_copy cdl_crlf]
+    set p [cdl_committed $d fill_1]
+    spit $p [string map [list \n \r\n] [slurp $p]]
+    set out [must_fail_as check-cdl [cdl_gate $d] check-cdl fill_1]
+    assert {[regexp {fill_1: MISS cells/fill_1/fill_1.cdl differs from build/fill_1/fill_1.cdl at line 1: committed '[^']*\\r'} $out]} $out
+    set d [cdl_copy cdl_empty]
+    spit [cdl_committed $d pterf_1] ""
+    must_fail_as check-cdl [cdl_gate $d] check-cdl pterf_1
+}
+# the build's CDL drifts from the LVS netlist the LVS reads: the committed
+# copy and the build's equal, both with one W changed, the LVS netlist not
+test checkcdl_drift_from_lvs_netlist_fails {
+    set d [cdl_copy cdl_drift]
+    foreach p [list [cdl_committed $d dffpg_1] [cdl_built $d dffpg_1]] {
+        set line [lsearch -inline -regexp [split [slurp $p] \n] {^XO1N }]
+        regexp {W=(\S+)} $line -> w
+        cdl_edit $p $line [string map [list W=$w W=[expr {$w + 0.01}]] $line]
+    }
+    set out [must_fail_as check-cdl [cdl_gate $d] check-cdl dffpg_1]
+    assert {[regexp {dffpg_1: cells/dffpg_1/dffpg_1.cdl equals build/dffpg_1/dffpg_1.cdl} $out]} $out
+    assert {[regexp {dffpg_1: MISS build/dffpg_1/dffpg_1.cdl: XO1N W: CDL \S+, dffpg_1.spice} $out]} $out
+    # a terminal, a model, an instance name
+    foreach {old new why} {
+        "XO1N Q " "XO1N Qx " {XO1N terminals}
+        "XO1N Q s2 VGND VNB sky130_fd_pr__nfet_01v8_lvt" "XO1N Q s2 VGND VNB sky130_fd_pr__nfet_01v8" {XO1N model}
+        "XO1N " "XO1M " {instance XO1N of dffpg_1.spice is not in the CDL}
+    } {
+        set d [cdl_copy cdl_drift2]
+        foreach p [list [cdl_committed $d dffpg_1] [cdl_built $d dffpg_1]] { cdl_edit $p $old $new }
+        set out [must_fail_as check-cdl [cdl_gate $d] check-cdl dffpg_1]
+        assert {[regexp "MISS build/dffpg_1/dffpg_1.cdl: $why" $out]} "($new) $out"
+    }
+}
+# both copies equal but wrong against the template row: ports swapped, a
+# *.PININFO direction, the .SUBCKT in lower case, an absolute path
+test checkcdl_both_copies_wrong_fails {
+    foreach {c old new why} {
+        pterf_1 ".SUBCKT pterf_1 D PCLK " ".SUBCKT pterf_1 PCLK D " {.SUBCKT ports PCLK D}
+        pterf_1 " Q:O " " Q:B " {\*.PININFO .* differs from the row's}
+        fill_1 ".SUBCKT fill_1" ".subckt fill_1" {no .SUBCKT line in upper case}
+        tap_1 "** sch_path: cells/" "** sch_path: /work/cells/" {line 1 holds an absolute path}
+    } {
+        set d [cdl_copy cdl_both]
+        foreach p [list [cdl_committed $d $c] [cdl_built $d $c]] { cdl_edit $p $old $new }
+        set out [must_fail_as check-cdl [cdl_gate $d] check-cdl $c]
+        assert {[regexp "$c: cells/$c/$c.cdl equals" $out]} "($new) $out"
+        assert {[regexp "$c: MISS build/$c/$c.cdl: $why" $out]} "($new) $out"
+    }
+}
+# an input of the gate missing, and a cell with no template row
+test checkcdl_inputs_missing_fails {
+    foreach f {pterf_1.cdl pterf_1.spice} {
+        set d [cdl_copy cdl_in]
+        file delete [file join $d build pterf_1 $f]
+        set out [must_fail_as check-cdl [cdl_gate $d] check-cdl pterf_1]
+        assert {[regexp "pterf_1: MISS missing build/pterf_1/$f" $out]} $out
+    }
+    set d [cdl_copy cdl_in]
+    spit [file join $d build pterf_1 pterf_1.spice] "garbage\n"
+    must_fail_as check-cdl [cdl_gate $d] check-cdl pterf_1
+    must_fail_as check-cdl [cdl_gate $d] check-cdl nokit_cell
 }

@@ -290,7 +290,7 @@ proc rs_make_edge {corner delta verdict} {
     set m {arc {PCLK Q rising_edge} table cell_rise slew 1.024e-07}
     set r [rs_point $corner $m]
     set u [rs_units $corner]
-    set d [make_tree e3_make_$verdict [list pterf_1/pterf_1.spice pterf_1/pterf_1.gds pterf_1/pterf_1.lvs.spice \
+    set d [make_tree e3_make_$verdict [list pterf_1/pterf_1.spice pterf_1/pterf_1.cdl pterf_1/pterf_1.gds pterf_1/pterf_1.lvs.spice \
         pterf_1/char_$corner.dict pterf_1/resim_$corner.dict]]
     set rpt build/pterf_1/arc_$corner.rpt
     make_current $d build/pterf_1/resim_$corner.dict

@@ -48,7 +48,7 @@
 
 | step | script | inputs | outputs in build/CELL |
 |---|---|---|---|
-| netlist | flow/netlist.tcl | cells/C/C.sch | C.spice (xschem, LVS netlist) |
+| netlist | flow/netlist.tcl | cells/C/C.sch, C.sym | C.spice (xschem, LVS netlist) and C.cdl (the CDL: the same xschem run with uppercase_subckt, its sch_path line relative to the tree, its device lines X calls of the kit's sky130_fd_pr__ subcircuits as in C.spice; read back against the row's ports in order, *.PININFO directions from the row (supply nets B, the out pin O, other ports I) and C.spice's instances, models, W, L, nf, m and terminals); `tclsh flow/netlist.tcl check-cdl ?C..?`: cells/C/C.cdl equal to it line for line (tests/t_gates.tcl view_cdl_C) |
 | layout | flow/layout.tcl | cells/C/C.tcl (Magic draw) | C.mag, C.gds, C.lef |
 | drc | flow/drc.tcl | C.gds, tap_1 | drc.rpt (C between taps, 2x2 mirrored array) |
 | kdrc | flow/kdrc.tcl | same layouts | kdrc.rpt, *.lyrdb |
@@ -69,7 +69,7 @@
 | block | flow/block.tcl | cells' LEF, .mag, netlists | build/pterf_chain/ (the chains of T block chains, each on a clock of its own: netlist, SDC, DEF, SPEF, merged GDS, LVS netlists) |
 | sta | flow/sta.tcl | routed block, SDC, Liberty per corner | build/pterf_chain/sta.log |
 
-Committed views (`cells/C/C.mag`, `C.lef`, `C.v`, `datasheet.md`, `lib/*.lib`) are copies of the
+Committed views (`cells/C/C.mag`, `C.lef`, `C.cdl`, `C.v`, `datasheet.md`, `lib/*.lib`) are copies of the
 build's, refreshed by `make views`; the gates compare them with the regenerated ones.
 
 pterf_1 device names (schematic instance names, read by the layout script from the netlist):

@@ -12,7 +12,7 @@ build: `make -j"$(nproc)"`
 
 test: `make -j"$(nproc)" test`
 
-The first builds every cell's views into `build/` (schematic netlists, layouts and GDS, LEF,
+The first builds every cell's views into `build/` (schematic netlists and CDL, layouts and GDS, LEF,
 extracted netlists, the gates' reports, Liberty per corner, Verilog, datasheets, the routed block);
 the second builds what is missing and runs `tclsh tests/run.tcl`, which ends with
 `N passed, N failed` and prints the unmet list (`UNMET.md`). `.ci/run` installs the Debian packages
@@ -23,8 +23,9 @@ lines as written here.
 
 - `tech/template.tcl`: the one table: row, site, tracks, rails, wells, taps, devices, supplies,
   corners with their RC corners, the specification's limits, the block, and one row per cell.
-- `cells/NAME/`: every view of a cell: xschem schematic and symbol, the Magic Tcl that draws it,
-  `.mag`, LEF, Verilog with specify, datasheet. `lib/`: Liberty, one file per corner.
+- `cells/NAME/`: every view of a cell: xschem schematic and symbol, the CDL exported from the
+  schematic by xschem (`NAME.cdl`), the Magic Tcl that draws it, `.mag`, LEF, Verilog with specify,
+  datasheet. `lib/`: Liberty, one file per corner.
 - `flow/`: one Tcl file per sign-off step, each runnable on one cell (`make drc-pterf_1`,
   `tclsh flow/drc.tcl pterf_1`); see `FLOW.md`.
 - `tests/`: `run.tcl` and `t_*.tcl`; project-written inputs in `tests/cases/`, files taken from
