@@ -18,6 +18,7 @@ CELLS   := $(shell $(TCL) flow/query.tcl cells)
 CORNERS := $(shell $(TCL) flow/query.tcl corners)
 BLOCK   := $(shell $(TCL) flow/query.tcl block)
 TAP     := $(shell $(TCL) flow/query.tcl tap)
+FILL    := $(shell $(TCL) flow/query.tcl cells fill)
 REF     := $(shell $(TCL) flow/reference.tcl name)
 TECH    := tech/template.tcl flow/common.tcl
 export OMP_NUM_THREADS := 1
@@ -39,9 +40,9 @@ $(B)/$(1)/$(1).gds: cells/$(1)/$(1).tcl flow/layout.tcl $(wildcard flow/magic/*.
 	$(TCL) flow/layout.tcl $(1)
 $(B)/$(1)/$(1).lvs.spice: $(B)/$(1)/$(1).gds flow/extract.tcl flow/magic/extract.tcl flow/magic/session.tcl
 	$(TCL) flow/extract.tcl $(1)
-$(B)/$(1)/drc.rpt: $(B)/$(1)/$(1).gds $(B)/$(TAP)/$(TAP).gds flow/drc.tcl flow/magic/drc.tcl flow/magic/session.tcl flow/layout.tcl
+$(B)/$(1)/drc.rpt: $(B)/$(1)/$(1).gds $(B)/$(TAP)/$(TAP).gds $(foreach f,$(FILL),$(B)/$(f)/$(f).gds) flow/drc.tcl flow/magic/drc.tcl flow/magic/session.tcl flow/layout.tcl
 	$(call gate,flow/drc.tcl $(1),$(B)/$(1)/drc.rpt)
-$(B)/$(1)/kdrc.rpt: $(B)/$(1)/$(1).gds $(B)/$(TAP)/$(TAP).gds flow/kdrc.tcl flow/klayout/arrange.py flow/klayout/lyrdb_count.py flow/klayout/gdsutil.py $(TECH)
+$(B)/$(1)/kdrc.rpt: $(B)/$(1)/$(1).gds $(B)/$(TAP)/$(TAP).gds $(foreach f,$(FILL),$(B)/$(f)/$(f).gds) flow/kdrc.tcl flow/drc.tcl flow/layout.tcl flow/klayout/arrange.py flow/klayout/lyrdb_count.py flow/klayout/gdsutil.py $(TECH)
 	$(call gate,flow/kdrc.tcl $(1),$(B)/$(1)/kdrc.rpt)
 $(B)/$(1)/lvs.rpt: $(B)/$(1)/$(1).lvs.spice $(B)/$(1)/$(1).spice flow/lvs.tcl
 	$(call gate,flow/lvs.tcl $(1),$(B)/$(1)/lvs.rpt)

@@ -1,9 +1,16 @@
 # kdrc: the kit's KLayout DRC deck, run in batch with the switches the
 # specification names (template: kdrc switches) on the layouts Magic DRC
 # checks.
-#   tclsh flow/kdrc.tcl CELL        CELL between two taps, and a 2 x 2 array
-#                                    (two rows tap|CELL|CELL|tap, the upper
-#                                    one mirrored about x, VPWR rails shared)
+#   tclsh flow/kdrc.tcl CELL        Magic DRC's arrangements (flow/drc.tcl,
+#                                    pitch_arrangements): "row", CELL between
+#                                    two taps, and "array", three rows at the
+#                                    template's tap pitch, each tap | gap |
+#                                    tap | gap | tap, a gap as many copies of
+#                                    CELL as fit, abutted, and fill in the
+#                                    rest, the copies of the second gap
+#                                    mirrored in x, the middle row mirrored
+#                                    about x (rails shared); widths read on
+#                                    the boundary layer [T xor boundary]
 #   tclsh flow/kdrc.tcl BLOCK       the block's GDS (template: block name) as is
 #   tclsh flow/kdrc.tcl -lyrdb FILE judge a report that exists (no deck run)
 # Writes build/NAME/kdrc.rpt, kdrc_LAYOUT.lyrdb and kdrc_LAYOUT.log.
@@ -11,8 +18,11 @@
 # defines with those switches on (counted from the deck's own text, below),
 # and the items of all categories total at most the specification's limit
 # (template: limit klayout_items).  A missing GDS, tool or report, an
-# empty or unloadable report, a non-zero exit, a kill or a time-out fails.
+# empty or unloadable report, a non-zero exit, a kill or a time-out fails;
+# so does a cell wider than the gap two taps leave at the tap pitch.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
+# pitch_arrangements and the GDS reader (its main part does not run here)
+source [file join [file dirname [file normalize [info script]]] drc.tcl]
 
 proc deck_file {} {
     set f [file join [pdk_tech] klayout drc [T kdrc deck]]
@@ -218,21 +228,34 @@ proc run_deck {label gds top dir} {
     return [list $lyrdb $secs]
 }
 
-# the arrangements of a cell; returns {label gds top ...}
+# the arrangements of a cell, those of the Magic gate (pitch_arrangements,
+# flow/drc.tcl), written by flow/klayout/arrange.py from a plan file: one
+# line `cell NAME GDS W H` per cell (its boundary's width and height, um, as
+# the plan read them), then per arrangement `layout TOP OUT.gds` and its
+# `place CELL ORIENT X Y` lines.  Returns {{label gds top ...} lines}
 proc arrangements {cell dir} {
     need_tool klayout
-    set tap [T tap cell]
-    set cgds [file join [Troot] build $cell $cell.gds]
-    set tgds [file join [Troot] build $tap $tap.gds]
-    foreach f [list $cgds $tgds] { if {![file isfile $f]} { error "GDS missing: $f" } }
-    set row [file join $dir kdrc_row.gds]
-    set arr [file join $dir kdrc_array.gds]
-    file delete $row $arr
+    set bnd [lindex [T xor boundary] 0]
+    set arr [pitch_arrangements $cell [split $bnd /]]
+    set plan ""
+    dict for {c g} [dict get $arr gds] {
+        lassign [dict get $arr box $c] x1 y1 x2 y2
+        append plan [format "cell %s %s %.3f %.3f\n" $c $g [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+    }
+    set out {}
+    foreach {an label} {between row array array} {
+        set gds [file join $dir kdrc_$label.gds]
+        file delete $gds
+        append plan "layout ${cell}_kdrc_$label $gds\n"
+        foreach pl [dict get $arr layouts $an] { append plan "place [join $pl { }]\n" }
+        lappend out $label $gds ${cell}_kdrc_$label
+    }
+    set pf [file join $dir kdrc_plan.txt]
+    spit $pf $plan
     run_logged [file join $dir kdrc_arrange.log] klayout -b \
-        -r [file join [Troot] flow klayout arrange.py] \
-        -rd cell_gds=$cgds -rd cell=$cell -rd tap_gds=$tgds -rd tap=$tap \
-        -rd boundary=[lindex [T xor boundary] 0] -rd row_gds=$row -rd array_gds=$arr
-    return [list row $row ${cell}_kdrc_row array $arr ${cell}_kdrc_array]
+        -r [file join [Troot] flow klayout arrange.py] -rd plan=$pf -rd boundary=$bnd
+    set lines [lmap l [dict get $arr lines] { regsub {^between:} $l "row:" }]
+    return [list $out $lines]
 }
 
 set name [lindex $argv 0]
@@ -253,7 +276,8 @@ gate kdrc {
     if {$name eq [T block name]} {
         set layouts [list block [file join [Troot] build $name $name.gds] $name]
     } elseif {$name in [cells]} {
-        set layouts [arrangements $name $dir]
+        lassign [arrangements $name $dir] layouts l
+        set lines [concat $lines $l]
     } else {
         error "'$name' is neither a cell of the template nor its block"
     }

@@ -19,7 +19,8 @@
 # cell and run: tech, flow and cells copied, the schematic netlist
 # build/CELL/CELL.spice taken from the tree's build (a missing one is a
 # failure: run make netlist-CELL), then the copy's own flow/layout.tcl draws
-# CELL and the tap, and its flow/extract.tcl extracts CELL (first corner).
+# CELL, the tap and the fill (the cells the layout gate places beside CELL),
+# and its flow/extract.tcl extracts CELL (first corner).
 # The damage is made in the copy by tests/cases/damage_mag.tcl (Magic, on
 # the copy's .mag: found from the cell's labels), tests/cases/damage_spacing.py
 # (KLayout, on the copy's GDS), tests/cases/lvs_damage.tcl (netlist text)
@@ -50,7 +51,9 @@ proc dmg_base {cell} {
     if {![file exists $src]} { error "missing input $src (run make netlist-$cell first)" }
     file mkdir [file join $d build $cell]
     file copy $src [file join $d build $cell]
-    foreach c [list $cell [T tap cell]] { must_pass_as layout [file join $d flow layout.tcl] $c }
+    set fills {}
+    foreach c [cells] { if {[cell_get $c kind] eq "fill"} { lappend fills $c } }
+    foreach c [lsort -unique [list $cell [T tap cell] {*}$fills]] { must_pass_as layout [file join $d flow layout.tcl] $c }
     must_pass_as extract [file join $d flow extract.tcl] $cell [lindex [T corners] 0]
     set ::dmg_base_made($cell) 1
     return $d

@@ -128,3 +128,135 @@ test drc_lone_fill_shows_nwell4 {
     assert {[regexp -line {^DRC-END lone (\d+)$} $txt -> n] && $n > 0} $txt
     assert {[regexp {DRC-ERR [^\n]*\(nwell.4\)} $txt]} $txt
 }
+
+# --- the arrangements at the template's tap pitch ----------------------------
+# flow/drc.tcl's procs in a child interpreter (its main part does not run)
+proc drc_kid {} {
+    if {![info exists ::drc_kid]} {
+        set i [interp create]
+        $i eval [list set argv0 harness]
+        $i eval {set argv {}}
+        $i eval [list source [file join [Troot] flow drc.tcl]]
+        set ::drc_kid $i
+    }
+    return $::drc_kid
+}
+# the gap two taps leave at the template's pitch, in sites, from the
+# template and the built tap's GDS boundary
+proc drc_gap {} {
+    set i [drc_kid]
+    set tap [T tap cell]
+    lassign [$i eval [list gds_cell_width [file join [Troot] build $tap $tap.gds] $tap]] tw
+    set ts [$i eval [list in_sites $tw tap]]
+    set ps [$i eval [list in_sites [T tap pitch] pitch]]
+    return [list $ps $ts [expr {$ps - $ts}]]
+}
+# pitch_row on a cell NS sites wide, a 1-site fill: {n k items}
+proc drc_row {ns} {
+    lassign [drc_gap] ps ts gap
+    set r [[drc_kid] eval [list pitch_row X $ns [T tap cell] $ts F 1 $ps]]
+    return [list [dict get $r n] [dict get $r k] [dict get $r items]]
+}
+# the widths at each side of the limits: half the gap (two copies fit,
+# abutted), one site more (exactly one, the rest fill), the gap (one, no
+# fill) and one site more than the gap (none: an error)
+test drc_pitch_two_fit {
+    lassign [drc_gap] ps ts gap
+    set ns [expr {$gap / 2}]
+    lassign [drc_row $ns] n k items
+    assert {$n == 2 && $k == $gap - 2 * $ns} "$ns sites of $gap: $n copies, $k fill"
+    set tap [T tap cell]
+    set want [list [list $tap 0] {X 0} {X 0} {*}[lrepeat $k {F 0}] [list $tap 0] {X h} {X h} {*}[lrepeat $k {F 0}] [list $tap 0]]
+    assert {$items eq $want} $items
+    puts "gap $gap sites (pitch $ps, tap $ts): $ns sites -> $n copies, $k fill per gap: [[drc_kid] eval [list row_text $items]]"
+}
+test drc_pitch_one_fits_past_two {
+    lassign [drc_gap] ps ts gap
+    set ns [expr {$gap / 2 + 1}]
+    lassign [drc_row $ns] n k items
+    assert {$n == 1 && $k == $gap - $ns} "$ns sites of $gap: $n copies, $k fill"
+    set tap [T tap cell]
+    assert {$items eq [list [list $tap 0] {X 0} {*}[lrepeat $k {F 0}] [list $tap 0] {X h} {*}[lrepeat $k {F 0}] [list $tap 0]]} $items
+    puts "$ns sites -> [[drc_kid] eval [list row_text $items]]"
+}
+test drc_pitch_one_fits_the_gap {
+    lassign [drc_gap] ps ts gap
+    lassign [drc_row $gap] n k items
+    assert {$n == 1 && $k == 0} "$gap sites of $gap: $n copies, $k fill"
+}
+test drc_pitch_none_fits_errors {
+    lassign [drc_gap] ps ts gap
+    set ns [expr {$gap + 1}]
+    assert {[catch {drc_row $ns} e]} "a cell of $ns sites in a gap of $gap was placed"
+    assert {[string match "*does not fit between two*cannot place it*" $e]} $e
+}
+test drc_pitch_rest_not_fill_errors {
+    # the sites left beside the copies not a whole number of 2-site fills
+    lassign [drc_gap] ps ts gap
+    assert {[catch {[drc_kid] eval [list pitch_row X [expr {$gap - 1}] T $ts F 2 $ps]} e]} "odd rest filled"
+    assert {[string match "*not a whole number of F*" $e]} $e
+}
+test drc_pitch_rows_placed {
+    # the placements: x abutted from the widths, the middle row mirrored
+    # about x and the second gap's copies mirrored in x
+    set i [drc_kid]
+    set rows [list {{T 0} {X 0} {T 0} {X h} {T 0}} {{T 0} {X 0} {T 0} {X h} {T 0}}]
+    set p [$i eval [list rows_places $rows {T 2 X 3}]]
+    set s [T site width]; set H [T row height]
+    set want {}
+    foreach r {0 1} {
+        set x 0
+        foreach c {T X T X T} o [expr {$r ? {v v v 180 v} : {0 0 0 h 0}}] {
+            lappend want [list $c $o [format %.3f [expr {$x * $s}]] [format %.3f [expr {$r * $H}]]]
+            incr x [expr {$c eq "T" ? 2 : 3}]
+        }
+    }
+    assert {$p eq $want} "$p\n$want"
+}
+
+# the gate on a tap pitch in a copy's template: TAP as the cell, a pitch of
+# TS + TS - 1 sites leaves a gap one site short (the gate fails, saying the
+# cell does not fit), TS + TS sites an exact fit (the gate passes)
+proc drc_pitch_tree {name sites} {
+    set d [drc_tree $name]
+    set tf [file join $d tech template.tcl]
+    set t [slurp $tf]
+    set p [format %.3f [expr {$sites * [T site width]}]]
+    assert {[regsub {(dict set table tap pitch\s+)[0-9.]+} $t "\\1$p" t] == 1}
+    spit $tf $t
+    return $d
+}
+test drc_pitch_too_narrow_fails {
+    lassign [drc_gap] ps ts gap
+    set d [drc_pitch_tree drc_pitch_narrow [expr {2 * $ts - 1}]]
+    set out [copy_fail $d drc.tcl [T tap cell]]
+    assert {[string match "*does not fit between two*cannot place it*" $out]} $out
+}
+test drc_pitch_exact_passes {
+    lassign [drc_gap] ps ts gap
+    set d [drc_pitch_tree drc_pitch_exact [expr {2 * $ts}]]
+    set out [copy_pass $d drc.tcl [T tap cell]]
+    set tap [T tap cell]
+    assert {[string match "*array: 3 rows of $tap x3 | $tap (mirrored in x) | $tap *" $out]} $out
+}
+test drc_pitch_not_sites_fails {
+    # a pitch that is no whole number of sites: the gate cannot place
+    set d [drc_tree drc_pitch_garbled]
+    set tf [file join $d tech template.tcl]
+    set t [slurp $tf]
+    assert {[regsub {(dict set table tap pitch\s+)[0-9.]+} $t "\\1[expr {[T tap pitch] + [T site width] / 2}]" t] == 1}
+    spit $tf $t
+    set out [copy_fail $d drc.tcl fill_1]
+    assert {[string match "*tap pitch*not a whole number of sites*" $out]} $out
+}
+test drc_missing_fill_gds_fails {
+    set d [drc_tree drc_nofill]
+    file delete [file join $d build fill_1 fill_1.gds]
+    set out [copy_fail $d drc.tcl [T tap cell]]
+    assert {[string match "*GDS missing*fill_1*" $out]} $out
+}
+# the gate's report names the arrangements it built
+test drc_report_names_arrangement {
+    set r [slurp [file join [Troot] build pterf_1 drc.rpt]]
+    assert {[regexp -line {^  array: 3 rows of tap_1 \| pterf_1 \| fill_1 x\d+ \| tap_1 \| pterf_1 \(mirrored in x\) \| fill_1 x\d+ \| tap_1 } $r]} $r
+}

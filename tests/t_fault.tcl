@@ -2,20 +2,29 @@
 # specification, use case 1): "the pterf pull-down narrowed below the
 # cross-coupled PMOS. Capture must fail at ss."
 #
-# Two narrowed copies, each a patch of tests/cases applied with patch
-# --fuzz=0 to a copy of tech, flow, cells and lib under build/tests/NAME,
-# never to the tree (each patch's first lines say why):
-#   fault_pulldown_narrow.patch       XNT and XNF of cells/pterf_1/pterf_1.sch
-#       from W=0.9 L=0.5 to W=0.42 L=0.5: the width narrowed to the least the
-#       kit's nfet_01v8_lvt models cover, W/L 0.84 against the cross-coupled
-#       PMOS's 0.42/0.35, W/L 1.2;
-#   fault_pulldown_narrow_long.patch  the same devices to W=0.42 L=2.5:
-#       W/L 0.168, about a seventh of the PMOS's (a longer L widens the
-#       cell; at L=3 two copies between taps break Magic's latch-up rules).
+# Three narrowed copies, each a patch applied with patch --fuzz=0 to a copy
+# of tech, flow, cells and lib under build/tests/NAME, never to the tree
+# (each patch's first lines say why):
+#   tests/cases/fault_pulldown_narrow.patch       XNT and XNF of
+#       cells/pterf_1/pterf_1.sch from W=0.9 L=0.5 to W=0.42 L=0.5: the
+#       width narrowed to the least the kit's nfet_01v8_lvt models cover,
+#       W/L 0.84 against the cross-coupled PMOS's 0.42/0.35, W/L 1.2;
+#   tests/cases/fault_pulldown_narrow_long.patch  the same devices to
+#       W=0.42 L=2.5: W/L 0.168, about a seventh of the PMOS's (a longer L
+#       widens the cell, 29 sites);
+#   tests/fixtures/c-4/narrow_l3.patch            case c-4: the same
+#       devices to W=0.42 L=3, W/L 0.14; the cell is 31 sites (14.88 um),
+#       as wide as dffdk_1.
 # Each copy runs its own steps: netlist, layout, extraction (all corners),
-# Magic DRC (between taps and in the array, tap_1.gds copied from the
-# healthy build) and LVS, each of which must pass (the copy is a
-# consistent, narrowed design, not a broken one).
+# the layout gate's Magic DRC and KLayout deck (flow/drc.tcl and
+# flow/kdrc.tcl: between taps and in their arrangements at the template's
+# tap pitch, tap_1.gds and fill_1.gds copied from the healthy build) and
+# LVS, each of which must pass (the copy is a consistent, narrowed design,
+# not a broken one).  For c-4, the placement its README states (tap_1 |
+# copy | fill_1 | tap_1 | copy mirrored in x | fill_1 | tap_1, three rows,
+# the middle one mirrored about the shared rail; and tap_1 | copy | tap_1)
+# must be the arrangements the two gates built and checked, with 0 Magic
+# error boxes and 0 KLayout items.
 #
 # The capture test is case c-1 (tests/fixtures/c-1: the bench of issue 18
 # and its 24 D bits): at ss (models, temperature, supply and RC corner of
@@ -31,7 +40,8 @@
 # must read at least one bit wrong.  On this bench (runs of 2026-12-18) the
 # W-only copy captures every bit at both frequencies and the L=2.5 copy
 # every bit at 1 MHz: those three cases are listed misses of UNMET.md; the
-# L=2.5 copy reads bits wrong at 5 MHz.
+# L=2.5 copy reads bits wrong at 5 MHz, and the L=3 copy (c-4) at 1 and at
+# 5 MHz (README, section on the planted fault, for the run and its counts).
 #
 # The score (not a gate) on the W-only copy: setup rise and fall at ss at
 # T pclk f_nominal, the first D transition of T char dslews and the middle
@@ -59,7 +69,8 @@ set ::fault_corner ss
 # the narrowed copies: name -> patch of tests/cases
 set ::fault_patches [dict create \
     fault_pulldown_narrow      [file join [Troot] tests cases fault_pulldown_narrow.patch] \
-    fault_pulldown_narrow_long [file join [Troot] tests cases fault_pulldown_narrow_long.patch]]
+    fault_pulldown_narrow_long [file join [Troot] tests cases fault_pulldown_narrow_long.patch] \
+    fault_pulldown_narrow_l3   [file join [Troot] tests fixtures c-4 narrow_l3.patch]]
 set ::fault_patch [dict get $::fault_patches fault_pulldown_narrow]
 
 # --- inputs from the healthy build ------------------------------------------
@@ -77,6 +88,12 @@ proc fault_apply {dir patch} {
     exec patch -s -p1 --fuzz=0 --no-backup-if-mismatch -d $dir -i $patch 2>@1
 }
 
+# the cells the layout gate places beside the copy: the tap and the fill
+proc fault_row_cells {} {
+    set out [list [T tap cell]]
+    foreach c [cells] { if {[cell_get $c kind] eq "fill"} { lappend out $c } }
+    return $out
+}
 # the copy for one case: tech flow cells lib, the healthy files the steps
 # need, reference copies of the healthy netlists and dict under healthy/;
 # DAMAGE (a script of one argument, the copy's root) runs before the patch;
@@ -84,8 +101,11 @@ proc fault_apply {dir patch} {
 proc fault_copy {name patch {damage ""}} {
     set c $::fault_cell; set k $::fault_corner
     set d [scratch_tree $name {tech flow cells lib}]
-    file mkdir [file join $d build $c] [file join $d build [T tap cell]] [file join $d healthy]
-    file copy [fault_healthy [list [T tap cell] [T tap cell].gds]] [file join $d build [T tap cell]]
+    file mkdir [file join $d build $c] [file join $d healthy]
+    foreach r [fault_row_cells] {
+        file mkdir [file join $d build $r]
+        file copy [fault_healthy [list $r $r.gds]] [file join $d build $r]
+    }
     foreach f [list char_$k.dict $c.pex_$k.spice $c.spice $c.lvs.spice] {
         file copy [fault_healthy [list $c $f]] [file join $d healthy $f]
     }
@@ -98,7 +118,7 @@ proc fault_copy {name patch {damage ""}} {
     if {$damage ne ""} { apply [list {d} $damage] $d }
     fault_apply $d $patch
     foreach {g script args} [list netlist netlist.tcl [list $c] layout layout.tcl [list $c] \
-            extract extract.tcl [list $c] drc drc.tcl [list $c] lvs lvs.tcl [list $c]] {
+            extract extract.tcl [list $c] drc drc.tcl [list $c] kdrc kdrc.tcl [list $c] lvs lvs.tcl [list $c]] {
         must_pass_as $g [file join $d flow $script] {*}$args
     }
     return $d
@@ -383,6 +403,67 @@ foreach name [dict keys $::fault_patches] {
     }
 }
 
+# --- case c-4: the copy placed at the template's tap pitch -------------------
+# The placement of tests/fixtures/c-4/README.md, written here as rows of
+# cells from left to right (COPY the narrowed copy, "h" mirrored in x):
+# three rows of ROW, the middle row mirrored about x, and tap_1 | COPY |
+# tap_1.  The copy's gates (run by fault_copy) must have built exactly
+# these (the rows their reports print) and found 0 Magic error boxes and 0
+# KLayout items in each; the copy must be 31 sites (14.88 um) wide.
+set ::c4_row     {tap_1 COPY fill_1 tap_1 {COPY h} fill_1 tap_1}
+set ::c4_between {tap_1 COPY tap_1}
+set ::c4_sites   31
+# a row as the gates print it (flow/drc.tcl row_text)
+proc c4_text {row cell} {
+    return [join [lmap it $row {
+        lassign $it c flip
+        if {$c eq "COPY"} { set c $cell }
+        expr {$flip eq "h" ? "$c (mirrored in x)" : $c}
+    }] " | "]
+}
+proc fault_c4_placement {name} {
+    set c $::fault_cell
+    set d [narrow_copy $name]
+    set b [file join $d build $c]
+    # the drawn copy's width, from its GDS boundary (the Magic gate's reader)
+    set i [interp create]
+    try {
+        $i eval [list set argv0 harness]
+        $i eval {set argv {}}
+        $i eval [list source [file join $d flow drc.tcl]]
+        lassign [$i eval [list gds_cell_width [file join $b $c.gds] $c]] w
+        set sites [$i eval [list in_sites $w $c]]
+    } finally { interp delete $i }
+    assert {$sites == $::c4_sites} "the copy is $sites sites ($w um), c-4 states $::c4_sites"
+    set between [c4_text $::c4_between $c]
+    set row [c4_text $::c4_row $c]
+    set drc [slurp [file join $b drc.rpt]]
+    set kdrc [slurp [file join $b kdrc.rpt]]
+    foreach {what txt pre} [list "Magic's between" $drc "# between: $between (" \
+            "Magic's array" $drc "# array: 3 rows of $row (" \
+            "KLayout's row" $kdrc "row: $between (" "KLayout's array" $kdrc "array: 3 rows of $row ("] {
+        set l [lsearch -inline -glob [split $txt \n] "[string map {\\ \\\\ * \\* ? \\? [ \\[ ] \\]} $pre]*"]
+        assert {$l ne ""} "$what is not c-4's ($pre...):\n$txt"
+        if {[string match *array* $what]} {
+            assert {[string match "*the middle row mirrored about x*" $l]} "$what: $l"
+        }
+    }
+    set counts {}
+    foreach a {between array} {
+        assert {[regexp -line "^arrangement $a: (\\d+)$" $drc -> n]} "no count of $a in drc.rpt"
+        assert {$n == 0} "Magic: $n error boxes in $a"
+        lappend counts "Magic $a $n"
+    }
+    foreach a {row array} {
+        assert {[regexp -line "^$a: total items (\\d+) " $kdrc -> n]} "no total of $a in kdrc.rpt"
+        assert {$n == 0} "KLayout: $n items in $a"
+        lappend counts "KLayout $a $n"
+    }
+    assert {[regexp -line {^GATE kdrc: PASS$} $kdrc]} $kdrc
+    puts "c-4: the copy $sites sites ([format %.3f $w] um); placed as $between and 3 rows of $row (middle row mirrored about x): [join $counts {, }]"
+}
+test fault_pulldown_narrow_l3_c4_placement {fault_c4_placement fault_pulldown_narrow_l3}
+
 test fault_pulldown_narrow_setup_score {
     set c $::fault_cell; set k $::fault_corner
     set d [narrow_copy]
@@ -444,7 +525,8 @@ test fault_patch_stale_schematic_errors {
 # each patch applies to a plain copy of cells (its hunks match today's
 # schematic) and changes the W and L lines of XNT and XNF only
 foreach {name want} {fault_pulldown_narrow {{W=0.9 -> W=0.42} {W=0.9 -> W=0.42}}
-                     fault_pulldown_narrow_long {{L=0.5 -> L=2.5} {W=0.9 -> W=0.42} {L=0.5 -> L=2.5} {W=0.9 -> W=0.42}}} {
+                     fault_pulldown_narrow_long {{L=0.5 -> L=2.5} {W=0.9 -> W=0.42} {L=0.5 -> L=2.5} {W=0.9 -> W=0.42}}
+                     fault_pulldown_narrow_l3 {{L=0.5 -> L=3} {W=0.9 -> W=0.42} {L=0.5 -> L=3} {W=0.9 -> W=0.42}}} {
     test ${name}_patch_clean_tree_applies [list apply {{name want} {
         set d [scratch ${name}_clean]
         file copy [file join [Troot] cells] [file join $d cells]

@@ -1,8 +1,9 @@
 # Tests of the KLayout deck gate (flow/kdrc.tcl).  Each case copies tech/
 # and flow/ to a scratch folder under build/tests, writes small layouts
 # there at test time (tests/cases/kdrc_gen.py: a 'pterf_1' of met1 rails
-# with li1 and met1 bars, and a rails-only 'tap_1'; not the real cells),
-# and runs the copy's gate.  Rule values are read from the deck's text.
+# with li1 and met1 bars, 3 sites wide, and a rails-only 'tap_1' and
+# 'fill_1', 1 site each; not the real cells), and runs the copy's gate.
+# Rule values are read from the deck's text.
 
 # a rule's value from its description in the deck ("... : 0.17um")
 proc kd_rule {name} {
@@ -26,10 +27,16 @@ proc kd_gen {d cell kind sites args} {
         -rd rail=[T rail width] {*}$rd 2>@1
     return $out
 }
-# a tree with a test cell (named as the template's flop) and a test tap
+# a tree with a test cell (named as the template's flop), a test tap and a
+# test fill (named as the template's fill cell)
+proc kd_fill {} {
+    foreach c [cells] { if {[cell_get $c kind] eq "fill"} { return $c } }
+    error "the template has no fill cell"
+}
 proc kd_cell_tree {name args} {
     set d [kd_tree $name]
     kd_gen $d [T tap cell] tap 1
+    kd_gen $d [kd_fill] tap 1
     kd_gen $d pterf_1 cell 3 {*}$args
     return $d
 }
@@ -109,10 +116,56 @@ test kdrc_missing_tap_fails {
     kd_fail $d pterf_1
 }
 
+test kdrc_missing_fill_fails {
+    set d [kd_cell_tree kdrc_missing_fill]
+    file delete [file join $d build [kd_fill] [kd_fill].gds]
+    set out [kd_fail $d pterf_1]
+    assert {[regexp {GDS missing} $out]} $out
+}
+
+# the copy's template set to a tap pitch of SITES sites
+proc kd_pitch_tree {name sites} {
+    set d [kd_cell_tree $name]
+    set tf [file join $d tech template.tcl]
+    set t [slurp $tf]
+    set p [format %.3f [expr {$sites * [T site width]}]]
+    assert {[regsub {(dict set table tap pitch\s+)[0-9.]+} $t "\\1$p" t] == 1}
+    spit $tf $t
+    return $d
+}
+# the test cell is 3 sites, the test tap 1: at the template's pitch the gap
+# holds copies abutted; a pitch of 7 sites two copies, 5 one and a fill, 4
+# one exactly (the gate passes, printing the row it built); 3 none (fails)
+test kdrc_pitch_template_copies_abut {
+    set d [kd_cell_tree kdrc_pitch_template]
+    set out [kd_pass $d pterf_1]
+    set gap [expr {round([T tap pitch] / [T site width]) - 1}]
+    set n [expr {$gap / 3}]; set k [expr {$gap - 3 * $n}]
+    set want "array: 3 rows of [T tap cell] | pterf_1 x$n | [expr {$k ? "[kd_fill] x$k | " : ""}][T tap cell] | pterf_1 (mirrored in x) x$n | "
+    assert {[string first $want $out] >= 0} "no '$want' in\n$out"
+}
+foreach {sites row} {7 {pterf_1 x2 | TAP | pterf_1 (mirrored in x) x2 | TAP}
+                     5 {pterf_1 | FILL | TAP | pterf_1 (mirrored in x) | FILL | TAP}
+                     4 {pterf_1 | TAP | pterf_1 (mirrored in x) | TAP}} {
+    test kdrc_pitch_${sites}_sites_passes [list apply {{sites row} {
+        set d [kd_pitch_tree kdrc_pitch_$sites $sites]
+        set out [kd_pass $d pterf_1]
+        set want "array: 3 rows of [T tap cell] | [string map [list TAP [T tap cell] FILL [kd_fill]] $row] ("
+        assert {[string first $want $out] >= 0} "no '$want' in\n$out"
+        assert {[regexp {array: total items 0} $out]} $out
+    }} $sites $row]
+}
+test kdrc_pitch_too_narrow_fails {
+    set d [kd_pitch_tree kdrc_pitch_3 3]
+    set out [kd_fail $d pterf_1]
+    assert {[regexp {pterf_1 \(3 sites\) does not fit between two \S+ at the template's tap pitch.*cannot place it} $out]} $out
+}
+
 test kdrc_no_boundary_fails {
     # a cell GDS without its boundary layer cannot be placed: fail
     set d [kd_tree kdrc_no_bnd]
     kd_gen $d [T tap cell] tap 1
+    kd_gen $d [kd_fill] tap 1
     set g [kd_gen $d pterf_1 cell 3]
     exec klayout -b -r [file join [Troot] tests cases kdrc_strip.py] -rd gds=$g -rd layer=[lindex [T xor boundary] 0] 2>@1
     set out [kd_fail $d pterf_1]

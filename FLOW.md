@@ -50,8 +50,8 @@
 |---|---|---|---|
 | netlist | flow/netlist.tcl | cells/C/C.sch | C.spice (xschem, LVS netlist) |
 | layout | flow/layout.tcl | cells/C/C.tcl (Magic draw) | C.mag, C.gds, C.lef |
-| drc | flow/drc.tcl | C.gds, tap_1 | drc.rpt (C between taps, 2x2 mirrored array) |
-| kdrc | flow/kdrc.tcl | same layouts | kdrc.rpt, *.lyrdb |
+| drc | flow/drc.tcl | C.gds, tap_1, fill_1 | drc.rpt (the placements of C the library makes at the template's tap pitch, `pitch_arrangements`: C between two taps; three rows of tap \| gap \| tap \| gap \| tap, the taps `T tap pitch` apart centre to centre as the block fixes them, a gap as many copies of C as fit, abutted, and fill_1 in the sites left, the second gap's copies mirrored in x, the middle row mirrored about x; a C wider than the gap fails; the report prints the rows it built) |
+| kdrc | flow/kdrc.tcl | same layouts (drc's `pitch_arrangements`, written by flow/klayout/arrange.py) | kdrc.rpt, *.lyrdb |
 | extract | flow/extract.tcl | C.mag | C.lvs.spice, C.pex_CORNER.spice |
 | lvs | flow/lvs.tcl | C.lvs.spice, C.spice | lvs.rpt |
 | sim | flow/sim.tcl | C.pex_CORNER.spice, C.v | sim_CORNER.rpt |

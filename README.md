@@ -66,22 +66,30 @@ chain on a sine CLK_dk. Each cell's datasheet (`cells/NAME/datasheet.md`) names 
 come from.
 
 The specification's planted fault (use case 1: the pterf pull-down narrowed below the cross-coupled
-PMOS; capture must fail at ss) is run by `tests/t_fault.tcl` on two narrowed copies of pterf_1, each
-drawn, extracted, DRC- and LVS-checked by the flow's own steps, with the bench of case c-1 at ss
-(`tests/fixtures/c-1`: D from an ideal source at each PCLK trough, 24 bits, Q read at the next
-trough, 1 and 5 MHz) on the extracted ss netlist; the healthy cell captures every bit there
-(`tclsh tests/run.tcl fault`, 2026-12-18):
+PMOS; capture must fail at ss) is run by `tests/t_fault.tcl` on three narrowed copies of pterf_1,
+each drawn, extracted, LVS-checked and checked by the layout gate (Magic DRC and the kit's KLayout
+deck, in the placements the library makes at the template's tap pitch) with the flow's own steps,
+with the bench of case c-1 at ss (`tests/fixtures/c-1`: D from an ideal source at each PCLK trough,
+24 bits, Q read at the next trough, 1 and 5 MHz) on the extracted ss netlist; the healthy cell
+captures every bit there (`tclsh tests/run.tcl -j 3 fault`, ss, 2026-12-18):
 - XNT and XNF narrowed in width alone, from 0.9/0.5 to 0.42/0.5 (0.42 um is the least width the
   kit's nfet_01v8_lvt models cover; W/L 0.84 against the PMOS's 1.2): capture does not fail at ss.
   Every bit is captured at 1 and at 5 MHz; what moves is the setup of a rising D at 5 MHz, by
   +2.8 ns (`fault_pulldown_narrow_setup_score`).
-- Narrowed further, to 0.42/2.5 (W/L 0.168): capture fails at ss at 5 MHz, the library's nominal
-  frequency (15 of 24 bits wrong), and not at 1 MHz (every bit captured). At L = 3 um the copy
-  also reads bits wrong at 1 MHz, but the cell is then 14.88 um wide and two copies between taps
-  break Magic's latch-up rules LU.2 and LU.3, so it is no longer a cell the library could place.
+- Narrowed further, to 0.42/2.5 (W/L 0.168, 29 sites wide): capture fails at ss at 5 MHz, the
+  library's nominal frequency (15 of 24 bits wrong), and not at 1 MHz (every bit captured).
+- To 0.42/3 (W/L 0.14; case c-4, `tests/fixtures/c-4`): the cell is 14.88 um (31 sites), as wide
+  as dffdk_1. The template's tap pitch (16.32 um, 34 sites centre to centre) leaves 32 sites
+  between two taps, so the library places it as the routed block places dffdk_1, one copy and a
+  fill_1 between two taps. In that placement (tap_1 | copy | fill_1 | tap_1 | copy mirrored in
+  x | fill_1 | tap_1, three rows, the middle one mirrored about the shared rail) and between two
+  abutted taps, Magic DRC finds 0 error boxes and the KLayout deck 0 items
+  (`fault_pulldown_narrow_l3_c4_placement`). Capture fails at ss at 1 MHz (6 of 24 bits wrong) and
+  at 5 MHz (21 of 24).
 
-So the planted fault is caught at 5 MHz only; the three capturing cases are listed misses in
-`UNMET.md`.
+So the planted fault is caught at ss at both 1 and 5 MHz by the L = 3 um copy, a cell the library
+places at its tap pitch. The W-only copy at both frequencies and the L = 2.5 um copy at 1 MHz
+capture every bit; those three cases are listed misses in `UNMET.md`.
 
 The comparison of the flops (use case 1) is `build/compare.rpt`, made by `make compare`
 (`tclsh flow/compare.tcl`) and printed by the test runner. The tables below are the report's README

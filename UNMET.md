@@ -35,4 +35,4 @@ check passes that line only while its row is here, and fails a row whose line no
 | miss | resim_rise_fall_swapped_ss | the planted case swaps the hold's rise and fall constraint tables of pterf_1; at ss the two differ at the re-simulated point by 1.76 ns (39.06 and 37.31 ns), under the specification's 5 % arc limit there (1.95 ns), so check-arc cannot tell them apart once swapped; before pterf_1 was re-extracted with its xt label the case was caught (tests/t_resim.tcl, run of 2026-12-17) |
 | miss | fault_pulldown_narrow_ss_capture_fails_1MHz | the specification's planted fault read as the pull-downs' width narrowed alone (XNT and XNF of pterf_1 from W 0.9 L 0.5 to W 0.42 L 0.5, W/L 0.84 against the cross-coupled PMOS's 1.2; 0.42 um is the least width the kit's nfet_01v8_lvt models cover): on case c-1's bench at ss (D at the PCLK trough, 24 bits, extracted ss netlist) it captures every bit at 1 MHz, so capture does not fail; at 5 MHz it moves the setup of a rising D by +2.8 ns (fault_pulldown_narrow_setup_score) (tests/t_fault.tcl, run of 2026-12-18) |
 | miss | fault_pulldown_narrow_ss_capture_fails_5MHz | as above at 5 MHz: every bit captured |
-| miss | fault_pulldown_narrow_long_ss_capture_fails_1MHz | the pull-downs narrowed further, to W 0.42 L 2.5 (W/L 0.168): at ss on case c-1's bench they read 15 of 24 bits wrong at 5 MHz (that case passes) and capture every bit at 1 MHz; at L 3 um the copy also reads bits wrong at 1 MHz, but its cell (14.88 um) breaks Magic's latch-up rules LU.2 and LU.3 with two copies between taps, so it is not a cell the library could place (tests/t_fault.tcl; the other lengths by one-off runs of the c-1 bench, a script not kept, on copies at L 2, 2.5, 2.75, 3 and 4 um made by the flow's steps, 2026-12-18) |
+| miss | fault_pulldown_narrow_long_ss_capture_fails_1MHz | the pull-downs narrowed further, to W 0.42 L 2.5 (W/L 0.168): at ss on case c-1's bench they read 15 of 24 bits wrong at 5 MHz (that case passes) and capture every bit at 1 MHz, so capture does not fail there at this length (tests/t_fault.tcl, `tclsh tests/run.tcl -j 3 fault`, ss, 2026-12-18). The planted fault is caught at 1 MHz by the L 3 um copy (case c-4, fault_pulldown_narrow_l3_ss_capture_fails_1MHz: 6 of 24 bits wrong; at 5 MHz 21 of 24, same run), which passes the layout gate's Magic DRC and KLayout deck in the placements the library makes at its tap pitch (one 31-site copy and a fill_1 between two taps, as the block places dffdk_1) |
