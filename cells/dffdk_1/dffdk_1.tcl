@@ -82,10 +82,13 @@
 # poly-to-diffusion spaces, 13.805 um from the first column's centre to the
 # last's, in 31 sites (14.88 um), the columns centred.  Magic's latch-up
 # rules (LU.2/LU.3) reach 14.915 um from a tap's contact, whose right edge
-# lies 0.565 um into tap_1; in flow/drc.tcl's array (tap | cell | cell |
-# tap) the diffusion nearest each edge of a cell W um wide must then lie
-# W - 14.52 um in from it: 0.36 um for 31 sites; centred it lies 0.415 um
-# in at the left and 0.41 um at the right.  Neighbouring widths hold less:
+# lies 0.565 um into tap_1.  These sizes were chosen (2026-12-17) for the
+# layout gate's arrangement of then, two copies abutted between two taps
+# (tap | cell | cell | tap), where the diffusion nearest each edge of a
+# cell W um wide had to lie W - 14.52 um in from it: 0.36 um for 31 sites;
+# centred it lies 0.415 um in at the left and 0.41 um at the right.  The
+# gate now places the cell as the template's tap pitch does, one 31-site
+# copy between two taps (flow/drc.tcl), and passes it there too (make, 2026-12-18).  Neighbouring widths hold less:
 # 30 sites leave 13.52 um (the implant margin at both ends), 32 sites 13.43
 # um (0.84 um in at both ends); the four-island floorplan of the previous
 # sizes with XFT's second finger would need about 14.3 um (a sum, not

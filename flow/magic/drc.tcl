@@ -5,7 +5,9 @@
 #   JOULATCH_GDS    list of GDS files to read (the cell's and the tap's)
 #   JOULATCH_LAYOUTS list of {name placements}: each placement is
 #                   {cell orient x y} with x y the parent point where the
-#                   child's origin goes (orient 0 or v = mirrored about x);
+#                   child's origin goes (orient as Magic's getcell takes
+#                   it: 0, v = mirrored about x, h = mirrored about y,
+#                   180 = both; flow/drc.tcl uses 0, v, h and 180);
 #                   or {name {block TOP}} to check the cell TOP as read.
 # For each layout it builds the arrangement, flattens it into a new cell,
 # runs `drc style drc(full)`, `drc check`, `drc catchup`, and prints every
