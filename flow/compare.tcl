@@ -238,21 +238,23 @@ proc compare_run {} {
     lappend miss {*}$rm
     # the claims (from a table that is whole)
     if {[llength $miss]} { return [list 0 [concat $rpt [list ""] $miss]] }
-    # the energy-recovering flops, whose sine clock pin is their power-clock
-    # (a sine row without `alt`; dffdk_1's sine only drives gates), against
-    # the conventional ones: every other flop
-    set sines [lmap c $flops { if {[sp_clocking $c] ne "sine" || [dict exists [T cell $c] alt]} continue; set c }]
-    set squares [lmap c $flops { if {$c in $sines} continue; set c }]
+    # the energy-recovering flops, whose sine clock pin is their power-clock,
+    # against the conventional ones (vmin_sides in flow/sim.tcl, shared with
+    # the supply sweep's claim); a claim without a pair or a figure says so
+    lassign [vmin_sides $flops] sines squares
+    set gap [vmin_sides_gap $flops]
     lappend rpt "" "the paper's claims, recomputed here and not gated (A 225 MHz Resonant Clocked ASIC Chip, sections 3.2 and 5):"
     foreach k [T corners] {
         set fs [lmap f [dict get $en $k [lindex $flops 0] freqs] { if {![in_frange $f]} continue; set f }]
+        if {![llength $sines]} { lappend rpt "  $k, delay near a quarter of the period: not recomputed, no energy-recovering flop (a sine-clocked row without `alt`) among [join $flops {, }]" }
         foreach c $sines {
             set l {}
             foreach f $fs {
                 if {[dict exists $en $k $c dq $f]} { lappend l "[format %.3f [expr {[greatest [dict get $en $k $c dq $f]]*$f}]] at [vmin_mhz $f]" }
             }
-            lappend rpt "  $k, delay near a quarter of the period: $c D-Q/T = [join $l {, }]"
+            lappend rpt "  $k, delay near a quarter of the period: [expr {[llength $l] ? "$c D-Q/T = [join $l {, }]" : "$c: not recomputed, no D-Q delay at a shared frequency inside [vmin_mhz [T pclk f_min]] .. [vmin_mhz [T pclk f_max]]"}]"
         }
+        if {$gap ne ""} { lappend rpt "  $k, near-zero idle energy: not compared, $gap" }
         foreach c $sines {
             foreach q $squares {
                 set l {}
@@ -263,7 +265,7 @@ proc compare_run {} {
                     set ib [expr {0.5*([dict get $b idle0 total] + [dict get $b idle1 total])}]
                     lappend l "[vmin_mhz $f]: $c idle [fj $ia] fJ ([format %.3f [expr {$ia / [dict get $a toggle total]}]] of its active), $q idle [fj $ib] fJ ([format %.3f [expr {$ib / [dict get $b toggle total]}]] of its active)"
                 }
-                lappend rpt "  $k, near-zero idle energy: [join $l {; }]"
+                lappend rpt "  $k, near-zero idle energy: [expr {[llength $l] ? [join $l {; }] : "$c against $q: not compared, no shared frequency inside [vmin_mhz [T pclk f_min]] .. [vmin_mhz [T pclk f_max]]"}]"
             }
         }
     }
@@ -271,13 +273,13 @@ proc compare_run {} {
     foreach c $sines {
         lappend rpt "  $vc, minimum supply no worse than conventional, against the kit's flop (the reference): $c [format %.3g [dict get $vm $c trough]] V at [vmin_mhz [T pclk f_min]] and [vmin_mhz [T pclk f_nominal]], [dict get $ref cell] [dict get $kv least] V at [vmin_mhz [dict get $kv f]] (both with D a quarter period before the clock)"
     }
+    if {$gap ne ""} { lappend rpt "  $vc, minimum supply no worse than conventional: not compared, $gap" }
     foreach c $sines {
         foreach q $squares {
-            set a [dict get $vm $c trough]; set b [dict get $vm $q trough]
-            lappend rpt "  $vc, minimum supply no worse than conventional: $c [format %.3g $a] V against $q [format %.3g $b] V (D a quarter period before the clock): [expr {$a <= $b + 1e-9 ? {no worse} : {worse}}] by [format %+.3g [expr {$a - $b}]] V; with D at each datasheet setup $c [dict get $vm $c setup] V, $q [dict get $vm $q setup] V"
+            lappend rpt "  $vc, [vmin_claim $c [dict get $vm $c trough] $q [dict get $vm $q trough] [vmin_claim_how] [T vmin step]]; with D at each datasheet setup $c [dict get $vm $c setup] V, $q [dict get $vm $q setup] V"
         }
     }
-    lappend rpt "" "README tables: the README's comparison section holds these tables as they stand (tests/t_compare.tcl compares every entry):" \
+    lappend rpt "" "README tables: the tables the README's comparison section is to hold as they stand (this step does not read the README; tclsh flow/compare.tcl readme, run by tests/t_compare.tcl, compares every entry of it with these):" \
         {*}[cmp_readme_tables $flops $en $vm $ref]
     if {[llength $miss]} { lappend rpt "" {*}$miss }
     return [list [expr {![llength $miss]}] $rpt]

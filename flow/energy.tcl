@@ -883,6 +883,21 @@ proc energy_run {cell corner netlist} {
     set secs [expr {([clock milliseconds]-$t0)/1000.0}]
     return [energy_report $cell $corner $netlist $d $sw $res $secs $ok $rpt]
 }
+# the paper's claims as a sine-clocked flop's report prints them, recomputed
+# from the session, not gated: D-Q/T at each sweep frequency inside T pclk
+# f_min .. f_max that captured (CLAIM: "D-Q/T at F Hz" items), and idle over
+# active energy at each such frequency (CLAIM2); with no item, a line that
+# says the claim was not recomputed and why, never an empty figure
+proc en_claim_dq {claim} {
+    set h "paper's claim (A 225 MHz Resonant Clocked ASIC Chip, section 3.2)"
+    if {![llength $claim]} { return "$h, not recomputed: D-Q delay near a quarter of the period; no sweep frequency inside [T pclk f_min] .. [T pclk f_max] Hz captured" }
+    return "$h, recomputed, not gated: D-Q delay near a quarter of the period; here D-Q/T (the greater of rise and fall, D at the setup) = [join $claim {, }]"
+}
+proc en_claim_idle {claim2} {
+    set h "paper's claim (A 225 MHz Resonant Clocked ASIC Chip, section 5)"
+    if {![llength $claim2]} { return "$h, not recomputed: near-zero idle energy; no sweep frequency inside [T pclk f_min] .. [T pclk f_max] Hz with a positive active energy" }
+    return "$h, recomputed, not gated: near-zero idle energy; here idle energy / active energy per cycle = [join $claim2 {, }]"
+}
 # the sweep cases' {f su sd t1 t2} of a char dict (no ngspice)
 proc en_sweep_info {corner d} {
     set sw {}
@@ -951,7 +966,7 @@ proc energy_report {cell corner netlist d sw res secs ok rpt} {
     set hf [highest_capture $pairs]
     lappend rpt "highest sweep frequency that captured: [expr {$hf eq {} ? {none} : $hf}] Hz"
     if {!$sq} {
-        lappend rpt "paper's claim (A 225 MHz Resonant Clocked ASIC Chip, section 3.2), recomputed, not gated: D-Q delay near a quarter of the period; here D-Q/T (the greater of rise and fall, D at the setup) = [join $claim {, }]"
+        lappend rpt [en_claim_dq $claim]
     }
 
     # energy per cycle
@@ -987,7 +1002,7 @@ proc energy_report {cell corner netlist d sw res secs ok rpt} {
             lappend claim2 "[format %.3f [expr {[dict get $e idle0 total]/$act}]] (D held 0), [format %.3f [expr {[dict get $e idle1 total]/$act}]] (D held 1) at [format %g $fs] Hz"
         }
     }
-    lappend rpt "paper's claim (A 225 MHz Resonant Clocked ASIC Chip, section 5), recomputed, not gated: near-zero idle energy; here idle energy / active energy per cycle = [join $claim2 {, }]"
+    lappend rpt [en_claim_idle $claim2]
     lassign [en_hold_report $cell $corner $res $freqs $ok $rpt] ok rpt hold
     if {[llength $hold]} { dict set extra hold $hold }
     if {[en_alt $cell] ne ""} {

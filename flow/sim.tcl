@@ -1,6 +1,8 @@
 # The simulation gate of a flop:
 #   tclsh flow/sim.tcl CELL ?CORNER? ?-netlist PATTERN? ?-model PATH?
-#   tclsh flow/sim.tcl sweep ?CELL?   (the supply sweep, see supply_sweep)
+#   tclsh flow/sim.tcl sweep ?CELL ...?   (the supply sweep of the flops named,
+#       default every flop, build/CELL/sweep.rpt; see supply_sweep and
+#       sweep_claims: the paper's minimum-supply claim from the run's rows)
 #   tclsh flow/sim.tcl vmin CELL ?CORNER?   (the minimum working supply,
 #       build/CELL/vmin_CORNER.rpt; see vmin_corner)
 #   tclsh flow/sim.tcl vmin-check CELL ?CORNER? ?-only PLACEMENT F?   (the
@@ -392,26 +394,137 @@ proc least_working {pairs} {
     }
     return $best
 }
+# The sweep's grid: {CORNER VS FS STEP}: the template's first corner, the
+# supplies of T supply sweep {from to step} ascending by count, the
+# frequencies T pclk f_nominal and f_min, and the step.
+proc sweep_grid {} {
+    lassign [T supply sweep] v0 v1 dv
+    foreach {nm x} [list from $v0 to $v1 step $dv] {
+        if {![string is double -strict $x]} { error "T supply sweep: $nm '$x' is not a number" }
+    }
+    if {$dv <= 0 || $v1 < $v0} { error "T supply sweep {$v0 $v1 $dv}: no supplies" }
+    set vs {}
+    for {set i 0} {$v0 + $i*$dv <= $v1 + 1e-9} {incr i} { lappend vs [format %.3g [expr {$v0 + $i*$dv}]] }
+    return [list [lindex [T corners] 0] $vs [list [T pclk f_nominal] [T pclk f_min]] $dv]
+}
+# one row of the sweep's table: supply V, frequency F, the Q bits QB at the
+# three samples (D 0,1,0: captured when 0 1 0), clock-to-Q rise and fall
+# (s; "" when not captured)
+proc sweep_row {v f qb cr cf} {
+    return [format "%-6s %-8g %-9s %-12s %-12s" $v $f [expr {$qb eq {0 1 0} ? "yes" : "NO([join $qb {}])"}] $cr $cf]
+}
+# The captures of ROWS (the table's lines, sweep_row) on the grid VS x FS:
+# a dict V -> F -> 1|0, V and F as the grid writes them.  An error (the
+# rows are garbled) on a line that is not such a row (V, f, then "yes" with
+# its two clock-to-Q figures or NO(three Q bits) with none), on a V or f off
+# the grid, and on a grid point with no row or with two.
+proc sweep_captures {rows vs fs} {
+    set out [dict create]
+    foreach l $rows {
+        set w [regexp -all -inline {\S+} $l]
+        if {[llength $w] < 3} { error "row '$l': [llength $w] fields, not a row of the table" }
+        lassign $w v f cap
+        set vi [expr {[string is double -strict $v] ? [vmin_index $vs $v] : -1}]
+        if {$vi < 0} { error "row '$l': supply '$v' is not one of the sweep's [join $vs {, }] V" }
+        set fk ""
+        if {[string is double -strict $f]} { foreach g $fs { if {abs($f - $g) <= 1e-9*$g} { set fk $g } } }
+        if {$fk eq ""} { error "row '$l': frequency '$f' is not one of the sweep's [join $fs {, }] Hz" }
+        if {$cap eq "yes"} {
+            if {[llength $w] != 5} { error "row '$l': captured without its two clock-to-Q figures" }
+            foreach x [lrange $w 3 4] {
+                if {![string is double -strict $x] || [string match -nocase *n* $x]} { error "row '$l': clock-to-Q '$x' is not a number" }
+            }
+            set ok 1
+        } elseif {[regexp {^NO\([01X]{3}\)$} $cap]} {
+            if {[llength $w] != 3} { error "row '$l': not captured, yet with clock-to-Q figures" }
+            set ok 0
+        } else {
+            error "row '$l': captures '$cap' is neither yes nor NO(three Q bits)"
+        }
+        set v [lindex $vs $vi]
+        if {[dict exists $out $v $fk]} { error "two rows at $v V, [format %g $fk] Hz" }
+        dict set out $v $fk $ok
+    }
+    foreach v $vs { foreach f $fs { if {![dict exists $out $v $f]} { error "no row at $v V, [format %g $f] Hz" } } }
+    return $out
+}
+# The least working supply of ROWS on the grid VS x FS: {LEAST ABOVE},
+# LEAST the least supply at which every frequency captured ("" when none
+# did; every supply of the grid below it failed at some frequency), ABOVE
+# the supplies above LEAST at which some frequency did not capture.  An
+# error when the rows are garbled (sweep_captures).
+proc sweep_least {rows vs fs} {
+    set caps [sweep_captures $rows $vs $fs]
+    set pairs {}
+    foreach v $vs {
+        set all 1
+        foreach f $fs { if {![dict get $caps $v $f]} { set all 0 } }
+        lappend pairs [list $v $all]
+    }
+    set lw [least_working $pairs]
+    set above {}
+    if {$lw ne ""} { foreach p $pairs { lassign $p v all; if {$v > $lw && !$all} { lappend above $v } } }
+    return [list $lw $above]
+}
+# The paper's claim recomputed from the rows of one run of the sweep: its
+# lines, the same in every report of the run.  ROWS: dict flop -> its table
+# lines (sweep_row), one entry for each flop swept in this run; ERRS: dict
+# flop -> the error of a flop whose sweep did not run to the end; the grid
+# as sweep_grid gives it.  Each pair of vmin_sides over the template's flops
+# is compared (vmin_claim, on the sweep's step) when both flops' rows are
+# whole and each captured at both frequencies at some supply; else its line
+# says that it was not compared and why.
+proc sweep_claims {rows errs corner vs fs dv} {
+    set flops [lmap c [cells] { if {[cell_get $c kind] ne "flop"} continue; set c }]
+    foreach c [concat [dict keys $rows] [dict keys $errs]] {
+        if {$c ni $flops} { error "sweep claim: $c is not a flop of the template" }
+    }
+    foreach c $flops {
+        if {[dict exists $errs $c]} { set why($c) "$c's sweep did not run to the end ([dict get $errs $c])"; continue }
+        if {![dict exists $rows $c]} { set why($c) "$c was not swept in this run"; continue }
+        if {[catch {sweep_least [dict get $rows $c] $vs $fs} r]} { set why($c) "$c's rows are garbled ($r)"; continue }
+        set lw [lindex $r 0]
+        if {$lw eq ""} { set why($c) "$c captured at both frequencies at no supply of the sweep ([lindex $vs 0] to [lindex $vs end] V)"; continue }
+        set least($c) $lw
+    }
+    set swept [dict keys $rows]
+    set other [lrange [T corners] 1 end]
+    set fl [join [lmap f $fs { vmin_mhz $f }] " and "]
+    set out [list "paper's claim, minimum supply no worse than conventional (A 225 MHz Resonant Clocked ASIC Chip, section 5), recomputed from the rows of this run of the sweep, not gated: swept in this run [expr {[llength $swept] ? [join $swept {, }] : {none}}][expr {[dict size $errs] ? "; stopped before its rows: [join [dict keys $errs] {, }]" : ""}]; at $corner only[expr {[llength $other] ? " ([join $other {, }] not swept)" : ""}]; a supply works when both $fl captured; supplies [lindex $vs 0] to [lindex $vs end] V in [format %g $dv] V steps, so each least working supply is the least step at which the flop captured, known to one step, and equal figures decide nothing; the vmin search's figures ([T vmin step] V steps, tclsh flow/sim.tcl vmin CELL) are not read here:"]
+    set gap [vmin_sides_gap $flops]
+    if {$gap ne ""} { lappend out "  $corner, minimum supply no worse than conventional: not compared, $gap" }
+    lassign [vmin_sides $flops] erf conv
+    foreach c $erf {
+        foreach q $conv {
+            set w {}
+            foreach x [list $c $q] { if {[info exists why($x)]} { lappend w $why($x) } }
+            if {[llength $w]} {
+                lappend out "  $corner, [vmin_claim_not $c $q [join $w {; }]]"
+            } else {
+                lappend out "  $corner, [vmin_claim $c $least($c) $q $least($q) [vmin_claim_how] $dv]"
+            }
+        }
+    }
+    set ref [dict get [T reference row] cell]
+    lappend out "  not compared here: the kit's flop $ref (the comparison report's reference; the sweep does not run it)"
+    return $out
+}
 # One ngspice session on the extracted netlist of the first corner of the
 # template (its models, temperature and RC), the supply (VPWR, VPB, the
 # PCLK swing and the D levels) stepped over T supply sweep; at each supply
 # and at f_nominal and f_min: D 0,1,0 with edges T char d_lead periods
-# before the PCLK crossings; captures and clock-to-Q.  Writes sweep.rpt.
+# before the PCLK crossings; captures and clock-to-Q.  Returns {HEAD ROWS}:
+# the report's lines above the table's rows, and the rows (sweep_row).
 proc supply_sweep {cell} {
-    set corner [lindex [T corners] 0]
+    lassign [sweep_grid] corner vs fs dv
     set netlist [sp_pex $cell $corner]
     sp_check_netlist $netlist $cell
-    lassign [T supply sweep] v0 v1 dv
-    set vs {}
-    for {set i 0} {$v0 + $i*$dv <= $v1 + 1e-9} {incr i} { lappend vs [format %.3g [expr {$v0 + $i*$dv}]] }
-    set fs [list [T pclk f_nominal] [T pclk f_min]]
     set ds [lindex [T char dslews] 0]
     set load [lindex [lsort -real [T char loads]] [expr {[llength [T char loads]]/2}]]
     set ph [T sim sample_phase]
     set deck [sp_header $corner $netlist "supply sweep $cell $corner"]
     append deck [sp_clk_src $cell $corner [lindex $fs 0]] "VD D 0 pwl(0 0 1e-9 0)\n"
     append deck "[inst_line $cell]\nCL Q 0 $load\n.control\n"
-    set cases {}
     foreach v $vs {
         lassign [sp_pclk_levels $corner $v] vo va
         foreach f $fs {
@@ -420,7 +533,6 @@ proc supply_sweep {cell} {
             set r1 [sp_ref $corner $f 1]; set r2 [sp_ref $corner $f 2]
             set pw [sp_pwl 0 [list [list [expr {$r1-$lead}] $v] [list [expr {$r2-$lead}] 0]] $ds]
             set nm "v${v}_f$f"
-            dict set cases $nm [list $v $f]
             foreach n {VPWR VPB} { append deck "alter vsup_[string tolower $n] = $v\n" }
             append deck [sp_clk_alter $cell $corner $f "" vp $v]
             append deck "alter @vd\[pwl\] = [sp_vec $pw]\n"
@@ -433,32 +545,46 @@ proc supply_sweep {cell} {
     }
     append deck "echo \"@@END\"\n.endc\n.end\n"
     set res [sp_parse [sp_run [file join [bdir $cell] run_sweep] sweep $deck]]
-    set rpt [list "netlist: $netlist (corner $corner: models [Tcorner $corner spice], [Tcorner $corner temp] C, RC [Tcorner $corner rc]); supply stepped over [T supply sweep]" \
+    set head [list "netlist: $netlist (corner $corner: models [Tcorner $corner spice], [Tcorner $corner temp] C, RC [Tcorner $corner rc]); supply stepped from [lindex $vs 0] to [lindex $vs end] V in [format %g $dv] V steps (T supply sweep); frequencies [join [lmap f $fs { vmin_mhz $f }] {, }]" \
         "D 0,1,0 with edges [T char d_lead] T before the PCLK 50 % rising crossings; clock-to-Q from that crossing to Q 50 %; load $load F" \
         [format "%-6s %-8s %-9s %-12s %-12s" V f_Hz captures clk-Q_rise_s clk-Q_fall_s]]
-    set pairs {}
+    set rows {}
     foreach v $vs {
-        set all 1
         foreach f $fs {
             set nm "v${v}_f$f"
             set qb {}
             foreach k {0 1 2} { lappend qb [q_bit [sp_get $res $nm q$k] $v] }
-            set cap [expr {$qb eq {0 1 0}}]
             set cr ""; set cf ""
-            if {$cap} {
+            if {$qb eq {0 1 0}} {
                 set cr [format %.4g [expr {[sp_get $res $nm tqr] - [sp_ref $corner $f 1]}]]
                 set cf [format %.4g [expr {[sp_get $res $nm tqf] - [sp_ref $corner $f 2]}]]
             }
-            if {!$cap} { set all 0 }
-            lappend rpt [format "%-6s %-8g %-9s %-12s %-12s" $v $f [expr {$cap ? "yes" : "NO([join $qb {}])"}] $cr $cf]
+            lappend rows [sweep_row $v $f $qb $cr $cf]
         }
-        lappend pairs [list $v $all]
     }
-    set lw [least_working $pairs]
-    lappend rpt "least supply that captured at every frequency above: [expr {$lw eq {} ? {none} : "$lw V"}]"
-    lappend rpt "paper's claim (minimum supply no worse than conventional): not compared, no conventional flop in the library yet"
-    lappend rpt "sweep ran: PASS (a report of figures, not a limit)"
-    return [list 1 $rpt]
+    return [list $head $rows]
+}
+# The report of CELL in one run of the sweep: {OK LINES}.  HEAD and ROWS as
+# supply_sweep gives them, or ERR (not "") when its sweep did not run to
+# the end; CLAIMS the run's claim lines (sweep_claims); VS FS the grid.  Its
+# least working supply is read back from ROWS.  OK when the rows are whole
+# (a report of figures, not a limit).
+proc sweep_report {cell head rows err claims vs fs} {
+    if {$err ne ""} {
+        return [list 0 [list "error: $err" {*}$claims "sweep ran: FAIL (the sweep of $cell did not run to the end: no rows)"]]
+    }
+    set rpt [concat $head $rows]
+    if {[catch {sweep_least $rows $vs $fs} r]} {
+        lappend rpt "least supply that captured at every frequency above: not read, the rows are garbled ($r)"
+        set ok 0
+    } else {
+        lassign $r lw above
+        lappend rpt "least supply that captured at every frequency above: [expr {$lw eq {} ? {none} : "$lw V"}][expr {[llength $above] ? "; above it some frequency did not capture at [join $above {, }] V" : ""}]"
+        set ok 1
+    }
+    lappend rpt {*}$claims
+    lappend rpt "sweep ran: [expr {$ok ? {PASS} : {FAIL}}] ([expr {$ok ? {every supply and frequency of the grid has one row, read back whole} : {its rows are not whole}}]; a report of figures, not a limit)"
+    return [list $ok $rpt]
 }
 
 # --- the minimum working supply (tclsh flow/sim.tcl vmin CELL ?CORNER?) ----
@@ -586,6 +712,65 @@ proc vmin_label {pl} {
         trough { return "D at the PCLK trough" }
         default { error "vmin: no D placement '$pl'" }
     }
+}
+# --- the paper's claim "minimum supply no worse than conventional" ----------
+# (A 225 MHz Resonant Clocked ASIC Chip, section 5), shared by the
+# comparison report (flow/compare.tcl, from the vmin reports), the supply
+# sweep (sweep_claims, from the sweep's own rows) and the vmin
+# report's note on where its figures are compared (vmin_compared_where).
+# The sides of the claim among FLOPS: {ERF CONV}, the energy-recovering
+# flops (a sine-clocked row without `alt`: its sine clock pin is its
+# power-clock; a row with `alt`, dffdk_1, only drives gates from its sine)
+# and the conventional ones (every other flop of FLOPS).
+proc vmin_sides {flops} {
+    set erf [lmap c $flops { if {[sp_clocking $c] ne "sine" || [dict exists [T cell $c] alt]} continue; set c }]
+    set conv [lmap c $flops { if {$c in $erf} continue; set c }]
+    return [list $erf $conv]
+}
+# why the claim has no pair among FLOPS ("" when it has one)
+proc vmin_sides_gap {flops} {
+    lassign [vmin_sides $flops] erf conv
+    if {![llength $erf]} { return "no energy-recovering flop (a sine-clocked row without `alt`) among [join $flops {, }]" }
+    if {![llength $conv]} { return "no conventional flop (a square-clocked row or a sine row with `alt`) among [join $flops {, }]" }
+    return ""
+}
+# how the placement of D is named in the claim's lines (the vmin search's
+# trough placement and the sweep's: T char d_lead periods before the clock)
+proc vmin_claim_how {} { return "D a quarter period before the clock" }
+# one pair of the claim: energy-recovering flop C with least working supply
+# A (V) against conventional flop Q with B, each the least passing point of
+# supply steps STEP apart with every step below it failing (or not run), so
+# equal figures decide nothing at that step; HOW names the placement of D
+proc vmin_claim {c a q b how step} {
+    foreach {nm x} [list "$c's supply" $a "$q's supply" $b step $step] {
+        if {![string is double -strict $x]} { error "vmin claim: $nm '$x' is not a number" }
+    }
+    set d [expr {$a - $b}]
+    if {abs($d) < 0.5*$step} {
+        set v "equal on the [format %g $step] V steps: not decided at that step"
+    } else {
+        set v "[expr {$d < 0 ? {no worse} : {worse}}] by [format %+.3g $d] V"
+    }
+    return "minimum supply no worse than conventional: $c [format %.3g $a] V against $q [format %.3g $b] V ($how): $v"
+}
+# a pair of the claim that was not compared, and why
+proc vmin_claim_not {c q why} {
+    return "minimum supply no worse than conventional: $c against $q: not compared, $why"
+}
+# the vmin report's note on where its figures of CELL at CORNER are compared
+# with the other flops' (flow/compare.tcl reads the first corner's vmin
+# reports and holds each energy-recovering flop against each conventional
+# one of the template, vmin_sides)
+proc vmin_compared_where {cell corner} {
+    set flops [lmap c [cells] { if {[cell_get $c kind] ne "flop"} continue; set c }]
+    set s "not compared with another flop in this report, which runs $cell alone"
+    set c0 [lindex [T corners] 0]
+    if {$corner ne $c0} { return "$s; the comparison report (tclsh flow/compare.tcl) reads the $c0 vmin reports only, not this $corner one" }
+    set gap [vmin_sides_gap $flops]
+    if {$gap ne ""} { return "$s; the comparison report (tclsh flow/compare.tcl) pairs no flops for this claim: $gap" }
+    lassign [vmin_sides $flops] erf conv
+    set other [expr {$cell in $erf ? $conv : $erf}]
+    return "$s; the comparison report (tclsh flow/compare.tcl, build/compare.rpt) reads its figure with [vmin_label trough] and holds it against the same figure of [join $other {, }]"
 }
 # The times at which Icarus's D takes bit k of N (the dchange list of
 # icarus_bits) when each D edge lies LEAD s before the PCLK 50 % rising
@@ -811,7 +996,7 @@ proc vmin_corner {cell corner} {
     # the paper's claim: both figures, each named
     set say(trough) "[expr {$both(trough) eq {} ? {undecided} : "$both(trough) V"}] at both frequencies with $lab (the supply at which the flop runs with D settled well before the clock: the figure to hold against a conventional flop's minimum supply)"
     set say(setup) "[expr {$both(setup) eq {} ? {undecided} : "$both(setup) V"}] at both frequencies with [vmin_label setup] (a measure of the setup's margin against supply: that setup is the char bisection's least passing time at the corner's $vdd V)"
-    set conv "the comparison with the other flops is made in the comparison report (tclsh flow/compare.tcl, build/compare.rpt)"
+    set conv [vmin_compared_where $cell $corner]
     lappend rpt "paper's claim: minimum supply no worse than conventional (A 225 MHz Resonant Clocked ASIC Chip, section 5): $cell's two figures printed above, $say(trough); and $say(setup); $conv"
     lappend rpt "ngspice: $::vmin::nrun runs, $secs s, one session: [file join $dir vmin_$corner.sp]"
     return [list $ok $rpt]
@@ -1185,7 +1370,7 @@ proc sim_corners {cell corners tag nlcmd runcmd} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     gate [expr {[lindex $argv 0] in {sweep vmin vmin-check} ? [lindex $argv 0] : "sim"}] {
         set args $argv
-        if {![llength $args]} { error "usage: tclsh flow/sim.tcl CELL ?CORNER? ?-netlist PATTERN? ?-model PATH?  |  tclsh flow/sim.tcl sweep ?CELL?  |  tclsh flow/sim.tcl vmin CELL ?CORNER?  |  tclsh flow/sim.tcl vmin-check CELL ?CORNER? ?-only PLACEMENT F?" }
+        if {![llength $args]} { error "usage: tclsh flow/sim.tcl CELL ?CORNER? ?-netlist PATTERN? ?-model PATH?  |  tclsh flow/sim.tcl sweep ?CELL ...?  |  tclsh flow/sim.tcl vmin CELL ?CORNER?  |  tclsh flow/sim.tcl vmin-check CELL ?CORNER? ?-only PLACEMENT F?" }
         if {[lindex $args 0] eq "vmin-check"} {
             set use "usage: tclsh flow/sim.tcl vmin-check CELL ?CORNER? ?-only PLACEMENT F?"
             set rest [lrange $args 1 end]
@@ -1226,10 +1411,30 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         if {[lindex $args 0] eq "sweep"} {
             set cells [lrange $args 1 end]
             if {![llength $cells]} { set cells [lmap c [cells] { if {[cell_get $c kind] ne "flop"} continue; set c }] }
+            foreach cell $cells {
+                T cell $cell
+                if {[cell_get $cell kind] ne "flop"} { error "$cell is not a flop" }
+            }
+            set cells [lsort -unique $cells]
+            # every flop's rows first, then the claim from all of them, then
+            # each flop's report (a flop whose sweep stops gets a report
+            # saying so, so no older report of it stays behind)
+            lassign [sweep_grid] corner vs fs dv
+            set heads {}; set rows {}; set errs {}
+            foreach cell $cells {
+                if {[catch {supply_sweep $cell} r]} { dict set errs $cell $r; continue }
+                dict set heads $cell [lindex $r 0]
+                dict set rows $cell [lindex $r 1]
+            }
+            set claims [sweep_claims $rows $errs $corner $vs $fs $dv]
             set all 1; set lines {}
             foreach cell $cells {
-                lassign [supply_sweep $cell] ok rpt
-                spit [file join [bdir $cell] sweep.rpt] "sweep $cell\n[join $rpt \n]\n"
+                set err [expr {[dict exists $errs $cell] ? [dict get $errs $cell] : ""}]
+                set hd [expr {$err eq "" ? [dict get $heads $cell] : {}}]
+                set rw [expr {$err eq "" ? [dict get $rows $cell] : {}}]
+                lassign [sweep_report $cell $hd $rw $err $claims $vs $fs] ok rpt
+                set rpt [linsert $rpt 0 "sweep $cell (tclsh flow/sim.tcl $args)"]
+                spit [file join [bdir $cell] sweep.rpt] "[join $rpt \n]\n"
                 lappend lines "== $cell ([file join [bdir $cell] sweep.rpt])"
                 foreach l $rpt { lappend lines "  $l" }
                 if {!$ok} { set all 0 }

@@ -49,6 +49,57 @@ test compare_real_inputs_pass {
     set want [format %.4g [expr {[dict_at $cd [dict get $cd arcs [list [cell_get $c clock] [cell_get $c out] rising_edge] cell_rise] [sp_clk_slew $c [T pclk f_nominal]] 1]/1e-9}]]
     assert {[regexp "\n\\s+$c\\s+$k\\s+$want\\s" $out]} "clock-to-Q of $c $k is not $want ns:\n$out"
 }
+# the minimum-supply claim of the comparison (vmin_claim, shared with the
+# supply sweep; issue 30): dffpg_1's least working supply with D at the PCLK
+# trough in its vmin report moved below, onto and above pterf_1's, one grid
+# step at a time: each gives its verdict, with both figures as read
+proc cmp_vmin_move {d cell v} {
+    set p [file join $d build $cell vmin_[lindex [T corners] 0].rpt]
+    set t [slurp $p]
+    set f [vmin_mhz [T pclk f_nominal]]
+    set below [format %.3g [expr {$v - [T vmin step]}]]
+    set n 0
+    incr n [regsub -line "(least working supply, D at the PCLK trough: )\\S+( V at $f \\()\\S+( V run below it: fails\\))" $t "\\1$v\\2$below\\3" t]
+    incr n [regsub -line {(least working supply at both frequencies, D at the PCLK trough: )\S+ V$} $t "\\1$v V" t]
+    if {$n != 2} { error "$p: $n of the two trough lines found" }
+    spit $p $t
+}
+test compare_vmin_claim_below_equal_above {
+    set c0 [lindex [T corners] 0]
+    set p [dict get [cmp_vmin pterf_1 $c0] trough]
+    set g [dict get [cmp_vmin dffpg_1 $c0] trough]
+    set st [T vmin step]
+    puts "from the build: pterf_1 $p V, dffpg_1 $g V (D at the PCLK trough, build/CELL/vmin_$c0.rpt)"
+    foreach {v want} [list \
+        [format %.3g [expr {$p + $st}]] "no worse by [format %+.3g [expr {-$st}]] V" \
+        $p "equal on the [format %g $st] V steps: not decided at that step" \
+        [format %.3g [expr {$p - $st}]] "worse by [format %+.3g $st] V"] {
+        set d [cmp_tree cmp_vmin_claim]
+        cmp_vmin_move $d dffpg_1 $v
+        lassign [cmp_run $d] rc out
+        assert {$rc == 0 && [regexp {GATE compare: PASS} $out]} $out
+        set l [regexp -all -inline -line "minimum supply no worse than conventional: pterf_1 \\S+ V against dffpg_1 .*$" $out]
+        assert {[llength $l] == 1} "dffpg_1 at $v V: [llength $l] claim lines:\n$out"
+        set want "minimum supply no worse than conventional: pterf_1 [format %.3g $p] V against dffpg_1 $v V ([vmin_claim_how]): $want; with D at each datasheet setup"
+        assert {[string first $want [lindex $l 0]] == 0} "dffpg_1 at $v V: want '$want', got '[lindex $l 0]'"
+    }
+}
+# every pair of the claim in the real comparison carries the figures of the
+# two vmin reports and the verdict they give
+test compare_vmin_claim_real_pairs {
+    set c0 [lindex [T corners] 0]
+    set out [slurp [file join [Troot] build compare.rpt]]
+    lassign [vmin_sides [cmp_flops]] erf conv
+    assert {[llength $erf] && [llength $conv]} "sides $erf / $conv"
+    foreach c $erf {
+        foreach q $conv {
+            set want [vmin_claim $c [dict get [cmp_vmin $c $c0] trough] $q [dict get [cmp_vmin $q $c0] trough] [vmin_claim_how] [T vmin step]]
+            assert {[string first "  $c0, $want; with D at each datasheet setup" $out] >= 0} "no line '$want' in build/compare.rpt"
+        }
+    }
+    # the README tables' line says what this step did not read
+    assert {[regexp {README tables: [^\n]*this step does not read the README} $out]} "the README tables line"
+}
 # the reference's dict removed, garbled or without its low-supply figures fails
 foreach how {removed garbled nolow} {
     test compare_reference_$how [list apply {{how} {

@@ -818,3 +818,17 @@ foreach ::el_k [lrange [T corners] 1 end] {
     set ::el_s [lindex [lmap c $::el_flops { if {[sp_clocking $c] ne "sine"} continue; set c }] 0]
     test energy_load_part_${::el_s}_$::el_k { el_check $::el_s $::el_k }
 }
+
+# --- the paper's claims in a sine-clocked flop's report (issue 30) ----------
+# recomputed from the items the session gives; with no item the line says
+# the claim was not recomputed and prints no figure (never "= " and nothing)
+test energy_claim_lines_items_or_not_recomputed {
+    set l [en_claim_dq {{0.106 at 1e+06 Hz} {0.260 at 5e+06 Hz}}]
+    assert {[string match "*, recomputed, not gated: D-Q delay near a quarter of the period; here D-Q/T (*) = 0.106 at 1e+06 Hz, 0.260 at 5e+06 Hz" $l]} $l
+    set l [en_claim_idle {{0.251 (D held 0), 0.255 (D held 1) at 1e+06 Hz}}]
+    assert {[string match "*, recomputed, not gated: near-zero idle energy; here idle energy / active energy per cycle = 0.251 (D held 0), 0.255 (D held 1) at 1e+06 Hz" $l]} $l
+    foreach l [list [en_claim_dq {}] [en_claim_idle {}]] {
+        assert {[string match "paper's claim (*), not recomputed: *; no sweep frequency inside [T pclk f_min] .. [T pclk f_max] Hz *" $l]} $l
+        assert {![regexp {recomputed, |here |= } $l]} "a figure or verdict in a claim not recomputed: $l"
+    }
+}

@@ -226,16 +226,213 @@ test sim_unknown_corner {
     set r [sim_tree sim_bad_corner]
     set out [sim_must_fail $r pterf_1 nocorner]
 }
+# --- the supply sweep's report (sweep_claims; issue 30) -----------------
+# The paper's claim "minimum supply no worse than conventional" recomputed
+# from the rows of one run of the sweep: each energy-recovering flop against
+# each conventional one (vmin_sides: pterf_1 against dffpg_1 and dffdk_1, as
+# the comparison report pairs them), or a line saying the pair was not
+# compared and why.  sw_claim_line finds the one line of a pair and checks
+# it: WANT {A B VERDICT} (the figures and the verdict's words written in the
+# test) or {not WHY} (no figure and no verdict, WHY in its reason).
+proc sw_flops {} { return [lmap c [cells] { if {[cell_get $c kind] ne "flop"} continue; set c }] }
+proc sw_claim_line {lines c q want} {
+    set mine [lsearch -all -inline -regexp $lines "minimum supply no worse than conventional: $c (\\S+ V )?against $q\\M"]
+    if {[llength $mine] != 1} { error "[llength $mine] lines of the pair $c, $q in:\n[join $lines \n]" }
+    set l [lindex $mine 0]
+    if {[lindex $want 0] eq "not"} {
+        if {![string match "*: $c against $q: not compared, *[lindex $want 1]*" $l]} { error "want not compared ([lindex $want 1]): $l" }
+        # past the claim's name, no figure against the other and no verdict
+        set rest [string range $l [expr {[string first "conventional: $c against" $l] + 13}] end]
+        if {[regexp { V against |no worse|worse by|equal on} $rest]} { error "a comparison stated for a pair not compared: $l" }
+    } else {
+        lassign $want a b v
+        if {![string match "*: $c $a V against $q $b V (*): $v" $l]} { error "want $c $a V against $q $b V: $v, got: $l" }
+    }
+    return $l
+}
+# the rows of one flop written in the test: every frequency captures at the
+# supplies of the grid from LEAST up ("" never), but not at those of FAILS;
+# in ascending or descending supply order
+proc sw_rows {least {order asc} {fails {}}} {
+    lassign [sweep_grid] corner vs fs dv
+    set r {}
+    foreach v [expr {$order eq "asc" ? $vs : [lreverse $vs]}] {
+        foreach f $fs {
+            set cap [expr {$least ne "" && $v >= $least - 1e-9 && $v ni $fails}]
+            lappend r [expr {$cap ? [sweep_row $v $f {0 1 0} 1.5e-7 1.25e-7] : [sweep_row $v $f {0 0 0} "" ""]}]
+        }
+    }
+    return $r
+}
+proc sw_claims {rows {errs {}}} {
+    lassign [sweep_grid] corner vs fs dv
+    return [sweep_claims $rows $errs $corner $vs $fs $dv]
+}
+test sim_sweep_claim_sides {
+    # the pairs the sweep compares are the comparison report's (flow/compare.tcl)
+    lassign [vmin_sides [sw_flops]] erf conv
+    assert {"pterf_1" in $erf && "dffpg_1" in $conv && "dffdk_1" in $conv} "energy-recovering $erf, conventional $conv"
+    assert {[vmin_sides_gap [sw_flops]] eq ""}
+    assert {[string match "*no conventional flop*" [vmin_sides_gap {pterf_1}]]}
+    assert {[string match "*no energy-recovering flop*" [vmin_sides_gap {dffpg_1 dffdk_1}]]}
+}
+# pterf_1's least supply below, equal to and above dffpg_1's (and dffdk_1's),
+# with the rows in both supply orders: each gives its verdict, so a least
+# taken as the greatest, or the two figures swapped, fails
+test sim_sweep_claim_below_equal_above {
+    set dv [lindex [T supply sweep] 2]
+    assert {[T supply sweep] eq {0.4 0.9 0.1}} "the cases below are for the template's 0.4 to 0.9 V in 0.1 V steps"
+    foreach order {asc desc} {
+        foreach {p g k vg vk} {
+            0.5 0.6 0.8 {no worse by -0.1 V} {no worse by -0.3 V}
+            0.7 0.5 0.4 {worse by +0.2 V} {worse by +0.3 V}
+            0.6 0.6 0.6 {equal on the 0.1 V steps: not decided at that step} {equal on the 0.1 V steps: not decided at that step}
+            0.4 0.4 0.9 {equal on the 0.1 V steps: not decided at that step} {no worse by -0.5 V}
+            0.9 0.8 0.9 {worse by +0.1 V} {equal on the 0.1 V steps: not decided at that step}
+        } {
+            set rows [dict create pterf_1 [sw_rows $p $order] dffpg_1 [sw_rows $g $order] dffdk_1 [sw_rows $k [expr {$order eq "asc" ? "desc" : "asc"}]]]
+            set l [sw_claims $rows]
+            sw_claim_line $l pterf_1 dffpg_1 [list $p $g $vg]
+            sw_claim_line $l pterf_1 dffdk_1 [list $p $k $vk]
+            assert {![llength [lsearch -all -regexp $l {not compared, }]]} "a pair not compared: $l"
+        }
+    }
+}
+# the head line says what was swept and compared: the flops of the run, the
+# corner (the others not swept), the frequencies and the supply step
+test sim_sweep_claim_says_what_it_compared {
+    lassign [sweep_grid] corner vs fs dv
+    set l [sw_claims [dict create pterf_1 [sw_rows 0.5] dffpg_1 [sw_rows 0.6]]]
+    set h [lindex $l 0]
+    assert {[string match "*recomputed from the rows of this run of the sweep, not gated: swept in this run pterf_1, dffpg_1;*" $h]} $h
+    assert {$corner eq [lindex [T corners] 0] && [string match "*at $corner only ([join [lrange [T corners] 1 end] {, }] not swept)*" $h]} $h
+    assert {[string match "*both [vmin_mhz [T pclk f_nominal]] and [vmin_mhz [T pclk f_min]] captured*" $h]} $h
+    assert {[string match "*[lindex $vs 0] to [lindex $vs end] V in [format %g $dv] V steps*known to one step*" $h]} $h
+    set ref [dict get [T reference row] cell]
+    assert {[llength [lsearch -all -glob $l "*not compared here: the kit's flop $ref*"]] == 1} $l
+}
+# a flop not swept in the run, a flop that captures at no supply, a flop
+# whose sweep stopped, and garbled rows: the pair is not compared (no
+# figure, no verdict), the other pair still is
+test sim_sweep_claim_not_compared {
+    set ok [sw_rows 0.5]
+    set cases [list \
+        missing [dict create pterf_1 $ok dffdk_1 [sw_rows 0.6]] {} dffpg_1 {dffpg_1 was not swept in this run} \
+        never   [dict create pterf_1 $ok dffpg_1 [sw_rows ""] dffdk_1 [sw_rows 0.6]] {} dffpg_1 {dffpg_1 captured at both frequencies at no supply of the sweep} \
+        stopped [dict create pterf_1 $ok dffdk_1 [sw_rows 0.6]] {dffpg_1 {ngspice stopped}} dffpg_1 {dffpg_1's sweep did not run to the end (ngspice stopped)}]
+    foreach {name rows errs who why} $cases {
+        set l [sw_claims $rows $errs]
+        sw_claim_line $l pterf_1 $who [list not $why]
+        sw_claim_line $l pterf_1 dffdk_1 {0.5 0.6 {no worse by -0.1 V}}
+    }
+    # pterf_1 itself not swept: neither pair compared
+    set l [sw_claims [dict create dffpg_1 $ok dffdk_1 $ok]]
+    foreach q {dffpg_1 dffdk_1} { sw_claim_line $l pterf_1 $q {not {pterf_1 was not swept in this run}} }
+    assert {[string match "*swept in this run dffpg_1, dffdk_1;*" [lindex $l 0]]} [lindex $l 0]
+    # nothing swept at all
+    set l [sw_claims {} [dict create pterf_1 boom]]
+    assert {[string match "*swept in this run none; stopped before its rows: pterf_1;*" [lindex $l 0]]} [lindex $l 0]
+    foreach q {dffpg_1 dffdk_1} { sw_claim_line $l pterf_1 $q {not {pterf_1's sweep did not run to the end (boom)}} }
+    # a flop the template does not have is refused
+    assert {[catch {sw_claims [dict create nokit_1 $ok]}]} "a flop not in the template was taken"
+}
+# garbled rows of dffpg_1, one damage at a time: not compared, naming why;
+# that flop's own report fails (sweep ran: FAIL), pterf_1's passes
+test sim_sweep_claim_garbled_rows {
+    lassign [sweep_grid] corner vs fs dv
+    set good [sw_rows 0.6]
+    set f0 [lindex $fs 0]
+    set i [lsearch -glob $good "0.7 *"]
+    assert {$i >= 0}
+    set yes [lindex $good $i]
+    foreach {name rows said} [list \
+        row_dropped    [lreplace $good $i $i]                                   {no row at 0.7 V} \
+        row_twice      [linsert $good 0 $yes]                                   {two rows at 0.7 V} \
+        supply_off     [lreplace $good $i $i [string map {0.7 0.75} $yes]]      {supply '0.75'} \
+        supply_text    [lreplace $good $i $i [string map {0.7 0.7V} $yes]]      {supply '0.7V'} \
+        freq_off       [lreplace $good $i $i [sweep_row 0.7 2e6 {0 1 0} 1e-7 1e-7]] {frequency '2e+06'} \
+        captures_word  [lreplace $good $i $i [string map {yes maybe} $yes]]     {captures 'maybe'} \
+        yes_no_ctq     [lreplace $good $i $i [sweep_row 0.7 $f0 {0 1 0} "" ""]]  {without its two clock-to-Q} \
+        no_with_ctq    [lreplace $good $i $i [sweep_row 0.7 $f0 {0 0 0} 1e-7 1e-7]] {not captured, yet with clock-to-Q} \
+        ctq_nan        [lreplace $good $i $i [sweep_row 0.7 $f0 {0 1 0} nan 1e-7]] {clock-to-Q 'nan'} \
+        bits_short     [lreplace $good $i $i [string map {yes NO(01)} [sweep_row 0.7 $f0 {0 1 0} "" ""]]] {captures 'NO(01)'} \
+        line_cut       [lreplace $good $i $i [string range $yes 0 8]]           {fields, not a row} \
+        no_rows        {}                                                        {no row at 0.4 V}] {
+        set l [sw_claims [dict create pterf_1 [sw_rows 0.5] dffpg_1 $rows dffdk_1 [sw_rows 0.6]]]
+        sw_claim_line $l pterf_1 dffpg_1 [list not "dffpg_1's rows are garbled (*$said"]
+        sw_claim_line $l pterf_1 dffdk_1 {0.5 0.6 {no worse by -0.1 V}}
+        lassign [sweep_report dffpg_1 {head} $rows "" $l $vs $fs] ok rpt
+        assert {!$ok && [string match "sweep ran: FAIL *" [lindex $rpt end]]} "$name: [lindex $rpt end]"
+        assert {[llength [lsearch -all -glob $rpt "least supply that captured at every frequency above: not read, the rows are garbled (*$said*"]] == 1} "$name: $rpt"
+        lassign [sweep_report pterf_1 {head} [sw_rows 0.5] "" $l $vs $fs] ok rpt
+        assert {$ok && [string match "sweep ran: PASS *" [lindex $rpt end]]} "$name: [lindex $rpt end]"
+    }
+}
+# a flop's own report: its least working supply read back from its rows
+# (both orders), supplies above it that fail named, none when none works,
+# and a sweep that stopped fails with no rows
+test sim_sweep_report_least {
+    lassign [sweep_grid] corner vs fs dv
+    foreach order {asc desc} {
+        lassign [sweep_report pterf_1 {h} [sw_rows 0.5 $order] "" {} $vs $fs] ok rpt
+        assert {$ok && [lsearch -exact $rpt "least supply that captured at every frequency above: 0.5 V"] >= 0} $rpt
+        lassign [sweep_report pterf_1 {h} [sw_rows 0.5 $order {0.7}] "" {} $vs $fs] ok rpt
+        assert {$ok && [lsearch -exact $rpt "least supply that captured at every frequency above: 0.5 V; above it some frequency did not capture at 0.7 V"] >= 0} $rpt
+        lassign [sweep_report pterf_1 {h} [sw_rows "" $order] "" {} $vs $fs] ok rpt
+        assert {$ok && [lsearch -exact $rpt "least supply that captured at every frequency above: none"] >= 0} $rpt
+    }
+    # one frequency failing at a supply makes that supply fail
+    set r [sw_rows 0.5]
+    set i [lsearch -glob $r "0.5 *[format %g [lindex $fs end]] *"]
+    assert {$i >= 0}
+    lassign [sweep_report pterf_1 {h} [lreplace $r $i $i [sweep_row 0.5 [lindex $fs end] {0 0 0} "" ""]] "" {} $vs $fs] ok rpt
+    assert {[lsearch -exact $rpt "least supply that captured at every frequency above: 0.6 V"] >= 0} $rpt
+    lassign [sweep_report pterf_1 {} {} "ngspice stopped" {CLAIMS} $vs $fs] ok rpt
+    assert {!$ok && [lindex $rpt 0] eq "error: ngspice stopped" && [string match "sweep ran: FAIL *" [lindex $rpt end]]} $rpt
+}
+# the check of these tests catches a report that states a comparison it
+# did not make: the line the sweep printed before issue 30 (a constant),
+# and a verdict printed for a flop that was not swept
+test sim_sweep_claim_check_catches_false_lines {
+    set old {{paper's claim (minimum supply no worse than conventional): not compared, no conventional flop in the library yet}}
+    assert {[catch {sw_claim_line $old pterf_1 dffpg_1 {0.5 0.5 x}}]} "the constant line passed"
+    set forged [list "  tt, minimum supply no worse than conventional: pterf_1 0.5 V against dffpg_1 0.5 V (D a quarter period before the clock): equal on the 0.1 V steps: not decided at that step"]
+    assert {[catch {sw_claim_line $forged pterf_1 dffpg_1 {not {dffpg_1 was not swept in this run}}}]} "a comparison for a flop not swept passed"
+    set forged [list "  tt, minimum supply no worse than conventional: pterf_1 against dffpg_1: not compared, dffpg_1 was not swept in this run; no worse by -0.1 V"]
+    assert {[catch {sw_claim_line $forged pterf_1 dffpg_1 {not {dffpg_1 was not swept in this run}}}]} "a verdict in a not-compared line passed"
+}
 test sim_supply_sweep_runs {
+    # pterf_1 alone on a copy holding pterf_1's build only: its rows, and
+    # no comparison stated with a flop this run did not sweep
     set r [sim_tree sim_sweep]
     lassign [sim_in $r sweep pterf_1] rc out
     assert {$rc == 0 && [regexp {GATE sweep: PASS} $out]} [string range $out end-2000 end]
     assert {[regexp {least supply that captured at every frequency above: ([0-9.]+) V} $out -> v]} $out
-    assert {[file exists [file join $r build pterf_1 sweep.rpt]]}
+    set rp [file join $r build pterf_1 sweep.rpt]
+    assert {[file exists $rp]}
+    set lines [split [slurp $rp] \n]
+    assert {[lindex $lines 0] eq "sweep pterf_1 (tclsh flow/sim.tcl sweep pterf_1)"} [lindex $lines 0]
+    assert {[string match "*swept in this run pterf_1;*" [lsearch -inline -glob $lines "paper's claim*"]]} $lines
+    foreach q {dffpg_1 dffdk_1} { sw_claim_line $lines pterf_1 $q [list not "$q was not swept in this run"] }
+    # the least line agrees with the rows printed above it
+    lassign [sweep_grid] corner vs fs dv
+    set rows [lsearch -all -inline -regexp $lines {^[0-9.]+\s+[0-9.e+]+\s+(yes|NO)}]
+    assert {[llength $rows] == [llength $vs] * [llength $fs]} "[llength $rows] rows"
+    assert {[lindex [sweep_least $rows $vs $fs] 0] eq $v} "least $v, the rows give [sweep_least $rows $vs $fs]"
+    assert {[lindex $lines end-1] eq "sweep ran: PASS (every supply and frequency of the grid has one row, read back whole; a report of figures, not a limit)"} [lindex $lines end-1]
 }
 test sim_supply_sweep_missing_netlist {
     set r [sim_tree sim_sweep_missing]
     file delete [file join $r build pterf_1 pterf_1.pex_tt.spice]
     lassign [sim_in $r sweep pterf_1] rc out
     assert {$rc != 0 && [regexp {GATE sweep: FAIL} $out]} $out
+    # its report says so (no older report stays behind) and compares nothing
+    set lines [split [slurp [file join $r build pterf_1 sweep.rpt]] \n]
+    assert {[string match "error: *missing netlist*" [lindex $lines 1]]} $lines
+    foreach q {dffpg_1 dffdk_1} { sw_claim_line $lines pterf_1 $q {not {pterf_1's sweep did not run to the end}} }
+}
+test sim_supply_sweep_not_a_flop {
+    set r [sim_tree sim_sweep_tap]
+    lassign [sim_in $r sweep tap_1] rc out
+    assert {$rc != 0 && [regexp {tap_1 is not a flop} $out] && [regexp {GATE sweep: FAIL} $out]} $out
 }

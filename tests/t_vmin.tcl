@@ -327,6 +327,56 @@ test vmin_both_both_orders {
         assert {[same [vmin_both $ans] $want]} "$ans: [vmin_both $ans], not '$want'"
     }
 }
+# --- the paper's minimum-supply claim (vmin_claim, shared by the comparison
+# report and the supply sweep; issue 30) ---------------------------------------
+# one pair's verdict from its two figures, written in the test, in both
+# orders: below is no worse, above is worse, and figures within half a step
+# are equal, deciding nothing at that step; just past half a step on each
+# side the verdict is decided
+test vmin_claim_verdicts_both_orders {
+    set how [vmin_claim_how]
+    foreach {a b step want} {
+        0.42 0.43 0.01 {no worse by -0.01 V}
+        0.43 0.42 0.01 {worse by +0.01 V}
+        0.42 0.42 0.01 {equal on the 0.01 V steps: not decided at that step}
+        0.5 0.6 0.1 {no worse by -0.1 V}
+        0.6 0.5 0.1 {worse by +0.1 V}
+        0.5 0.5 0.1 {equal on the 0.1 V steps: not decided at that step}
+        0.5 0.549 0.1 {equal on the 0.1 V steps: not decided at that step}
+        0.549 0.5 0.1 {equal on the 0.1 V steps: not decided at that step}
+        0.5 0.551 0.1 {no worse by -0.051 V}
+        0.551 0.5 0.1 {worse by +0.051 V}
+    } {
+        set l [vmin_claim pterf_1 $a dffpg_1 $b $how $step]
+        assert {$l eq "minimum supply no worse than conventional: pterf_1 $a V against dffpg_1 $b V ($how): $want"} "$a against $b, step $step: $l"
+    }
+    foreach bad {{x 0.5 0.1} {0.5 {} 0.1} {0.5 0.5 nan0}} {
+        assert {[catch {vmin_claim pterf_1 {*}[lrange $bad 0 1] [vmin_claim_how] [lindex $bad 2]}]} "$bad gave a line"
+    }
+    set l [vmin_claim_not pterf_1 dffpg_1 "dffpg_1 was not swept in this run"]
+    assert {$l eq "minimum supply no worse than conventional: pterf_1 against dffpg_1: not compared, dffpg_1 was not swept in this run"} $l
+}
+# the vmin report's note on where its figures are compared names the flops
+# the comparison report holds them against (vmin_sides), and at another
+# corner than the first says the comparison does not read them
+test vmin_compared_where_names_the_pairs {
+    set c0 [vmin_corner0]
+    set l [vmin_compared_where pterf_1 $c0]
+    assert {[string match "not compared with another flop in this report, which runs pterf_1 alone; *holds it against the same figure of dffdk_1, dffpg_1" $l]} $l
+    set l [vmin_compared_where dffpg_1 $c0]
+    assert {[string match "*holds it against the same figure of pterf_1" $l]} $l
+    foreach k [lrange [T corners] 1 end] {
+        set l [vmin_compared_where pterf_1 $k]
+        assert {[string match "*reads the $c0 vmin reports only, not this $k one" $l] && ![string match "*holds it*" $l]} $l
+    }
+    # each built flop's report holds that note and no verdict of its own
+    foreach cell [vmin_flops] {
+        set rp [file join [Troot] build $cell vmin_$c0.rpt]
+        set cl [lsearch -all -inline -glob [split [slurp $rp] \n] "*paper's claim*"]
+        assert {[llength $cl] == 1 && [string match "*; [vmin_compared_where $cell $c0]" [lindex $cl 0]]} "$rp: $cl"
+        assert {![regexp {no worse by|worse by|equal on} [lindex $cl 0]]} "$rp states a comparison: $cl"
+    }
+}
 test vmin_parse_both_orders {
     # a report written in the test, with the setup search first and with the trough
     # search first: the same figures; a report lacking one search's line or

@@ -61,6 +61,7 @@
 | eresim, echeck | flow/energy.tcl -resim, flow/writers.tcl check-energy | energy_CORNER.dict, lib/ | eresim_CORNER.dict, echeck_CORNER.rpt |
 | vmin | flow/sim.tcl vmin | C.pex_tt.spice, char_tt.dict, C.v | vmin_tt.rpt (first corner only; D at the datasheet setup and at the PCLK trough) |
 | vmin-check | flow/sim.tcl vmin-check | vmin_tt.rpt, C.pex_tt.spice | vmincheck_tt.rpt (a bench of its own at each figure and one step below) |
+| sweep | flow/sim.tcl sweep ?CELL ...? (`make sweep`, not in CI) | each named flop's C.pex_tt.spice (default every flop) | sweep.rpt of each (first corner only: captures and clock-to-Q at each supply of `T supply sweep`, at f_nominal and f_min, D at the trough; the least working supply read back from its rows; the paper's minimum-supply claim recomputed from the rows of every flop of the run, each pair of `vmin_sides` compared or named not compared with why: `sweep_claims`) |
 | compare | flow/compare.tcl | every flop's energy_CORNER.dict, vmin_tt.rpt, LEF, netlist | build/compare.rpt (the flops side by side; the paper's claims recomputed, not gated; the README's tables) |
 | readme | flow/compare.tcl readme ?README? ?REPORT? | README.md, build/compare.rpt | its verdict only: every entry of the README's comparison tables against the report's README tables, within the entry's printed rounding, and no figure outside the tables (run by tests/t_compare.tcl) |
 | reference | flow/reference.tcl (`rerun`: its 1.8 V arcs alone, no dict) | the kit's GDS and SPICE library ($PDK_ROOT), the template's `reference` block | build/reference/REF.dict, REF.rpt, REF the kit's sky130_fd_sc_hd__dfxtp_1, never in the library: extracted from a copy of the kit's GDS under build/reference (extract_main), run by the flops' benches (char, energy, vmin procs) at 1.8 V tt 25 C and at tt 0.5 V; a reference row for the comparison |
