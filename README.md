@@ -65,6 +65,21 @@ holds a pterf_1 chain on an unbuffered forked PCLK, a dffpg_1 chain on a square 
 chain on a sine CLK_dk. Each cell's datasheet (`cells/NAME/datasheet.md`) names the runs its figures
 come from.
 
+The supply sweep (`make sweep`: the build, then `tclsh flow/sim.tcl sweep`; not run in CI) runs each
+flop on its extracted netlist at tt only (ss is not swept), at each supply of the template's
+`supply sweep` (0.4 to 0.9 V in 0.1 V steps) at 5 MHz and at 1 MHz, D a quarter period before the
+clock, and writes build/CELL/sweep.rpt: captures and clock-to-Q per supply, the least supply at
+which both frequencies captured (read back from its rows), and the paper's "minimum supply no worse
+than conventional" recomputed from the rows of that run for each pair the comparison report holds
+(pterf_1 against dffpg_1 and against dffdk_1). A pair with a flop that the run did not sweep, whose
+sweep stopped, that captured at no supply or whose rows are garbled gets a line saying that it was
+not compared and why; the kit's flop is not swept. Its least supplies are known to one step only,
+so equal figures decide nothing: in `make -k -j3 sweep` of 2026-12-18 (commit 8010cd6, tt) pterf_1,
+dffpg_1 and dffdk_1 each first captured at both frequencies at 0.5 V (each missed at 5 MHz at
+0.4 V), so the sweep reports both pairs equal on its steps and not decided. The comparison report of
+the same build holds the finer figures of the minimum working supply search (0.01 V steps) against
+each other.
+
 The specification's planted fault (use case 1: the pterf pull-down narrowed below the cross-coupled
 PMOS; capture must fail at ss) is run by `tests/t_fault.tcl` on two narrowed copies of pterf_1, each
 drawn, extracted, DRC- and LVS-checked by the flow's own steps, with the bench of case c-1 at ss
