@@ -146,3 +146,13 @@ proc same {a b} {
 }
 
 source $::harness_file
+
+# set the tap pitch of the copy D's template to SITES sites (t_drc, t_kdrc)
+proc tree_tap_pitch {d sites} {
+    set tf [file join $d tech template.tcl]
+    set t [slurp $tf]
+    set p [format %.3f [expr {$sites * [T site width]}]]
+    assert {[regsub {(dict set table tap pitch\s+)[0-9.]+} $t "\\1$p" t] == 1}
+    spit $tf $t
+    return $d
+}

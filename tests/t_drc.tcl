@@ -217,15 +217,7 @@ test drc_pitch_rows_placed {
 # the gate on a tap pitch in a copy's template: TAP as the cell, a pitch of
 # TS + TS - 1 sites leaves a gap one site short (the gate fails, saying the
 # cell does not fit), TS + TS sites an exact fit (the gate passes)
-proc drc_pitch_tree {name sites} {
-    set d [drc_tree $name]
-    set tf [file join $d tech template.tcl]
-    set t [slurp $tf]
-    set p [format %.3f [expr {$sites * [T site width]}]]
-    assert {[regsub {(dict set table tap pitch\s+)[0-9.]+} $t "\\1$p" t] == 1}
-    spit $tf $t
-    return $d
-}
+proc drc_pitch_tree {name sites} { return [tree_tap_pitch [drc_tree $name] $sites] }
 test drc_pitch_too_narrow_fails {
     lassign [drc_gap] ps ts gap
     set d [drc_pitch_tree drc_pitch_narrow [expr {2 * $ts - 1}]]

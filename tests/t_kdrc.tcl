@@ -124,15 +124,7 @@ test kdrc_missing_fill_fails {
 }
 
 # the copy's template set to a tap pitch of SITES sites
-proc kd_pitch_tree {name sites} {
-    set d [kd_cell_tree $name]
-    set tf [file join $d tech template.tcl]
-    set t [slurp $tf]
-    set p [format %.3f [expr {$sites * [T site width]}]]
-    assert {[regsub {(dict set table tap pitch\s+)[0-9.]+} $t "\\1$p" t] == 1}
-    spit $tf $t
-    return $d
-}
+proc kd_pitch_tree {name sites} { return [tree_tap_pitch [kd_cell_tree $name] $sites] }
 # the test cell is 3 sites, the test tap 1: at the template's pitch the gap
 # holds copies abutted; a pitch of 7 sites two copies, 5 one and a fill, 4
 # one exactly (the gate passes, printing the row it built); 3 none (fails)
