@@ -1,12 +1,12 @@
 /* joulatch_ss: joulatch cells at corner ss (0.6 V, -40 C, RC max).
    Written by: tclsh flow/writers.tcl liberty ss.  Read from:
      dffdk_1: LEF SIZE 14.880 x 3.330 from build/dffdk_1/dffdk_1.lef
-     dffdk_1: build/dffdk_1/char_ss.dict of 2026-12-18 19:27 UTC, made by 'tclsh flow/char.tcl dffdk_1 ss' on dffdk_1.pex_ss.spice; power from build/dffdk_1/energy_ss.dict of 2026-12-18 20:21 UTC, made by 'tclsh flow/energy.tcl dffdk_1 ss'
+     dffdk_1: build/dffdk_1/char_ss.dict of 2026-12-18 20:54 UTC, made by 'tclsh flow/char.tcl dffdk_1 ss' on dffdk_1.pex_ss.spice; power from build/dffdk_1/energy_ss.dict of 2026-12-18 20:56 UTC, made by 'tclsh flow/energy.tcl dffdk_1 ss'
      dffpg_1: LEF SIZE 9.600 x 3.330 from build/dffpg_1/dffpg_1.lef
-     dffpg_1: build/dffpg_1/char_ss.dict of 2026-12-18 19:26 UTC, made by 'tclsh flow/char.tcl dffpg_1 ss' on dffpg_1.pex_ss.spice; power from build/dffpg_1/energy_ss.dict of 2026-12-18 20:24 UTC, made by 'tclsh flow/energy.tcl dffpg_1 ss'
+     dffpg_1: build/dffpg_1/char_ss.dict of 2026-12-18 20:53 UTC, made by 'tclsh flow/char.tcl dffpg_1 ss' on dffpg_1.pex_ss.spice; power from build/dffpg_1/energy_ss.dict of 2026-12-18 20:55 UTC, made by 'tclsh flow/energy.tcl dffpg_1 ss'
      fill_1: LEF SIZE 0.480 x 3.330 from build/fill_1/fill_1.lef
      pterf_1: LEF SIZE 10.080 x 3.330 from build/pterf_1/pterf_1.lef
-     pterf_1: build/pterf_1/char_ss.dict of 2026-12-18 19:25 UTC, made by 'tclsh flow/char.tcl pterf_1 ss' on pterf_1.pex_ss.spice; power from build/pterf_1/energy_ss.dict of 2026-12-18 20:24 UTC, made by 'tclsh flow/energy.tcl pterf_1 ss'
+     pterf_1: build/pterf_1/char_ss.dict of 2026-12-18 20:52 UTC, made by 'tclsh flow/char.tcl pterf_1 ss' on pterf_1.pex_ss.spice; power from build/pterf_1/energy_ss.dict of 2026-12-18 20:53 UTC, made by 'tclsh flow/energy.tcl pterf_1 ss'
      tap_1: LEF SIZE 0.960 x 3.330 from build/tap_1/tap_1.lef
    Thresholds: delays at 50 %, transitions 20-80 % of supply. */
 library ("joulatch_ss") {
@@ -88,7 +88,7 @@ library ("joulatch_ss") {
       when : "CLK&!D&!Q" ;
     }
     leakage_power () {
-      value : 0.0073476 ;
+      value : 0.007347598 ;
       when : "CLK&D&Q" ;
     }
     cell_leakage_power : 0.01144116 ;
@@ -170,7 +170,7 @@ library ("joulatch_ss") {
         }
         fall_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.004831746, 0.003956964, 0.003037985") ;
+          values ("0.004831742, 0.003956964, 0.003037988") ;
         }
       }
       internal_power () {
@@ -244,7 +244,7 @@ library ("joulatch_ss") {
       when : "!CLK&!D&!Q" ;
     }
     leakage_power () {
-      value : 0.00551648 ;
+      value : 0.00551658 ;
       when : "!CLK&D&Q" ;
     }
     leakage_power () {
@@ -255,7 +255,7 @@ library ("joulatch_ss") {
       value : 0.005558634 ;
       when : "CLK&D&Q" ;
     }
-    cell_leakage_power : 0.005537715 ;
+    cell_leakage_power : 0.00553774 ;
     ff ("IQ", "IQN") {
       clocked_on : "CLK" ;
       next_state : "D" ;
@@ -334,22 +334,22 @@ library ("joulatch_ss") {
         when : "!D&!Q" ;
         rise_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.001431699, 0.001238762, 0.001203962, 0.001136019") ;
+          values ("0.001432019, 0.001239972, 0.001203959, 0.001136022") ;
         }
         fall_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.001285152, 0.001113646, 0.001002936, 0.001000582") ;
+          values ("0.001283586, 0.001113852, 0.001003009, 0.001000572") ;
         }
       }
       internal_power () {
         when : "D&Q" ;
         rise_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.001537652, 0.001348216, 0.001311829, 0.001241536") ;
+          values ("0.001537482, 0.001348216, 0.001311829, 0.001241536") ;
         }
         fall_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.001179706, 0.001006059, 0.0008950992, 0.0008953658") ;
+          values ("0.001180006, 0.001006059, 0.0008950991, 0.0008953658") ;
         }
       }
     }
@@ -363,11 +363,11 @@ library ("joulatch_ss") {
         related_pin : "CLK" ;
         rise_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.00513324, 0.005231087, 0.00530396, 0.00536703") ;
+          values ("0.005133827, 0.005230387, 0.005303927, 0.005367047") ;
         }
         fall_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.0045714, 0.004513747, 0.00448308, 0.00445723") ;
+          values ("0.004571687, 0.004513047, 0.004483047, 0.004457007") ;
         }
       }
       timing () {
@@ -445,10 +445,10 @@ library ("joulatch_ss") {
       when : "PCLK&!D&!Q" ;
     }
     leakage_power () {
-      value : 0.003018198 ;
+      value : 0.003018196 ;
       when : "PCLK&D&Q" ;
     }
-    cell_leakage_power : 0.004340371 ;
+    cell_leakage_power : 0.00434037 ;
     ff ("IQ", "IQN") {
       clocked_on : "PCLK" ;
       next_state : "D" ;
@@ -523,7 +523,7 @@ library ("joulatch_ss") {
         when : "!D&!Q" ;
         rise_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.0006245308, 0.0006715071, 0.0006927622") ;
+          values ("0.0006245311, 0.0006715071, 0.0006927625") ;
         }
         fall_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
@@ -552,11 +552,11 @@ library ("joulatch_ss") {
         related_pin : "PCLK" ;
         rise_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.005282462, 0.005019374, 0.004806974") ;
+          values ("0.00528246, 0.005019374, 0.004806974") ;
         }
         fall_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.006066262, 0.005834288, 0.005636852") ;
+          values ("0.006066261, 0.00583426, 0.005636852") ;
         }
       }
       timing () {

@@ -1,12 +1,12 @@
 /* joulatch_tt: joulatch cells at corner tt (0.5 V, 25 C, RC nom).
    Written by: tclsh flow/writers.tcl liberty tt.  Read from:
      dffdk_1: LEF SIZE 14.880 x 3.330 from build/dffdk_1/dffdk_1.lef
-     dffdk_1: build/dffdk_1/char_tt.dict of 2026-12-18 19:27 UTC, made by 'tclsh flow/char.tcl dffdk_1 tt' on dffdk_1.pex_tt.spice; power from build/dffdk_1/energy_tt.dict of 2026-12-18 20:21 UTC, made by 'tclsh flow/energy.tcl dffdk_1 tt'
+     dffdk_1: build/dffdk_1/char_tt.dict of 2026-12-18 20:55 UTC, made by 'tclsh flow/char.tcl dffdk_1 tt' on dffdk_1.pex_tt.spice; power from build/dffdk_1/energy_tt.dict of 2026-12-18 20:57 UTC, made by 'tclsh flow/energy.tcl dffdk_1 tt'
      dffpg_1: LEF SIZE 9.600 x 3.330 from build/dffpg_1/dffpg_1.lef
-     dffpg_1: build/dffpg_1/char_tt.dict of 2026-12-18 19:26 UTC, made by 'tclsh flow/char.tcl dffpg_1 tt' on dffpg_1.pex_tt.spice; power from build/dffpg_1/energy_tt.dict of 2026-12-18 20:21 UTC, made by 'tclsh flow/energy.tcl dffpg_1 tt'
+     dffpg_1: build/dffpg_1/char_tt.dict of 2026-12-18 20:53 UTC, made by 'tclsh flow/char.tcl dffpg_1 tt' on dffpg_1.pex_tt.spice; power from build/dffpg_1/energy_tt.dict of 2026-12-18 20:55 UTC, made by 'tclsh flow/energy.tcl dffpg_1 tt'
      fill_1: LEF SIZE 0.480 x 3.330 from build/fill_1/fill_1.lef
      pterf_1: LEF SIZE 10.080 x 3.330 from build/pterf_1/pterf_1.lef
-     pterf_1: build/pterf_1/char_tt.dict of 2026-12-18 19:25 UTC, made by 'tclsh flow/char.tcl pterf_1 tt' on pterf_1.pex_tt.spice; power from build/pterf_1/energy_tt.dict of 2026-12-18 20:21 UTC, made by 'tclsh flow/energy.tcl pterf_1 tt'
+     pterf_1: build/pterf_1/char_tt.dict of 2026-12-18 20:52 UTC, made by 'tclsh flow/char.tcl pterf_1 tt' on pterf_1.pex_tt.spice; power from build/pterf_1/energy_tt.dict of 2026-12-18 20:53 UTC, made by 'tclsh flow/energy.tcl pterf_1 tt'
      tap_1: LEF SIZE 0.960 x 3.330 from build/tap_1/tap_1.lef
    Thresholds: delays at 50 %, transitions 20-80 % of supply. */
 library ("joulatch_tt") {
@@ -166,11 +166,11 @@ library ("joulatch_tt") {
         when : "!D&!Q" ;
         rise_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.0008431365, 0.002736305, 0.002873169") ;
+          values ("0.0008431399, 0.002736305, 0.002873169") ;
         }
         fall_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.003615647, 0.002190698, 0.002384789") ;
+          values ("0.003615647, 0.002190695, 0.002384789") ;
         }
       }
       internal_power () {
@@ -195,11 +195,11 @@ library ("joulatch_tt") {
         related_pin : "CLK" ;
         rise_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.002493347, 0.002515309, 0.002588867") ;
+          values ("0.002493347, 0.002515309, 0.002588883") ;
         }
         fall_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.002735037, 0.002609973, 0.002447547") ;
+          values ("0.002735037, 0.002609973, 0.002447523") ;
         }
       }
       timing () {
@@ -334,22 +334,22 @@ library ("joulatch_tt") {
         when : "!D&!Q" ;
         rise_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.0008800383, 0.000763225, 0.0007609717, 0.000843525") ;
+          values ("0.000880455, 0.000763225, 0.0007609717, 0.000843525") ;
         }
         fall_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.000883645, 0.0007214217, 0.0006662683, 0.0006957217") ;
+          values ("0.0008837583, 0.0007214217, 0.000666255, 0.0006957217") ;
         }
       }
       internal_power () {
         when : "D&Q" ;
         rise_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.0009452628, 0.0008301928, 0.0008300395, 0.0009106795") ;
+          values ("0.0009445995, 0.0008303528, 0.0008300362, 0.0009106428") ;
         }
         fall_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.0008178595, 0.0006588562, 0.0006001828, 0.0006312928") ;
+          values ("0.0008181795, 0.0006588595, 0.0006001562, 0.0006312628") ;
         }
       }
     }
@@ -363,11 +363,11 @@ library ("joulatch_tt") {
         related_pin : "CLK" ;
         rise_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.003758007, 0.003840497, 0.003892233, 0.003990147") ;
+          values ("0.003757907, 0.00384043, 0.00389231, 0.00398892") ;
         }
         fall_power ("power_4") {
           index_1 ("1, 10, 40, 100") ;
-          values ("0.003101417, 0.003033855, 0.003034663, 0.003110367") ;
+          values ("0.003102625, 0.003032908, 0.00303468, 0.003111112") ;
         }
       }
       timing () {
@@ -552,11 +552,11 @@ library ("joulatch_tt") {
         related_pin : "PCLK" ;
         rise_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.003040271, 0.00293182, 0.003045369") ;
+          values ("0.003040272, 0.00293182, 0.003045361") ;
         }
         fall_power ("power_3") {
           index_1 ("40.96, 102.4, 204.8") ;
-          values ("0.003393909, 0.003176138, 0.003058601") ;
+          values ("0.00339391, 0.003176124, 0.003057965") ;
         }
       }
       timing () {

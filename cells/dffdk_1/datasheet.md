@@ -14,8 +14,8 @@ its clock part the driver's supply less the same chain unloaded); fJ per cycle, 
 | corner | f (MHz) | idle D=0 sine / square (fJ) | active sine / square (fJ) | idle D=1 sine / square (fJ) | lower in every segment | square clock-to-Q rise / fall (ns) |
 |---|---|---|---|---|---|---|
 | tt | 1 | 7.200 / 9.424 | 10.359 / 12.613 | 7.231 / 9.482 | sine | 51.85 / 58.22 |
-| tt | 5 | 4.847 / 7.736 | 8.076 / 10.985 | 4.827 / 7.782 | sine | 50.11 / 56.50 |
-| ss | 1 | 7.381 / 11.431 | 11.986 / 16.050 | 7.456 / 11.520 | sine | 71.65 / 90.05 |
+| tt | 5 | 4.847 / 7.736 | 8.076 / 10.986 | 4.827 / 7.782 | sine | 50.11 / 56.50 |
+| ss | 1 | 7.381 / 11.430 | 11.986 / 16.050 | 7.456 / 11.520 | sine | 71.65 / 90.05 |
 | ss | 5 | 6.973 / 11.293 | 11.508 / 15.940 | 6.975 / 11.383 | sine | 70.51 / 88.96 |
 
 From build/dffdk_1/energy_CORNER.dict (`tclsh flow/energy.tcl dffdk_1 CORNER`), checked against the
@@ -113,8 +113,8 @@ the greatest over both D edges and every D transition. Each figure names its run
 
 Runs:
 
-- [r1] tt: `tclsh flow/char.tcl dffdk_1 tt` run 2026-12-18T19:27:54Z on dffdk_1.pex_tt.spice (md5 0209cebcbe5576bc9f1f26b92041301a), wrote build/dffdk_1/char_tt.dict; commit cde21a5, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
-- [r2] ss: `tclsh flow/char.tcl dffdk_1 ss` run 2026-12-18T19:27:40Z on dffdk_1.pex_ss.spice (md5 c87d8f97cf4f9098f4b125ead6995a01), wrote build/dffdk_1/char_ss.dict; commit cde21a5, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
+- [r1] tt: `tclsh flow/char.tcl dffdk_1 tt` run 2026-12-18T20:55:20Z on dffdk_1.pex_tt.spice (md5 165a1a282fd937b2ee20000a71f77ecb), wrote build/dffdk_1/char_tt.dict; commit df9ccad when this datasheet was written
+- [r2] ss: `tclsh flow/char.tcl dffdk_1 ss` run 2026-12-18T20:54:52Z on dffdk_1.pex_ss.spice (md5 9da86bddf6ddaae66a1d0523e293b3d8), wrote build/dffdk_1/char_ss.dict; commit df9ccad when this datasheet was written
 
 ## Energy per cycle
 
@@ -156,15 +156,15 @@ Leakage, CLK held and D held (Q = D), nW: CLK at its trough, D=0: 0.01542; CLK a
 
 Runs:
 
-- [e1] tt: `tclsh flow/energy.tcl dffdk_1 tt` run 2026-12-18T20:21:44Z on dffdk_1.pex_tt.spice (md5 0209cebcbe5576bc9f1f26b92041301a), wrote build/dffdk_1/energy_tt.dict; commit cde21a5, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
-- [e2] ss: `tclsh flow/energy.tcl dffdk_1 ss` run 2026-12-18T20:21:41Z on dffdk_1.pex_ss.spice (md5 c87d8f97cf4f9098f4b125ead6995a01), wrote build/dffdk_1/energy_ss.dict; commit cde21a5, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
+- [e1] tt: `tclsh flow/energy.tcl dffdk_1 tt` run 2026-12-18T20:57:25Z on dffdk_1.pex_tt.spice (md5 165a1a282fd937b2ee20000a71f77ecb), wrote build/dffdk_1/energy_tt.dict; commit df9ccad when this datasheet was written
+- [e2] ss: `tclsh flow/energy.tcl dffdk_1 ss` run 2026-12-18T20:56:56Z on dffdk_1.pex_ss.spice (md5 9da86bddf6ddaae66a1d0523e293b3d8), wrote build/dffdk_1/energy_ss.dict; commit df9ccad when this datasheet was written
 
 The paper's idle-energy claim ("A 225 MHz Resonant Clocked ASIC Chip", section 5: near-zero idle energy) is
 printed, not gated, in each corner's report (build/dffdk_1/energy_CORNER.rpt): idle over active energy per cycle.
 
 ## Minimum working supply
 
-From build/dffdk_1/vmin_tt.rpt of 2026-12-18 20:27 UTC (`tclsh flow/sim.tcl vmin dffdk_1 tt`; 0.01 V steps):
+From build/dffdk_1/vmin_tt.rpt of 2026-12-18 20:58 UTC (`tclsh flow/sim.tcl vmin dffdk_1 tt`; 0.01 V steps):
 
 - `least working supply: 0.41 V at 1 MHz (0.4 V run below it: fails)`
 - `least working supply: 0.49 V at 5 MHz (0.48 V run below it: fails)`
@@ -172,7 +172,7 @@ From build/dffdk_1/vmin_tt.rpt of 2026-12-18 20:27 UTC (`tclsh flow/sim.tcl vmin
 - `least working supply, D at the PCLK trough: 0.4 V at 1 MHz (0.39 V run below it: fails)`
 - `least working supply, D at the PCLK trough: 0.49 V at 5 MHz (0.48 V run below it: fails)`
 - `least working supply at both frequencies, D at the PCLK trough: 0.49 V`
-- `paper's claim: minimum supply no worse than conventional (A 225 MHz Resonant Clocked ASIC Chip, section 5): dffdk_1's two figures printed above, 0.49 V at both frequencies with D at the PCLK trough (the supply at which the flop runs with D settled well before the clock: the figure to hold against a conventional flop's minimum supply); and 0.49 V at both frequencies with D at the datasheet setup (a measure of the setup's margin against supply: that setup is the char bisection's least passing time at the corner's 0.5 V); the comparison with the other flops is made in the comparison report (tclsh flow/compare.tcl, build/compare.rpt)`
+- `paper's claim: minimum supply no worse than conventional (A 225 MHz Resonant Clocked ASIC Chip, section 5): dffdk_1's two figures printed above, 0.49 V at both frequencies with D at the PCLK trough (the supply at which the flop runs with D settled well before the clock: the figure to hold against a conventional flop's minimum supply); and 0.49 V at both frequencies with D at the datasheet setup (a measure of the setup's margin against supply: that setup is the char bisection's least passing time at the corner's 0.5 V); not compared with another flop in this report, which runs dffdk_1 alone; the comparison report (tclsh flow/compare.tcl, build/compare.rpt) reads its figure with D at the PCLK trough and holds it against the same figure of pterf_1`
 - `GATE vmin: PASS`
 - ss: not run (the search runs at tt only).
 
@@ -184,12 +184,12 @@ energy per cycle against frequency, both corners), written by gnuplot from build
 
 ## Simulation reports
 
-- tt: build/dffdk_1/sim_tt.rpt of 2026-12-18 20:26 UTC (tclsh flow/sim.tcl dffdk_1 tt):
+- tt: build/dffdk_1/sim_tt.rpt of 2026-12-18 20:57 UTC (tclsh flow/sim.tcl dffdk_1 tt):
     - `late: equal; Q took 0 and 1 and both edges: yes`
     - `early: equal; Q took 0 and 1 and both edges: yes`
     - `not run here: the D-Q sweep over frequency, energy per cycle and leakage (tclsh flow/energy.tcl dffdk_1 tt)`
     - `GATE sim: PASS`
-- tt: build/dffdk_1/energy_tt.rpt of 2026-12-18 20:21 UTC (tclsh flow/energy.tcl dffdk_1 tt):
+- tt: build/dffdk_1/energy_tt.rpt of 2026-12-18 20:57 UTC (tclsh flow/energy.tcl dffdk_1 tt):
     - `highest sweep frequency that captured: 5000000.0 Hz`
     - `paper's claim (A 225 MHz Resonant Clocked ASIC Chip, section 3.2), recomputed, not gated: D-Q delay near a quarter of the period; here D-Q/T (the greater of rise and fall, D at the setup) = 0.091 at 1e+06 Hz, 0.154 at 2e+06 Hz, 0.416 at 5e+06 Hz`
     - `paper's claim (A 225 MHz Resonant Clocked ASIC Chip, section 5), recomputed, not gated: near-zero idle energy; here idle energy / active energy per cycle = 0.695 (D held 0), 0.698 (D held 1) at 1e+06 Hz, 0.648 (D held 0), 0.652 (D held 1) at 2e+06 Hz, 0.600 (D held 0), 0.598 (D held 1) at 5e+06 Hz`
@@ -202,12 +202,12 @@ energy per cycle against frequency, both corners), written by gnuplot from build
   | 2e+06 | -6.191e-08 | -6.191e-08 | yes | 7.046e-08 | 7.682e-08 | 0.154 | yes |
   | 5e+06 | -2.336e-08 | -1.141e-08 | yes | 6.553e-08 | 8.322e-08 | 0.416 | yes |
 
-- ss: build/dffdk_1/sim_ss.rpt of 2026-12-18 20:26 UTC (tclsh flow/sim.tcl dffdk_1 ss):
+- ss: build/dffdk_1/sim_ss.rpt of 2026-12-18 20:57 UTC (tclsh flow/sim.tcl dffdk_1 ss):
     - `late: equal; Q took 0 and 1 and both edges: yes`
     - `early: equal; Q took 0 and 1 and both edges: yes`
     - `not run here: the D-Q sweep over frequency, energy per cycle and leakage (tclsh flow/energy.tcl dffdk_1 ss)`
     - `GATE sim: PASS`
-- ss: build/dffdk_1/energy_ss.rpt of 2026-12-18 20:21 UTC (tclsh flow/energy.tcl dffdk_1 ss):
+- ss: build/dffdk_1/energy_ss.rpt of 2026-12-18 20:56 UTC (tclsh flow/energy.tcl dffdk_1 ss):
     - `highest sweep frequency that captured: 5000000.0 Hz`
     - `paper's claim (A 225 MHz Resonant Clocked ASIC Chip, section 3.2), recomputed, not gated: D-Q delay near a quarter of the period; here D-Q/T (the greater of rise and fall, D at the setup) = 0.132 at 1e+06 Hz, 0.228 at 2e+06 Hz, 0.819 at 5e+06 Hz`
     - `paper's claim (A 225 MHz Resonant Clocked ASIC Chip, section 5), recomputed, not gated: near-zero idle energy; here idle energy / active energy per cycle = 0.616 (D held 0), 0.622 (D held 1) at 1e+06 Hz, 0.615 (D held 0), 0.622 (D held 1) at 2e+06 Hz, 0.606 (D held 0), 0.606 (D held 1) at 5e+06 Hz`
@@ -221,4 +221,4 @@ energy per cycle against frequency, both corners), written by gnuplot from build
   | 5e+06 | 2.164e-08 | 2.375e-08 | yes | 1.429e-07 | 1.637e-07 | 0.819 | yes |
 
 
-Written by: tclsh flow/writers.tcl datasheet dffdk_1 (commit cde21a5, with uncommitted changes in flow/ cells/ tech/).
+Written by: tclsh flow/writers.tcl datasheet dffdk_1 (commit df9ccad).

@@ -123,8 +123,8 @@ the greatest over both D edges and every D transition. Each figure names its run
 
 Runs:
 
-- [r1] tt: `tclsh flow/char.tcl dffpg_1 tt` run 2026-12-18T19:26:41Z on dffpg_1.pex_tt.spice (md5 60a17bc8af921932592149094c68a40a), wrote build/dffpg_1/char_tt.dict; commit cde21a5, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
-- [r2] ss: `tclsh flow/char.tcl dffpg_1 ss` run 2026-12-18T19:26:36Z on dffpg_1.pex_ss.spice (md5 a3d9e061445376b97f863125d0ccb324), wrote build/dffpg_1/char_ss.dict; commit cde21a5, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
+- [r1] tt: `tclsh flow/char.tcl dffpg_1 tt` run 2026-12-18T20:53:38Z on dffpg_1.pex_tt.spice (md5 4cfdd89fdf34566f210e812d2a9710a7), wrote build/dffpg_1/char_tt.dict; commit df9ccad when this datasheet was written
+- [r2] ss: `tclsh flow/char.tcl dffpg_1 ss` run 2026-12-18T20:53:41Z on dffpg_1.pex_ss.spice (md5 1f1afeab283630ac853e00835f3fbbe2), wrote build/dffpg_1/char_ss.dict; commit df9ccad when this datasheet was written
 
 ## Energy per cycle
 
@@ -142,9 +142,9 @@ energy and is listed on its own (driver, active).
 
 | f (MHz) | idle D=0 (fJ) | idle D=1 (fJ) | active (fJ) | active clock (fJ) | active VPWR (fJ) | CLK rise / fall (ns) | driver, active (fJ) | Q load, active (fJ) | Q follows D |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 5.831 | 5.830 | 9.885 | 2.478 | 7.407 | 1.80 / 1.60 | 0.777 | 0.621 | yes |
+| 1 | 5.831 | 5.830 | 9.886 | 2.479 | 7.407 | 1.80 / 1.60 | 0.777 | 0.621 | yes |
 | 2 | 4.909 | 4.908 | 8.913 | 2.482 | 6.431 | 1.81 / 1.60 | 0.655 | 0.625 | yes |
-| 5 | 4.376 | 4.377 | 8.344 | 2.493 | 5.851 | 1.80 / 1.60 | 0.583 | 0.627 | yes |
+| 5 | 4.377 | 4.377 | 8.344 | 2.493 | 5.851 | 1.80 / 1.60 | 0.583 | 0.627 | yes |
 | 7 (outside the range) | 4.280 | 4.281 | 8.241 | 2.497 | 5.744 | 1.80 / 1.60 | 0.570 | 0.629 | yes |
 | 10 (outside the range) | 4.218 | 4.218 | 8.183 | 2.527 | 5.656 | 1.80 / 1.60 | 0.560 | 0.627 | yes |
 | 20 (outside the range) | 4.131 | 4.132 | 6.142 | 2.390 | 3.752 | 1.79 / 1.60 | 0.552 | 0.003 | no |
@@ -155,10 +155,10 @@ added: over that sharp point, total (clock / VPWR); the flop's own crossover sho
 
 | target (ns) | measured rise / fall (ns) | idle D=0 (fJ) | idle D=1 (fJ) | active (fJ) | added idle D=0 (fJ) | added active (fJ) |
 |---|---|---|---|---|---|---|
-| 1 | 1.80 / 1.60 | 5.831 | 5.830 | 9.885 | 0.000 (0.000 / 0.000) | 0.000 (0.000 / 0.000) |
-| 10 | 9.27 / 9.71 | 5.552 | 5.556 | 9.616 | -0.279 (-0.259 / -0.020) | -0.269 (-0.256 / -0.013) |
-| 40 | 36.66 / 38.81 | 5.494 | 5.497 | 9.584 | -0.336 (-0.312 / -0.024) | -0.301 (-0.311 / 0.010) |
-| 100 | 92.26 / 95.89 | 5.606 | 5.609 | 9.783 | -0.224 (-0.329 / 0.105) | -0.102 (-0.330 / 0.228) |
+| 1 | 1.80 / 1.60 | 5.831 | 5.830 | 9.886 | 0.000 (0.000 / 0.000) | 0.000 (0.000 / 0.000) |
+| 10 | 9.27 / 9.71 | 5.552 | 5.556 | 9.616 | -0.280 (-0.259 / -0.020) | -0.270 (-0.257 / -0.013) |
+| 40 | 36.66 / 38.81 | 5.494 | 5.497 | 9.584 | -0.337 (-0.312 / -0.025) | -0.302 (-0.311 / 0.010) |
+| 100 | 92.26 / 95.89 | 5.606 | 5.609 | 9.783 | -0.225 (-0.329 / 0.104) | -0.103 (-0.330 / 0.227) |
 
 Ideal source (named as such, not what a clock driver spends): CLK from an ideal square of 10 ns at 1 MHz, its integral
 with returned charge counted: idle D=0 0.075 fJ (delivered 1.134, returned 1.058),
@@ -173,10 +173,10 @@ Leakage, CLK held by an ideal level and D held (Q = D), nW: CLK low, D=0: 1.578;
 
 | f (MHz) | idle D=0 (fJ) | idle D=1 (fJ) | active (fJ) | active clock (fJ) | active VPWR (fJ) | CLK rise / fall (ns) | driver, active (fJ) | Q load, active (fJ) | Q follows D |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 6.162 | 6.162 | 11.914 | 3.858 | 8.057 | 2.31 / 2.43 | 0.733 | 0.898 | yes |
-| 2 | 6.180 | 6.180 | 11.947 | 3.863 | 8.084 | 2.31 / 2.43 | 0.730 | 0.908 | yes |
-| 5 | 6.194 | 6.196 | 11.963 | 3.873 | 8.090 | 2.30 / 2.42 | 0.741 | 0.908 | yes |
-| 7 (outside the range) | 6.222 | 6.223 | 11.991 | 3.906 | 8.084 | 2.31 / 2.42 | 0.742 | 0.905 | yes |
+| 1 | 6.161 | 6.162 | 11.914 | 3.858 | 8.057 | 2.31 / 2.43 | 0.733 | 0.898 | yes |
+| 2 | 6.180 | 6.181 | 11.947 | 3.863 | 8.084 | 2.31 / 2.43 | 0.732 | 0.911 | yes |
+| 5 | 6.195 | 6.195 | 11.963 | 3.873 | 8.090 | 2.30 / 2.42 | 0.741 | 0.908 | yes |
+| 7 (outside the range) | 6.222 | 6.223 | 11.991 | 3.907 | 8.084 | 2.31 / 2.42 | 0.742 | 0.904 | yes |
 | 10 (outside the range) | 6.225 | 6.226 | 9.119 | 3.855 | 5.264 | 2.30 / 2.42 | 0.743 | 0.003 | no |
 | 20 (outside the range) | 6.123 | 8.048 | 7.313 | 3.812 | 3.502 | 2.30 / 2.42 | 0.742 | 0.002 | no |
 
@@ -186,31 +186,31 @@ added: over that sharp point, total (clock / VPWR); the flop's own crossover sho
 
 | target (ns) | measured rise / fall (ns) | idle D=0 (fJ) | idle D=1 (fJ) | active (fJ) | added idle D=0 (fJ) | added active (fJ) |
 |---|---|---|---|---|---|---|
-| 1 | 2.31 / 2.43 | 6.162 | 6.162 | 11.914 | 0.000 (0.000 / 0.000) | 0.000 (0.000 / 0.000) |
-| 10 | 9.48 / 9.28 | 5.797 | 5.799 | 11.571 | -0.364 (-0.359 / -0.006) | -0.344 (-0.356 / 0.013) |
-| 40 | 37.19 / 37.03 | 5.652 | 5.652 | 11.445 | -0.510 (-0.461 / -0.049) | -0.469 (-0.460 / -0.009) |
-| 100 | 92.84 / 93.95 | 5.582 | 5.582 | 11.394 | -0.580 (-0.507 / -0.073) | -0.521 (-0.507 / -0.014) |
+| 1 | 2.31 / 2.43 | 6.161 | 6.162 | 11.914 | 0.000 (0.000 / 0.000) | 0.000 (0.000 / 0.000) |
+| 10 | 9.48 / 9.28 | 5.799 | 5.799 | 11.571 | -0.362 (-0.358 / -0.003) | -0.344 (-0.356 / 0.013) |
+| 40 | 37.19 / 37.03 | 5.652 | 5.652 | 11.445 | -0.509 (-0.461 / -0.048) | -0.469 (-0.459 / -0.009) |
+| 100 | 92.84 / 93.95 | 5.582 | 5.582 | 11.394 | -0.579 (-0.507 / -0.072) | -0.521 (-0.507 / -0.014) |
 
 Ideal source (named as such, not what a clock driver spends): CLK from an ideal square of 10 ns at 1 MHz, its integral
-with returned charge counted: idle D=0 0.114 fJ (delivered 1.777, returned 1.663),
+with returned charge counted: idle D=0 0.113 fJ (delivered 1.775, returned 1.662),
 against the driver's clock part at its own sharp edge 3.859 fJ and C V^2 = 3.439 fJ of the pin.
 
 On the sine clock of a sine-clocked flop at 1 MHz (an ideal source, returned charge counted): idle D=0
 2.264 fJ (clock 0.061, VPWR 2.203), active 8.070 fJ (clock 0.057, VPWR 8.012).
 
-Leakage, CLK held by an ideal level and D held (Q = D), nW: CLK low, D=0: 0.005518; CLK low, D=1: 0.005516; CLK high, D=0: 0.005558; CLK high, D=1: 0.005559; the greatest 0.005559 nW [e2].
+Leakage, CLK held by an ideal level and D held (Q = D), nW: CLK low, D=0: 0.005518; CLK low, D=1: 0.005517; CLK high, D=0: 0.005558; CLK high, D=1: 0.005559; the greatest 0.005559 nW [e2].
 
 Runs:
 
-- [e1] tt: `tclsh flow/energy.tcl dffpg_1 tt` run 2026-12-18T20:21:30Z on dffpg_1.pex_tt.spice (md5 60a17bc8af921932592149094c68a40a), wrote build/dffpg_1/energy_tt.dict; commit cde21a5, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
-- [e2] ss: `tclsh flow/energy.tcl dffpg_1 ss` run 2026-12-18T20:22:22Z on dffpg_1.pex_ss.spice (md5 a3d9e061445376b97f863125d0ccb324), wrote build/dffpg_1/energy_ss.dict; commit cde21a5, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
+- [e1] tt: `tclsh flow/energy.tcl dffpg_1 tt` run 2026-12-18T20:55:29Z on dffpg_1.pex_tt.spice (md5 4cfdd89fdf34566f210e812d2a9710a7), wrote build/dffpg_1/energy_tt.dict; commit df9ccad when this datasheet was written
+- [e2] ss: `tclsh flow/energy.tcl dffpg_1 ss` run 2026-12-18T20:55:53Z on dffpg_1.pex_ss.spice (md5 1f1afeab283630ac853e00835f3fbbe2), wrote build/dffpg_1/energy_ss.dict; commit df9ccad when this datasheet was written
 
 The Liberty's CLK internal_power is read from the crossover runs at the index's transitions, less 1/2 C V^2 of
 the pin per transition, which a timing tool adds as switching power.
 
 ## Minimum working supply
 
-From build/dffpg_1/vmin_tt.rpt of 2026-12-18 20:25 UTC (`tclsh flow/sim.tcl vmin dffpg_1 tt`; 0.01 V steps):
+From build/dffpg_1/vmin_tt.rpt of 2026-12-18 20:58 UTC (`tclsh flow/sim.tcl vmin dffpg_1 tt`; 0.01 V steps):
 
 - `least working supply: 0.46 V at 1 MHz (0.45 V run below it: fails)`
 - `least working supply: 0.47 V at 5 MHz (0.46 V run below it: fails)`
@@ -218,7 +218,7 @@ From build/dffpg_1/vmin_tt.rpt of 2026-12-18 20:25 UTC (`tclsh flow/sim.tcl vmin
 - `least working supply, D at the PCLK trough: 0.35 V at 1 MHz (0.34 V run below it: fails)`
 - `least working supply, D at the PCLK trough: 0.43 V at 5 MHz (0.42 V run below it: fails)`
 - `least working supply at both frequencies, D at the PCLK trough: 0.43 V`
-- `paper's claim: minimum supply no worse than conventional (A 225 MHz Resonant Clocked ASIC Chip, section 5): dffpg_1's two figures printed above, 0.43 V at both frequencies with D at the PCLK trough (the supply at which the flop runs with D settled well before the clock: the figure to hold against a conventional flop's minimum supply); and 0.47 V at both frequencies with D at the datasheet setup (a measure of the setup's margin against supply: that setup is the char bisection's least passing time at the corner's 0.5 V); the comparison with the other flops is made in the comparison report (tclsh flow/compare.tcl, build/compare.rpt)`
+- `paper's claim: minimum supply no worse than conventional (A 225 MHz Resonant Clocked ASIC Chip, section 5): dffpg_1's two figures printed above, 0.43 V at both frequencies with D at the PCLK trough (the supply at which the flop runs with D settled well before the clock: the figure to hold against a conventional flop's minimum supply); and 0.47 V at both frequencies with D at the datasheet setup (a measure of the setup's margin against supply: that setup is the char bisection's least passing time at the corner's 0.5 V); not compared with another flop in this report, which runs dffpg_1 alone; the comparison report (tclsh flow/compare.tcl, build/compare.rpt) reads its figure with D at the PCLK trough and holds it against the same figure of pterf_1`
 - `GATE vmin: PASS`
 - ss: not run (the search runs at tt only).
 
@@ -230,12 +230,12 @@ energy per cycle against frequency, both corners), written by gnuplot from build
 
 ## Simulation reports
 
-- tt: build/dffpg_1/sim_tt.rpt of 2026-12-18 20:25 UTC (tclsh flow/sim.tcl dffpg_1 tt):
+- tt: build/dffpg_1/sim_tt.rpt of 2026-12-18 20:57 UTC (tclsh flow/sim.tcl dffpg_1 tt):
     - `late: equal; Q took 0 and 1 and both edges: yes`
     - `early: equal; Q took 0 and 1 and both edges: yes`
     - `not run here: the D-Q sweep over frequency, energy per cycle and leakage (tclsh flow/energy.tcl dffpg_1 tt)`
     - `GATE sim: PASS`
-- tt: build/dffpg_1/energy_tt.rpt of 2026-12-18 20:21 UTC (tclsh flow/energy.tcl dffpg_1 tt):
+- tt: build/dffpg_1/energy_tt.rpt of 2026-12-18 20:55 UTC (tclsh flow/energy.tcl dffpg_1 tt):
     - `highest sweep frequency that captured: 20000000.0 Hz`
     - `greatest leakage of the four held states: 2.122 nW`
     - `GATE energy: PASS`
@@ -249,12 +249,12 @@ energy per cycle against frequency, both corners), written by gnuplot from build
   | 1e+07 | 1.68e-08 | 9.766e-09 | yes | 4.179e-08 | 3.254e-08 | 0.418 | no |
   | 2e+07 | 1.68e-08 | 9.766e-09 | yes | 4.184e-08 | 3.256e-08 | 0.837 | no |
 
-- ss: build/dffpg_1/sim_ss.rpt of 2026-12-18 20:24 UTC (tclsh flow/sim.tcl dffpg_1 ss):
+- ss: build/dffpg_1/sim_ss.rpt of 2026-12-18 20:57 UTC (tclsh flow/sim.tcl dffpg_1 ss):
     - `late: equal; Q took 0 and 1 and both edges: yes`
     - `early: equal; Q took 0 and 1 and both edges: yes`
     - `not run here: the D-Q sweep over frequency, energy per cycle and leakage (tclsh flow/energy.tcl dffpg_1 ss)`
     - `GATE sim: PASS`
-- ss: build/dffpg_1/energy_ss.rpt of 2026-12-18 20:22 UTC (tclsh flow/energy.tcl dffpg_1 ss):
+- ss: build/dffpg_1/energy_ss.rpt of 2026-12-18 20:55 UTC (tclsh flow/energy.tcl dffpg_1 ss):
     - `highest sweep frequency that captured: 10000000.0 Hz`
     - `greatest leakage of the four held states: 0.005559 nW`
     - `GATE energy: PASS`
@@ -268,4 +268,4 @@ energy per cycle against frequency, both corners), written by gnuplot from build
   | 1e+07 | 2.734e-08 | 2.734e-08 | yes | 7.133e-08 | 5.843e-08 | 0.713 | no |
 
 
-Written by: tclsh flow/writers.tcl datasheet dffpg_1 (commit cde21a5, with uncommitted changes in flow/ cells/ tech/).
+Written by: tclsh flow/writers.tcl datasheet dffpg_1 (commit df9ccad).

@@ -66,8 +66,8 @@ the greatest over both D edges and every D transition. Each figure names its run
 
 Runs:
 
-- [r1] tt: `tclsh flow/char.tcl pterf_1 tt` run 2026-12-18T19:25:52Z on pterf_1.pex_tt.spice (md5 67fb3e03ef2e844920cf17e7f857b181), wrote build/pterf_1/char_tt.dict; commit cde21a5, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
-- [r2] ss: `tclsh flow/char.tcl pterf_1 ss` run 2026-12-18T19:25:36Z on pterf_1.pex_ss.spice (md5 3c2934ea945c58480146253eaccfd946), wrote build/pterf_1/char_ss.dict; commit cde21a5, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
+- [r1] tt: `tclsh flow/char.tcl pterf_1 tt` run 2026-12-18T20:52:45Z on pterf_1.pex_tt.spice (md5 122d2b1adc370e3fc33bb227be935542), wrote build/pterf_1/char_tt.dict; commit df9ccad when this datasheet was written
+- [r2] ss: `tclsh flow/char.tcl pterf_1 ss` run 2026-12-18T20:52:43Z on pterf_1.pex_ss.spice (md5 b5d76364a2f02a41cb84a309a4d29130), wrote build/pterf_1/char_ss.dict; commit df9ccad when this datasheet was written
 
 ## Energy per cycle
 
@@ -85,7 +85,7 @@ energy and is listed on its own (driver, active).
 
 | f (MHz) | idle D=0 (fJ) | idle D=1 (fJ) | active (fJ) | active PCLK (fJ) | active VPWR (fJ) | PCLK delivered (fJ) | PCLK returned (fJ) | returned | idle PCLK returned | driver, active (fJ) | Q load, active (fJ) | Q follows D |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 1.234 | 1.254 | 4.921 | 0.686 | 4.235 | 1.407 | 0.722 | 51% | 72% | 1.091 | 0.626 | yes |
+| 1 | 1.234 | 1.254 | 4.920 | 0.686 | 4.235 | 1.407 | 0.722 | 51% | 72% | 1.091 | 0.626 | yes |
 | 2 | 0.701 | 0.725 | 4.392 | 0.740 | 3.652 | 1.466 | 0.726 | 50% | 76% | 0.971 | 0.625 | yes |
 | 5 | 0.407 | 0.436 | 4.263 | 0.906 | 3.357 | 1.604 | 0.698 | 44% | 76% | 0.900 | 0.626 | yes |
 | 7 (outside the range) | 0.360 | 0.392 | 4.306 | 0.993 | 3.312 | 1.667 | 0.674 | 40% | 75% | 0.891 | 0.626 | yes |
@@ -99,7 +99,7 @@ Leakage, PCLK held and D held (Q = D), nW: PCLK at its trough, D=0: 1.091; PCLK 
 | f (MHz) | idle D=0 (fJ) | idle D=1 (fJ) | active (fJ) | active PCLK (fJ) | active VPWR (fJ) | PCLK delivered (fJ) | PCLK returned (fJ) | returned | idle PCLK returned | driver, active (fJ) | Q load, active (fJ) | Q follows D |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | 1 | 0.234 | 0.276 | 6.377 | 1.817 | 4.560 | 2.636 | 0.819 | 31% | 77% | 1.227 | 0.896 | yes |
-| 2 | 0.257 | 0.302 | 6.606 | 2.006 | 4.601 | 2.761 | 0.755 | 27% | 74% | 1.227 | 0.889 | yes |
+| 2 | 0.257 | 0.302 | 6.606 | 2.005 | 4.601 | 2.761 | 0.755 | 27% | 74% | 1.227 | 0.889 | yes |
 | 5 | 0.286 | 0.332 | 6.883 | 2.264 | 4.619 | 2.874 | 0.609 | 21% | 69% | 1.238 | 0.903 | yes |
 | 7 (outside the range) | 0.294 | 0.340 | 6.973 | 2.350 | 4.623 | 2.854 | 0.504 | 18% | 67% | 1.239 | 0.905 | yes |
 | 10 (outside the range) | 0.301 | 0.345 | 4.418 | 2.369 | 2.049 | 2.776 | 0.407 | 15% | 64% | 1.245 | 0.046 | no |
@@ -109,15 +109,15 @@ Leakage, PCLK held and D held (Q = D), nW: PCLK at its trough, D=0: 0.005198; PC
 
 Runs:
 
-- [e1] tt: `tclsh flow/energy.tcl pterf_1 tt` run 2026-12-18T20:20:28Z on pterf_1.pex_tt.spice (md5 67fb3e03ef2e844920cf17e7f857b181), wrote build/pterf_1/energy_tt.dict; commit cde21a5, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
-- [e2] ss: `tclsh flow/energy.tcl pterf_1 ss` run 2026-12-18T20:22:15Z on pterf_1.pex_ss.spice (md5 3c2934ea945c58480146253eaccfd946), wrote build/pterf_1/energy_ss.dict; commit cde21a5, with uncommitted changes in flow/ cells/ tech/ when this datasheet was written
+- [e1] tt: `tclsh flow/energy.tcl pterf_1 tt` run 2026-12-18T20:53:31Z on pterf_1.pex_tt.spice (md5 122d2b1adc370e3fc33bb227be935542), wrote build/pterf_1/energy_tt.dict; commit df9ccad when this datasheet was written
+- [e2] ss: `tclsh flow/energy.tcl pterf_1 ss` run 2026-12-18T20:53:29Z on pterf_1.pex_ss.spice (md5 b5d76364a2f02a41cb84a309a4d29130), wrote build/pterf_1/energy_ss.dict; commit df9ccad when this datasheet was written
 
 The paper's idle-energy claim ("A 225 MHz Resonant Clocked ASIC Chip", section 5: near-zero idle energy) is
 printed, not gated, in each corner's report (build/pterf_1/energy_CORNER.rpt): idle over active energy per cycle.
 
 ## Minimum working supply
 
-From build/pterf_1/vmin_tt.rpt of 2026-12-18 20:26 UTC (`tclsh flow/sim.tcl vmin pterf_1 tt`; 0.01 V steps):
+From build/pterf_1/vmin_tt.rpt of 2026-12-18 20:58 UTC (`tclsh flow/sim.tcl vmin pterf_1 tt`; 0.01 V steps):
 
 - `least working supply: 0.49 V at 1 MHz (0.48 V run below it: fails)`
 - `least working supply: 0.48 V at 5 MHz (0.47 V run below it: fails)`
@@ -125,7 +125,7 @@ From build/pterf_1/vmin_tt.rpt of 2026-12-18 20:26 UTC (`tclsh flow/sim.tcl vmin
 - `least working supply, D at the PCLK trough: 0.34 V at 1 MHz (0.33 V run below it: fails)`
 - `least working supply, D at the PCLK trough: 0.42 V at 5 MHz (0.41 V run below it: fails)`
 - `least working supply at both frequencies, D at the PCLK trough: 0.42 V`
-- `paper's claim: minimum supply no worse than conventional (A 225 MHz Resonant Clocked ASIC Chip, section 5): pterf_1's two figures printed above, 0.42 V at both frequencies with D at the PCLK trough (the supply at which the flop runs with D settled well before the clock: the figure to hold against a conventional flop's minimum supply); and 0.49 V at both frequencies with D at the datasheet setup (a measure of the setup's margin against supply: that setup is the char bisection's least passing time at the corner's 0.5 V); the comparison with the other flops is made in the comparison report (tclsh flow/compare.tcl, build/compare.rpt)`
+- `paper's claim: minimum supply no worse than conventional (A 225 MHz Resonant Clocked ASIC Chip, section 5): pterf_1's two figures printed above, 0.42 V at both frequencies with D at the PCLK trough (the supply at which the flop runs with D settled well before the clock: the figure to hold against a conventional flop's minimum supply); and 0.49 V at both frequencies with D at the datasheet setup (a measure of the setup's margin against supply: that setup is the char bisection's least passing time at the corner's 0.5 V); not compared with another flop in this report, which runs pterf_1 alone; the comparison report (tclsh flow/compare.tcl, build/compare.rpt) reads its figure with D at the PCLK trough and holds it against the same figure of dffdk_1, dffpg_1`
 - `GATE vmin: PASS`
 - ss: not run (the search runs at tt only).
 
@@ -137,12 +137,12 @@ energy per cycle against frequency, both corners), written by gnuplot from build
 
 ## Simulation reports
 
-- tt: build/pterf_1/sim_tt.rpt of 2026-12-18 20:25 UTC (tclsh flow/sim.tcl pterf_1 tt):
+- tt: build/pterf_1/sim_tt.rpt of 2026-12-18 20:57 UTC (tclsh flow/sim.tcl pterf_1 tt):
     - `late: equal; Q took 0 and 1 and both edges: yes`
     - `early: equal; Q took 0 and 1 and both edges: yes`
     - `not run here: the D-Q sweep over frequency, energy per cycle and leakage (tclsh flow/energy.tcl pterf_1 tt)`
     - `GATE sim: PASS`
-- tt: build/pterf_1/energy_tt.rpt of 2026-12-18 20:20 UTC (tclsh flow/energy.tcl pterf_1 tt):
+- tt: build/pterf_1/energy_tt.rpt of 2026-12-18 20:53 UTC (tclsh flow/energy.tcl pterf_1 tt):
     - `highest sweep frequency that captured: 20000000.0 Hz`
     - `paper's claim (A 225 MHz Resonant Clocked ASIC Chip, section 3.2), recomputed, not gated: D-Q delay near a quarter of the period; here D-Q/T (the greater of rise and fall, D at the setup) = 0.106 at 1e+06 Hz, 0.150 at 2e+06 Hz, 0.260 at 5e+06 Hz`
     - `paper's claim (A 225 MHz Resonant Clocked ASIC Chip, section 5), recomputed, not gated: near-zero idle energy; here idle energy / active energy per cycle = 0.251 (D held 0), 0.255 (D held 1) at 1e+06 Hz, 0.160 (D held 0), 0.165 (D held 1) at 2e+06 Hz, 0.095 (D held 0), 0.102 (D held 1) at 5e+06 Hz`
@@ -158,12 +158,12 @@ energy per cycle against frequency, both corners), written by gnuplot from build
   | 1e+07 | 2.5e-08 | 2.5e-08 | yes | 5.234e-08 | 6.173e-08 | 0.617 | no |
   | 2e+07 | 1.25e-08 | 1.25e-08 | yes | 3.594e-08 | 4.238e-08 | 0.848 | no |
 
-- ss: build/pterf_1/sim_ss.rpt of 2026-12-18 20:25 UTC (tclsh flow/sim.tcl pterf_1 ss):
+- ss: build/pterf_1/sim_ss.rpt of 2026-12-18 20:57 UTC (tclsh flow/sim.tcl pterf_1 ss):
     - `late: equal; Q took 0 and 1 and both edges: yes`
     - `early: equal; Q took 0 and 1 and both edges: yes`
     - `not run here: the D-Q sweep over frequency, energy per cycle and leakage (tclsh flow/energy.tcl pterf_1 ss)`
     - `GATE sim: PASS`
-- ss: build/pterf_1/energy_ss.rpt of 2026-12-18 20:22 UTC (tclsh flow/energy.tcl pterf_1 ss):
+- ss: build/pterf_1/energy_ss.rpt of 2026-12-18 20:53 UTC (tclsh flow/energy.tcl pterf_1 ss):
     - `highest sweep frequency that captured: 7000000.0 Hz`
     - `paper's claim (A 225 MHz Resonant Clocked ASIC Chip, section 3.2), recomputed, not gated: D-Q delay near a quarter of the period; here D-Q/T (the greater of rise and fall, D at the setup) = 0.109 at 1e+06 Hz, 0.203 at 2e+06 Hz, 0.463 at 5e+06 Hz`
     - `paper's claim (A 225 MHz Resonant Clocked ASIC Chip, section 5), recomputed, not gated: near-zero idle energy; here idle energy / active energy per cycle = 0.037 (D held 0), 0.043 (D held 1) at 1e+06 Hz, 0.039 (D held 0), 0.046 (D held 1) at 2e+06 Hz, 0.042 (D held 0), 0.048 (D held 1) at 5e+06 Hz`
@@ -178,4 +178,4 @@ energy per cycle against frequency, both corners), written by gnuplot from build
   | 7e+06 | 3.571e-08 | 3.571e-08 | yes | 9.083e-08 | 1.238e-07 | 0.866 | no |
 
 
-Written by: tclsh flow/writers.tcl datasheet pterf_1 (commit cde21a5, with uncommitted changes in flow/ cells/ tech/).
+Written by: tclsh flow/writers.tcl datasheet pterf_1 (commit df9ccad).

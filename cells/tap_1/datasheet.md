@@ -25,7 +25,7 @@ The DC test of a cell with no logic (tclsh flow/sim.tcl tap_1 CORNER, on the ext
 tclsh flow/extract.tcl dc tap_1 CORNER; its limit T dc tol and pull T dc pull in tech/template.tcl).
 The placement's netlist holds no well or rail resistance (C only), so the test measures the extracted connectivity.
 
-- tt: build/tap_1/sim_tt.rpt of 2026-12-18 20:21 UTC (tclsh flow/sim.tcl tap_1 tt):
+- tt: build/tap_1/sim_tt.rpt of 2026-12-18 20:51 UTC (tclsh flow/sim.tcl tap_1 tt):
     - `placement: fill_1 | tap_1 | fill_1 (tclsh flow/extract.tcl dc tap_1 tt, Magic style ngspice(), C only)`
     - `drive: VPWR at tap_1 #1 VPWR; VGND at tap_1 #1 VGND; models tt, 25 C`
     - `limit: |V(probe) - V(rail)| <= 0.01 x VDD = 0.005 V (T dc tol); pull 100000 ohm toward the other rail (T dc pull)`
@@ -35,7 +35,7 @@ The placement's netlist holds no well or rail resistance (C only), so the test m
     - `probe sub_right (fill_1 #2 VNB, rail VGND): V 1e-17 V, deviation 1e-17 V (limit 0.005 V; path 2e-12 ohm): PASS`
     - `corner tt: PASS`
     - `GATE sim: PASS`
-- ss: build/tap_1/sim_ss.rpt of 2026-12-18 20:21 UTC (tclsh flow/sim.tcl tap_1 ss):
+- ss: build/tap_1/sim_ss.rpt of 2026-12-18 20:51 UTC (tclsh flow/sim.tcl tap_1 ss):
     - `placement: fill_1 | tap_1 | fill_1 (tclsh flow/extract.tcl dc tap_1 ss, Magic style ngspice(hrhc), C only)`
     - `drive: VPWR at tap_1 #1 VPWR; VGND at tap_1 #1 VGND; models ss, -40 C`
     - `limit: |V(probe) - V(rail)| <= 0.01 x VDD = 0.006 V (T dc tol); pull 100000 ohm toward the other rail (T dc pull)`
@@ -46,4 +46,4 @@ The placement's netlist holds no well or rail resistance (C only), so the test m
     - `corner ss: PASS`
     - `GATE sim: PASS`
 
-Written by: tclsh flow/writers.tcl datasheet tap_1 (commit cde21a5, with uncommitted changes in flow/ cells/ tech/).
+Written by: tclsh flow/writers.tcl datasheet tap_1 (commit df9ccad).
