@@ -145,8 +145,6 @@ proc same {a b} {
     return [expr {$a eq $b}]
 }
 
-source $::harness_file
-
 # set the tap pitch of the copy D's template to SITES sites (t_drc, t_kdrc)
 proc tree_tap_pitch {d sites} {
     set tf [file join $d tech template.tcl]
@@ -156,3 +154,5 @@ proc tree_tap_pitch {d sites} {
     spit $tf $t
     return $d
 }
+
+source $::harness_file
