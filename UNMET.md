@@ -23,7 +23,7 @@ check passes that line only while its row is here, and fails a row whose line no
 | row | clock-net feasibility: R and C of the routed Pclk net, RC low-pass equations (peak swing, phase skew, P_sin/P_conv = pi*omega*RC) checked against ngspice; reproduces the factor of 17 from 120 ohm, 37.5 pF and 670 kHz | not built yet (use case 4) |
 | row | the 0.4 to 0.9 V supply sweep from a make target | `make sweep` runs `tclsh flow/sim.tcl sweep` (tt models, extracted netlists) and writes build/CELL/sweep.rpt for pterf_1, dffpg_1 and dffdk_1, each with the paper's minimum-supply claim recomputed from that run's rows (pterf_1 against dffpg_1 and against dffdk_1, or a line saying a pair was not compared and why); in `make -k -j3 sweep` of 2026-12-18 (commit 8010cd6, tt) all three first capture at both 5 MHz and 1 MHz at 0.5 V, so both pairs are not decided at the sweep's 0.1 V step; not run in CI, and ss is not swept |
 | figure | pterf_1 driving pterf_1 at the lowest working frequency | at 1 MHz the characterised hold (tt 131-148 ns, ss up to 292 ns) exceeds pterf_1's own clock-to-Q (tt 132 ns, ss 181 ns), so a shift chain of pterf_1 clocked at 1 MHz misses hold; the routed block is timed at 5 MHz (200 ns), where OpenSTA shows positive hold slack (char and sta runs of 2026-12-17) |
-| figure | CI within the specification's 60 minutes on a 2-core machine (and the 45 minutes asked for there) | `.ci/run` on a clean clone with an empty HOME, `taskset -c 0,1`, commit ad25c09, 2026-12-18, on this machine (Xeon @ 2.00GHz): 6016 s (build 4672 s, tests 1339 s), 815 passed, 0 failed; for most of that time a `.ci/run` on cores 2-7 ran beside it (ad25c09: 2300 s, build 1717 s; then ace6eb9: 2354 s, build 1778 s). The previous landing recorded 2459 s on 2 cores for a smaller flow on a faster machine; most of the build is ngspice (characterisation, energy sessions and their re-simulations), which was not cut here |
+| figure | CI within the specification's 60 minutes on a 2-core machine (and the 45 minutes asked for there) | met on the machine of 2026-12-18 evening (AMD EPYC): `.ci/run` on a clean clone with an empty HOME, `taskset -c 0,1`, commit 19c90e5: 2267 s (build 1561 s), 873 passed, 0 failed, with a `.ci/run` on cores 2-7 beside it for its first 864 s; not met on the machine of the earlier run of the same day (Xeon @ 2.00GHz): commit ad25c09 took 6016 s there (build 4672 s, tests 1339 s), 815 passed, 0 failed. A 2-core machine as slow as that one would still take over 60 minutes; most of the build is ngspice (characterisation, energy sessions and their re-simulations), which was not cut |
 | figure | well and rail resistance in the DC test of tap_1 and fill_1 | the placements of the DC test (`tclsh flow/extract.tcl dc CELL CORNER`) are extracted with C only: Magic 8.3.629 crashes (segmentation violation) in `extresist all` on fill_1 \| tap_1 \| fill_1 as on tap_1 alone (run of 2026-12-18), so the netlist joins each well and rail port to its rail by a zero-ohm resistor (ngspice sets it to 1e-12 ohm) and the test checks the extracted connections; the well's own resistance (nwell 950 ohm/sq in the kit's Magic tech file) is not in it |
 | figure | the p-substrate probes of the DC test | Magic extracts the p-substrate (pwell and unpainted ground) as one node, so a VNB probe of the placement reaches VGND through any p-tap of the placement (the fill's sub_far probe cannot tell whether fill_1 itself continues the substrate); the tap's p-tap contact erased is caught (tests/t_dc.tcl dc_damage_tap_1_contact_VNB) |
 | next | a two-phase half-sine latch pair | next release |
