@@ -499,6 +499,43 @@ proc ref_run {} {
     set rpt [ref_report $r $xlines $vm]
     return [list $r $rpt]
 }
+# the reference step's verdict on D, its dict as written: every key
+# flow/compare.tcl reads (cmp_reference) and, at each corner, clock-to-Q
+# and setup of both edges and the active and idle energy at each frequency
+# run, each a finite number (clock-to-Q and energies above zero); returns
+# {ok lines}, a line per miss and one with the count of figures read
+proc ref_verdict {d} {
+    set miss {}; set n 0
+    if {[catch {dict size $d}]} { return [list 0 [list "MISS: the dict written is not a Tcl dict"]] }
+    foreach k {cell area_um2 devices at run netlist} { if {![dict exists $d $k]} { lappend miss "no key '$k'" } }
+    if {[dict exists $d cell] && [dict get $d cell] ne [ref_cell]} { lappend miss "cell [dict get $d cell], not [ref_cell]" }
+    set fig {apply {{d path pos} {
+        if {![dict exists $d {*}$path]} { return "no '[join $path { }]'" }
+        set x [dict get $d {*}$path]
+        if {![string is double -strict $x] || $x != $x || abs($x) == Inf} { return "'[join $path { }]' = '$x' is not a finite number" }
+        if {$pos && $x <= 0} { return "'[join $path { }]' = $x is not above zero" }
+        return ""
+    }}}
+    foreach c [list [T reference corner] [T reference low_corner]] {
+        foreach k {vdd temp ctq setup energy dq freqs} { if {![dict exists $d at $c $k]} { lappend miss "no 'at $c $k'" } }
+        foreach e {rise fall} {
+            foreach {k pos} {ctq 1 setup 0} {
+                set m [{*}$fig $d [list at $c $k $e] $pos]; incr n
+                if {$m ne ""} { lappend miss $m }
+            }
+        }
+        if {![dict exists $d at $c energy]} continue
+        foreach f [dict keys [dict get $d at $c energy]] {
+            foreach seg {idle0 toggle} {
+                set m [{*}$fig $d [list at $c energy $f $seg total] 1]; incr n
+                if {$m ne ""} { lappend miss $m }
+            }
+        }
+    }
+    set lines [lmap m $miss { string cat "MISS: " $m }]
+    lappend lines "verdict: $n figures of the dict as written read back, [llength $miss] missing or not a number"
+    return [list [expr {![llength $miss]}] $lines]
+}
 proc ref_corner_dict {k arcs en} {
     set out [dict create corner $k vdd [Tcorner $k vdd] temp [Tcorner $k temp] rc [Tcorner $k rc] \
         freqs [dict get $en freqs] ctq [dict get $arcs ctq] setup [dict get $arcs setup] \
@@ -599,10 +636,16 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 lassign [ref_run] r rpt
                 set cell [ref_cell]
                 set stage [stage_dir reference reference]
-                spit [file join $stage $cell.rpt] "[join $rpt \n]\nGATE reference: PASS\n"
                 spit_dict [file join $stage $cell.dict] $r
+                # the verdict: the dict as written, read back, holds every
+                # figure the comparison reads (ref_verdict)
+                lassign [ref_verdict [slurp [file join $stage $cell.dict]]] ok vlines
+                set rpt [concat $rpt $vlines]
+                spit [file join $stage $cell.rpt] "[join $rpt \n]\nGATE reference: [expr {$ok ? {PASS} : {FAIL}}]\n"
+                # a failing verdict leaves nothing in build/reference
+                if {!$ok} { gate_end reference 0 $rpt }
                 set moved [stage_commit $stage [list $cell.rpt $cell.dict]]
-                gate_end reference 1 [concat $rpt [list "wrote [join $moved {, }]"]]
+                gate_end reference $ok [concat $rpt [list "wrote [join $moved {, }]"]]
             }
         }
         default { puts "usage: tclsh flow/reference.tcl ?rerun|name|inputs?"; puts "GATE reference: FAIL"; exit 1 }

@@ -444,3 +444,31 @@ test reference_absent_check_catches {
     set rc [catch {rt_absent {} "test files"} m]
     assert {$rc && [string match "*cannot run*" $m]} $m
 }
+
+# the reference step's verdict (ref_verdict) on the build's dict: it passes;
+# one figure of one corner missing, not a number or not above zero, a key
+# gone, another cell, or no dict at all each fail, the rest passing
+test reference_verdict_reads_the_dict {
+    set d0 [rt_real]
+    lassign [ref_verdict $d0] ok lines
+    assert {$ok} [join $lines \n]
+    set k [T reference corner]; set lk [T reference low_corner]
+    set fk [lindex [dict keys [dict get $d0 at $k energy]] 0]
+    set fl [lindex [dict keys [dict get $d0 at $lk energy]] 0]
+    foreach {path v} [list [list at $k ctq rise] nan [list at $lk ctq fall] 0 [list at $k setup fall] x \
+                          [list at $lk setup rise] Inf [list at $k energy $fk toggle total] -1e-15 \
+                          [list at $lk energy $fl idle0 total] 0 [list cell] nokit_flop] {
+        set d $d0
+        dict set d {*}$path $v
+        lassign [ref_verdict $d] ok lines
+        assert {!$ok && [llength [lsearch -all $lines MISS*]] == 1} "[join $path { }] = $v: [join $lines { | }]"
+    }
+    foreach path [list [list netlist] [list at $k ctq rise] [list at $lk setup]] {
+        set d $d0
+        dict unset d {*}$path
+        lassign [ref_verdict $d] ok lines
+        assert {!$ok} "without [join $path { }]: [join $lines { | }]"
+    }
+    lassign [ref_verdict "no dict here"] ok lines
+    assert {!$ok} [join $lines { | }]
+}
